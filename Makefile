@@ -1,0 +1,50 @@
+# OPHID build and test
+
+PYTHON ?= python3
+VENV := build/venv
+VENV_PYTHON := $(VENV)/bin/python
+RTL := rtl/ophid_logic.sv
+COSIM := benches/cosim/ophid_cosim.sv
+
+.PHONY: all setup rtl cosim lint test lock lock-behavioural signoff plots clean
+
+all: rtl cosim
+
+# Python environment for tests and benches
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# Logic: lint and a synthesis pass to the standard cells
+rtl: build/rtl/ophid_logic.json
+
+build/rtl/ophid_logic.json: $(RTL)
+	mkdir -p build/rtl
+	verilator --lint-only -Wall -Wno-DECLFILENAME $(RTL) --top-module ophid_logic
+	yosys -q -p "read_slang $(RTL); synth -top ophid_logic; stat; write_json $@" > build/rtl/synth.log
+	@grep -A3 "Number of cells" build/rtl/synth.log | head -4
+
+# Logic compiled for d_cosim with its default parameters
+cosim: build/cosim/smoke.vvp
+
+build/cosim/smoke.vvp: $(RTL) $(COSIM)
+	mkdir -p build/cosim
+	iverilog -g2012 -s ophid_cosim -o $@ $(COSIM) $(RTL)
+
+# Tests of the measurement code, the filter and the cosim path
+test: setup cosim
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV_PYTHON) -m pytest -v tests
+
+# Typical lock on transistors
+lock: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ophid.toml loop --corner tt
+
+# Whole sign-off run
+signoff: setup all
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/ophid.toml
+
+clean:
+	rm -rf build

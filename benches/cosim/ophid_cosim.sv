@@ -1,0 +1,79 @@
+// OPHID logic for d_cosim
+
+`timescale 1ps/1ps
+
+module ophid_cosim #(
+    parameter int BAND = 16,
+    parameter int ICP = 32,
+    parameter int RATIO = 16,
+    parameter int INTEG = 1024,
+    parameter int N = 24,
+    parameter int POST = 0,
+    parameter int KI = 2,
+    parameter int CLOSED = 0,
+    parameter int SYNC_CYCLES = 16,
+    parameter int PRESET_BIAS = 0
+) (
+    input  wire [13:0] din,
+    output wire [44:32] dout_high,
+    output wire [31:0]  dout_low
+);
+
+    // Keep every output port at 32 bits or less. The ivlng shim drops the
+    // upper word of a wider port and then spins for ever on its lower bits.
+    // Both halves in this order bind to the same node list as one dout[44:0].
+    wire [44:0] dout;
+    assign dout_high = dout[44:32];
+    assign dout_low  = dout[31:0];
+
+    wire [10:0] dac;
+    wire [4:0]  band;
+    wire [5:0]  icp;
+    wire [4:0]  ratio;
+    wire [4:0]  n;
+    wire [1:0]  sel;
+    wire        oe, sync, pfd_clr, t2d_clr, cal, ring_en, bias_en, locked, lol;
+    wire [16:0] word;
+
+    ophid_logic #(
+        .SYNC_CYCLES(SYNC_CYCLES),
+        .CLOSED(CLOSED != 0)
+    ) logic_core (
+        .clk(din[0]),
+        .rst_n(din[1]),
+        .cnt(din[11:2]),
+        .sign(din[12]),
+        .ovr(din[13]),
+        .enable(1'b1),
+        .out_en(1'b1),
+        .band_preset(5'(BAND)),
+        .icp_preset(6'(ICP)),
+        .ratio_preset(5'(RATIO)),
+        .integ_preset(11'(INTEG)),
+        .n_preset(5'(N)),
+        .post(2'(POST)),
+        .ki(3'(KI)),
+        .dac(dac),
+        .band(band),
+        .icp(icp),
+        .ratio(ratio),
+        .n(n),
+        .sel(sel),
+        .oe(oe),
+        .sync(sync),
+        .pfd_clr(pfd_clr),
+        .t2d_clr(t2d_clr),
+        .cal(cal),
+        .ring_en(ring_en),
+        .bias_en(bias_en),
+        .locked(locked),
+        .lol(lol),
+        .word(word)
+    );
+
+    // Hold the bias on from time 0 in the lock run, because the DAC's filtered
+    // reference takes tens of microseconds to settle after the bias starts.
+    assign dout = {2'b00, lol, locked, oe, sel, bias_en || PRESET_BIAS != 0, ring_en, pfd_clr, t2d_clr, cal, sync,
+                   n, ratio, icp, band, dac};
+
+endmodule

@@ -1,0 +1,363 @@
+# Loop bench measurement tests
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+sys.path.insert(0, str(BENCHES))
+import loopmeas  # noqa: E402
+
+VDD = 1.8
+FREF = 50e6
+PERIOD = 1 / FREF
+FOUT = 24 * FREF
+FIRST_REF = 5e-9
+RAMP = 60e-12
+SETTLE = 10
+
+
+def square(t, rising, high, low=0.0, top=VDD):
+    centres = np.column_stack((rising, rising + high)).ravel()
+    corners = np.column_stack((centres - RAMP / 2, centres + RAMP / 2)).ravel()
+    levels = np.tile([low, top, top, low], len(rising))
+    return np.interp(t, corners, levels, left=low, right=low)
+
+
+def time_grid(t_end, events, rng, extra=()):
+    # coarse steps between edges, fine and uneven ones across each edge
+    coarse = np.cumsum(rng.uniform(40e-12, 250e-12, int(t_end / 40e-12) + 1))
+    coarse = coarse[coarse < t_end]
+    events = np.asarray(events)
+    steps = rng.uniform(3e-12, 12e-12, (len(events), 16))
+    fine = events[:, None] - 60e-12 + np.cumsum(steps, axis=1)
+    t = np.concatenate(([0.0, t_end], coarse, fine.ravel(), np.asarray(extra)))
+    return np.unique(t[(t >= 0) & (t <= t_end)])
+
+
+def clock_edges(t_end, beta=0.0, fmod=FREF, theta=0.3):
+    count = int(t_end * FOUT) + 2
+    ideal = (np.arange(count) + 0.25) / FOUT
+    edges = ideal.copy()
+    for _ in range(6):
+        edges = ideal - beta / (2 * np.pi * FOUT) * np.sin(2 * np.pi * fmod * edges + theta)
+    return edges[edges < t_end]
+
+
+def write_run(path, errors, beta=0.0, fmod=FREF, ripple=None, swap=False,
+              drop=(), seed=1, rows_kept=None):
+    rng = np.random.default_rng(seed)
+    errors = np.asarray(errors, dtype=float)
+    ref = FIRST_REF + PERIOD * np.arange(len(errors))
+    fb = ref + errors
+    t_end = ref[-1] + 0.75 * PERIOD
+    fb = np.delete(fb, list(drop))
+    clk = clock_edges(t_end, beta, fmod)
+    clk_high = 0.5 / FOUT
+
+    # supply ripple pulses get dense sampling while high
+    events = [ref, ref + PERIOD / 2, fb, fb + PERIOD / 2, clk, clk + clk_high]
+    extra = []
+    if ripple is not None:
+        starts, width, height = ripple
+        events += [starts, starts + width]
+        extra = (starts[:, None] + np.linspace(0, width, 200)[None, :]).ravel()
+    t = time_grid(t_end, np.concatenate(events), rng, extra)
+
+    columns = {
+        "time": t,
+        "v(clk_out)": square(t, clk, clk_high),
+        "i(vsupply)": -5e-3 * np.ones_like(t),
+        "v(vprop)": 0.9 + 0.01 * np.sin(t * 1e8),
+        "v(fb)": square(t, fb, PERIOD / 2),
+        "v(ref_buf)": square(t, ref, PERIOD / 2),
+    }
+    if ripple is not None:
+        columns["i(vsupply)"] -= square(t, starts, width, top=height)
+    if swap:
+        columns["v(fb)"], columns["v(ref_buf)"] = columns["v(ref_buf)"], columns["v(fb)"]
+
+    # same layout as ngspice wrdata
+    table = np.column_stack(list(columns.values()))
+    lines = [" " + "".join(f"{name:<16}" for name in columns)]
+    lines += [" " + "".join(f"{value: .8e} " for value in row) for row in table]
+    if rows_kept is not None:
+        lines = lines[:rows_kept]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def decaying(first, ratio, count=30):
+    return first * ratio ** np.arange(count)
+
+
+# edge detection
+
+def test_edges_interpolate_on_uneven_steps():
+    t = np.array([0.0, 1.0, 1.5, 3.5, 4.0, 7.0])
+    v = np.array([0.0, 0.0, 0.6, 1.4, 1.8, 1.8])
+    edges = loopmeas.rising_edges(t, v, 0.9)
+    assert edges == pytest.approx([1.5 + 2.0 * 0.3 / 0.8])
+
+
+def test_edges_flat_start_high_and_low():
+    t = np.linspace(0, 10, 11)
+    high_first = np.array([1.8, 1.8, 1.8, 0, 0, 0, 1.8, 1.8, 1.8, 1.8, 1.8])
+    low_first = np.array([0, 0, 0, 0, 1.8, 1.8, 1.8, 1.8, 1.8, 1.8, 1.8])
+    assert loopmeas.rising_edges(t, high_first, 0.9) == pytest.approx([5.5])
+    assert loopmeas.rising_edges(t, low_first, 0.9) == pytest.approx([3.5])
+
+
+def test_edges_never_crossing_and_ringing():
+    t = np.linspace(0, 10, 11)
+    assert len(loopmeas.rising_edges(t, np.full(11, 0.3), 0.9)) == 0
+    assert len(loopmeas.rising_edges(t, np.full(11, 0.9), 0.9)) == 0
+
+    ringing = np.array([0, 0, 1.0, 0.85, 1.2, 1.8, 1.8, 0, 0, 1.8, 1.8])
+    edges = loopmeas.rising_edges(t, ringing, 0.9, rearm=0.18)
+    assert edges == pytest.approx([1.9, 8.5])
+
+
+# phase step
+
+def analytic_lock(first, ratio, count):
+    # deviation of the first settled cycle from the mean of the last SETTLE
+    start = first * ratio ** (count - SETTLE)
+    mean = start * (1 - ratio ** SETTLE) / (SETTLE * (1 - ratio))
+    return abs(start - mean)
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["fb_late", "fb_early"])
+def test_phase_step(tmp_path, sign):
+    path = write_run(tmp_path / "step.txt", sign * decaying(1.5e-9, 0.8))
+    figures = loopmeas.measure(path, VDD, FREF, SETTLE)
+    expected = analytic_lock(1.5e-9, 0.8, 30) * 1e12
+    print(f"step {figures.step_ps:.3f} ps, lock {figures.lock_ps:.4f} ps "
+          f"(analytic {expected:.4f} ps)")
+    assert figures.step_ps == pytest.approx(1500, abs=1)
+    assert figures.lock_ps == pytest.approx(expected, rel=0.02)
+
+
+def test_sign_follows_fb_late(tmp_path):
+    errors = decaying(1.5e-9, 0.8)
+    late = loopmeas.phase_errors(loopmeas.load(write_run(tmp_path / "a.txt", errors)),
+                                 VDD, FREF)
+    swapped = loopmeas.phase_errors(
+        loopmeas.load(write_run(tmp_path / "b.txt", errors, swap=True)), VDD, FREF)
+    assert late.errors[0] == pytest.approx(1.5e-9, abs=1e-12)
+    assert swapped.errors[0] == pytest.approx(-1.5e-9, abs=1e-12)
+    assert np.all(late.errors > 0) and np.all(swapped.errors < 0)
+
+
+def test_missing_fb_edge_is_reported(tmp_path):
+    path = write_run(tmp_path / "gap.txt", decaying(1.5e-9, 0.8), drop=[12])
+    with pytest.raises(ValueError, match=r"reference cycle 12 .* no fb edge"):
+        loopmeas.measure(path, VDD, FREF, SETTLE)
+
+
+def test_cycles_before_start_are_skipped(tmp_path):
+    # fb held for the first three cycles, as while the divider waits for sync
+    errors = decaying(1.5e-9, 0.8)
+    path = write_run(tmp_path / "held.txt", errors, drop=[0, 1, 2])
+    with pytest.raises(ValueError, match=r"reference cycle [0-2] .* no fb edge"):
+        loopmeas.measure(path, VDD, FREF, SETTLE)
+    start = FIRST_REF + 2.5 * PERIOD
+    figures = loopmeas.measure(path, VDD, FREF, SETTLE, start=start)
+    assert figures.step_ps == pytest.approx(errors[3] * 1e12, abs=1)
+    assert figures.lock_ps == pytest.approx(analytic_lock(1.5e-9, 0.8, 30) * 1e12, rel=0.02)
+
+
+def test_extra_fb_edge_keeps_pairing():
+    ref = FIRST_REF + PERIOD * np.arange(20)
+    errors = decaying(1.5e-9, 0.8, 20)
+    fb = np.sort(np.append(ref + errors, ref[7] + 0.6 * PERIOD))
+    cycles = loopmeas.pair_cycles(ref, fb, FREF, 0.0, ref[-1] + PERIOD)
+    assert cycles.errors == pytest.approx(errors, abs=1e-15)
+
+
+@pytest.mark.parametrize("first, second", [(9e-12, -4e-12), (-4e-12, 9e-12),
+                                           (-9e-12, 4e-12), (4e-12, -9e-12)])
+def test_lock_same_in_either_order(tmp_path, first, second):
+    errors = np.full(16, 20e-12)
+    errors[0] = 1e-9
+    errors[-8] += first
+    errors[-3] += second
+    figures = loopmeas.measure(write_run(tmp_path / "order.txt", errors),
+                               VDD, FREF, SETTLE)
+    mean = (first + second) / SETTLE
+    expected = max(abs(first - mean), abs(second - mean)) * 1e12
+    print(f"deviations {first * 1e12:+.0f}, {second * 1e12:+.0f} ps: "
+          f"lock {figures.lock_ps:.4f} ps")
+    assert figures.lock_ps == pytest.approx(expected, rel=1e-3)
+    assert figures.lock_ps == pytest.approx(8.5, rel=1e-3)
+
+
+# reference spur
+
+def spur_for(tmp_path, beta, fmod=FREF):
+    path = write_run(tmp_path / f"spur_{beta}_{fmod:g}.txt", np.full(16, 5e-12),
+                     beta=beta, fmod=fmod)
+    return loopmeas.measure(path, VDD, FREF, SETTLE).spur_dbc
+
+
+def test_spur_depth(tmp_path):
+    small = spur_for(tmp_path, 0.01)
+    large = spur_for(tmp_path, 0.02)
+    print(f"beta 0.01: {small:.3f} dBc, beta 0.02: {large:.3f} dBc")
+    assert small == pytest.approx(20 * np.log10(0.005), abs=0.5)
+    assert large - small == pytest.approx(6.02, abs=0.2)
+
+
+def test_spur_ignores_other_tone(tmp_path):
+    other = spur_for(tmp_path, 0.01, fmod=13e6)
+    print(f"13 MHz tone of beta 0.01 read at 50 MHz: {other:.2f} dBc")
+    assert other < -70
+
+
+def test_spur_of_clean_clock_is_low(tmp_path):
+    clean = spur_for(tmp_path, 0.0)
+    print(f"clean clock: {clean:.1f} dBc")
+    assert clean < -100
+
+
+# supply power
+
+def test_power_on_uneven_steps(tmp_path):
+    starts = np.arange(1e-9, 340e-9, 10e-9)
+    path = write_run(tmp_path / "power.txt", np.full(16, 5e-12),
+                     ripple=(starts, 2.5e-9, 2e-3))
+    figures = loopmeas.measure(path, VDD, FREF, SETTLE)
+    print(f"power {figures.power_mw:.5f} mW (expected 9.9 mW)")
+    assert figures.power_mw == pytest.approx(5.5e-3 * VDD * 1e3, rel=1e-3)
+
+    # the grid must be dense enough in the pulses to fool a plain sample mean
+    trace = loopmeas.load(path)
+    assert -np.mean(trace.supply) * VDD * 1e3 > 9.9 * 1.01
+
+
+def test_power_sign_convention():
+    t = np.array([0.0, 1.0, 3.0, 4.0])
+    delivering = np.array([-5e-3, -5e-3, -5e-3, -5e-3])
+    assert -loopmeas.window_mean(t, delivering, 0.5, 3.5) * VDD > 0
+    assert loopmeas.window_mean(t, np.array([0.0, 1.0, 1.0, 0.0]), 0.0, 4.0) == \
+        pytest.approx(2.0 / 4.0 + 0.5 * 2 / 4.0)
+
+
+# bad input
+
+@pytest.fixture
+def good_lines(tmp_path):
+    path = write_run(tmp_path / "good.txt", decaying(1.5e-9, 0.8, 16))
+    return path.read_text().splitlines()
+
+
+def test_missing_column(tmp_path, good_lines):
+    names = good_lines[0].split()
+    keep = [i for i, name in enumerate(names) if name != "i(vsupply)"]
+    lines = [" ".join(line.split()[i] for i in keep) for line in good_lines]
+    path = tmp_path / "nocol.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match=r"no column i\(vsupply\)"):
+        loopmeas.measure(path, VDD, FREF, SETTLE)
+
+
+def test_garbled_row(tmp_path, good_lines):
+    fields = good_lines[40].split()
+    fields[2] = "1.2e-3x"
+    good_lines[40] = " ".join(fields)
+    path = tmp_path / "garbled.txt"
+    path.write_text("\n".join(good_lines) + "\n")
+    with pytest.raises(ValueError, match=r"line 41 is not numeric"):
+        loopmeas.measure(path, VDD, FREF, SETTLE)
+
+
+def test_file_cut_off_mid_row(tmp_path, good_lines):
+    path = tmp_path / "cut.txt"
+    path.write_text("\n".join(good_lines)[:-30])
+    with pytest.raises(ValueError, match=r"has \d values but the header names 6"):
+        loopmeas.measure(path, VDD, FREF, SETTLE)
+
+
+def test_run_stopped_early(tmp_path):
+    path = write_run(tmp_path / "short.txt", decaying(1.5e-9, 0.8, 16),
+                     rows_kept=8000)
+    with pytest.raises(ValueError, match=r"settle window of 10 needs 11"):
+        loopmeas.measure(path, VDD, FREF, SETTLE)
+
+
+def test_too_few_cycles(tmp_path):
+    path = write_run(tmp_path / "few.txt", decaying(1.5e-9, 0.8, 10))
+    with pytest.raises(ValueError, match=r"only 10 paired reference cycles"):
+        loopmeas.measure(path, VDD, FREF, SETTLE)
+
+
+def test_missing_file_and_header(tmp_path, good_lines):
+    with pytest.raises(ValueError, match=r"cannot read .*absent\.txt"):
+        loopmeas.measure(tmp_path / "absent.txt", VDD, FREF, SETTLE)
+    path = tmp_path / "noheader.txt"
+    path.write_text("\n".join(good_lines[1:]) + "\n")
+    with pytest.raises(ValueError, match=r"no header of vector names"):
+        loopmeas.measure(path, VDD, FREF, SETTLE)
+
+
+def test_flat_fb(tmp_path, good_lines):
+    names = good_lines[0].split()
+    column = names.index("v(fb)")
+    lines = [good_lines[0]]
+    for line in good_lines[1:]:
+        fields = line.split()
+        fields[column] = "0.00000000e+00"
+        lines.append(" ".join(fields))
+    path = tmp_path / "flat.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match=r"v\(fb\) has 0 rising crossings"):
+        loopmeas.measure(path, VDD, FREF, SETTLE)
+
+
+def test_wrong_reference_frequency(tmp_path):
+    path = write_run(tmp_path / "fref.txt", decaying(1.5e-9, 0.8, 16))
+    with pytest.raises(ValueError, match=r"period is 20 ns"):
+        loopmeas.measure(path, VDD, 40e6, SETTLE)
+
+
+# command line and plot
+
+def run_script(*args):
+    return subprocess.run([sys.executable, *map(str, args)], capture_output=True,
+                          text=True, timeout=60)
+
+
+def test_cli(tmp_path):
+    path = write_run(tmp_path / "cli.txt", decaying(1.5e-9, 0.8))
+    done = run_script(BENCHES / "loopmeas.py", path, "--vdd", VDD, "--fref", FREF,
+                      "--settle-cycles", SETTLE)
+    print(done.stdout)
+    assert done.returncode == 0, done.stderr
+    keys = [line.split(" = ")[0] for line in done.stdout.splitlines()]
+    assert keys == ["step_ps", "lock_ps", "spur_dbc", "power_mw"]
+    values = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(values["step_ps"]) == pytest.approx(1500, abs=1)
+    assert float(values["power_mw"]) == pytest.approx(9.0, rel=1e-3)
+
+    failed = run_script(BENCHES / "loopmeas.py", tmp_path / "absent.txt")
+    assert failed.returncode == 2
+    assert "loopmeas: error: cannot read" in failed.stderr
+    assert failed.stdout == ""
+
+
+def test_plot(tmp_path):
+    path = write_run(tmp_path / "plot.txt", decaying(1.5e-9, 0.8))
+    png = tmp_path / "lock.png"
+    done = run_script(BENCHES / "plot_lock.py", path, png, "--label",
+                      "loop bench, tt, schematic")
+    assert done.returncode == 0, done.stderr
+    data = png.read_bytes()
+    width = int.from_bytes(data[16:20], "big")
+    height = int.from_bytes(data[20:24], "big")
+    print(f"{png.name}: {width}x{height}, {len(data)} bytes")
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    assert (width, height) == (800, 450)
+    assert len(data) < 100_000

@@ -1,0 +1,117 @@
+# Loop logic
+
+`rtl/ophid_logic.sv` is the reference-clocked logic of the loop. Everything changes on the rising edge of `ref` (`clk`), and `rst_n` resets it asynchronously. It contains the integral filter, a first-order ΣΔ into the DAC, a short start-up sequence, and lock and loss-of-lock detection. Band search, gain trim and the APB registers will drive its preset inputs later.
+
+## Integral filter
+
+The word has 11 integer and 6 fraction bits, so one DAC step is 64 LSBs. At each rising edge of `ref` the logic takes `cnt`, `sign` and `ovr` as the T2D latched them about 0.75 Tref after the previous edge, and the word and the DAC register both move on that same edge. A count therefore reaches the DAC one reference cycle after its PFD edge.
+
+| Converter result | Increment (LSBs) |
+|---|---|
+| `ovr` = 1, any `cnt` | ±7 · 16 · 2^ki |
+| `cnt` ≥ 7 | ±7 · 16 · 2^ki |
+| 1 ≤ `cnt` ≤ 6 | ±`cnt` · 16 · 2^ki |
+| `cnt` = 0 | ±2 (1/32 of a step) |
+
+The sign is + when `sign` is 1 (ring slow). Ki = 2^ki / 4 steps per count, so `ki` = 0, 2 and 3 give 1/4, 1 and 2. The word is clamped to 64.0 and 1983.0 (4096 and 126912 LSBs), which keeps the ΣΔ output inside codes 64 to 1983. A 6-bit accumulator adds the fraction every cycle, and `dac` is the integer part plus its carry, so over 64 cycles the mean of `dac` equals the word to within 1/64 of a step.
+
+## Sequence
+
+| State | `bias_en` `ring_en` | `sync` `pfd_clr` `t2d_clr` | `oe` | Word |
+|---|---|---|---|---|
+| Idle (`enable` low) | 0 | 1 | 0 | follows `integ` |
+| Hold, `SYNC_CYCLES` cycles | 1 | 1 | 0 | `integ`, no integration |
+| Run | 1 | 0 | `out_en` | integrates |
+
+With `enable` high, the first edge after reset raises `bias_en` and `ring_en`, and `sync`, `pfd_clr` and `t2d_clr` fall together `SYNC_CYCLES` edges later (at once for 0). The filter skips the first result after the clears fall, because that result was latched while the converter was still cleared. The codes (`band`, `icp`, `ratio`, `n`, `sel` from `post`) follow the preset inputs, and `cal` is 0.
+
+With `CLOSED` = 1 the logic leaves reset already in Run, so the loop is closed from the first edge. This mode is meant for the transistor lock run, which starts from preset node voltages. Until the first edge after reset, `word` and `dac` show the `integ` preset through a multiplexer, so every register still resets to a constant.
+
+## Status
+
+| Output | Meaning |
+|---|---|
+| `locked` | set after 64 consecutive results with `cnt` = 0 and no `ovr`, cleared by any `ovr`, by `lol` or by leaving Run |
+| `lol` | set after 8 `ovr` results in a row, or 64 cycles with the word at 64.0 or 1983.0, held until Run is left |
+| `word[16:0]` | the word that `dac` is currently built from |
+
+## Cosimulation with ngspice
+
+`benches/cosim/ophid_cosim.sv` wraps the logic for `d_cosim` with Icarus. It ties `enable` and `out_en` high and sets the presets from parameters.
+
+| Parameter | Default | Drives |
+|---|---|---|
+| `BAND`, `ICP`, `RATIO`, `INTEG`, `N`, `POST` | 16, 32, 16, 1024, 24, 0 | presets |
+| `KI` | 2 | `ki` |
+| `CLOSED` | 0 | closed from reset |
+| `SYNC_CYCLES` | 16 | hold length |
+
+| Bits | Input `din[13:0]` |
+|---|---|
+| 0, 1 | `ref`, `rst_n` |
+| 11:2 | `cnt[9:0]` |
+| 12, 13 | `sign`, `ovr` |
+
+| Bits | Output `dout[44:0]` |
+|---|---|
+| 10:0 | `dac` |
+| 15:11, 21:16, 26:22, 31:27 | `band`, `icp`, `ratio`, `n` |
+| 32, 33, 34, 35 | `sync`, `cal`, `t2d_clr`, `pfd_clr` |
+| 36, 37, 39:38, 40 | `ring_en`, `bias_en`, `sel`, `oe` |
+| 41, 42, 44:43 | `locked`, `lol`, 0 |
+
+Build one `.vvp` for each corner from the project root, with `-P` for every parameter that differs from its default:
+
+```
+mkdir -p build/cosim
+iverilog -g2012 -s ophid_cosim -P ophid_cosim.INTEG=1000 -P ophid_cosim.CLOSED=1 \
+    -o build/cosim/ophid_cosim.vvp benches/cosim/ophid_cosim.sv rtl/ophid_logic.sv
+```
+
+The `.model` names the shim and passes the `.vvp` path, which is resolved from the directory ngspice runs in. Set `delay`, because it defaults to 1 ns on every output.
+
+```
+.model ophid d_cosim simulation="ivlng" sim_args=["build/cosim/ophid_cosim.vvp"] delay=10p
+```
+
+Each vector binds to the instance's nodes from its top bit down, so list `din[13]` first and `dout[0]` last. The inputs go through an `adc_bridge` and the outputs through a `dac_bridge` (set the bridge delays to 10 ps and the edges to 50 ps, because both default to 1 ns).
+
+```
+alogic [d_ovr d_sign d_cnt9 d_cnt8 d_cnt7 d_cnt6 d_cnt5 d_cnt4 d_cnt3 d_cnt2 d_cnt1 d_cnt0 d_rst_n d_ref]
++ [d_spare1 d_spare0 d_lol d_locked d_oe d_sel1 d_sel0 d_bias_en d_ring_en d_pfd_clr d_t2d_clr d_cal d_sync
++  d_n4 d_n3 d_n2 d_n1 d_n0 d_ratio4 d_ratio3 d_ratio2 d_ratio1 d_ratio0
++  d_icp5 d_icp4 d_icp3 d_icp2 d_icp1 d_icp0 d_band4 d_band3 d_band2 d_band1 d_band0
++  d_dac10 d_dac9 d_dac8 d_dac7 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0] null ophid
+```
+
+Hold `rst_n` low from time 0 and release it before the first rising edge of `ref`. The presets appear on the outputs within the model delay of time 0.
+
+The smoke deck runs 30 reference cycles with a count of 3, a change of sign and two `ovr` results, and must print `dac_final = 956` and `smoke: pass`. ngspice exits with 0 either way, so read the last line.
+
+```
+iverilog -g2012 -s ophid_cosim -P ophid_cosim.INTEG=1000 -P ophid_cosim.SYNC_CYCLES=4 \
+    -o build/cosim/smoke.vvp benches/cosim/ophid_cosim.sv rtl/ophid_logic.sv
+ngspice -b benches/cosim/smoke.sp
+```
+
+## Filter test
+
+`python -m pytest tests/test_filter.py` from the project root builds the logic with `CLOSED` = 1 under `build/filter_test` and runs five cocotb cases on Icarus (`tests/filter_tb/filter_cases.py`) in a few seconds. It fails when `iverilog`, `vvp` or cocotb is missing. A Python model of the word and the ΣΔ is checked at every edge, and the word and `dac` must hold between a new result and the edge that samples it.
+
+| Case | Checks |
+|---|---|
+| increments | `cnt` 0, 1, 3, 7, 8, 1023 and `ovr` with `cnt` 0, 3, 1023, both signs, Ki = 1/4, 1, 2 |
+| latency | a single count moves the word and `dac` on the edge that samples it, and only once |
+| clamp_limits | 64.0 and 1983.0 under full-scale steps, the release by one relay step, presets outside the range |
+| sigma_delta_mean | 64-cycle mean of `dac` against the word for fractions 2, 22, 42, 62 and a ramp |
+| lock_flags | `locked` on the 64th zero result and cleared by `ovr`, `lol` on the 8th `ovr` and the 64th cycle at the clamp |
+
+## Design failures
+
+### Output vector wider than 32 bits hangs ngspice
+
+The first smoke run never finished, and the ngspice process spun inside the ivlng shim. The shim builds its bit mask from the port width in one 32-bit word, so a 45-bit port loses its upper word and never clears bits 13 to 31 of the lower one. The wrapper now drives `dout[44:32]` and `dout[31:0]` as two ports in that order, which bind to the same node list as a single `dout[44:0]`.
+
+### Unreported d_cosim output delay
+
+The outputs first followed their inputs by 1 ns, which is a twentieth of a reference cycle. The `delay` parameter of the `d_cosim` model defaults to 1 ns, like the XSPICE bridges. The `.model` line now sets `delay=10p`.

@@ -1,0 +1,58 @@
+# Ring oscillator (vco)
+
+The ring has three current-starved inverters, each with its own pMOS and nMOS starver. Current from the tail pin flows through a diode-connected lvt pMOS (30 µm, L = 0.7 µm). Half of it is mirrored into an nMOS diode, and a 32 kΩ poly resistor from `vdd` adds a fixed 30 µA to the same node. That sum, multiplied by six, sets the starving current of every stage. The fixed part keeps the ring lightly starved, so a band spans about ±20% over the tail range.
+
+Stage 1 is the stop switch. With `en` low its nMOS starver is cut off at the source and a small pMOS holds `n1` high, so `n2` stays low and `clk` stays low. Stages 2 and 3 carry an always-on copy of the switch to keep the stages matched. When `en` rises, the first full-swing `clk` edge follows in about 1 ns from any state. The restorer is a two-inverter buffer on `n2`, and `n1` and `n3` carry dummy first stages to balance the load.
+
+Each ring node has a binary MIM bank of 1, 2, 4, 8 and 16 units (1.4 µm square, about 6 fF each). Every capacitor returns to `vss` through an nMOS switch whose width scales with it (0.5 µm a unit), so Ron·C stays near 10 ps. A higher band code adds capacitance and lowers the frequency.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `tail` | in | Diode-connected pMOS drain. The gm and idac blocks sink 75 to 275 µA from it |
+| `band0`..`band4` | in | Bank code, `band0` is the LSB, full-swing levels |
+| `en` | in | High runs the ring, low stops it with `clk` low |
+| `clk` | out | Full-swing ring clock, drives about 30 fF |
+| `vdd`, `vss` | supply | 1.8 V ±5% |
+
+## Results
+
+Schematic simulations with wire-load estimates, testbench `vco` (`signoff sim signoff/ophid.toml vco --corner CORNER`, about 40 s of CPU a corner). Band 6 holds 1.2 GHz at 175 µA at tt and is the mid band at every corner. The drift runs keep the corner's process and supply.
+
+| Figure | tt | ss_hot | ff_cold | Target |
+|---|---|---|---|---|
+| `f_mid_mhz`, band 6 at 175 µA | 1200 | 965 | 1544 | 1200 at tt |
+| `f_lo_mhz`, band 6 at 75 µA | 930 | 755 | 1207 | |
+| `f_hi_mhz`, band 6 at 275 µA | 1415 | 1121 | 1850 | f_hi/f_lo ≈ 1.5 |
+| `kvco_mhz_per_ua` at 175 µA | 2.43 | 1.82 | 3.33 | |
+| `s_mid` (d ln f / d ln I) | 0.35 | 0.33 | 0.38 | ≤ 0.5 |
+| `f_top_mhz`, band 0 at 275 µA | 2005 | 1606 | 2567 | ≥ 1500 at ss_hot |
+| `f_bottom_mhz`, band 31 at 75 µA | 347 | 264 | 478 | ≤ 500 at ff_cold |
+| `power_mw`, band 6 at 175 µA | 2.23 | 1.86 | 2.83 | about 4 at tt |
+| `startup_ns` | 0.93 | 1.14 | 0.73 | a few ns |
+| `drift_pct`, −40 to 125 °C | 3.8 | 3.1 | 5.7 | ≤ 12 |
+
+The power includes the 175 µA of tail current that flows through the tail diode. The tail node sits at 0.89 to 1.11 V at tt, 0.81 to 1.08 V at ss_hot and 0.99 to 1.19 V at ff_cold.
+
+A scratch sweep of the same circuit and load at tt gives every band monotonic in the tail current, with f(275 µA)/f(75 µA) from 1.18 (band 0) through 1.52 (band 6) to 1.77 (band 31). Adjacent bands are 3.8 to 7.5% apart at 175 µA. You should count on the measured gain for the loop design and never on these schematic numbers, because the extracted ring runs at 0.45 to 0.8 of the schematic.
+
+## Known limits
+
+The top bands tune weakly. Codes 0 to 3 run close to the speed of the unstarved ring, so they span 1.18 to 1.35 over the tail range instead of 1.5. The high bands tune more strongly (1.77 at band 31, s about 0.47 between 175 and 275 µA). With the sizing before the last change, band 0 at ff_cold ran faster at 75 µA than at 175 µA, and the final sizing has not been swept per band at ff_cold and ss_hot. The loop reaches bands 0 to 3 only at ss_hot near 1.2 GHz, so the band search should prefer the higher code where two bands fit.
+
+The fixed current comes from a poly resistor to `vdd`, so the frequency follows the supply. This pushing has not been simulated yet.
+
+## Design failures
+
+### Weak tuning from the first sizing
+
+The first cut had 1 mA starvers, a 180 µA fixed current and a fixed MIM of 55 fF on each node. The `sweep` scratch run gave only 1070 to 1173 MHz at band 0 over the tail range. The ring was limited by its inverters and by the supply headroom, not by its starvers. Removing the fixed MIM, moving the stop switch under the starver and cutting the fixed current to 30 µA restored the tuning.
+
+### Temperature drift of 49%
+
+With regular `pfet_01v8` devices in the inverters, band 8 at 175 µA ran from 1124 MHz at −40 °C to 1672 MHz at 125 °C. The high threshold of the regular pMOS left it, not the starver, setting the rising edge at cold. lvt pMOS devices (L = 0.35 µm) cut the drift to under 2% at tt.
+
+### Reduced swing at ff_cold and low tail current
+
+With 120 µm pMOS starvers at L = 0.5 µm, the ring at ff_cold and 75 µA swung only between 0.63 and 1.46 V, `clk` did not reach full swing and band 4 ran faster at 75 µA than at 175 µA. The large drain capacitance of the starvers acted as a local reservoir, so the ring nodes charge-shared instead of being starved. Starvers at L = 0.35 µm and half the width brought back full swing and monotonic tuning for band 4 and above.
