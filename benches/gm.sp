@@ -13,9 +13,9 @@ Vcm vcm_src 0 0.9
 XRcm vcm_src vcm 0 sky130_fd_pr__res_high_po w=1 l=3
 XCcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* vprop through the 5 kOhm pump resistor from vcm
+* vprop through the 10 kOhm pump resistor from vcm
 Vdiff vprop_src vcm dc 0
-XRp vprop_src vprop 0 sky130_fd_pr__res_high_po w=1 l=15
+XRp vprop_src vprop 0 sky130_fd_pr__res_high_po w=1 l=28.4
 
 XG vprop vcm ib_gm iprop vdd 0 gm
 

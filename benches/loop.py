@@ -110,7 +110,7 @@ def tuning_deck(corner, runs, behavioural_free=True):
         f"* OPHID tail tuning at {corner.name}",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        ".option method=trap",
+        ".option method=trap klu",
         "vsupply vdd 0 {vdd}",
         "ven bias_en 0 {vdd}",
         "vring ring_en 0 pwl(0 0 1n 0 1.05n {vdd})",
@@ -120,7 +120,8 @@ def tuning_deck(corner, runs, behavioural_free=True):
         "iinj 0 vprop dc 0",
         "xgm vprop vcm ib_gm tail vdd 0 gm",
         "xidac " + " ".join(f"d{i}" for i in range(DAC_BITS)) + " ib_dac tail vdd 0 idac",
-        "xvco tail " + " ".join(f"b{i}" for i in range(BAND_BITS)) + " ring_en clk vdd 0 vco",
+        "vtail tail_ring tail 0",
+        "xvco tail_ring " + " ".join(f"b{i}" for i in range(BAND_BITS)) + " ring_en clk vdd 0 vco",
         "* converter bias input",
         "xt2dload ib_t2d ib_t2d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
         "* ring clock load of the dividers and converter",
@@ -141,7 +142,9 @@ def tuning_deck(corner, runs, behavioural_free=True):
             "let tb = -1",
             f"meas tran ta when v(clk)={vdd / 2} rise=3",
             f"meas tran tb when v(clk)={vdd / 2} rise=11",
-            f'echo "TUNE {index} $&ta $&tb"',
+            "let itail = -1",
+            "meas tran itail avg i(vtail) from=ta to=tb",
+            f'echo "TUNE {index} $&ta $&tb $&itail"',
             "destroy all",
         ]
     lines += [".endc", ".end", ""]
@@ -150,15 +153,37 @@ def tuning_deck(corner, runs, behavioural_free=True):
 
 def measure_tuning(corner, folder, runs):
     text = run_ngspice(folder, "tune.sp", tuning_deck(corner, runs), minutes=15)
-    freqs = {}
-    for match in re.finditer(r"^TUNE (\d+) (\S+) (\S+)$", text, re.M):
-        index, start, stop = int(match[1]), float(match[2]), float(match[3])
-        if start <= 0 or stop <= start:
-            fail(f"tuning run {runs[index]} gave no clock (ta={start}, tb={stop})")
+    freqs, currents = {}, {}
+    for match in re.finditer(r"^TUNE (\d+) (\S+) (\S+) (\S+)$", text, re.M):
+        index, start, stop, current = int(match[1]), float(match[2]), float(match[3]), float(match[4])
+        if start <= 0 or stop <= start or current <= 0:
+            fail(f"tuning run {runs[index]} gave no clock (ta={start}, tb={stop}, itail={current})")
         freqs[index] = 8 / (stop - start)
+        currents[index] = current
     if len(freqs) != len(runs):
         fail(f"tuning deck printed {len(freqs)} of {len(runs)} frequencies")
+    measure_tuning.currents = [currents[i] for i in range(len(runs))]
     return [freqs[i] for i in range(len(runs))]
+
+
+def loop_gains(kdac, kprop, n):
+    """Pump code, Ki shift and discharge ratio for alpha = 0.20 and zeta = 1.2.
+
+    alpha = Kprop Icp Tref / N and beta = Ki (64/m) Kdac Tref, Ki = 2^ki / 4.
+    Returns None when the ring's gains lie outside what the codes can reach.
+    """
+    if kdac <= 0 or kprop <= 0:
+        return None
+    icp = round(ALPHA * n / (TREF * kprop) / ICP_LSB)
+    if not 1 <= icp <= 63:
+        return None
+    for ki in range(0, 5):
+        ratio = round((2 ** ki / 4) * 64 * kdac * TREF / BETA)
+        if 8 <= ratio <= 31:
+            alpha = kprop * icp * ICP_LSB * TREF / n
+            beta = (2 ** ki / 4) * (64 / ratio) * kdac * TREF
+            return icp, ki, ratio, alpha, beta
+    return None
 
 
 def trim(corner, folder, n):
@@ -187,6 +212,7 @@ def trim(corner, folder, n):
     inject = 20e-6
     low, high, pushed = measure_tuning(
         corner, folder, [(best, 768, 0.0), (best, 1280, 0.0), (best, 1024, inject)])
+    tail_low, tail_high, _ = measure_tuning.currents
     kdac = (high - low) / 512
     if kdac <= 0:
         fail(f"ring does not speed up with the DAC code in band {best}")
@@ -208,29 +234,17 @@ def trim(corner, folder, n):
 
     # proportional gain per amp of pump current, through the pump's own resistor
     kprop = (pushed - mids[best]) / inject
-    if kprop <= 0:
-        fail("ring does not speed up with vprop")
-    icp_amps = ALPHA * n / (TREF * kprop)
-    icp = min(63, max(1, round(icp_amps / ICP_LSB)))
-
-    # integral gain: beta = Ki (64/m) Kdac Tref, Ki = 2^ki / 4
-    ki, ratio = None, None
-    for shift in range(0, 5):
-        m = round((2 ** shift / 4) * 64 * kdac * TREF / BETA)
-        if 8 <= m <= 31:
-            ki, ratio = shift, m
-            break
-    if ki is None:
-        fail(f"no Ki and m fit Kdac = {kdac / 1e3:.1f} kHz per step")
-    alpha = kprop * icp * ICP_LSB * TREF / n
-    beta = (2 ** ki / 4) * (64 / ratio) * kdac * TREF
+    gains = loop_gains(kdac, kprop, n)
+    if gains is None:
+        fail(f"no icp, Ki and m fit Kdac = {kdac / 1e3:.1f} kHz and Kprop = {kprop / 1e12:.3f} MHz/uA")
+    icp, ki, ratio, alpha, beta = gains
     log(f"band {best}, preset code {preset}, Kdac {kdac / 1e3:.1f} kHz per step, "
         f"Kprop {kprop / 1e12:.3f} MHz/uA")
     log(f"icp code {icp} (alpha {alpha:.3f}), m {ratio}, ki {ki} (beta {beta:.5f}, "
         f"zeta {alpha / (2 * beta ** 0.5):.2f})")
     return {"band": best, "integ": preset, "icp": icp, "ratio": ratio, "ki": ki,
             "freq": mids[best] + kdac * (preset - 1024), "kdac": kdac, "kprop": kprop,
-            "table": (low, mids[best], high)}
+            "table": (low, mids[best], high), "tail": (tail_low, tail_high)}
 
 
 # Logic
@@ -275,7 +289,7 @@ def reference_pwl(vdd, edges, tstop):
     edge = 50e-12
     for t in edges:
         points += [(t, 0.0), (t + edge, vdd), (t + TREF / 2, vdd), (t + TREF / 2 + edge, 0.0)]
-    points.append((tstop, 0.0))
+    points.append((max(tstop, points[-1][0] + 1e-9), 0.0))
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
@@ -321,17 +335,21 @@ def loop_deck(corner, folder, vvp, kit, presets, n, behavioural, sync_cycles, cy
     if behavioural:
         beh = ROOT / "benches" / "behavioural"
         lines += [f".include {beh / name}.spice" for name in ("models", "vco", "fbdiv", "postdiv", "outbuf")]
-        low, mid, high = presets["table"]
+        f_low, f_mid, f_high = presets["table"]
+        # control is the tail current in mA, as the tuning runs measured it
+        tail_low, tail_high = presets["tail"]
         lines += [
-            # control is the tail current in mA: 75 uA from gm plus 97.7 nA a code
-            f".model ophid_beh_osc d_osc(cntl_array=[0.150 0.175 0.200] freq_array=[{low:.6e} {mid:.6e} {high:.6e}]"
+            f".model ophid_beh_osc d_osc(cntl_array=[{tail_low * 1e3:.6f} {tail_high * 1e3:.6f}]"
+            f" freq_array=[{f_low:.6e} {f_high:.6e}]"
             " duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
             f".model ophid_beh_fdiv d_fdiv(div_factor={n} high_cycles=4 i_count=1 rise_delay=1e-12 fall_delay=1e-12)",
         ]
     lines += [
         f".include {ROOT / 'spice' / 'ophid.spice'}",
         f".include {kit}",
-        ".option method=trap",
+        "* KLU saves about a quarter of the run time. Device bypass would save as much,",
+        "* but it lets the operating point settle on a false solution here.",
+        ".option method=trap klu",
         "",
         "* supplies: the PLL alone on vsupply",
         "vsupply vdd 0 {vdd}",
@@ -346,14 +364,22 @@ def loop_deck(corner, folder, vvp, kit, presets, n, behavioural, sync_cycles, cy
         "ain [" + " ".join(INPUTS) + "] [" + " ".join(f"l_{name}" for name in INPUTS) + "] ophid_adc",
         "alogic [" + " ".join(f"l_{name}" for name in reversed(INPUTS)) + "] [l_spare1 l_spare0 l_lol l_locked "
         + " ".join(f"l_{name}" for name in reversed(OUTPUTS)) + "] null ophid_logic",
-        "* the operating point takes each output at its reset value",
-        "aout_low [" + " ".join(f"l_{name}" for name in low) + "] ["
-        + " ".join(driven(name) for name in low) + "] ophid_dac_low",
-        "aout_high [" + " ".join(f"l_{name}" for name in high) + "] ["
-        + " ".join(driven(name) for name in high) + "] ophid_dac_high",
+        "",
+        "* The cosimulated logic drives its outputs only from 10 ps on, so the operating",
+        "* point would see them all low. An OR with a start signal that rises at 20 ps",
+        "* holds the outputs that reset high at 1 from time 0.",
+        "vstart start 0 pwl(0 0 20p 0 21p {vdd})",
+        "astart [start] [d_start] ophid_adc",
+        "astartn d_start d_start_n ophid_inv",
+    ]
+    lines += [f"aor_{name} [l_{name} d_start_n] r_{name} ophid_or" for name in high]
+    lines += [
+        "aout [" + " ".join(f"l_{name}" for name in low) + " " + " ".join(f"r_{name}" for name in high)
+        + "] [" + " ".join(driven(name) for name in low + high) + "] ophid_dac",
         f".model ophid_adc adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
-        f".model ophid_dac_low dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=50e-12 t_fall=50e-12)",
-        f".model ophid_dac_high dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=50e-12 t_fall=50e-12)",
+        f".model ophid_dac dac_bridge(out_low=0 out_high={vdd} t_rise=50e-12 t_fall=50e-12)",
+        ".model ophid_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
+        ".model ophid_or d_or(rise_delay=1e-12 fall_delay=1e-12)",
         f'.model ophid_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p',
         "",
         "* logic outputs through kit buffers",
@@ -371,9 +397,9 @@ def loop_deck(corner, folder, vvp, kit, presets, n, behavioural, sync_cycles, cy
         "",
         ".control",
         "set num_threads=1",
-        f"tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e}",
         "set wr_singlescale",
         "set wr_vecnames",
+        f"tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e}",
         "wrdata loop.dat v(ref_buf) v(fb) v(clk_out) i(vsupply) v(vprop)",
         ".endc",
         ".end",

@@ -9,8 +9,9 @@ XP1 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 XN1 y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends
 
-* supplies
+* supplies, the divider on its own rail to read its power
 Vdd vdd 0 {vdd}
+Vdut vdut 0 {vdd}
 Vss vss 0 0
 
 * ring clock through a two-inverter driver
@@ -31,7 +32,7 @@ Xs1b s1b sel1 vdd vss tb_inv
 Xoea oesrc oeb vdd vss tb_inv
 Xoeb oeb oe vdd vss tb_inv
 
-Xdut clk sel0 sel1 oe dclk vdd vss postdiv
+Xdut clk sel0 sel1 oe dclk vdut vss postdiv
 
 * output buffer input stage as the load, 1.5/3.3 um
 Xload dclk dclkb vdd vss tb_inv wn=1.5 wp=3.3
@@ -71,11 +72,22 @@ echo "div_2 = $&div_2"
 echo "div_4 = $&div_4"
 echo "div_8 = $&div_8"
 
+* measure divide-by-1 power over eight cycles, and check that the chain stays still
+meas tran idut avg i(Vdut) from=$&d1a to=$&d1b
+meas tran q1pp pp v(xdut.q1b) from=$&d1a to=$&d1b
+meas tran q2pp pp v(xdut.q2b) from=$&d1a to=$&d1b
+meas tran q3pp pp v(xdut.q3b) from=$&d1a to=$&d1b
+let power_div1_uw = -idut*v(vdd)[0]*1e6
+let chain_swing_div1_v = max(max(q1pp, q2pp), q3pp)
+echo "power_div1_uw = $&power_div1_uw"
+echo "chain_swing_div1_v = $&chain_swing_div1_v"
+
 * measure the divide-by-1 duty
-meas tran h1 trig v(dclk) val=$&vh rise=3 td=4n targ v(dclk) val=$&vh fall=3 td=4n
-meas tran l1 trig v(dclk) val=$&vh fall=3 td=4n targ v(dclk) val=$&vh rise=4 td=4n
-let div1_high_ps = h1*1e12
-let div1_low_ps = l1*1e12
+meas tran h1r when v(dclk)=$&vh rise=3 td=4n
+meas tran h1f when v(dclk)=$&vh fall=1 td=$&h1r
+meas tran l1r when v(dclk)=$&vh rise=1 td=$&h1f
+let div1_high_ps = (h1f - h1r)*1e12
+let div1_low_ps = (l1r - h1f)*1e12
 echo "div1_high_ps = $&div1_high_ps"
 echo "div1_low_ps = $&div1_low_ps"
 

@@ -18,19 +18,20 @@ XMNA y a mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4
 XMNB mid b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
-* supply
+* power the bench
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* bias: 10 uA sourced by a pfet mirror, as from the bias block
+* source 10 uA through a pfet mirror, as the bias block does
 Iref nbp 0 10u
 XMPB1 nbp nbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPB2 ib nbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ring clock, 600 MHz until 210 ns, then 1.2 GHz; edges lead ref by 300 ps as in lock
+* drive the ring clock at 600 MHz until 207 ns, then at 1.2 GHz
+* The ring edges lead ref by 300 ps, as the feedback divider's delay does in lock.
 * Run each source only in its own section, so that the idle one adds no breakpoints.
-Vc600 c600 0 pulse(0 {vdd} 1.3667n 50p 50p 0.7833n 1.666667n 123)
-Vc1200 c1200 0 pulse(0 {vdd} 207.2000n 50p 50p 0.3667n 0.833333n)
+Vc600 c600 0 pulse(0 {vdd} 1.2667n 300p 300p 0.5333n 1.666667n 123)
+Vc1200 c1200 0 pulse(0 {vdd} 207.1250n 200p 200p 0.2167n 0.833333n)
 Vsel sel 0 pwl(0 0 207.000n 0 207.050n {vdd})
 Xseld sel seld vdd vss tb_drv
 XMPS selinv seld vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -40,11 +41,11 @@ Xsb c1200 seld nb vdd vss tb_nand
 Xsc na nb ck0 vdd vss tb_nand
 Xck ck0 clk vdd vss tb_drv
 
-* reference
+* drive ref at 50 MHz
 Vref refs 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
 Xref refs ref vdd vss tb_drv
 
-* PFD-like up and dn: the later input rises at the end of the pulse, both fall 100 ps later
+* shape up and dn as a PFD does: the later input rises at the end of the pulse, and both fall 100 ps later
 Vup ups 0 pwl(
 + 0.000n 0
 + 30.000n 0
@@ -186,8 +187,8 @@ Vdn dns 0 pwl(
 Xup ups up vdd vss tb_drv
 Xdn dns dn vdd vss tb_drv
 
-* control: clr for the first cycle and cal low
-* ratio 15 and N/4 = 3 at 600 MHz, ratio 31 and N/4 = 6 at 1.2 GHz, switched with the clock
+* hold clr for the first cycle and cal low
+* set ratio 15 and N/4 = 3 at 600 MHz, then ratio 31 and N/4 = 6 at 1.2 GHz
 Vclr clrs 0 pwl(0 {vdd} 28n {vdd} 28.05n 0)
 Xclr clrs clr vdd vss tb_drv
 Vcal cals 0 0
@@ -198,7 +199,7 @@ Xn2 selinv n2 vdd vss tb_drv
 Xn4 seld n4 vdd vss tb_drv
 Xr4 seld ratio4 vdd vss tb_drv
 
-* converter under test, outputs loaded with 5 fF each
+* load each output of the converter with 5 fF
 Xdut up dn clk ref n2 hi n4 hi hi hi hi ratio4 cal clr ib cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 sign ovr vdd vss t2d
 Clcnt0 cnt0 0 5f
 Clcnt1 cnt1 0 5f
@@ -217,11 +218,12 @@ Clovr ovr 0 5f
 .save v(cnt0) v(cnt1) v(cnt2) v(cnt3) v(cnt4) v(cnt5) v(cnt6) v(cnt7) v(cnt8) v(cnt9) v(sign) v(ovr) v(vdd) v(xdut.below)
 .control
 set num_threads=1
-tran 200p 390n
+tran 200p 392n
 rusage totiter traniter tranpoints time
 let vmid = 0.5 * mean(v(vdd))
 
-* cases: ref edge, group (0 up 600, 1 dn 600, 2 up 1200, 3 dn 1200, 4 fb stopped), error, sign, expected ovr (9 either)
+* list the cases: ref edge, group (0 up 600, 1 dn 600, 2 up 1200, 3 dn 1200, 4 fb stopped), error, sign and ovr
+* An expected ovr of 9 accepts either value, where the predicted trip lies within 0.7 ns of the close or a dn pulse starts at the previous close.
 compose tc values 3e-08 5e-08 7e-08 9e-08 1.1e-07 1.3e-07 1.5e-07 1.7e-07 1.9e-07 2.3e-07 2.5e-07 2.7e-07 2.9e-07 3.1e-07 3.3e-07 3.5e-07 3.7e-07
 compose grp values 1 0 0 0 1 1 1 0 4 3 2 2 2 3 3 3 2
 compose err values 19 0.5 2 5 5 0.5 2 19 0 19 0.5 2 5 5 0.5 2 19
@@ -239,109 +241,56 @@ let c05u = -1
 let c2u = -1
 let c05d = -1
 let c2d = -1
+* read each case 1 ns before and 1 ns after the next ref edge, where the logic samples it
 let i = 0
 while i < ncase
   let tr = tc[i] + 19n
+  let th = tc[i] + 21n
   let tt = tc[i]
   let c = 0
-  let b = -1
-  meas tran b find v(cnt0) at=$&tr
-  if b < 0
-    echo "measure failed: cnt0 at $&tr"
+  let ch = 0
+  let w = 1
+  foreach bit cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9
+    let b = -1
+    meas tran b find v($bit) at=$&tr
+    let bh = -1
+    meas tran bh find v($bit) at=$&th
+    if b < -0.5 or bh < -0.5
+      echo "measure failed: $bit near $&tr"
+      let monotonic = 0
+    end
+    if b > vmid
+      let c = c + w
+    end
+    if bh > vmid
+      let ch = ch + w
+    end
+    let w = 2 * w
+  end
+  if ch <> c
+    echo "count changed across the next ref edge: $&c then $&ch"
     let monotonic = 0
-  end
-  if b > vmid
-    let c = c + 1
-  end
-  let b = -1
-  meas tran b find v(cnt1) at=$&tr
-  if b < 0
-    echo "measure failed: cnt1 at $&tr"
-    let monotonic = 0
-  end
-  if b > vmid
-    let c = c + 2
-  end
-  let b = -1
-  meas tran b find v(cnt2) at=$&tr
-  if b < 0
-    echo "measure failed: cnt2 at $&tr"
-    let monotonic = 0
-  end
-  if b > vmid
-    let c = c + 4
-  end
-  let b = -1
-  meas tran b find v(cnt3) at=$&tr
-  if b < 0
-    echo "measure failed: cnt3 at $&tr"
-    let monotonic = 0
-  end
-  if b > vmid
-    let c = c + 8
-  end
-  let b = -1
-  meas tran b find v(cnt4) at=$&tr
-  if b < 0
-    echo "measure failed: cnt4 at $&tr"
-    let monotonic = 0
-  end
-  if b > vmid
-    let c = c + 16
-  end
-  let b = -1
-  meas tran b find v(cnt5) at=$&tr
-  if b < 0
-    echo "measure failed: cnt5 at $&tr"
-    let monotonic = 0
-  end
-  if b > vmid
-    let c = c + 32
-  end
-  let b = -1
-  meas tran b find v(cnt6) at=$&tr
-  if b < 0
-    echo "measure failed: cnt6 at $&tr"
-    let monotonic = 0
-  end
-  if b > vmid
-    let c = c + 64
-  end
-  let b = -1
-  meas tran b find v(cnt7) at=$&tr
-  if b < 0
-    echo "measure failed: cnt7 at $&tr"
-    let monotonic = 0
-  end
-  if b > vmid
-    let c = c + 128
-  end
-  let b = -1
-  meas tran b find v(cnt8) at=$&tr
-  if b < 0
-    echo "measure failed: cnt8 at $&tr"
-    let monotonic = 0
-  end
-  if b > vmid
-    let c = c + 256
-  end
-  let b = -1
-  meas tran b find v(cnt9) at=$&tr
-  if b < 0
-    echo "measure failed: cnt9 at $&tr"
-    let monotonic = 0
-  end
-  if b > vmid
-    let c = c + 512
   end
   let s = -1
   meas tran s find v(sign) at=$&tr
+  let sh = -1
+  meas tran sh find v(sign) at=$&th
   let ov = -1
   meas tran ov find v(ovr) at=$&tr
-  if s < 0
+  let ovh = -1
+  meas tran ovh find v(ovr) at=$&th
+  if s < -0.5 or sh < -0.5
     let sign_ok = 0
   end
-  if ov < 0
+  if ov < -0.5 or ovh < -0.5
+    let ovr_ok = 0
+  end
+  if (s > vmid) <> (sh > vmid)
+    echo "sign changed across the next ref edge"
+    let sign_ok = 0
+  end
+  if (ov > vmid) <> (ovh > vmid)
+    echo "ovr changed across the next ref edge"
     let ovr_ok = 0
   end
   let sv = 0
@@ -366,10 +315,10 @@ while i < ncase
       let ovr_ok = 0
     end
   end
-  if ovv = 0
+  if ovv = 0 and c > 0
     let td = -1
     meas tran td when v(xdut.below)=$&vmid fall=1 from=$&tt to=$&tr
-    if td > 0
+    if td > -0.5
       let donens = (td - tt) * 1e9
       if donens > done_ns_max
         let done_ns_max = donens
@@ -398,7 +347,7 @@ while i < ncase
   echo "case $&i: group $&g error $&ee ns count $&c sign $&sv ovr $&ovv"
   let i = i + 1
 end
-* monotonic: within a group, a larger error never reads less (ovr counts as above every count)
+* check that within a group a larger error never reads less, with ovr above every count
 let i = 0
 while i < ncase
   let j = 0
@@ -415,7 +364,7 @@ while i < ncase
   let i = i + 1
 end
 let lsb_ps_1200 = -1
-* error per count from the 0.5 and 2 ns cases of both signs
+* take the error per count from the 0.5 and 2 ns cases of both signs
 let span = (c2u - c05u) + (c2d - c05d)
 if span > 0
   let lsb_ps_1200 = 2 * 1500 / span

@@ -75,12 +75,12 @@ XLib_vcm ib_vcm ib_vcm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.
 
 XI bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 bit10 ib_dac tail_in vdd 0 idac
 
-* vcm through 1 kOhm, vprop through the 5 kOhm pump resistor with its 1 pF
+* vcm through 1 kOhm, vprop through the 10 kOhm pump resistor with its 0.5 pF
 Vcm vcm_src 0 dc 0.9 ac 1
 XRcm vcm_src vcm 0 sky130_fd_pr__res_high_po w=1 l=3
 XCcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XRp vcm vprop 0 sky130_fd_pr__res_high_po w=1 l=15
-XCp vprop vcm sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XRp vcm vprop 0 sky130_fd_pr__res_high_po w=1 l=28.4
+XCp vprop vcm sky130_fd_pr__cap_mim_m3_1 w=20 l=12.5
 XG vprop vcm ib_gm tail_in vdd 0 gm
 
 * tail load, pMOS diode like the ring's tail input

@@ -36,7 +36,7 @@ bias      ``en ib_cp ib_gm ib_dac ib_t2d ib_vcm vdd vss``                       
 pfd       ``ref fb clr up upb dn dnb vdd vss``                                        Tri-state PFD, reset pulse ≤ 150 ps,
                                                                                       ``clr`` holds both outputs low
 cp        ``up upb dn dnb icp0..icp5 ib_cp ib_vcm vprop vcm vdd vss``                 Current-steering pump, 2.5 µA a code,
-                                                                                      R = 5 kΩ in parallel with Cr = 1 pF
+                                                                                      R = 10 kΩ in parallel with Cr = 0.5 pF
                                                                                       from ``vprop`` to ``vcm``
 gm        ``vprop vcm ib_gm iprop vdd vss``                                           Sinks 75 µA + Gm·(vprop − vcm) from the
                                                                                       ring's tail node, Gm ≈ 200 µS, ±0.3 V
@@ -55,16 +55,23 @@ Converter timing
 ----------------
 
 The T2D closes its own window, so the logic never has to guess when a result
-is ready. The window opens at the rising edge of ``ref`` and closes
-⌊N/4⌋ ring cycles after the falling edge of ``ref`` (about 0.75 Tref), which
-needs ``n2..n4`` only. At the close the converter latches ``cnt``, ``sign`` and
-``ovr``, then clears its capacitor and counter at once. The latched result holds
-until the next close, so the logic samples it at the next rising edge of
-``ref`` with a quarter of a reference period of margin on either side.
-``ovr`` is set when the comparator has not tripped, or the charge phase is
-still on, at the close. ``sign`` is 1 when ``up`` rose first. With ``cal``
-high the counter counts every ring cycle and the window does not clear it,
-and ``clr`` high clears and holds the whole converter.
+is ready. The window closes ⌊N/4⌋ ring cycles after the falling edge of
+``ref`` (about 0.75 Tref), which needs ``n2..n4`` only. At the close the
+converter latches ``sign`` and ``ovr`` and clears its capacitor at once. The
+counter keeps its count until it is cleared 2 to 2.5 ns after the next rising
+edge of ``ref``, and the next discharge is held off until then, which loses no
+count because a PFD pulse never ends before that edge. The logic samples
+``cnt``, ``sign`` and ``ovr`` at the next rising edge of ``ref``, with at least
+1 ns of margin on either side.
 
-The discharge current is I1·m/64 with m the ``ratio`` code (1 to 31), so the
-count is (64/m)·terr·fvco.
+``ovr`` is set when the comparator has not tripped, or the charge phase is
+still on, at the close. ``sign`` is 1 when ``up`` rose first. The discharge
+current is I1·m/64 with m the ``ratio`` code (1 to 31), so the count is
+(64/m)·terr·fvco.
+
+To take a calibration count, the logic raises ``cal`` together with ``clr``,
+releases ``clr`` at a rising edge of ``ref`` and drops ``cal`` at a later
+rising edge. The counter counts every ring cycle in between, stops when
+``cal`` falls, and holds the count until 2 ns after the first rising edge of
+``ref`` that follows a close with ``cal`` low, which is where the logic reads
+it. ``clr`` high clears the capacitor, the counter and the sign flag.

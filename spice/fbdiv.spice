@@ -65,21 +65,23 @@ Xmod mb modout vdd vss fbdiv_inv
 .subckt fbdiv clk n0 n1 n2 n3 n4 sync fb vdd vss
 
 * invert controls
-Xsync sync syncb vdd vss fbdiv_inv
 Xp0 n0 pb0 vdd vss fbdiv_inv
 Xp1 n1 pb1 vdd vss fbdiv_inv
 Xp2 n2 pb2 vdd vss fbdiv_inv
 Xp3 n3 pb3 vdd vss fbdiv_inv
-Xn4 n4 n4b vdd vss fbdiv_inv
 
-* retime sync on clk for the first cell and fb
-* sync comes from the reference domain, and the first cell must leave reset on one clk edge
+* retime sync on clk
+* sync comes from the reference domain, and the first cell must leave reset on one clk edge.
+* The later cells take the retimed copy too, so sync itself loads one gate pair.
 * minimum devices: sync is quasi-static
 XSRP1 xs1 sync vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSRP2 xs clk xs1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSRN1 xs sync vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSR clk xs syncrb vdd vss fbdiv_back
 Xsyncr syncrb syncr vdd vss fbdiv_inv
+* 15 um each to the later cells
+Cwsyncr syncr vss 1.5f
+Cwsyncrb syncrb vss 1.5f
 
 * first 2/3 cell, A flop: a0 <= not a0 and not (m0 and n0) and not syncr
 * 0.84 um devices for 1.4 GHz at ss_hot, 1.26 um in the three-high nfet stack
@@ -114,8 +116,8 @@ XM0N3 xm syncr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 XM0 clk xm mb0 vdd vss fbdiv_backfast
 
 * second and third cells
-Xc1 fo0 mod2 pb1 sync syncb fo1 mod1 vdd vss fbdiv_cell
-Xc2 fo1 mod2in pb2 sync syncb fo2 mod2 vdd vss fbdiv_cell
+Xc1 fo0 mod2 pb1 syncr syncrb fo1 mod1 vdd vss fbdiv_cell
+Xc2 fo1 mod2in pb2 syncr syncrb fo2 mod2 vdd vss fbdiv_cell
 * 10 um of routing back to the first cell
 Cwmod1 mod1 vss 1f
 Cwfo1 fo1 vss 0.5f
@@ -123,20 +125,23 @@ Cwfo2 fo2 vss 0.5f
 Cwmod2 mod2 vss 0.5f
 
 * fourth cell, its modulus input tied high
-Xa3 fo2 ab3 mb3 pb3 syncb ab3 vdd vss fbdiv_aflop
+* 0.42 um devices, as the slow cells
+Xa3 fo2 ab3 mb3 pb3 syncrb ab3 vdd vss fbdiv_aflop
 Xfo3 ab3 fo3 vdd vss fbdiv_inv
-Xm3 fo2 fo3 vdd sync mb3 vdd vss fbdiv_mflop
-Xmod3 mb3 mod3 vdd vss fbdiv_inv
-Cwmod3 mod3 vss 0.5f
+XM3P1 xm31 fo3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM3P2 xm3 fo2 xm31 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM3N1 xm3 fo3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xm3 fo2 xm3 mb3 vdd vss fbdiv_back
+XM3NR mb3 syncr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Cwmb3 mb3 vss 0.5f
 
-* third cell modulus, mod3 or n4 low
+* third cell modulus, m3 or n4 low
 * n4 low (N below 16) ends the chain at the third cell
-* minimum devices: 175 MHz or less
-XE1P1 e1 mod3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XE1P2 mod2inb n4b e1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XE1N1 mod2inb mod3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XE1N2 mod2inb n4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xe1 mod2inb mod2in vdd vss fbdiv_inv
+* minimum n, p at 2x: 175 MHz or less
+XE1P1 mod2in mb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XE1P2 mod2in n4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XE1N1 mod2in mb3 e1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XE1N2 e1 n4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * retime fb on the ring clock
 XRP1 xr1 mod1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

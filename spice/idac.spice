@@ -55,8 +55,8 @@ XMs c g s vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 2 MOhm unit degeneration, 0.2 V drop
 XRs s vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=294 m={units}
 * Junction clamp to the n-well, reverse biased in operation. The xhigh_po
-* voltage coefficient turns negative past about 2 kV, which gave the DC solver
-* a second solution with s near 1e9 V; the clamp removes it.
+* resistance turns negative past about 2 kV, which gave the DC solver a second
+* solution with s near 1e9 V. The clamp removes that solution.
 XMk s s s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * steers the unit into the tail
 XMon out on c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={units}
@@ -88,6 +88,27 @@ XRef vdd vss gr gr vdd vss idac_cell units=966
 XRf gr g vss sky130_fd_pr__res_xhigh_po w=0.35 l=294
 * 10 pF filter capacitor
 XCf g vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* start-up bypass of the filter resistor
+* RC settling from 0 V takes over 100 us with the unit gate capacitance, far
+* beyond the 2 us the sequencer allows. A timer closes a switch across XRf for
+* about 1.4 us after ib_dac appears, then opens it for good.
+* bias-present detector, weak pull-up keeps its static current near 1 uA
+XMdp bb ib_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* bias-present detector pull-down
+XMdn bb ib_dac vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* timer charge current, a quarter of a 5 uA unit
+XMtc tm pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* discharges the timer while the bias is off
+XMtr tm bb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* timer capacitor, 2 pF
+XCt tm vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XIt1 tm sn vdd vss idac_inverter
+XIt2 sn sp vdd vss idac_inverter
+* bypass switch, about 1 kOhm when closed
+XMbn gr sn g vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* bypass switch, pMOS half
+XMbp gr sp g vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * buffer the binary bits
 XIb0 dac0 nb0 vdd vss idac_inverter
@@ -153,4 +174,5 @@ Cwg g vss 30f
 * output line across the array, 300 um
 Cwo idac vss 30f
 Cwpd pd vss 10f
+Cwtm tm vss 5f
 .ends idac

@@ -1,6 +1,6 @@
 * OPHID output divider
 
-* TSPC flop, qb = not d at the rising clk edge
+* TSPC back half, qb = x at the rising clk edge
 * minimum devices: every flop here runs at 1.2 GHz or less into a few gates
 .subckt postdiv_flop clk x qb vdd vss
 XP1 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -11,13 +11,15 @@ XN3 qb clk n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 XN4 n2 y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends
 
-* TSPC toggle flop, its first stage fed from its own output
+* TSPC toggle flop with qb held low while hold is high
 * minimum devices, as the flop above
-.subckt postdiv_toggle clk qb vdd vss
+* Hold only with clk low. Both dynamic nodes are then driven, so the stage stays static however long it is held.
+.subckt postdiv_toggle clk hold qb vdd vss
 XP1 x1 qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XP2 x clk x1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XN1 x qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xback clk x qb vdd vss postdiv_flop
+XNH qb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends
 
 * inverter, p twice n: drives a few gates
@@ -34,63 +36,76 @@ XP1 a onb y vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 
 
 .subckt postdiv clk sel0 sel1 oe dclk vdd vss
 
-* divide by 2, 4 and 8 as a ripple chain
-* q2b and q3b are stage outputs, valid while their own clocks are high and held for at most two clk cycles
-Xt1 clk q1b vdd vss postdiv_toggle
-Xq1 q1b q1 vdd vss postdiv_inv
-Xt2 q1 q2b vdd vss postdiv_toggle
-Xt3 q2b q3b vdd vss postdiv_toggle
-Cwq1 q1 vss 0.5f
+* first toggle stage, held while div is low
+* The ring clock keeps running, so the hold blocks the rise of x instead of forcing q1b.
+* 0.84 um in the three-high pfet stack for 1.2 GHz at ss_hot
+XT1P1 xt1 q1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT1P2 xt2 divb xt1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT1P3 xt clk xt2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT1N1 xt q1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XT1N2 xt divb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xt1 clk xt q1b vdd vss postdiv_flop
 
-* select the divided clock, 0 for divide by 1
+* divide by 4 and 8
+* Each stage is clocked by the rising edge of the one before, and the held state leaves every stage clock low.
+Xt2 q1b divb q2b vdd vss postdiv_toggle
+Xt3 q2b divb q3b vdd vss postdiv_toggle
+Cwq1b q1b vss 0.5f
+Cwq2b q2b vss 0.5f
+
+* select the divided clock, q1b for 00 and 01
 Xs0 sel0 sel0b vdd vss postdiv_inv
 Xs1 sel1 sel1b vdd vss postdiv_inv
-Xlow0 vss low sel0b sel0 vdd vss postdiv_tg
-Xlow1 q1 low sel0 sel0b vdd vss postdiv_tg
-Xhigh0 q2b high sel0b sel0 vdd vss postdiv_tg
-Xhigh1 q3b high sel0 sel0b vdd vss postdiv_tg
-Xmux0 low pick sel1b sel1 vdd vss postdiv_tg
-Xmux1 high pick sel1 sel1b vdd vss postdiv_tg
+Xm0 q2b slow sel0b sel0 vdd vss postdiv_tg
+Xm1 q3b slow sel0 sel0b vdd vss postdiv_tg
+Xm2 q1b pick sel1b sel1 vdd vss postdiv_tg
+Xm3 slow pick sel1 sel1b vdd vss postdiv_tg
 
 * retime the selected clock on clk
-* Every edge of r then sits on a clk edge, so any select change gives whole clk cycles.
+* Every edge of rb then sits on a clk edge, so any select change gives whole clk cycles.
 XRP1 xr1 pick vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRP2 xr clk xr1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRN1 xr pick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xr clk xr rb vdd vss postdiv_flop
-Xrinv rb r vdd vss postdiv_inv
 
-* gate clock, rises at a falling clk edge while r is low
+* gate clock, rises at a falling clk edge while dclk is low
 * minimum: loads only the two gate flops
-XGP1 g1n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XGP2 gck r g1n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XGP1 g1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XGP2 gck dclk g1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XGN1 gck clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGN2 gck r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGN2 gck dclk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* gate for divide by 1: pass <= oe and sel 00
-* minimum devices: d changes only with the register bits
+* divide-by-1 gate, pass <= oe and sel 00 and not div
+* Each gate flop waits for the other to clear, so the two paths are never enabled together, even when sel lands in a setup window.
+* minimum devices: d changes only with the register bits and once per gate clock
 XAP1 xa1 oe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XAP2 xa1 sel0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XAP3 xa1 sel1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XAP4 xa gck xa1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XAP4 xa1 divb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XAP5 xa gck xa1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XAN1 xa oe na1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XAN2 na1 sel0b na2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XAN3 na2 sel1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XAN3 na2 sel1b na3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XAN4 na3 divb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xga gck xa passb vdd vss postdiv_flop
 
-* gate for the retimed clock: divb <= oe and a nonzero select
+* chain run, div <= oe and a nonzero select and not pass
 * minimum devices, as above
 XBP1 xb1 oe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XBP2 xb2 sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XBP3 xb1 sel1 xb2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XBP4 xb gck xb1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBP2 xb1 passb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBP3 xb2 sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBP4 xb1 sel1 xb2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBP5 xb gck xb1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XBN1 xb oe nb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XBN2 nb1 sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XBN3 nb1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBN2 nb1 passb nb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBN3 nb2 sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBN4 nb2 sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xgb gck xb divb vdd vss postdiv_flop
+* 15 um to the chain holds
+Cwdivb divb vss 1.5f
 
-* output gate, dclk = clk and pass, or r and div
-* The gate inputs change only while the path they gate is low, so no runt pulse can reach dclk.
+* output gate, dclk = clk and pass, or r
+* No div term is needed because the held chain leaves r low within two clk cycles of div falling.
 * 2x: drives the clk pair of the output gate
 XCP clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XCN clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -98,12 +113,11 @@ XCN clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 XOP1 o1 clkb vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 XOP2 dclk passb o1 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 * 2x: drives the first buffer stage
-XOP3 o2 rb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XOP4 dclk divb o2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XON1 dclk clkb o3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XON2 dclk passb o3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XON3 o3 rb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XON4 o3 divb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XOP3 dclk rb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XON1 dclk clkb o2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XON2 dclk passb o2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* 4x: rb is high through divide by 1 and sits in series with the clkb device
+XON3 o2 rb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * clock input and output routing, 10 um each
 Cwclk clk vss 1f

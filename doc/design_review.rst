@@ -1,0 +1,172 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in
+it and saw only the specification and the plan. Each finding below comes with
+the case that fails, how serious it is, the fix that the design now carries,
+and the test or run that covers it. Where that run belongs to a part that is
+not built yet, the row names the part, and the item stands in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A full-scale T2D count does not fit in one reference cycle at 600 MHz,
+       a count cut off by the window folds back, and a stopped fb edge reads
+       as count 0, so the loop is declared locked.
+     - serious
+     - Phase-mode full scale is 7 counts. The T2D closes its own window about
+       0.75 Tref after the reference edge and raises ``ovr`` when the
+       comparator has not tripped or the charge phase is still on. The logic
+       reads ``ovr`` as full scale with the arbiter's sign.
+     - ``t2d`` testbench at 600 MHz and 1.2 GHz, errors of 0.5 to 19 ns of
+       both signs and fb stopped (monotonic count, done time, ``ovr``). The
+       logic bench cases (fb stopped after lock, forced cycle slip) come with
+       the logic bench.
+   * - R2
+     - The integral gain was written with m/64 where the count scales with
+       64/m, so the trim moved m the wrong way and ζ spread from 0.6 to 0.85.
+     - serious
+     - β = Ki·(64/m)·Kdac·Tref, and the trim writes m ∝ Kdac and
+       icp ∝ N/Kdac.
+     - ``tests/test_loop_gains.py`` checks the lock run's gain arithmetic with
+       two unequal Kdac values in both orders. The model bench's ζ rows come
+       with the model.
+   * - R3
+     - In lock the error is far below one T2D step, so count 0 moved the word
+       a whole DAC step every cycle and the relay limit-cycled with 5 to
+       10 dB of peaking.
+     - serious
+     - A count of 0 moves the word by 1/32 of a DAC step through the ΣΔ
+       fraction, and a count reaches the word one cycle after its PFD edge.
+       Bandwidth and peaking are measured by cross-spectrum with in-lock noise.
+     - ``tests/test_filter.py`` (count-0 step, count steps, saturation and
+       ``ovr`` in both signs, latency, ΣΔ mean). The 2000-cycle wander run and
+       the cross-spectrum rows come with the model.
+   * - R4
+     - A binary bank spaces bands unevenly, so a one-sided search can leave
+       the preset past the clamp, and loss of lock recalibrates into the same
+       band for ever.
+     - serious
+     - The neighbouring band is counted too and the preset nearer mid-window
+       is kept. A preset outside the guard window steps band, none fitting is
+       ``cal_fail``, and three failed calibrations stop in ``cal_fail``.
+     - The lock run's own band choice compares both bands around the target.
+       The ring-speed sweep with the model comes with the logic bench, and the
+       range rows with the range bench.
+   * - R5
+     - The spur budget left out the mismatch offset and the reset overlap, and
+       a 3σ part reached −31 dBc.
+     - serious
+     - R·Cr = 5 ns, systematic error ≤ 20 ps, mismatch 3σ ≤ 25 ps, reset
+       overlap ≤ 150 ps and pump mismatch ≤ 5%.
+     - ``pfd`` and ``cp`` testbenches (reset overlap, pump mismatch). The
+       skewed lock run comes with the ``spe`` bench, which gives its skew.
+   * - R6
+     - A starved ring follows the beta multiplier's 0.8 %/K, so a lock made
+       at 27 °C pins the word after a few kelvin.
+     - serious
+     - The tail and the pump take a temperature-compensated bias. At a fixed
+       band and tail current the ring moves at most 12% from −40 to 125 °C.
+     - ``bias`` testbench (``ib_drift_pct``) and ``vco`` testbench
+       (``drift_pct``). The temperature ramp and the warm wake come with the
+       model.
+   * - R7
+     - A 10 µA mirror as the whole tail alone integrates to 15 ps of jitter.
+     - serious
+     - Tail-noise line s²·Si/I² ≤ −150 dB/Hz from 0.1 to 10 MHz, a DAC
+       reference of 100 µA with degenerated mirrors and a MIM-filtered gate,
+       and a lightly starved ring.
+     - ``tail_noise`` testbench. It is not met yet, see ``signoff/pending``.
+   * - R8
+     - A 1.6 GHz schematic top becomes 0.72 to 1.28 GHz after extraction.
+     - serious
+     - Ring targets are set for the extracted ring at the extreme corners. The
+       schematic aims at 1.5 GHz at the top and 0.5 GHz at the bottom.
+     - ``vco`` testbench (``f_top_mhz`` at ss_hot, ``f_bottom_mhz`` at
+       ff_cold). The range bench on the drawn ring comes with the layout.
+   * - R9
+     - α = 0.22 with one cycle of integral latency centres the bandwidth at
+       2.3 MHz, and +25% reaches the 3 MHz row.
+     - minor
+     - α = 0.20 with ±20% tolerance.
+     - The lock run presets α = 0.20 from the measured ring gain. The
+       bandwidth rows come with the model.
+   * - R10
+     - The sign-off needed 40 to 55 minutes on 8 cores.
+     - minor
+     - One transient per ``spe`` sample, faults aimed at short rows, and wall
+       and CPU time printed for every bench.
+     - The CI log.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The pump took a plain copy of the beta multiplier while the DAC took a
+       compensated one, so a part trimmed cold and heated to 125 °C saw Icp
+       grow 3.8 times and its bandwidth leave the 3 MHz row.
+     - serious
+     - Every bias output, the pump's included, is the same compensated sum of
+       a rising and a falling current.
+     - ``bias`` testbench (``ib_cp_ua`` and ``ib_drift_pct``). The model run
+       that trims at one temperature extreme and measures at the other comes
+       with the model.
+   * - S2
+     - Loss of lock, ``ctrl.recal`` or a change of ``conf.n`` starts a band
+       search while the core clock stays live, so the cores run 38% fast for
+       16 reference cycles.
+     - serious
+     - The glitch-free output gate closes before any calibration or change of
+       ``conf.n`` and on wake, and opens only after lock is declared.
+     - Not built yet. The rule is part of the sequencer's description, and the
+       logic bench will observe the output during calibration.
+   * - S3
+     - A part that cools 55 K in standby wakes 4% off frequency, the T2D
+       saturates at 600 MHz, and after 8 ``ovr`` cycles the logic calibrates
+       in full, missing the 2 µs relock.
+     - serious
+     - On wake the logic counts the ring for 16 reference cycles at the held
+       codes and corrects the word with the stored Kdac before the loop
+       closes.
+     - Not built yet. A model run that wakes after a large temperature change
+       comes with the model.
+   * - S4
+     - The window closed at 0.75 Tref with no logic edge there. With fb
+       leading, the new conversion had already started when the logic read
+       the old count, so a clear either erased the new result or lost the old
+       one.
+     - serious
+     - The T2D closes its own window from ``ref`` and the ring clock, latches
+       ``cnt``, ``sign`` and ``ovr`` when it closes, holds them past the next
+       reference edge and clears itself at once.
+     - ``t2d`` testbench and the lock run, whose logic samples the latched
+       result at the next reference edge.
+   * - S5
+     - Half a band step plus 12% of temperature drift exceeds the clamped
+       DAC range of ±18.7%, and supply drift had no allowance.
+     - serious
+     - The budget is held against the clamped ±18.7%. The schematic ring has
+       bands 3.8 to 7.5% apart at tt (half a step at most 3.75%) and drifts
+       3.1 to 5.7% over temperature at a fixed tail current.
+     - Still open: the supply drift at a fixed code is not measured yet. The
+       range bench will check fixed-code drift over temperature and supply.

@@ -1,6 +1,6 @@
 # Bias, tail DAC and transconductor notes
 
-The bias block is a beta multiplier (K = 4, `res_high_po` degeneration) whose PTAT current is summed at each output with a CTAT current, Vgs of a wide lvt nMOS forced across a second `res_high_po` resistor. Every `ib_*` output is one PTAT and one CTAT pMOS in parallel, so all five outputs carry the same compensated current. The DAC runs its reference at 100 µA with degenerated mirrors and an RC-filtered unit gate line (2 MΩ, 10 pF). The transconductor is a pair of flipped followers with the 5 kΩ `res_high_po` degeneration between their sources, so Gm tracks the pump resistor.
+The bias block is a beta multiplier (K = 4, `res_high_po` degeneration) whose PTAT current is summed at each output with a CTAT current, Vgs of a wide lvt nMOS forced across a second `res_high_po` resistor. Every `ib_*` output is one PTAT and one CTAT pMOS in parallel, so all five outputs carry the same compensated current. The DAC runs its reference at 100 µA with degenerated mirrors and an RC-filtered unit gate line (2 MΩ, 10 pF). A timed switch shorts the filter resistor for about 1.4 µs after the bias current appears, so the DAC current settles before the ring is counted. The transconductor is a pair of flipped followers with the 5 kΩ `res_high_po` degeneration between their sources, so Gm tracks the pump resistor. Its vcm-side feedback sink and the output copy are long devices (W = 20 µm, L = 8 µm, four fingers) because their flicker noise reaches the tail in full.
 
 ## Results
 
@@ -11,23 +11,22 @@ Schematic simulations with estimated wire loads, benches `bias`, `gm`, `tail_noi
 | ib_dac (µA) | 9.95 | 8.67 | 11.63 |
 | ib_dac drift, −40 to 125 °C (%) | 1.4 | 2.1 | 0.3 |
 | start-up after supply ramp or enable (µs) | 0.05 | 0.06 | 0.04 |
-| gm Gm (µS) | 193 | 158 | 234 |
-| gm I0 (µA) | 73.9 | 71.8 | 76.6 |
-| gm linearity over ±0.3 V (%) | 1.4 | 1.4 | 3.2 |
-| idac current at code 1024 (µA) | 99.8 | 96.8 | 101.7 |
-| idac LSB (nA) | 97.4 | 94.5 | 99.3 |
-| idac largest DNL (LSB) | 0.006 | 0.005 | 288 |
-| idac monotonic | yes | yes | no |
-| tail s²·Si/I², worst 0.1 to 10 MHz (dB/Hz) | −140.0 | −140.7 | −139.2 |
+| gm Gm (µS) | 179 | 137 | 222 |
+| gm I0 (µA) | 71.9 | 66.7 | 74.7 |
+| gm linearity over ±0.3 V (%) | 5.2 | 9.8 | 2.4 |
+| idac current at code 1024 (µA) | 99.8 | 96.9 | 101.7 |
+| idac LSB (nA) | 97.4 | 94.6 | 99.3 |
+| idac largest DNL (LSB) | 0.006 | 0.006 | 0.007 |
+| idac monotonic | yes | yes | yes |
+| tail s²·Si/I², worst 0.1 to 10 MHz (dB/Hz) | −150.6 | −149.4 | −150.9 |
 
 Gm follows the poly sheet resistance at the corners, which is intended because the product Gm·R with the pump resistor is what sets the loop gain.
 
 ## Open items
 
-The DAC is not monotonic at ff_cold, where one code step is 288 LSB in error while the end points are correct. The failing code has not been located yet. The full 2048-code sweep takes about two minutes a corner.
+The transconductor's Gm at ss_hot fell from 158 to 137 µS with the long vcm-side sink, below the 160 µS edge of its ±20% window, and its linearity there is 9.8% against 10%. The tail noise at ss_hot is −149.4 dB/Hz at 10 MHz, 0.6 dB over the line, where the spectrum is flat. That point has not been broken down by device yet. Both need another pass on the transconductor.
 
-
-The tail noise misses the −150 dB/Hz line by about 10 dB. The worst point is at 0.1 MHz, where flicker noise dominates, and the line is met within 0.5 dB only near 10 MHz. The contributors have not been broken down yet. The likely candidates are the transconductor's 70 µA pMOS sources and output copy, which reach the tail unfiltered, and the DAC's unit devices. The bias outputs are not cascoded.
+The transconductor's own gate filter (2 MΩ with 5 pF and about 2 pF of source gates) has a time constant near 14 µs and no bypass, so its 75 µA standing current is not settled 2 µs after enable either.
 
 ## Failures met
 
@@ -46,3 +45,25 @@ The first flipped followers had their input bodies at vss, so each source follow
 ### Bench subcircuits and multipliers
 
 A subcircuit defined inside the DAC testbench failed with "too few parameters", and an `m=` multiplier on a user subcircuit broke the kit device parameters. The drivers are written out as transistors, and the DAC cell takes its multiple as a `units` parameter passed to each device's `m`.
+
+### DAC code 544 at ff_cold
+
+The sweep read 25.4 µA at code 544 instead of 54.0 µA (a step of −287 LSB from code 543). The decoder levels and switch drain voltages were correct. The unit source nodes of the first segment and of bit 5 had converged to about 1.1·10⁹ V, a second DC solution of the kit's `res_xhigh_po` model, whose voltage coefficient drives the resistance to zero near 2 kV across the device and negative beyond it. Every unit cell now has a p+ to n-well junction (a pMOS with all three terminals on the source node, well at vdd) that is reverse biased in operation and clamps that node for the solver. The sweep is monotonic at ff_cold, and the number of operating points that needed gmin stepping fell from 1220 to a handful.
+
+### Tail noise attempts
+
+The relative noise of the 170 µA tail was broken down by device with `.noise` and per-device contributions at 0.1 MHz (typical corner). In the first cut the transconductor's output copy `XMo` gave 44% and its vcm-side feedback sink `XMfb2` 40%, because the follower loop turns the sink's noise into a gate voltage that the copy repeats. Its bias receiver gave 9% and the bias core 3%, and the DAC less than 1%.
+
+| Attempt | Change | Worst s²·Si/I², tt (dB/Hz) |
+|---|---|---|
+| 0 | First cut | −140.0 |
+| 1 | 1 kΩ degeneration and L = 4 µm on both feedback sinks and the copy, long degenerated receiver | not measured, Gm 145 µS, I0 63 µA, linearity 32% |
+| 2 | No degeneration, `XMfb2` and `XMo` at L = 4 µm, `XMfb1` back to L = 1 µm, receiver kept, sources at 15 units | −147.8 (0.1 MHz point) |
+| 3 | `XMfb2` and `XMo` at W = 20 µm, L = 8 µm | −149.5 (0.1 MHz point) |
+| 4 | Gate filter resistor from 1 to 2 MΩ | −150.6 |
+
+Attempt 1 failed because degeneration of the feedback sinks lowers the follower loop gain, and `XMfb1` entered triode at the low end of the input range. Its noise never leaves the loop, so it is kept short. After attempt 4 the remaining contributors at 0.1 MHz are the copy and sink (about 45% together), the bias core through the transconductor's gate filter and the transconductor's pMOS source. The figures of attempts 2 and 3 are the 0.1 MHz point of the scratch breakdown, and that of attempt 4 is the `tail_noise` bench.
+
+### DAC start-up bypass
+
+With the unit gate capacitance (about 40 pF on the gate line and 18 pF on the reference diode) the filter's time constant is near 100 µs, not 20 µs, and the DAC carried no current 2 µs after enable. A pair of diodes across the filter resistor was rejected because it stops conducting with about 0.25 V still across the resistor, which then decays at the same 100 µs. The DAC now detects `ib_dac` with a weak inverter, charges a 2 pF timer from a quarter of a 5 µA pMOS unit, and closes a transmission gate (nMOS 16 µm, pMOS 32 µm) across the resistor until the timer trips. The switch is open in steady state, so it adds no noise. In a scratch transient at tt with the bias block and the DAC at mid-code, the switch opened 1.41 µs after `en` rose, and 2 µs after `en` the DAC current was 98.32 µA against 98.37 µA at the DC operating point, 0.054% low. With the 4 µm and 8 µm switch of the first try it was 0.175% low, because the gate line had not caught up with the reference diode when the switch opened.

@@ -45,6 +45,12 @@ These are schematic simulations of the `pfd` and `cp` testbenches.
 | `mismatch_pct` | 1.85 | 3.50 | 2.09 |
 | `vcm_v` | 0.900 | 0.855 | 0.945 |
 | `vcm_shift_mv` | 0.16 | 0.64 | 0.09 |
-| `vprop_peak_mv` | 85.3 | 77.6 | 93.4 |
+| `vprop_peak_mv` (R = 5 kΩ, Cr = 1 pF) | 85.3 | 77.6 | 93.4 |
+
+With the loop filter at 10 kΩ and 0.5 pF, the `cp` testbench at tt gives 161 mV of `vprop` peak for the 1 ns pulse at code 40, with the currents and mismatch unchanged. The other corners were not rerun after that change.
 
 The worst mismatch is always at code 63 with `vprop` 0.3 V above `vcm`, where the pfet sources have the least headroom. Note that `vcm` is half of `vdd` rather than a fixed voltage, which keeps that headroom equal for up and dn at every supply. The vcm buffer's stability was judged from the transient only (under 3.5 mV of peak-to-peak disturbance on `vcm` around the 1 ns pulse), not from a loop-gain or phase-margin analysis.
+
+## Pump code range too small at the slow corner
+
+With R = 5 kΩ the lock run's gain trim at tt asked for pump code 57 of 63 to reach α = 0.2 (transconductor at 179 µS), and the slow corner, whose ring and transconductor gains are both lower, would have needed more than 63. The filter resistor was doubled to 10 kΩ and Cr halved to 0.5 pF, which keeps R·Cr at 5 ns and Gm·R a ratio of the same poly, and brings the typical code near 30.

@@ -1,0 +1,72 @@
+# OPHID
+
+OPHID is the core-clock PLL of a many-core accelerator on SKY130. It multiplies
+a 50 MHz reference by N = 12 to 24 in a three-stage current-starved ring
+(600 MHz to 1.2 GHz), and a ripple divider of 1, 2, 4 or 8 gives core clocks
+from 75 MHz to 1.2 GHz at 1.8 V ±5% and −40 to 125 °C.
+
+The loop is a hybrid. Its proportional path is analog: a tri-state PFD drives a
+current-steering charge pump into a poly resistor with a small ripple
+capacitor, and a transconductor turns that voltage into a current pulse in the
+ring's tail. Its integral path is digital: a charge-pump time-to-digital
+converter (T2D) measures each phase error in ring cycles, and logic clocked by
+the reference integrates the count into the word of an 11-bit tail-current DAC.
+The loop has no large capacitor and keeps its state in registers.
+
+```
+ ref ──┬──────────────┐
+       │            ┌─▼──┐ up/dn ┌────┐ vprop ┌────┐ iprop
+       │     fb ───►│pfd ├──┬───►│ cp ├──────►│ gm ├──────┐
+       │            └────┘  │    └────┘       └────┘      ▼ tail ┌─────┐ clk  ┌─────────┐ ┌────────┐
+       │                    │    ┌─────┐ cnt,sign ┌─────┐ ┌────┐ │ vco ├──┬──►│ postdiv ├►│ outbuf ├► clk_out
+       │                    └───►│ t2d ├─────────►│logic├►│idac├►│     │  │   └─────────┘ └────────┘   50 fF
+       │                clk ────►│     │          │     │ └────┘ └──▲──┘  │
+       └────────────────────────►└─────┘  ratio   │     ├─ band ─────┘     │
+                                                  │     ├─ icp, n, sync ...│
+              fb ◄──────────── fbdiv ◄────────────┴─────┘◄─────────────────┘ clk
+```
+
+## Results
+
+Every figure names the run that made it. "Schematic" means transistor-level
+SPICE with estimated wire loads; no block has been drawn or extracted yet, and
+the loop model does not exist yet.
+
+RESULTS_TABLE
+
+The rows that are not met, and every part of the specification that is not
+built yet, are listed in `signoff/pending`, which CI prints.
+
+## Getting started
+
+You need the tools that this machine carries: ngspice 45 with its d_cosim code
+model, Icarus Verilog, Verilator, Yosys, the SKY130 PDK under `$PDK_ROOT`, and
+`signoff`, the project's sign-off tool. Only a `SIGNOFF PASS` line at the end of
+`signoff run` means signed off. `SIGNOFF OPEN` means every failure is on the
+pending list.
+
+Run the main job, the typical-corner lock of the whole transistor PLL with its
+logic in `d_cosim` (about 20 minutes):
+
+    make setup lock
+
+Run the tests:
+
+    make setup test
+
+`make all` builds the logic (lint, synthesis to the standard cells and the
+compiled cosimulation), and `make signoff` runs the whole sign-off at every
+corner.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one hand-written subcircuit per block, and `ophid.spice`, the whole PLL |
+| `rtl/` | the loop logic in SystemVerilog |
+| `benches/` | ngspice testbenches of each block, the lock run (`loop.py`) and its measurements |
+| `benches/cosim/` | the logic's wrapper for ngspice's `d_cosim` |
+| `benches/behavioural/` | behavioural ring and dividers for the fallback settling run |
+| `tests/` | pytest tests of the measurements, the filter and the gain arithmetic |
+| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `doc/` | block ports, the design review table, and a note per block with its design failures |
