@@ -14,16 +14,16 @@ XRr2 rr2 vss vss sky130_fd_pr__res_high_po w=1 l=60
 XMpd pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * filter the pMOS gate line
-* 2 MOhm with 5 pF puts the corner near 15 kHz, an octave below the 0.1 MHz noise point
-XRf pd pf vss sky130_fd_pr__res_xhigh_po w=0.35 l=350
+* 1 MOhm with 5 pF puts the corner near 30 kHz
+XRf pd pf vss sky130_fd_pr__res_xhigh_po w=0.35 l=175
 * 5 pF filter capacitor
 XCf pf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * flipped followers, one per input
-* 15 units of 5 uA, trimmed so that the long output copy gives I0 = 75 uA
-XMx1 x1 pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 15 units of 5 uA, trimmed so that the long output copy gives I0 = 75 uA
-XMx2 x2 pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 14 units of 5 uA: 70 uA, the output copy adds 5% from its higher drain voltage
+XMx1 x1 pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 14 units of 5 uA: 70 uA, the output copy adds 5% from its higher drain voltage
+XMx2 x2 pf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * wide lvt input, weak inversion keeps Vgs near 0.35 V
 XM1 x1 vprop s1 s1 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=16 ad=2.9 as=2.9 pd=20.6 ps=20.6
 * matches XM1
@@ -40,10 +40,14 @@ XRs1 rs1 vss vss sky130_fd_pr__res_high_po w=1 l=60
 XMs2 y2 ib_gm rs2 vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * matches XRr
 XRs2 rs2 vss vss sky130_fd_pr__res_high_po w=1 l=60
-* feedback sink, carries 15 to 135 uA, short for headroom because its noise stays inside the loop
-XMfb1 s1 y1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
-* feedback sink, carries 15 to 135 uA, long for low flicker noise
-XMfb2 s2 y2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* feedback sink, carries 15 to 135 uA, long and degenerated for low flicker noise
+XMfb1 s1 y1 d1 vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* 1 kOhm degeneration, 0.14 V at the top of the range
+XRd1 d1 vss vss sky130_fd_pr__res_high_po w=2 l=6
+* feedback sink, carries 15 to 135 uA, long and degenerated for low flicker noise
+XMfb2 s2 y2 d2 vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* matches XRd1
+XRd2 d2 vss vss sky130_fd_pr__res_high_po w=2 l=6
 
 * degeneration
 * 5 kOhm high_po, the same kind as the pump resistor, sets Gm
@@ -51,7 +55,9 @@ XRg s1 s2 vss sky130_fd_pr__res_high_po w=1 l=15
 
 * output copy of the vcm side
 * copy of XMfb2: 75 uA + Gm (vprop - vcm)
-XMo iprop y2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMo iprop y2 do vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* matches XRd2
+XRdo do vss vss sky130_fd_pr__res_high_po w=2 l=6
 
 * wire loads
 Cwx1 x1 vss 5f

@@ -1,6 +1,6 @@
 # Bias, tail DAC and transconductor notes
 
-The bias block is a beta multiplier (K = 4, `res_high_po` degeneration) whose PTAT current is summed at each output with a CTAT current, Vgs of a wide lvt nMOS forced across a second `res_high_po` resistor. Every `ib_*` output is one PTAT and one CTAT pMOS in parallel, so all five outputs carry the same compensated current. The DAC runs its reference at 100 µA with degenerated mirrors and an RC-filtered unit gate line (2 MΩ, 10 pF). A timed switch shorts the filter resistor for about 1.4 µs after the bias current appears, so the DAC current settles before the ring is counted. The transconductor is a pair of flipped followers with the 5 kΩ `res_high_po` degeneration between their sources, so Gm tracks the pump resistor. Its vcm-side feedback sink and the output copy are long devices (W = 20 µm, L = 8 µm, four fingers) because their flicker noise reaches the tail in full.
+The bias block is a beta multiplier (K = 4, `res_high_po` degeneration) whose PTAT current is summed at each output with a CTAT current, Vgs of a wide lvt nMOS forced across a second `res_high_po` resistor. Every `ib_*` output is one PTAT and one CTAT pMOS in parallel, so all five outputs carry the same compensated current. The DAC runs its reference at 100 µA with degenerated mirrors and an RC-filtered unit gate line (2 MΩ, 10 pF). A timed switch shorts the filter resistor for about 1.4 µs after the bias current appears, so the DAC current settles before the ring is counted. The transconductor is a pair of flipped followers with the 5 kΩ `res_high_po` degeneration between their sources, so Gm tracks the pump resistor. Its feedback sinks and the output copy are degenerated L = 4 µm devices.
 
 ## Results
 
@@ -57,12 +57,26 @@ The relative noise of the 170 µA tail was broken down by device with `.noise` a
 | Attempt | Change | Worst s²·Si/I², tt (dB/Hz) |
 |---|---|---|
 | 0 | First cut | −140.0 |
-| 1 | 1 kΩ degeneration and L = 4 µm on both feedback sinks and the copy, long degenerated receiver | not measured, Gm 145 µS, I0 63 µA, linearity 32% |
+| 1 | 1 kΩ degeneration and L = 4 µm on both feedback sinks and the copy, long degenerated receiver | not measured at first, Gm 145 µS, I0 63 µA, linearity 32% |
 | 2 | No degeneration, `XMfb2` and `XMo` at L = 4 µm, `XMfb1` back to L = 1 µm, receiver kept, sources at 15 units | −147.8 (0.1 MHz point) |
 | 3 | `XMfb2` and `XMo` at W = 20 µm, L = 8 µm | −149.5 (0.1 MHz point) |
-| 4 | Gate filter resistor from 1 to 2 MΩ | −150.6 |
+| 4 | Gate filter resistor from 1 to 2 MΩ | −150.6, rejected: oscillates in the loop |
+| 5 | Attempt 1 kept, every sink and the copy degenerated, L = 4 µm | −150.97, stable, but Gm 145 µS and 32% linearity |
 
-Attempt 1 failed because degeneration of the feedback sinks lowers the follower loop gain, and `XMfb1` entered triode at the low end of the input range. Its noise never leaves the loop, so it is kept short. After attempt 4 the remaining contributors at 0.1 MHz are the copy and sink (about 45% together), the bias core through the transconductor's gate filter and the transconductor's pMOS source. The figures of attempts 2 and 3 are the 0.1 MHz point of the scratch breakdown, and that of attempt 4 is the `tail_noise` bench.
+Attempt 1 failed because degeneration of the feedback sinks lowers the follower loop gain, and `XMfb1` entered triode at the low end of the input range. In attempts 2 to 4 `XMfb1` was kept short, because its noise never leaves the loop. After attempt 4 the remaining contributors at 0.1 MHz are the copy and sink (about 45% together), the bias core through the transconductor's gate filter and the transconductor's pMOS source. The figures of attempts 2 and 3 are the 0.1 MHz point of the scratch breakdown, and that of attempt 4 is the `tail_noise` bench.
+
+### Transconductor oscillated in the loop
+
+The lock run at tt showed `vprop` swinging from 0.75 to 1.06 V every reference cycle and the ring frequency moving by ±20 MHz. A scratch deck of bias, PFD, pump, transconductor, DAC and ring, with a fixed 100 ps skew, showed the same growing ringing at about 100 MHz, and none with the transconductor's inputs tied to a source. The long, undegenerated `XMfb2` and `XMo` of attempts 3 and 4 put about 12 pF on the follower's gate node `y2`, which its 10 µA level shifter drives slowly, so the follower loops lost their phase margin once the pump's 10 kΩ source impedance was on `vprop`. The circuit of attempt 2 rings the same way in that deck. The circuit of attempt 1 (every feedback sink and the copy degenerated, L = 4 µm) settles within a cycle, so it is the one in use, and its figures are below.
+
+| Figure (attempt 1, `gm` and `tail_noise` testbenches) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `gm_us` | 145 | 93 | 206 |
+| `i0_ua` | 63.5 | 55.5 | 68.2 |
+| `gm_linearity_pct` (±0.3 V) | 32 | 23 | 46 |
+| `tail_noise_dbhz` | −150.97 | −150.90 | −150.25 |
+
+The low Gm is taken up by the pump code, which the gain trim sets from the measured ring gain. The linearity misses its 10% target because `XMfb1` enters triode at the low end of the input range. In lock `vprop` moves by tens of millivolts, so this matters only in acquisition. Compensating the follower loops for the undegenerated devices would recover both and remains open.
 
 ### DAC start-up bypass
 
