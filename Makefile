@@ -24,15 +24,15 @@ rtl: build/rtl/ophid_logic.json
 build/rtl/ophid_logic.json: $(RTL)
 	mkdir -p build/rtl
 	verilator --lint-only -Wall -Wno-DECLFILENAME $(RTL) --top-module ophid_logic
-	yosys -q -p "read_slang $(RTL); synth -top ophid_logic; stat; write_json $@" > build/rtl/synth.log
-	@grep -A3 "Number of cells" build/rtl/synth.log | head -4
+	yosys -p "read_slang $(RTL); synth -top ophid_logic; check -assert; stat; write_json $@" > build/rtl/synth.log
+	@grep -E "^ +[0-9]+ cells$$" build/rtl/synth.log | tail -1
 
-# Logic compiled for d_cosim with its default parameters
+# Logic compiled for d_cosim as the smoke deck expects it
 cosim: build/cosim/smoke.vvp
 
 build/cosim/smoke.vvp: $(RTL) $(COSIM)
 	mkdir -p build/cosim
-	iverilog -g2012 -s ophid_cosim -o $@ $(COSIM) $(RTL)
+	iverilog -g2012 -s ophid_cosim -P ophid_cosim.INTEG=1000 -P ophid_cosim.SYNC_CYCLES=4 -o $@ $(COSIM) $(RTL)
 
 # Tests of the measurement code, the filter and the cosim path
 test: setup cosim

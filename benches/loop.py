@@ -412,10 +412,10 @@ def loop_deck(corner, folder, vvp, kit, presets, n, behavioural, sync_cycles, cy
 def main():
     parser = argparse.ArgumentParser(description="closed-loop lock run of the whole PLL")
     parser.add_argument("--n", type=int, default=24)
-    parser.add_argument("--cycles", type=int, default=26, help="reference cycles after the loop closes")
-    parser.add_argument("--step-ns", type=float, default=1.2,
+    parser.add_argument("--cycles", type=int, default=20, help="reference cycles after the loop closes")
+    parser.add_argument("--step-ns", type=float, default=1.5,
                         help="phase error to start from, fb late, made up by a reference phase step")
-    parser.add_argument("--sync-cycles", type=int, default=3)
+    parser.add_argument("--sync-cycles", type=int, default=2)
     parser.add_argument("--settle-cycles", type=int, default=10)
     parser.add_argument("--tune-only", action="store_true", help="stop after the tail tuning runs")
     parser.add_argument("--behavioural", action="store_true",

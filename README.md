@@ -32,7 +32,42 @@ Every figure names the run that made it. "Schematic" means transistor-level
 SPICE with estimated wire loads; no block has been drawn or extracted yet, and
 the loop model does not exist yet.
 
-RESULTS_TABLE
+### Closed loop
+
+| Figure | tt | Limit | Run |
+|---|---|---|---|
+| Phase error at the start (`step_ps`) | LOOP_STEP | ≥ 1000 ps | `loop` bench, whole PLL on transistors with the logic in `d_cosim`, schematic |
+| Lock, largest deviation over the last ten cycles (`lock_ps`) | LOOP_LOCK | ≤ 100 ps | same run |
+| Reference spur (`spur_dbc`) | LOOP_SPUR | ≤ −32 dBc | same run, noiseless, from the output edge times |
+| Supply power at 1.2 GHz into 50 fF (`power_mw`) | LOOP_POWER | ≤ 24 mW | same run, PLL supply only, logic excluded |
+
+![Lock transient](doc/lock_tt.png)
+
+### Blocks
+
+Each figure comes from the block's own testbench (`signoff sim signoff/ophid.toml BENCH --corner C`), on the schematic with estimated wire loads.
+
+| Block | Figure | tt | ss_hot | ff_cold | Target |
+|---|---|---|---|---|---|
+| bias | output current (µA) | 9.95 | 8.67 | 11.63 | 10 |
+| bias | drift from −40 to 125 °C (%) | 1.38 | 2.06 | 0.31 | ≤ 5 |
+| pfd | reset overlap (ps) | 136 | 175 | 109 | ≤ 150 |
+| cp | up/dn mismatch, worst case (%) | 1.85 | 3.50 | 2.09 | ≤ 5 |
+| gm | Gm (µS) | 145 | 93 | 206 | set by the trim |
+| gm | Gm change over ±0.3 V (%) | 32 | 23 | 46 | ≤ 10 |
+| idac | current at mid-code (µA) | 99.8 | 96.9 | 101.7 | 100 |
+| idac | monotonic | yes | yes | yes | yes |
+| tail | s²·Si/I², worst of 0.1 to 10 MHz (dB/Hz) | −151.0 | −150.9 | −150.3 | ≤ −150 |
+| vco | band 6 at 175 µA (MHz) | 1200 | 965 | 1544 | |
+| vco | highest band, 275 µA (MHz) | 2005 | 1606 | 2567 | ≥ 1500 |
+| vco | lowest band, 75 µA (MHz) | 347 | 264 | 478 | ≤ 500 |
+| vco | drift at fixed code, −40 to 125 °C (%) | 3.8 | 3.1 | 5.7 | ≤ 12 |
+| t2d | count monotonic, ovr and sign right | yes | yes | yes | yes |
+| t2d | latest trip after the reference edge (ns) | 12.3 | 13.7 | 11.1 | ≤ 15 |
+| fbdiv | ÷24 at 1.4 GHz | yes | yes | yes | yes |
+| postdiv | narrowest output pulse (ps) | 412 | 412 | 414 | no runt |
+| outbuf | rise / fall into 50 fF (ps) | 65 / 54 | 81 / 72 | 53 / 43 | ≤ 100 |
+
 
 The rows that are not met, and every part of the specification that is not
 built yet, are listed in `signoff/pending`, which CI prints.
