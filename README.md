@@ -34,14 +34,19 @@ the loop model does not exist yet.
 
 ### Closed loop
 
-| Figure | tt | Limit | Run |
-|---|---|---|---|
-| Phase error at the start (`step_ps`) | LOOP_STEP | ≥ 1000 ps | `loop` bench, whole PLL on transistors with the logic in `d_cosim`, schematic |
-| Lock, largest deviation over the last ten cycles (`lock_ps`) | LOOP_LOCK | ≤ 100 ps | same run |
-| Reference spur (`spur_dbc`) | LOOP_SPUR | ≤ −32 dBc | same run, noiseless, from the output edge times |
-| Supply power at 1.2 GHz into 50 fF (`power_mw`) | LOOP_POWER | ≤ 24 mW | same run, PLL supply only, logic excluded |
+The `loop` bench of the sign-off run (`signoff run signoff/ophid.toml`) tunes the transistor tail chain at each corner, presets the codes, and runs the whole transistor PLL with its logic in `d_cosim` at N = 24, output ÷1 into 50 fF, from a phase step of more than 1 ns, for 20 reference cycles. All figures are from that run, on the schematic, without noise.
 
-![Lock transient](doc/lock_tt.png)
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Phase error at the start (`step_ps`) | 1159 | 1624 | 1527 | ≥ 1000 ps |
+| Largest deviation from the settled error over the last ten cycles (`lock_ps`) | 86.6 | 303 | 76.5 | ≤ 100 ps |
+| Reference spur (`spur_dbc`) | −27.5 | −31.5 | −23.8 | ≤ −32 dBc |
+| PLL supply power at 1.2 GHz into 50 fF, logic excluded (`power_mw`) | 4.63 | 4.03 | 5.69 | ≤ 24 mW at tt |
+| Wall time of the bench on 8 shared cores (minutes) | 26.5 | 22.4 | 31.9 | ≤ 30 |
+
+The typical lock meets its row. The slow corner has not settled within the 20 cycles, and the spur is measured while the integral path is still removing the preset's frequency error, so both stand in `signoff/pending`.
+
+![Lock transient at tt, loop bench of the sign-off run, schematic](doc/lock_tt.png)
 
 ### Blocks
 

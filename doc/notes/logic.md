@@ -27,6 +27,14 @@ With `enable` high, the first edge after reset raises `bias_en` and `ring_en`, a
 
 With `CLOSED` = 1 the logic leaves reset already in Run, so the loop is closed from the first edge. This mode is meant for the transistor lock run, which starts from preset node voltages. Until the first edge after reset, `word` and `dac` show the `integ` preset through a multiplexer, so every register still resets to a constant.
 
+## Rules for the sequencer
+
+The sequencer, band search, gain trim, standby and wake come with the next part of the logic. They must keep these rules, which came out of the second review of the plan.
+
+* The glitch-free output gate closes before any calibration (loss of lock, `ctrl.recal`) and before a change of `conf.n` takes effect, and on wake. It opens only after lock is declared, because a band search runs the ring up to 38% fast for 16 reference cycles.
+* On wake the logic counts the ring for 16 reference cycles at the held codes and corrects the word with the stored Kdac before the loop closes, because a part that cooled or warmed in standby can wake several percent off frequency, which the converter's full scale cannot pull in within 2 µs.
+* The band spacing, temperature drift and supply drift at a fixed code are budgeted against the clamped DAC range of ±18.7%, not the unclamped ±20%.
+
 ## Status
 
 | Output | Meaning |

@@ -21,3 +21,7 @@ With `.option bypass=1` the operating point of the whole deck ended true gmin st
 ## Pump code near the top of its range
 
 With a 5 kΩ loop filter resistor the gain trim asked for pump code 57 of 63 at tt, which would leave no range at the slow corner. The resistor is now 10 kΩ with 0.5 pF, and the code at tt is 24.
+
+## Run time at the corners
+
+In the sign-off run, with eight benches sharing eight cores, the lock run took 26.5 minutes at tt, 22.4 at ss_hot and 31.9 at ff_cold, against 30 minutes a corner. It runs 22 reference cycles, two with the divider held and twenty closed, at 50 steps a ring cycle. Device evaluation of about 1000 kit transistors takes most of the time, and each time point needs about four Newton iterations.
