@@ -162,8 +162,7 @@ def measure_tuning(corner, folder, runs):
         currents[index] = current
     if len(freqs) != len(runs):
         fail(f"tuning deck printed {len(freqs)} of {len(runs)} frequencies")
-    measure_tuning.currents = [currents[i] for i in range(len(runs))]
-    return [freqs[i] for i in range(len(runs))]
+    return [freqs[i] for i in range(len(runs))], [currents[i] for i in range(len(runs))]
 
 
 def loop_gains(kdac, kprop, n):
@@ -193,7 +192,7 @@ def trim(corner, folder, n):
 
     def mid_code(band):
         if band not in mids:
-            mids[band] = measure_tuning(corner, folder, [(band, 1024, 0.0)])[0]
+            mids[band] = measure_tuning(corner, folder, [(band, 1024, 0.0)])[0][0]
             log(f"band {band:2d} at mid-code: {mids[band] / 1e6:8.1f} MHz")
         return mids[band]
 
@@ -210,9 +209,8 @@ def trim(corner, folder, n):
     best = min((low, high), key=lambda band: abs(mids[band] - target))
 
     inject = 20e-6
-    low, high, pushed = measure_tuning(
+    (low, high, pushed), (tail_low, tail_high, _) = measure_tuning(
         corner, folder, [(best, 768, 0.0), (best, 1280, 0.0), (best, 1024, inject)])
-    tail_low, tail_high, _ = measure_tuning.currents
     kdac = (high - low) / 512
     if kdac <= 0:
         fail(f"ring does not speed up with the DAC code in band {best}")

@@ -166,7 +166,9 @@ Second review
        DAC range of ±18.7%, and supply drift had no allowance.
      - serious
      - The budget is held against the clamped ±18.7%. The schematic ring has
-       bands 3.8 to 7.5% apart at tt (half a step at most 3.75%) and drifts
-       3.1 to 5.7% over temperature at a fixed tail current.
+       bands 3.8 to 7.5% apart at tt (half a step at most 3.75%), from a
+       scratch sweep of every band that no committed testbench repeats yet,
+       and drifts 3.1 to 5.7% over temperature at a fixed tail current
+       (``vco`` testbench, schematic).
      - Still open: the supply drift at a fixed code is not measured yet. The
        range bench will check fixed-code drift over temperature and supply.

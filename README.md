@@ -86,7 +86,7 @@ model, Icarus Verilog, Verilator, Yosys, the SKY130 PDK under `$PDK_ROOT`, and
 pending list.
 
 Run the main job, the typical-corner lock of the whole transistor PLL with its
-logic in `d_cosim` (about 20 minutes):
+logic in `d_cosim` (about 30 minutes):
 
     make setup lock
 
