@@ -43,6 +43,7 @@ class Cycles:
 class Figures:
     step_ps: float
     lock_ps: float
+    static_ps: float
     spur_dbc: float
     power_mw: float
 
@@ -190,12 +191,14 @@ def phase_errors(trace, vdd, fref, start=None):
 
 
 def lock_deviation(errors, settle_cycles):
+    # Measure from the last cycle's error, not the window's mean, so a loop
+    # that still drifts shows its whole drift inside the window.
     if len(errors) < settle_cycles + 1:
         raise ValueError(f"only {len(errors)} paired reference cycles, "
                          f"settle window of {settle_cycles} needs "
                          f"{settle_cycles + 1}")
     settled = np.asarray(errors[-settle_cycles:])
-    return float(np.max(np.abs(settled - settled.mean())))
+    return float(np.max(np.abs(settled - settled[-1])))
 
 
 def reference_spur(out_edges, t_begin, t_end, periods):
@@ -257,6 +260,7 @@ def measure_trace(trace, vdd, fref, settle_cycles, start=None):
     power = -current * vdd
 
     return Figures(step_ps=step * 1e12, lock_ps=lock * 1e12,
+                   static_ps=float(cycles.errors[-1]) * 1e12,
                    spur_dbc=spur, power_mw=power * 1e3)
 
 
@@ -282,6 +286,7 @@ def main(argv=None):
 
     print(f"step_ps = {figures.step_ps:.6g}")
     print(f"lock_ps = {figures.lock_ps:.6g}")
+    print(f"static_ps = {figures.static_ps:.6g}")
     print(f"spur_dbc = {figures.spur_dbc:.6g}")
     print(f"power_mw = {figures.power_mw:.6g}")
     return 0

@@ -1,8 +1,10 @@
 // OPHID loop logic
 
 module ophid_logic #(
+    parameter int unsigned BIAS_CYCLES = 0,
     parameter int unsigned SYNC_CYCLES = 16,
-    parameter bit CLOSED = 1'b0
+    parameter bit CLOSED = 1'b0,
+    parameter int PUMP_HOLD = 0
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -34,6 +36,9 @@ module ophid_logic #(
     output logic        cal,
     output logic        ring_en,
     output logic        bias_en,
+    output logic        hold_up,
+    output logic        hold_dn,
+    output logic        gm_fast,
 
     output logic        locked,
     output logic        lol,
@@ -42,9 +47,11 @@ module ophid_logic #(
 
     localparam logic [16:0] WORD_MIN = 17'(64 << 6);
     localparam logic [16:0] WORD_MAX = 17'(1983 << 6);
-    localparam int unsigned HOLD_WIDTH = SYNC_CYCLES > 1 ? $clog2(SYNC_CYCLES + 1) : 1;
+    localparam int unsigned WAIT_CYCLES = BIAS_CYCLES > SYNC_CYCLES ? BIAS_CYCLES : SYNC_CYCLES;
+    localparam int unsigned HOLD_WIDTH = WAIT_CYCLES > 1 ? $clog2(WAIT_CYCLES + 1) : 1;
+    localparam logic [2:0] GEAR_FLOOR = 3'd5;
 
-    typedef enum logic [1:0] {IDLE, HOLD, RUN} state_t;
+    typedef enum logic [1:0] {IDLE, BIAS, HOLD, RUN} state_t;
 
     state_t                state;
     logic [HOLD_WIDTH-1:0] hold_count;
@@ -56,6 +63,9 @@ module ophid_logic #(
     logic [6:0]            zero_run;
     logic [3:0]            ovr_run;
     logic [6:0]            clamp_run;
+    logic [2:0]            gear;
+    logic                  zero_seen;
+    logic                  zero_sign;
 
     function automatic logic [16:0] clamp_word(input logic signed [18:0] value);
         if (value < $signed({2'b00, WORD_MIN}))
@@ -75,11 +85,18 @@ module ophid_logic #(
     assign cal   = 1'b0;
 
     assign bias_en = state != IDLE;
-    assign ring_en = state != IDLE;
+    assign ring_en = state == HOLD || state == RUN;
+    assign gm_fast = state == BIAS;
     assign sync    = state != RUN;
     assign pfd_clr = state != RUN;
     assign t2d_clr = state != RUN;
     assign oe      = out_en && state == RUN;
+
+    // Pump holds for the gain trim
+    // Only the PUMP_HOLD test setting drives them for now, and only while the
+    // ring runs with the loop open.
+    assign hold_up = PUMP_HOLD > 0 && state == HOLD;
+    assign hold_dn = PUMP_HOLD < 0 && state == HOLD;
 
     // Sequence
     always_ff @(posedge clk or negedge rst_n) begin
@@ -91,12 +108,25 @@ module ophid_logic #(
             live <= state == RUN && enable;
             case (state)
                 IDLE: if (enable) begin
-                    if (SYNC_CYCLES == 0) begin
+                    if (BIAS_CYCLES != 0) begin
+                        state      <= BIAS;
+                        hold_count <= HOLD_WIDTH'(BIAS_CYCLES - 1);
+                    end else if (SYNC_CYCLES == 0) begin
                         state <= RUN;
                     end else begin
                         state      <= HOLD;
                         hold_count <= HOLD_WIDTH'(SYNC_CYCLES - 1);
                     end
+                end
+                BIAS: if (!enable) begin
+                    state <= IDLE;
+                end else if (hold_count != 0) begin
+                    hold_count <= hold_count - 1'b1;
+                end else if (SYNC_CYCLES == 0) begin
+                    state <= RUN;
+                end else begin
+                    state      <= HOLD;
+                    hold_count <= HOLD_WIDTH'(SYNC_CYCLES - 1);
                 end
                 HOLD: if (!enable) begin
                     state <= IDLE;
@@ -112,6 +142,7 @@ module ophid_logic #(
 
     // Filter increment in fraction LSBs
     logic [2:0]          magnitude;
+    logic [6:0]          d_step;
     logic [13:0]         step;
     logic signed [18:0]  increment;
     logic [16:0]         word_now;
@@ -119,7 +150,8 @@ module ophid_logic #(
     logic [6:0]          sum;
 
     assign magnitude = ovr || cnt > 10'd7 ? 3'd7 : cnt[2:0];
-    assign step      = magnitude == 0 ? 14'd2 : 14'(magnitude * (16 << ki));
+    assign d_step    = 7'd64 >> gear;
+    assign step      = 14'(magnitude * (16 << ki)) + 14'(d_step);
     assign increment = sign ? 19'(step) : -19'(step);
 
     // Word and delta-sigma
@@ -148,6 +180,25 @@ module ophid_logic #(
 
     assign word = word_now;
     assign dac  = loaded ? dac_q : word_now[16:6];
+
+    // Gear of the count-0 step
+    // The step of a result is the d held before it. Any reset of d also
+    // forgets the last count-0 sign, so the next count-0 result cannot halve d.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gear      <= '0;
+            zero_seen <= 1'b0;
+            zero_sign <= 1'b0;
+        end else if (!live || ovr || magnitude >= 3'd2) begin
+            gear      <= '0;
+            zero_seen <= 1'b0;
+        end else if (magnitude == 0) begin
+            zero_seen <= 1'b1;
+            zero_sign <= sign;
+            if (zero_seen && sign != zero_sign && gear != GEAR_FLOOR)
+                gear <= gear + 1'b1;
+        end
+    end
 
     // Lock and loss of lock
     always_ff @(posedge clk or negedge rst_n) begin

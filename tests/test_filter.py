@@ -10,7 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = Path(__file__).resolve().parent / "filter_tb"
 BUILD = ROOT / "build" / "filter_test"
-CASES = ["increments", "latency", "clamp_limits", "sigma_delta_mean", "lock_flags"]
+CASES = ["increments", "latency", "gear_halving", "gear_reset", "gear_count_steps", "clamp_limits",
+         "sigma_delta_mean", "lock_flags"]
 
 
 def test_filter(pytestconfig):

@@ -124,10 +124,10 @@ def test_edges_never_crossing_and_ringing():
 # phase step
 
 def analytic_lock(first, ratio, count):
-    # deviation of the first settled cycle from the mean of the last SETTLE
+    # deviation of the first cycle of the last SETTLE from the last cycle
     start = first * ratio ** (count - SETTLE)
-    mean = start * (1 - ratio ** SETTLE) / (SETTLE * (1 - ratio))
-    return abs(start - mean)
+    last = first * ratio ** (count - 1)
+    return abs(start - last)
 
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["fb_late", "fb_early"])
@@ -139,6 +139,23 @@ def test_phase_step(tmp_path, sign):
           f"(analytic {expected:.4f} ps)")
     assert figures.step_ps == pytest.approx(1500, abs=1)
     assert figures.lock_ps == pytest.approx(expected, rel=0.02)
+    assert figures.static_ps == pytest.approx(sign * 1.5e3 * 0.8 ** 29, abs=0.05)
+
+
+def test_drifting_window_shows_its_whole_drift(tmp_path):
+    # A decay whose last ten cycles still fall by 126 ps must read at least
+    # 126 ps, where the window's mean read about half of it.
+    ratio = 0.9
+    count = 22
+    first = 126e-12 / (ratio ** (count - SETTLE) - ratio ** (count - 1))
+    errors = decaying(first, ratio, count)
+    fall = errors[-SETTLE] - errors[-1]
+    assert fall == pytest.approx(126e-12, rel=1e-9)
+    figures = loopmeas.measure(write_run(tmp_path / "drift.txt", errors), VDD, FREF, SETTLE)
+    print(f"window falls {fall * 1e12:.1f} ps, lock figure {figures.lock_ps:.1f} ps")
+    assert figures.lock_ps >= 126 - 0.5
+    assert figures.lock_ps == pytest.approx(126, abs=0.5)
+    assert figures.static_ps == pytest.approx(errors[-1] * 1e12, abs=0.05)
 
 
 def test_sign_follows_fb_late(tmp_path):
@@ -187,12 +204,12 @@ def test_lock_same_in_either_order(tmp_path, first, second):
     errors[-3] += second
     figures = loopmeas.measure(write_run(tmp_path / "order.txt", errors),
                                VDD, FREF, SETTLE)
-    mean = (first + second) / SETTLE
-    expected = max(abs(first - mean), abs(second - mean)) * 1e12
+    expected = max(abs(first), abs(second)) * 1e12
     print(f"deviations {first * 1e12:+.0f}, {second * 1e12:+.0f} ps: "
           f"lock {figures.lock_ps:.4f} ps")
     assert figures.lock_ps == pytest.approx(expected, rel=1e-3)
-    assert figures.lock_ps == pytest.approx(8.5, rel=1e-3)
+    assert figures.lock_ps == pytest.approx(9.0, rel=1e-3)
+    assert figures.static_ps == pytest.approx(20.0, abs=0.05)
 
 
 # reference spur
@@ -337,7 +354,7 @@ def test_cli(tmp_path):
     print(done.stdout)
     assert done.returncode == 0, done.stderr
     keys = [line.split(" = ")[0] for line in done.stdout.splitlines()]
-    assert keys == ["step_ps", "lock_ps", "spur_dbc", "power_mw"]
+    assert keys == ["step_ps", "lock_ps", "static_ps", "spur_dbc", "power_mw"]
     values = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(values["step_ps"]) == pytest.approx(1500, abs=1)
     assert float(values["power_mw"]) == pytest.approx(9.0, rel=1e-3)
@@ -359,5 +376,6 @@ def test_plot(tmp_path):
     height = int.from_bytes(data[20:24], "big")
     print(f"{png.name}: {width}x{height}, {len(data)} bytes")
     assert data[:8] == b"\x89PNG\r\n\x1a\n"
-    assert (width, height) == (800, 450)
+    # one panel without the pump and tail columns
+    assert (width, height) == (800, 380)
     assert len(data) < 100_000

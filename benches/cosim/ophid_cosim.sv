@@ -12,18 +12,20 @@ module ophid_cosim #(
     parameter int KI = 2,
     parameter int CLOSED = 0,
     parameter int SYNC_CYCLES = 16,
-    parameter int PRESET_BIAS = 0
+    parameter int PRESET_BIAS = 0,
+    parameter int BIAS_CYCLES = 0,
+    parameter int PUMP_HOLD = 0
 ) (
     input  wire [13:0] din,
-    output wire [44:32] dout_high,
+    output wire [47:32] dout_high,
     output wire [31:0]  dout_low
 );
 
     // Keep every output port at 32 bits or less. The ivlng shim drops the
     // upper word of a wider port and then spins for ever on its lower bits.
-    // Both halves in this order bind to the same node list as one dout[44:0].
-    wire [44:0] dout;
-    assign dout_high = dout[44:32];
+    // Both halves in this order bind to the same node list as one dout[47:0].
+    wire [47:0] dout;
+    assign dout_high = dout[47:32];
     assign dout_low  = dout[31:0];
 
     wire [10:0] dac;
@@ -33,11 +35,14 @@ module ophid_cosim #(
     wire [4:0]  n;
     wire [1:0]  sel;
     wire        oe, sync, pfd_clr, t2d_clr, cal, ring_en, bias_en, locked, lol;
+    wire        hold_up, hold_dn, gm_fast;
     wire [16:0] word;
 
     ophid_logic #(
+        .BIAS_CYCLES(BIAS_CYCLES),
         .SYNC_CYCLES(SYNC_CYCLES),
-        .CLOSED(CLOSED != 0)
+        .CLOSED(CLOSED != 0),
+        .PUMP_HOLD(PUMP_HOLD)
     ) logic_core (
         .clk(din[0]),
         .rst_n(din[1]),
@@ -66,6 +71,9 @@ module ophid_cosim #(
         .cal(cal),
         .ring_en(ring_en),
         .bias_en(bias_en),
+        .hold_up(hold_up),
+        .hold_dn(hold_dn),
+        .gm_fast(gm_fast),
         .locked(locked),
         .lol(lol),
         .word(word)
@@ -73,7 +81,11 @@ module ophid_cosim #(
 
     // Hold the bias on from time 0 in the lock run, because the DAC's filtered
     // reference takes tens of microseconds to settle after the bias starts.
-    assign dout = {2'b00, lol, locked, oe, sel, bias_en || PRESET_BIAS != 0, ring_en, pfd_clr, t2d_clr, cal, sync,
-                   n, ratio, icp, band, dac};
+    // gm_fast stays low then, because the operating point has already settled the bias.
+    wire bias_on = bias_en || PRESET_BIAS != 0;
+
+    // Pack the output vector
+    assign dout = {2'b00, lol, locked, gm_fast, hold_dn, hold_up, oe, sel, bias_on, ring_en, pfd_clr, t2d_clr, cal,
+                   sync, n, ratio, icp, band, dac};
 
 endmodule

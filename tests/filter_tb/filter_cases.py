@@ -8,12 +8,25 @@ PERIOD_NS = 20
 LATCH_NS = 15
 WORD_MIN = 64 << 6
 WORD_MAX = 1983 << 6
+D_FULL = 64
+D_FLOOR = 2
 
 
-def expected_increment(ki, cnt, sign, ovr):
+def expected_increment(ki, cnt, sign, ovr, d):
     counts = 7 if ovr else min(cnt, 7)
-    lsbs = 2 if counts == 0 else (counts * 16) << ki
+    lsbs = ((counts * 16) << ki) + d
     return lsbs if sign else -lsbs
+
+
+def next_gear(d, zero_sign, cnt, sign, ovr):
+    """Count-0 step and last count-0 sign after one result (None when forgotten)."""
+    if ovr or cnt >= 2:
+        return D_FULL, None
+    if cnt == 1:
+        return d, zero_sign
+    if zero_sign is not None and sign != zero_sign:
+        d = max(d // 2, D_FLOOR)
+    return d, sign
 
 
 def clamp(word):
@@ -29,6 +42,8 @@ class Bench:
         self.word = 0
         self.accum = 0
         self.dac = 0
+        self.d = D_FULL
+        self.zero_sign = None
         self.history = []
 
     async def start(self, integ, ki):
@@ -65,6 +80,8 @@ class Bench:
         self.word = clamp(integ << 6)
         self.accum = 0
         self.dac = self.word >> 6
+        self.d = D_FULL
+        self.zero_sign = None
         self.history = []
         assert self.read_word() == self.word, f"word {self.read_word()} after reset, expected {self.word}"
         assert self.read_dac() == self.dac, f"dac {self.read_dac()} after reset, expected {self.dac}"
@@ -96,7 +113,8 @@ class Bench:
             f"dac moved to {self.read_dac()} before the edge, held {self.dac}")
 
         # Word and DAC move on the edge that samples the result
-        increment = expected_increment(self.ki, cnt, sign, ovr)
+        increment = expected_increment(self.ki, cnt, sign, ovr, self.d)
+        self.d, self.zero_sign = next_gear(self.d, self.zero_sign, cnt, sign, ovr)
         self.word = clamp(self.word + increment)
         total = self.accum + (self.word & 63)
         self.accum = total & 63
@@ -113,6 +131,23 @@ class Bench:
         return word, dac
 
 
+async def gear_to_floor(bench):
+    """Alternate count-0 signs from a fresh start until d reaches its floor."""
+    for index in range(6):
+        await bench.cycle(0, index % 2)
+    assert bench.d == D_FLOOR
+
+
+async def moves(bench, results):
+    """Word changes for a list of (cnt, sign, ovr) results."""
+    changes = []
+    for cnt, sign, ovr in results:
+        before = bench.word
+        await bench.cycle(cnt, sign, ovr)
+        changes.append(bench.word - before)
+    return changes
+
+
 @cocotb.test()
 async def increments(dut):
     bench = Bench(dut)
@@ -121,9 +156,9 @@ async def increments(dut):
         await bench.start(1024, ki)
         for sign in (1, 0):
             for cnt, ovr in cases:
-                before = bench.word
+                before, d = bench.word, bench.d
                 word, _ = await bench.cycle(cnt, sign, ovr)
-                step = expected_increment(ki, cnt, sign, ovr)
+                step = expected_increment(ki, cnt, sign, ovr, d)
                 assert word - before == step
         bench.log.info("Ki = %s: %d increments exact", 2 ** ki / 4, 2 * len(cases))
 
@@ -134,13 +169,78 @@ async def latency(dut):
     await bench.start(1024, 2)
     for _ in range(3):
         await bench.cycle(0, 1)
+    # Expect whole-step d here, because no count-0 sign has reversed yet
     before = bench.word
     await bench.cycle(5, 1)
-    assert bench.word - before == 5 * 64
+    assert bench.word - before == 5 * 64 + 64
     after = bench.word
     await bench.cycle(0, 0)
-    assert bench.word - after == -2
+    assert bench.word - after == -64
     bench.log.info("count moves word and dac on the edge that samples it, once")
+
+
+@cocotb.test()
+async def gear_halving(dut):
+    bench = Bench(dut)
+    for first in (1, 0):
+        await bench.start(1024, 2)
+        sign = 1 if first else -1
+
+        # Same sign never halves
+        changes = await moves(bench, [(0, first, 0)] * 3)
+        assert changes == [sign * 64] * 3, f"first sign {first}: {changes}"
+
+        # Halve on each reversal down to 2 and no lower
+        results = [(0, (first + 1 + index) % 2, 0) for index in range(9)]
+        changes = await moves(bench, results)
+        expected = [-64, 32, -16, 8, -4, 2, -2, 2, -2]
+        assert changes == [sign * value for value in expected], f"first sign {first}: {changes}"
+        bench.log.info("count-0 step from %+d: %s", sign, changes)
+
+
+@cocotb.test()
+async def gear_reset(dut):
+    bench = Bench(dut)
+
+    # Restore one step after any ovr or count of 2 or more, and forget the last sign
+    for cnt, ovr in ((2, 0), (7, 0), (1023, 0), (0, 1), (3, 1)):
+        await bench.start(1024, 2)
+        await gear_to_floor(bench)
+        counts = 7 if ovr else min(cnt, 7)
+        changes = await moves(bench, [(cnt, 0, ovr), (0, 0, 0), (0, 0, 0)])
+        assert changes == [-(counts * 64 + 2), -64, -64], f"cnt={cnt} ovr={ovr}: {changes}"
+
+        # Halve again on the next reversal
+        changes = await moves(bench, [(0, 1, 0), (0, 1, 0)])
+        assert changes == [64, 32], f"cnt={cnt} ovr={ovr}, reversal after reset: {changes}"
+    bench.log.info("ovr and counts of 2 or more restore d = 64")
+
+    # Keep d and the last count-0 sign on a count of 1
+    await bench.start(1024, 2)
+    changes = await moves(bench, [(0, 1, 0), (0, 0, 0), (1, 0, 0), (0, 0, 0), (1, 1, 0), (0, 1, 0), (0, 1, 0)])
+    assert changes == [64, -64, -(64 + 32), -32, 64 + 32, 32, 16], f"count 1: {changes}"
+    await gear_to_floor(bench)
+    changes = await moves(bench, [(1, 1, 0), (0, 1, 0), (1, 0, 0), (0, 0, 0)])
+    assert changes == [66, 2, -66, -2], f"count 1 at the floor: {changes}"
+    bench.log.info("count 1 leaves d and the reversal memory alone")
+
+
+@cocotb.test()
+async def gear_count_steps(dut):
+    bench = Bench(dut)
+
+    # Ki * c + d at d = 64 and at the floor, both signs
+    for ki, per_count in ((0, 16), (2, 64)):
+        for sign in (1, 0):
+            polarity = 1 if sign else -1
+            for cnt in range(1, 8):
+                await bench.start(1024, ki)
+                changes = await moves(bench, [(cnt, sign, 0)])
+                assert changes == [polarity * (cnt * per_count + 64)], f"ki={ki} cnt={cnt} at d=64: {changes}"
+                await gear_to_floor(bench)
+                changes = await moves(bench, [(cnt, sign, 0)])
+                assert changes == [polarity * (cnt * per_count + 2)], f"ki={ki} cnt={cnt} at the floor: {changes}"
+        bench.log.info("Ki = %s: count steps are Ki * c + d", 2 ** ki / 4)
 
 
 @cocotb.test()
@@ -155,7 +255,7 @@ async def clamp_limits(dut):
         await bench.cycle(1023, 0, 1)
         assert bench.read_word() == WORD_MIN and bench.read_dac() == 64
     await bench.cycle(0, 1)
-    assert bench.read_word() == WORD_MIN + 2
+    assert bench.read_word() == WORD_MIN + 64
 
     # Upper limit
     await bench.start(1978, 3)
@@ -165,7 +265,7 @@ async def clamp_limits(dut):
         await bench.cycle(0, 1)
         assert bench.read_word() == WORD_MAX and bench.read_dac() == 1983
     await bench.cycle(0, 0)
-    assert bench.read_word() == WORD_MAX - 2
+    assert bench.read_word() == WORD_MAX - 64
 
     # Presets outside the range
     await bench.start(2047, 2)
@@ -180,9 +280,12 @@ async def sigma_delta_mean(dut):
     bench = Bench(dut)
     for fraction in (2, 22, 42, 62):
         await bench.start(1000, 2)
-        for _ in range(fraction // 2):
+        await gear_to_floor(bench)
+        for _ in range(32):
+            if bench.word & 63 == fraction:
+                break
             await bench.cycle(0, 1)
-        assert bench.word & 63 == fraction
+        assert bench.word & 63 == fraction and bench.d == D_FLOOR
         bench.history = []
 
         # Hold the word near one value with alternating relay steps
