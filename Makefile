@@ -18,14 +18,18 @@ $(VENV)/.installed: requirements.txt
 	$(VENV_PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-# Logic: lint and a synthesis pass to the standard cells
+# Logic: lint and synthesis to the kit's standard cells
+LIBERTY := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
 rtl: build/rtl/ophid_logic.json
 
 build/rtl/ophid_logic.json: $(RTL)
 	mkdir -p build/rtl
 	verilator --lint-only -Wall -Wno-DECLFILENAME $(RTL) --top-module ophid_logic
-	yosys -p "read_slang $(RTL); synth -top ophid_logic; check -assert; stat; write_json $@" > build/rtl/synth.log
-	@grep -E "^ +[0-9]+ cells$$" build/rtl/synth.log | tail -1
+	yosys -p "read_liberty -lib $(LIBERTY); read_slang $(RTL); synth -top ophid_logic -flatten; \
+		dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; check -assert; \
+		stat -liberty $(LIBERTY); write_json $@" > build/rtl/synth.log || (tail -20 build/rtl/synth.log; exit 1)
+	@awk '/ cells$$/ {count = $$1} END {print "rtl: " count " cells of sky130_fd_sc_hd"}' build/rtl/synth.log
 
 # Logic compiled for d_cosim as the smoke deck expects it
 cosim: build/cosim/smoke.vvp

@@ -1,10 +1,8 @@
 // OPHID loop logic
 
-module ophid_logic #(
-    parameter int unsigned BIAS_CYCLES = 0,
-    parameter int unsigned SYNC_CYCLES = 16,
-    parameter bit CLOSED = 1'b0,
-    parameter int PUMP_HOLD = 0
+// Integral filter, delta-sigma and lock detection
+module ophid_filter #(
+    parameter logic [16:0] RESET_WORD = 17'(1024 << 6)
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -12,60 +10,32 @@ module ophid_logic #(
     input  logic [9:0]  cnt,
     input  logic        sign,
     input  logic        ovr,
-
-    input  logic        enable,
-    input  logic        out_en,
-    input  logic [4:0]  band_preset,
-    input  logic [5:0]  icp_preset,
-    input  logic [4:0]  ratio_preset,
-    input  logic [10:0] integ_preset,
-    input  logic [4:0]  n_preset,
-    input  logic [1:0]  post,
     input  logic [2:0]  ki,
 
-    output logic [10:0] dac,
-    output logic [4:0]  band,
-    output logic [5:0]  icp,
-    output logic [4:0]  ratio,
-    output logic [4:0]  n,
-    output logic [1:0]  sel,
-    output logic        oe,
-    output logic        sync,
-    output logic        pfd_clr,
-    output logic        t2d_clr,
-    output logic        cal,
-    output logic        ring_en,
-    output logic        bias_en,
-    output logic        hold_up,
-    output logic        hold_dn,
-    output logic        gm_fast,
+    input  logic        live,
+    input  logic        hold,
+    input  logic        load,
+    input  logic [16:0] load_word,
 
+    output logic [16:0] word,
+    output logic [10:0] dac,
+    output logic [6:0]  zero_run,
     output logic        locked,
-    output logic        lol,
-    output logic [16:0] word
+    output logic        lol
 );
 
     localparam logic [16:0] WORD_MIN = 17'(64 << 6);
     localparam logic [16:0] WORD_MAX = 17'(1983 << 6);
-    localparam int unsigned WAIT_CYCLES = BIAS_CYCLES > SYNC_CYCLES ? BIAS_CYCLES : SYNC_CYCLES;
-    localparam int unsigned HOLD_WIDTH = WAIT_CYCLES > 1 ? $clog2(WAIT_CYCLES + 1) : 1;
-    localparam logic [2:0] GEAR_FLOOR = 3'd5;
+    localparam logic [2:0]  GEAR_FLOOR = 3'd5;
 
-    typedef enum logic [1:0] {IDLE, BIAS, HOLD, RUN} state_t;
-
-    state_t                state;
-    logic [HOLD_WIDTH-1:0] hold_count;
-    logic                  live;
-    logic                  loaded;
-    logic [16:0]           word_q;
-    logic [5:0]            accum;
-    logic [10:0]           dac_q;
-    logic [6:0]            zero_run;
-    logic [3:0]            ovr_run;
-    logic [6:0]            clamp_run;
-    logic [2:0]            gear;
-    logic                  zero_seen;
-    logic                  zero_sign;
+    logic [16:0] word_q;
+    logic [5:0]  accum;
+    logic [10:0] dac_q;
+    logic [3:0]  ovr_run;
+    logic [6:0]  clamp_run;
+    logic [2:0]  gear;
+    logic        zero_seen;
+    logic        zero_sign;
 
     function automatic logic [16:0] clamp_word(input logic signed [18:0] value);
         if (value < $signed({2'b00, WORD_MIN}))
@@ -76,78 +46,13 @@ module ophid_logic #(
             return value[16:0];
     endfunction
 
-    // Codes and control
-    assign band  = band_preset;
-    assign icp   = icp_preset;
-    assign ratio = ratio_preset;
-    assign n     = n_preset;
-    assign sel   = post;
-    assign cal   = 1'b0;
-
-    assign bias_en = state != IDLE;
-    assign ring_en = state == HOLD || state == RUN;
-    assign gm_fast = state == BIAS;
-    assign sync    = state != RUN;
-    assign pfd_clr = state != RUN;
-    assign t2d_clr = state != RUN;
-    assign oe      = out_en && state == RUN;
-
-    // Pump holds for the gain trim
-    // Only the PUMP_HOLD test setting drives them for now, and only while the
-    // ring runs with the loop open.
-    assign hold_up = PUMP_HOLD > 0 && state == HOLD;
-    assign hold_dn = PUMP_HOLD < 0 && state == HOLD;
-
-    // Sequence
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            state      <= CLOSED ? RUN : IDLE;
-            hold_count <= '0;
-            live       <= CLOSED;
-        end else begin
-            live <= state == RUN && enable;
-            case (state)
-                IDLE: if (enable) begin
-                    if (BIAS_CYCLES != 0) begin
-                        state      <= BIAS;
-                        hold_count <= HOLD_WIDTH'(BIAS_CYCLES - 1);
-                    end else if (SYNC_CYCLES == 0) begin
-                        state <= RUN;
-                    end else begin
-                        state      <= HOLD;
-                        hold_count <= HOLD_WIDTH'(SYNC_CYCLES - 1);
-                    end
-                end
-                BIAS: if (!enable) begin
-                    state <= IDLE;
-                end else if (hold_count != 0) begin
-                    hold_count <= hold_count - 1'b1;
-                end else if (SYNC_CYCLES == 0) begin
-                    state <= RUN;
-                end else begin
-                    state      <= HOLD;
-                    hold_count <= HOLD_WIDTH'(SYNC_CYCLES - 1);
-                end
-                HOLD: if (!enable) begin
-                    state <= IDLE;
-                end else if (hold_count == 0) begin
-                    state <= RUN;
-                end else begin
-                    hold_count <= hold_count - 1'b1;
-                end
-                default: if (!enable) state <= IDLE;
-            endcase
-        end
-    end
-
-    // Filter increment in fraction LSBs
-    logic [2:0]          magnitude;
-    logic [6:0]          d_step;
-    logic [13:0]         step;
-    logic signed [18:0]  increment;
-    logic [16:0]         word_now;
-    logic [16:0]         word_next;
-    logic [6:0]          sum;
+    // Increment in fraction LSBs
+    logic [2:0]         magnitude;
+    logic [6:0]         d_step;
+    logic [13:0]        step;
+    logic signed [18:0] increment;
+    logic [16:0]        word_next;
+    logic [6:0]         sum;
 
     assign magnitude = ovr || cnt > 10'd7 ? 3'd7 : cnt[2:0];
     assign d_step    = 7'd64 >> gear;
@@ -155,31 +60,28 @@ module ophid_logic #(
     assign increment = sign ? 19'(step) : -19'(step);
 
     // Word and delta-sigma
-    // The preset shows through until the first edge after reset, so the
-    // registers can reset to constants and still start from integ.
-    assign word_now  = loaded ? word_q : clamp_word({2'd0, integ_preset, 6'd0});
-    assign word_next = live ? clamp_word($signed({2'b00, word_now}) + increment) : word_now;
-    assign sum       = {1'b0, accum} + {1'b0, word_next[5:0]};
+    // A load wins over the result of the same edge, so an override write lands in a running loop
+    assign word_next = load ? clamp_word($signed({2'b00, load_word}))
+                     : live ? clamp_word($signed({2'b00, word_q}) + increment) : word_q;
+
+    assign sum = {1'b0, accum} + {1'b0, word_next[5:0]};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            loaded <= 1'b0;
-            word_q <= '0;
+            word_q <= RESET_WORD;
             accum  <= '0;
-            dac_q  <= '0;
-        end else if (state == IDLE && !enable) begin
-            loaded <= 1'b0;
-            accum  <= '0;
+            dac_q  <= RESET_WORD[16:6];
+        end else if (hold) begin
+            accum <= '0;
         end else begin
-            loaded <= 1'b1;
             word_q <= word_next;
             accum  <= sum[5:0];
             dac_q  <= word_next[16:6] + 11'(sum[6]);
         end
     end
 
-    assign word = word_now;
-    assign dac  = loaded ? dac_q : word_now[16:6];
+    assign word = word_q;
+    assign dac  = dac_q;
 
     // Gear of the count-0 step
     // The step of a result is the d held before it. Any reset of d also
@@ -225,7 +127,7 @@ module ophid_logic #(
             else if (ovr_run != 4'd8)
                 ovr_run <= ovr_run + 1'b1;
 
-            if (word_now != WORD_MIN && word_now != WORD_MAX)
+            if (word_q != WORD_MIN && word_q != WORD_MAX)
                 clamp_run <= '0;
             else if (clamp_run != 7'd64)
                 clamp_run <= clamp_run + 1'b1;
@@ -235,9 +137,934 @@ module ophid_logic #(
             else if (zero_run == 7'd63 && cnt == 0)
                 locked <= 1'b1;
 
-            if ((ovr && ovr_run == 4'd7) || clamp_run == 7'd63 && (word_now == WORD_MIN || word_now == WORD_MAX))
+            if ((ovr && ovr_run == 4'd7) || clamp_run == 7'd63 && (word_q == WORD_MIN || word_q == WORD_MAX))
                 lol <= 1'b1;
         end
     end
+
+endmodule
+
+
+// Serial divider
+module ophid_divider (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic [23:0] dividend,
+    input  logic [15:0] divisor,
+    output logic [23:0] quotient,
+    output logic        done
+);
+
+    logic [4:0]  remaining;
+    logic [15:0] remainder;
+    logic [15:0] divisor_q;
+    logic [16:0] trial;
+
+    assign trial = {remainder, quotient[23]};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            remaining <= '0;
+            remainder <= '0;
+            divisor_q <= '0;
+            quotient  <= '0;
+            done      <= 1'b0;
+        end else begin
+            done <= !start && remaining == 5'd1;
+            if (start) begin
+                remaining <= 5'd24;
+                remainder <= '0;
+                divisor_q <= divisor;
+                quotient  <= dividend;
+            end else if (remaining != 0) begin
+                remaining <= remaining - 1'b1;
+                if (trial >= {1'b0, divisor_q}) begin
+                    remainder <= 16'(trial - {1'b0, divisor_q});
+                    quotient  <= {quotient[22:0], 1'b1};
+                end else begin
+                    remainder <= trial[15:0];
+                    quotient  <= {quotient[22:0], 1'b0};
+                end
+            end
+        end
+    end
+
+endmodule
+
+
+// APB registers
+module ophid_registers #(
+    parameter bit         PRESET = 1'b0,
+    parameter logic [4:0] PRESET_N = 5'd24,
+    parameter logic [1:0] PRESET_POST = 2'd0
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    input  logic [4:2]  paddr,
+    // The bus is 32 bits wide and no register uses bits 31:30
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  logic [31:0] pwdata,
+    /* verilator lint_on UNUSEDSIGNAL */
+    output logic [31:0] prdata,
+    output logic        pready,
+    output logic        pslverr,
+
+    output logic        enable,
+    output logic        standby,
+    output logic        recal,
+    output logic        out_en,
+    output logic        override,
+    output logic [4:0]  conf_n,
+    output logic [1:0]  conf_post,
+    output logic        codes_write,
+    output logic [29:0] codes_data,
+
+    input  logic        locked,
+    input  logic        lol,
+    input  logic        cal_done,
+    input  logic        cal_fail,
+    input  logic [4:0]  state,
+    input  logic [1:0]  failures,
+    input  logic [4:0]  band,
+    input  logic [5:0]  icp,
+    input  logic [4:0]  ratio,
+    input  logic [10:0] integ,
+    input  logic [2:0]  ki
+);
+
+    localparam logic [2:0] CTRL = 3'd0, CONF = 3'd1, STATUS = 3'd2, CODES = 3'd3;
+
+    logic        n_refused;
+    logic        codes_pending;
+    logic [2:0]  index;
+    logic        setup;
+    logic        access_write;
+    logic        n_valid;
+    logic [31:0] read_value;
+    logic        error;
+
+    assign index        = paddr;
+    assign setup        = psel && !penable;
+    assign access_write = psel && penable && pwrite;
+    assign n_valid      = pwdata[4:0] >= 5'd12 && pwdata[4:0] <= 5'd24;
+    assign pready       = 1'b1;
+
+    // Read mux and error
+    always_comb begin
+        read_value = '0;
+        error      = 1'b0;
+        case (index)
+            CTRL:   read_value = {27'd0, override, out_en, 1'b0, standby, enable};
+            CONF:   read_value = {22'd0, conf_post, 3'd0, conf_n};
+            STATUS: read_value = {14'd0, failures, 3'd0, state, 3'd0, lol, n_refused, cal_fail, cal_done, locked};
+            CODES:  read_value = {2'd0, ki, integ, ratio, icp, band};
+            default: error = 1'b1;
+        endcase
+        if (pwrite && index == CONF && !n_valid)
+            error = 1'b1;
+        if (pwrite && index == CODES && !override)
+            error = 1'b1;
+    end
+
+    // Capture read data and the error in the setup phase
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            prdata  <= '0;
+            pslverr <= 1'b0;
+        end else if (setup) begin
+            prdata  <= pwrite ? 32'd0 : read_value;
+            pslverr <= error;
+        end
+    end
+
+    // Writes
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            enable      <= 1'b1;
+            standby     <= 1'b0;
+            recal       <= 1'b0;
+            out_en      <= 1'b1;
+            override    <= PRESET;
+            conf_n      <= PRESET_N;
+            conf_post   <= PRESET_POST;
+            n_refused     <= 1'b0;
+            codes_pending <= 1'b0;
+            codes_write   <= 1'b0;
+            codes_data    <= '0;
+        end else begin
+            recal         <= 1'b0;
+            codes_pending <= 1'b0;
+            codes_write   <= codes_pending;
+            if (access_write) begin
+                case (index)
+                    CTRL: begin
+                        enable   <= pwdata[0];
+                        standby  <= pwdata[1];
+                        recal    <= pwdata[2];
+                        out_en   <= pwdata[3];
+                        override <= pwdata[4];
+                    end
+                    CONF: begin
+                        n_refused <= !n_valid;
+                        if (n_valid) begin
+                            conf_n    <= pwdata[4:0];
+                            conf_post <= pwdata[9:8];
+                        end
+                    end
+                    // Close the output gate and apply new codes two cycles later, so
+                    // that the output divider's gate has shut before the ring moves
+                    CODES: if (override) begin
+                        out_en        <= 1'b0;
+                        codes_pending <= 1'b1;
+                        codes_data    <= pwdata[29:0];
+                    end
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+endmodule
+
+
+// Sequencer and top
+module ophid_logic #(
+    parameter int unsigned BIAS_CYCLES = 100,
+    parameter int unsigned SYNC_CYCLES = 2,
+    parameter bit CLOSED = 1'b0,
+    parameter int PUMP_HOLD = 0,
+    parameter bit PRESET = 1'b0,
+    parameter logic [4:0]  PRESET_BAND = 5'd16,
+    parameter logic [5:0]  PRESET_ICP = 6'd32,
+    parameter logic [4:0]  PRESET_RATIO = 5'd16,
+    parameter logic [10:0] PRESET_INTEG = 11'd1024,
+    parameter logic [4:0]  PRESET_N = 5'd24,
+    parameter logic [1:0]  PRESET_POST = 2'd0,
+    parameter logic [2:0]  PRESET_KI = 3'd2
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    input  logic [4:2]  paddr,
+    input  logic [31:0] pwdata,
+    output logic [31:0] prdata,
+    output logic        pready,
+    output logic        pslverr,
+
+    input  logic [9:0]  cnt,
+    input  logic        sign,
+    input  logic        ovr,
+
+    output logic [10:0] dac,
+    output logic [4:0]  band,
+    output logic [5:0]  icp,
+    output logic [4:0]  ratio,
+    output logic [4:0]  n,
+    output logic [1:0]  sel,
+    output logic        oe,
+    output logic        sync,
+    output logic        pfd_clr,
+    output logic        t2d_clr,
+    output logic        cal,
+    output logic        ring_en,
+    output logic        bias_en,
+    output logic        hold_up,
+    output logic        hold_dn,
+    output logic        gm_fast,
+
+    output logic        locked,
+    output logic        lol,
+    output logic [16:0] word
+);
+
+    localparam logic [16:0] RESET_WORD = PRESET_INTEG < 11'd64 ? 17'(64 << 6)
+                                       : PRESET_INTEG > 11'd1983 ? 17'(1983 << 6) : {PRESET_INTEG, 6'd0};
+    localparam int unsigned WAIT_CYCLES = BIAS_CYCLES > SYNC_CYCLES ? BIAS_CYCLES : SYNC_CYCLES;
+    localparam int unsigned TIMER_WIDTH = WAIT_CYCLES > 31 ? $clog2(WAIT_CYCLES + 1) : 5;
+
+    // Calibration constants
+    localparam logic [10:0] MID_CODE = 11'd1024;
+    localparam logic [10:0] GUARD_LOW = 11'd256;
+    localparam logic [10:0] GUARD_HIGH = 11'd1791;
+    localparam logic [7:0]  TRIM_SPAN = 8'd128;
+    // Codes per unit of relative frequency error, for a band that tunes 40% over
+    // the 2048 codes. It only ranks the two bands and sets the first preset.
+    localparam logic [12:0] NOMINAL_SPAN = 13'd5120;
+    localparam logic [5:0]  HOLD_CODE = 6'd4;
+    localparam int unsigned GATE_CYCLES = 2;
+    localparam int unsigned RING_START_CYCLES = 5;
+    localparam int unsigned SETTLE_CYCLES = 2;
+    localparam int unsigned COUNT_CYCLES = 16;
+    localparam logic [9:0]  LOCK_TIMEOUT = 10'd511;
+
+    typedef enum logic [4:0] {
+        IDLE, BIAS, GATE, CAL_START, RING_WAIT, MEAS_SETTLE, MEAS_COUNT, MEAS_READ,
+        SEARCH, NEIGHBOUR, NEIGHBOUR_READ, PRESET_FAST, PRESET_SLOW, CHOOSE, GUARD, STEP,
+        STEP_DONE, KDAC_HIGH, CORRECT, CORRECTED, KPROP_DN, ICP_DIVIDE, RATIO_PICK, HOLD,
+        RUN, STANDBY, WAKE_CORRECT, TRIM_DONE, FAIL, DIVIDE
+    } state_t;
+
+    typedef enum logic [1:0] {HOLD_NONE, HOLD_UP, HOLD_DN} pump_hold_t;
+
+    // Registers
+    logic        enable, standby, recal, out_en, override;
+    logic [4:0]  conf_n;
+    logic [1:0]  conf_post;
+    logic        codes_write;
+    logic [29:0] codes_data;
+
+    state_t                 state, resume;
+    logic [TIMER_WIDTH-1:0] timer;
+    logic                   live;
+    logic [4:0]             n_active;
+    logic [4:0]             band_q;
+    logic [5:0]             icp_q;
+    logic [4:0]             ratio_q;
+    logic [2:0]             ki_q;
+    pump_hold_t             pump_hold;
+
+    logic [2:0]  bit_index;
+    logic [4:0]  band_fast;
+    logic        fast_valid, slow_valid;
+    logic [9:0]  count_fast, count_slow, count_value, count_minus, count_up;
+    logic [10:0] distance_fast;
+    logic signed [12:0] preset;
+    logic [1:0]  step_dir;
+    logic        refined;
+    logic        error_negative;
+    logic [9:0]  kdac_count;
+    logic [13:0] word_per_count;
+    logic        trimmed;
+    logic        bias_done;
+    logic        cal_done, cal_fail;
+    logic [1:0]  failures;
+    logic [9:0]  lock_timer;
+    logic        lock_seen;
+    logic        wake_near;
+    logic        gate_open;
+    logic        load;
+    logic [16:0] load_word;
+
+    logic        div_start;
+    logic [23:0] div_dividend;
+    logic [15:0] div_divisor;
+    logic [23:0] quotient;
+    logic        div_done;
+
+    logic [6:0]  zero_run;
+    logic        filter_locked, filter_lol;
+
+    ophid_registers #(
+        .PRESET(PRESET),
+        .PRESET_N(PRESET_N),
+        .PRESET_POST(PRESET_POST)
+    ) registers (
+        .clk(clk), .rst_n(rst_n),
+        .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
+        .prdata(prdata), .pready(pready), .pslverr(pslverr),
+        .enable(enable), .standby(standby), .recal(recal), .out_en(out_en), .override(override),
+        .conf_n(conf_n), .conf_post(conf_post), .codes_write(codes_write), .codes_data(codes_data),
+        .locked(locked), .lol(lol), .cal_done(cal_done), .cal_fail(cal_fail), .state(state),
+        .failures(failures), .band(band_q), .icp(icp_q), .ratio(ratio_q), .integ(word[16:6]), .ki(ki_q)
+    );
+
+    ophid_divider divider (
+        .clk(clk), .rst_n(rst_n), .start(div_start), .dividend(div_dividend), .divisor(div_divisor),
+        .quotient(quotient), .done(div_done)
+    );
+
+    ophid_filter #(.RESET_WORD(RESET_WORD)) filter (
+        .clk(clk), .rst_n(rst_n),
+        .cnt(cnt), .sign(sign), .ovr(ovr), .ki(ki_q),
+        .live(live && state == RUN),
+        .hold(state == IDLE),
+        .load(load), .load_word(load_word),
+        .word(word), .dac(dac), .zero_run(zero_run), .locked(filter_locked), .lol(filter_lol)
+    );
+
+    // Arithmetic of the trim
+    logic [8:0]          target;
+    logic signed [11:0]  count_error;
+    logic [10:0]         error_size;
+    logic [11:0]         quotient_code;
+    logic signed [10:0]  kdac_difference;
+    logic signed [10:0]  kprop_difference;
+    logic signed [12:0]  pair_error;
+    logic [11:0]         pair_size;
+    logic                ratio_found;
+    logic [4:0]          ratio_pick;
+    logic [2:0]          ki_pick;
+
+    assign target        = {n_active, 4'd0};
+    assign count_error   = $signed({3'd0, target}) - $signed({2'd0, count_value});
+    assign error_size    = count_error < 0 ? 11'(-count_error) : 11'(count_error);
+    assign quotient_code = quotient > 24'd2047 ? 12'd2047 : quotient[11:0];
+    assign kdac_difference  = $signed({1'b0, count_value}) - $signed({1'b0, count_minus});
+    assign kprop_difference = $signed({1'b0, count_up}) - $signed({1'b0, count_value});
+    assign pair_error    = $signed({3'd0, target, 1'b0}) - $signed({3'd0, count_value}) - $signed({3'd0, count_minus});
+    assign pair_size     = pair_error < 0 ? 12'(-pair_error) : 12'(pair_error);
+
+    // Band search and nominal presets
+    logic               accept;
+    logic [4:0]         kept;
+    logic signed [11:0] fast_error, slow_error;
+    logic [10:0]        fast_size, slow_size;
+    logic [10:0]        slow_distance;
+    logic               take_slow;
+    logic [1:0]         direction;
+    logic [17:0]        kdac_scaled;
+    logic [24:0]        wake_step;
+    logic signed [25:0] corrected;
+    logic [16:0]        wake_word;
+
+    assign accept        = count_value >= {1'b0, target};
+    assign kept          = accept ? band_q : band_fast;
+    assign fast_error    = $signed({3'd0, target}) - $signed({2'd0, count_fast});
+    assign slow_error    = $signed({3'd0, target}) - $signed({2'd0, count_slow});
+    assign fast_size     = fast_error < 0 ? 11'(-fast_error) : 11'(fast_error);
+    assign slow_size     = slow_error < 0 ? 11'(-slow_error) : 11'(slow_error);
+    assign slow_distance = slow_valid ? quotient_code[10:0] : 11'd2047;
+    assign take_slow     = slow_valid && slow_distance < distance_fast;
+    assign direction     = preset < $signed({2'b00, GUARD_LOW}) ? 2'b01 : 2'b10;
+    assign kdac_scaled   = 18'(kdac_difference);
+    assign wake_step     = 25'(error_size) * 25'(word_per_count);
+    assign corrected     = count_error < 0 ? $signed({9'd0, word}) - $signed({1'b0, wake_step})
+                                           : $signed({9'd0, word}) + $signed({1'b0, wake_step});
+    assign wake_word     = corrected < 0 ? 17'd0 : corrected > 26'sd131071 ? 17'h1ffff : corrected[16:0];
+
+    // Pick the smallest Ki shift whose m lies in 8..31, m = round(2^ki * 9/16 * Kdac count)
+    logic [13:0] ratio_candidate [5];
+    logic [4:0]  ratio_fits;
+
+    for (genvar shift = 0; shift < 5; shift++) begin : candidates
+        assign ratio_candidate[shift] = 14'(((18'(kdac_count) * 18'd9 << shift) + 18'd8) >> 4);
+        assign ratio_fits[shift] = ratio_candidate[shift] >= 14'd8 && ratio_candidate[shift] <= 14'd31;
+    end
+
+    assign ratio_found = ratio_fits != 0;
+    assign ki_pick     = ratio_fits[0] ? 3'd0 : ratio_fits[1] ? 3'd1 : ratio_fits[2] ? 3'd2
+                       : ratio_fits[3] ? 3'd3 : 3'd4;
+    assign ratio_pick  = ratio_candidate[ki_pick][4:0];
+
+    // Sequence
+    logic start_over;
+    logic standby_request;
+    assign start_over      = (recal && !override) || conf_n != n_active;
+    assign standby_request = standby && state != IDLE && state != STANDBY && state != FAIL;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state          <= CLOSED ? RUN : IDLE;
+            resume         <= IDLE;
+            timer          <= '0;
+            live           <= CLOSED;
+            n_active       <= PRESET_N;
+            band_q         <= PRESET_BAND;
+            icp_q          <= PRESET_ICP;
+            ratio_q        <= PRESET_RATIO;
+            ki_q           <= PRESET_KI;
+            pump_hold      <= HOLD_NONE;
+            bit_index      <= '0;
+            band_fast      <= '0;
+            fast_valid     <= 1'b0;
+            slow_valid     <= 1'b0;
+            count_fast     <= '0;
+            count_slow     <= '0;
+            count_value    <= '0;
+            count_minus    <= '0;
+            count_up       <= '0;
+            distance_fast  <= '0;
+            preset         <= '0;
+            step_dir       <= '0;
+            refined        <= 1'b0;
+            error_negative <= 1'b0;
+            kdac_count     <= '0;
+            word_per_count <= '0;
+            trimmed        <= 1'b0;
+            bias_done      <= 1'b0;
+            cal_done       <= 1'b0;
+            cal_fail       <= 1'b0;
+            failures       <= '0;
+            lock_timer     <= '0;
+            lock_seen      <= 1'b0;
+            wake_near      <= 1'b0;
+            gate_open      <= 1'b0;
+            load           <= 1'b0;
+            load_word      <= '0;
+            div_start      <= 1'b0;
+            div_dividend   <= '0;
+            div_divisor    <= '0;
+        end else begin
+            live      <= state == RUN;
+            load      <= 1'b0;
+            div_start <= 1'b0;
+            gate_open <= gate_open && state == RUN;
+
+            // Take codes written in override mode
+            if (codes_write) begin
+                band_q    <= codes_data[4:0];
+                icp_q     <= codes_data[10:5];
+                ratio_q   <= codes_data[15:11];
+                load      <= 1'b1;
+                load_word <= {codes_data[26:16], 6'd0};
+                ki_q      <= codes_data[29:27];
+            end
+
+            if (!enable) begin
+                state     <= IDLE;
+                live      <= 1'b0;
+                pump_hold <= HOLD_NONE;
+                bias_done <= 1'b0;
+                failures  <= '0;
+                trimmed   <= 1'b0;
+            end else if (standby_request) begin
+                state     <= STANDBY;
+                live      <= 1'b0;
+                pump_hold <= HOLD_NONE;
+                if (state == BIAS)
+                    bias_done <= 1'b0;
+            end else if (start_over && state != IDLE && state != BIAS && state != STANDBY && state != GATE
+                         && state != CAL_START) begin
+                live     <= 1'b0;
+                failures <= '0;
+                if (override) begin
+                    n_active <= conf_n;
+                    state    <= HOLD;
+                    timer    <= TIMER_WIDTH'(SYNC_CYCLES);
+                end else begin
+                    pump_hold <= HOLD_NONE;
+                    state     <= GATE;
+                    timer     <= TIMER_WIDTH'(GATE_CYCLES - 1);
+                end
+            end else begin
+                case (state)
+                    IDLE: begin
+                        if (BIAS_CYCLES != 0) begin
+                            state <= BIAS;
+                            timer <= TIMER_WIDTH'(BIAS_CYCLES - 1);
+                        end else begin
+                            bias_done <= 1'b1;
+                            if (!override) begin
+                                state <= CAL_START;
+                            end else if (SYNC_CYCLES == 0) begin
+                                state <= RUN;
+                            end else begin
+                                state <= HOLD;
+                                timer <= TIMER_WIDTH'(SYNC_CYCLES - 1);
+                            end
+                        end
+                    end
+
+                    BIAS: if (timer != 0) begin
+                        timer <= timer - 1'b1;
+                    end else begin
+                        bias_done <= 1'b1;
+                        if (!override) begin
+                            state <= CAL_START;
+                        end else if (SYNC_CYCLES == 0) begin
+                            state <= RUN;
+                        end else begin
+                            state <= HOLD;
+                            timer <= TIMER_WIDTH'(SYNC_CYCLES - 1);
+                        end
+                    end
+
+                    GATE: if (timer != 0)
+                        timer <= timer - 1'b1;
+                    else
+                        state <= CAL_START;
+
+                    // Start the ring at mid-code for the band search
+                    CAL_START: begin
+                        n_active   <= conf_n;
+                        band_q     <= 5'd16;
+                        band_fast  <= '0;
+                        bit_index  <= 3'd4;
+                        fast_valid <= 1'b0;
+                        slow_valid <= 1'b0;
+                        step_dir   <= '0;
+                        refined    <= 1'b0;
+                        trimmed    <= 1'b0;
+                        cal_done   <= 1'b0;
+                        cal_fail   <= 1'b0;
+                        lock_seen  <= 1'b0;
+                        load       <= 1'b1;
+                        load_word  <= {MID_CODE, 6'd0};
+                        resume     <= SEARCH;
+                        state      <= RING_WAIT;
+                        timer      <= TIMER_WIDTH'(RING_START_CYCLES - 1);
+                    end
+
+                    RING_WAIT: if (timer != 0) begin
+                        timer <= timer - 1'b1;
+                    end else begin
+                        state <= MEAS_SETTLE;
+                        timer <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
+                    end
+
+                    // Count ring cycles for 16 reference cycles in the converter's cal mode
+                    MEAS_SETTLE: if (timer != 0) begin
+                        timer <= timer - 1'b1;
+                    end else begin
+                        state <= MEAS_COUNT;
+                        timer <= TIMER_WIDTH'(COUNT_CYCLES - 1);
+                    end
+                    MEAS_COUNT: if (timer != 0)
+                        timer <= timer - 1'b1;
+                    else
+                        state <= MEAS_READ;
+                    MEAS_READ: begin
+                        count_value <= cnt;
+                        pump_hold   <= HOLD_NONE;
+                        state       <= resume;
+                    end
+
+                    // Binary search, a higher band being slower
+                    SEARCH: if (count_value == 0) begin
+                        state <= FAIL;
+                    end else begin
+                        band_fast <= kept;
+                        if (accept) begin
+                            count_fast <= count_value;
+                            fast_valid <= 1'b1;
+                        end else if (bit_index == 0) begin
+                            count_slow <= count_value;
+                            slow_valid <= 1'b1;
+                        end
+                        if (bit_index != 0) begin
+                            bit_index <= bit_index - 1'b1;
+                            band_q    <= kept | (5'd1 << (bit_index - 1'b1));
+                            resume    <= SEARCH;
+                            state     <= MEAS_SETTLE;
+                            timer     <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
+                        end else begin
+                            state <= NEIGHBOUR;
+                        end
+                    end
+
+                    // Count the neighbour that the search left uncounted
+                    NEIGHBOUR: if (!fast_valid) begin
+                        band_q <= band_fast;
+                        resume <= NEIGHBOUR_READ;
+                        state  <= MEAS_SETTLE;
+                        timer  <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
+                    end else if (!slow_valid && band_fast != 5'd31) begin
+                        band_q <= band_fast + 1'b1;
+                        resume <= NEIGHBOUR_READ;
+                        state  <= MEAS_SETTLE;
+                        timer  <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
+                    end else begin
+                        state <= PRESET_FAST;
+                    end
+                    NEIGHBOUR_READ: begin
+                        if (band_q == band_fast && !fast_valid) begin
+                            count_fast <= count_value;
+                            fast_valid <= 1'b1;
+                        end else begin
+                            count_slow <= count_value;
+                            slow_valid <= 1'b1;
+                        end
+                        if (count_value == 0)
+                            state <= FAIL;
+                        else
+                            state <= NEIGHBOUR;
+                    end
+
+                    // Presets of both bands from the nominal gain
+                    PRESET_FAST: begin
+                        div_start    <= 1'b1;
+                        div_dividend <= 24'(fast_size) * 24'(NOMINAL_SPAN);
+                        div_divisor  <= 16'(count_fast);
+                        resume       <= PRESET_SLOW;
+                        state        <= DIVIDE;
+                    end
+                    PRESET_SLOW: begin
+                        distance_fast <= quotient_code[10:0];
+                        if (slow_valid) begin
+                            div_start    <= 1'b1;
+                            div_dividend <= 24'(slow_size) * 24'(NOMINAL_SPAN);
+                            div_divisor  <= 16'(count_slow);
+                            resume       <= CHOOSE;
+                            state        <= DIVIDE;
+                        end else begin
+                            state <= CHOOSE;
+                        end
+                    end
+                    CHOOSE: begin
+                        if (take_slow) begin
+                            band_q <= band_fast + 1'b1;
+                            if (slow_error < 0)
+                                preset <= $signed({2'b00, MID_CODE}) - $signed({2'b00, slow_distance});
+                            else
+                                preset <= $signed({2'b00, MID_CODE}) + $signed({2'b00, slow_distance});
+                        end else begin
+                            band_q <= band_fast;
+                            if (fast_error < 0)
+                                preset <= $signed({2'b00, MID_CODE}) - $signed({2'b00, distance_fast});
+                            else
+                                preset <= $signed({2'b00, MID_CODE}) + $signed({2'b00, distance_fast});
+                        end
+                        state <= GUARD;
+                    end
+
+                    // Step band while the preset lies outside the guard window
+                    GUARD: if (preset < $signed({2'b00, GUARD_LOW}) || preset > $signed({2'b00, GUARD_HIGH})) begin
+                        if ((step_dir != 0 && step_dir != direction)
+                            || (direction == 2'b01 && band_q == 5'd31)
+                            || (direction == 2'b10 && band_q == 5'd0)) begin
+                            state <= FAIL;
+                        end else begin
+                            step_dir  <= direction;
+                            band_q    <= direction == 2'b01 ? band_q + 1'b1 : band_q - 1'b1;
+                            refined   <= 1'b0;
+                            load      <= 1'b1;
+                            load_word <= {MID_CODE, 6'd0};
+                            resume    <= STEP;
+                            state     <= MEAS_SETTLE;
+                            timer     <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
+                        end
+                    end else if (!refined) begin
+                        load      <= 1'b1;
+                        load_word <= {11'(preset) - 11'(TRIM_SPAN), 6'd0};
+                        resume    <= KDAC_HIGH;
+                        state     <= MEAS_SETTLE;
+                        timer     <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
+                    end else begin
+                        load      <= 1'b1;
+                        load_word <= {11'(preset), 6'd0};
+                        pump_hold <= HOLD_UP;
+                        resume    <= KPROP_DN;
+                        state     <= MEAS_SETTLE;
+                        timer     <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
+                    end
+
+                    STEP: if (count_value == 0) begin
+                        state <= FAIL;
+                    end else begin
+                        div_start    <= 1'b1;
+                        div_dividend <= 24'(error_size) * 24'(NOMINAL_SPAN);
+                        div_divisor  <= 16'(count_value);
+                        resume       <= STEP_DONE;
+                        state        <= DIVIDE;
+                    end
+                    STEP_DONE: begin
+                        if (count_error < 0)
+                            preset <= $signed({2'b00, MID_CODE}) - $signed({1'b0, quotient_code});
+                        else
+                            preset <= $signed({2'b00, MID_CODE}) + $signed({1'b0, quotient_code});
+                        state <= GUARD;
+                    end
+
+                    // Kdac from the preset +- 128 codes
+                    KDAC_HIGH: begin
+                        count_minus <= count_value;
+                        load        <= 1'b1;
+                        load_word   <= {11'(preset) + 11'(TRIM_SPAN), 6'd0};
+                        resume      <= CORRECT;
+                        state       <= MEAS_SETTLE;
+                        timer       <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
+                    end
+                    CORRECT: begin
+                        // A Kdac count outside 1/80 to 1/5 of 16 N over 256 codes fails the part
+                        if (kdac_difference <= 0 || kdac_scaled * 18'd80 < 18'(target)
+                            || kdac_scaled * 18'd5 > 18'(target)) begin
+                            state <= FAIL;
+                        end else begin
+                            kdac_count     <= 10'(kdac_difference);
+                            error_negative <= pair_error < 0;
+                            div_start      <= 1'b1;
+                            div_dividend   <= 24'({pair_size, 7'd0} + 19'(kdac_difference[10:1]));
+                            div_divisor    <= 16'(kdac_difference);
+                            resume         <= CORRECTED;
+                            state          <= DIVIDE;
+                        end
+                    end
+                    CORRECTED: begin
+                        if (error_negative)
+                            preset <= preset - $signed({1'b0, quotient_code});
+                        else
+                            preset <= preset + $signed({1'b0, quotient_code});
+                        refined <= 1'b1;
+                        state   <= GUARD;
+                    end
+
+                    // Kprop from the pump's up and then its dn held on at a small code
+                    KPROP_DN: begin
+                        count_up  <= count_value;
+                        pump_hold <= HOLD_DN;
+                        resume    <= ICP_DIVIDE;
+                        state     <= MEAS_SETTLE;
+                        timer     <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
+                    end
+                    ICP_DIVIDE: if (kprop_difference <= 0) begin
+                        state <= FAIL;
+                    end else begin
+                        div_start    <= 1'b1;
+                        div_dividend <= 24'({n_active, 8'd0}) + 24'(kprop_difference * 5);
+                        div_divisor  <= 16'(kprop_difference * 10);
+                        resume       <= RATIO_PICK;
+                        state        <= DIVIDE;
+                    end
+
+                    // icp = 0.2 N 128 / Kprop count, then m and Ki from Kdac
+                    RATIO_PICK: if (quotient == 0 || quotient > 24'd63 || !ratio_found) begin
+                        state <= FAIL;
+                    end else begin
+                        icp_q        <= quotient[5:0];
+                        ratio_q      <= ratio_pick;
+                        ki_q         <= ki_pick;
+                        div_start    <= 1'b1;
+                        div_dividend <= 24'd16384 + 24'(kdac_count[9:1]);
+                        div_divisor  <= 16'(kdac_count);
+                        resume       <= TRIM_DONE;
+                        state        <= DIVIDE;
+                    end
+
+                    // Keep word LSBs per count for the wake, then close at the preset
+                    TRIM_DONE: begin
+                        word_per_count <= quotient[13:0];
+                        trimmed        <= 1'b1;
+                        load           <= 1'b1;
+                        load_word      <= {11'(preset), 6'd0};
+                        wake_near      <= 1'b0;
+                        if (SYNC_CYCLES == 0) begin
+                            state <= RUN;
+                        end else begin
+                            state <= HOLD;
+                            timer <= TIMER_WIDTH'(SYNC_CYCLES - 1);
+                        end
+                    end
+
+                    DIVIDE: if (div_done)
+                        state <= resume;
+
+                    // Divider phase reset, then close the loop
+                    HOLD: begin
+                        lock_timer <= '0;
+                        lock_seen  <= 1'b0;
+                        if (timer != 0)
+                            timer <= timer - 1'b1;
+                        else
+                            state <= RUN;
+                    end
+
+                    RUN: if (!override) begin
+                        if (lock_timer != LOCK_TIMEOUT)
+                            lock_timer <= lock_timer + 1'b1;
+                        if (filter_locked) begin
+                            lock_seen <= 1'b1;
+                            cal_done  <= 1'b1;
+                            failures  <= '0;
+                            gate_open <= 1'b1;
+                        end
+                        if (wake_near && zero_run >= 7'd8)
+                            gate_open <= 1'b1;
+
+                        // Recalibrate on loss of lock, or stop after three failures in a row
+                        if (filter_lol || (!lock_seen && lock_timer == LOCK_TIMEOUT)) begin
+                            live      <= 1'b0;
+                            gate_open <= 1'b0;
+                            if (failures == 2'd2) begin
+                                state    <= FAIL;
+                                failures <= 2'd3;
+                            end else begin
+                                failures <= failures + 1'b1;
+                                state    <= GATE;
+                                timer    <= TIMER_WIDTH'(GATE_CYCLES - 1);
+                            end
+                        end
+                    end
+
+                    // Wake at the held codes, or calibrate in full after an aborted calibration
+                    STANDBY: if (!standby) begin
+                        if (!bias_done) begin
+                            state <= BIAS;
+                            timer <= TIMER_WIDTH'(BIAS_CYCLES > 0 ? BIAS_CYCLES - 1 : 0);
+                        end else if (override) begin
+                            state <= HOLD;
+                            timer <= TIMER_WIDTH'(SYNC_CYCLES);
+                        end else if (!trimmed || conf_n != n_active) begin
+                            state <= CAL_START;
+                        end else begin
+                            resume <= WAKE_CORRECT;
+                            state  <= RING_WAIT;
+                            timer  <= TIMER_WIDTH'(RING_START_CYCLES - 1);
+                        end
+                    end
+
+                    // Correct the word with the stored Kdac
+                    WAKE_CORRECT: if (count_value == 0) begin
+                        state <= FAIL;
+                    end else begin
+                        wake_near <= error_size * 50 <= 16'(target);
+                        load      <= 1'b1;
+                        load_word <= wake_word;
+                        if (SYNC_CYCLES == 0) begin
+                            state <= RUN;
+                        end else begin
+                            state <= HOLD;
+                            timer <= TIMER_WIDTH'(SYNC_CYCLES - 1);
+                        end
+                    end
+
+                    FAIL: cal_fail <= 1'b1;
+
+                    default: state <= IDLE;
+                endcase
+            end
+        end
+    end
+
+    // Output divider select, gated for three reference cycles either side of a change
+    // Three cycles cover four output cycles at the slowest output (600 MHz / 8).
+    logic [1:0] sel_q;
+    logic [2:0] post_timer;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sel_q      <= PRESET_POST;
+            post_timer <= '0;
+        end else if (post_timer != 0) begin
+            post_timer <= post_timer - 1'b1;
+            if (post_timer == 3'd4)
+                sel_q <= conf_post;
+        end else if (conf_post != sel_q) begin
+            post_timer <= 3'd6;
+        end
+    end
+
+    // Codes and control
+    logic measuring;
+    logic ring_off;
+    assign measuring = state == MEAS_SETTLE || state == MEAS_COUNT || state == MEAS_READ;
+    assign ring_off  = state == IDLE || state == BIAS || state == STANDBY || state == FAIL;
+
+    assign band  = band_q;
+    assign icp   = pump_hold != HOLD_NONE ? HOLD_CODE : icp_q;
+    assign ratio = ratio_q;
+    assign n     = n_active;
+    assign sel   = sel_q;
+
+    assign bias_en = state != IDLE;
+    assign gm_fast = state == BIAS;
+    assign ring_en = !ring_off;
+    assign cal     = state == MEAS_SETTLE || state == MEAS_COUNT;
+    assign sync    = state != RUN;
+    assign pfd_clr = state != RUN;
+    assign t2d_clr = state != RUN && state != MEAS_COUNT && state != MEAS_READ;
+    assign hold_up = (measuring && pump_hold == HOLD_UP) || (PUMP_HOLD > 0 && state == HOLD);
+    assign hold_dn = (measuring && pump_hold == HOLD_DN) || (PUMP_HOLD < 0 && state == HOLD);
+    assign oe      = out_en && state == RUN && post_timer == 0 && (override || gate_open);
+
+    assign locked = filter_locked;
+    assign lol    = filter_lol;
 
 endmodule

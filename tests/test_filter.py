@@ -31,11 +31,10 @@ def test_filter(pytestconfig):
     # Stream the simulator log so progress shows as it runs
     capture = pytestconfig.pluginmanager.getplugin("capturemanager")
     with capture.global_and_fixture_disabled():
-        print(f"\nbuilding rtl/ophid_logic.sv in {BUILD.relative_to(ROOT)}", flush=True)
+        print(f"\nbuilding ophid_filter of rtl/ophid_logic.sv in {BUILD.relative_to(ROOT)}", flush=True)
         runner.build(
             sources=[ROOT / "rtl" / "ophid_logic.sv"],
-            hdl_toplevel="ophid_logic",
-            parameters={"CLOSED": 1, "SYNC_CYCLES": 0},
+            hdl_toplevel="ophid_filter",
             build_args=["-g2012"],
             timescale=("1ns", "1ps"),
             build_dir=BUILD,
@@ -45,7 +44,7 @@ def test_filter(pytestconfig):
         try:
             results = runner.test(
                 test_module="filter_cases",
-                hdl_toplevel="ophid_logic",
+                hdl_toplevel="ophid_filter",
                 build_dir=BUILD,
                 test_dir=BUILD,
                 seed=1,

@@ -38,26 +38,34 @@ module ophid_cosim #(
     wire        hold_up, hold_dn, gm_fast;
     wire [16:0] word;
 
+    // Preset mode: the registers leave reset in override with these codes
     ophid_logic #(
         .BIAS_CYCLES(BIAS_CYCLES),
         .SYNC_CYCLES(SYNC_CYCLES),
         .CLOSED(CLOSED != 0),
-        .PUMP_HOLD(PUMP_HOLD)
+        .PUMP_HOLD(PUMP_HOLD),
+        .PRESET(1'b1),
+        .PRESET_BAND(5'(BAND)),
+        .PRESET_ICP(6'(ICP)),
+        .PRESET_RATIO(5'(RATIO)),
+        .PRESET_INTEG(11'(INTEG)),
+        .PRESET_N(5'(N)),
+        .PRESET_POST(2'(POST)),
+        .PRESET_KI(3'(KI))
     ) logic_core (
         .clk(din[0]),
         .rst_n(din[1]),
+        .psel(1'b0),
+        .penable(1'b0),
+        .pwrite(1'b0),
+        .paddr(3'd0),
+        .pwdata(32'd0),
+        .prdata(),
+        .pready(),
+        .pslverr(),
         .cnt(din[11:2]),
         .sign(din[12]),
         .ovr(din[13]),
-        .enable(1'b1),
-        .out_en(1'b1),
-        .band_preset(5'(BAND)),
-        .icp_preset(6'(ICP)),
-        .ratio_preset(5'(RATIO)),
-        .integ_preset(11'(INTEG)),
-        .n_preset(5'(N)),
-        .post(2'(POST)),
-        .ki(3'(KI)),
         .dac(dac),
         .band(band),
         .icp(icp),

@@ -55,16 +55,12 @@ class Bench:
         # Leave the read-only phase of the last cycle
         await Timer(1, unit="ns")
 
-        # Reset with the presets applied
+        # Reset, then load the preset on the first edge
         dut.rst_n.value = 0
-        dut.enable.value = 1
-        dut.out_en.value = 1
-        dut.band_preset.value = 16
-        dut.icp_preset.value = 32
-        dut.ratio_preset.value = 16
-        dut.integ_preset.value = integ
-        dut.n_preset.value = 24
-        dut.post.value = 0
+        dut.live.value = 0
+        dut.hold.value = 0
+        dut.load.value = 1
+        dut.load_word.value = integ << 6
         dut.ki.value = ki
         dut.cnt.value = 0
         dut.sign.value = 0
@@ -72,10 +68,14 @@ class Bench:
         await RisingEdge(dut.clk)
         await Timer(5, unit="ns")
         dut.rst_n.value = 1
+        await RisingEdge(dut.clk)
+        await Timer(1, unit="ns")
+        dut.load.value = 0
+        dut.live.value = 1
         await ReadOnly()
-        self.phase = 5
+        self.phase = 1
 
-        # Preset shows before the first edge
+        # Preset in place before the first result
         self.ki = ki
         self.word = clamp(integ << 6)
         self.accum = 0

@@ -1,0 +1,483 @@
+# Loop logic cases around the plant
+
+import json
+import math
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import RisingEdge, Timer
+
+from plant import FREF, GUARD, TREF, Outputs, Plant, band_fits, ring_frequency, unsigned
+
+PERIOD_NS = 20
+LATCH_NS = 15
+CTRL, CONF, STATUS, CODES = 0, 1, 2, 3
+ENABLE, STANDBY, RECAL, OUT_EN = 1, 2, 4, 8
+RUN_STATE = 24
+FAIL_STATE = 28
+STANDBY_STATE = 25
+ALPHA, ZETA = 0.20, 1.2
+RESULTS = Path(os.environ.get("LOGIC_RESULTS", "logic_results.jsonl"))
+
+
+class Harness:
+    def __init__(self, dut, name):
+        self.dut = dut
+        self.name = name
+        self.log = dut._log
+        self.failures = 0
+        self.figures = {}
+        self.plant = Plant()
+        self.cycle = 0
+        self.out = None
+        self.violations = {}
+        self.oe_history = []
+        self.sel_changes = []
+        self.previous = None
+        self.oe_rise = None
+        self.clock = Clock(dut.clk, PERIOD_NS, unit="ns")
+        self.clock.start(start_high=False)
+        for signal in ("psel", "penable", "pwrite"):
+            getattr(dut, signal).value = 0
+        dut.paddr.value = 0
+        dut.pwdata.value = 0
+        dut.cnt.value = 0
+        dut.sign.value = 0
+        dut.ovr.value = 0
+        dut.rst_n.value = 0
+        cocotb.start_soon(self.drive())
+
+    def check(self, condition, message):
+        if not condition:
+            self.failures += 1
+            self.log.error("%s: check failed: %s", self.name, message)
+        return condition
+
+    def violation(self, kind, message):
+        if kind not in self.violations:
+            self.violations[kind] = message
+            self.log.error("%s: gate rule broken at cycle %d: %s", self.name, self.cycle, message)
+
+    # Plant, one step a cycle
+    async def drive(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.clk)
+            await Timer(LATCH_NS, unit="ns")
+            if dut.rst_n.value != 1:
+                self.plant.error = None
+                self.plant.next_error = None
+                continue
+            out = Outputs(dut)
+            cnt, sign, ovr = self.plant.step(out)
+            dut.cnt.value = cnt
+            dut.sign.value = sign
+            dut.ovr.value = ovr
+            self.monitor(out)
+            self.out = out
+            self.cycle += 1
+
+    # Output gate rules, every cycle
+    def monitor(self, out):
+        freq = self.plant.frequency
+        target = out.n * FREF
+        if out.oe and (out.sync or out.cal or not out.ring_en):
+            self.violation("open", f"oe high with sync={out.sync} cal={out.cal} ring_en={out.ring_en}")
+        if out.oe and (freq <= 0 or abs(freq / target - 1) > 0.02):
+            self.violation("speed", f"oe high with the ring at {freq / target:.3f} of N fref")
+        previous = self.previous
+        self.oe_history.append(out.oe)
+        if previous is not None:
+            if out.sel != previous.sel:
+                self.sel_changes.append(len(self.oe_history) - 1)
+            if previous.oe and out.oe and (out.band != previous.band or out.n != previous.n):
+                self.violation("codes", "band or n changed with oe high")
+            if previous.oe and not out.oe and self.oe_rise is not None:
+                width = len(self.oe_history) - 1 - self.oe_rise
+                if width < 4:
+                    self.violation("runt", f"oe pulse of {width} cycles")
+            if out.oe and not previous.oe:
+                self.oe_rise = len(self.oe_history) - 1
+        self.previous = out
+
+    def close(self):
+        for index in self.sel_changes:
+            window = self.oe_history[max(0, index - 3):index + 3]
+            if any(window):
+                self.violation("sel", "sel changed within three cycles of oe high")
+        self.failures += len(self.violations)
+        record = {"case": self.name, "failures": self.failures, "figures": self.figures}
+        with RESULTS.open("a") as handle:
+            handle.write(json.dumps(record) + "\n")
+        self.log.info("%s: %d failed checks %s", self.name, self.failures, self.figures)
+        assert self.failures == 0, f"{self.name}: {self.failures} failed checks"
+
+    # Bus and reset
+    async def edge(self, offset=2):
+        await RisingEdge(self.dut.clk)
+        await Timer(offset, unit="ns")
+
+    async def write(self, index, data):
+        dut = self.dut
+        await self.edge()
+        dut.psel.value, dut.penable.value, dut.pwrite.value = 1, 0, 1
+        dut.paddr.value, dut.pwdata.value = index, data
+        await self.edge()
+        dut.penable.value = 1
+        await Timer(3, unit="ns")
+        error = unsigned(dut.pslverr.value)
+        await self.edge()
+        dut.psel.value, dut.penable.value, dut.pwrite.value = 0, 0, 0
+        return error
+
+    async def read(self, index):
+        dut = self.dut
+        await self.edge()
+        dut.psel.value, dut.penable.value, dut.pwrite.value, dut.paddr.value = 1, 0, 0, index
+        await self.edge()
+        dut.penable.value = 1
+        await Timer(3, unit="ns")
+        value = unsigned(dut.prdata.value)
+        await self.edge()
+        dut.psel.value, dut.penable.value = 0, 0
+        return value
+
+    async def reset(self, plant=None):
+        self.dut.rst_n.value = 0
+        if plant is not None:
+            self.plant = plant
+        self.previous = None
+        self.oe_rise = None
+        await self.edge()
+        await self.edge()
+        self.dut.rst_n.value = 1
+        self.start = self.cycle
+
+    async def step(self):
+        await RisingEdge(self.dut.clk)
+        await Timer(LATCH_NS + 1, unit="ns")
+
+    async def until(self, predicate, limit):
+        """Cycles until predicate(out) holds, or None after limit cycles."""
+        for count in range(limit):
+            await self.step()
+            if self.out is not None and predicate(self.out):
+                return count + 1
+        return None
+
+    async def cold_start(self, n, speed=1.0, seed=1, limit=4000):
+        """Reset, set N during the bias wait, and run to lock or to cal_fail."""
+        await self.reset(Plant(speed, seed))
+        error = await self.write(CONF, n)
+        self.check(error == 0, f"conf.n = {n} refused")
+        cycles = await self.until(lambda out: out.locked or out.state == FAIL_STATE, limit)
+        return cycles
+
+    def trim_quality(self, out):
+        """alpha and zeta that the written codes give on the plant at the locked word."""
+        frequency = self.plant.frequency
+        alpha = self.plant.kprop(frequency) * out.icp * 2.5e-6 * TREF / out.n
+        speed = self.plant.speed * self.plant.temperature
+        code = out.word / 64
+        kdac = (ring_frequency(out.band, code + 0.5, speed) - ring_frequency(out.band, code - 0.5, speed))
+        beta = (2 ** out.ki / 4) * (64 / out.ratio) * kdac * TREF
+        return alpha, alpha / (2 * math.sqrt(beta))
+
+    async def settle(self, cycles):
+        errors = []
+        for _ in range(cycles):
+            await self.step()
+            if self.plant.error is not None:
+                errors.append(abs(self.plant.error))
+        return max(errors) if errors else float("inf")
+
+
+@cocotb.test()
+async def cold_start(dut):
+    bench = Harness(dut, "cold_start")
+    for n in (12, 24):
+        cycles = await bench.cold_start(n)
+        if not bench.check(cycles is not None and bench.out.locked, f"N = {n}: no lock"):
+            continue
+        lock_us = (bench.cycle - bench.start) * TREF * 1e6
+        bench.figures[f"cold_lock_us_n{n}"] = round(lock_us, 2)
+        bench.check(lock_us <= 30, f"N = {n}: cold lock {lock_us:.2f} us")
+        out = bench.out
+        status = await bench.read(STATUS)
+        bench.check(status & 0b111 == 0b011, f"N = {n}: status {status:#x}, expected locked and cal_done")
+        bench.check(GUARD[0] <= out.word // 64 <= GUARD[1], f"N = {n}: word {out.word / 64:.1f} outside the guard")
+        alpha, zeta = bench.trim_quality(out)
+        bench.figures[f"alpha_n{n}"] = round(alpha, 3)
+        bench.figures[f"zeta_n{n}"] = round(zeta, 3)
+        bench.check(abs(alpha / ALPHA - 1) <= 0.2, f"N = {n}: alpha {alpha:.3f}")
+        bench.check(abs(zeta / ZETA - 1) <= 0.2, f"N = {n}: zeta {zeta:.3f}")
+        opened = await bench.until(lambda out: out.oe, 10)
+        bench.check(opened is not None, f"N = {n}: output gate still closed after lock")
+        worst = await bench.settle(100)
+        bench.check(worst < 100e-12, f"N = {n}: phase error {worst * 1e12:.1f} ps after lock")
+        dut._log.info("cold start N = %d: locked after %.2f us, band %d, word %.2f, icp %d, m %d, ki %d, "
+                      "alpha %.3f, zeta %.2f, error %.1f ps", n, lock_us, out.band, out.word / 64, out.icp,
+                      out.ratio, out.ki, alpha, zeta, worst * 1e12)
+    bench.figures["cold_lock_us"] = max([value for key, value in bench.figures.items()
+                                         if key.startswith("cold_lock_us_")] or [float("nan")])
+    bench.close()
+
+
+@cocotb.test()
+async def speed_sweep(dut):
+    bench = Harness(dut, "speed_sweep")
+    speeds = [round(0.70 + 0.005 * index, 3) for index in range(121)]
+    locked = failed = 0
+    for n in range(12, 25):
+        for index, speed in enumerate(speeds):
+            cycles = await bench.cold_start(n, speed, seed=index + n)
+            out = bench.out
+            fits = band_fits(n, speed)
+            # A band within 4 codes of a guard edge may go either way on count quantization
+            marginal = band_fits(n, speed) != band_fits(n, speed, margin=4) or \
+                band_fits(n, speed) != band_fits(n, speed, margin=-4)
+            if cycles is None:
+                bench.check(False, f"N = {n}, speed {speed}: neither lock nor cal_fail")
+            elif out.state == FAIL_STATE:
+                failed += 1
+                bench.check(not fits or marginal, f"N = {n}, speed {speed}: cal_fail where a band fits")
+                bench.check(not out.oe, f"N = {n}, speed {speed}: output open in cal_fail")
+            else:
+                locked += 1
+                bench.check(fits or marginal, f"N = {n}, speed {speed}: locked where no band fits")
+                bench.check(GUARD[0] <= out.word // 64 <= GUARD[1],
+                            f"N = {n}, speed {speed}: word {out.word / 64:.1f} outside the guard window")
+        dut._log.info("speed sweep N = %d done: %d locked, %d in cal_fail so far", n, locked, failed)
+    bench.figures["sweep_locked"] = locked
+    bench.figures["sweep_cal_fail"] = failed
+    bench.close()
+
+
+@cocotb.test()
+async def calibration_fails(dut):
+    bench = Harness(dut, "calibration_fails")
+
+    # Dead ring, ring far too slow, and a pump that does not move the ring
+    for label, plant in (("dead ring", Plant(0.0)), ("ring at 0.4", Plant(0.4)), ("no Kprop", Plant(1.0))):
+        if label == "no Kprop":
+            plant.kprop_scale = 0.0
+        await bench.reset(plant)
+        cycles = await bench.until(lambda out: out.state == FAIL_STATE, 3000)
+        bench.check(cycles is not None, f"{label}: no cal_fail")
+        status = await bench.read(STATUS)
+        bench.check(status & 0b101 == 0b100, f"{label}: status {status:#x}, expected cal_fail without lock")
+        bench.check(not bench.out.oe and not bench.out.ring_en, f"{label}: output or ring still on in cal_fail")
+        dut._log.info("%s: cal_fail after %s cycles", label, cycles)
+
+    # Converter stuck at ovr: three losses of lock in a row
+    plant = Plant(1.0)
+    plant.t2d_stuck = True
+    await bench.reset(plant)
+    cycles = await bench.until(lambda out: out.state == FAIL_STATE, 8000)
+    bench.check(cycles is not None, "stuck converter: no cal_fail after three failures")
+    status = await bench.read(STATUS)
+    bench.check((status >> 16) & 3 == 3, f"stuck converter: failure count {(status >> 16) & 3}")
+    await bench.until(lambda out: False, 20)
+    bench.check(not bench.out.oe, "stuck converter: output open in cal_fail")
+    dut._log.info("stuck converter: cal_fail after %s cycles", cycles)
+    bench.close()
+
+
+@cocotb.test()
+async def lock_loss(dut):
+    bench = Harness(dut, "lock_loss")
+
+    # fb stopped after lock, at N = 12
+    cycles = await bench.cold_start(12)
+    bench.check(cycles is not None and bench.out.locked, "no lock at N = 12")
+    await bench.until(lambda out: False, 20)
+    bench.plant.fb_stopped = True
+    dropped = await bench.until(lambda out: not out.locked, 8)
+    bench.check(dropped is not None, "fb stopped: lock still held after 8 cycles")
+    gated = await bench.until(lambda out: not out.oe, 10)
+    bench.check(gated is not None, "fb stopped: output still open")
+    bench.figures["fb_stop_drop_cycles"] = dropped
+    dut._log.info("fb stopped: lock dropped after %s cycles", dropped)
+    bench.plant.fb_stopped = False
+
+    # Forced cycle slip after lock, then relock
+    cycles = await bench.cold_start(12, seed=5)
+    bench.check(cycles is not None and bench.out.locked, "no lock before the slip")
+    await bench.until(lambda out: False, 20)
+    bench.plant.slip(0.45 * TREF)
+    dropped = await bench.until(lambda out: not out.locked, 8)
+    bench.check(dropped is not None, "cycle slip: lock still held after 8 cycles")
+    relocked = await bench.until(lambda out: out.locked, 4000)
+    bench.check(relocked is not None, "cycle slip: no relock")
+    bench.figures["slip_drop_cycles"] = dropped
+    dut._log.info("cycle slip: lock dropped after %s cycles, back after %s", dropped, relocked)
+    bench.close()
+
+
+@cocotb.test()
+async def standby_wake(dut):
+    bench = Harness(dut, "standby_wake")
+
+    # Standby in the band search aborts it, and the wake calibrates in full
+    await bench.reset(Plant(1.0))
+    await bench.write(CONF, 24)
+    await bench.until(lambda out: out.cal, 400)
+    await bench.write(CTRL, ENABLE | STANDBY | OUT_EN)
+    stopped = await bench.until(lambda out: not out.ring_en, 4)
+    bench.check(stopped is not None and bench.out.bias_en and not bench.out.oe, "standby in calibration")
+    await bench.until(lambda out: False, 50)
+    await bench.write(CTRL, ENABLE | OUT_EN)
+    searched = await bench.until(lambda out: out.cal and out.band == 16, 40)
+    bench.check(searched is not None, "wake after an aborted calibration does not restart the band search")
+    cycles = await bench.until(lambda out: out.locked, 3000)
+    bench.check(cycles is not None, "no lock after the full calibration")
+    await bench.until(lambda out: False, 100)
+
+    # Wake after the ring shifted by 1% and by 4% in standby
+    for shift in (0.01, -0.04):
+        codes = (bench.out.band, bench.out.icp, bench.out.ratio)
+        await bench.write(CTRL, ENABLE | STANDBY | OUT_EN)
+        await bench.until(lambda out: False, 50)
+        bench.check(not bench.out.ring_en and not bench.out.oe and bench.out.bias_en, "standby outputs")
+        bench.plant.temperature *= 1 + shift
+        await bench.write(CTRL, ENABLE | OUT_EN)
+        start = bench.cycle
+        opened = await bench.until(lambda out: out.oe, 400)
+        bench.check(opened is not None, f"wake with {shift:+.0%}: output gate never opened")
+        gate_us = (bench.cycle - start) * TREF * 1e6
+        bench.check((bench.out.band, bench.out.icp, bench.out.ratio) == codes, f"wake with {shift:+.0%}: codes moved")
+        errors = [bench.plant.error]
+        for _ in range(200):
+            await bench.step()
+            errors.append(bench.plant.error)
+        outside = [index for index, error in enumerate(errors) if error is None or abs(error) >= 100e-12]
+        first = bench.cycle - len(errors) + 1
+        settle_us = (first + (outside[-1] + 1 if outside else 0) - start) * TREF * 1e6
+        bench.check(bench.out.locked, f"wake with {shift:+.0%}: no relock")
+        bench.check(not outside or outside[-1] < len(errors) - 100, f"wake with {shift:+.0%}: still outside 100 ps")
+        key = f"wake_{abs(shift) * 100:.0f}pct"
+        bench.figures[key + "_gate_us"] = round(gate_us, 2)
+        bench.figures[key + "_settle_us"] = round(settle_us, 2)
+        if abs(shift) <= 0.01:
+            bench.check(gate_us <= 2, f"wake with {shift:+.0%}: gate opened after {gate_us:.2f} us")
+        dut._log.info("wake with %+.0f%%: gate open after %.2f us, within 100 ps from %.2f us",
+                      shift * 100, gate_us, settle_us)
+    bench.close()
+
+
+@cocotb.test()
+async def conf_changes(dut):
+    bench = Harness(dut, "conf_changes")
+    cycles = await bench.cold_start(24)
+    bench.check(cycles is not None and bench.out.locked, "no lock at N = 24")
+    await bench.until(lambda out: out.oe, 20)
+
+    # conf.post: gated for three cycles either side of the select change
+    await bench.write(CONF, 24 | 2 << 8)
+    changed = await bench.until(lambda out: out.sel == 2, 10)
+    bench.check(changed is not None, "sel did not follow conf.post")
+    reopened = await bench.until(lambda out: out.oe, 10)
+    bench.check(reopened is not None, "output gate did not reopen after conf.post")
+
+    # conf.n: full calibration at the new N
+    await bench.write(CONF, 18 | 2 << 8)
+    closed = await bench.until(lambda out: not out.oe, 3)
+    bench.check(closed is not None, "output gate still open after conf.n")
+    cycles = await bench.until(lambda out: out.locked and out.n == 18, 4000)
+    bench.check(cycles is not None, "no lock at N = 18 after conf.n")
+    await bench.until(lambda out: False, 20)
+
+    # Out-of-range N refused and flagged
+    for value in (11, 25, 31):
+        error = await bench.write(CONF, value)
+        conf = await bench.read(CONF)
+        status = await bench.read(STATUS)
+        bench.check(error == 1, f"N = {value}: no slave error")
+        bench.check(conf & 31 == 18 and status >> 3 & 1, f"N = {value}: conf {conf:#x} status {status:#x}")
+    bench.check(bench.out.locked and bench.out.n == 18, "lock lost after a refused N")
+    await bench.write(CONF, 18)
+    status = await bench.read(STATUS)
+    bench.check(not status >> 3 & 1, "refusal flag not cleared by a valid write")
+
+    # ctrl.recal closes the gate and calibrates again
+    await bench.write(CTRL, ENABLE | RECAL | OUT_EN)
+    closed = await bench.until(lambda out: not out.oe, 3)
+    bench.check(closed is not None, "output gate still open after ctrl.recal")
+    cycles = await bench.until(lambda out: out.locked and out.oe, 4000)
+    bench.check(cycles is not None, "no lock after ctrl.recal")
+    bench.close()
+
+
+@cocotb.test()
+async def override_codes(dut):
+    bench = Harness(dut, "override_codes")
+    cycles = await bench.cold_start(20)
+    bench.check(cycles is not None, "no lock at N = 20")
+    codes = await bench.read(CODES)
+    out = bench.out
+    expected = out.band | out.icp << 5 | out.ratio << 11 | (out.word >> 6) << 16 | out.ki << 27
+    bench.check(codes == expected, f"codes read back {codes:#x}, expected {expected:#x}")
+
+    # Writes outside override mode are refused
+    error = await bench.write(CODES, 3)
+    bench.check(error == 1 and bench.out.band == out.band, "codes written outside override mode")
+
+    # Override: a code write closes the gate, then the codes reach the outputs
+    await bench.write(CTRL, ENABLE | OUT_EN | 16)
+    written = 9 | 20 << 5 | 12 << 11 | 1500 << 16 | 1 << 27
+    error = await bench.write(CODES, written)
+    await bench.until(lambda out: False, 4)
+    out = bench.out
+    bench.check(error == 0 and (out.band, out.icp, out.ratio, out.ki) == (9, 20, 12, 1), "override codes")
+    # The loop stays closed in override mode, so the word may have taken a result or two since the load
+    bench.check(abs(out.word / 64 - 1500) <= 16, f"override integ {out.word / 64:.2f}")
+    ctrl = await bench.read(CTRL)
+    bench.check(not out.oe and not ctrl & OUT_EN, f"output gate open after an override write, ctrl {ctrl:#x}")
+    bench.close()
+
+
+@cocotb.test()
+async def reset_mid_sequence(dut):
+    bench = Harness(dut, "reset_mid_sequence")
+    for label, predicate in (("band search", lambda out: out.cal and out.band != 16),
+                             ("gain trim", lambda out: out.hold_up or out.hold_dn),
+                             ("closed loop", lambda out: out.state == RUN_STATE)):
+        await bench.reset(Plant(1.0))
+        await bench.write(CONF, 16)
+        reached = await bench.until(predicate, 2000)
+        bench.check(reached is not None, f"{label} not reached")
+        await bench.reset(Plant(1.0, seed=3))
+        await bench.until(lambda out: False, 1)
+        out = bench.out
+        bench.check(not out.ring_en and not out.oe and not out.cal and out.sync and out.t2d_clr
+                    and out.n == 24 and out.dac == 1024, f"reset in {label}: outputs not at their reset values")
+        cycles = await bench.until(lambda out: out.locked, 4000)
+        bench.check(cycles is not None, f"reset in {label}: no lock after release")
+        dut._log.info("reset in %s: locked again after %s cycles", label, cycles)
+    bench.close()
+
+
+@cocotb.test()
+async def temperature_ramp(dut):
+    bench = Harness(dut, "temperature_ramp")
+    cycles = await bench.cold_start(24)
+    bench.check(cycles is not None and bench.out.locked, "no lock at N = 24")
+    await bench.until(lambda out: out.oe, 20)
+
+    # Slow the ring by 5% and bring it back, 2000 cycles each way
+    worst = 0.0
+    dropped = 0
+    for target in (0.95, 1.0):
+        begin = bench.plant.temperature
+        for index in range(2000):
+            bench.plant.temperature = begin + (target - begin) * (index + 1) / 2000
+            await bench.step()
+            worst = max(worst, abs(bench.plant.error or 0.0))
+            dropped += not bench.out.locked
+    bench.figures["ramp_worst_error_ps"] = round(worst * 1e12, 1)
+    bench.check(dropped == 0, f"lock dropped in {dropped} cycles of the ramp")
+    bench.check(worst < 200e-12, f"phase error reached {worst * 1e12:.1f} ps in the ramp")
+    dut._log.info("temperature ramp: worst error %.1f ps, %d cycles unlocked", worst * 1e12, dropped)
+    bench.close()

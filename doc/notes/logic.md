@@ -1,6 +1,38 @@
 # Loop logic
 
-`rtl/ophid_logic.sv` is the reference-clocked logic of the loop. Everything changes on the rising edge of `ref` (`clk`), and `rst_n` resets it asynchronously. It contains the integral filter, a first-order ΣΔ into the DAC, a short start-up sequence, and lock and loss-of-lock detection. Band search, gain trim and the APB registers will drive its preset inputs later.
+`rtl/ophid_logic.sv` is the reference-clocked logic of the loop. Everything changes on the rising edge of `ref` (`clk`), and `rst_n` resets it asynchronously. The top module `ophid_logic` contains the start-up sequencer with band search and gain trim, the integral filter with its first-order ΣΔ (`ophid_filter`), lock and loss-of-lock detection, standby and wake, the output gate, a serial divider for the trim arithmetic (`ophid_divider`) and the APB register block (`ophid_registers`). All modules sit in the one file, because the lock run compiles only that file with the cosim wrapper. The APB runs on `ref`.
+
+## Cold start
+
+With `ctrl.enable` set (its reset value), the sequencer runs these steps after reset.
+
+| Step | Outputs | Length |
+|---|---|---|
+| Bias wait | `bias_en`, `gm_fast` | 100 cycles (2 µs), `BIAS_CYCLES` |
+| Ring start | `ring_en`, band 16, DAC at 1024, pump and T2D cleared | 5 cycles |
+| Band search | five counts, one per band bit, then the uncounted neighbour | 19 cycles a count |
+| Band choice | the band whose preset lies nearer mid-window | two divisions |
+| Kdac | counts at the preset − 128 and + 128 | two counts |
+| Preset correction | preset moved by the measured Kdac | one division |
+| Kprop | counts with `hold_up` and then `hold_dn` at pump code 4 | two counts |
+| icp, m, Ki | written for α = 0.20 and ζ = 1.2 | two divisions |
+| Divider phase reset | `sync`, `pfd_clr`, `t2d_clr` high at the preset | `SYNC_CYCLES` (2) |
+| Closed loop | clears low, count-0 step at one DAC step | until lock |
+
+Each count raises `cal` with `t2d_clr` for two cycles, releases `t2d_clr` at a `ref` edge, drops `cal` 16 edges later and reads `cnt` on the next edge, as the T2D's cal mode expects. The count is compared with 16·N (a higher band is slower). A count of 0 means the ring does not run and stops the sequencer in cal_fail.
+
+The search sets the band bits from the top, keeping a bit while the count is at least 16·N. It ends on the slowest band that still runs at or above N·50 MHz at mid-code and its slower neighbour, and counts whichever of the two it has not counted yet. The preset of each is 1024 + (16·N − count)·5120 / count, the linear code for N·50 MHz with a nominal gain of 40% over the 2048 codes, and the one nearer 1024 is kept.
+
+A preset outside the guard window (codes 256 to 1791) steps to the next band (slower below 256, faster above 1791), counts it at mid-code and presets again. A step that reverses an earlier one, or runs off band 0 or 31, stops in cal_fail, because then no band fits.
+
+The counts at the preset ± 128 give the Kdac count ΔC = C+ − C−. A Kdac count below 16·N/80 or above 16·N/5 stops in cal_fail. Otherwise the preset moves by (2·16·N − C+ − C−)·128 / ΔC, and the guard check runs again on the result. The pump counts give ΔP = Cup − Cdn, which must be positive. The codes are then the integer form of the sizing of the lock run:
+
+| Code | Value | Range |
+|---|---|---|
+| `icp` | round(25.6·N / ΔP) | 1 to 63, else cal_fail |
+| `ki`, `ratio` | the smallest `ki` of 0 to 4 for which m = round(2^ki · 9/16 · ΔC) lies in 8 to 31 | none fits is cal_fail |
+
+These follow from α = Kprop·Icp·Tref / N with Kprop counted through 4 pump LSBs each way, and β = Ki·(64/m)·Kdac·Tref = (α / 2ζ)² = 1/144 with Ki = 2^ki / 4 steps per count.
 
 ## Integral filter
 
@@ -15,54 +47,95 @@ The word has 11 integer and 6 fraction bits, so one DAC step is 64 LSBs. At each
 | `cnt` = 0, sign as the last count-0 result | ±d | unchanged |
 | `cnt` = 0, sign reversed | ±d | d / 2, at least 2 |
 
-The sign is + when `sign` is 1 (ring slow). Ki = 2^ki / 4 steps per count, so `ki` = 0, 2 and 3 give 1/4, 1 and 2.
+The sign is + when `sign` is 1 (ring slow). The count-0 step d starts at one DAC step when the loop closes or wakes, halves at each reversal of the sign of count-0 results, and stops at 1/32 of a step. Any `ovr` or count of 2 or more sets d back to 64 and forgets the last count-0 sign. The filter skips the first result after the clears fall, because that result was latched while the converter was still cleared. The word is clamped to 64.0 and 1983.0, and a 6-bit accumulator adds the fraction every cycle, so over 64 cycles the mean of `dac` equals the word to within 1/64 of a step. During calibration the sequencer loads the word with each code that it counts at, so `dac` shows that code exactly. A load wins over a result on the same edge.
 
-The count-0 step d is gear-shifted. It is one DAC step (64 LSBs) when the loop closes, halves at each reversal of the sign of count-0 results, and stops at its floor of 1/32 step (2 LSBs). A result always moves the word by the d held before it, and the new d applies from the next result. Any `ovr` or count of 2 or more sets d back to 64 and also forgets the last count-0 sign, so the first count-0 result after it never halves d. A count of 1 changes neither d nor the remembered sign. The step register and the remembered sign are reset whenever the filter is not integrating, so the first result that the filter takes after closing moves the word by a whole step. The word is clamped to 64.0 and 1983.0 (4096 and 126912 LSBs), which keeps the ΣΔ output inside codes 64 to 1983. A 6-bit accumulator adds the fraction every cycle, and `dac` is the integer part plus its carry, so over 64 cycles the mean of `dac` equals the word to within 1/64 of a step.
+## Lock and loss of lock
 
-## Sequence
+| Event | Rule | Action |
+|---|---|---|
+| Lock | 64 results in a row with `cnt` = 0 and no `ovr` | `locked`, `status.cal_done`, the output gate opens |
+| Lock dropped | any `ovr` | `locked` cleared |
+| Loss of lock | 8 `ovr` results in a row, or 64 cycles with the word at 64.0 or 1983.0 | `lol`, gate closed, full calibration |
+| No lock | 511 cycles after closing without lock | counted like a loss of lock |
+| Failure | third loss of lock or timeout in a row | cal_fail, ring off, gate closed |
 
-| State | `bias_en` | `gm_fast` | `ring_en` | `sync` `pfd_clr` `t2d_clr` | `oe` | Word |
-|---|---|---|---|---|---|---|
-| Idle (`enable` low) | 0 | 0 | 0 | 1 | 0 | follows `integ` |
-| Bias, `BIAS_CYCLES` cycles | 1 | 1 | 0 | 1 | 0 | `integ`, no integration |
-| Hold, `SYNC_CYCLES` cycles | 1 | 0 | 1 | 1 | 0 | `integ`, no integration |
-| Run | 1 | 0 | 1 | 0 | `out_en` | integrates |
+The failure count restarts at every lock, at `ctrl.recal`, at a change of `conf.n` and when `ctrl.enable` is cleared. cal_fail is left only through `ctrl.recal`, a new `conf.n` or `ctrl.enable`.
 
-With `enable` high, the first edge after reset raises `bias_en`. `ring_en` rises `BIAS_CYCLES` edges later (at once for the default of 0), and `sync`, `pfd_clr` and `t2d_clr` fall together `SYNC_CYCLES` edges after that (at once for 0). `gm_fast` bypasses the transconductor's gate filter while the bias settles, and is high exactly while `bias_en` is high and `ring_en` is low.
+## Standby and wake
 
-`hold_up` and `hold_dn` hold the pump on for the gain trim, which is not part of the logic yet. They are 0 in every state unless the `PUMP_HOLD` parameter is set, in which case `hold_up` (`PUMP_HOLD` > 0) or `hold_dn` (`PUMP_HOLD` < 0) is high during Hold, while the ring runs with the loop open. The filter skips the first result after the clears fall, because that result was latched while the converter was still cleared. The codes (`band`, `icp`, `ratio`, `n`, `sel` from `post`) follow the preset inputs, and `cal` is 0.
+Setting `ctrl.standby` closes the gate, freezes the word, holds `pfd_clr`, `t2d_clr` and `sync` high and stops the ring, while `bias_en` and every code stay. Clearing it wakes the loop. The ring restarts at the held codes, and after 5 cycles it is counted for 16 cycles. The word then moves by (16·N − count) times a step per count that the trim stored (16384 / ΔC word LSBs, kept from a division at the end of the trim so that the wake spends no cycles dividing). The divider phase is reset for 2 cycles, and the loop closes with d at one DAC step. A standby request during calibration aborts it, and the next wake calibrates in full, as it does after a change of `conf.n` in standby. Standby during the bias wait repeats the bias wait on wake.
 
-With `CLOSED` = 1 the logic leaves reset already in Run, so the loop is closed from the first edge. This mode is meant for the transistor lock run, which starts from preset node voltages. Until the first edge after reset, `word` and `dac` show the `integ` preset through a multiplexer, so every register still resets to a constant.
+## Output gate
 
-## Rules for the sequencer
+`oe` is high only while the loop is closed, `ctrl.out_en` is set, no `conf.post` change is under way and the gate is open. The gate closes whenever the loop opens (loss of lock, `ctrl.recal`, a change of `conf.n`, standby, cal_fail), and every calibration waits 2 cycles after it closes before any code moves, so the output divider's gate has shut before the band search runs the ring fast. After a calibration the gate opens one cycle after lock is declared. After a wake it opens when the wake count lay within 2% of 16·N and eight results in a row show count 0, or else at lock.
 
-The sequencer, band search, gain trim, standby and wake come with the next part of the logic. They must keep these rules, which came out of the second review of the plan.
+A change of `conf.post` holds `oe` low for six cycles and changes `sel` after the third. Three reference cycles cover four output cycles at the slowest output (600 MHz divided by 8).
 
-* The glitch-free output gate closes before any calibration (loss of lock, `ctrl.recal`) and before a change of `conf.n` takes effect, and on wake. It opens only after lock is declared, because a band search runs the ring up to 38% fast for 16 reference cycles.
-* On wake the logic counts the ring for 16 reference cycles at the held codes and corrects the word with the stored Kdac before the loop closes, because a part that cooled or warmed in standby can wake several percent off frequency, which the converter's full scale cannot pull in within 2 µs.
-* The band spacing, temperature drift and supply drift at a fixed code are budgeted against the clamped DAC range of ±18.7%, not the unclamped ±20%.
+In override mode the gate follows `ctrl.out_en` from the moment the loop closes, because the codes are yours. A write of `codes` in override mode clears `ctrl.out_en` and reaches the outputs two cycles later, so you must set `ctrl.out_en` again once the loop has settled.
 
-## Status
+## Register map
 
-| Output | Meaning |
-|---|---|
-| `locked` | set after 64 consecutive results with `cnt` = 0 and no `ovr`, cleared by any `ovr`, by `lol` or by leaving Run. The gear rule leaves it unchanged |
-| `lol` | set after 8 `ovr` results in a row, or 64 cycles with the word at 64.0 or 1983.0, held until Run is left |
-| `word[16:0]` | the word that `dac` is currently built from |
+The registers are word-aligned (`paddr[4:2]`). Read data and `pslverr` are captured in the setup phase, and `pready` is always high. `pslverr` is set for an unmapped address, a refused `conf.n` and a `codes` write outside override mode.
+
+| Address | Register | Bits | Field | Access | Reset |
+|---|---|---|---|---|---|
+| 0x00 | ctrl | 0 | `enable` | RW | 1 |
+| | | 1 | `standby` | RW | 0 |
+| | | 2 | `recal` (starts a calibration, reads 0) | W | 0 |
+| | | 3 | `out_en` | RW | 1 |
+| | | 4 | `override` | RW | `PRESET` |
+| 0x04 | conf | 4:0 | `n`, 12 to 24 | RW | `PRESET_N` (24) |
+| | | 9:8 | `post`, divide by 2^post | RW | `PRESET_POST` (0) |
+| 0x08 | status | 0 | `locked` (live) | R | 0 |
+| | | 1 | `cal_done`, set at lock, cleared when a calibration starts | R | 0 |
+| | | 2 | `cal_fail`, cleared when a calibration starts | R | 0 |
+| | | 3 | `n_refused`, set by a refused `conf` write, cleared by a valid one | R | 0 |
+| | | 4 | `lol` (live) | R | 0 |
+| | | 12:8 | `state`, the sequencer state (24 closed loop, 25 standby, 28 cal_fail) | R | 0 |
+| | | 17:16 | failures in a row | R | 0 |
+| 0x0C | codes | 4:0 | `band` | R, W in override | `PRESET_BAND` (16) |
+| | | 10:5 | `icp` | R, W in override | `PRESET_ICP` (32) |
+| | | 15:11 | `ratio` (m) | R, W in override | `PRESET_RATIO` (16) |
+| | | 26:16 | `integ`, the word's integer part | R, W in override | `PRESET_INTEG` (1024) |
+| | | 29:27 | `ki` | R, W in override | `PRESET_KI` (2) |
+
+A `conf` write with `n` outside 12 to 24 is refused whole, so `post` is not written either. In override mode the sequencer skips the search and trim, and after the bias wait it resets the divider phase for `SYNC_CYCLES` and closes the loop at the codes in the register. A loss of lock does not start a calibration there.
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| `clk`, `rst_n` | in | 1 | `ref` and the asynchronous reset |
+| `psel`, `penable`, `pwrite`, `paddr[4:2]`, `pwdata` | in | 1, 1, 1, 3, 32 | APB |
+| `prdata`, `pready`, `pslverr` | out | 32, 1, 1 | APB |
+| `cnt`, `sign`, `ovr` | in | 10, 1, 1 | T2D result |
+| `dac`, `band`, `icp`, `ratio`, `n`, `sel` | out | 11, 5, 6, 5, 5, 2 | codes |
+| `oe`, `sync`, `pfd_clr`, `t2d_clr`, `cal`, `ring_en`, `bias_en`, `hold_up`, `hold_dn`, `gm_fast` | out | 1 | block controls |
+| `locked`, `lol`, `word` | out | 1, 1, 17 | status and the filter word |
+
+| Parameter | Default | Function |
+|---|---|---|
+| `BIAS_CYCLES` | 100 | bias wait |
+| `SYNC_CYCLES` | 2 | divider phase reset before the loop closes |
+| `PRESET`, `PRESET_BAND`, `PRESET_ICP`, `PRESET_RATIO`, `PRESET_INTEG`, `PRESET_N`, `PRESET_POST`, `PRESET_KI` | 0, 16, 32, 16, 1024, 24, 0, 2 | reset values of `ctrl.override`, `conf` and `codes` |
+| `CLOSED` | 0 | leave reset with the loop closed |
+| `PUMP_HOLD` | 0 | test setting that drives `hold_up` (1) or `hold_dn` (−1) during the divider phase reset |
+
+`make rtl` lints the file with `verilator -Wall` and synthesises it with Yosys (`read_slang`, `synth -flatten`, `dfflibmap` and `abc` with the kit's `sky130_fd_sc_hd__tt_025C_1v80` Liberty, `check -assert`). It prints 4144 cells (34278 µm², `stat -liberty`).
 
 ## Cosimulation with ngspice
 
-`benches/cosim/ophid_cosim.sv` wraps the logic for `d_cosim` with Icarus. It ties `enable` and `out_en` high and sets the presets from parameters.
+`benches/cosim/ophid_cosim.sv` wraps the logic for `d_cosim` with Icarus. It sets `PRESET` = 1 with the codes from its parameters and ties the APB off, so the registers leave reset in override mode with `ctrl.enable` and `ctrl.out_en` set. The logic then waits `BIAS_CYCLES` (0 by default), holds the divider for `SYNC_CYCLES` and closes the loop. This preset mode gives the same 48-bit vector as the logic before the sequencer was added, edge for edge, which was compared over 4000 random converter results for five parameter sets in Icarus.
 
 | Parameter | Default | Drives |
 |---|---|---|
-| `BAND`, `ICP`, `RATIO`, `INTEG`, `N`, `POST` | 16, 32, 16, 1024, 24, 0 | presets |
+| `BAND`, `ICP`, `RATIO`, `INTEG`, `N`, `POST` | 16, 32, 16, 1024, 24, 0 | preset codes |
 | `KI` | 2 | `ki` |
 | `CLOSED` | 0 | closed from reset |
 | `SYNC_CYCLES` | 16 | hold length |
 | `BIAS_CYCLES` | 0 | bias wait before the ring starts |
 | `PRESET_BIAS` | 0 | `bias_en` high from time 0 (`gm_fast` is not raised, because the operating point settles the bias) |
-| `PUMP_HOLD` | 0 | `hold_up` (1) or `hold_dn` (−1) during Hold |
+| `PUMP_HOLD` | 0 | `hold_up` (1) or `hold_dn` (−1) during the hold |
 
 | Bits | Input `din[13:0]` |
 |---|---|
@@ -93,42 +166,48 @@ The `.model` names the shim and passes the `.vvp` path, which is resolved from t
 .model ophid d_cosim simulation="ivlng" sim_args=["build/cosim/ophid_cosim.vvp"] delay=10p
 ```
 
-Each vector binds to the instance's nodes from its top bit down, so list `din[13]` first and `dout[0]` last. The inputs go through an `adc_bridge` and the outputs through a `dac_bridge` (set the bridge delays to 10 ps and the edges to 50 ps, because both default to 1 ns).
+Each vector binds to the instance's nodes from its top bit down, so list `din[13]` first and `dout[0]` last. The inputs go through an `adc_bridge` and the outputs through a `dac_bridge` (set the bridge delays to 10 ps and the edges to 50 ps, because both default to 1 ns). `benches/cosim/smoke.sp` shows the whole instance. Hold `rst_n` low from time 0 and release it before the first rising edge of `ref`.
 
-```
-alogic [d_ovr d_sign d_cnt9 d_cnt8 d_cnt7 d_cnt6 d_cnt5 d_cnt4 d_cnt3 d_cnt2 d_cnt1 d_cnt0 d_rst_n d_ref]
-+ [d_spare1 d_spare0 d_lol d_locked d_gm_fast d_hold_dn d_hold_up d_oe d_sel1 d_sel0 d_bias_en d_ring_en d_pfd_clr d_t2d_clr d_cal d_sync
-+  d_n4 d_n3 d_n2 d_n1 d_n0 d_ratio4 d_ratio3 d_ratio2 d_ratio1 d_ratio0
-+  d_icp5 d_icp4 d_icp3 d_icp2 d_icp1 d_icp0 d_band4 d_band3 d_band2 d_band1 d_band0
-+  d_dac10 d_dac9 d_dac8 d_dac7 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0] null ophid
-```
+The smoke deck runs 30 reference cycles with a count of 3, a change of sign and two `ovr` results, so d stays at one step throughout. It must print `dac_final = 944`, `n_final = 24`, `flags_final = 0` and `smoke: pass`. ngspice exits with 0 either way, so read the last line.
 
-Hold `rst_n` low from time 0 and release it before the first rising edge of `ref`. The presets appear on the outputs within the model delay of time 0.
+## Tests
 
-The smoke deck runs 30 reference cycles with a count of 3, a change of sign and two `ovr` results, so d stays at one step throughout. It must print `dac_final = 944`, `n_final = 24`, `flags_final = 0` (`hold_up`, `hold_dn`, `gm_fast` and the spares all low) and `smoke: pass`. ngspice exits with 0 either way, so read the last line.
+`python -m pytest tests/test_filter.py` builds `ophid_filter` alone under `build/filter_test` and runs eight cocotb cases (`tests/filter_tb/filter_cases.py`) against a Python model of the word, the gear and the ΣΔ at every edge: increments, latency, gear halving and reset, count steps, clamp limits, ΣΔ mean and the lock flags. `tests/test_cosim.py` decodes the wrapper's 48-bit vector at reset and at eight edges for `PUMP_HOLD` = ±1 and `PRESET_BIAS` = 1, and runs the smoke deck in ngspice.
 
-```
-iverilog -g2012 -s ophid_cosim -P ophid_cosim.INTEG=1000 -P ophid_cosim.SYNC_CYCLES=4 \
-    -o build/cosim/smoke.vvp benches/cosim/ophid_cosim.sv rtl/ophid_logic.sv
-ngspice -b benches/cosim/smoke.sp
-```
+The logic bench is run from the project root as `python3 benches/logic_bench.py`. It runs the reset test, then nine cocotb cases on Icarus around the per-cycle plant in `tests/logic_tb/plant.py`, and prints `failures`, `reset_unknowns` and `cold_lock_us`. A case that leaves no record counts as one failure. It takes about 3 minutes on one core (168 s in the run below).
 
-## Filter test
-
-`python -m pytest tests/test_filter.py` from the project root builds the logic with `CLOSED` = 1 under `build/filter_test` and runs eight cocotb cases on Icarus (`tests/filter_tb/filter_cases.py`) in a few seconds. It fails when `iverilog`, `vvp` or cocotb is missing. A Python model of the word, the gear and the ΣΔ is checked at every edge, and the word and `dac` must hold between a new result and the edge that samples it.
+The plant is the bench's own and not the loop model. Its ring runs 1.45 GHz / (1 + 0.06·band) times a speed factor at mid-code and follows the DAC as (1 + 0.3·(code − 1024)/1024)^0.7, so its gain per code differs from the logic's nominal one by 5%. Its proportional gain is 3 MHz/µA at 1.2 GHz, scaled with frequency. The T2D count is floor((64/m)·|e|·fvco), with `ovr` beyond 7 counts, and the cal-mode count is the ring's cycles in 16 reference cycles from a random start phase. Every cycle the bench checks that `oe` is never high while the loop is open or the ring is more than 2% off N·50 MHz, that no code moves and `sel` never changes within three cycles of `oe` high, and that no `oe` pulse is shorter than four cycles.
 
 | Case | Checks |
 |---|---|
-| increments | `cnt` 0, 1, 3, 7, 8, 1023 and `ovr` with `cnt` 0, 3, 1023, both signs, Ki = 1/4, 1, 2 |
-| latency | a single count moves the word and `dac` on the edge that samples it, and only once |
-| gear_halving | d = 64 after closing, no halving without a reversal, 64, 32, 16, 8, 4, 2 and no lower, both starting signs |
-| gear_reset | d = 64 after `ovr` and counts 2, 7, 1023, the forgotten sign, a count of 1 keeping d and the sign |
-| gear_count_steps | Ki · c + d for c = 1 to 7 at d = 64 and d = 2, both signs, Ki = 1/4 and 1 |
-| clamp_limits | 64.0 and 1983.0 under full-scale steps, the release by one relay step, presets outside the range |
-| sigma_delta_mean | 64-cycle mean of `dac` against the word for fractions 2, 22, 42, 62 and a ramp, with d at its floor |
-| lock_flags | `locked` on the 64th zero result and cleared by `ovr`, `lol` on the 8th `ovr` and the 64th cycle at the clamp |
+| `cold_start` | lock at N = 12 and 24 within 30 µs, status, word inside the guard window, α and ζ on the plant within 20% of 0.20 and 1.2, gate open, error under 100 ps |
+| `speed_sweep` | ring speed 0.70 to 1.30 in 0.5% steps at N = 12 to 24: lock with the word inside the guard window, or cal_fail where no band fits (either within 4 codes of a guard edge) |
+| `calibration_fails` | dead ring, ring at 0.4, no proportional gain, converter stuck at `ovr` (three losses of lock): cal_fail, ring off, gate closed |
+| `lock_loss` | fb stopped and a cycle slip of 0.45 Tref after lock at N = 12: lock dropped within 8 cycles, gate closed, relock after the slip |
+| `standby_wake` | standby in the band search and a full calibration on wake, wakes after +1% and −4% ring shifts with the codes kept, gate opening time |
+| `conf_changes` | `conf.post` with gating and reopening, `conf.n` 24 to 18 with a full calibration, N = 11, 25, 31 refused and flagged, `ctrl.recal` |
+| `override_codes` | `codes` read back, writes refused outside override, override writes reach the outputs with the gate closed |
+| `reset_mid_sequence` | reset in the band search, the gain trim and the closed loop, outputs at reset values, lock after release |
+| `temperature_ramp` | ring slowed by 5% and back over 2000 cycles each way while locked, with no cycle unlocked and the error under 200 ps |
 
-`tests/test_cosim.py` also builds the wrapper under Icarus with `BIAS_CYCLES` = 3 and `SYNC_CYCLES` = 2 and decodes the 48-bit vector at reset and at eight edges, for `PUMP_HOLD` = 1 and −1 and for `PRESET_BIAS` = 1. Every field must sit at its bit, and the first count-0 result after closing must move `dac` down by exactly one step.
+The reset test (`tests/logic_tb/reset_tb.sv`) holds reset with every input at X, then at 0 and at 1, and releases it with the bus idle. It counts the output bits of the product settings and of the preset mode that are ever X or Z.
+
+Results of `python3 benches/logic_bench.py` (RTL with the bench's plant):
+
+| Figure | Result |
+|---|---|
+| `failures` | 0 |
+| `reset_unknowns` | 0 |
+| `cold_lock_us` (N = 12, 24) | 10.36, 10.42 |
+| α, ζ after trim at N = 12 | 0.212, 1.32 |
+| α, ζ after trim at N = 24 | 0.200, 1.21 |
+| speed sweep | 1569 locked, 4 in cal_fail (N = 24 at 0.700 to 0.715) |
+| lock dropped after fb stop, after the slip | 2, 2 cycles |
+| wake +1%: gate open, within 100 ps | 0.90 µs, 0.98 µs |
+| wake −4%: gate open, within 100 ps | 2.04 µs, 2.04 µs |
+| worst error in the temperature ramp | 164 ps |
+
+The −4% wake opens the gate at lock, because its count lies outside 2% of 16·N.
 
 ## Design failures
 
@@ -143,3 +222,19 @@ The first smoke run never finished, and the ngspice process spun inside the ivln
 ### Unreported d_cosim output delay
 
 The outputs first followed their inputs by 1 ns, which is a twentieth of a reference cycle. The `delay` parameter of the `d_cosim` model defaults to 1 ns, like the XSPICE bridges. The `.model` line now sets `delay=10p`.
+
+### Override write lost in a running loop
+
+In the logic bench, a `codes` write in override mode moved the band but left the word where the loop had it (923.5 instead of 1500). The filter gave the converter result priority over a load, and the load is a one-cycle pulse, so it was dropped whenever the loop was closed. A load now wins over the result of the same edge.
+
+### Override write passed a code jump through an open gate
+
+The same case showed `oe` high while the band changed and the ring ran at 0.92 of N·50 MHz. A `codes` write in override mode now clears `ctrl.out_en` and reaches the codes two cycles later.
+
+### Wake spent half a microsecond dividing
+
+The first wake divided the count error by the Kdac count in the serial divider, which takes 26 cycles, and a +1% wake opened the gate only after 1.76 µs. The trim now stores the word step per count, and the wake takes one multiplication. The gate then opened after 0.90 µs.
+
+### Synthesis check saw the standard cells as undriven
+
+After `dfflibmap` and `abc`, `check -assert` reported 93 wires with no driver, all outputs of mapped cells, because Yosys did not know the cells' port directions. The script now reads the Liberty with `read_liberty -lib` first.
