@@ -37,6 +37,7 @@ class Harness:
         self.sel_changes = []
         self.previous = None
         self.oe_rise = None
+        self.unlocked_openings = []
         self.clock = Clock(dut.clk, PERIOD_NS, unit="ns")
         self.clock.start(start_high=False)
         for signal in ("psel", "penable", "pwrite"):
@@ -100,6 +101,8 @@ class Harness:
                     self.violation("runt", f"oe pulse of {width} cycles")
             if out.oe and not previous.oe:
                 self.oe_rise = len(self.oe_history) - 1
+                if not out.locked:
+                    self.unlocked_openings.append(self.cycle)
         self.previous = out
 
     def close(self):
@@ -215,6 +218,8 @@ async def cold_start(dut):
         bench.check(abs(zeta / ZETA - 1) <= 0.2, f"N = {n}: zeta {zeta:.3f}")
         opened = await bench.until(lambda out: out.oe, 10)
         bench.check(opened is not None, f"N = {n}: output gate still closed after lock")
+        early = [cycle for cycle in bench.unlocked_openings if cycle >= bench.start]
+        bench.check(not early, f"N = {n}: output gate opened before lock at cycles {early[:3]}")
         worst = await bench.settle(100)
         bench.check(worst < 100e-12, f"N = {n}: phase error {worst * 1e12:.1f} ps after lock")
         dut._log.info("cold start N = %d: locked after %.2f us, band %d, word %.2f, icp %d, m %d, ki %d, "
@@ -344,6 +349,7 @@ async def standby_wake(dut):
         bench.plant.temperature *= 1 + shift
         await bench.write(CTRL, ENABLE | OUT_EN)
         start = bench.cycle
+        openings = len(bench.unlocked_openings)
         opened = await bench.until(lambda out: out.oe, 400)
         bench.check(opened is not None, f"wake with {shift:+.0%}: output gate never opened")
         gate_us = (bench.cycle - start) * TREF * 1e6
@@ -362,6 +368,10 @@ async def standby_wake(dut):
         bench.figures[key + "_settle_us"] = round(settle_us, 2)
         if abs(shift) <= 0.01:
             bench.check(gate_us <= 2, f"wake with {shift:+.0%}: gate opened after {gate_us:.2f} us")
+        else:
+            # a wake count more than 2% off keeps the gate shut until lock is declared
+            bench.check(len(bench.unlocked_openings) == openings,
+                        f"wake with {shift:+.0%}: gate opened before lock")
         dut._log.info("wake with %+.0f%%: gate open after %.2f us, within 100 ps from %.2f us",
                       shift * 100, gate_us, settle_us)
     bench.close()
