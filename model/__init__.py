@@ -1,0 +1,1 @@
+# OPHID loop model

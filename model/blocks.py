@@ -1,0 +1,764 @@
+# Block runs and fits of the loop model
+
+import dataclasses
+import math
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+import numpy as np
+
+FREF = 50e6
+TREF = 1 / FREF
+DAC_BITS = 11
+BAND_BITS = 5
+ICP_BITS = 6
+GUARD = (256, 1791)
+# the pump's unit current source, per code LSB
+ICP_LSB = 2.5e-6
+# pump code for the held-pump Kprop count: 10 uA keeps vprop inside the gm's linear range
+HOLD_CODE = 4
+CURRENT_REFERENCE = 100e-6
+KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_4")
+
+# ring runs: settle for 3 periods, then time 8
+RING_START = 1e-9
+RING_FIRST_RISE = 3
+RING_LAST_RISE = 11
+RING_STEPS = 60
+
+# converter run: clock, ratio and window, and the errors in sequence (s, + is up)
+T2D_CLOCK = 1.2e9
+T2D_RATIO = 16
+T2D_N = 24
+T2D_ERRORS = (0.2e-9, 0.4e-9, 0.6e-9, 0.8e-9, 1.0e-9, 1.3e-9, 1.6e-9, -0.4e-9, -0.8e-9, -1.3e-9)
+
+# divider run
+FBDIV_CLOCK = 1.2e9
+FBDIV_N = 24
+
+
+class BlockRunError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Params:
+    corner: str
+    vdd: float
+    # ring period over band and x = ln(I / 100 uA), see ring_basis
+    ring_coeffs: tuple
+    ring_fit_error: float
+    ring_check_error: float
+    # tail current: offset + per_code * code + per_band * band
+    tail_offset: float
+    tail_per_code: float
+    tail_per_band: float
+    # proportional path
+    gm_r: float
+    icp_up_lsb: float
+    icp_dn_lsb: float
+    r_prop: float
+    ripple_tau: float
+    reset_overlap: float
+    # converter: count = floor(t2d_gain * (64 / m) * fvco * |e| + offset), offsets for up and dn
+    t2d_gain: float
+    t2d_offset_up: float
+    t2d_offset_dn: float
+    # feedback divider
+    fb_latency: int
+    fb_delay: float
+    # run-time comparisons of the fits with direct counts
+    checks: dict
+    # ring speed factor, 1 for the fitted ring
+    scale: float = 1.0
+
+    def period(self, band, current):
+        x = np.log(np.asarray(current, dtype=float) / CURRENT_REFERENCE)
+        return sum(c * term for c, term in zip(self.ring_coeffs, ring_basis(band, x))) / self.scale
+
+    def frequency(self, band, current):
+        return 1 / self.period(band, current)
+
+    def tail_current(self, code, band):
+        return self.tail_offset + self.tail_per_code * np.asarray(code, dtype=float) + self.tail_per_band * band
+
+    def kvco(self, band, current):
+        """Ring gain at its tail, Hz per A."""
+        delta = 1e-3 * current
+        return float(self.frequency(band, current + delta) - self.frequency(band, current - delta)) / (2 * delta)
+
+    def icp(self, code):
+        """Pump current of a code, the mean of up and dn."""
+        return 0.5 * (self.icp_up_lsb + self.icp_dn_lsb) * code
+
+    def scaled(self, scale):
+        return dataclasses.replace(self, scale=scale)
+
+
+# Fits
+
+def ring_basis(band, x):
+    band = np.asarray(band, dtype=float)
+    x = np.asarray(x, dtype=float)
+    one = np.ones(np.broadcast(band, x).shape)
+    return [one, x, x * x, band * one, band * x, band * x * x, band * band * one, band * band * x]
+
+
+def fit_ring(bands, currents, periods):
+    """Least-squares fit of the period over band and x = ln(I / 100 uA); returns coefficients and rms relative error.
+
+    The period is quadratic in x with coefficients that are quadratic in the band. A
+    product form (C0 + band Cu) g(I) missed by 5% because the low bands tune far less.
+    """
+    x = np.log(np.asarray(currents, dtype=float) / CURRENT_REFERENCE)
+    y = np.asarray(periods, dtype=float)
+    basis = np.vstack(ring_basis(bands, x)).T
+    if len(y) < basis.shape[1] + 2 or not np.all(np.isfinite(y)) or np.any(y <= 0):
+        raise BlockRunError("too few or invalid ring points to fit")
+    coeffs, *_ = np.linalg.lstsq(basis, y, rcond=None)
+    error = basis @ coeffs / y - 1
+    return tuple(float(c) for c in coeffs), float(np.sqrt(np.mean(error ** 2)))
+
+
+def fit_line(x, y):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) < 2 or np.ptp(x) == 0:
+        raise BlockRunError("a line needs two distinct points")
+    slope, offset = np.polyfit(x, y, 1)
+    return float(slope), float(offset)
+
+
+def fit_t2d(scaled_errors, counts, signs):
+    """Fit count = floor(gain * x + offset) to converter results, x = (64/m) fvco |e|, one offset per sign.
+
+    Only results inside 1..6 constrain the line. Each such count c puts gain*x + offset
+    inside [c, c + 1), so the fit takes the line through c + 0.5 by least squares.
+    """
+    x = np.asarray(scaled_errors, dtype=float)
+    c = np.asarray(counts, dtype=float)
+    up = np.asarray(signs) == 1
+    inside = (c >= 1) & (c <= 6)
+    if np.count_nonzero(inside) < 3 or not np.any(inside & up) or not np.any(inside & ~up):
+        raise BlockRunError(f"converter gave too few counts inside 1..6 to fit: {list(counts)}")
+    design = np.vstack([x, up, ~up]).T.astype(float)[inside]
+    (gain, offset_up, offset_dn), *_ = np.linalg.lstsq(design, c[inside] + 0.5, rcond=None)
+    if not 0.3 < gain < 3:
+        raise BlockRunError(f"converter count per scaled error {gain:.3f} is far from 1")
+    return float(gain), float(offset_up), float(offset_dn)
+
+
+def fit_pole(frequencies, magnitudes):
+    """Low-frequency resistance and -3 dB pole of a one-pole impedance."""
+    f = np.asarray(frequencies, dtype=float)
+    z = np.asarray(magnitudes, dtype=float)
+    if len(f) < 3 or not np.all(np.isfinite(z)) or np.any(z <= 0):
+        raise BlockRunError("impedance sweep is empty or invalid")
+    resistance = float(z[0])
+    below = np.nonzero(z < resistance / math.sqrt(2))[0]
+    if len(below) == 0 or below[0] == 0:
+        raise BlockRunError("impedance never falls 3 dB inside the sweep")
+    i = below[0]
+    # interpolate on a log axis between the two points around -3 dB
+    level = resistance / math.sqrt(2)
+    t = (math.log(z[i - 1]) - math.log(level)) / (math.log(z[i - 1]) - math.log(z[i]))
+    corner = math.exp(math.log(f[i - 1]) + t * (math.log(f[i]) - math.log(f[i - 1])))
+    return resistance, 1 / (2 * math.pi * corner)
+
+
+# ngspice
+
+def write_spiceinit(folder):
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n")
+
+
+def run_ngspice(folder, name, text, log, minutes=6):
+    deck = folder / name
+    deck.write_text(text)
+    start = time.time()
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                                text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BlockRunError(f"{name} ran past {minutes} minutes") from None
+    except FileNotFoundError:
+        raise BlockRunError("ngspice is not on PATH") from None
+    output = result.stdout + result.stderr
+    deck.with_suffix(".log").write_text(output)
+    bad = [line for line in output.splitlines()
+           if re.search(r"\berror\b|aborted|singular matrix|timestep too small", line, re.I)
+           and "no error" not in line.lower()]
+    if result.returncode != 0 or bad:
+        raise BlockRunError(f"ngspice failed on {name} (exit {result.returncode}): "
+                            + "; ".join(bad[:3]) + f"; see {deck.with_suffix('.log')}")
+    log(f"{name}: {time.time() - start:.1f} s")
+    return result.stdout
+
+
+def subckt_ports(netlist_text, cell):
+    match = re.search(rf"^\.subckt\s+{cell}\s+((?:.*\n\+.*)*.*)$", netlist_text, re.M | re.I)
+    if not match:
+        raise BlockRunError(f"cell {cell} is not in the netlist")
+    words = match.group(1).replace("\n+", " ").split()
+    return [w for w in words if "=" not in w]
+
+
+def instance(label, cell, ports, nets):
+    """Instance line with nets by port name."""
+    names = []
+    for port in ports:
+        if port not in nets:
+            raise BlockRunError(f"no net for port {port} of {cell}")
+        names.append(nets[port])
+    return f"{label} " + " ".join(names) + f" {cell}"
+
+
+def kit_cells(folder):
+    source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not source.is_file():
+        raise BlockRunError(f"kit cell library {source} is missing")
+    text = source.read_text()
+    parts = []
+    for cell in KIT_CELLS:
+        match = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S)
+        if not match:
+            raise BlockRunError(f"{cell} not found in {source}")
+        parts.append(match.group(0))
+    path = folder / "kit_cells.spice"
+    path.write_text("* Copied at run time from the kit's sky130_fd_sc_hd netlist\n" + "\n".join(parts) + "\n")
+    return path
+
+
+def bits(value, count):
+    return [(value >> i) & 1 for i in range(count)]
+
+
+def buffer(name, source, output, size=1):
+    return f"x{name} {source} 0 0 vdd vdd {output} sky130_fd_sc_hd__buf_{size}"
+
+
+def numbers(line, count, what):
+    words = line.split()
+    if len(words) != count:
+        raise BlockRunError(f"{what}: expected {count} values in {line!r}")
+    try:
+        return [float(w) for w in words]
+    except ValueError:
+        raise BlockRunError(f"{what}: unreadable values in {line!r}") from None
+
+
+def parse_records(text, tag, count, fields):
+    """Rows printed as 'TAG index v1 v2 ...', one per run, in index order."""
+    rows = {}
+    for match in re.finditer(rf"^{tag} (.*)$", text, re.M):
+        values = numbers(match.group(1), fields + 1, tag)
+        rows[int(values[0])] = values[1:]
+    if sorted(rows) != list(range(count)):
+        raise BlockRunError(f"{tag}: got runs {sorted(rows)} of {count}")
+    return [rows[i] for i in range(count)]
+
+
+# Ring and tail chain
+
+class Chain:
+    """Decks of the tail chain, as the loop sees it with the pump idle or held."""
+
+    def __init__(self, corner, vdd, header, netlist, folder, log):
+        self.corner, self.vdd, self.folder, self.log = corner, vdd, folder, log
+        self.header, self.netlist = header, netlist
+        text = Path(netlist).read_text()
+        self.ports = {cell: subckt_ports(text, cell)
+                      for cell in ("bias", "pfd", "cp", "gm", "idac", "vco", "t2d", "fbdiv")}
+        self.runs = 0
+
+    def front(self, title):
+        return [
+            f"* OPHID model {title} at {self.corner}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {self.folder / 'kit_cells.spice'}",
+            ".option method=trap klu",
+            f"vsupply vdd 0 {self.vdd}",
+        ]
+
+    def pump_drive(self, prefix):
+        """Pump inputs from the PFD, idle or with its up or dn held through the hold ports."""
+        if "hold_up" not in self.ports["pfd"]:
+            raise BlockRunError("the pfd cell has no hold_up and hold_dn ports")
+        return [
+            buffer(f"{prefix}ref", f"{prefix}ref_src", f"{prefix}ref", 4),
+            buffer(f"{prefix}fb", f"{prefix}fb_src", f"{prefix}fb", 4),
+            buffer(f"{prefix}hu", f"{prefix}hold_up_src", f"{prefix}hold_up"),
+            buffer(f"{prefix}hd", f"{prefix}hold_dn_src", f"{prefix}hold_dn"),
+            instance(f"x{prefix}pfd", "pfd", self.ports["pfd"], {
+                "ref": f"{prefix}ref", "fb": f"{prefix}fb", "clr": "0",
+                "hold_up": f"{prefix}hold_up", "hold_dn": f"{prefix}hold_dn",
+                "up": f"{prefix}up", "upb": f"{prefix}upb", "dn": f"{prefix}dn", "dnb": f"{prefix}dnb",
+                "vdd": "vdd", "vss": "0"}),
+            f"v{prefix}ref {prefix}ref_src 0 0",
+            f"v{prefix}fb {prefix}fb_src 0 0",
+            f"v{prefix}hu {prefix}hold_up_src 0 0",
+            f"v{prefix}hd {prefix}hold_dn_src 0 0",
+        ]
+
+    def hold_alters(self, prefix, hold):
+        up, dn = hold == "up", hold == "dn"
+        return [f"alter v{prefix}hu dc={up * self.vdd}", f"alter v{prefix}hd dc={dn * self.vdd}"]
+
+    def buffer_alters(self, prefix, hold):
+        """Pump inputs of the forced pump, held through kit buffers."""
+        up, dn = hold == "up", hold == "dn"
+        return [f"alter v{prefix}up dc={up * self.vdd}", f"alter v{prefix}upb dc={(not up) * self.vdd}",
+                f"alter v{prefix}dn dc={dn * self.vdd}", f"alter v{prefix}dnb dc={(not dn) * self.vdd}"]
+
+    def ring_deck(self, runs):
+        """runs: (band, code, hold, stop time, time step); hold is None, 'up' or 'dn' at pump code HOLD_CODE."""
+        vdd = self.vdd
+        lines = self.front("ring runs")
+        lines += [
+            f"ven bias_en 0 {vdd}",
+            f"vring ring_en 0 pwl(0 0 {RING_START} 0 {RING_START + 50e-12} {vdd})",
+            instance("xbias", "bias", self.ports["bias"], {
+                "en": "bias_en", "ib_cp": "ib_cp", "ib_gm": "ib_gm", "ib_dac": "ib_dac",
+                "ib_t2d": "ib_t2d", "ib_vcm": "ib_vcm", "vdd": "vdd", "vss": "0"}),
+        ]
+        lines += self.pump_drive("")
+        cp_nets = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "ib_cp": "ib_cp",
+                   "ib_vcm": "ib_vcm", "vprop": "vprop", "vcm": "vcm", "vdd": "vdd", "vss": "0"}
+        cp_nets.update({f"icp{i}": f"c{i}" for i in range(ICP_BITS)})
+        lines += [
+            instance("xcp", "cp", self.ports["cp"], cp_nets),
+            instance("xgm", "gm", self.ports["gm"], {
+                "vprop": "vprop", "vcm": "vcm", "ib_gm": "ib_gm", "iprop": "tail",
+                "fast": "0", "vdd": "vdd", "vss": "0"}),
+            instance("xidac", "idac", self.ports["idac"], dict(
+                {f"dac{i}": f"d{i}" for i in range(DAC_BITS)},
+                ib_dac="ib_dac", idac="tail", vdd="vdd", vss="0")),
+            "vtail tail_ring tail 0",
+            instance("xvco", "vco", self.ports["vco"], dict(
+                {f"band{i}": f"b{i}" for i in range(BAND_BITS)},
+                tail="tail_ring", en="ring_en", clk="clk", vdd="vdd", vss="0")),
+            "* converter bias input",
+            "xt2dload ib_t2d ib_t2d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+            "* ring clock load of the dividers and converter",
+            "cclk clk 0 30f",
+        ]
+        lines += [f"vd{i} d{i} 0 0" for i in range(DAC_BITS)]
+        lines += [f"vb{i} b{i} 0 0" for i in range(BAND_BITS)]
+        lines += [f"vc{i} c{i} 0 0" for i in range(ICP_BITS)]
+        lines += [".control", "set num_threads=1"]
+        for index, (band, code, hold, stop, step) in enumerate(runs):
+            lines += [f"alter vd{i} dc={b * vdd}" for i, b in enumerate(bits(code, DAC_BITS))]
+            lines += [f"alter vb{i} dc={b * vdd}" for i, b in enumerate(bits(band, BAND_BITS))]
+            pump = HOLD_CODE if hold else 0
+            lines += [f"alter vc{i} dc={b * vdd}" for i, b in enumerate(bits(pump, ICP_BITS))]
+            lines += self.hold_alters("", hold)
+            lines += [
+                f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
+                "let ta = -1",
+                "let tb = -1",
+                f"meas tran ta when v(clk)={vdd / 2} rise={RING_FIRST_RISE}",
+                f"meas tran tb when v(clk)={vdd / 2} rise={RING_LAST_RISE}",
+                "let itail = -1",
+                "let dv = -9",
+                "meas tran itail avg i(vtail) from=ta to=tb",
+                "let dvprop = v(vprop) - v(vcm)",
+                "meas tran dv avg dvprop from=ta to=tb",
+                f'echo "RING {index} $&ta $&tb $&itail $&dv"',
+                "destroy all",
+            ]
+        lines += [".endc", ".end", ""]
+        return "\n".join(lines)
+
+    def ring(self, runs):
+        self.runs += 1
+        text = run_ngspice(self.folder, f"ring{self.runs}.sp", self.ring_deck(runs), self.log)
+        return parse_ring(text, runs)
+
+    def pump_deck(self):
+        """Pump currents by code into a held vprop, PFD reset overlap, and vprop's impedance."""
+        vdd = self.vdd
+        lines = self.front("pump runs")
+        lines += [
+            f"ven bias_en 0 {vdd}",
+            instance("xbias", "bias", self.ports["bias"], {
+                "en": "bias_en", "ib_cp": "ib_cp", "ib_gm": "ib_gm", "ib_dac": "ib_dac",
+                "ib_t2d": "ib_t2d", "ib_vcm": "ib_vcm", "vdd": "vdd", "vss": "0"}),
+            instance("xbiasf", "bias", self.ports["bias"], {
+                "en": "bias_en", "ib_cp": "fib_cp", "ib_gm": "fib_gm", "ib_dac": "fib_dac",
+                "ib_t2d": "fib_t2d", "ib_vcm": "fib_vcm", "vdd": "vdd", "vss": "0"}),
+            "* idle bias outputs into diodes",
+            "xfgm fib_gm fib_gm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+            "xfdac fib_dac fib_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+            "xft2d fib_t2d fib_t2d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+            "xgt2d ib_t2d ib_t2d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+            "xgdac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+            "",
+            "* forced pump: vprop held at vcm through an ammeter",
+        ]
+        forced = {"up": "fup", "upb": "fupb", "dn": "fdn", "dnb": "fdnb", "ib_cp": "fib_cp",
+                  "ib_vcm": "fib_vcm", "vprop": "fprop", "vcm": "fvcm", "vdd": "vdd", "vss": "0"}
+        forced.update({f"icp{i}": f"c{i}" for i in range(ICP_BITS)})
+        for name, idle in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)):
+            lines += [f"vf{name} f{name}_src 0 {idle * vdd}",
+                      buffer(f"f{name}", f"f{name}_src", f"f{name}", 4)]
+        lines += [instance("xcpf", "cp", self.ports["cp"], forced), "vam fprop fvcm 0"]
+        lines += [f"vc{i} c{i} 0 0" for i in range(ICP_BITS)]
+
+        # PFD, pump and gm as in the loop, ref and fb from kit buffers
+        edge = 50e-12
+        t1 = 2e-9
+        lines += [
+            "",
+            "* PFD into the pump and the gm, edges 1 ps apart",
+            f"vref ref_src 0 pwl(0 0 {t1} 0 {t1 + edge} {vdd})",
+            f"vfb fb_src 0 pwl(0 0 {t1 + 1e-12} 0 {t1 + 1e-12 + edge} {vdd})",
+            buffer("ref", "ref_src", "ref", 4),
+            buffer("fb", "fb_src", "fb", 4),
+            instance("xpfd", "pfd", self.ports["pfd"], {
+                "ref": "ref", "fb": "fb", "clr": "0", "up": "up", "upb": "upb", "dn": "dn",
+                "dnb": "dnb", "vdd": "vdd", "vss": "0", "hold_up": "0", "hold_dn": "0"}),
+            "* converter inputs, about 5 fF each",
+            "cup up 0 5f",
+            "cdn dn 0 5f",
+            instance("xcp", "cp", self.ports["cp"], dict(
+                {f"icp{i}": f"c{i}" for i in range(ICP_BITS)},
+                up="up", upb="upb", dn="dn", dnb="dnb", ib_cp="ib_cp", ib_vcm="ib_vcm",
+                vprop="vprop", vcm="vcm", vdd="vdd", vss="0")),
+            instance("xgm", "gm", self.ports["gm"], {
+                "vprop": "vprop", "vcm": "vcm", "ib_gm": "ib_gm", "iprop": "tail",
+                "fast": "0", "vdd": "vdd", "vss": "0"}),
+            "* ring tail input: a diode at the mid-code current",
+            "xtail tail tail 0 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.3",
+            "itail vdd tail 100u",
+            "* test current into vprop for its impedance, 0 in the transient",
+            "iz 0 vprop dc 0 ac 1",
+        ]
+        lines += [".control", "set num_threads=1"]
+        codes = (8, 24, 63)
+        index = 0
+        for code in codes:
+            lines += [f"alter vc{i} dc={b * vdd}" for i, b in enumerate(bits(code, ICP_BITS))]
+            for hold in ("up", "dn"):
+                lines += self.buffer_alters("f", hold)
+                lines += ["op", "let ia = i(vam)", f'echo "PUMP {index} {code} {int(hold == "up")} $&ia"']
+                index += 1
+        lines += self.buffer_alters("f", None)
+        lines += [f"alter vc{i} dc={b * vdd}" for i, b in enumerate(bits(24, ICP_BITS))]
+        lines += [
+            f"tran 2p {t1 + 3e-9:.3e} 0 2p",
+            "let ur = -1",
+            "let uf = -1",
+            "let dr = -1",
+            "let df = -1",
+            f"meas tran ur when v(up)={vdd / 2} rise=1 from=1n",
+            f"meas tran uf when v(up)={vdd / 2} fall=1 from=1n",
+            f"meas tran dr when v(dn)={vdd / 2} rise=1 from=1n",
+            f"meas tran df when v(dn)={vdd / 2} fall=1 from=1n",
+            'echo "OVERLAP 0 $&ur $&uf $&dr $&df"',
+            "destroy all",
+            "ac dec 20 1e5 1e10",
+            "let zm = mag(v(vprop))",
+            "wrdata zprop.dat zm",
+            ".endc", ".end", "",
+        ]
+        return "\n".join(lines), len(codes) * 2
+
+    def pump(self):
+        text, count = self.pump_deck()
+        output = run_ngspice(self.folder, "pump.sp", text, self.log)
+        return parse_pump(output, count, self.folder / "zprop.dat")
+
+    def t2d_deck(self):
+        vdd = self.vdd
+        lines = self.front("converter run")
+        first = 10e-9
+        cases = len(T2D_ERRORS)
+        edges = [first + k * TREF for k in range(cases + 2)]
+        stop = edges[-1] + 1.5e-9
+        edge = 50e-12
+        ref = [(0, 0)]
+        for t in edges:
+            ref += [(t, 0), (t + edge, vdd), (t + TREF / 2, vdd), (t + TREF / 2 + edge, 0)]
+        up, dn = [(0, 0)], [(0, 0)]
+        # the leading input rises |e| before the ref edge of its case, and both fall
+        # 100 ps after the later one, as the PFD's reset does
+        for k, error in enumerate(T2D_ERRORS):
+            t = edges[k + 1]
+            lead, lag = (up, dn) if error > 0 else (dn, up)
+            lead += [(t, 0), (t + edge, vdd), (t + abs(error) + 100e-12, vdd), (t + abs(error) + 100e-12 + edge, 0)]
+            lag += [(t + abs(error), 0), (t + abs(error) + edge, vdd), (t + abs(error) + 100e-12, vdd),
+                    (t + abs(error) + 100e-12 + edge, 0)]
+        window = T2D_N // 4
+        nets = {"up": "up", "dn": "dn", "clk": "clk", "ref": "ref", "cal": "0", "clr": "clr",
+                "ib_t2d": "ib_t2d", "sign": "sign", "ovr": "ovr", "vdd": "vdd", "vss": "0"}
+        nets.update({f"n{i}": ("vdd" if (window >> (i - 2)) & 1 else "0") for i in (2, 3, 4)})
+        nets.update({f"ratio{i}": ("vdd" if (T2D_RATIO >> i) & 1 else "0") for i in range(5)})
+        nets.update({f"cnt{i}": f"cnt{i}" for i in range(10)})
+        lines += [
+            f"ven bias_en 0 {vdd}",
+            instance("xbias", "bias", self.ports["bias"], {
+                "en": "bias_en", "ib_cp": "ib_cp", "ib_gm": "ib_gm", "ib_dac": "ib_dac",
+                "ib_t2d": "ib_t2d", "ib_vcm": "ib_vcm", "vdd": "vdd", "vss": "0"}),
+            "xgcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+            "xggm ib_gm ib_gm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+            "xgdac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+            "xgvcm ib_vcm ib_vcm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+            "vref ref_src 0 pwl(" + pwl(ref, stop) + ")",
+            "vup up_src 0 pwl(" + pwl(up, stop) + ")",
+            "vdn dn_src 0 pwl(" + pwl(dn, stop) + ")",
+            f"vclr clr_src 0 pwl(0 {vdd} {first + 18e-9} {vdd} {first + 18e-9 + edge} 0)",
+            f"vclk clk_src 0 pulse(0 {vdd} 0.3n 60p 60p {0.5 / T2D_CLOCK - 60e-12:.4e} {1 / T2D_CLOCK:.4e})",
+            buffer("ref", "ref_src", "ref", 4),
+            buffer("up", "up_src", "up", 4),
+            buffer("dn", "dn_src", "dn", 4),
+            buffer("clr", "clr_src", "clr"),
+            buffer("clk", "clk_src", "clk", 4),
+            instance("xt2d", "t2d", self.ports["t2d"], nets),
+        ]
+        lines += [f"cl{i} cnt{i} 0 5f" for i in range(10)] + ["clsign sign 0 5f", "clovr ovr 0 5f"]
+        lines += [".control", "set num_threads=1", f"tran 20p {stop:.4e} 0 20p"]
+        for k in range(cases):
+            probe = edges[k + 2] - 1e-9
+            names = [f"cnt{i}" for i in range(10)] + ["sign", "ovr"]
+            for name in names:
+                lines += [f"let {name}_v = -1", f"meas tran {name}_v find v({name}) at={probe:.4e}"]
+            lines.append(f'echo "T2D {k} ' + " ".join(f"$&{name}_v" for name in names) + '"')
+        lines += [".endc", ".end", ""]
+        return "\n".join(lines)
+
+    def t2d(self):
+        output = run_ngspice(self.folder, "t2d.sp", self.t2d_deck(), self.log)
+        return parse_t2d(output, len(T2D_ERRORS), self.vdd)
+
+    def fbdiv_deck(self):
+        vdd = self.vdd
+        period = 1 / FBDIV_CLOCK
+        release = 5.5 * period
+        stop = release + (2 * FBDIV_N + 6) * period
+        nets = {"clk": "clk", "sync": "sync", "fb": "fb", "vdd": "vdd", "vss": "0"}
+        nets.update({f"n{i}": ("vdd" if (FBDIV_N >> i) & 1 else "0") for i in range(5)})
+        lines = self.front("divider run")
+        lines += [
+            f"vclk clk_src 0 pulse(0 {vdd} 0 60p 60p {period / 2 - 60e-12:.4e} {period:.4e})",
+            buffer("clk", "clk_src", "clk", 4),
+            f"vsync sync_src 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 50e-12:.4e} 0)",
+            buffer("sync", "sync_src", "sync"),
+            instance("xfbdiv", "fbdiv", self.ports["fbdiv"], nets),
+            "* PFD and converter inputs with their routing",
+            "cfb fb 0 10f",
+            ".control", "set num_threads=1",
+            f"tran 5p {stop:.4e} 0 5p",
+            "let ts = -1",
+            "let tc = -1",
+            "let f1 = -1",
+            "let f2 = -1",
+            f"meas tran ts when v(sync)={vdd / 2} fall=1",
+            f"meas tran tc when v(clk)={vdd / 2} rise=1 td=ts",
+            f"meas tran f1 when v(fb)={vdd / 2} rise=1 td=ts",
+            f"meas tran f2 when v(fb)={vdd / 2} rise=2 td=ts",
+            'echo "FBDIV 0 $&ts $&tc $&f1 $&f2"',
+            ".endc", ".end", "",
+        ]
+        return "\n".join(lines)
+
+    def fbdiv(self):
+        output = run_ngspice(self.folder, "fbdiv.sp", self.fbdiv_deck(), self.log)
+        return parse_fbdiv(output, 1 / FBDIV_CLOCK, FBDIV_N)
+
+
+def pwl(points, stop):
+    points = list(points) + [(max(stop, points[-1][0] + 1e-9), points[-1][1])]
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+# Parsers of the printed results
+
+def parse_ring(text, runs):
+    rows = parse_records(text, "RING", len(runs), 4)
+    out = []
+    for (band, code, hold, *_), (ta, tb, current, dv) in zip(runs, rows):
+        if ta <= 0 or tb <= ta or current <= 0 or dv < -5:
+            raise BlockRunError(f"ring run band {band} code {code} hold {hold} gave no clock "
+                                f"or current (ta={ta}, tb={tb}, itail={current})")
+        out.append(((tb - ta) / (RING_LAST_RISE - RING_FIRST_RISE), current, dv))
+    return out
+
+
+def parse_pump(text, count, sweep_path):
+    rows = parse_records(text, "PUMP", count, 3)
+    codes = [int(r[0]) for r in rows]
+    up = {c: r[2] for c, r in zip(codes, rows) if r[1] == 1}
+    dn = {c: r[2] for c, r in zip(codes, rows) if r[1] == 0}
+    ur, uf, dr, df = parse_records(text, "OVERLAP", 1, 4)[0]
+    if min(ur, uf, dr, df) <= 0 or uf <= ur or df <= dr:
+        raise BlockRunError(f"PFD gave no up and dn pulse pair (up {ur} to {uf}, dn {dr} to {df})")
+    overlap = min(uf, df) - max(ur, dr)
+    frequencies, magnitudes = read_sweep(sweep_path)
+    resistance, tau = fit_pole(frequencies, magnitudes)
+    return {"up": up, "dn": dn, "overlap": overlap, "r": resistance, "tau": tau}
+
+
+def read_sweep(path):
+    """Frequency and magnitude columns of a wrdata file."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise BlockRunError(f"cannot read {path}: {error.strerror}") from None
+    rows = []
+    for line in lines:
+        if not line.strip():
+            continue
+        try:
+            values = [float(w) for w in line.split()]
+        except ValueError:
+            raise BlockRunError(f"unreadable line in {path}: {line!r}") from None
+        if len(values) < 2:
+            raise BlockRunError(f"short line in {path}: {line!r}")
+        rows.append(values[:2])
+    if len(rows) < 10:
+        raise BlockRunError(f"impedance sweep in {path} has {len(rows)} points")
+    return [r[0] for r in rows], [r[1] for r in rows]
+
+
+def parse_t2d(text, count, vdd):
+    rows = parse_records(text, "T2D", count, 12)
+    results = []
+    for row in rows:
+        if min(row) < -0.5:
+            raise BlockRunError(f"converter measure failed: {row}")
+        levels = [v > vdd / 2 for v in row]
+        value = sum(1 << i for i, bit in enumerate(levels[:10]) if bit)
+        results.append((value, int(levels[10]), int(levels[11])))
+    return results
+
+
+def parse_fbdiv(text, period, n):
+    ts, tc, f1, f2 = parse_records(text, "FBDIV", 1, 4)[0]
+    if min(ts, tc, f1, f2) <= 0 or not ts < tc < f1 < f2:
+        raise BlockRunError(f"divider run gave no fb edges (sync {ts}, clk {tc}, fb {f1}, {f2})")
+    spacing = (f2 - f1) / period
+    if abs(spacing - n) > 0.1:
+        raise BlockRunError(f"divider gave {spacing:.2f} ring cycles between fb edges, not {n}")
+    cycles = (f1 - tc) / period
+    whole = math.floor(cycles)
+    return whole - n, (cycles - whole) * period
+
+
+# The fits at one corner
+
+def fit(corner_name, vdd, header_path, netlist_path, folder, log=print):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in (header_path, netlist_path):
+        if not Path(path).is_file():
+            raise BlockRunError(f"{path} does not exist")
+    write_spiceinit(folder)
+    kit_cells(folder)
+    chain = Chain(corner_name, vdd, header_path, netlist_path, folder, log)
+    start = time.time()
+
+    # time two bands at mid-code to size the later runs
+    log(f"blocks: ring at mid-code in bands 0 and 31, {corner_name}")
+    ends = chain.ring([(0, 1024, None, 20e-9, 10e-12), (31, 1024, None, 60e-9, 30e-12)])
+    fast, slow = ends[0][0], ends[1][0]
+
+    def timing(band, code):
+        """Stop time and a step of 60 a ring cycle, from a period that grows about linearly with the band."""
+        period = fast + (slow - fast) * band / 31
+        longest, shortest = (1.5, 1.0) if code < 1024 else (1.1, 0.75)
+        return RING_START + (RING_LAST_RISE + 2) * period * longest, period * shortest / RING_STEPS
+
+    # grid of bands and codes over the guard window
+    grid = [(band, code) for band in (0, 8, 16, 24, 31) for code in (GUARD[0], 1024, GUARD[1])]
+    grid += [(4, 640), (12, 1408), (20, 1408), (28, 640)]
+    grid = [point for point in grid if point not in ((0, 1024), (31, 1024))]
+    log(f"blocks: ring over {len(grid)} band and code points")
+    results = chain.ring([(b, c, None) + timing(b, c) for b, c in grid])
+    points = [(0, 1024) + tuple(ends[0]), (31, 1024) + tuple(ends[1])]
+    points += [(b, c) + tuple(r) for (b, c), r in zip(grid, results)]
+    bands = [p[0] for p in points]
+    codes = [p[1] for p in points]
+    periods = [p[2] for p in points]
+    currents = [p[3] for p in points]
+
+    coeffs, rms = fit_ring(bands, currents, periods)
+    design = np.vstack([np.ones(len(codes)), codes, bands]).T
+    (tail_offset, tail_per_code, tail_per_band), *_ = np.linalg.lstsq(design, np.array(currents), rcond=None)
+    log(f"blocks: ring fit over {len(points)} points, rms error {rms * 100:.2f}%, "
+        f"tail {tail_offset * 1e6:.1f} uA + {tail_per_code * 1e9:.2f} nA per code")
+
+    # pump, PFD overlap and ripple pole
+    log("blocks: pump currents, PFD overlap and the vprop impedance")
+    pump = chain.pump()
+    up_lsb, _ = fit_line(list(pump["up"]), list(pump["up"].values()))
+    dn_lsb, _ = fit_line(list(pump["dn"]), list(pump["dn"].values()))
+    up_lsb, dn_lsb = abs(up_lsb), abs(dn_lsb)
+    if not 0.3 * ICP_LSB < up_lsb < 3 * ICP_LSB or not 0.3 * ICP_LSB < dn_lsb < 3 * ICP_LSB:
+        raise BlockRunError(f"pump LSB up {up_lsb * 1e6:.2f} uA, dn {dn_lsb * 1e6:.2f} uA is off")
+    log(f"blocks: pump LSB up {up_lsb * 1e6:.3f} uA, dn {dn_lsb * 1e6:.3f} uA, "
+        f"PFD overlap {pump['overlap'] * 1e12:.0f} ps, R {pump['r'] / 1e3:.2f} kOhm, "
+        f"ripple pole {pump['tau'] * 1e9:.2f} ns")
+
+    params = Params(
+        corner=corner_name, vdd=vdd, ring_coeffs=coeffs,
+        ring_fit_error=rms, ring_check_error=float("nan"),
+        tail_offset=float(tail_offset), tail_per_code=float(tail_per_code),
+        tail_per_band=float(tail_per_band), gm_r=float("nan"),
+        icp_up_lsb=up_lsb, icp_dn_lsb=dn_lsb, r_prop=pump["r"], ripple_tau=pump["tau"],
+        reset_overlap=pump["overlap"], t2d_gain=float("nan"), t2d_offset_up=float("nan"), t2d_offset_dn=float("nan"),
+        fb_latency=0, fb_delay=0.0, checks={})
+
+    # direct counts where N = 24 will run: Kdac, Kprop and a check point off the grid
+    # Import here, because loop imports this module.
+    from model import loop
+    band, preset = loop.preset(params, 24)
+    check = (13, 700)
+    runs = [(band, preset - 128, None), (band, preset + 128, None), (band, preset, "up"),
+            (band, preset, "dn"), check + (None,)]
+    log(f"blocks: direct counts at band {band}, preset {preset} for N of 24 and check point {check}")
+    direct = chain.ring([r + timing(r[0], r[1]) for r in runs])
+    f_low, f_high = 1 / direct[0][0], 1 / direct[1][0]
+    f_up, f_dn = 1 / direct[2][0], 1 / direct[3][0]
+    kdac_count = (f_high - f_low) / 256
+    kprop_count = (f_up - f_dn) / (2 * HOLD_CODE * ICP_LSB)
+    icp_hold = HOLD_CODE * 0.5 * (up_lsb + dn_lsb)
+    gm_r = (direct[2][1] - direct[3][1]) / (2 * icp_hold)
+    check_period = float(params.period(check[0], direct[4][1]))
+    check_error = check_period / direct[4][0] - 1
+    params = dataclasses.replace(params, gm_r=gm_r, ring_check_error=check_error)
+    kdac_fit = loop.kdac(params, band, preset)
+    kprop_fit = loop.kprop(params, band, preset)
+    log(f"blocks: Kdac counted {kdac_count / 1e3:.1f} kHz, fitted {kdac_fit / 1e3:.1f} kHz per step")
+    log(f"blocks: Kprop counted {kprop_count / 1e12:.3f} MHz/uA, fitted {kprop_fit / 1e12:.3f} MHz/uA "
+        f"(Gm R {gm_r:.3f}, vprop {direct[2][2] * 1e3:.0f} and {direct[3][2] * 1e3:.0f} mV)")
+    log(f"blocks: check point {check}, fit {check_error * 100:+.2f}% in period")
+
+    # converter
+    log(f"blocks: converter at {T2D_CLOCK / 1e9:.1f} GHz, ratio {T2D_RATIO}")
+    t2d = chain.t2d()
+    scale = 64 / T2D_RATIO * T2D_CLOCK
+    for error, (count, sign, ovr) in zip(T2D_ERRORS, t2d):
+        expected_sign = int(error > 0)
+        log(f"blocks: converter {error * 1e9:+.1f} ns: count {count}, sign {sign}, ovr {ovr}")
+        if sign != expected_sign:
+            raise BlockRunError(f"converter sign {sign} at {error * 1e9:+.1f} ns")
+    gain, offset_up, offset_dn = fit_t2d([scale * abs(e) for e in T2D_ERRORS], [r[0] for r in t2d],
+                                         [int(e > 0) for e in T2D_ERRORS])
+    log(f"blocks: converter {gain:.3f} counts per ideal count, offset {offset_up:+.2f} up, {offset_dn:+.2f} dn")
+
+    # divider
+    log("blocks: feedback divider latency")
+    latency, delay = chain.fbdiv()
+    log(f"blocks: first fb edge {FBDIV_N} + {latency} ring cycles after sync, clk to fb {delay * 1e12:.0f} ps")
+
+    checks = {"kdac_count": kdac_count, "kdac_fit": kdac_fit, "kprop_count": kprop_count,
+              "kprop_fit": kprop_fit, "check_band": band, "check_preset": preset}
+    params = dataclasses.replace(params, t2d_gain=gain, t2d_offset_up=offset_up, t2d_offset_dn=offset_dn, fb_latency=latency,
+                                 fb_delay=delay, checks=checks)
+    log(f"blocks: done in {time.time() - start:.0f} s")
+    return params

@@ -1,0 +1,62 @@
+# Integral filter of the loop logic
+
+WORD_MIN = 64 << 6
+WORD_MAX = 1983 << 6
+STEP = 64
+STEP_FLOOR = 2
+FULL_COUNT = 7
+
+
+class Filter:
+    """Word, gear-shifted count-0 step and first-order sigma-delta, one call per reference edge.
+
+    The word has 11 integer and 6 fraction bits. sign = 1 means the ring is slow, so
+    the word goes up. Values are in fraction LSBs, as the RTL holds them.
+    """
+
+    def __init__(self, integ, ki):
+        if not 0 <= ki <= 4:
+            raise ValueError(f"ki {ki} is outside 0..4")
+        self.ki = ki
+        self.word = min(max(integ << 6, WORD_MIN), WORD_MAX)
+        self.accum = 0
+        self.dac = self.word >> 6
+        self.close()
+
+    def close(self):
+        """Loop closes or wakes: the count-0 step starts at one DAC step."""
+        self.step = STEP
+        self.last_zero_sign = None
+
+    def set_word(self, word):
+        self.word = min(max(int(word), WORD_MIN), WORD_MAX)
+
+    def increment(self, count, sign, ovr):
+        magnitude = FULL_COUNT if ovr or count > FULL_COUNT else count
+        direction = 1 if sign else -1
+        if magnitude == 0:
+            # a result moves the word by the d held before it, and a reversal halves d after
+            change = direction * self.step
+            if self.last_zero_sign is not None and sign != self.last_zero_sign:
+                self.step = max(self.step // 2, STEP_FLOOR)
+            self.last_zero_sign = sign
+            return change
+        change = direction * (magnitude * (16 << self.ki) + self.step)
+        if ovr or magnitude >= 2:
+            self.step = STEP
+            self.last_zero_sign = None
+        return change
+
+    def update(self, count, sign, ovr):
+        """Take one converter result at a reference edge and return the new DAC code."""
+        if count < 0:
+            raise ValueError(f"negative count {count}")
+        self.set_word(self.word + self.increment(count, sign, ovr))
+        return self.modulate()
+
+    def modulate(self):
+        """First-order sigma-delta of the word's fraction into the DAC code."""
+        total = self.accum + (self.word & 63)
+        self.accum = total & 63
+        self.dac = (self.word >> 6) + (total >> 6)
+        return self.dac

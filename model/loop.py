@@ -1,0 +1,371 @@
+# Edge-by-edge loop model
+
+import math
+
+import numpy as np
+
+from model import logic
+from model.blocks import BAND_BITS, FREF, GUARD, HOLD_CODE, ICP_LSB, TREF
+
+ALPHA = 0.20
+ZETA = 1.2
+BETA = (ALPHA / (2 * ZETA)) ** 2
+MID_CODE = 1024
+TRIM_SPAN = 128
+# converter window closes 0.75 Tref after the ref edge, and its discharge starts
+# no earlier than 2.5 ns after it
+T2D_WINDOW = 0.75 * TREF
+T2D_DISCHARGE_START = 2.5e-9
+# wake sequence in reference cycles: ring start (0.1 us), count, correction, divider reset
+WAKE_START_CYCLES = 5
+WAKE_COUNT_CYCLES = 16
+WAKE_WRITE_CYCLES = 2
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+# Trim
+
+def preset_code(params, band, target):
+    """DAC code (real) at which the fitted ring runs at target, or None outside 0..2047."""
+    low, high = 0.0, 2047.0
+    f_low = float(params.frequency(band, params.tail_current(low, band)))
+    f_high = float(params.frequency(band, params.tail_current(high, band)))
+    if not f_low <= target <= f_high:
+        return None
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        if float(params.frequency(band, params.tail_current(middle, band))) < target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def preset(params, n):
+    """Band and preset code as the calibration picks them: binary search at mid-code,
+    the neighbour counted too, the preset nearer mid-window kept, inside the guard window."""
+    target = n * FREF
+
+    def mid(band):
+        return float(params.frequency(band, params.tail_current(MID_CODE, band)))
+
+    # a higher band is slower
+    low, high = 0, 2 ** BAND_BITS - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if mid(middle) >= target:
+            low = middle
+        else:
+            high = middle
+    candidates = []
+    for band in range(2 ** BAND_BITS):
+        code = preset_code(params, band, target)
+        if code is not None and GUARD[0] <= code <= GUARD[1]:
+            candidates.append((band, code))
+    if not candidates:
+        raise TrimError(f"no band reaches {target / 1e6:.0f} MHz inside the guard window")
+    near = [c for c in candidates if c[0] in (low, high)]
+    band, code = min(near or candidates, key=lambda c: abs(c[1] - (MID_CODE - 0.5)))
+    return band, int(round(code))
+
+
+def ring_at(params, band, code, extra=0.0):
+    return float(params.frequency(band, params.tail_current(code, band) + extra))
+
+
+def kdac(params, band, code):
+    """Ring gain per DAC step, from the frequencies at the preset +- 1/16 of full scale."""
+    return (ring_at(params, band, code + TRIM_SPAN) - ring_at(params, band, code - TRIM_SPAN)) / (2 * TRIM_SPAN)
+
+
+def kprop(params, band, code):
+    """Ring gain per amp of pump current, from the pump's up and then its dn held at a small code."""
+    up = ring_at(params, band, code, params.gm_r * HOLD_CODE * params.icp_up_lsb)
+    dn = ring_at(params, band, code, -params.gm_r * HOLD_CODE * params.icp_dn_lsb)
+    return (up - dn) / (2 * HOLD_CODE * ICP_LSB)
+
+
+def gains(kdac_hz, kprop_hz_per_a, n):
+    """Pump code, Ki shift and discharge ratio for alpha and zeta; None when out of reach."""
+    if kdac_hz <= 0 or kprop_hz_per_a <= 0:
+        return None
+    icp = round(ALPHA * n / (TREF * kprop_hz_per_a) / ICP_LSB)
+    if not 1 <= icp <= 63:
+        return None
+    for ki in range(0, 5):
+        ratio = round((2 ** ki / 4) * 64 * kdac_hz * TREF / BETA)
+        if 8 <= ratio <= 31:
+            alpha = kprop_hz_per_a * icp * ICP_LSB * TREF / n
+            beta = (2 ** ki / 4) * (64 / ratio) * kdac_hz * TREF
+            return icp, ki, ratio, alpha, beta
+    return None
+
+
+def trim(params, n):
+    band, code = preset(params, n)
+    return trim_at(params, n, band, code)
+
+
+def trim_at(params, n, band, code):
+    """Gains counted at a given band and preset, then icp, m and ki."""
+    kd = kdac(params, band, code)
+    kp = kprop(params, band, code)
+    found = gains(kd, kp, n)
+    if found is None:
+        raise TrimError(f"no icp, Ki and m fit Kdac = {kd / 1e3:.1f} kHz and Kprop = {kp / 1e12:.3f} MHz/uA")
+    icp, ki, ratio, alpha, beta = found
+    return {"band": band, "integ": code, "icp": icp, "ratio": ratio, "ki": ki,
+            "kdac_hz": kd, "kprop_hz_per_a": kp, "alpha": alpha, "beta": beta}
+
+
+def zeta(codes):
+    return codes["alpha"] / (2 * math.sqrt(codes["beta"]))
+
+
+def fitted_to(params, band, code, frequency):
+    """The same ring, sped up or slowed so that band and code give frequency."""
+    return params.scaled(params.scale * frequency / ring_at(params, band, code))
+
+
+# Converter
+
+def convert(params, error, fvco, ratio):
+    """Count, sign and ovr of one phase error (s, + is fb late)."""
+    magnitude = abs(error)
+    offset = params.t2d_offset_up if error > 0 else params.t2d_offset_dn
+    raw = params.t2d_gain * (64 / ratio) * fvco * magnitude + offset
+    count = max(0, math.floor(raw))
+    trip = max(magnitude, T2D_DISCHARGE_START) + max(raw, 0.0) / fvco
+    ovr = int(trip > T2D_WINDOW)
+    return min(count, 1023), int(error > 0), ovr
+
+
+# Loop
+
+class Loop:
+    """Ring, dividers, PFD, pump and converter around a pluggable filter, one reference edge a step.
+
+    The filter takes (count, sign, ovr) at a reference edge and returns the DAC code,
+    which drives the ring from that edge on. It may be None when steps() is driven
+    from outside, as the RTL under cocotb does.
+    """
+
+    def __init__(self, params, codes, n, filter_, rng=None, ref_jitter=0.0, ring_noise=0.0):
+        self.params, self.codes, self.n = params, codes, n
+        self.filter = filter_
+        self.band = codes["band"]
+        self.ratio = codes["ratio"]
+        self.icp_up = codes["icp"] * params.icp_up_lsb
+        self.icp_dn = codes["icp"] * params.icp_dn_lsb
+        self.mismatch_charge = (self.icp_up - self.icp_dn) * params.reset_overlap
+        self.rng = rng
+        self.ref_jitter = ref_jitter
+        # white FM of the ring, as timing jitter variance per second (s)
+        self.ring_noise = ring_noise
+        self.code = codes["integ"]
+        self.ref_offsets = []
+        self.charge = 0.0
+        self.phase = 0.0
+        self.time = 0.0
+        self.set_code(self.code)
+
+    def set_code(self, code):
+        self.code = code
+        current = float(self.params.tail_current(code, self.band))
+        self.f0 = float(self.params.frequency(self.band, current))
+        self.gain = self.params.kvco(self.band, current) * self.params.gm_r
+
+    def advance(self, dt):
+        tau = self.params.ripple_tau
+        decay = math.exp(-dt / tau)
+        self.phase += self.f0 * dt + self.gain * self.charge * (1 - decay)
+        self.charge *= decay
+        if self.ring_noise and self.rng is not None and dt > 0:
+            self.phase += self.rng.standard_normal() * self.f0 * math.sqrt(self.ring_noise * dt)
+        self.time += dt
+
+    def time_to(self, target):
+        """Time from now until the ring phase reaches target, with no noise or code change."""
+        tau = self.params.ripple_tau
+        need = target - self.phase
+        dt = max(need / self.f0, 0.0)
+        for _ in range(30):
+            decay = math.exp(-dt / tau)
+            value = self.f0 * dt + self.gain * self.charge * (1 - decay) - need
+            slope = self.f0 + self.gain * self.charge * decay / tau
+            step = value / slope
+            dt -= step
+            if abs(step) < 1e-16:
+                break
+        return max(dt, 0.0)
+
+    def steps(self, first_error, start=0):
+        """Generator over reference edges from the loop's closing, with fb first_error late on the first.
+
+        Each step yields the edge's phase error and its converter result (count, sign, ovr),
+        and takes the DAC code that the logic drives from the next reference edge on.
+        """
+        delay = self.params.fb_delay
+        k = start
+        t_ref = self.reference(k)
+        # place the ring so that its next fb edge lands first_error after the ref edge
+        crossing = t_ref + first_error - delay
+        self.time = min(t_ref, crossing) - 1e-12
+        target = float(self.n)
+        self.phase = target - self.f0 * (crossing - self.time)
+        code = None
+        while True:
+            crossing = self.time + self.time_to(target)
+            if crossing < t_ref:
+                # the ring edge came first, and the DAC change at the ref edge cannot move it
+                self.advance(crossing - self.time)
+                self.advance(t_ref - self.time)
+                self.apply(code)
+            else:
+                self.advance(t_ref - self.time)
+                self.apply(code)
+                crossing = self.time + self.time_to(target)
+                self.advance(crossing - self.time)
+            error = crossing + delay - t_ref
+
+            # pump charge of this pulse, plus the reset overlap's mismatch
+            self.charge += (self.icp_up if error > 0 else self.icp_dn) * error + self.mismatch_charge
+            code = yield error, convert(self.params, error, self.f0, self.ratio)
+            target += self.n
+            k += 1
+            t_ref = self.reference(k)
+
+    def reference(self, k):
+        jitter = self.rng.standard_normal() * self.ref_jitter if self.ref_jitter else 0.0
+        self.ref_offsets.append(jitter)
+        return k * TREF + jitter
+
+    def run(self, cycles, first_error, start=0):
+        """Phase error per reference edge, with the Python filter."""
+        errors = np.empty(cycles)
+        walk = self.steps(first_error, start)
+        error, result = next(walk)
+        for k in range(cycles):
+            errors[k] = error
+            if k + 1 < cycles:
+                error, result = walk.send(self.filter.update(*result))
+        return errors
+
+    def apply(self, code):
+        if code is not None and code != self.code:
+            self.set_code(code)
+
+
+def step_response(params, codes, n, step_s, preset_error, cycles):
+    """Phase error per reference cycle after the loop closes with fb step_s late.
+
+    preset_error is the relative ring frequency error at the preset, (f - N fref) / (N fref).
+    """
+    ring = fitted_to(params, codes["band"], codes["integ"], n * FREF * (1 + preset_error))
+    filter_ = logic.Filter(codes["integ"], codes["ki"])
+    return Loop(ring, codes, n, filter_).run(cycles, step_s)
+
+
+def settle_cycles(errors, tolerance_s):
+    """First cycle after which |e - e[-1]| stays within tolerance."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise ValueError("no phase errors to settle")
+    outside = np.nonzero(np.abs(errors - errors[-1]) > tolerance_s)[0]
+    return 0 if outside.size == 0 else int(outside[-1]) + 1
+
+
+# Runs for the bench figures
+
+def locked_noise(params, codes, n, cycles, seed, ref_jitter, ring_noise, warmup=400):
+    """Reference and output phase (s per reference edge) of a noisy locked run."""
+    rng = np.random.default_rng(seed)
+    filter_ = logic.Filter(codes["integ"], codes["ki"])
+    ring = fitted_to(params, codes["band"], codes["integ"], n * FREF)
+    model = Loop(ring, codes, n, filter_, rng=rng, ref_jitter=ref_jitter, ring_noise=ring_noise)
+    errors = model.run(warmup + cycles, 0.0)
+    reference = np.asarray(model.ref_offsets[:warmup + cycles])
+    return reference[warmup:], (reference + errors)[warmup:]
+
+
+def jitter_transfer(reference, output, segment=512):
+    """Cross-spectral estimate of output over reference phase, Hann windows with half overlap.
+
+    Returns frequencies (Hz, without DC) and the complex transfer.
+    """
+    x = np.asarray(reference, dtype=float)
+    y = np.asarray(output, dtype=float)
+    if x.shape != y.shape or x.size < 2 * segment:
+        raise ValueError("reference and output must be equal and at least two segments long")
+    if not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
+        raise ValueError("phase records hold non-finite values")
+    window = np.hanning(segment)
+    cross = np.zeros(segment // 2 + 1, dtype=complex)
+    auto = np.zeros(segment // 2 + 1)
+    for begin in range(0, x.size - segment + 1, segment // 2):
+        a = np.fft.rfft((x[begin:begin + segment] - x[begin:begin + segment].mean()) * window)
+        b = np.fft.rfft((y[begin:begin + segment] - y[begin:begin + segment].mean()) * window)
+        cross += np.conj(a) * b
+        auto += np.abs(a) ** 2
+    if np.any(auto[1:] <= 0):
+        raise ValueError("reference phase has no power in some bins")
+    freqs = np.fft.rfftfreq(segment, TREF)
+    return freqs[1:], cross[1:] / auto[1:]
+
+
+def bandwidth(freqs, transfer):
+    """-3 dB bandwidth (Hz) and peaking (dB) of a low-pass jitter transfer.
+
+    The bandwidth is the first frequency past the largest magnitude where |H| falls
+    below 1/sqrt(2), interpolated on a log axis.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    gain = np.abs(np.asarray(transfer))
+    if freqs.size < 4 or freqs.shape != gain.shape or not np.all(np.isfinite(gain)):
+        raise ValueError("transfer record is too short or invalid")
+    peak = int(np.argmax(gain))
+    level = 1 / math.sqrt(2)
+    below = np.nonzero(gain[peak:] < level)[0]
+    if below.size == 0:
+        raise ValueError("jitter transfer never falls 3 dB")
+    i = peak + int(below[0])
+    if i == 0:
+        raise ValueError("jitter transfer is below -3 dB at the lowest frequency")
+    t = (gain[i - 1] - level) / (gain[i - 1] - gain[i])
+    corner = math.exp(math.log(freqs[i - 1]) + t * (math.log(freqs[i]) - math.log(freqs[i - 1])))
+    return corner, max(0.0, 20 * math.log10(gain[peak]))
+
+
+def wake(params, codes, n, frequency_error, cycles, release_phase=0.5):
+    """Relock from standby with the ring off by frequency_error at the held codes.
+
+    The sequence is ring start, a 16-cycle count, the word corrected with the stored
+    Kdac, the divider's phase reset to a reference edge, and the loop closed with the
+    count-0 step at one DAC step. release_phase is the share of a ring cycle from the
+    divider's release to the next ring edge. Returns the phase errors and the reference
+    cycles from the wake to the first compared edge.
+    """
+    band, held = codes["band"], codes["integ"]
+    ring = fitted_to(params, band, held, n * FREF * (1 + frequency_error))
+    count = math.floor(WAKE_COUNT_CYCLES * TREF * ring_at(ring, band, held))
+    shift = (WAKE_COUNT_CYCLES * n - count) / (WAKE_COUNT_CYCLES * TREF) / codes["kdac_hz"]
+    filter_ = logic.Filter(held, codes["ki"])
+    filter_.set_word(filter_.word + round(shift * 64))
+    filter_.close()
+    code = filter_.word >> 6
+    model = Loop(ring, dict(codes, integ=code), n, filter_)
+    # the divider leaves sync on a ref edge, and its first fb edge comes N + latency
+    # ring cycles after the next ring edge, compared with the next ref edge
+    first = (release_phase + n + params.fb_latency) / model.f0 + params.fb_delay - TREF
+    lead = WAKE_START_CYCLES + WAKE_COUNT_CYCLES + WAKE_WRITE_CYCLES + 1
+    return model.run(cycles, first), lead
+
+
+def wander(params, codes, n, cycles=2000, first_error=0.2e-9):
+    """Rms fb wander over the second half of a noiseless lock."""
+    errors = step_response(params, codes, n, first_error, 0.0, cycles)
+    tail = errors[cycles // 2:]
+    return float(np.sqrt(np.mean((tail - tail.mean()) ** 2)))

@@ -1,0 +1,350 @@
+# Loop model fits, filter and measurements
+
+import importlib
+import importlib.util
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import blocks, logic, loop  # noqa: E402
+from model.blocks import BlockRunError  # noqa: E402
+
+# A made-up ring: T = A(x) + band B(x) + band^2 C(x), x = ln(I / 100 uA)
+RING = (0.55e-9, -0.12e-9, 0.01e-9, 0.05e-9, -0.02e-9, 0.002e-9, -2e-13, 1e-13)
+
+
+def synthetic_params(**changes):
+    values = dict(
+        corner="test", vdd=1.8, ring_coeffs=RING, ring_fit_error=0.0, ring_check_error=0.0,
+        tail_offset=60e-6, tail_per_code=100e-9, tail_per_band=0.0, gm_r=1.4,
+        icp_up_lsb=2.5e-6, icp_dn_lsb=2.5e-6, r_prop=10e3, ripple_tau=4e-9, reset_overlap=100e-12,
+        t2d_gain=1.0, t2d_offset_up=0.3, t2d_offset_dn=0.3, fb_latency=0, fb_delay=90e-12, checks={})
+    values.update(changes)
+    return blocks.Params(**values)
+
+
+# Fits
+
+def test_ring_fit_recovers_known_ring():
+    truth = synthetic_params()
+    bands, currents = np.meshgrid([0, 8, 16, 24, 31], [80e-6, 160e-6, 240e-6])
+    bands, currents = bands.ravel(), currents.ravel()
+    periods = truth.period(bands, currents)
+    coeffs, rms = blocks.fit_ring(bands, currents, periods)
+    fitted = synthetic_params(ring_coeffs=coeffs)
+    print(f"rms error {rms:.2e}")
+    assert rms < 1e-6
+    # an off-grid point and the ring gain there
+    assert float(fitted.frequency(13, 130e-6)) == pytest.approx(float(truth.frequency(13, 130e-6)), rel=1e-4)
+    assert fitted.kvco(13, 130e-6) == pytest.approx(truth.kvco(13, 130e-6), rel=1e-3)
+
+
+def test_ring_gain_sign_and_size():
+    params = synthetic_params()
+    current = 150e-6
+    slope = (float(params.frequency(10, current * 1.01)) - float(params.frequency(10, current * 0.99))) / (0.02 * current)
+    assert params.kvco(10, current) > 0
+    assert params.kvco(10, current) == pytest.approx(slope, rel=1e-3)
+
+
+def test_ring_fit_rejects_too_few_points():
+    with pytest.raises(BlockRunError):
+        blocks.fit_ring([0, 1, 2], [1e-4, 1e-4, 1e-4], [1e-9, 1e-9, 1e-9])
+
+
+@pytest.mark.parametrize("offset_up, offset_dn", [(0.2, 0.5), (0.5, 0.2)])
+def test_t2d_fit_recovers_gain_and_offsets(offset_up, offset_dn):
+    gain = 1.1
+    x = np.linspace(0.3, 6.0, 25)
+    errors, counts, signs = [], [], []
+    for sign, offset in ((1, offset_up), (0, offset_dn)):
+        errors += list(x)
+        counts += [max(0, math.floor(gain * v + offset)) for v in x]
+        signs += [sign] * len(x)
+    fitted, up, dn = blocks.fit_t2d(errors, counts, signs)
+    print(f"gain {fitted:.3f}, offsets {up:+.3f} up, {dn:+.3f} dn")
+    assert fitted == pytest.approx(gain, rel=0.05)
+    assert up == pytest.approx(offset_up, abs=0.12)
+    assert dn == pytest.approx(offset_dn, abs=0.12)
+
+
+def test_t2d_fit_needs_counts_of_both_signs():
+    with pytest.raises(BlockRunError):
+        blocks.fit_t2d([1, 2, 3, 4], [1, 2, 3, 4], [1, 1, 1, 1])
+
+
+def test_pole_fit_recovers_resistance_and_pole():
+    resistance, tau = 9.6e3, 4.5e-9
+    freqs = np.geomspace(1e5, 1e10, 101)
+    magnitude = resistance / np.abs(1 + 2j * np.pi * freqs * tau)
+    r, t = blocks.fit_pole(freqs, magnitude)
+    assert r == pytest.approx(resistance, rel=0.01)
+    assert t == pytest.approx(tau, rel=0.02)
+
+
+def test_pole_fit_fails_without_a_corner():
+    with pytest.raises(BlockRunError):
+        blocks.fit_pole([1e5, 1e6, 1e7, 1e8], [1e4, 1e4, 1e4, 1e4])
+
+
+# Parsers of the block runs
+
+RING_RUNS = [(0, 1024, None, 3e-8, 1e-11), (31, 1024, None, 3e-8, 1e-11)]
+
+
+def test_ring_records_read():
+    text = "noise\nRING 0 1e-09 5e-09 0.00016 1e-10\nRING 1 2e-09 1.8e-08 0.00016 -1e-10\n"
+    rows = blocks.parse_ring(text, RING_RUNS)
+    assert rows[0][0] == pytest.approx(0.5e-9)
+    assert rows[1][0] == pytest.approx(2e-9)
+
+
+@pytest.mark.parametrize("text", [
+    "RING 0 1e-09 5e-09 0.00016 1e-10\n",
+    "RING 0 1e-09 5e-09 0.00016 1e-10\nRING 1 2e-09 nonsense 0.00016 0\n",
+    "RING 0 1e-09 5e-09 0.00016 1e-10\nRING 1 -1 -1 -1 -9\n",
+    "RING 0 1e-09 5e-09 0.00016\nRING 1 2e-09 1.8e-08 0.00016 0\n",
+    "",
+], ids=["missing run", "garbled", "failed measure", "short row", "empty"])
+def test_ring_records_bad_output_raises(text):
+    with pytest.raises(BlockRunError):
+        blocks.parse_ring(text, RING_RUNS)
+
+
+def test_t2d_records_read_and_fail():
+    row = " ".join(["1.8", "0", "1.8"] + ["0"] * 7 + ["1.8", "0"])
+    results = blocks.parse_t2d(f"T2D 0 {row}\n", 1, 1.8)
+    assert results == [(5, 1, 0)]
+    failed = " ".join(["-1"] + ["0"] * 11)
+    with pytest.raises(BlockRunError):
+        blocks.parse_t2d(f"T2D 0 {failed}\n", 1, 1.8)
+
+
+def test_divider_records():
+    period = 1 / 1.2e9
+    tc = 5e-9
+    text = f"FBDIV 0 4.6e-09 {tc} {tc + 24 * period + 90e-12} {tc + 48 * period + 90e-12}\n"
+    latency, delay = blocks.parse_fbdiv(text, period, 24)
+    assert latency == 0
+    assert delay == pytest.approx(90e-12, abs=1e-12)
+    wrong = f"FBDIV 0 4.6e-09 {tc} {tc + 24 * period} {tc + 36 * period}\n"
+    with pytest.raises(BlockRunError):
+        blocks.parse_fbdiv(wrong, period, 24)
+
+
+def test_missing_sweep_file_raises(tmp_path):
+    with pytest.raises(BlockRunError):
+        blocks.read_sweep(tmp_path / "absent.dat")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("1e5 9600\n2e5 x\n")
+    with pytest.raises(BlockRunError):
+        blocks.read_sweep(garbled)
+
+
+# Filter gear rule
+
+def test_count_zero_step_halves_on_reversal():
+    f = logic.Filter(1000, 0)
+    start = f.word
+    changes = []
+    for sign in (1, 1, 0, 1, 0, 0, 1, 0, 1, 0):
+        before = f.word
+        f.update(0, sign, 0)
+        changes.append(f.word - before)
+    print(changes)
+    assert changes == [64, 64, -64, 32, -16, -8, 8, -4, 2, -2]
+    assert f.word == start + sum(changes)
+
+
+def test_count_steps_add_d_and_reset_gear():
+    f = logic.Filter(1000, 0)
+    f.update(0, 1, 0)
+    f.update(0, 0, 0)
+    assert f.step == 32
+    # count 1 adds Ki plus d and keeps the gear
+    before = f.word
+    f.update(1, 1, 0)
+    assert f.word - before == 16 + 32
+    assert f.step == 32
+    # count 3 with Ki = 1/4 step, then d is back at one step
+    before = f.word
+    f.update(3, 0, 0)
+    assert f.word - before == -(3 * 16 + 32)
+    assert f.step == 64
+
+
+@pytest.mark.parametrize("ki, unit", [(0, 16), (2, 64), (3, 128)])
+def test_full_scale_and_ovr(ki, unit):
+    f = logic.Filter(1000, ki)
+    before = f.word
+    f.update(0, 1, 1)
+    assert f.word - before == 7 * unit + 64
+    before = f.word
+    f.update(900, 0, 0)
+    assert f.word - before == -(7 * unit + 64)
+
+
+def test_clamp_and_sigma_delta():
+    f = logic.Filter(1983, 3)
+    f.update(7, 1, 0)
+    assert f.word == logic.WORD_MAX
+    f = logic.Filter(64, 3)
+    f.update(7, 0, 0)
+    assert f.word == logic.WORD_MIN
+    # half a step of fraction: the DAC alternates and its mean is the word
+    f = logic.Filter(1000, 0)
+    f.set_word((1000 << 6) + 32)
+    codes = [f.modulate() for _ in range(64)]
+    assert set(codes) == {1000, 1001}
+    assert np.mean(codes) == pytest.approx(1000.5, abs=1 / 64)
+
+
+# Loop
+
+def test_trim_hits_design_point():
+    params = synthetic_params()
+    for n in (12, 24):
+        codes = loop.trim(params, n)
+        print(n, codes)
+        assert loop.GUARD[0] <= codes["integ"] <= loop.GUARD[1]
+        ring = float(params.frequency(codes["band"], params.tail_current(codes["integ"], codes["band"])))
+        assert ring == pytest.approx(n * loop.FREF, rel=0.002)
+        assert codes["alpha"] == pytest.approx(0.20, rel=0.05)
+        assert loop.zeta(codes) == pytest.approx(1.2, rel=0.1)
+
+
+def test_gains_match_lock_run_arithmetic():
+    spec = importlib.util.spec_from_file_location("lock_run", ROOT / "benches" / "loop.py")
+    lock_run = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(lock_run)
+    for kdac, kprop, n in ((234e3, 2.3e12, 24), (120e3, 3.1e12, 12), (300e3, 1.9e12, 18)):
+        assert loop.gains(kdac, kprop, n) == lock_run.loop_gains(kdac, kprop, n)
+
+
+def test_converter_count_sign_and_ovr():
+    params = synthetic_params(t2d_offset_up=0.2, t2d_offset_dn=0.6)
+    fvco, ratio = 1.2e9, 16
+    # 1 ns at 64/16 counts per ring cycle is 4.8 ideal counts
+    assert loop.convert(params, 1e-9, fvco, ratio) == (5, 1, 0)
+    assert loop.convert(params, -1e-9, fvco, ratio) == (5, 0, 0)
+    assert loop.convert(params, -1.1e-9, fvco, ratio) == (5, 0, 0)
+    assert loop.convert(params, 1.1e-9, fvco, ratio) == (5, 1, 0)
+    assert loop.convert(params, 20e-12, fvco, ratio) == (0, 1, 0)
+    count, sign, ovr = loop.convert(params, -9e-9, fvco, ratio)
+    assert sign == 0 and ovr == 1
+
+
+def test_first_pulse_removes_alpha():
+    params = synthetic_params(ripple_tau=0.1e-9, reset_overlap=0.0, t2d_offset_up=-100.0, t2d_offset_dn=-100.0)
+    codes = loop.trim(params, 24)
+    errors = loop.step_response(params, codes, 24, 0.5e-9, 0.0, 3)
+    print(errors)
+    assert errors[0] == pytest.approx(0.5e-9, rel=1e-6)
+    assert errors[1] / errors[0] == pytest.approx(1 - codes["alpha"], rel=0.03)
+
+
+def test_step_settles_and_preset_error_sign():
+    params = synthetic_params()
+    codes = loop.trim(params, 24)
+    errors = loop.step_response(params, codes, 24, 1e-9, 0.0, 300)
+    assert abs(errors[-1]) < 20e-12
+    assert loop.settle_cycles(errors, 20e-12) < 150
+    # a fast ring pulls a late fb in sooner than a slow one
+    fast = loop.step_response(params, codes, 24, 1e-9, 0.005, 5)
+    slow = loop.step_response(params, codes, 24, 1e-9, -0.005, 5)
+    assert fast[4] < slow[4] - 100e-12
+
+
+def test_settle_cycles():
+    errors = [100e-12, 50e-12, 30e-12, 5e-12, 1e-12, 0.0, 0.0]
+    assert loop.settle_cycles(errors, 20e-12) == 3
+    assert loop.settle_cycles(errors, 60e-12) == 1
+    assert loop.settle_cycles([0.0, 0.0], 1e-12) == 0
+    with pytest.raises(ValueError):
+        loop.settle_cycles([], 1e-12)
+
+
+# Jitter transfer by cross-spectrum
+
+def second_order(x, a, b):
+    """y[k] = y[k-1] + a (x[k-1] - y[k-1]) + s[k-1], s[k] = s[k-1] + b (x[k] - y[k])."""
+    y = np.zeros_like(x)
+    s = 0.0
+    for k in range(1, x.size):
+        y[k] = y[k - 1] + a * (x[k - 1] - y[k - 1]) + s
+        s += b * (x[k] - y[k])
+    return y
+
+
+def exact_bandwidth(a, b):
+    freqs = np.linspace(1e3, 25e6, 200001)
+    z = np.exp(2j * np.pi * freqs * loop.TREF)
+    # from the recursion: Y (z - 1) = a (X - Y) + S, S (1 - 1/z) = b (X - Y), S = z^-1 S'
+    g = (a * (z - 1) + b * z) / (z - 1)
+    h = g / (z - 1 + g)
+    gain = np.abs(h)
+    peak = int(np.argmax(gain))
+    below = peak + int(np.nonzero(gain[peak:] < 1 / math.sqrt(2))[0][0])
+    return freqs[below], 20 * math.log10(gain.max())
+
+
+@pytest.mark.parametrize("a, b", [(0.2, 0.007), (0.3, 0.02)])
+def test_cross_spectrum_bandwidth(a, b):
+    rng = np.random.default_rng(7)
+    x = rng.standard_normal(2 ** 16) * 1e-12
+    y = second_order(x, a, b) + rng.standard_normal(x.size) * 0.3e-12
+    freqs, transfer = loop.jitter_transfer(x, y, 512)
+    corner, peak = loop.bandwidth(freqs, transfer)
+    expected_corner, expected_peak = exact_bandwidth(a, b)
+    print(f"corner {corner / 1e6:.3f} MHz against {expected_corner / 1e6:.3f}, peaking {peak:.2f} dB against {expected_peak:.2f}")
+    assert corner == pytest.approx(expected_corner, rel=0.05)
+    assert peak == pytest.approx(expected_peak, abs=0.5)
+
+
+def test_cross_spectrum_rejects_bad_records():
+    with pytest.raises(ValueError):
+        loop.jitter_transfer(np.zeros(100), np.zeros(100), 512)
+    x = np.ones(2048)
+    x[5] = np.nan
+    with pytest.raises(ValueError):
+        loop.jitter_transfer(x, np.ones(2048), 512)
+
+
+# RTL filter with the model in the loop
+
+def test_rtl_filter_in_loop(pytestconfig):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog and vvp must be on PATH")
+    try:
+        runner_module = importlib.import_module("cocotb_tools.runner")
+    except ImportError as error:
+        pytest.fail(f"cocotb 2.x is needed: {error}")
+    build = ROOT / "build" / "model_test"
+    cases = Path(__file__).resolve().parent / "cases"
+    for path in (str(ROOT), str(cases)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    runner = runner_module.get_runner("icarus")
+    capture = pytestconfig.pluginmanager.getplugin("capturemanager")
+    with capture.global_and_fixture_disabled():
+        print(f"\nbuilding ophid_filter in {build.relative_to(ROOT)}", flush=True)
+        runner.build(sources=[ROOT / "rtl" / "ophid_logic.sv"], hdl_toplevel="ophid_filter",
+                     build_args=["-g2012"], timescale=("1ns", "1ps"), build_dir=build, always=True)
+        print("running the loop model around the RTL filter", flush=True)
+        try:
+            results = runner.test(test_module="model_rtl", hdl_toplevel="ophid_filter",
+                                  build_dir=build, test_dir=build, seed=1)
+        except SystemExit:
+            results = build / "results.xml"
+            if not results.exists():
+                pytest.fail("the simulation ended without a results file")
+    total, failed = runner_module.get_results(results)
+    assert total == 2, f"{total} cases ran, expected 2"
+    assert failed == 0, f"{failed} of {total} cases failed"
