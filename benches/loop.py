@@ -2,6 +2,7 @@
 # Closed-loop lock run
 
 import argparse
+import dataclasses
 import os
 import re
 import resource
@@ -14,7 +15,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import numpy as np  # noqa: E402
+
 import loopmeas  # noqa: E402
+
+sys.path.insert(0, str(ROOT))
 
 FREF = 50e6
 TREF = 1 / FREF
@@ -22,13 +27,17 @@ ALPHA = 0.20
 ZETA = 1.2
 BETA = (ALPHA / (2 * ZETA)) ** 2
 ICP_LSB = 2.5e-6
+# pump code while up or dn is held for Kprop: vprop moves about 0.1 V, inside the gm's linear range
+ICP_TRIM = 4
+# the model's settling time is counted to this distance from its final error
+SETTLE_TOLERANCE = 20e-12
 DAC_BITS = 11
 BAND_BITS = 5
 GUARD = (256, 1791)
-# fbdiv gives its first fb edge N + 1 ring cycles after sync falls
-FB_LATENCY = 1
-# bridge, kit buffer and divider retiming from a ref edge to the divider
-LOGIC_DELAY = 0.2e-9
+# The first fb edge after the divider's release comes N ring cycles and this
+# delay after the reference edge that releases it (bridge, kit buffer, divider
+# retiming), from the first whole-PLL lock run at tt. It only aims the step.
+RELEASE_DELAY = 0.27e-9
 KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_4")
 
 # Logic output vector, bit order of the d_cosim wrapper
@@ -36,8 +45,10 @@ OUTPUTS = (
     [f"dac{i}" for i in range(11)] + [f"band{i}" for i in range(5)]
     + [f"icp{i}" for i in range(6)] + [f"ratio{i}" for i in range(5)]
     + [f"n{i}" for i in range(5)]
-    + ["sync", "cal", "t2d_clr", "pfd_clr", "ring_en", "bias_en", "sel0", "sel1", "oe"]
+    + ["sync", "cal", "t2d_clr", "pfd_clr", "ring_en", "bias_en", "sel0", "sel1", "oe",
+       "hold_up", "hold_dn", "gm_fast"]
 )
+FLAGS = ["locked", "lol", "spare0", "spare1"]
 # Outputs that move during the run get a kit buffer for real edges; the static
 # codes are driven by the bridges directly to keep the deck small.
 BUFFERED = [f"dac{i}" for i in range(11)] + ["sync", "t2d_clr", "pfd_clr", "ring_en"]
@@ -104,7 +115,7 @@ def bits(value, count):
 
 # Tail chain tuning
 
-def tuning_deck(corner, runs, behavioural_free=True):
+def tuning_deck(corner, runs):
     vdd = corner.vdd
     lines = [
         f"* OPHID tail tuning at {corner.name}",
@@ -117,8 +128,7 @@ def tuning_deck(corner, runs, behavioural_free=True):
         "xbias bias_en ib_cp ib_gm ib_dac ib_t2d ib_vcm vdd 0 bias",
         "* idle pump sets vprop to vcm through its own resistor",
         "xcp 0 vdd 0 vdd 0 0 0 0 0 0 ib_cp ib_vcm vprop vcm vdd 0 cp",
-        "iinj 0 vprop dc 0",
-        "xgm vprop vcm ib_gm tail vdd 0 gm",
+        "xgm vprop vcm ib_gm 0 tail vdd 0 gm",
         "xidac " + " ".join(f"d{i}" for i in range(DAC_BITS)) + " ib_dac tail vdd 0 idac",
         "vtail tail_ring tail 0",
         "xvco tail_ring " + " ".join(f"b{i}" for i in range(BAND_BITS)) + " ring_en clk vdd 0 vco",
@@ -130,18 +140,17 @@ def tuning_deck(corner, runs, behavioural_free=True):
     lines += [f"vd{i} d{i} 0 0" for i in range(DAC_BITS)]
     lines += [f"vb{i} b{i} 0 0" for i in range(BAND_BITS)]
     lines += [".control", "set num_threads=1"]
-    for index, (band, code, inject) in enumerate(runs):
+    for index, (band, code) in enumerate(runs):
         for i, bit in enumerate(bits(code, DAC_BITS)):
             lines.append(f"alter vd{i} dc={bit * vdd}")
         for i, bit in enumerate(bits(band, BAND_BITS)):
             lines.append(f"alter vb{i} dc={bit * vdd}")
-        lines.append(f"alter iinj dc={inject}")
         lines += [
-            "tran 15p 25n 0 15p",
+            "tran 15p 20n 0 15p",
             "let ta = -1",
             "let tb = -1",
-            f"meas tran ta when v(clk)={vdd / 2} rise=3",
-            f"meas tran tb when v(clk)={vdd / 2} rise=11",
+            f"meas tran ta when v(clk)={vdd / 2} rise=2",
+            f"meas tran tb when v(clk)={vdd / 2} rise=6",
             "let itail = -1",
             "meas tran itail avg i(vtail) from=ta to=tb",
             f'echo "TUNE {index} $&ta $&tb $&itail"',
@@ -158,7 +167,7 @@ def measure_tuning(corner, folder, runs):
         index, start, stop, current = int(match[1]), float(match[2]), float(match[3]), float(match[4])
         if start <= 0 or stop <= start or current <= 0:
             fail(f"tuning run {runs[index]} gave no clock (ta={start}, tb={stop}, itail={current})")
-        freqs[index] = 8 / (stop - start)
+        freqs[index] = 4 / (stop - start)
         currents[index] = current
     if len(freqs) != len(runs):
         fail(f"tuning deck printed {len(freqs)} of {len(runs)} frequencies")
@@ -185,18 +194,18 @@ def loop_gains(kdac, kprop, n):
     return None
 
 
-def trim(corner, folder, n):
-    """Pick band and preset like the calibration would, and set icp and ratio."""
+def coarse_trim(corner, folder, n):
+    """Band and preset estimate from the tail chain alone, as the band search counts them."""
     target = n * FREF
     mids = {}
 
     def mid_code(band):
         if band not in mids:
-            mids[band] = measure_tuning(corner, folder, [(band, 1024, 0.0)])[0][0]
+            mids[band] = measure_tuning(corner, folder, [(band, 1024)])[0][0]
             log(f"band {band:2d} at mid-code: {mids[band] / 1e6:8.1f} MHz")
         return mids[band]
 
-    # binary search for the two bands around the target, a higher band being slower
+    # search for the two bands around the target, a higher band being slower
     low, high = 0, 2 ** BAND_BITS - 1
     while high - low > 1:
         middle = (low + high) // 2
@@ -206,43 +215,226 @@ def trim(corner, folder, n):
             high = middle
     if not mid_code(high) <= target <= mid_code(low):
         fail(f"{target / 1e6:.0f} MHz lies outside the bands at mid-code")
-    best = min((low, high), key=lambda band: abs(mids[band] - target))
+    band = min((low, high), key=lambda band: abs(mids[band] - target))
 
-    inject = 20e-6
-    (low, high, pushed), (tail_low, tail_high, _) = measure_tuning(
-        corner, folder, [(best, 768, 0.0), (best, 1280, 0.0), (best, 1024, inject)])
-    kdac = (high - low) / 512
+    (f_low, f_high), _ = measure_tuning(corner, folder, [(band, 896), (band, 1152)])
+    kdac = (f_high - f_low) / 256
     if kdac <= 0:
-        fail(f"ring does not speed up with the DAC code in band {best}")
-    # quadratic through the three codes
-    codes = [768, 1024, 1280]
-    freqs = [low, mids[best], high]
-    a = ((freqs[2] - freqs[1]) / 256 - (freqs[1] - freqs[0]) / 256) / 512
-    b = (freqs[1] - freqs[0]) / 256 - a * (codes[1] + codes[0])
-    c = freqs[0] - a * codes[0] ** 2 - b * codes[0]
-    disc = b * b - 4 * a * (c - target)
-    if abs(a) > 1e-3 and disc >= 0:
-        roots = [(-b + sign * disc ** 0.5) / (2 * a) for sign in (1, -1)]
-        preset = min(roots, key=lambda root: abs(root - 1024))
-    else:
-        preset = 1024 + (target - mids[best]) / kdac
-    preset = int(round(preset))
+        fail(f"ring does not speed up with the DAC code in band {band}")
+    preset = int(round(1024 + (target - mids[band]) / kdac))
     if not GUARD[0] <= preset <= GUARD[1]:
-        fail(f"preset code {preset} of band {best} lies outside the guard window {GUARD}")
+        fail(f"preset code {preset} of band {band} lies outside the guard window {GUARD}")
+    log(f"band {band}, preset estimate {preset} from the tail chain "
+        f"(Kdac {kdac / 1e3:.1f} kHz per step)")
+    return band, preset
 
-    # proportional gain per amp of pump current, through the pump's own resistor
-    kprop = (pushed - mids[best]) / inject
+# Whole-PLL decks
+
+def kit_cells(folder):
+    source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not source.is_file():
+        fail(f"kit cell library {source} is missing")
+    text = source.read_text()
+    parts = []
+    for cell in KIT_CELLS:
+        match = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S)
+        if not match:
+            fail(f"{cell} not found in {source}")
+        parts.append(match.group(0))
+    path = folder / "kit_cells.spice"
+    path.write_text("* Copied at run time from the kit's sky130_fd_sc_hd netlist\n" + "\n".join(parts) + "\n")
+    return path
+
+
+PLL_PORTS = (["ref_buf"] + [f"dac{i}" for i in range(11)] + [f"band{i}" for i in range(5)]
+             + [f"icp{i}" for i in range(6)] + [f"ratio{i}" for i in range(5)] + [f"n{i}" for i in range(5)]
+             + ["sync", "cal", "t2d_clr", "pfd_clr", "hold_up", "hold_dn", "gm_fast", "ring_en", "bias_en",
+                "sel0", "sel1", "oe"]
+             + [f"cnt{i}" for i in range(10)] + ["sign", "ovr", "fb", "vprop", "vcm", "clk_out", "vdd", "0"])
+
+# vectors that the lock run measures or plots, and nothing else
+SAVED = (["v(ref_buf)", "v(fb)", "v(clk_out)", "i(vsupply)", "v(vprop)", "v(vcm)", "v(xpll.up)",
+          "v(xpll.dn)", "i(v.xpll.vtail)", "v(sign)", "v(ovr)"] + [f"v(cnt{i})" for i in range(10)])
+
+
+def deck_top(corner, kit, title):
+    return [
+        f"* OPHID {title} at {corner.name}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT / 'spice' / 'ophid.spice'}",
+        f".include {kit}",
+        "* KLU saves about a quarter of the run time. Device bypass would save as much,",
+        "* but it lets the operating point settle on a false solution here.",
+        ".option method=trap klu",
+        "",
+        "* supplies: the PLL alone on vsupply",
+        "vsupply vdd 0 {vdd}",
+        "vdigital vdd_logic 0 {vdd}",
+        "",
+    ]
+
+
+def pll_lines():
+    return [
+        "* the PLL, output into 50 fF",
+        "xpll " + " ".join(PLL_PORTS) + " ophid",
+        "cload clk_out 0 50f",
+    ]
+
+
+def reference_pwl(vdd, edges, tstop):
+    """Reference source with rising edges at the given times, 50% duty, 50 ps edges."""
+    points = [(0.0, 0.0)]
+    edge = 50e-12
+    for t in edges:
+        points += [(t, 0.0), (t + edge, vdd), (t + TREF / 2, vdd), (t + TREF / 2 + edge, 0.0)]
+    points.append((max(tstop, points[-1][0] + 1e-9), 0.0))
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+def level_pwl(vdd, changes, tstop):
+    """Logic level source that steps at the given (time, bit) changes with 50 ps edges."""
+    level = changes[0][1]
+    points = [(0.0, level * vdd)]
+    for t, bit in changes[1:]:
+        if bit != level:
+            points += [(t, level * vdd), (t + 50e-12, bit * vdd)]
+            level = bit
+    points.append((tstop, level * vdd))
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+# Open-loop trim in the whole PLL
+
+def trim_segments(preset):
+    """Trim sequence: (name, code, hold_up, hold_dn, start, count from, end), times in s.
+
+    The tail settles within about 10 ns of a DAC step, and vprop within about
+    40 ns of a hold, with some ringing, so each count starts late and spans
+    many ring periods.
+    """
+    step = 128
+    return [
+        ("preset", preset, 0, 0, 0.0, 6e-9, 16e-9),
+        ("plus", preset + step, 0, 0, 16e-9, 28e-9, 40e-9),
+        ("minus", preset - step, 0, 0, 40e-9, 52e-9, 64e-9),
+        ("up", preset, 1, 0, 64e-9, 104e-9, 124e-9),
+        ("dn", preset, 0, 1, 124e-9, 174e-9, 194e-9),
+    ]
+
+
+def trim_deck(corner, kit, band, preset, n, icp_trim, fguess):
+    """Whole PLL with the loop held open, counted at the codes the calibration uses."""
+    vdd = corner.vdd
+    segments = trim_segments(preset)
+    tstop = segments[-1][-1]
+    edges = [10e-9 + k * TREF for k in range(int(tstop / TREF) + 1)]
+
+    static = {"sync": 1, "cal": 0, "t2d_clr": 1, "pfd_clr": 1, "gm_fast": 0, "bias_en": 1,
+              "sel0": 0, "sel1": 0, "oe": 1}
+    for prefix, value, count in (("band", band, 5), ("icp", icp_trim, 6), ("ratio", 16, 5), ("n", n, 5)):
+        for i, bit in enumerate(bits(value, count)):
+            static[f"{prefix}{i}"] = bit
+
+    lines = deck_top(corner, kit, "open-loop trim")
+    lines += [
+        "* reference through a kit buffer, running as on chip while the loop is open",
+        f"vref ref_src 0 pwl({reference_pwl(vdd, edges, tstop)})",
+        "xrefbuf ref_src 0 0 vdd_logic vdd_logic ref_buf sky130_fd_sc_hd__buf_4",
+        "",
+        "* codes that move during the trim, through kit buffers",
+    ]
+    moving = {f"dac{i}": [(seg[4], (seg[1] >> i) & 1) for seg in segments] for i in range(DAC_BITS)}
+    moving["hold_up"] = [(seg[4], seg[2]) for seg in segments]
+    moving["hold_dn"] = [(seg[4], seg[3]) for seg in segments]
+    moving["ring_en"] = [(0.0, 0), (1e-9, 1)]
+    for name, changes in moving.items():
+        lines.append(f"vs_{name} s_{name} 0 pwl({level_pwl(vdd, changes, tstop)})")
+        lines.append(f"xb_{name} s_{name} 0 0 vdd_logic vdd_logic {name} sky130_fd_sc_hd__buf_1")
+    lines += ["", "* static codes"]
+    lines += [f"v_{name} {name} 0 {bit * vdd}" for name, bit in static.items()]
+    lines += [""] + pll_lines() + ["", ".control", "set num_threads=1",
+                                    "set wr_singlescale", "set wr_vecnames",
+                                    "save v(xpll.clk) v(vprop) v(vcm) i(v.xpll.vtail)",
+                                    f"tran 20p {tstop:.4e} 0 20p",
+                                    "wrdata trim.dat v(xpll.clk) v(vprop) v(vcm) i(v.xpll.vtail)",
+                                    "let offset = v(vprop) - v(vcm)"]
+    for name, _, _, _, _, begin, end in segments:
+        lines += [
+            f"let t1_{name} = -1",
+            f"let t2_{name} = -1",
+            f"let cnt_{name} = -1",
+            f"meas tran t1_{name} when v(xpll.clk)={vdd / 2} rise=1 td={begin:.4e}",
+            f"meas tran t2_{name} when v(xpll.clk)={vdd / 2} rise={periods(begin, end, fguess) + 1} td={begin:.4e}",
+            f"let dv_{name} = -99",
+            f"meas tran dv_{name} avg offset from={begin:.4e} to={end:.4e}",
+            f'echo "TRIM {name} $&t1_{name} $&t2_{name} $&dv_{name}"',
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def periods(begin, end, fguess):
+    """Ring periods that surely fit in a count window, the ring being up to 15% fast."""
+    return int((end - begin) * fguess / 1.15)
+
+
+def measure_trim(corner, folder, kit, band, preset, n, icp_trim):
+    fguess = n * FREF
+    text = run_ngspice(folder, "trim.sp", trim_deck(corner, kit, band, preset, n, icp_trim, fguess), minutes=30)
+    segments = trim_segments(preset)
+    freqs, offsets = {}, {}
+    for match in re.finditer(r"^TRIM (\w+) (\S+) (\S+) (\S+)$", text, re.M):
+        name, t1, t2, dv = match[1], float(match[2]), float(match[3]), float(match[4])
+        begin, end = next(seg[5:7] for seg in segments if seg[0] == name)
+        if not 0 < t1 < t2 <= end or dv == -99:
+            fail(f"trim segment {name} gave no count (t1={t1}, t2={t2}, end={end}, dv={dv})")
+        freqs[name] = periods(begin, end, fguess) / (t2 - t1)
+        offsets[name] = dv
+    if len(freqs) != len(segments):
+        fail(f"trim deck printed {len(freqs)} of {len(segments)} segments")
+    for name, _, _, _, _, _, _ in segments:
+        log(f"trim {name:6s}: {freqs[name] / 1e6:9.3f} MHz, vprop - vcm {offsets[name] * 1e3:+7.1f} mV")
+    return freqs, offsets
+
+
+def gain_trim(corner, folder, kit, band, preset, n):
+    """Preset and loop gains counted in the whole PLL with the loop open."""
+    target = n * FREF
+    for attempt in range(2):
+        freqs, offsets = measure_trim(corner, folder, kit, band, preset, n, ICP_TRIM)
+        counted = preset
+        kdac = (freqs["plus"] - freqs["minus"]) / 256
+        if kdac <= 0:
+            fail(f"ring does not speed up with the DAC code at {preset} in band {band}")
+        moved = int(round(preset + (target - freqs["preset"]) / kdac))
+        if not GUARD[0] <= moved <= GUARD[1]:
+            fail(f"preset code {moved} of band {band} lies outside the guard window {GUARD}")
+        log(f"preset {preset} runs {freqs['preset'] / 1e6:.3f} MHz, Kdac {kdac / 1e3:.2f} kHz per step, "
+            f"moved to {moved}")
+        # A second count is needed only where the first preset was more than 64 codes off,
+        # because Kdac was measured around the first one.
+        if abs(moved - preset) <= 64:
+            preset = moved
+            break
+        preset = moved
+
+    # proportional gain per amp of pump current, with up and then dn held on
+    kprop = (freqs["up"] - freqs["dn"]) / (2 * ICP_TRIM * ICP_LSB)
+    if kprop <= 0:
+        fail(f"holding up does not speed up the ring (up {freqs['up']:.4e}, dn {freqs['dn']:.4e} Hz)")
     gains = loop_gains(kdac, kprop, n)
     if gains is None:
         fail(f"no icp, Ki and m fit Kdac = {kdac / 1e3:.1f} kHz and Kprop = {kprop / 1e12:.3f} MHz/uA")
     icp, ki, ratio, alpha, beta = gains
-    log(f"band {best}, preset code {preset}, Kdac {kdac / 1e3:.1f} kHz per step, "
-        f"Kprop {kprop / 1e12:.3f} MHz/uA")
+    log(f"band {band}, preset code {preset}, Kdac {kdac / 1e3:.2f} kHz per step, "
+        f"Kprop {kprop / 1e12:.3f} MHz/uA (vprop +{offsets['up'] * 1e3:.0f}/{offsets['dn'] * 1e3:.0f} mV)")
     log(f"icp code {icp} (alpha {alpha:.3f}), m {ratio}, ki {ki} (beta {beta:.5f}, "
         f"zeta {alpha / (2 * beta ** 0.5):.2f})")
-    return {"band": best, "integ": preset, "icp": icp, "ratio": ratio, "ki": ki,
-            "freq": mids[best] + kdac * (preset - 1024), "kdac": kdac, "kprop": kprop,
-            "table": (low, mids[best], high), "tail": (tail_low, tail_high)}
+    return {"band": band, "integ": preset, "icp": icp, "ratio": ratio, "ki": ki,
+            "freq": freqs["preset"] + kdac * (preset - counted), "kdac": kdac,
+            "kprop": kprop, "alpha": alpha, "beta": beta}
 
 
 # Logic
@@ -263,33 +455,7 @@ def build_logic(folder, presets, n, sync_cycles):
     return vvp
 
 
-def kit_cells(folder):
-    source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    if not source.is_file():
-        fail(f"kit cell library {source} is missing")
-    text = source.read_text()
-    parts = []
-    for cell in KIT_CELLS:
-        match = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S)
-        if not match:
-            fail(f"{cell} not found in {source}")
-        parts.append(match.group(0))
-    path = folder / "kit_cells.spice"
-    path.write_text("* Copied at run time from the kit's sky130_fd_sc_hd netlist\n" + "\n".join(parts) + "\n")
-    return path
-
-
 # Lock run
-
-def reference_pwl(vdd, edges, tstop):
-    """Reference source with rising edges at the given times, 50% duty, 50 ps edges."""
-    points = [(0.0, 0.0)]
-    edge = 50e-12
-    for t in edges:
-        points += [(t, 0.0), (t + edge, vdd), (t + TREF / 2, vdd), (t + TREF / 2 + edge, 0.0)]
-    points.append((max(tstop, points[-1][0] + 1e-9), 0.0))
-    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
-
 
 def driven(name):
     return f"o_{name}" if name in BUFFERED else name
@@ -298,7 +464,7 @@ def driven(name):
 def reset_values(presets, n):
     """Logic outputs while in reset, with the bias held on."""
     values = {"sync": 1, "cal": 0, "t2d_clr": 1, "pfd_clr": 1, "ring_en": 0, "bias_en": 1,
-              "sel0": 0, "sel1": 0, "oe": 0}
+              "sel0": 0, "sel1": 0, "oe": 0, "hold_up": 0, "hold_dn": 0, "gm_fast": 0}
     for prefix, value, count in (("dac", presets["integ"], 11), ("band", presets["band"], 5),
                                  ("icp", presets["icp"], 6), ("ratio", presets["ratio"], 5),
                                  ("n", n, 5)):
@@ -307,17 +473,17 @@ def reset_values(presets, n):
     return values
 
 
-def loop_deck(corner, folder, vvp, kit, presets, n, behavioural, sync_cycles, cycles, step):
+def loop_deck(corner, vvp, kit, presets, n, sync_cycles, cycles, step):
     vdd = corner.vdd
     fvco = presets["freq"]
     first = 10e-9
     # the divider starts at the edge after sync falls, so the reference edge that it is
     # compared with is moved earlier by the step to start the run with fb late
     release = first + sync_cycles * TREF
-    natural = (n + FB_LATENCY) / fvco - TREF + LOGIC_DELAY
-    step = max(0.0, step - natural)
+    natural = n / fvco - TREF + RELEASE_DELAY
+    shift = max(0.0, step - natural)
     edges = [first + k * TREF for k in range(sync_cycles + 1)]
-    edges += [release + k * TREF - step for k in range(1, cycles + 1)]
+    edges += [release + k * TREF - shift for k in range(1, cycles + 1)]
     tstop = edges[-1] + TREF / 2
     tmax = 1 / (50 * fvco)
 
@@ -325,34 +491,8 @@ def loop_deck(corner, folder, vvp, kit, presets, n, behavioural, sync_cycles, cy
     low = [name for name in OUTPUTS if not reset[name]]
     high = [name for name in OUTPUTS if reset[name]]
 
-    lines = [
-        f"* OPHID lock run at {corner.name}",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-    ]
-    if behavioural:
-        beh = ROOT / "benches" / "behavioural"
-        lines += [f".include {beh / name}.spice" for name in ("models", "vco", "fbdiv", "postdiv", "outbuf")]
-        f_low, f_mid, f_high = presets["table"]
-        # control is the tail current in mA, as the tuning runs measured it
-        tail_low, tail_high = presets["tail"]
-        lines += [
-            f".model ophid_beh_osc d_osc(cntl_array=[{tail_low * 1e3:.6f} {tail_high * 1e3:.6f}]"
-            f" freq_array=[{f_low:.6e} {f_high:.6e}]"
-            " duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
-            f".model ophid_beh_fdiv d_fdiv(div_factor={n} high_cycles=4 i_count=1 rise_delay=1e-12 fall_delay=1e-12)",
-        ]
+    lines = deck_top(corner, kit, "lock run")
     lines += [
-        f".include {ROOT / 'spice' / 'ophid.spice'}",
-        f".include {kit}",
-        "* KLU saves about a quarter of the run time. Device bypass would save as much,",
-        "* but it lets the operating point settle on a false solution here.",
-        ".option method=trap klu",
-        "",
-        "* supplies: the PLL alone on vsupply",
-        "vsupply vdd 0 {vdd}",
-        "vdigital vdd_logic 0 {vdd}",
-        "",
         "* reference through a kit buffer",
         f"vref ref_src 0 pwl({reference_pwl(vdd, edges, tstop)})",
         "xrefbuf ref_src 0 0 vdd_logic vdd_logic ref_buf sky130_fd_sc_hd__buf_4",
@@ -360,7 +500,8 @@ def loop_deck(corner, folder, vvp, kit, presets, n, behavioural, sync_cycles, cy
         "",
         "* logic under d_cosim, whose vectors are listed from the top bit down",
         "ain [" + " ".join(INPUTS) + "] [" + " ".join(f"l_{name}" for name in INPUTS) + "] ophid_adc",
-        "alogic [" + " ".join(f"l_{name}" for name in reversed(INPUTS)) + "] [l_spare1 l_spare0 l_lol l_locked "
+        "alogic [" + " ".join(f"l_{name}" for name in reversed(INPUTS)) + "] ["
+        + " ".join(f"l_{name}" for name in reversed(FLAGS)) + " "
         + " ".join(f"l_{name}" for name in reversed(OUTPUTS)) + "] null ophid_logic",
         "",
         "* The cosimulated logic drives its outputs only from 10 ps on, so the operating",
@@ -383,22 +524,23 @@ def loop_deck(corner, folder, vvp, kit, presets, n, behavioural, sync_cycles, cy
         "* logic outputs through kit buffers",
     ]
     lines += [f"xb_{name} o_{name} 0 0 vdd_logic vdd_logic {name} sky130_fd_sc_hd__buf_1" for name in BUFFERED]
-    ports = (["ref_buf"] + [f"dac{i}" for i in range(11)] + [f"band{i}" for i in range(5)]
-             + [f"icp{i}" for i in range(6)] + [f"ratio{i}" for i in range(5)] + [f"n{i}" for i in range(5)]
-             + ["sync", "cal", "t2d_clr", "pfd_clr", "ring_en", "bias_en", "sel0", "sel1", "oe"]
-             + [f"cnt{i}" for i in range(10)] + ["sign", "ovr", "fb", "vprop", "clk_out", "vdd", "0"])
-    lines += [
-        "",
-        "* the PLL, output into 50 fF",
-        "xpll " + " ".join(ports) + " ophid",
-        "cload clk_out 0 50f",
+    # the ring runs at its preset while the divider is held: count it there
+    count_from = first + 5e-9
+    count_rises = int((release - count_from - 2e-9) * fvco)
+    lines += [""] + pll_lines() + [
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        "save v(xpll.clk) " + " ".join(SAVED),
         f"tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e}",
-        "wrdata loop.dat v(ref_buf) v(fb) v(clk_out) i(vsupply) v(vprop)",
+        "let tp1 = -1",
+        "let tp2 = -1",
+        f"meas tran tp1 when v(xpll.clk)={vdd / 2} rise=1 td={count_from:.4e}",
+        f"meas tran tp2 when v(xpll.clk)={vdd / 2} rise={count_rises + 1} td={count_from:.4e}",
+        f'echo "PRESET {count_rises} $&tp1 $&tp2"',
+        "wrdata loop.dat " + " ".join(SAVED),
         ".endc",
         ".end",
         "",
@@ -407,17 +549,73 @@ def loop_deck(corner, folder, vvp, kit, presets, n, behavioural, sync_cycles, cy
     return "\n".join(lines), closing
 
 
+def preset_error(text, n, release):
+    match = re.search(r"^PRESET (\d+) (\S+) (\S+)$", text, re.M)
+    if not match:
+        fail("lock run printed no preset count")
+    rises, t1, t2 = int(match[1]), float(match[2]), float(match[3])
+    if not 0 < t1 < t2 < release:
+        fail(f"preset count failed (t1={t1}, t2={t2}, divider released at {release})")
+    freq = rises / (t2 - t1)
+    return freq, freq / (n * FREF) - 1
+
+
+# Model comparison
+
+def counted_gains(params, loop_model, presets, n, error):
+    """The fitted ring with its Kdac and Kprop set to what the trim counted in the whole PLL.
+
+    The tail chain of the block runs lacks the converter's load on the bias and the
+    ring's clock loads, so its gains differ from the whole PLL's by up to tens of percent.
+    """
+    band, code = presets["band"], presets["integ"]
+    target = n * FREF * (1 + error)
+    for _ in range(3):
+        ring = loop_model.fitted_to(params, band, code, target)
+        kdac = loop_model.kdac(ring, band, code)
+        kprop = loop_model.kprop(ring, band, code)
+        per_code = params.tail_per_code * presets["kdac"] / kdac
+        params = dataclasses.replace(
+            params, tail_per_code=per_code,
+            tail_offset=params.tail_offset + (params.tail_per_code - per_code) * code,
+            gm_r=params.gm_r * presets["kprop"] / kprop)
+    return params, kdac, kprop
+
+
+def compare_with_model(corner, folder, presets, n, step, error, errors):
+    try:
+        from model import blocks, loop as loop_model
+    except ImportError as exc:
+        log(f"model comparison not run: the loop model cannot be imported ({exc})")
+        return None
+    fitted = blocks.fit(corner.name, corner.vdd, corner.header, corner.netlist, folder / "model", log=log)
+    params, kdac, kprop = counted_gains(fitted, loop_model, presets, n, error)
+    log(f"model gains set to the trim's counts: Kdac {presets['kdac'] / 1e3:.1f} kHz per step "
+        f"(fit {kdac / 1e3:.1f}), Kprop {presets['kprop'] / 1e12:.3f} MHz/uA (fit {kprop / 1e12:.3f})")
+    codes = {key: presets[key] for key in ("band", "integ", "icp", "ratio", "ki")}
+
+    # run the model well past its settling so that its last error is the settled one
+    predicted = loop_model.step_response(params, codes, n, step, error, max(200, len(errors)))
+    count = min(len(predicted), len(errors))
+    difference = np.abs(np.asarray(predicted[:count]) - np.asarray(errors[:count]))
+    worst = int(np.argmax(difference))
+    log(f"model against transistors: largest difference {difference[worst] * 1e12:.1f} ps at cycle {worst}")
+    settle = loop_model.settle_cycles(predicted, SETTLE_TOLERANCE)
+    return {"model_error_pct": 100 * difference[worst] / abs(errors[0]), "settle_cycles": settle,
+            "predicted": np.asarray(predicted[:count])}
+
+
 def main():
     parser = argparse.ArgumentParser(description="closed-loop lock run of the whole PLL")
     parser.add_argument("--n", type=int, default=24)
-    parser.add_argument("--cycles", type=int, default=20, help="reference cycles after the loop closes")
-    parser.add_argument("--step-ns", type=float, default=1.5,
+    parser.add_argument("--cycles", type=int, default=30, help="reference cycles after the loop closes")
+    parser.add_argument("--step-ns", type=float, default=1.3,
                         help="phase error to start from, fb late, made up by a reference phase step")
     parser.add_argument("--sync-cycles", type=int, default=2)
     parser.add_argument("--settle-cycles", type=int, default=10)
-    parser.add_argument("--tune-only", action="store_true", help="stop after the tail tuning runs")
-    parser.add_argument("--behavioural", action="store_true",
-                        help="behavioural ring and dividers fitted to the transistor ring")
+    parser.add_argument("--trim-only", action="store_true", help="stop after the gain trim")
+    parser.add_argument("--no-model", action="store_true",
+                        help="leave out the model comparison, for design runs by hand")
     args = parser.parse_args()
 
     corner = Corner()
@@ -430,38 +628,71 @@ def main():
     wall = time.time()
 
     log(f"corner {corner.name}, vdd {corner.vdd} V, N = {args.n}")
-    log("tuning the tail chain on transistors")
-    presets = trim(corner, folder, args.n)
-    if args.tune_only:
+    log("searching the band on the tail chain")
+    band, estimate = coarse_trim(corner, folder, args.n)
+    kit = kit_cells(folder)
+    log("trimming in the whole PLL with the loop open")
+    presets = gain_trim(corner, folder, kit, band, estimate, args.n)
+    if args.trim_only:
         return
 
     log("building the logic")
     vvp = build_logic(folder, presets, args.n, args.sync_cycles)
-    kit = kit_cells(folder)
 
-    kind = "behavioural ring and dividers" if args.behavioural else "transistors"
-    log(f"running the lock transient on {kind}, {args.cycles} reference cycles")
-    deck, closing = loop_deck(corner, folder, vvp, kit, presets, args.n, args.behavioural,
-                     args.sync_cycles, args.cycles, args.step_ns * 1e-9)
-    run_ngspice(folder, "loop.sp", deck, minutes=45)
+    log(f"running the lock transient on transistors, {args.cycles} reference cycles")
+    deck, closing = loop_deck(corner, vvp, kit, presets, args.n, args.sync_cycles, args.cycles,
+                              args.step_ns * 1e-9)
+    text = run_ngspice(folder, "loop.sp", deck, minutes=60)
+    freq, error = preset_error(text, args.n, closing)
+    log(f"ring at the preset, divider held: {freq / 1e6:.3f} MHz, preset error {error * 100:+.3f}%")
 
     log("measuring")
     data = folder / "loop.dat"
     try:
-        figures = loopmeas.measure(data, corner.vdd, FREF, args.settle_cycles, start=closing)
-    except ValueError as error:
-        fail(f"measurement failed: {error}")
-    plot = subprocess.run(
-        [sys.executable, str(ROOT / "benches" / "plot_lock.py"), str(data), str(folder / "lock.png"),
-         "--vdd", str(corner.vdd), "--start", str(closing),
-         "--label", f"loop bench, {corner.name}, {kind} (schematic)"],
-        capture_output=True, text=True)
+        trace = loopmeas.load(data)
+        figures = loopmeas.measure_trace(trace, corner.vdd, FREF, args.settle_cycles, start=closing)
+        cycles = loopmeas.phase_errors(trace, corner.vdd, FREF, closing)
+    except ValueError as error_text:
+        fail(f"measurement failed: {error_text}")
+    for k, value in enumerate(cycles.errors):
+        log(f"cycle {k:3d}: phase error {value * 1e12:+9.1f} ps")
+
+    comparison = None
+    if not args.no_model:
+        comparison = compare_with_model(corner, folder, presets, args.n, cycles.errors[0], error,
+                                        cycles.errors)
+
+    label = f"loop bench, {corner.name}, transistors (schematic)"
+    command = [sys.executable, str(ROOT / "benches" / "plot_lock.py"), str(data), str(folder / "lock.png"),
+               "--vdd", str(corner.vdd), "--start", str(closing), "--label", label]
+    if comparison is not None:
+        model_file = folder / "model_errors.txt"
+        np.savetxt(model_file, comparison["predicted"])
+        command += ["--model", str(model_file)]
+    plot = subprocess.run(command, capture_output=True, text=True)
     if plot.returncode != 0:
         fail("lock plot failed: " + plot.stderr.strip())
 
+    # The lock figure counts only once the run has passed the model's settling time
+    lock = figures.lock_ps
+    if comparison is not None:
+        settle = comparison["settle_cycles"]
+        lock = loopmeas.proven_lock(cycles.errors, args.settle_cycles, settle) * 1e12
+        if settle + args.settle_cycles > len(cycles.errors):
+            log(f"the run ends before the model's settling time plus the judged window "
+                f"({settle} + {args.settle_cycles} cycles), so lock_ps is the deviation over the whole run")
+    else:
+        log("no model settling time: lock_ps is the last window's deviation and proves nothing alone")
+
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for name in ("step_ps", "lock_ps", "spur_dbc", "power_mw"):
+    print(f"step_ps = {figures.step_ps:.6g}")
+    print(f"lock_ps = {lock:.6g}")
+    for name in ("static_ps", "spur_dbc", "power_mw"):
         print(f"{name} = {getattr(figures, name):.6g}")
+    print(f"preset_error_pct = {error * 100:.4g}")
+    if comparison is not None:
+        print(f"model_error_pct = {comparison['model_error_pct']:.4g}")
+        print(f"settle_cycles = {comparison['settle_cycles']}")
     log(f"wall time {time.time() - wall:.0f} s, CPU time {usage.ru_utime + usage.ru_stime:.0f} s")
 
 

@@ -201,6 +201,21 @@ def lock_deviation(errors, settle_cycles):
     return float(np.max(np.abs(settled - settled[-1])))
 
 
+def proven_lock(errors, window, settle_cycles):
+    """Lock figure that counts only after the predicted settling time.
+
+    A run that ends before the settling time plus the window has not shown
+    lock, so it reads its largest deviation from the last error over the
+    whole run, the step included.
+    """
+    if settle_cycles < 0:
+        raise ValueError(f"settling time of {settle_cycles} cycles")
+    if len(errors) < settle_cycles + window:
+        errors = np.asarray(errors)
+        return float(np.max(np.abs(errors - errors[-1])))
+    return lock_deviation(errors, window)
+
+
 def reference_spur(out_edges, t_begin, t_end, periods):
     edges = out_edges[(out_edges >= t_begin) & (out_edges < t_end)]
     if len(edges) < 3:

@@ -172,3 +172,72 @@ Second review
        (``vco`` testbench, schematic).
      - Still open: the supply drift at a fixed code is not measured yet. The
        range bench will check fixed-code drift over temperature and supply.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first transistor loop was reviewed from its netlists, benches and lock
+waveforms at all three corners. Its findings and their state are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The lock figure was the deviation from the window's mean, which halves
+       a monotonic drift. It read 86.6 ps at tt while the error still fell
+       from 272 to 147 ps.
+     - serious
+     - The figure is the largest deviation over the last ten cycles from the
+       last cycle's error. The bench prints ``static_ps`` and the model's
+       ``settle_cycles`` beside it.
+     - ``tests/test_loopmeas.py`` (a decay whose window falls 126 ps reads
+       126 ps). Lock runs of the loop bench.
+   * - L2
+     - A fixed count-0 step of 1/32 needs about 160 cycles for a 0.1% preset
+       error once the error is inside one T2D step.
+     - serious
+     - Gear-shifted count-0 step: one DAC step on closing and after ``ovr`` or
+       a count of 2 or more, halved at each sign reversal of count-0 results,
+       floor 1/32.
+     - ``tests/test_filter.py`` (gear cases, bit-exact). Model bench settle
+       times ``settle_01_cycles``, ``settle_02_cycles``, ``settle_05_cycles``.
+   * - L3
+     - The lock run took 26 to 32 minutes a corner for 22 cycles and saved
+       every node.
+     - serious
+     - The lock run saves only the vectors that it measures or plots.
+     - CI log of each bench's wall and CPU time.
+   * - L7
+     - Gm·R is not a resistor ratio, and the lock run measured Kprop with an
+       ideal current into vprop.
+     - serious
+     - The trim counts the ring with the pump's up and then its dn held on at
+       pump code 4 through the PFD's ``hold_up`` and ``hold_dn``.
+     - Loop bench trim, which prints vprop − vcm in each hold (±96 mV at tt).
+   * - L8
+     - Kdac and Kprop were counted at mid-code, away from the lock point.
+     - serious
+     - Preset first, then Kdac at the preset ± 128 codes and Kprop at the
+       preset.
+     - Loop bench trim. The model bench's bandwidth rows with presets at both
+       guard edges.
+   * - L9
+     - A count of 1 moved the word by Ki, less than d, so the relay parked
+       the error near one T2D step.
+     - serious
+     - A count c ≥ 1 moves the word by Ki·c + d.
+     - ``tests/test_filter.py`` (``gear_count_steps``).
+   * - L14
+     - The lock run's preset came from a tuning deck with lumped loads, and
+       the ring ran 2% slow of it at ss_hot.
+     - serious
+     - The lock run counts the ring in the whole-PLL deck with the loop held
+       open, the way the calibration counts it, and prints the preset error
+       from the held cycles of the lock run itself.
+     - Loop bench (``preset_error_pct``).

@@ -158,6 +158,22 @@ def test_drifting_window_shows_its_whole_drift(tmp_path):
     assert figures.static_ps == pytest.approx(errors[-1] * 1e12, abs=0.05)
 
 
+@pytest.mark.parametrize("settle, expected", [(15, 9.0), (25, 1000.0 - 20.0), (5, 9.0)])
+def test_lock_counts_only_after_settling(settle, expected):
+    # 30 cycles, a 1 ns start and a 9 ps bump in the last ten
+    errors = np.full(30, 20e-12)
+    errors[0] = 1e-9
+    errors[-4] += 9e-12
+    figure = loopmeas.proven_lock(errors, SETTLE, settle) * 1e12
+    print(f"settling in {settle} cycles: lock figure {figure:.1f} ps")
+    assert figure == pytest.approx(expected, rel=1e-6)
+
+
+def test_lock_rejects_negative_settling():
+    with pytest.raises(ValueError):
+        loopmeas.proven_lock(np.zeros(20), SETTLE, -1)
+
+
 def test_sign_follows_fb_late(tmp_path):
     errors = decaying(1.5e-9, 0.8)
     late = loopmeas.phase_errors(loopmeas.load(write_run(tmp_path / "a.txt", errors)),

@@ -1,6 +1,14 @@
 # Lock run notes
 
-The lock run (`benches/loop.py`, bench `loop`) first tunes the transistor tail chain at the corner the way the calibration will. It counts the ring at mid-code in a binary search over the bands, keeps the band whose mid-code frequency lies nearer N·50 MHz, and measures that band at codes 768, 1024 and 1280 and with 20 µA pushed into `vprop`. From these it presets the DAC word, and sets the pump code and the discharge ratio for α = 0.20 and ζ = 1.2. It then compiles the logic with those presets and runs the whole transistor PLL with the logic in `d_cosim`. The reference comes through a kit buffer and makes one phase step where the divider starts, so that fb starts at least 1 ns late.
+The lock run (`benches/loop.py`, bench `loop`) first picks the band on the transistor tail chain, as the band search does, and then trims in the whole-PLL deck with the loop held open. That deck is the lock run's own netlist, with the DAC word and the PFD's `hold_up` and `hold_dn` driven through kit buffers. It counts the ring at the preset and at the preset ± 128 codes for Kdac, and with the pump's up and then its dn held on at pump code 4 for Kprop. Where the preset moves by more than 64 codes it counts again at the new one. From these it sets the pump code, the discharge ratio and Ki for α = 0.20 and ζ = 1.2. It then compiles the logic with those presets and runs the whole transistor PLL with the logic in `d_cosim`. The reference comes through a kit buffer and makes one phase step where the divider starts, so that fb starts at least 1 ns late. The ring is counted again in the lock run while the divider is held, and that count gives the printed preset error.
+
+## Tail chain preset 3.4% off the whole PLL
+
+At tt the tail chain put band 6 at 1200 MHz with code 1020, but in the whole PLL the same code ran 1159 MHz, and the trim moved the preset to 1190. Two effects add up. The real T2D on the bias block's `ib_t2d` output raises the DAC's current at code 1024 from 145.5 µA (with a diode in its place) to 160.9 µA, so the bias outputs are not independent of their loads. The ring on its real clock loads (converter, dividers, output buffer) also runs about 3% slower at equal tail current than on 30 fF. The trim therefore counts the ring only in the whole-PLL deck, and the model's ring fit must carry the same loads.
+
+## Trim counts started too early
+
+The first whole-PLL trim counted each code 4 ns after the DAC step. The tail current settles about 10 ns after a step of 128 codes, and the ring frequency creeps on for tens of nanoseconds more, so Kdac read 147 kHz per step against 227 to 239 kHz per step from settled counts. vprop settles about 40 ns after a hold starts, with a ripple near 75 MHz in the tail current. Each count now starts 12 ns after a DAC step and 40 to 50 ns after a hold starts, and spans 12 to 20 ns.
 
 ## Lock run killed at 40 minutes
 
