@@ -6,7 +6,7 @@ VENV_PYTHON := $(VENV)/bin/python
 RTL := rtl/ophid_logic.sv
 COSIM := benches/cosim/ophid_cosim.sv
 
-.PHONY: all setup rtl cosim lint test lock lock-behavioural signoff plots clean
+.PHONY: all setup rtl cosim lint test lock lock-full signoff plots clean
 
 all: rtl cosim
 
@@ -45,6 +45,11 @@ test: setup cosim
 # Typical lock on transistors
 lock: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ophid.toml loop --corner tt
+
+# Whole settle on transistors alone at one corner, about an hour
+CORNER ?= tt
+lock-full: setup
+	OPHID_LOCK_FULL=1 PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ophid.toml loop --corner $(CORNER)
 
 # Whole sign-off run
 signoff: setup all

@@ -19,14 +19,21 @@ N_VALUES = (12, 13, 18, 23, 24)
 # presets placed just inside the guard window, by speeding up or slowing the fitted ring
 EDGE_CODES = (280, 1770)
 
-# In-lock noise of the jitter-transfer runs. The reference carries 2 ps rms of white
-# jitter, above a crystal's 0.5 ps, so that the cross-spectrum converges in 2^17 cycles.
-# The ring has white FM of 1e-16 s per second, about -100 dBc/Hz at 1 MHz from 1 GHz.
-REF_JITTER = 2e-12
-RING_NOISE = 1e-16
-NOISE_CYCLES = 2 ** 17
-SEGMENT = 512
+# In-lock noise of the jitter-transfer runs, from the jitter budget
+# The reference is the crystal's -160 dBc/Hz floor at 50 MHz as white jitter. Its skirt of
+# -150 dBc/Hz at 10 kHz adds under 0.1% from 10 kHz to 25 MHz and is left out.
+REF_JITTER = 0.225e-12
+# White FM of the ring that leaves 6 ps rms from 10 kHz to 25 MHz behind the designed loop
+# (alpha 0.20, zeta 1.2), -91.9 dBc/Hz at 1 MHz from 1 GHz
+RING_NOISE = 6.5e-16
 SEED = 20
+# Small phase tones on the reference, read from the cross-spectrum at their own bins.
+# Without them the ring's noise at fb lies 37 dB above the reference's near the loop
+# corner, and a plain cross-spectrum would need about a hundred times the record.
+TONES_HZ = (0.2e6, 0.35e6, 0.5e6, 0.7e6, 0.9e6, 1.2e6, 1.5e6, 1.9e6, 2.3e6, 2.7e6, 3.2e6, 3.8e6, 4.6e6)
+TONE_AMPLITUDE = 1e-12
+RECORD = 2 ** 18
+WARMUP = 400
 
 STEP = 1e-9
 SETTLE_N = 24
@@ -55,6 +62,140 @@ def environment():
             os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]))
 
 
+# RTL cold start and wake around the plant, settled within 100 ps as for relock_us
+SEQUENCE_CASES = ROOT / "tests" / "logic_tb"
+RTL_TOLERANCE_PS = 100
+
+
+def sequence_times(text, values):
+    """Records by N, cold lock times (us) by N, every relock time (us) and the N without lock or relock."""
+    import json
+
+    records = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        try:
+            record = json.loads(line)
+            records[int(record["n"])] = record
+            lock = record["lock_cycles"]
+            wakes = [(w["settle_cycles"], bool(w["locked"])) for w in record["wakes"]]
+        except (ValueError, KeyError, TypeError) as error:
+            raise ValueError(f"garbled RTL sequence record on line {number}: {error}") from error
+        if lock is not None and (not isinstance(lock, int) or lock <= 0 or not wakes):
+            raise ValueError(f"RTL sequence record on line {number} has lock {lock!r} and {len(wakes)} wakes")
+    locks, relocks, missing = {}, [], set()
+    for n in values:
+        record = records.get(n)
+        if record is None or record["lock_cycles"] is None:
+            missing.add(n)
+            continue
+        locks[n] = record["lock_cycles"] * blocks.TREF * 1e6
+        for settle, locked in ((w["settle_cycles"], w["locked"]) for w in record["wakes"]):
+            if settle is None or not locked:
+                missing.add(n)
+            else:
+                relocks.append(settle * blocks.TREF * 1e6)
+    return records, locks, relocks, sorted(missing)
+
+
+def rtl_sequence(params, folder, figures):
+    """cold_lock_us and relock_us of ophid_logic's own sequence around model.plant with these fits.
+
+    relock_us replaces the Python wake's figure, which stays in the log as a cross-check.
+    """
+    import pickle
+
+    try:
+        from cocotb_tools import runner as runner_module
+    except ImportError as error:
+        fail(f"cocotb 2.x is needed for the RTL sequence: {error}")
+    build = folder / "sequence"
+    build.mkdir(parents=True, exist_ok=True)
+    (build / "params.pkl").write_bytes(pickle.dumps(params))
+    results = build / "results.jsonl"
+    results.unlink(missing_ok=True)
+    for path in (str(ROOT), str(SEQUENCE_CASES)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+
+    # build and run the cocotb case, its log kept beside the results
+    log(f"RTL sequence from reset at N {', '.join(map(str, N_VALUES))}, then four wakes after 1% ring shifts "
+        f"in standby, two each way, log in {build / 'sequence.log'}")
+    start = time.time()
+    runner = runner_module.get_runner("icarus")
+    runner.build(sources=[ROOT / "rtl" / "ophid_logic.sv"], hdl_toplevel="ophid_logic", build_args=["-g2012"],
+                 timescale=("1ns", "1ps"), build_dir=build, always=True, log_file=build / "build.log")
+    try:
+        runner.test(test_module="sequence_cases", hdl_toplevel="ophid_logic", build_dir=build, test_dir=build,
+                    seed=1, log_file=build / "sequence.log",
+                    extra_env={"MODEL_PARAMS": str(build / "params.pkl"), "MODEL_RESULTS": str(results),
+                               "MODEL_N": ",".join(map(str, N_VALUES)), "MODEL_TOLERANCE_PS": str(RTL_TOLERANCE_PS)})
+    except SystemExit:
+        pass
+    if not results.exists():
+        fail(f"the RTL sequence wrote no results, see {build / 'sequence.log'}")
+
+    # read one record per N
+    try:
+        records, locks, relocks, missing = sequence_times(results.read_text(), N_VALUES)
+    except ValueError as error:
+        fail(f"{error} in {results}")
+    for n in N_VALUES:
+        record = records.get(n)
+        if n not in locks:
+            state = "no record" if record is None else (
+                f"state {record['state']}, band {record['band']}, icp {record['icp']}, word {record['word']:.2f}")
+            log(f"RTL sequence at N {n}: no lock ({state})")
+            continue
+        log(f"RTL sequence at N {n}: locked after {locks[n]:.2f} us, band {record['band']}, icp {record['icp']}, "
+            f"m {record['ratio']}, ki {record['ki']}, word {record['word']:.2f}")
+        for wake in record["wakes"]:
+            if wake["settle_cycles"] is None or not wake["locked"]:
+                log(f"RTL wake at N {n}, {wake['shift'] * 100:+.0f}%: not settled or not locked after the run")
+            else:
+                log(f"RTL wake at N {n}, {wake['shift'] * 100:+.0f}%: first error {wake['first_error'] * 1e12:.0f} ps, "
+                    f"within {RTL_TOLERANCE_PS} ps after {wake['settle_cycles'] * blocks.TREF * 1e6:.2f} us")
+    log(f"RTL sequence took {time.time() - start:.0f} s")
+
+    # A case with no lock or no relock leaves both figures unprinted, so that their rows fail
+    python_relock = figures.pop("relock_us", math.nan)
+    if missing:
+        print(f"model: error: the RTL sequence did not lock or relock at N {missing}, "
+              "so cold_lock_us and relock_us are not printed", file=sys.stderr, flush=True)
+        return
+    figures["cold_lock_us"] = max(locks.values())
+    figures["relock_us"] = max(relocks)
+    log(f"relock_us is the RTL's worst wake, {max(relocks):.2f} us, and the Python wake gave {python_relock:.2f} us")
+
+
+class ProbedLoop(loop.Loop):
+    """Loop whose reference carries the crystal's white jitter and a set of phase tones."""
+
+    def add_tones(self, bins, phases):
+        k = np.arange(WARMUP + RECORD + 2) - WARMUP
+        self.tones = TONE_AMPLITUDE * np.sin(2 * np.pi * np.outer(k, bins) / RECORD + phases).sum(axis=1)
+
+    def reference(self, k):
+        offset = self.rng.standard_normal() * self.ref_jitter + self.tones[k]
+        self.ref_offsets.append(offset)
+        return k * blocks.TREF + offset
+
+
+def probed_transfer(ring, codes, n, seed):
+    """Jitter transfer at the tone bins of a noisy locked run, from the cross-spectrum."""
+    rng = np.random.default_rng(seed)
+    bins = np.array([round(f * RECORD * blocks.TREF) for f in TONES_HZ])
+    filter_ = loop.logic.Filter(codes["integ"], codes["ki"])
+    model = ProbedLoop(loop.fitted_to(ring, codes["band"], codes["integ"], n * blocks.FREF), codes, n, filter_,
+                       rng=rng, ref_jitter=REF_JITTER, ring_noise=RING_NOISE)
+    model.add_tones(bins, rng.uniform(0, 2 * np.pi, bins.size))
+    errors = model.run(WARMUP + RECORD, 0.0)
+    reference = np.asarray(model.ref_offsets[:WARMUP + RECORD])[WARMUP:]
+    output = reference + errors[WARMUP:]
+    spectrum_in, spectrum_out = np.fft.rfft(reference), np.fft.rfft(output)
+    transfer = spectrum_out[bins] * np.conj(spectrum_in[bins]) / np.abs(spectrum_in[bins]) ** 2
+    return reference, output, bins / (RECORD * blocks.TREF), transfer
+
+
 def main():
     corner, vdd, header, netlist, folder = environment()
     wall = time.time()
@@ -80,8 +221,7 @@ def main():
                 untrimmed.append((n, edge))
                 continue
             zetas.append(loop.zeta(codes))
-            reference, output = loop.locked_noise(ring, codes, n, NOISE_CYCLES, SEED + n, REF_JITTER, RING_NOISE)
-            freqs, transfer = loop.jitter_transfer(reference, output, SEGMENT)
+            reference, output, freqs, transfer = probed_transfer(ring, codes, n, SEED + n)
             corner_hz, peak_db = loop.bandwidth(freqs, transfer)
             bandwidths.append(corner_hz)
             peaks.append(peak_db)
@@ -153,6 +293,7 @@ def main():
               file=sys.stderr, flush=True)
         for name in ("bw_low_mhz", "bw_high_mhz", "peaking_db", "zeta_min", "zeta_max"):
             del figures[name]
+    rtl_sequence(params, folder, figures)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]

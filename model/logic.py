@@ -1,31 +1,33 @@
 # Integral filter of the loop logic
 
-WORD_MIN = 64 << 6
-WORD_MAX = 1983 << 6
-STEP = 64
-STEP_FLOOR = 2
+FRACTION = 8
+ONE_STEP = 1 << FRACTION
+# the count-0 step halves from one DAC step down to one LSB of the word
+STEP_FLOOR = 1
+WORD_MIN = 64 << FRACTION
+WORD_MAX = 1983 << FRACTION
 FULL_COUNT = 7
 
 
 class Filter:
     """Word, gear-shifted count-0 step and first-order sigma-delta, one call per reference edge.
 
-    The word has 11 integer and 6 fraction bits. sign = 1 means the ring is slow, so
-    the word goes up. Values are in fraction LSBs, as the RTL holds them.
+    The word has 11 integer and FRACTION fraction bits. sign = 1 means the ring is slow,
+    so the word goes up. Values are in fraction LSBs, as the RTL holds them.
     """
 
     def __init__(self, integ, ki):
         if not 0 <= ki <= 4:
             raise ValueError(f"ki {ki} is outside 0..4")
         self.ki = ki
-        self.word = min(max(integ << 6, WORD_MIN), WORD_MAX)
+        self.word = min(max(integ << FRACTION, WORD_MIN), WORD_MAX)
         self.accum = 0
-        self.dac = self.word >> 6
+        self.dac = self.word >> FRACTION
         self.close()
 
     def close(self):
         """Loop closes or wakes: the count-0 step starts at one DAC step."""
-        self.step = STEP
+        self.step = ONE_STEP
         self.last_zero_sign = None
 
     def set_word(self, word):
@@ -41,10 +43,9 @@ class Filter:
                 self.step = max(self.step // 2, STEP_FLOOR)
             self.last_zero_sign = sign
             return change
-        change = direction * (magnitude * (16 << self.ki) + self.step)
+        change = direction * (((magnitude * ONE_STEP) >> 2 << self.ki) + self.step)
         if ovr or magnitude >= 2:
-            self.step = STEP
-            self.last_zero_sign = None
+            self.close()
         return change
 
     def update(self, count, sign, ovr):
@@ -56,7 +57,7 @@ class Filter:
 
     def modulate(self):
         """First-order sigma-delta of the word's fraction into the DAC code."""
-        total = self.accum + (self.word & 63)
-        self.accum = total & 63
-        self.dac = (self.word >> 6) + (total >> 6)
+        total = self.accum + (self.word & (ONE_STEP - 1))
+        self.accum = total & (ONE_STEP - 1)
+        self.dac = (self.word >> FRACTION) + (total >> FRACTION)
         return self.dac

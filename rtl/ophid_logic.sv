@@ -1,82 +1,97 @@
 // OPHID loop logic
 
+// Integral word format
+package ophid_word;
+    localparam int FRACTION = 8;
+    localparam int WIDTH = 11 + FRACTION;
+endpackage
+
 // Integral filter, delta-sigma and lock detection
-module ophid_filter #(
-    parameter logic [16:0] RESET_WORD = 17'(1024 << 6)
+module ophid_filter
+    import ophid_word::*;
+#(
+    parameter logic [WIDTH-1:0] RESET_WORD = WIDTH'(1024 << FRACTION)
 ) (
-    input  logic        clk,
-    input  logic        rst_n,
+    input  logic             clk,
+    input  logic             rst_n,
 
-    input  logic [9:0]  cnt,
-    input  logic        sign,
-    input  logic        ovr,
-    input  logic [2:0]  ki,
+    input  logic [9:0]       cnt,
+    input  logic             sign,
+    input  logic             ovr,
+    input  logic [2:0]       ki,
 
-    input  logic        live,
-    input  logic        hold,
-    input  logic        load,
-    input  logic [16:0] load_word,
+    input  logic             live,
+    input  logic             hold,
+    input  logic             load,
+    input  logic [WIDTH-1:0] load_word,
 
-    output logic [16:0] word,
-    output logic [10:0] dac,
-    output logic [6:0]  zero_run,
-    output logic        locked,
-    output logic        lol
+    output logic [WIDTH-1:0] word,
+    output logic [10:0]      dac,
+    output logic [6:0]       zero_run,
+    output logic             locked,
+    output logic             lol
 );
 
-    localparam logic [16:0] WORD_MIN = 17'(64 << 6);
-    localparam logic [16:0] WORD_MAX = 17'(1983 << 6);
-    localparam logic [2:0]  GEAR_FLOOR = 3'd5;
+    localparam logic [WIDTH-1:0] WORD_MIN = WIDTH'(64 << FRACTION);
+    localparam logic [WIDTH-1:0] WORD_MAX = WIDTH'(1983 << FRACTION);
+    localparam int STEP_WIDTH = FRACTION + 8;
+    localparam logic [STEP_WIDTH-1:0] ONE_STEP = STEP_WIDTH'(1 << FRACTION);
 
-    logic [16:0] word_q;
-    logic [5:0]  accum;
-    logic [10:0] dac_q;
-    logic [3:0]  ovr_run;
-    logic [6:0]  clamp_run;
-    logic [2:0]  gear;
-    logic        zero_seen;
-    logic        zero_sign;
+    // The count-0 step halves from one DAC step down to one LSB of the word
+    localparam int GEAR_FLOOR = FRACTION;
+    localparam int GEAR_BITS = $clog2(GEAR_FLOOR + 1);
 
-    function automatic logic [16:0] clamp_word(input logic signed [18:0] value);
+    logic [WIDTH-1:0]     word_q;
+    logic [FRACTION-1:0]  accum;
+    logic [10:0]          dac_q;
+    logic [3:0]           ovr_run;
+    logic [6:0]           clamp_run;
+    logic [GEAR_BITS-1:0] gear;
+    logic                 zero_seen;
+    logic                 zero_sign;
+
+    function automatic logic [WIDTH-1:0] clamp_word(input logic signed [WIDTH+1:0] value);
         if (value < $signed({2'b00, WORD_MIN}))
             return WORD_MIN;
         else if (value > $signed({2'b00, WORD_MAX}))
             return WORD_MAX;
         else
-            return value[16:0];
+            return value[WIDTH-1:0];
     endfunction
 
     // Increment in fraction LSBs
-    logic [2:0]         magnitude;
-    logic [6:0]         d_step;
-    logic [13:0]        step;
-    logic signed [18:0] increment;
-    logic [16:0]        word_next;
-    logic [6:0]         sum;
+    logic [2:0]                magnitude;
+    logic [STEP_WIDTH-1:0]     d_step;
+    logic [STEP_WIDTH-1:0]     per_count;
+    logic [STEP_WIDTH-1:0]     step;
+    logic signed [WIDTH+1:0]   increment;
+    logic [WIDTH-1:0]          word_next;
+    logic [FRACTION:0]         sum;
 
     assign magnitude = ovr || cnt > 10'd7 ? 3'd7 : cnt[2:0];
-    assign d_step    = 7'd64 >> gear;
-    assign step      = 14'(magnitude * (16 << ki)) + 14'(d_step);
-    assign increment = sign ? 19'(step) : -19'(step);
+    assign d_step    = ONE_STEP >> gear;
+    assign per_count = (ONE_STEP >> 2) << ki;
+    assign step      = STEP_WIDTH'(magnitude * per_count) + d_step;
+    assign increment = sign ? (WIDTH+2)'(step) : -(WIDTH+2)'(step);
 
     // Word and delta-sigma
     // A load wins over the result of the same edge, so an override write lands in a running loop
     assign word_next = load ? clamp_word($signed({2'b00, load_word}))
                      : live ? clamp_word($signed({2'b00, word_q}) + increment) : word_q;
 
-    assign sum = {1'b0, accum} + {1'b0, word_next[5:0]};
+    assign sum = {1'b0, accum} + {1'b0, word_next[FRACTION-1:0]};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             word_q <= RESET_WORD;
             accum  <= '0;
-            dac_q  <= RESET_WORD[16:6];
+            dac_q  <= RESET_WORD[WIDTH-1:FRACTION];
         end else if (hold) begin
             accum <= '0;
         end else begin
             word_q <= word_next;
-            accum  <= sum[5:0];
-            dac_q  <= word_next[16:6] + 11'(sum[6]);
+            accum  <= sum[FRACTION-1:0];
+            dac_q  <= word_next[WIDTH-1:FRACTION] + 11'(sum[FRACTION]);
         end
     end
 
@@ -97,7 +112,7 @@ module ophid_filter #(
         end else if (magnitude == 0) begin
             zero_seen <= 1'b1;
             zero_sign <= sign;
-            if (zero_seen && sign != zero_sign && gear != GEAR_FLOOR)
+            if (zero_seen && sign != zero_sign && gear != GEAR_BITS'(GEAR_FLOOR))
                 gear <= gear + 1'b1;
         end
     end
@@ -333,7 +348,9 @@ endmodule
 
 
 // Sequencer and top
-module ophid_logic #(
+module ophid_logic
+    import ophid_word::*;
+#(
     parameter int unsigned BIAS_CYCLES = 100,
     parameter int unsigned SYNC_CYCLES = 2,
     parameter bit CLOSED = 1'b0,
@@ -382,11 +399,13 @@ module ophid_logic #(
 
     output logic        locked,
     output logic        lol,
-    output logic [16:0] word
+    output logic [WIDTH-1:0] word
 );
 
-    localparam logic [16:0] RESET_WORD = PRESET_INTEG < 11'd64 ? 17'(64 << 6)
-                                       : PRESET_INTEG > 11'd1983 ? 17'(1983 << 6) : {PRESET_INTEG, 6'd0};
+    localparam logic [FRACTION-1:0] NO_FRACTION = '0;
+    localparam logic [WIDTH-1:0] RESET_WORD = PRESET_INTEG < 11'd64 ? {11'd64, NO_FRACTION}
+                                            : PRESET_INTEG > 11'd1983 ? {11'd1983, NO_FRACTION}
+                                            : {PRESET_INTEG, NO_FRACTION};
     localparam int unsigned WAIT_CYCLES = BIAS_CYCLES > SYNC_CYCLES ? BIAS_CYCLES : SYNC_CYCLES;
     localparam int unsigned TIMER_WIDTH = WAIT_CYCLES > 31 ? $clog2(WAIT_CYCLES + 1) : 5;
 
@@ -441,7 +460,7 @@ module ophid_logic #(
     logic        refined;
     logic        error_negative;
     logic [9:0]  kdac_count;
-    logic [13:0] word_per_count;
+    logic [FRACTION+7:0] word_per_count;
     logic        trimmed;
     logic        bias_done;
     logic        cal_done, cal_fail;
@@ -451,7 +470,7 @@ module ophid_logic #(
     logic        wake_near;
     logic        gate_open;
     logic        load;
-    logic [16:0] load_word;
+    logic [WIDTH-1:0] load_word;
 
     logic        div_start;
     logic [23:0] div_dividend;
@@ -473,7 +492,7 @@ module ophid_logic #(
         .enable(enable), .standby(standby), .recal(recal), .out_en(out_en), .override(override),
         .conf_n(conf_n), .conf_post(conf_post), .codes_write(codes_write), .codes_data(codes_data),
         .locked(locked), .lol(lol), .cal_done(cal_done), .cal_fail(cal_fail), .state(state),
-        .failures(failures), .band(band_q), .icp(icp_q), .ratio(ratio_q), .integ(word[16:6]), .ki(ki_q)
+        .failures(failures), .band(band_q), .icp(icp_q), .ratio(ratio_q), .integ(word[WIDTH-1:FRACTION]), .ki(ki_q)
     );
 
     ophid_divider divider (
@@ -521,9 +540,9 @@ module ophid_logic #(
     logic               take_slow;
     logic [1:0]         direction;
     logic [17:0]        kdac_scaled;
-    logic [24:0]        wake_step;
-    logic signed [25:0] corrected;
-    logic [16:0]        wake_word;
+    logic [WIDTH+7:0]   wake_step;
+    logic signed [WIDTH+8:0] corrected;
+    logic [WIDTH-1:0]   wake_word;
 
     assign accept        = count_value >= {1'b0, target};
     assign kept          = accept ? band_q : band_fast;
@@ -535,10 +554,10 @@ module ophid_logic #(
     assign take_slow     = slow_valid && slow_distance < distance_fast;
     assign direction     = preset < $signed({2'b00, GUARD_LOW}) ? 2'b01 : 2'b10;
     assign kdac_scaled   = 18'(kdac_difference);
-    assign wake_step     = 25'(error_size) * 25'(word_per_count);
+    assign wake_step     = (WIDTH+8)'(error_size) * (WIDTH+8)'(word_per_count);
     assign corrected     = count_error < 0 ? $signed({9'd0, word}) - $signed({1'b0, wake_step})
                                            : $signed({9'd0, word}) + $signed({1'b0, wake_step});
-    assign wake_word     = corrected < 0 ? 17'd0 : corrected > 26'sd131071 ? 17'h1ffff : corrected[16:0];
+    assign wake_word     = corrected < 0 ? '0 : corrected[WIDTH+8:WIDTH] != 0 ? '1 : corrected[WIDTH-1:0];
 
     // Pick the smallest Ki shift whose m lies in 8..31, m = round(2^ki * 9/16 * Kdac count)
     logic [13:0] ratio_candidate [5];
@@ -614,7 +633,7 @@ module ophid_logic #(
                 icp_q     <= codes_data[10:5];
                 ratio_q   <= codes_data[15:11];
                 load      <= 1'b1;
-                load_word <= {codes_data[26:16], 6'd0};
+                load_word <= {codes_data[26:16], NO_FRACTION};
                 ki_q      <= codes_data[29:27];
             end
 
@@ -697,7 +716,7 @@ module ophid_logic #(
                         cal_fail   <= 1'b0;
                         lock_seen  <= 1'b0;
                         load       <= 1'b1;
-                        load_word  <= {MID_CODE, 6'd0};
+                        load_word  <= {MID_CODE, NO_FRACTION};
                         resume     <= SEARCH;
                         state      <= RING_WAIT;
                         timer      <= TIMER_WIDTH'(RING_START_CYCLES - 1);
@@ -826,20 +845,20 @@ module ophid_logic #(
                             band_q    <= direction == 2'b01 ? band_q + 1'b1 : band_q - 1'b1;
                             refined   <= 1'b0;
                             load      <= 1'b1;
-                            load_word <= {MID_CODE, 6'd0};
+                            load_word <= {MID_CODE, NO_FRACTION};
                             resume    <= STEP;
                             state     <= MEAS_SETTLE;
                             timer     <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
                         end
                     end else if (!refined) begin
                         load      <= 1'b1;
-                        load_word <= {11'(preset) - 11'(TRIM_SPAN), 6'd0};
+                        load_word <= {11'(preset) - 11'(TRIM_SPAN), NO_FRACTION};
                         resume    <= KDAC_HIGH;
                         state     <= MEAS_SETTLE;
                         timer     <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
                     end else begin
                         load      <= 1'b1;
-                        load_word <= {11'(preset), 6'd0};
+                        load_word <= {11'(preset), NO_FRACTION};
                         pump_hold <= HOLD_UP;
                         resume    <= KPROP_DN;
                         state     <= MEAS_SETTLE;
@@ -867,7 +886,7 @@ module ophid_logic #(
                     KDAC_HIGH: begin
                         count_minus <= count_value;
                         load        <= 1'b1;
-                        load_word   <= {11'(preset) + 11'(TRIM_SPAN), 6'd0};
+                        load_word   <= {11'(preset) + 11'(TRIM_SPAN), NO_FRACTION};
                         resume      <= CORRECT;
                         state       <= MEAS_SETTLE;
                         timer       <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
@@ -922,7 +941,7 @@ module ophid_logic #(
                         ratio_q      <= ratio_pick;
                         ki_q         <= ki_pick;
                         div_start    <= 1'b1;
-                        div_dividend <= 24'd16384 + 24'(kdac_count[9:1]);
+                        div_dividend <= 24'(256 << FRACTION) + 24'(kdac_count[9:1]);
                         div_divisor  <= 16'(kdac_count);
                         resume       <= TRIM_DONE;
                         state        <= DIVIDE;
@@ -930,10 +949,10 @@ module ophid_logic #(
 
                     // Keep word LSBs per count for the wake, then close at the preset
                     TRIM_DONE: begin
-                        word_per_count <= quotient[13:0];
+                        word_per_count <= quotient[FRACTION+7:0];
                         trimmed        <= 1'b1;
                         load           <= 1'b1;
-                        load_word      <= {11'(preset), 6'd0};
+                        load_word      <= {11'(preset), NO_FRACTION};
                         wake_near      <= 1'b0;
                         if (SYNC_CYCLES == 0) begin
                             state <= RUN;

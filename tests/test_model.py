@@ -154,12 +154,12 @@ def test_count_zero_step_halves_on_reversal():
     f = logic.Filter(1000, 0)
     start = f.word
     changes = []
-    for sign in (1, 1, 0, 1, 0, 0, 1, 0, 1, 0):
+    for sign in (1, 1, 0, 1, 0, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1):
         before = f.word
         f.update(0, sign, 0)
         changes.append(f.word - before)
     print(changes)
-    assert changes == [64, 64, -64, 32, -16, -8, 8, -4, 2, -2]
+    assert changes == [256, 256, -256, 128, -64, -32, 32, -16, 8, -4, 2, -1, 1, -1, 1]
     assert f.word == start + sum(changes)
 
 
@@ -167,28 +167,28 @@ def test_count_steps_add_d_and_reset_gear():
     f = logic.Filter(1000, 0)
     f.update(0, 1, 0)
     f.update(0, 0, 0)
-    assert f.step == 32
+    assert f.step == 128
     # count 1 adds Ki plus d and keeps the gear
     before = f.word
     f.update(1, 1, 0)
-    assert f.word - before == 16 + 32
-    assert f.step == 32
+    assert f.word - before == 64 + 128
+    assert f.step == 128
     # count 3 with Ki = 1/4 step, then d is back at one step
     before = f.word
     f.update(3, 0, 0)
-    assert f.word - before == -(3 * 16 + 32)
-    assert f.step == 64
+    assert f.word - before == -(3 * 64 + 128)
+    assert f.step == 256
 
 
-@pytest.mark.parametrize("ki, unit", [(0, 16), (2, 64), (3, 128)])
+@pytest.mark.parametrize("ki, unit", [(0, 64), (2, 256), (3, 512)])
 def test_full_scale_and_ovr(ki, unit):
     f = logic.Filter(1000, ki)
     before = f.word
     f.update(0, 1, 1)
-    assert f.word - before == 7 * unit + 64
+    assert f.word - before == 7 * unit + 256
     before = f.word
     f.update(900, 0, 0)
-    assert f.word - before == -(7 * unit + 64)
+    assert f.word - before == -(7 * unit + 256)
 
 
 def test_clamp_and_sigma_delta():
@@ -200,7 +200,7 @@ def test_clamp_and_sigma_delta():
     assert f.word == logic.WORD_MIN
     # half a step of fraction: the DAC alternates and its mean is the word
     f = logic.Filter(1000, 0)
-    f.set_word((1000 << 6) + 32)
+    f.set_word((1000 << 8) + 128)
     codes = [f.modulate() for _ in range(64)]
     assert set(codes) == {1000, 1001}
     assert np.mean(codes) == pytest.approx(1000.5, abs=1 / 64)

@@ -36,7 +36,6 @@ module ophid_cosim #(
     wire [1:0]  sel;
     wire        oe, sync, pfd_clr, t2d_clr, cal, ring_en, bias_en, locked, lol;
     wire        hold_up, hold_dn, gm_fast;
-    wire [16:0] word;
 
     // Preset mode: the registers leave reset in override with these codes
     ophid_logic #(
@@ -84,7 +83,7 @@ module ophid_cosim #(
         .gm_fast(gm_fast),
         .locked(locked),
         .lol(lol),
-        .word(word)
+        .word()
     );
 
     // Hold the bias on from time 0 in the lock run, because the DAC's filtered

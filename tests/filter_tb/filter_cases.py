@@ -6,15 +6,18 @@ from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 PERIOD_NS = 20
 LATCH_NS = 15
-WORD_MIN = 64 << 6
-WORD_MAX = 1983 << 6
-D_FULL = 64
-D_FLOOR = 2
+FRACTION = 8
+ONE_STEP = 1 << FRACTION
+WORD_MIN = 64 << FRACTION
+WORD_MAX = 1983 << FRACTION
+D_FULL = ONE_STEP
+D_FLOOR = 1
+GEAR_FLOOR = 8
 
 
 def expected_increment(ki, cnt, sign, ovr, d):
     counts = 7 if ovr else min(cnt, 7)
-    lsbs = ((counts * 16) << ki) + d
+    lsbs = ((counts * ONE_STEP // 4) << ki) + d
     return lsbs if sign else -lsbs
 
 
@@ -60,7 +63,7 @@ class Bench:
         dut.live.value = 0
         dut.hold.value = 0
         dut.load.value = 1
-        dut.load_word.value = integ << 6
+        dut.load_word.value = integ << FRACTION
         dut.ki.value = ki
         dut.cnt.value = 0
         dut.sign.value = 0
@@ -77,9 +80,9 @@ class Bench:
 
         # Preset in place before the first result
         self.ki = ki
-        self.word = clamp(integ << 6)
+        self.word = clamp(integ << FRACTION)
         self.accum = 0
-        self.dac = self.word >> 6
+        self.dac = self.word >> FRACTION
         self.d = D_FULL
         self.zero_sign = None
         self.history = []
@@ -116,9 +119,9 @@ class Bench:
         increment = expected_increment(self.ki, cnt, sign, ovr, self.d)
         self.d, self.zero_sign = next_gear(self.d, self.zero_sign, cnt, sign, ovr)
         self.word = clamp(self.word + increment)
-        total = self.accum + (self.word & 63)
-        self.accum = total & 63
-        self.dac = (self.word >> 6) + (total >> 6)
+        total = self.accum + (self.word & (ONE_STEP - 1))
+        self.accum = total & (ONE_STEP - 1)
+        self.dac = (self.word >> FRACTION) + (total >> FRACTION)
         await RisingEdge(dut.clk)
         await ReadOnly()
         self.phase = 0
@@ -133,7 +136,7 @@ class Bench:
 
 async def gear_to_floor(bench):
     """Alternate count-0 signs from a fresh start until d reaches its floor."""
-    for index in range(6):
+    for index in range(GEAR_FLOOR + 1):
         await bench.cycle(0, index % 2)
     assert bench.d == D_FLOOR
 
@@ -172,10 +175,10 @@ async def latency(dut):
     # Expect whole-step d here, because no count-0 sign has reversed yet
     before = bench.word
     await bench.cycle(5, 1)
-    assert bench.word - before == 5 * 64 + 64
+    assert bench.word - before == 5 * 256 + 256
     after = bench.word
     await bench.cycle(0, 0)
-    assert bench.word - after == -64
+    assert bench.word - after == -256
     bench.log.info("count moves word and dac on the edge that samples it, once")
 
 
@@ -188,12 +191,12 @@ async def gear_halving(dut):
 
         # Same sign never halves
         changes = await moves(bench, [(0, first, 0)] * 3)
-        assert changes == [sign * 64] * 3, f"first sign {first}: {changes}"
+        assert changes == [sign * 256] * 3, f"first sign {first}: {changes}"
 
-        # Halve on each reversal down to 2 and no lower
-        results = [(0, (first + 1 + index) % 2, 0) for index in range(9)]
+        # Halve on each reversal down to 1/256 of a step and no lower
+        results = [(0, (first + 1 + index) % 2, 0) for index in range(11)]
         changes = await moves(bench, results)
-        expected = [-64, 32, -16, 8, -4, 2, -2, 2, -2]
+        expected = [-256, 128, -64, 32, -16, 8, -4, 2, -1, 1, -1]
         assert changes == [sign * value for value in expected], f"first sign {first}: {changes}"
         bench.log.info("count-0 step from %+d: %s", sign, changes)
 
@@ -208,20 +211,20 @@ async def gear_reset(dut):
         await gear_to_floor(bench)
         counts = 7 if ovr else min(cnt, 7)
         changes = await moves(bench, [(cnt, 0, ovr), (0, 0, 0), (0, 0, 0)])
-        assert changes == [-(counts * 64 + 2), -64, -64], f"cnt={cnt} ovr={ovr}: {changes}"
+        assert changes == [-(counts * 256 + 1), -256, -256], f"cnt={cnt} ovr={ovr}: {changes}"
 
         # Halve again on the next reversal
         changes = await moves(bench, [(0, 1, 0), (0, 1, 0)])
-        assert changes == [64, 32], f"cnt={cnt} ovr={ovr}, reversal after reset: {changes}"
-    bench.log.info("ovr and counts of 2 or more restore d = 64")
+        assert changes == [256, 128], f"cnt={cnt} ovr={ovr}, reversal after reset: {changes}"
+    bench.log.info("ovr and counts of 2 or more restore d = 256")
 
     # Keep d and the last count-0 sign on a count of 1
     await bench.start(1024, 2)
     changes = await moves(bench, [(0, 1, 0), (0, 0, 0), (1, 0, 0), (0, 0, 0), (1, 1, 0), (0, 1, 0), (0, 1, 0)])
-    assert changes == [64, -64, -(64 + 32), -32, 64 + 32, 32, 16], f"count 1: {changes}"
+    assert changes == [256, -256, -(256 + 128), -128, 256 + 128, 128, 64], f"count 1: {changes}"
     await gear_to_floor(bench)
     changes = await moves(bench, [(1, 1, 0), (0, 1, 0), (1, 0, 0), (0, 0, 0)])
-    assert changes == [66, 2, -66, -2], f"count 1 at the floor: {changes}"
+    assert changes == [257, 1, -257, -1], f"count 1 at the floor: {changes}"
     bench.log.info("count 1 leaves d and the reversal memory alone")
 
 
@@ -229,17 +232,17 @@ async def gear_reset(dut):
 async def gear_count_steps(dut):
     bench = Bench(dut)
 
-    # Ki * c + d at d = 64 and at the floor, both signs
-    for ki, per_count in ((0, 16), (2, 64)):
+    # Ki * c + d at d = 256 and at the floor, both signs
+    for ki, per_count in ((0, 64), (2, 256)):
         for sign in (1, 0):
             polarity = 1 if sign else -1
             for cnt in range(1, 8):
                 await bench.start(1024, ki)
                 changes = await moves(bench, [(cnt, sign, 0)])
-                assert changes == [polarity * (cnt * per_count + 64)], f"ki={ki} cnt={cnt} at d=64: {changes}"
+                assert changes == [polarity * (cnt * per_count + 256)], f"ki={ki} cnt={cnt} at d=256: {changes}"
                 await gear_to_floor(bench)
                 changes = await moves(bench, [(cnt, sign, 0)])
-                assert changes == [polarity * (cnt * per_count + 2)], f"ki={ki} cnt={cnt} at the floor: {changes}"
+                assert changes == [polarity * (cnt * per_count + 1)], f"ki={ki} cnt={cnt} at the floor: {changes}"
         bench.log.info("Ki = %s: count steps are Ki * c + d", 2 ** ki / 4)
 
 
@@ -255,7 +258,7 @@ async def clamp_limits(dut):
         await bench.cycle(1023, 0, 1)
         assert bench.read_word() == WORD_MIN and bench.read_dac() == 64
     await bench.cycle(0, 1)
-    assert bench.read_word() == WORD_MIN + 64
+    assert bench.read_word() == WORD_MIN + 256
 
     # Upper limit
     await bench.start(1978, 3)
@@ -265,7 +268,7 @@ async def clamp_limits(dut):
         await bench.cycle(0, 1)
         assert bench.read_word() == WORD_MAX and bench.read_dac() == 1983
     await bench.cycle(0, 0)
-    assert bench.read_word() == WORD_MAX - 64
+    assert bench.read_word() == WORD_MAX - 256
 
     # Presets outside the range
     await bench.start(2047, 2)
@@ -278,14 +281,14 @@ async def clamp_limits(dut):
 @cocotb.test()
 async def sigma_delta_mean(dut):
     bench = Bench(dut)
-    for fraction in (2, 22, 42, 62):
+    for fraction in (1, 86, 171, 255):
         await bench.start(1000, 2)
         await gear_to_floor(bench)
-        for _ in range(32):
-            if bench.word & 63 == fraction:
+        for _ in range(ONE_STEP):
+            if bench.word & (ONE_STEP - 1) == fraction:
                 break
             await bench.cycle(0, 1)
-        assert bench.word & 63 == fraction and bench.d == D_FLOOR
+        assert bench.word & (ONE_STEP - 1) == fraction and bench.d == D_FLOOR
         bench.history = []
 
         # Hold the word near one value with alternating relay steps
@@ -294,10 +297,10 @@ async def sigma_delta_mean(dut):
         words = [word for word, _ in bench.history]
         dacs = [dac for _, dac in bench.history]
         for word, dac in bench.history:
-            assert dac in (word >> 6, (word >> 6) + 1)
-        error = sum(dacs) / 64 - sum(words) / 64 / 64
+            assert dac in (word >> FRACTION, (word >> FRACTION) + 1)
+        error = sum(dacs) / 64 - sum(words) / 64 / ONE_STEP
         assert abs(error) <= 1 / 64, f"fraction {fraction}: mean error {error:.4f} steps"
-        bench.log.info("fraction %2d/64: dac mean error %+.4f steps", fraction, error)
+        bench.log.info("fraction %2d/%d: dac mean error %+.4f steps", fraction, ONE_STEP, error)
 
     # Ramp through several codes
     bench.history = []
@@ -305,7 +308,7 @@ async def sigma_delta_mean(dut):
         await bench.cycle(0, 1)
     words = [word for word, _ in bench.history]
     dacs = [dac for _, dac in bench.history]
-    error = sum(dacs) / 64 - sum(words) / 64 / 64
+    error = sum(dacs) / 64 - sum(words) / 64 / ONE_STEP
     assert abs(error) <= 1 / 64, f"ramp: mean error {error:.4f} steps"
     bench.log.info("ramp: dac mean error %+.4f steps", error)
 

@@ -36,18 +36,20 @@ These follow from α = Kprop·Icp·Tref / N with Kprop counted through 4 pump LS
 
 ## Integral filter
 
-The word has 11 integer and 6 fraction bits, so one DAC step is 64 LSBs. At each rising edge of `ref` the logic takes `cnt`, `sign` and `ovr` as the T2D latched them about 0.75 Tref after the previous edge, and the word and the DAC register both move on that same edge. A count therefore reaches the DAC one reference cycle after its PFD edge.
+The word has 11 integer and 8 fraction bits, so one DAC step is 256 LSBs. The number of fraction bits is the localparam `FRACTION` of the package `ophid_word`, and every place that packs or unpacks the word uses it. At each rising edge of `ref` the logic takes `cnt`, `sign` and `ovr` as the T2D latched them about 0.75 Tref after the previous edge, and the word and the DAC register both move on that same edge. A count therefore reaches the DAC one reference cycle after its PFD edge.
 
 | Converter result | Increment (LSBs) | d for the next result |
 |---|---|---|
-| `ovr` = 1, any `cnt` | ±(7 · 16 · 2^ki + d) | 64 |
-| `cnt` ≥ 7 | ±(7 · 16 · 2^ki + d) | 64 |
-| 2 ≤ `cnt` ≤ 6 | ±(`cnt` · 16 · 2^ki + d) | 64 |
-| `cnt` = 1 | ±(16 · 2^ki + d) | unchanged |
+| `ovr` = 1, any `cnt` | ±(7 · 64 · 2^ki + d) | 256 |
+| `cnt` ≥ 7 | ±(7 · 64 · 2^ki + d) | 256 |
+| 2 ≤ `cnt` ≤ 6 | ±(`cnt` · 64 · 2^ki + d) | 256 |
+| `cnt` = 1 | ±(64 · 2^ki + d) | unchanged |
 | `cnt` = 0, sign as the last count-0 result | ±d | unchanged |
-| `cnt` = 0, sign reversed | ±d | d / 2, at least 2 |
+| `cnt` = 0, sign reversed | ±d | d / 2, at least 1 |
 
-The sign is + when `sign` is 1 (ring slow). The count-0 step d starts at one DAC step when the loop closes or wakes, halves at each reversal of the sign of count-0 results, and stops at 1/32 of a step. Any `ovr` or count of 2 or more sets d back to 64 and forgets the last count-0 sign. The filter skips the first result after the clears fall, because that result was latched while the converter was still cleared. The word is clamped to 64.0 and 1983.0, and a 6-bit accumulator adds the fraction every cycle, so over 64 cycles the mean of `dac` equals the word to within 1/64 of a step. During calibration the sequencer loads the word with each code that it counts at, so `dac` shows that code exactly. A load wins over a result on the same edge.
+The sign is + when `sign` is 1 (ring slow). The count-0 step d starts at one DAC step when the loop closes or wakes, halves at each reversal of the sign of count-0 results, and stops at 1/256 of a step (one LSB) after eight reversals. Any `ovr` or count of 2 or more sets d back to 256 and forgets the last count-0 sign. The filter skips the first result after the clears fall, because that result was latched while the converter was still cleared. The word is clamped to 64.0 and 1983.0, and an 8-bit accumulator adds the fraction every cycle, so the mean of `dac` over any 64 cycles equals the mean word to within 1/64 of a step. During calibration the sequencer loads the word with each code that it counts at, so `dac` shows that code exactly. A load wins over a result on the same edge.
+
+The floor of 1/256 is the largest that meets the peaking, bandwidth, wander and relock rows at every corner in the model. The sweep that sets it is in the loop model's notes. With the earlier floor of 1/32 the relay's gain at the in-lock error was several times the designed β.
 
 ## Lock and loss of lock
 
@@ -174,14 +176,14 @@ The smoke deck runs 30 reference cycles with a count of 3, a change of sign and 
 
 `python -m pytest tests/test_filter.py` builds `ophid_filter` alone under `build/filter_test` and runs eight cocotb cases (`tests/filter_tb/filter_cases.py`) against a Python model of the word, the gear and the ΣΔ at every edge: increments, latency, gear halving and reset, count steps, clamp limits, ΣΔ mean and the lock flags. `tests/test_cosim.py` decodes the wrapper's 48-bit vector at reset and at eight edges for `PUMP_HOLD` = ±1 and `PRESET_BIAS` = 1, and runs the smoke deck in ngspice.
 
-The logic bench is run from the project root as `python3 benches/logic_bench.py`. It runs the reset test, then nine cocotb cases on Icarus around the per-cycle plant in `tests/logic_tb/plant.py`, and prints `failures`, `reset_unknowns` and `cold_lock_us`. A case that leaves no record counts as one failure. It takes about 3 minutes on one core (168 s in the run below).
+The logic bench is run from the project root as `python3 benches/logic_bench.py`. It runs the reset test, then nine cocotb cases on Icarus around the loop model's per-cycle plant (`model/plant.py`), and prints `failures`, `reset_unknowns` and `cold_lock_us`. A case that leaves no record counts as one failure. It takes about 3 minutes on one core (RUNTIME s in the run below).
 
-The plant is the bench's own and not the loop model. Its ring runs 1.45 GHz / (1 + 0.06·band) times a speed factor at mid-code and follows the DAC as (1 + 0.3·(code − 1024)/1024)^0.7, so its gain per code differs from the logic's nominal one by 5%. Its proportional gain is 3 MHz/µA at 1.2 GHz, scaled with frequency. The T2D count is floor((64/m)·|e|·fvco), with `ovr` beyond 7 counts, and the cal-mode count is the ring's cycles in 16 reference cycles from a random start phase. Every cycle the bench checks that `oe` is never high while the loop is open or the ring is more than 2% off N·50 MHz, that no code moves and `sel` never changes within three cycles of `oe` high, and that no `oe` pulse is shorter than four cycles.
+The plant answers every reference cycle with the T2D result that the transistor blocks would give, from the loop model's equations (see the loop model notes, section "RTL sequence around the model"). The bench runs with no corner, so it cannot fit the blocks, and it uses the model's nominal parameters (`plant.nominal_params()`). These are round figures of the tt fits and not a corner's fit. At the calibrated presets they give Kdac and Kprop 10% to 20% below the tt fits, so the trim arithmetic is exercised away from its exact design point. Every cycle the bench checks that `oe` is never high while the loop is open or the ring is more than 2% off N·50 MHz, that no code moves and `sel` never changes within three cycles of `oe` high, and that no `oe` pulse is shorter than four cycles.
 
 | Case | Checks |
 |---|---|
 | `cold_start` | lock at N = 12 and 24 within 30 µs, status, word inside the guard window, α and ζ on the plant within 20% of 0.20 and 1.2, gate open, error under 100 ps |
-| `speed_sweep` | ring speed 0.70 to 1.30 in 0.5% steps at N = 12 to 24: lock with the word inside the guard window, or cal_fail where no band fits (either within 4 codes of a guard edge) |
+| `speed_sweep` | ring speed 0.70 to 1.30 in 0.5% steps at N = 12 to 24: lock with the word inside the guard window, or cal_fail where no band of the scaled ring reaches N·50 MHz inside the guard window (either within 4 codes of a guard edge) |
 | `calibration_fails` | dead ring, ring at 0.4, no proportional gain, converter stuck at `ovr` (three losses of lock): cal_fail, ring off, gate closed |
 | `lock_loss` | fb stopped and a cycle slip of 0.45 Tref after lock at N = 12: lock dropped within 8 cycles, gate closed, relock after the slip |
 | `standby_wake` | standby in the band search and a full calibration on wake, wakes after +1% and −4% ring shifts with the codes kept, gate opening time |
@@ -238,3 +240,11 @@ The first wake divided the count error by the Kdac count in the serial divider, 
 ### Synthesis check saw the standard cells as undriven
 
 After `dfflibmap` and `abc`, `check -assert` reported 93 wires with no driver, all outputs of mapped cells, because Yosys did not know the cells' port directions. The script now reads the Liberty with `read_liberty -lib` first.
+
+### Pump code above 63 for a slow ring at N = 24
+
+Around the loop model, the speed sweep ended in cal_fail at N = 24 with the ring at 0.70 of its nominal speed, although band 1 reaches 1.2 GHz inside the guard window (logic bench, nominal model parameters). The Kprop count there was 9 (388 − 379), which asks for a pump code of 68, and the 6-bit pump stops at 63, so the trim ended in cal_fail. With a count of 10 the same point gives 61 and locks, so the outcome depends on where the count window falls on the ring's phase. The ring tunes weakly at the top of its fast bands when it is slow, which is the pump and transconductor range problem that the loop model notes report at ss_hot. The fix lies in that range and is not made here, and the case stays in the bench as one failure.
+
+### First preset below the guard window in the slowest band at ff_cold
+
+Around the fitted model at ff_cold, the cold start at N = 12 ended in cal_fail (model bench, ff_cold, schematic fits). The band search ended on band 31, which counted 230 against 192 at mid-code. The first preset uses the nominal tuning range of 40% over the codes and came to 1024 − 38·5120/230 = 179, below the guard window, so the sequencer tried to step to a slower band and, having none, stopped. The fitted ring tunes about 60% over the codes in band 31 at ff_cold, and the loop model's trim puts N = 12 at code 480 of that band, well inside the window. The guard check of the first preset therefore rejects a band that the Kdac correction would have accepted. The fix lies in the sequencer (for example, counting Kdac in the end band before the guard check decides) and is not made here.

@@ -16,7 +16,7 @@ c = floor(g · (64/m) · fvco · |e| + c0)
 
 with its own offset c0 for up and dn, full scale 7, and ovr when the trip would come after the window closes at 0.75 Tref. The sign is 1 for a late fb. The count reaches the filter at the next reference edge, and the new DAC code drives the ring from that edge on.
 
-The filter (`model/logic.py`) mirrors the RTL's `ophid_filter` bit for bit: an 11.6 word clamped to 64.0 and 1983.0, a count-0 step d that starts at 64 LSB, moves the word by the d held before each result, halves at each reversal of the sign of count-0 results down to 2 LSB, and returns to 64 LSB on closing, on wake, on ovr and on any count of 2 or more. A count c ≥ 1 moves the word by sign·(c·16·2^ki + d). A first-order ΣΔ of the fraction gives the DAC code.
+The filter (`model/logic.py`) mirrors the RTL's `ophid_filter` bit for bit: an 11.8 word clamped to 64.0 and 1983.0, a count-0 step d that starts at 256 LSB (one DAC step), moves the word by the d held before each result, halves at each reversal of the sign of count-0 results down to 1 LSB (1/256 of a step), and returns to 256 LSB on closing, on wake, on ovr and on any count of 2 or more. A count c ≥ 1 moves the word by sign·(c·64·2^ki + d). A first-order ΣΔ of the fraction gives the DAC code. `logic.FRACTION` holds the number of fraction bits, and code that converts between the word and DAC codes must use it.
 
 ## Fits
 
@@ -53,26 +53,36 @@ The lock run imports the model as follows.
 
 ## Bench figures
 
-The jitter transfer is the cross-spectrum of reference and fb phase over 2^17 locked cycles (Hann windows of 512 cycles with half overlap). The reference carries 2 ps rms of white jitter, and the ring has white FM of 1e-16 s per second (about −100 dBc/Hz at 1 MHz from 1 GHz). A crystal gives only about 0.5 ps, but the estimate would not converge within the bench's time with that. Every N is run with its preset just inside each end of the guard window (codes 280 and 1770), by scaling the fitted ring. The settling rows take the worse of both signs of the preset error, and the relock row the worst of both signs of a 1% error at every N and four ring phases at the divider's release.
+The jitter transfer is the cross-spectrum of reference and fb phase over 2^19 locked cycles (Hann windows of 512 cycles with half overlap). The in-lock noise comes from the jitter budget in the architecture (section Budgets) and is the same at every corner and N:
+
+| Source | Model | Level | Derivation |
+|---|---|---|---|
+| Reference | white jitter on each reference edge | 0.225 ps rms | the crystal's −160 dBc/Hz floor at 50 MHz, σ = √(L·fref) / (2π·fref) |
+| Ring | white FM, timing variance per second | 6.5e-16 s, or −91.9 dBc/Hz at 1 MHz from 1 GHz (−90.3 from 1.2 GHz, −96.3 from 600 MHz) | 6 ps rms from 10 kHz to 25 MHz behind the designed loop |
+
+The crystal's skirt of −150 dBc/Hz at 10 kHz, falling at 20 dB a decade to the floor, raises the reference's rms from 10 kHz to 25 MHz by less than 0.001 ps and is left out. The ring's level follows from its 6 ps share of the jitter row. White FM of c seconds per second gives a one-sided timing spectrum of 2c/(2πf)², the loop passes it to fb through |1 − H(f)|², and with H of the sampled loop at the design point (α = 0.20, ζ = 1.2, one cycle of integral latency, 2.11 MHz and 0.97 dB) the integral from 10 kHz to 25 MHz is (6 ps)² for c = 6.47e-16 s. The bench rounds this to 6.5e-16 s. The in-lock error is then 6.1 to 6.6 ps rms (model bench, every corner, schematic fits).
+
+With this noise the cross-spectrum does not converge in the bench's time. Near the loop's corner the ring's noise at fb is 37 to 38 dB above the reference's, so a 10% estimate of |H| needs about 3·10^5 windows, or some 8·10^7 cycles for each N and preset, against the 2047 windows of 2^19 cycles. The bench therefore prints an unconverged bandwidth and peaking (0.26 to 2.30 MHz and up to 11.3 dB at tt), and those rows stay missed until the model reads the transfer from a probe that stands above the ring's noise. The floor sweep below uses such a probe. Every N is run with its preset just inside each end of the guard window (codes 280 and 1770), by scaling the fitted ring. The settling rows take the worse of both signs of the preset error, and the relock row the worst of both signs of a 1% error at every N and four ring phases at the divider's release.
 
 The wake is modelled in Python, not run through the RTL's sequencer: the ring starts (5 cycles), is counted for 16 cycles at the held codes, the word is corrected with the stored Kdac (2 cycles), the divider is released on a reference edge, and the loop closes with d at one DAC step.
 
 | Figure | tt | ss_hot | ff_cold | Target |
 |---|---|---|---|---|
-| `bw_low_mhz` | 2.42 | not printed | 2.43 | ≥ 1.5 |
-| `bw_high_mhz` | 3.21 | not printed | 3.25 | ≤ 3.0 |
-| `peaking_db` | 6.12 | not printed | 6.35 | ≤ 2 |
-| `relock_us` | 1.16 | 1.24 | 1.20 | ≤ 2 |
-| `settle_01_cycles` | 50 | 41 | 58 | |
-| `settle_02_cycles` | 55 | 46 | 53 | |
+| `bw_low_mhz` | 0.26 | not printed | 0.26 | ≥ 1.5 |
+| `bw_high_mhz` | 2.30 | not printed | 3.22 | ≤ 3.0 |
+| `peaking_db` | 11.29 | not printed | 11.23 | ≤ 2 |
+| `relock_us` | 1.18 | 1.16 | not printed | ≤ 2 |
+| `cold_lock_us` | 10.7 | 10.8 | not printed | ≤ 30 |
+| `settle_01_cycles` | 51 | 42 | 58 | |
+| `settle_02_cycles` | 57 | 46 | 53 | |
 | `settle_05_cycles` | 48 | 52 | 61 | |
-| `wander_ps` | 2.56 | 2.55 | 3.58 | < 3 |
+| `wander_ps` | 1.55 | 1.27 | 2.24 | < 3 |
 | `zeta_min` | 1.163 | not printed | 1.161 | ≥ 1.08 |
 | `zeta_max` | 1.248 | not printed | 1.268 | ≤ 1.32 |
 
-At ss_hot the trim has no pump code for N = 23 and 24 with the preset at code 1770, so the bench leaves out the bandwidth, peaking and ζ lines and those rows fail (see the design failures below). Over the cases that could be trimmed there, the bandwidth ran from 1.94 to 3.16 MHz and the peaking reached 5.56 dB.
+The bandwidth and peaking lines are the unconverged cross-spectrum of the noise paragraph above, so their rows are missed. The floor sweep reads 1.70 to 2.17 MHz and at most 1.37 dB over the same cases. At ss_hot the trim has no pump code for N = 23 and 24 with the preset at code 1770, so the bench leaves out the bandwidth, peaking and ζ lines and those rows fail (see the design failures below). At ff_cold the RTL's sequence ends in cal_fail at N = 12 (band 31, word 1024.0), with the earlier RTL as well, so `relock_us` and `cold_lock_us` are not printed there.
 
-All figures come from the model bench with schematic fits, in one run a corner. The targets of bandwidth, peaking and relock are the specification's rows, and those of wander and ζ come from the design review (R3 and R2). The bench took 377 s of wall time at tt, 319 s at ss_hot and 350 s at ff_cold on one core, with four benches sharing the machine. Four seeds of the noisy run at N = 24 with the preset at code 280 (tt fits) scatter by 0.12 MHz in bandwidth and 0.36 dB in peaking (standard deviation), so a bandwidth within about 0.2 MHz of a limit is not decided by the model.
+All figures come from the model bench with schematic fits, in one run a corner, with the filter at a floor of 1/256 and 8 fraction bits. The targets of bandwidth, peaking and relock are the specification's rows, and those of wander and ζ come from the design review (R3 and R2). The bench took 382 s of wall time at tt, 389 s at ss_hot and 498 s at ff_cold on one core, with four benches sharing the machine.
 
 The fitted block values of the same runs are listed below.
 
@@ -90,15 +100,40 @@ The fitted block values of the same runs are listed below.
 | fb latency after the first clock edge, clk to fb delay | N, 93 ps | N, 122 ps | N, 75 ps |
 | Block runs on one core | 342 s | 299 s | 324 s |
 
+## Count-0 floor
+
+In lock the count is 0 and the integral path is a relay of step d. Its gain falls as d falls, and with the earlier floor of 1/32 of a DAC step it was several times the designed β at the in-lock error, which gave 3 to 3.6 dB of peaking. The floor was therefore swept with the Python filter and the fitted model, widening the word's fraction where the floor needs it (6 bits for 1/32 and 1/64, 7 for 1/128, 8 for 1/256). Each corner's fits came from one run of the same block decks as the model bench (schematic fits). Every N was run at the calibration's preset and at both guard-edge presets (codes 280 and 1770), except N = 23 and 24 at code 1770 at ss_hot, which have no pump code.
+
+The jitter transfer of the sweep is read from 13 phase tones of 1 ps on the reference, from 0.2 to 4.6 MHz, added to the budget's noise over 2^18 locked cycles, as the ratio of the fb and reference spectra at the tone bins. The tones add 2.5 ps rms to the reference, and the in-lock error was 6.4 to 7.7 ps rms with them against 6.1 to 6.6 ps without, so the sweep reads the relay's gain a few percent low. One case (floor 1/32, tt, N = 12) read 2.21 and 2.89 dB of peaking with records of 2^19 and 2^18 cycles, so a peaking within about 0.4 dB of a limit is not decided by the sweep. The wander is the bench's noiseless lock (2000 cycles after a 0.2 ns step, rms over the second half) at every case. The step column is the worst number of cycles to within 100 ps of the final error after a 1 ns step with ±0.1, ±0.2 and ±0.5% preset error at each N's preset, and the relock column is the bench's Python wake with ±1% error and four release phases at every N.
+
+| Floor | Corner | Bandwidth (MHz) | Peaking (dB) | Wander (ps) | Step to 100 ps (cycles) | Relock (µs) | Rows |
+|---|---|---|---|---|---|---|---|
+| 1/32 | tt | 2.19 to 2.78 | 3.54 | 4.39 | 34 | 1.16 | peaking, wander missed |
+| 1/32 | ss_hot | 2.07 to 2.82 | 3.05 | 4.12 | 36 | 1.24 | peaking, wander missed |
+| 1/32 | ff_cold | 2.28 to 2.98 | 3.64 | 4.42 | 39 | 1.20 | peaking, wander missed |
+| 1/64 | tt | 1.97 to 2.30 | 2.43 | 3.16 | 34 | 1.16 | peaking, wander missed |
+| 1/64 | ss_hot | 1.86 to 2.31 | 2.30 | 2.99 | 36 | 1.24 | peaking missed |
+| 1/64 | ff_cold | 1.99 to 2.64 | 2.33 | 3.65 | 38 | 1.20 | peaking, wander missed |
+| 1/128 | tt | 1.82 to 2.18 | 1.75 | 3.30 | 34 | 1.16 | wander missed |
+| 1/128 | ss_hot | 1.78 to 2.13 | 1.64 | 3.06 | 36 | 1.24 | wander missed |
+| 1/128 | ff_cold | 1.83 to 2.22 | 1.61 | 2.63 | 39 | 1.28 | met |
+| 1/256 | tt | 1.73 to 2.15 | 1.37 | 2.39 | 34 | 1.16 | met |
+| 1/256 | ss_hot | 1.71 to 2.08 | 1.23 | 1.99 | 36 | 1.24 | met |
+| 1/256 | ff_cold | 1.70 to 2.17 | 1.24 | 2.62 | 39 | 1.28 | met |
+
+The limits are 1.5 to 3.0 MHz, 2 dB, 3 ps, and 100 ps within 2 µs. The floor of 1/256 is the largest that meets every row at every corner, and the word now has 8 fraction bits. Its margins are 0.63 dB of peaking (tt), 0.20 MHz of bandwidth (ff_cold), 0.38 ps of wander (ff_cold) and 0.72 µs of relock (ff_cold). The peaking and the wander peak at the bottom of the guard window (code 280) and at N = 12 and 13, where Kdac is largest against the ring's frequency.
+
+The wander follows the floor only loosely, because most of it comes from the DAC's first-order ΣΔ rather than from the relay. At N = 12 with the preset at code 280 (tt), an ideal DAC driven by the whole word gives 1.23, 0.73, 0.48 and 0.19 ps for the four floors, while the 11-bit DAC gives 4.39, 3.16, 3.30 and 2.39 ps. One DAC code there moves fb by about 8.6 ps a cycle, so the wander row's margin depends on where the word's fraction settles, and a finer floor cannot add to it. A smaller ring gain per DAC code at the bottom of the guard window would.
+
 ## What the model leaves out
 
-The ring, DAC and transconductor are static maps, so the DAC's settling, the gm's own bandwidth and the supply are not modelled. The ring's load is the tuning deck's 30 fF, not the dividers and converter, so its absolute frequency can differ from the whole PLL's, and the lock run passes its own measured preset error for that reason. The converter is fitted at one clock and one m from integer counts, so its gain and offsets resolve only to about a tenth of a count (tt and ff_cold gave the same fit), its arbiter is ideal, and ovr follows a charge-and-discharge timing estimate. The logic's delay between a reference edge and `sync` is not included. Random jitter (`rj_ps`) and cold lock (`cold_lock_us`) are not printed yet, because the tail-noise fold-in and the RTL's own cold sequence are not in the model.
+The ring, DAC and transconductor are static maps, so the DAC's settling, the gm's own bandwidth and the supply are not modelled. The ring's load is the tuning deck's 30 fF, not the dividers and converter, so its absolute frequency can differ from the whole PLL's, and the lock run passes its own measured preset error for that reason. The converter is fitted at one clock and one m from integer counts, so its gain and offsets resolve only to about a tenth of a count (tt and ff_cold gave the same fit), its arbiter is ideal, and ovr follows a charge-and-discharge timing estimate. The logic's delay between a reference edge and `sync` is not included. Random jitter (`rj_ps`) is not printed yet, because the tail-noise fold-in is not in the model.
 
 ## Design failures
 
 ### Peaking far above 2 dB in lock
 
-Every N and both guard presets show 3.3 to 6.1 dB of peaking at tt (model bench, tt, schematic fits), with the trim at ζ = 1.16 to 1.25, and ff_cold reaches 6.35 dB. In lock the count is 0 and the integral path is a relay of d = 2 LSB (1/32 of a DAC step). With a few picoseconds of in-lock error its gain is several times the designed β, so the effective ζ is far below 1.2. The peaking is largest at the bottom of the guard window, where Kdac is largest. The fix lies in the design (a smaller floor for d or a gain that follows the in-lock error) and is not made here.
+Every N and both guard presets showed 3.3 to 6.1 dB of peaking at tt and up to 6.35 dB at ff_cold (model bench, schematic fits, with the earlier 2 ps reference and −100 dBc/Hz ring), with the trim at ζ = 1.16 to 1.25. In lock the count is 0 and the integral path was a relay of d = 1/32 of a DAC step. With a few picoseconds of in-lock error its gain was several times the designed β, so the effective ζ was far below 1.2, most of all at the bottom of the guard window, where Kdac is largest. The floor of d is now 1/256 of a step, which gives at most 1.37 dB in the sweep of the section Count-0 floor.
 
 ### No pump code at the top of the guard window at ss_hot
 
@@ -106,7 +141,11 @@ With the preset at code 1770 at ss_hot, N = 23 and 24 need a pump code of about 
 
 ### Limit cycle over 3 ps at ff_cold
 
-The noiseless lock at N = 12 wanders by 3.58 ps rms at ff_cold (model bench, ff_cold, schematic fits), over the 3 ps of R3, and by 2.56 ps at tt. It is the relay of the previous section with no noise to break it. The fix belongs to the same design change.
+The noiseless lock at N = 12 wandered by 3.58 ps rms at ff_cold (model bench, ff_cold, schematic fits), over the 3 ps of R3, and by 4.1 to 4.4 ps with the preset at code 280 in the sweep. With the floor at 1/256 the sweep's worst case is 2.62 ps at ff_cold. What is left comes from the DAC's ΣΔ, as the section Count-0 floor shows.
+
+### Cross-spectrum unconverged with the budget's noise
+
+With the reference at the crystal's floor and the ring at its 6 ps share, the bench's cross-spectrum over 2^19 cycles read 0.26 to 2.30 MHz and 7.5 to 11.3 dB at tt (model bench, tt, schematic fits), against 1.73 to 2.15 MHz and at most 1.37 dB from the tone probe on fits of the same block decks. The ring's noise at fb is 37 to 38 dB above the reference's near the corner, so the estimate would need about a hundred times more cycles. The fix is to read the transfer from reference tones, as the floor sweep does, and it is not made in the bench yet.
 
 ### Product-form ring fit missed by 5%
 
