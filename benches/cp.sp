@@ -1,5 +1,9 @@
 OPHID cp testbench
 .include ../spice/cp.spice
+.include ../spice/bias.spice
+.include ../spice/gm.spice
+.include ../spice/idac.spice
+.include ../spice/vco.spice
 
 * supply
 Vdd vdd 0 {vdd}
@@ -12,11 +16,20 @@ XMbp out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XMbn out mid 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends drv
 
-* bias currents into the pump pins
+* bias currents into the forced pump's pins
 Ibcp vdd ib_cp 10u
 Ibvcm vdd ib_vcm 10u
-Ibcp2 vdd ib_cp2 10u
-Ibvcm2 vdd ib_vcm2 10u
+
+* bias block for the loaded pump and its transconductor
+Ven en_src 0 {vdd}
+Xen en_src en vdd drv
+Vlo lo_src 0 0
+Xlo lo_src lo vdd drv
+Vhi hi_src 0 {vdd}
+Xhi hi_src hi vdd drv
+XB en ib_cp2 ib_gm ib_dac ib_t2d ib_vcm2 vdd 0 bias
+* receiver of the t2d's share
+XLt2d ib_t2d ib_t2d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * code lines, set from the control block
 Vc0 c0 0 0
@@ -47,13 +60,13 @@ Xforced fup fupb fdn fdnb icp0 icp1 icp2 icp3 icp4 icp5 ib_cp ib_vcm fprop fvcm 
 Vam fprop fset 0
 Voff fset fvcm 0
 
-* loaded pump: the real R and Cr, driven by a 1 ns up pulse at 5 ns
+* loaded pump: the real R and Cr, a 1 ns up pulse at 5 ns and a 1 ns dn pulse at 35 ns
 .param edge=50p
 * each source sits on an offset that the dc cases use to hold the pump up or dn
 Vpup pup oup PULSE(0 {vdd} 5n {edge} {edge} {1n-edge} 1u)
 Vpupb pupb oupb PULSE({vdd} 0 5n {edge} {edge} {1n-edge} 1u)
-Vpdn pdn odn 0
-Vpdnb pdnb odnb {vdd}
+Vpdn pdn odn PULSE(0 {vdd} 35n {edge} {edge} {1n-edge} 1u)
+Vpdnb pdnb odnb PULSE({vdd} 0 35n {edge} {edge} {1n-edge} 1u)
 Voup oup 0 0
 Voupb oupb 0 0
 Vodn odn 0 0
@@ -63,9 +76,13 @@ Xpupb pupb lupb vdd drv
 Xpdn pdn ldn vdd drv
 Xpdnb pdnb ldnb vdd drv
 Xloaded lup lupb ldn ldnb icp0 icp1 icp2 icp3 icp4 icp5 ib_cp2 ib_vcm2 lprop lvcm vdd 0 cp
-* gm input: a 2/0.5 pair gate on each of vprop and vcm
-XGa 0 lprop 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGb 0 lvcm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* the transconductor on vprop, loaded as in the chip
+XG lprop lvcm ib_gm lo iprop vdd 0 gm
+XI lo lo lo lo lo lo lo lo lo lo hi ib_dac iprop vdd 0 idac
+XV iprop lo lo lo lo hi lo clk vdd 0 vco
+* tail wire, 100 um
+Cwtail iprop 0 10f
 
 .control
 set num_threads=1
@@ -181,14 +198,33 @@ alter vodn dc = 0
 alter vodnb dc = 0
 echo "loaded pump held: vprop - vcm = $vprop_up V up, $vprop_dn V dn"
 
-* 1 ns up pulse into R and Cr
-tran 5p 20n 0 10p
+* 1 ns pulses into R, Cr and the transconductor
+* The ripple pole is the time vprop - vcm takes to fall from 60% to 60%/e of its
+* peak, which is one time constant of a single-pole decay.
+tran 5p 62n 0 20p
 let dv = v(lprop) - v(lvcm)
 meas tran base avg dv from=3n to=4.9n
 meas tran peak max dv from=4.9n to=20n
-meas tran vcm_hi max v(lvcm) from=4.9n to=20n
-meas tran vcm_lo min v(lvcm) from=4.9n to=20n
-
+meas tran vcm_hi max v(lvcm) from=4.9n to=30n
+meas tran vcm_lo min v(lvcm) from=4.9n to=30n
+let up_a = base + 0.6*(peak - base)
+let up_b = base + 0.6*(peak - base)/exp(1)
+let tua = -1
+let tub = -1
+meas tran tua when dv=$&up_a fall=1 from=6n
+meas tran tub when dv=$&up_b fall=1 from=6n
+meas tran base_dn avg dv from=33n to=34.9n
+meas tran trough min dv from=34.9n to=50n
+let dn_a = base_dn + 0.6*(trough - base_dn)
+let dn_b = base_dn + 0.6*(trough - base_dn)/exp(1)
+let tda = -1
+let tdb = -1
+meas tran tda when dv=$&dn_a rise=1 from=36n
+meas tran tdb when dv=$&dn_b rise=1 from=36n
+let tau_up = tub - tua
+let tau_dn = tdb - tda
+let bad_tau = (tua lt 0) or (tub lt 0) or (tda lt 0) or (tdb lt 0)
+echo "progress: decay after up $&tau_up s, after dn $&tau_dn s"
 * report
 let icp_up_ua = $icp_up
 let icp_dn_ua = $icp_dn
@@ -198,6 +234,10 @@ let vcm_shift_mv = 1000*abs($vcm_up - $vcm_dn)
 let vcm_load_mv = 1000*$span
 let vprop_peak_mv = 1000*(peak - base)
 let vcm_kick_mv = 1000*(vcm_hi - vcm_lo)
+let ripple_pole_ns = 1e9*(tau_up + tau_dn + abs(tau_up - tau_dn))/2
+if bad_tau
+  let ripple_pole_ns = 1e6
+end
 echo "icp_up_ua = $&icp_up_ua"
 echo "icp_dn_ua = $&icp_dn_ua"
 echo "mismatch_pct = $&mismatch_pct"
@@ -206,5 +246,6 @@ echo "vcm_shift_mv = $&vcm_shift_mv"
 echo "vcm_load_mv = $&vcm_load_mv"
 echo "vprop_peak_mv = $&vprop_peak_mv"
 echo "vcm_kick_mv = $&vcm_kick_mv"
+echo "ripple_pole_ns = $&ripple_pole_ns"
 .endc
 .end

@@ -1,46 +1,113 @@
 OPHID transconductor testbench
+.include ../spice/bias.spice
+.include ../spice/cp.spice
 .include ../spice/gm.spice
+.include ../spice/idac.spice
+.include ../spice/vco.spice
 
 Vsupply vdd 0 {vdd}
 
-* bias current from a pMOS mirror fed by a reference sink
-Iref pref 0 10u
-XPr pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPo ib_gm pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* two-inverter driver for every digital input
+.subckt drv in out vdd
+XMap mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMan mid in 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMbp out mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMbn out mid 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends drv
 
-* vcm through a 1 kOhm poly source impedance
-Vcm vcm_src 0 0.9
-XRcm vcm_src vcm 0 sky130_fd_pr__res_high_po w=1 l=3
-XCcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* bias enable at 0.1 us, or held on by Venable for the dc cases
+Ven en_pwl 0 PWL(0 0 100n 0 110n {vdd})
+Venable en_src en_pwl 0
+Xen en_src en vdd drv
+* gm filter bypass for the first 2 us after enable
+Vfast fast_src 0 PWL(0 {vdd} 2.1u {vdd} 2.11u 0)
+Xfast fast_src fast vdd drv
+Vlo lo_src 0 0
+Xlo lo_src lo vdd drv
+Vhi hi_src 0 {vdd}
+Xhi hi_src hi vdd drv
 
-* vprop through the 10 kOhm pump resistor from vcm
+* shared bias block, as in the chip
+XB en ib_cp ib_gm ib_dac ib_t2d ib_vcm vdd 0 bias
+* receiver of the t2d's share
+XLt2d ib_t2d ib_t2d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* idle pump at code 32: its buffer gives vcm
+XP lo hi lo hi lo lo lo lo lo hi ib_cp ib_vcm pprop vcm vdd 0 cp
+
+* vprop from vcm through the 10 kOhm pump resistor
 Vdiff vprop_src vcm dc 0
 XRp vprop_src vprop 0 sky130_fd_pr__res_high_po w=1 l=28.4
+* gm input wire, 50 um
+Cwvprop vprop 0 5f
 
-XG vprop vcm ib_gm iprop vdd 0 gm
+XG vprop vcm ib_gm fast iprop vdd 0 gm
+Vgm iprop tail 0
 
-* tail load, pMOS diode like the ring's tail input
-Vtail iprop tail 0
-XPt tail tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* tail load: the DAC at mid-code and the stopped ring's tail input
+XI lo lo lo lo lo lo lo lo lo lo hi ib_dac tail vdd 0 idac
+Vring ring_tail tail 0
+XV ring_tail lo lo lo lo hi lo clk vdd 0 vco
+* tail wire, 100 um
+Cwtail tail 0 10f
 
 .option method=trap
 .control
 set num_threads=1
 
-* sweep vprop - vcm over +-0.3 V
+* read the supply with the bias off
+op
+let vsup = v(vdd)
+set vv = "$&vsup"
+
+* sweep vprop - vcm over +-0.3 V with the bias on
+alter venable dc = $vv
 dc Vdiff -0.3 0.3 0.01
-let itail = -i(Vtail)
-let g = deriv(itail)
-let n = length(itail)
+let igm = -i(Vgm)
+let g = deriv(igm)
+let n = length(igm)
 let mid = (n-1)/2
-let i0_ua = itail[mid]*1e6
+let i0_ua = igm[mid]*1e6
 let gm_us = g[mid]*1e6
 let dev = abs(g/g[mid] - 1)
 let gm_linearity_pct = 100*vecmax(dev)
 let vtail_v = v(tail)[mid]
-echo "progress: tail node at $&vtail_v V at vprop = vcm"
-echo "gm_us = $&gm_us"
-echo "i0_ua = $&i0_ua"
-echo "gm_linearity_pct = $&gm_linearity_pct"
+let vcm_v = v(vcm)[mid]
+let itail_ua = i(Vring)[mid]*1e6
+let i_mid = igm[mid]
+set i_final = "$&i_mid"
+echo "progress: vcm $&vcm_v V, tail node $&vtail_v V, tail current $&itail_ua uA at vprop = vcm"
+let g_lo = g[0]*1e6
+let g_hi = g[n-1]*1e6
+echo "progress: gm $&g_lo, $&gm_us, $&g_hi uS at vprop - vcm = -0.3, 0, +0.3 V"
+set gm_us = "$&gm_us"
+set i0_ua = "$&i0_ua"
+set gm_linearity_pct = "$&gm_linearity_pct"
+set vcm_v = "$&vcm_v"
+set vtail_v = "$&vtail_v"
+
+* enable the bias at 0.1 us with the filter bypassed until 2.1 us
+alter venable dc = 0
+* Keep the step at 0.5 ns: at 5 ns the follower loops rang numerically at ff_cold.
+tran 0.2n 3u 0 0.5n
+let rel = abs(-i(Vgm)/$i_final - 1)
+meas tran dev_on max rel from=2.1u to=2.105u
+meas tran dev_after max rel from=2.1u to=3u
+let t_in = 3u
+meas tran t_in when rel=0.01 cross=last
+let gm_settle_pct = 100*dev_after
+let gm_settle_us = 1e6*t_in - 0.1
+if dev_after gt 0.01
+  let gm_settle_us = 1e6*(3u - 0.1u)
+end
+echo "progress: gm current $&dev_on of its final value off at 2.1 us"
+
+echo "gm_us = $gm_us"
+echo "i0_ua = $i0_ua"
+echo "gm_linearity_pct = $gm_linearity_pct"
+echo "vcm_v = $vcm_v"
+echo "vtail_v = $vtail_v"
+echo "gm_settle_pct = $&gm_settle_pct"
+echo "gm_settle_us = $&gm_settle_us"
 .endc
 .end

@@ -2,8 +2,10 @@ OPHID tail current noise testbench
 .include ../spice/bias.spice
 .include ../spice/idac.spice
 .include ../spice/gm.spice
+.include ../spice/cp.spice
+.include ../spice/vco.spice
 
-Vsupply vdd 0 {vdd}
+Vsupply vdd 0 dc {vdd} ac 1
 
 * enable and data bits through two inverters each, mid-code 1024
 Ven en_src 0 {vdd}
@@ -68,27 +70,23 @@ XPbit10b bit10 bit10_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 a
 XNbit10b bit10 bit10_mid 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 XB en ib_cp ib_gm ib_dac ib_t2d ib_vcm vdd 0 bias
-* receivers of the unused bias outputs
-XLib_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* receiver of the t2d's share
 XLib_t2d ib_t2d ib_t2d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLib_vcm ib_vcm ib_vcm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 XI bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 bit10 ib_dac tail_in vdd 0 idac
 
-* vcm through 1 kOhm, vprop through the 10 kOhm pump resistor with its 0.5 pF
-Vcm vcm_src 0 dc 0.9 ac 1
-XRcm vcm_src vcm 0 sky130_fd_pr__res_high_po w=1 l=3
-XCcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XRp vcm vprop 0 sky130_fd_pr__res_high_po w=1 l=28.4
-XCp vprop vcm sky130_fd_pr__cap_mim_m3_1 w=20 l=12.5
-XG vprop vcm ib_gm tail_in vdd 0 gm
+* idle pump at code 32: vprop sits on vcm through its own resistor
+XP bit0 en bit0 en bit0 bit0 bit0 bit0 bit0 en ib_cp ib_vcm vprop vcm vdd 0 cp
+XG vprop vcm ib_gm bit0 tail_in vdd 0 gm
 
-* tail load, pMOS diode like the ring's tail input
-* The ammeter and its 1 V/A sense are measurement only.
+* tail load, the stopped ring's tail input
+* The ammeter and its 1 V/A sense are measurement only. Every device here is a 1.8 V
+* one, because a fully-on g5v0d10v5 switch reads negative thermal noise in .noise.
 Vtail tail_in tail 0
 Hsense sense 0 Vtail 1
-XPt tail tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
-Cwt tail 0 50f
+XV tail bit0 bit0 bit0 bit0 en bit0 clk vdd 0 vco
+* tail wire, 100 um
+Cwt tail 0 10f
 
 .option method=trap itl1=500 itl6=100
 .control
@@ -103,7 +101,7 @@ echo "progress: tail current $&itail_ua uA"
 echo "tail_current_ua = $&itail_ua"
 
 * relative current noise of the tail
-noise v(sense) Vcm dec 20 10k 100meg
+noise v(sense) Vsupply dec 20 10k 100meg
 setplot noise1
 let si = onoise_spectrum^2
 let rel = si/($itail_value^2)

@@ -148,13 +148,14 @@ XSn1 vprop dn ndn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 * dn out of the dump at vcm
 XSn2 vcm dnb ndn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* loop filter: R = 10 kOhm in parallel with Cr = 0.5 pF
-* Gm·R is about 1.8 at typical, so a mid-range pump code gives alpha = 0.2
+* loop filter: R = 10 kOhm in parallel with Cr = 0.32 pF
+* Gm·R is about 1.5 at typical, so a mid-range pump code gives alpha = 0.2
 * and the slow corner still has code range left.
 * 28.4 squares of high poly: 10 kOhm at typical
 XRf vprop vcm vss sky130_fd_pr__res_high_po w=1 l=28.4
-* 250 um2 of MIM: 0.5 pF, R·Cr = 5 ns
-XCf vprop vcm sky130_fd_pr__cap_mim_m3_1 w=20 l=12.5
+* 160 um2 of MIM: 0.32 pF, so the pole with the transconductor's input stays under 5 ns
+* at ss_hot, where R and C are both high (0.4 pF gave 5.65 ns there)
+XCf vprop vcm sky130_fd_pr__cap_mim_m3_1 w=20 l=8
 
 * vcm reference: half of vdd
 * upper leg, 110 kOhm of xhigh poly: 8 uA down the divider

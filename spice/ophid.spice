@@ -1,23 +1,23 @@
 * OPHID clock generator
 * The loop logic sits outside this subcircuit, so its codes, controls and the
-* converter's result are ports. fb and vprop are brought out for observation.
+* converter's result are ports. fb, vprop and vcm are brought out for observation.
 .subckt ophid ref
 + dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10
 + band0 band1 band2 band3 band4
 + icp0 icp1 icp2 icp3 icp4 icp5
 + ratio0 ratio1 ratio2 ratio3 ratio4
 + n0 n1 n2 n3 n4
-+ sync cal t2d_clr pfd_clr ring_en bias_en sel0 sel1 oe
++ sync cal t2d_clr pfd_clr hold_up hold_dn gm_fast ring_en bias_en sel0 sel1 oe
 + cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 sign ovr
-+ fb vprop clk_out vdd vss
++ fb vprop vcm clk_out vdd vss
 
 * bias
 xbias bias_en ib_cp ib_gm ib_dac ib_t2d ib_vcm vdd vss bias
 
 * proportional path
-xpfd ref fb pfd_clr up upb dn dnb vdd vss pfd
+xpfd ref fb pfd_clr hold_up hold_dn up upb dn dnb vdd vss pfd
 xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 ib_cp ib_vcm vprop vcm vdd vss cp
-xgm vprop vcm ib_gm tail vdd vss gm
+xgm vprop vcm ib_gm gm_fast tail vdd vss gm
 
 * integral path
 xt2d up dn clk ref n2 n3 n4 ratio0 ratio1 ratio2 ratio3 ratio4 cal t2d_clr ib_t2d
@@ -25,7 +25,9 @@ xt2d up dn clk ref n2 n3 n4 ratio0 ratio1 ratio2 ratio3 ratio4 cal t2d_clr ib_t2
 xidac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10 ib_dac tail vdd vss idac
 
 * ring and dividers
-xvco tail band0 band1 band2 band3 band4 ring_en clk vdd vss vco
+* sense source only, it carries the tail current and drops nothing
+vtail ring_tail tail 0
+xvco ring_tail band0 band1 band2 band3 band4 ring_en clk vdd vss vco
 xfbdiv clk n0 n1 n2 n3 n4 sync fb vdd vss fbdiv
 xpostdiv clk sel0 sel1 oe dclk vdd vss postdiv
 xoutbuf dclk clk_out vdd vss outbuf

@@ -1,0 +1,59 @@
+# Pump and proportional path notes
+
+The pump's current flows through R = 10 kΩ (`res_high_po`) in parallel with Cr = 0.32 pF (MIM) between `vprop` and `vcm`, and the transconductor's input sits on both nodes. The ripple pole is R times the whole capacitance on `vprop`, the transconductor's input included, and must stay at or below 5 ns. Between PFD pulses `vprop` must decay to `vcm` as one pulse, because anything else on it moves the ring within the reference cycle.
+
+## Testbenches
+
+The `cp` testbench measures the pump's currents on a copy whose `vprop` is forced, and drives a second copy with a 1 ns up pulse at 5 ns and a 1 ns dn pulse at 35 ns. That copy carries the real transconductor, whose output is loaded with the DAC at mid-code and the stopped ring's tail input, and takes its bias from the bias block. The ripple pole is the time that `vprop` − `vcm` takes to fall from 60% to 60%/e of its peak, after each pulse, and the larger of the two is printed.
+
+The `cp_t2d` testbench runs the PFD, the pump at code 40 with its transconductor, and the converter at N = 24 and m = 11, all on one bias block. `ref` and `fb` come through `sky130_fd_sc_hd__buf_4` cells at 50 MHz. `fb` is on time for the first two edges, as in lock, and then 300 ps late, so that the converter charges, counts and clears in every later cycle, and the converter's clock is a 1.2 GHz source through the same buffer. The converter reads a count of 2 with the up sign and no overrange at tt, against 2.1 expected for m = 11. The ring is stopped and its clock comes from the source, and the supply is ideal, so coupling through the ring's own activity or the supply is not covered.
+
+Five ripple poles do not fit in a 20 ns cycle, so `vprop_rest_mv` compares the rest of each cycle with one decaying pulse. From one pole after the pulse ends to the next reference edge, `vprop` − `vcm` is compared with its own value at the start of that window decaying toward zero with the pole measured in the same run, and the largest difference over four cycles is printed. A standing offset, a jump at the falling edge of `ref` or a ripple in mid-cycle all appear in that difference.
+
+| Figure | Meaning | Limit |
+|---|---|---|
+| `cp.mismatch_pct` | worst up/dn mismatch, codes 16, 40, 63, `vprop` − `vcm` = −0.3, 0, +0.3 V | 5% |
+| `cp.ripple_pole_ns` | decay time of `vprop` − `vcm` after a 1 ns pulse | 5 ns |
+| `cp_t2d.vprop_rest_mv` | largest difference from one decaying pulse between PFD pulses | a few mV |
+| `cp_t2d.ripple_pole_ns` | the same decay time, after a 420 ps pulse in the full setting | 5 ns |
+| `cp_t2d.vprop_pulse_mv` | peak of `vprop` − `vcm` after each pulse | none |
+| `cp_t2d.lock_step_mv` | step on `vprop` − `vcm` 1 ns after a pulse with `fb` on time | none yet |
+
+## Results
+
+Schematic simulations with estimated wire loads. The `cp` figures come from `signoff sim signoff/ophid.toml cp` at each corner. The `cp_t2d` figures come from the same deck run by hand with the sign-off header of its corner, because the configuration had no `cp_t2d` bench yet. The `lock_step_mv` values at ss_hot and ff_cold come from scratch runs of the same on-time case, made before that case was added to the deck.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `cp.mismatch_pct` | 1.85 | 3.50 | 2.09 |
+| `cp.ripple_pole_ns` | 3.36 | 4.59 | 2.52 |
+| `cp.vprop_peak_mv` (1 ns at code 40) | 219.9 | 175.1 | 276.7 |
+| `cp.vcm_kick_mv` | 6.53 | 6.38 | 8.36 |
+| `cp_t2d.vprop_rest_mv` | 1.08 | 0.53 | 1.52 |
+| `cp_t2d.ripple_pole_ns` | 3.22 | 4.50 | 2.38 |
+| `cp_t2d.vprop_pulse_mv` | 92.8 | 77.7 | 115.9 |
+| `cp_t2d.lock_step_mv` | −17.0 | −17.4 | −16.0 |
+
+## Ripple pole of 8.3 ns with the transconductor on `vprop`
+
+With the transconductor on `vprop` instead of two 2/0.5 µm gates, the `cp` testbench at tt measured 8.3 ns after the up pulse and 4.8 ns after the dn pulse. The waveform was not one pole. `vprop` − `vcm` fell from 132 to 60 mV within 2 ns, stayed near 60 mV until 14 ns and then rang at about 100 MHz, and `vcm` rang by ±8 mV at the same frequency without settling (scratch run of the same deck). The vprop-side follower of the transconductor could not follow the pulse. Its feedback sink (160 µm² of gate, degenerated, L = 4 µm) is driven by a 10 µA level shifter, so its gate slews at about 7 mV/ns, and while it slewed the source of the 160/1 µm input device lagged and the input's gate-source capacitance held `vprop` up.
+
+The vprop-side feedback sink is now a 20/0.5 µm device without degeneration, whose noise stays inside the follower loop, and the input pair is 40/0.5 µm. The output copy mirrors the vcm-side sink, which is unchanged, so the tail noise is unchanged. With the short sink alone (input pair kept at 160/1 µm) the decay rang at about 500 MHz, so the input pair had to shrink with it. Cr was then reduced from 0.5 to 0.32 pF, because 0.4 pF gave 5.65 ns at ss_hot, where R and C are both high. The transconductor's Gm rose from 146 to 152 µS at tt and its linearity error fell from 32.7 to 28.8% (`gm` testbench, tt), so the change cost no Gm.
+
+## `vprop` held above `vcm` between pulses
+
+In the first whole-PLL lock runs `vprop` stayed about 110 mV above `vcm` for the whole cycle at ss_hot and rippled in mid-cycle at tt and ff_cold. The `cp_t2d` testbench with the earlier pump and transconductor showed both effects. At tt `vprop` − `vcm` fell from its 54 mV peak to a shoulder of 30 to 35 mV that lasted until 8 ns after the pulse, then rippled with a 10 ns period to the next edge, and `vcm` oscillated by ±4 mV at the same period without decaying (`vprop_rest_mv` 17.9). At ss_hot the shoulder lasted longer and 5.3 mV was still left at the next reference edge (`vprop_rest_mv` 5.0).
+
+The path was the transconductor, not the converter or the bias. The slow vprop-side follower held `vprop` up through the input device's gate, as in the ripple-pole failure above, and the equally large vcm-side input gate, bootstrapped only by a slow follower loop, made the vcm buffer ring. The bias lines moved by less than 1 mV at the pulses and at the converter's close and clear, and nothing of it could be seen on `vprop`. The same change that fixed the ripple pole removed the path, and the testbench now reads 1.08 mV at tt and 0.53 mV at ss_hot. The jump of `vprop` at the falling edge of `ref` that the lock runs showed at tt and ff_cold did not appear in this testbench with either version of the blocks, so its source, if it is still there, lies outside the pump, the transconductor, the converter and the bias (the dividers, the ring or the supply).
+
+## Open items
+
+The transconductor's output current still lags `vprop`. After a 1 ns dn pulse its minimum came about 9 ns after the pulse in a scratch run at tt, because the vcm-side sink and the output copy (about 3 pF of gate on `y2`) are driven down by the 10 µA level shifter. Tripling that current made the fall faster but added ringing. This puts a delay in the proportional path that the loop model does not have yet.
+
+With `ref` and `fb` together, as in lock, every reset pulse leaves a negative step of 17 to 24 mV on `vprop` (about 7 fC of net dn charge). `lock_step_mv` in `cp_t2d` reads it 1 ns after the pulse at 22 ns, and scratch runs of the same deck read −17.1 mV at tt, −17.4 mV at ss_hot and −16.0 mV at ff_cold. The up current reaches `vprop` only while `upb` is low, and in a 120 ps pulse `upb` falls to only 0.65 V while `dnb` falls to 0.25 V, so the up switch into `vprop` barely turns on. Part of the up current charges the source array's drain node (`nup` rose by 100 mV) and returns to `vcm` after the pulse. This is a systematic error of the same size as the spur budget's 20 ps, and it has not been fixed.
+
+Scratch runs at tt tried the drivers of `upb` and `dnb`. A 3 µm pull-down on `upb` left the step at −19.9 mV. A 1 µm pull-up on `upb` alone gave −3.4 mV at tt (−1.8 mV at ss_hot, −3.0 mV at ff_cold) but unbalanced the PFD by about 9 ps (`pulse_1ps_up_ps` 11.0 and `pulse_1ps_dn_ps` −8.0 at tt). Pull-ups of 1 µm on both gave −9.9 mV and of 0.5 µm on both −4.4 mV, but a 2.5 µm dummy gate that restored the load on `u2` brought the step back to −17.4 mV. The gain comes from the lighter `u2`, which lets `upb` fall about 25 ps before `up` rises, so that the switch into `vprop` closes before the dump switch opens. With 0.5 µm pull-ups the `pfd` testbench gave 161.7 ps of reset overlap at ss_hot, over the 150 ps limit, so the drivers were left at 3 µm. A fix must make the up switch close before its dump switch opens without slowing the reset.
+
+## ngspice stopped at the end of the `cp` run
+
+With the loaded pump running to 82 ns the transient always failed at its final time point ("timestep too small", time = tstop) and voided the run, and a stop at 81.9 ns failed in the same way. A stop at 60 or 62 ns ended cleanly, so the dn pulse was moved from 45 to 35 ns and the run stops at 62 ns.
