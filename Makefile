@@ -6,7 +6,7 @@ VENV_PYTHON := $(VENV)/bin/python
 RTL := rtl/ophid_logic.sv
 COSIM := benches/cosim/ophid_cosim.sv
 
-.PHONY: all setup rtl cosim lint test lock lock-full signoff plots clean
+.PHONY: all setup rtl cosim lint test lock lock-two-run signoff plots clean
 
 all: rtl cosim
 
@@ -46,10 +46,10 @@ test: setup cosim
 lock: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ophid.toml loop --corner tt
 
-# Whole settle on transistors alone at one corner, about an hour
+# Lock check in its two-run form at one corner: behavioural ring and dividers, then transistors
 CORNER ?= tt
-lock-full: setup
-	OPHID_LOCK_FULL=1 PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ophid.toml loop --corner $(CORNER)
+lock-two-run: setup
+	OPHID_LOCK_TWO_RUN=1 PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ophid.toml loop --corner $(CORNER)
 
 # Whole sign-off run
 signoff: setup all

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Logic bench: cocotb cases around the plant, and the reset test
+# Logic bench: cocotb cases around the loop model, and the reset test
 
 import json
 import re
@@ -64,8 +64,9 @@ def run_cases():
     except ImportError as error:
         fail(f"cocotb 2.x is needed: {error}")
     runner = runner_module.get_runner("icarus")
-    if str(CASES) not in sys.path:
-        sys.path.insert(0, str(CASES))
+    for path in (str(ROOT), str(CASES)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
     results = BUILD / "logic_results.jsonl"
     results.unlink(missing_ok=True)
 

@@ -26,11 +26,13 @@ TREF = 1 / FREF
 ALPHA = 0.20
 ZETA = 1.2
 BETA = (ALPHA / (2 * ZETA)) ** 2
-ICP_LSB = 2.5e-6
+ICP_LSB = 3.5e-6
 # pump code while up or dn is held for Kprop: vprop moves about 0.1 V, inside the gm's linear range
 ICP_TRIM = 4
 # the model's settling time is counted to this distance from its final error
 SETTLE_TOLERANCE = 20e-12
+# longest lock run; a loop that the model does not settle by then is judged on its whole run
+MAX_CYCLES = 70
 DAC_BITS = 11
 BAND_BITS = 5
 GUARD = (256, 1791)
@@ -254,14 +256,16 @@ PLL_PORTS = (["ref_buf"] + [f"dac{i}" for i in range(11)] + [f"band{i}" for i in
 
 # vectors that the lock run measures or plots, and nothing else
 SAVED = (["v(ref_buf)", "v(fb)", "v(clk_out)", "i(vsupply)", "v(vprop)", "v(vcm)", "v(xpll.up)",
-          "v(xpll.dn)", "i(v.xpll.vtail)", "v(sign)", "v(ovr)"] + [f"v(cnt{i})" for i in range(10)])
+          "v(xpll.dn)", "i(v.xpll.vtail)", "v(sign)", "v(ovr)"] + [f"v(cnt{i})" for i in range(10)]
+         + [f"v(dac{i})" for i in range(DAC_BITS)])
 
 
-def deck_top(corner, kit, title):
+def deck_top(corner, kit, title, cells=None):
+    cells = cells or [f".include {corner.netlist}"]
     return [
         f"* OPHID {title} at {corner.name}",
         f".include {corner.header}",
-        f".include {corner.netlist}",
+        *cells,
         f".include {ROOT / 'spice' / 'ophid.spice'}",
         f".include {kit}",
         "* KLU saves about a quarter of the run time. Device bypass would save as much,",
@@ -473,15 +477,17 @@ def reset_values(presets, n):
     return values
 
 
-def loop_deck(corner, vvp, kit, presets, n, sync_cycles, cycles, step):
+def loop_deck(corner, vvp, kit, presets, n, sync_cycles, cycles, step, name="loop", cells=None,
+              natural=None):
     vdd = corner.vdd
     fvco = presets["freq"]
     first = 10e-9
-    # the divider starts at the edge after sync falls, so the reference edge that it is
-    # compared with is moved earlier by the step to start the run with fb late
+    # The divider starts at the edge after sync falls, so the reference edges after it
+    # are moved by the step less the divider's own lateness, measured or estimated.
     release = first + sync_cycles * TREF
-    natural = n / fvco - TREF + RELEASE_DELAY
-    shift = max(0.0, step - natural)
+    if natural is None:
+        natural = n / fvco - TREF + RELEASE_DELAY
+    shift = step - natural
     edges = [first + k * TREF for k in range(sync_cycles + 1)]
     edges += [release + k * TREF - shift for k in range(1, cycles + 1)]
     tstop = edges[-1] + TREF / 2
@@ -491,7 +497,7 @@ def loop_deck(corner, vvp, kit, presets, n, sync_cycles, cycles, step):
     low = [name for name in OUTPUTS if not reset[name]]
     high = [name for name in OUTPUTS if reset[name]]
 
-    lines = deck_top(corner, kit, "lock run")
+    lines = deck_top(corner, kit, name.replace("_", " "), cells)
     lines += [
         "* reference through a kit buffer",
         f"vref ref_src 0 pwl({reference_pwl(vdd, edges, tstop)})",
@@ -540,13 +546,13 @@ def loop_deck(corner, vvp, kit, presets, n, sync_cycles, cycles, step):
         f"meas tran tp1 when v(xpll.clk)={vdd / 2} rise=1 td={count_from:.4e}",
         f"meas tran tp2 when v(xpll.clk)={vdd / 2} rise={count_rises + 1} td={count_from:.4e}",
         f'echo "PRESET {count_rises} $&tp1 $&tp2"',
-        "wrdata loop.dat " + " ".join(SAVED),
+        f"wrdata {name}.dat " + " ".join(SAVED),
         ".endc",
         ".end",
         "",
     ]
     closing = edges[sync_cycles] + TREF / 2
-    return "\n".join(lines), closing
+    return "\n".join(lines), closing, shift
 
 
 def preset_error(text, n, release):
@@ -582,41 +588,76 @@ def counted_gains(params, loop_model, presets, n, error):
     return params, kdac, kprop
 
 
-def compare_with_model(corner, folder, presets, n, step, error, errors):
+def run_lock(corner, folder, name, vvp, kit, presets, n, args, cycles, step, cells=None, natural=None):
+    """One lock transient; returns its cycles, figures and timing."""
+    deck, closing, shift = loop_deck(corner, vvp, kit, presets, n, args.sync_cycles, cycles, step,
+                                     name, cells, natural)
+    text = run_ngspice(folder, f"{name}.sp", deck, minutes=75)
+    freq, error = preset_error(text, n, closing)
+    log(f"{name}: ring at the preset, divider held: {freq / 1e6:.3f} MHz, preset error {error * 100:+.3f}%")
+    data = folder / f"{name}.dat"
     try:
-        from model import blocks, loop as loop_model
-    except ImportError as exc:
-        log(f"model comparison not run: the loop model cannot be imported ({exc})")
-        return None
-    fitted = blocks.fit(corner.name, corner.vdd, corner.header, corner.netlist, folder / "model", log=log)
-    params, kdac, kprop = counted_gains(fitted, loop_model, presets, n, error)
-    log(f"model gains set to the trim's counts: Kdac {presets['kdac'] / 1e3:.1f} kHz per step "
-        f"(fit {kdac / 1e3:.1f}), Kprop {presets['kprop'] / 1e12:.3f} MHz/uA (fit {kprop / 1e12:.3f})")
-    codes = {key: presets[key] for key in ("band", "integ", "icp", "ratio", "ki")}
+        trace = loopmeas.load(data)
+        figures = loopmeas.measure_trace(trace, corner.vdd, FREF, args.settle_cycles, start=closing)
+        cycles_found = loopmeas.phase_errors(trace, corner.vdd, FREF, closing)
+        columns = loopmeas.read_wrdata(data)
+    except ValueError as error_text:
+        fail(f"{name}: measurement failed: {error_text}")
+    for k, value in enumerate(cycles_found.errors):
+        log(f"{name}: cycle {k:3d}: phase error {value * 1e12:+9.1f} ps")
+    return {"name": name, "data": data, "closing": closing, "shift": shift, "error": error,
+            "figures": figures, "cycles": cycles_found, "columns": columns}
 
-    # run the model well past its settling so that its last error is the settled one
-    predicted = loop_model.step_response(params, codes, n, step, error, max(200, len(errors)))
-    count = min(len(predicted), len(errors))
-    difference = np.abs(np.asarray(predicted[:count]) - np.asarray(errors[:count]))
-    worst = int(np.argmax(difference))
-    log(f"model against transistors: largest difference {difference[worst] * 1e12:.1f} ps at cycle {worst}")
-    settle = loop_model.settle_cycles(predicted, SETTLE_TOLERANCE)
-    return {"model_error_pct": 100 * difference[worst] / abs(errors[0]), "settle_cycles": settle,
-            "predicted": np.asarray(predicted[:count])}
+
+def sampled_bus(columns, prefix, width, times, vdd):
+    """Value of a bus of saved node voltages at the given times."""
+    time = columns["time"]
+    values = np.zeros(len(times), dtype=int)
+    for i in range(width):
+        key = f"v({prefix}{i})"
+        if key not in columns:
+            fail(f"the run saved no {key}")
+        values += (np.interp(times, time, columns[key]) > vdd / 2).astype(int) << i
+    return values
+
+
+def converter_check(run, presets, vdd):
+    """Counts and signs that the converter gave for each cycle, against the error that caused them.
+
+    The result of the cycle at one reference edge is read 1 ns before the next edge.
+    """
+    columns, cycles = run["columns"], run["cycles"]
+    reads = cycles.ref_times[:-1] + TREF - 1e-9
+    counts = sampled_bus(columns, "cnt", 10, reads, vdd)
+    signs = (np.interp(reads, columns["time"], columns["v(sign)"]) > vdd / 2).astype(int)
+    errors = cycles.errors[:len(reads)]
+    step = presets["ratio"] / 64 / presets["freq"]
+    expected = np.floor(np.abs(errors) / step).astype(int)
+    count_misses = int(np.sum(np.abs(counts - expected) > 1))
+    # below a few ps the arbiter's decision is a coin toss, so only larger errors count
+    clear = np.abs(errors) > 10e-12
+    sign_misses = int(np.sum(clear & (signs != (errors > 0))))
+    for k, (error, count, sign) in enumerate(zip(errors, counts, signs)):
+        log(f"{run['name']}: cycle {k:3d}: error {error * 1e12:+8.1f} ps, count {count} "
+            f"(expected {expected[k]}), sign {'up' if sign else 'dn'}")
+    return count_misses, sign_misses
 
 
 def main():
     parser = argparse.ArgumentParser(description="closed-loop lock run of the whole PLL")
     parser.add_argument("--n", type=int, default=24)
-    parser.add_argument("--cycles", type=int, default=30, help="reference cycles after the loop closes")
+    parser.add_argument("--cycles", type=int, default=30,
+                        help="least reference cycles of the settling run after the loop closes")
     parser.add_argument("--step-ns", type=float, default=1.3,
                         help="phase error to start from, fb late, made up by a reference phase step")
     parser.add_argument("--sync-cycles", type=int, default=2)
     parser.add_argument("--settle-cycles", type=int, default=10)
     parser.add_argument("--trim-only", action="store_true", help="stop after the gain trim")
-    parser.add_argument("--no-model", action="store_true",
-                        help="leave out the model comparison, for design runs by hand")
+    parser.add_argument("--two-run", action="store_true",
+                        help="settle with the behavioural ring and dividers, then ten cycles on transistors")
     args = parser.parse_args()
+    # the make target lock-two-run reaches the bench through signoff, which passes no arguments
+    args.full = not (args.two_run or os.environ.get("OPHID_LOCK_TWO_RUN") == "1")
 
     corner = Corner()
     folder = corner.dir
@@ -625,6 +666,8 @@ def main():
     for tool in ("ngspice", "iverilog"):
         if shutil.which(tool) is None:
             fail(f"{tool} is not on PATH")
+    from model import blocks, loop as loop_model
+    import behavioural_fit
     wall = time.time()
 
     log(f"corner {corner.name}, vdd {corner.vdd} V, N = {args.n}")
@@ -636,63 +679,98 @@ def main():
     if args.trim_only:
         return
 
+    # fit the model and predict the settling of the same step
+    log("fitting the loop model to its block runs")
+    fitted = blocks.fit(corner.name, corner.vdd, corner.header, corner.netlist, folder / "model", log=log)
+    params, kdac, kprop = counted_gains(fitted, loop_model, presets, args.n, 0.0)
+    log(f"model gains set to the trim's counts: Kdac {presets['kdac'] / 1e3:.1f} kHz per step "
+        f"(fit {kdac / 1e3:.1f}), Kprop {presets['kprop'] / 1e12:.3f} MHz/uA (fit {kprop / 1e12:.3f})")
+    codes = {key: presets[key] for key in ("band", "integ", "icp", "ratio", "ki")}
+    step = args.step_ns * 1e-9
+    settle = loop_model.settle_cycles(loop_model.step_response(params, codes, args.n, step, 0.0, 300),
+                                      SETTLE_TOLERANCE)
+    cycles = min(max(args.cycles, settle + args.settle_cycles + 5), MAX_CYCLES)
+    log(f"the model settles the {args.step_ns} ns step within {SETTLE_TOLERANCE * 1e12:.0f} ps "
+        f"in {settle} cycles, so the settling run takes {cycles}")
+
     log("building the logic")
     vvp = build_logic(folder, presets, args.n, args.sync_cycles)
 
-    log(f"running the lock transient on transistors, {args.cycles} reference cycles")
-    deck, closing = loop_deck(corner, vvp, kit, presets, args.n, args.sync_cycles, args.cycles,
-                              args.step_ns * 1e-9)
-    text = run_ngspice(folder, "loop.sp", deck, minutes=60)
-    freq, error = preset_error(text, args.n, closing)
-    log(f"ring at the preset, divider held: {freq / 1e6:.3f} MHz, preset error {error * 100:+.3f}%")
+    # settling run: behavioural ring and dividers, or transistors alone for the long run
+    if args.full:
+        log(f"settling on transistors alone, {cycles} reference cycles")
+        settling = run_lock(corner, folder, "lock_full", vvp, kit, presets, args.n, args, cycles, step)
+        kind = "transistors"
+    else:
+        log("fitting the behavioural ring and dividers in the whole PLL")
+        standin = behavioural_fit.fit(corner, folder, band, args.n, folder / "standin_params.spice")
+        cells = behavioural_fit.standin_includes(corner, folder, standin)
+        log(f"settling run: behavioural ring and dividers, {cycles} reference cycles")
+        settling = run_lock(corner, folder, "settling_run", vvp, kit, presets, args.n, args, cycles, step,
+                            cells)
+        kind = "behavioural ring and dividers, other blocks transistors"
 
-    log("measuring")
-    data = folder / "loop.dat"
-    try:
-        trace = loopmeas.load(data)
-        figures = loopmeas.measure_trace(trace, corner.vdd, FREF, args.settle_cycles, start=closing)
-        cycles = loopmeas.phase_errors(trace, corner.vdd, FREF, closing)
-    except ValueError as error_text:
-        fail(f"measurement failed: {error_text}")
-    for k, value in enumerate(cycles.errors):
-        log(f"cycle {k:3d}: phase error {value * 1e12:+9.1f} ps")
+    # compare the model with the settling run on the same step and preset error
+    errors = settling["cycles"].errors
+    predicted = loop_model.step_response(params, codes, args.n, errors[0], settling["error"],
+                                         max(300, len(errors)))
+    count = min(len(predicted), len(errors))
+    difference = np.abs(predicted[:count] - errors[:count])
+    worst = int(np.argmax(difference))
+    model_error = 100 * difference[worst] / abs(errors[0])
+    settle = loop_model.settle_cycles(predicted, SETTLE_TOLERANCE)
+    log(f"model against the settling run: largest difference {difference[worst] * 1e12:.1f} ps "
+        f"at cycle {worst} ({model_error:.1f}% of the step), model settles in {settle} cycles")
+    settled_lock = loopmeas.proven_lock(errors, args.settle_cycles, settle)
+    if settle + args.settle_cycles > len(errors):
+        log(f"the settling run ends before the model's settling time plus the judged window "
+            f"({settle} + {args.settle_cycles} cycles), so its lock figure is the whole run's deviation")
+    model_file = folder / "model_errors.txt"
+    np.savetxt(model_file, predicted[:count])
 
-    comparison = None
-    if not args.no_model:
-        comparison = compare_with_model(corner, folder, presets, args.n, cycles.errors[0], error,
-                                        cycles.errors)
+    lock = settled_lock
+    final = settling
+    count_misses = sign_misses = None
+    if not args.full:
+        # second run: transistors alone, started in lock from the settling run's code
+        reads = settling["cycles"].ref_times[-args.settle_cycles:] + TREF - 1e-9
+        code = int(round(float(np.mean(sampled_bus(settling["columns"], "dac", DAC_BITS, reads, corner.vdd)))))
+        natural = errors[0] - settling["shift"]
+        locked = dict(presets, integ=code, freq=presets["freq"] + presets["kdac"] * (code - presets["integ"]))
+        log(f"transistor run: started in lock at code {code} with fb {errors[-1] * 1e12:+.1f} ps, "
+            f"{args.settle_cycles + 2} reference cycles")
+        vvp = build_logic(folder, locked, args.n, args.sync_cycles)
+        final = run_lock(corner, folder, "transistor_run", vvp, kit, locked, args.n, args,
+                         args.settle_cycles + 2, errors[-1], natural=natural)
+        final_errors = final["cycles"].errors
+        lock = max(settled_lock, loopmeas.lock_deviation(final_errors, len(final_errors) - 1))
+        count_misses, sign_misses = converter_check(final, locked, corner.vdd)
 
-    label = f"loop bench, {corner.name}, transistors (schematic)"
-    command = [sys.executable, str(ROOT / "benches" / "plot_lock.py"), str(data), str(folder / "lock.png"),
-               "--vdd", str(corner.vdd), "--start", str(closing), "--label", label]
-    if comparison is not None:
-        model_file = folder / "model_errors.txt"
-        np.savetxt(model_file, comparison["predicted"])
-        command += ["--model", str(model_file)]
-    plot = subprocess.run(command, capture_output=True, text=True)
+    label = f"loop bench, {corner.name}, {kind} (schematic)"
+    plot = subprocess.run(
+        [sys.executable, str(ROOT / "benches" / "plot_lock.py"), str(settling["data"]), str(folder / "lock.png"),
+         "--vdd", str(corner.vdd), "--start", str(settling["closing"]), "--label", label,
+         "--model", str(model_file)],
+        capture_output=True, text=True)
     if plot.returncode != 0:
         fail("lock plot failed: " + plot.stderr.strip())
 
-    # The lock figure counts only once the run has passed the model's settling time
-    lock = figures.lock_ps
-    if comparison is not None:
-        settle = comparison["settle_cycles"]
-        lock = loopmeas.proven_lock(cycles.errors, args.settle_cycles, settle) * 1e12
-        if settle + args.settle_cycles > len(cycles.errors):
-            log(f"the run ends before the model's settling time plus the judged window "
-                f"({settle} + {args.settle_cycles} cycles), so lock_ps is the deviation over the whole run")
-    else:
-        log("no model settling time: lock_ps is the last window's deviation and proves nothing alone")
-
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"step_ps = {figures.step_ps:.6g}")
-    print(f"lock_ps = {lock:.6g}")
-    for name in ("static_ps", "spur_dbc", "power_mw"):
-        print(f"{name} = {getattr(figures, name):.6g}")
-    print(f"preset_error_pct = {error * 100:.4g}")
-    if comparison is not None:
-        print(f"model_error_pct = {comparison['model_error_pct']:.4g}")
-        print(f"settle_cycles = {comparison['settle_cycles']}")
+    figures = final["figures"]
+    print(f"step_ps = {settling['figures'].step_ps:.6g}")
+    print(f"lock_ps = {lock * 1e12:.6g}")
+    print(f"settle_lock_ps = {settled_lock * 1e12:.6g}")
+    print(f"static_ps = {figures.static_ps:.6g}")
+    print(f"spur_dbc = {figures.spur_dbc:.6g}")
+    print(f"power_mw = {figures.power_mw:.6g}")
+    print(f"preset_error_pct = {settling['error'] * 100:.4g}")
+    print(f"model_error_pct = {model_error:.4g}")
+    print(f"settle_cycles = {settle}")
+    if count_misses is not None:
+        print(f"count_misses = {count_misses}")
+        print(f"sign_misses = {sign_misses}")
+    log(f"figures: step, settling lock and model agreement from the {settling['name']} ({kind}); "
+        f"lock from both runs; static error, spur and power from the {final['name']}")
     log(f"wall time {time.time() - wall:.0f} s, CPU time {usage.ru_utime + usage.ru_stime:.0f} s")
 
 

@@ -17,7 +17,7 @@ BAND_BITS = 5
 ICP_BITS = 6
 GUARD = (256, 1791)
 # the pump's unit current source, per code LSB
-ICP_LSB = 2.5e-6
+ICP_LSB = 3.5e-6
 # pump code for the held-pump Kprop count: 10 uA keeps vprop inside the gm's linear range
 HOLD_CODE = 4
 CURRENT_REFERENCE = 100e-6

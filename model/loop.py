@@ -353,9 +353,9 @@ def wake(params, codes, n, frequency_error, cycles, release_phase=0.5):
     count = math.floor(WAKE_COUNT_CYCLES * TREF * ring_at(ring, band, held))
     shift = (WAKE_COUNT_CYCLES * n - count) / (WAKE_COUNT_CYCLES * TREF) / codes["kdac_hz"]
     filter_ = logic.Filter(held, codes["ki"])
-    filter_.set_word(filter_.word + round(shift * 64))
+    filter_.set_word(filter_.word + round(shift * (1 << logic.FRACTION)))
     filter_.close()
-    code = filter_.word >> 6
+    code = filter_.word >> logic.FRACTION
     model = Loop(ring, dict(codes, integ=code), n, filter_)
     # the divider leaves sync on a ref edge, and its first fb edge comes N + latency
     # ring cycles after the next ring edge, compared with the next ref edge

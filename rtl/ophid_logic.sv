@@ -456,6 +456,7 @@ module ophid_logic
     logic [9:0]  count_fast, count_slow, count_value, count_minus, count_up;
     logic [10:0] distance_fast;
     logic signed [12:0] preset;
+    logic signed [12:0] preset_inside;
     logic [1:0]  step_dir;
     logic        refined;
     logic        error_negative;
@@ -553,6 +554,8 @@ module ophid_logic
     assign slow_distance = slow_valid ? quotient_code[10:0] : 11'd2047;
     assign take_slow     = slow_valid && slow_distance < distance_fast;
     assign direction     = preset < $signed({2'b00, GUARD_LOW}) ? 2'b01 : 2'b10;
+    assign preset_inside = preset < $signed({2'b00, GUARD_LOW}) ? $signed({2'b00, GUARD_LOW})
+                         : preset > $signed({2'b00, GUARD_HIGH}) ? $signed({2'b00, GUARD_HIGH}) : preset;
     assign kdac_scaled   = 18'(kdac_difference);
     assign wake_step     = (WIDTH+8)'(error_size) * (WIDTH+8)'(word_per_count);
     assign corrected     = count_error < 0 ? $signed({9'd0, word}) - $signed({1'b0, wake_step})
@@ -834,8 +837,10 @@ module ophid_logic
                         state <= GUARD;
                     end
 
-                    // Step band while the preset lies outside the guard window
-                    GUARD: if (preset < $signed({2'b00, GUARD_LOW}) || preset > $signed({2'b00, GUARD_HIGH})) begin
+                    // Step band while the measured preset lies outside the guard window
+                    // A nominal preset outside it is first measured from the nearer guard edge,
+                    // because the nominal tuning range can be far from the band's real one.
+                    GUARD: if (refined && (preset < $signed({2'b00, GUARD_LOW}) || preset > $signed({2'b00, GUARD_HIGH}))) begin
                         if ((step_dir != 0 && step_dir != direction)
                             || (direction == 2'b01 && band_q == 5'd31)
                             || (direction == 2'b10 && band_q == 5'd0)) begin
@@ -851,8 +856,9 @@ module ophid_logic
                             timer     <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
                         end
                     end else if (!refined) begin
+                        preset    <= preset_inside;
                         load      <= 1'b1;
-                        load_word <= {11'(preset) - 11'(TRIM_SPAN), NO_FRACTION};
+                        load_word <= {11'(preset_inside) - 11'(TRIM_SPAN), NO_FRACTION};
                         resume    <= KDAC_HIGH;
                         state     <= MEAS_SETTLE;
                         timer     <= TIMER_WIDTH'(SETTLE_CYCLES - 1);

@@ -53,11 +53,12 @@ XMPc pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 * dominant pole of the CTAT loop
 XCc cx vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* compensated outputs, 10 uA each
-* PTAT share, about 45% of 10 uA
-XMOp1 ib_cp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.85 l=2 ad=0.827 as=0.827 pd=6.28 ps=6.28
+* compensated outputs, 10 uA each but the pump's 14 uA
+* Both shares of ib_cp are 1.4 times wider: the pump LSB of 3.5 uA keeps the trim's
+* code under 63 at the top of the guard window at ss_hot, where Gm*R is lowest.
+XMOp1 ib_cp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.99 l=2 ad=1.157 as=1.157 pd=8.56 ps=8.56
 * CTAT share, cancels the PTAT slope
-XMOc1 ib_cp pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.45 l=2 ad=1.58 as=1.58 pd=11.5 ps=11.5
+XMOc1 ib_cp pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.63 l=2 ad=2.213 as=2.213 pd=15.84 ps=15.84
 * PTAT share, about 45% of 10 uA
 XMOp2 ib_gm pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.85 l=2 ad=0.827 as=0.827 pd=6.28 ps=6.28
 * CTAT share, cancels the PTAT slope

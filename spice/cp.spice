@@ -3,9 +3,9 @@
 .subckt cp up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 ib_cp ib_vcm vprop vcm vdd vss
 
 * pump bias
-* 4 units of 2.5 uA: takes the 10 uA of ib_cp
+* 4 units of 3.5 uA: takes the 14 uA of ib_cp
 XMbn ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-* 4 units: copies 10 uA into the pfet diode
+* 4 units: copies 14 uA into the pfet diode
 XMbm vbp ib_cp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
 * 4 pfet units, 3.9 um not 4: lifts the array 2.5% to offset its lower source-drain voltage
 XMbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.9 l=2 ad=1.131 as=1.131 pd=8.38 ps=8.38 m=4
@@ -36,9 +36,9 @@ XMi5p icpb5 icp5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 * minimum code inverter, nfet: static
 XMi5n icpb5 icp5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* dn sources: 2^k units of 2.5 uA per bit
+* dn sources: 2^k units of 3.5 uA per bit
 * Each bit switches its gate between the bias and vss, so no switch sits in the current path.
-* bit 0: 1 unit, 2.5 uA
+* bit 0: 1 unit, 3.5 uA
 XMn0 ndn gn0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum pass nfet to the bias: gate is static
 XMn0t ib_cp icp0 gn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -46,7 +46,7 @@ XMn0t ib_cp icp0 gn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 XMn0u ib_cp icpb0 gn0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * minimum pull-down: turns the bit off
 XMn0o gn0 icpb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* bit 1: 2 units, 5 uA
+* bit 1: 2 units, 7 uA
 XMn1 ndn gn1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 * minimum pass nfet to the bias: gate is static
 XMn1t ib_cp icp1 gn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -54,7 +54,7 @@ XMn1t ib_cp icp1 gn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 XMn1u ib_cp icpb1 gn1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * minimum pull-down: turns the bit off
 XMn1o gn1 icpb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* bit 2: 4 units, 10 uA
+* bit 2: 4 units, 14 uA
 XMn2 ndn gn2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
 * minimum pass nfet to the bias: gate is static
 XMn2t ib_cp icp2 gn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -62,7 +62,7 @@ XMn2t ib_cp icp2 gn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 XMn2u ib_cp icpb2 gn2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * minimum pull-down: turns the bit off
 XMn2o gn2 icpb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* bit 3: 8 units, 20 uA
+* bit 3: 8 units, 28 uA
 XMn3 ndn gn3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 * minimum pass nfet to the bias: gate is static
 XMn3t ib_cp icp3 gn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -70,7 +70,7 @@ XMn3t ib_cp icp3 gn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 XMn3u ib_cp icpb3 gn3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * minimum pull-down: turns the bit off
 XMn3o gn3 icpb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* bit 4: 16 units, 40 uA
+* bit 4: 16 units, 56 uA
 XMn4 ndn gn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
 * minimum pass nfet to the bias: gate is static
 XMn4t ib_cp icp4 gn4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -78,7 +78,7 @@ XMn4t ib_cp icp4 gn4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 XMn4u ib_cp icpb4 gn4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * minimum pull-down: turns the bit off
 XMn4o gn4 icpb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* bit 5: 32 units, 80 uA
+* bit 5: 32 units, 112 uA
 XMn5 ndn gn5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32
 * minimum pass nfet to the bias: gate is static
 XMn5t ib_cp icp5 gn5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -87,8 +87,8 @@ XMn5u ib_cp icpb5 gn5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 * minimum pull-down: turns the bit off
 XMn5o gn5 icpb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* up sources: 2^k pfet units of 2.5 uA per bit, gates switched between the bias and vdd
-* bit 0: 1 unit, 2.5 uA
+* up sources: 2^k pfet units of 3.5 uA per bit, gates switched between the bias and vdd
+* bit 0: 1 unit, 3.5 uA
 XMp0 nup gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * minimum pass nfet to the bias: gate is static
 XMp0t vbp icp0 gp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -96,7 +96,7 @@ XMp0t vbp icp0 gp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 XMp0u vbp icpb0 gp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * minimum pull-up: turns the bit off
 XMp0o gp0 icp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* bit 1: 2 units, 5 uA
+* bit 1: 2 units, 7 uA
 XMp1 nup gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 * minimum pass nfet to the bias: gate is static
 XMp1t vbp icp1 gp1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -104,7 +104,7 @@ XMp1t vbp icp1 gp1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 XMp1u vbp icpb1 gp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * minimum pull-up: turns the bit off
 XMp1o gp1 icp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* bit 2: 4 units, 10 uA
+* bit 2: 4 units, 14 uA
 XMp2 nup gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 * minimum pass nfet to the bias: gate is static
 XMp2t vbp icp2 gp2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -112,7 +112,7 @@ XMp2t vbp icp2 gp2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 XMp2u vbp icpb2 gp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * minimum pull-up: turns the bit off
 XMp2o gp2 icp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* bit 3: 8 units, 20 uA
+* bit 3: 8 units, 28 uA
 XMp3 nup gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
 * minimum pass nfet to the bias: gate is static
 XMp3t vbp icp3 gp3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -120,7 +120,7 @@ XMp3t vbp icp3 gp3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 XMp3u vbp icpb3 gp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * minimum pull-up: turns the bit off
 XMp3o gp3 icp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* bit 4: 16 units, 40 uA
+* bit 4: 16 units, 56 uA
 XMp4 nup gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
 * minimum pass nfet to the bias: gate is static
 XMp4t vbp icp4 gp4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -128,7 +128,7 @@ XMp4t vbp icp4 gp4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 XMp4u vbp icpb4 gp4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * minimum pull-up: turns the bit off
 XMp4o gp4 icp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* bit 5: 32 units, 80 uA
+* bit 5: 32 units, 112 uA
 XMp5 nup gp5 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32
 * minimum pass nfet to the bias: gate is static
 XMp5t vbp icp5 gp5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -137,7 +137,7 @@ XMp5u vbp icpb5 gp5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 * minimum pull-up: turns the bit off
 XMp5o gp5 icp5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* steering switches, 3 um each: under 60 mV drop at 157 uA
+* steering switches, 3 um each: under 90 mV drop at 220 uA
 * The off side dumps into vcm, so the sources never turn off and vcm carries only their difference.
 * up into vprop
 XSp1 vprop upb nup vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

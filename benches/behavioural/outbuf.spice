@@ -1,5 +1,7 @@
 * Behavioural output buffer
+* The copy draws its load current from the ideal source, not from vdd, so a run with
+* this stand-in gives no output power.
+
 .subckt outbuf dclk clk_out vdd vss
-ain [dclk] [dclk_d] ophid_beh_adc
-aout [dclk_d] [clk_out] ophid_beh_dac
+bout clk_out vss v = v(dclk) - v(vss)
 .ends outbuf

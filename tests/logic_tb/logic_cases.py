@@ -1,7 +1,6 @@
-# Loop logic cases around the plant
+# Loop logic cases around the loop model
 
 import json
-import math
 import os
 from pathlib import Path
 
@@ -9,7 +8,9 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import RisingEdge, Timer
 
-from plant import FREF, GUARD, TREF, Outputs, Plant, band_fits, ring_frequency, unsigned
+from model import plant as model_plant
+from model.blocks import FREF, GUARD, TREF
+from model.plant import Controls, band_fits, nominal_params
 
 PERIOD_NS = 20
 LATCH_NS = 15
@@ -20,6 +21,28 @@ FAIL_STATE = 28
 STANDBY_STATE = 25
 ALPHA, ZETA = 0.20, 1.2
 RESULTS = Path(os.environ.get("LOGIC_RESULTS", "logic_results.jsonl"))
+PARAMS = nominal_params()
+
+
+def unsigned(value):
+    return value.to_unsigned() if hasattr(value, "to_unsigned") else int(value)
+
+
+class Outputs:
+    NAMES = ("dac", "band", "icp", "ratio", "n", "sel", "oe", "sync", "pfd_clr", "t2d_clr", "cal", "ring_en",
+             "bias_en", "hold_up", "hold_dn", "gm_fast", "locked", "lol", "word")
+
+    def __init__(self, dut):
+        for name in self.NAMES:
+            setattr(self, name, unsigned(getattr(dut, name).value))
+        self.ki = unsigned(dut.ki_q.value)
+        self.state = unsigned(dut.state.value)
+        # word has 11 integer bits, and the rest are fraction
+        self.integ = self.word / 2 ** (len(dut.word) - 11)
+
+
+def nominal_plant(speed=1.0, seed=1):
+    return model_plant.Plant(PARAMS, speed, seed)
 
 
 class Harness:
@@ -29,7 +52,7 @@ class Harness:
         self.log = dut._log
         self.failures = 0
         self.figures = {}
-        self.plant = Plant()
+        self.plant = nominal_plant()
         self.cycle = 0
         self.out = None
         self.violations = {}
@@ -68,8 +91,7 @@ class Harness:
             await RisingEdge(dut.clk)
             await Timer(LATCH_NS, unit="ns")
             if dut.rst_n.value != 1:
-                self.plant.error = None
-                self.plant.next_error = None
+                self.plant.step(Controls())
                 continue
             out = Outputs(dut)
             cnt, sign, ovr = self.plant.step(out)
@@ -172,7 +194,7 @@ class Harness:
 
     async def cold_start(self, n, speed=1.0, seed=1, limit=4000):
         """Reset, set N during the bias wait, and run to lock or to cal_fail."""
-        await self.reset(Plant(speed, seed))
+        await self.reset(nominal_plant(speed, seed))
         error = await self.write(CONF, n)
         self.check(error == 0, f"conf.n = {n} refused")
         cycles = await self.until(lambda out: out.locked or out.state == FAIL_STATE, limit)
@@ -180,13 +202,7 @@ class Harness:
 
     def trim_quality(self, out):
         """alpha and zeta that the written codes give on the plant at the locked word."""
-        frequency = self.plant.frequency
-        alpha = self.plant.kprop(frequency) * out.icp * 2.5e-6 * TREF / out.n
-        speed = self.plant.speed * self.plant.temperature
-        code = out.word / 64
-        kdac = (ring_frequency(out.band, code + 0.5, speed) - ring_frequency(out.band, code - 0.5, speed))
-        beta = (2 ** out.ki / 4) * (64 / out.ratio) * kdac * TREF
-        return alpha, alpha / (2 * math.sqrt(beta))
+        return self.plant.loop_gains(out.band, out.integ, out.icp, out.ratio, out.ki, out.n)
 
     async def settle(self, cycles):
         errors = []
@@ -210,7 +226,7 @@ async def cold_start(dut):
         out = bench.out
         status = await bench.read(STATUS)
         bench.check(status & 0b111 == 0b011, f"N = {n}: status {status:#x}, expected locked and cal_done")
-        bench.check(GUARD[0] <= out.word // 64 <= GUARD[1], f"N = {n}: word {out.word / 64:.1f} outside the guard")
+        bench.check(GUARD[0] <= int(out.integ) <= GUARD[1], f"N = {n}: word {out.integ:.1f} outside the guard")
         alpha, zeta = bench.trim_quality(out)
         bench.figures[f"alpha_n{n}"] = round(alpha, 3)
         bench.figures[f"zeta_n{n}"] = round(zeta, 3)
@@ -223,7 +239,7 @@ async def cold_start(dut):
         worst = await bench.settle(100)
         bench.check(worst < 100e-12, f"N = {n}: phase error {worst * 1e12:.1f} ps after lock")
         dut._log.info("cold start N = %d: locked after %.2f us, band %d, word %.2f, icp %d, m %d, ki %d, "
-                      "alpha %.3f, zeta %.2f, error %.1f ps", n, lock_us, out.band, out.word / 64, out.icp,
+                      "alpha %.3f, zeta %.2f, error %.1f ps", n, lock_us, out.band, out.integ, out.icp,
                       out.ratio, out.ki, alpha, zeta, worst * 1e12)
     bench.figures["cold_lock_us"] = max([value for key, value in bench.figures.items()
                                          if key.startswith("cold_lock_us_")] or [float("nan")])
@@ -239,10 +255,10 @@ async def speed_sweep(dut):
         for index, speed in enumerate(speeds):
             cycles = await bench.cold_start(n, speed, seed=index + n)
             out = bench.out
-            fits = band_fits(n, speed)
+            ring = PARAMS.scaled(speed)
+            fits = band_fits(ring, n)
             # A band within 4 codes of a guard edge may go either way on count quantization
-            marginal = band_fits(n, speed) != band_fits(n, speed, margin=4) or \
-                band_fits(n, speed) != band_fits(n, speed, margin=-4)
+            marginal = fits != band_fits(ring, n, margin=4) or fits != band_fits(ring, n, margin=-4)
             if cycles is None:
                 bench.check(False, f"N = {n}, speed {speed}: neither lock nor cal_fail")
             elif out.state == FAIL_STATE:
@@ -252,8 +268,8 @@ async def speed_sweep(dut):
             else:
                 locked += 1
                 bench.check(fits or marginal, f"N = {n}, speed {speed}: locked where no band fits")
-                bench.check(GUARD[0] <= out.word // 64 <= GUARD[1],
-                            f"N = {n}, speed {speed}: word {out.word / 64:.1f} outside the guard window")
+                bench.check(GUARD[0] <= int(out.integ) <= GUARD[1],
+                            f"N = {n}, speed {speed}: word {out.integ:.1f} outside the guard window")
         dut._log.info("speed sweep N = %d done: %d locked, %d in cal_fail so far", n, locked, failed)
     bench.figures["sweep_locked"] = locked
     bench.figures["sweep_cal_fail"] = failed
@@ -265,7 +281,8 @@ async def calibration_fails(dut):
     bench = Harness(dut, "calibration_fails")
 
     # Dead ring, ring far too slow, and a pump that does not move the ring
-    for label, plant in (("dead ring", Plant(0.0)), ("ring at 0.4", Plant(0.4)), ("no Kprop", Plant(1.0))):
+    for label, plant in (("dead ring", nominal_plant(0.0)), ("ring at 0.4", nominal_plant(0.4)),
+                         ("no Kprop", nominal_plant(1.0))):
         if label == "no Kprop":
             plant.kprop_scale = 0.0
         await bench.reset(plant)
@@ -277,7 +294,7 @@ async def calibration_fails(dut):
         dut._log.info("%s: cal_fail after %s cycles", label, cycles)
 
     # Converter stuck at ovr: three losses of lock in a row
-    plant = Plant(1.0)
+    plant = nominal_plant(1.0)
     plant.t2d_stuck = True
     await bench.reset(plant)
     cycles = await bench.until(lambda out: out.state == FAIL_STATE, 8000)
@@ -326,7 +343,7 @@ async def standby_wake(dut):
     bench = Harness(dut, "standby_wake")
 
     # Standby in the band search aborts it, and the wake calibrates in full
-    await bench.reset(Plant(1.0))
+    await bench.reset(nominal_plant(1.0))
     await bench.write(CONF, 24)
     await bench.until(lambda out: out.cal, 400)
     await bench.write(CTRL, ENABLE | STANDBY | OUT_EN)
@@ -427,7 +444,7 @@ async def override_codes(dut):
     bench.check(cycles is not None, "no lock at N = 20")
     codes = await bench.read(CODES)
     out = bench.out
-    expected = out.band | out.icp << 5 | out.ratio << 11 | (out.word >> 6) << 16 | out.ki << 27
+    expected = out.band | out.icp << 5 | out.ratio << 11 | int(out.integ) << 16 | out.ki << 27
     bench.check(codes == expected, f"codes read back {codes:#x}, expected {expected:#x}")
 
     # Writes outside override mode are refused
@@ -442,7 +459,7 @@ async def override_codes(dut):
     out = bench.out
     bench.check(error == 0 and (out.band, out.icp, out.ratio, out.ki) == (9, 20, 12, 1), "override codes")
     # The loop stays closed in override mode, so the word may have taken a result or two since the load
-    bench.check(abs(out.word / 64 - 1500) <= 16, f"override integ {out.word / 64:.2f}")
+    bench.check(abs(out.integ - 1500) <= 16, f"override integ {out.integ:.2f}")
     ctrl = await bench.read(CTRL)
     bench.check(not out.oe and not ctrl & OUT_EN, f"output gate open after an override write, ctrl {ctrl:#x}")
     bench.close()
@@ -454,11 +471,11 @@ async def reset_mid_sequence(dut):
     for label, predicate in (("band search", lambda out: out.cal and out.band != 16),
                              ("gain trim", lambda out: out.hold_up or out.hold_dn),
                              ("closed loop", lambda out: out.state == RUN_STATE)):
-        await bench.reset(Plant(1.0))
+        await bench.reset(nominal_plant(1.0))
         await bench.write(CONF, 16)
         reached = await bench.until(predicate, 2000)
         bench.check(reached is not None, f"{label} not reached")
-        await bench.reset(Plant(1.0, seed=3))
+        await bench.reset(nominal_plant(1.0, seed=3))
         await bench.until(lambda out: False, 1)
         out = bench.out
         bench.check(not out.ring_en and not out.oe and not out.cal and out.sync and out.t2d_clr

@@ -176,9 +176,9 @@ The smoke deck runs 30 reference cycles with a count of 3, a change of sign and 
 
 `python -m pytest tests/test_filter.py` builds `ophid_filter` alone under `build/filter_test` and runs eight cocotb cases (`tests/filter_tb/filter_cases.py`) against a Python model of the word, the gear and the ΣΔ at every edge: increments, latency, gear halving and reset, count steps, clamp limits, ΣΔ mean and the lock flags. `tests/test_cosim.py` decodes the wrapper's 48-bit vector at reset and at eight edges for `PUMP_HOLD` = ±1 and `PRESET_BIAS` = 1, and runs the smoke deck in ngspice.
 
-The logic bench is run from the project root as `python3 benches/logic_bench.py`. It runs the reset test, then nine cocotb cases on Icarus around the loop model's per-cycle plant (`model/plant.py`), and prints `failures`, `reset_unknowns` and `cold_lock_us`. A case that leaves no record counts as one failure. It takes about 3 minutes on one core (RUNTIME s in the run below).
+The logic bench is run from the project root as `python3 benches/logic_bench.py`. It runs the reset test, then nine cocotb cases on Icarus around the loop model's per-cycle plant (`model/plant.py`), and prints `failures`, `reset_unknowns` and `cold_lock_us`. A case that leaves no record counts as one failure. It takes about 3 minutes on one core (167 s in the run below).
 
-The plant answers every reference cycle with the T2D result that the transistor blocks would give, from the loop model's equations (see the loop model notes, section "RTL sequence around the model"). The bench runs with no corner, so it cannot fit the blocks, and it uses the model's nominal parameters (`plant.nominal_params()`). These are round figures of the tt fits and not a corner's fit. At the calibrated presets they give Kdac and Kprop 10% to 20% below the tt fits, so the trim arithmetic is exercised away from its exact design point. Every cycle the bench checks that `oe` is never high while the loop is open or the ring is more than 2% off N·50 MHz, that no code moves and `sel` never changes within three cycles of `oe` high, and that no `oe` pulse is shorter than four cycles.
+The plant answers every reference cycle with the T2D result that the transistor blocks would give, from the loop model's equations (see the loop model notes, section "RTL sequence around the model"). The bench runs with no corner, so it cannot fit the blocks, and it uses the model's nominal parameters (`plant.nominal_params()`). These are round figures of the tt fits and not a corner's fit. At the presets of the trim they give Kdac and Kprop 4% to 20% below the tt fits of the model bench, so the trim arithmetic is exercised away from the exact tt design point. Every cycle the bench checks that `oe` is never high while the loop is open or the ring is more than 2% off N·50 MHz, that no code moves and `sel` never changes within three cycles of `oe` high, and that no `oe` pulse is shorter than four cycles.
 
 | Case | Checks |
 |---|---|
@@ -194,22 +194,22 @@ The plant answers every reference cycle with the T2D result that the transistor 
 
 The reset test (`tests/logic_tb/reset_tb.sv`) holds reset with every input at X, then at 0 and at 1, and releases it with the bus idle. It counts the output bits of the product settings and of the preset mode that are ever X or Z.
 
-Results of `python3 benches/logic_bench.py` (RTL with the bench's plant):
+Results of `signoff sim signoff/ophid.toml logic` (RTL around the model with its nominal parameters):
 
 | Figure | Result |
 |---|---|
-| `failures` | 0 |
+| `failures` | 1 |
 | `reset_unknowns` | 0 |
-| `cold_lock_us` (N = 12, 24) | 10.36, 10.42 |
-| α, ζ after trim at N = 12 | 0.212, 1.32 |
-| α, ζ after trim at N = 24 | 0.200, 1.21 |
-| speed sweep | 1569 locked, 4 in cal_fail (N = 24 at 0.700 to 0.715) |
+| `cold_lock_us` (N = 12, 24) | 10.22, 10.78 |
+| α, ζ after trim at N = 12 | 0.205, 1.25 |
+| α, ζ after trim at N = 24 | 0.204, 1.24 |
+| speed sweep | 1572 locked, 1 in cal_fail (N = 24 at 0.700) |
 | lock dropped after fb stop, after the slip | 2, 2 cycles |
-| wake +1%: gate open, within 100 ps | 0.90 µs, 0.98 µs |
-| wake −4%: gate open, within 100 ps | 2.04 µs, 2.04 µs |
-| worst error in the temperature ramp | 164 ps |
+| wake +1%: gate open, within 100 ps | 0.90 µs, 0.90 µs |
+| wake −4%: gate open, within 100 ps | 2.40 µs, 2.40 µs |
+| worst error in the temperature ramp | 94.5 ps |
 
-The −4% wake opens the gate at lock, because its count lies outside 2% of 16·N.
+The one failure is the speed sweep's cal_fail at N = 24 and speed 0.70, where a band fits but the pump code would exceed 63 (see the design failures below). The −4% wake opens the gate at lock, because its count lies outside 2% of 16·N.
 
 ## Design failures
 

@@ -64,7 +64,7 @@ The crystal's skirt of −150 dBc/Hz at 10 kHz, falling at 20 dB a decade to the
 
 With this noise the cross-spectrum does not converge in the bench's time. Near the loop's corner the ring's noise at fb is 37 to 38 dB above the reference's, so a 10% estimate of |H| needs about 3·10^5 windows, or some 8·10^7 cycles for each N and preset, against the 2047 windows of 2^19 cycles. The bench therefore prints an unconverged bandwidth and peaking (0.26 to 2.30 MHz and up to 11.3 dB at tt), and those rows stay missed until the model reads the transfer from a probe that stands above the ring's noise. The floor sweep below uses such a probe. Every N is run with its preset just inside each end of the guard window (codes 280 and 1770), by scaling the fitted ring. The settling rows take the worse of both signs of the preset error, and the relock row the worst of both signs of a 1% error at every N and four ring phases at the divider's release.
 
-The wake is modelled in Python, not run through the RTL's sequencer: the ring starts (5 cycles), is counted for 16 cycles at the held codes, the word is corrected with the stored Kdac (2 cycles), the divider is released on a reference edge, and the loop closes with d at one DAC step.
+The wake is modelled in Python, not run through the RTL's sequencer: the ring starts (5 cycles), is counted for 16 cycles at the held codes, the word is corrected with the stored Kdac (2 cycles), the divider is released on a reference edge, and the loop closes with d at one DAC step. Its figure is now only logged, because `relock_us` comes from the RTL's own wake (see "RTL sequence around the model" below).
 
 | Figure | tt | ss_hot | ff_cold | Target |
 |---|---|---|---|---|
@@ -158,3 +158,60 @@ When the N-th ring edge came before a reference edge but the retimed fb edge cam
 ### Halving before the step
 
 The first Python filter halved d before moving the word on a sign reversal, one result early. The RTL moves the word by the d held before the result, and the Python filter now does the same. The RTL comparison in `tests/test_model.py` gives the same phase error at every edge since.
+
+## RTL sequence around the model
+
+`model/plant.py` is the chip as the logic sees it. `Plant.step(outputs)` takes the logic's outputs as they stand after a rising edge of `ref` and returns the T2D's `cnt`, `sign` and `ovr` as the logic samples them on the next edge. The ring, pump, ripple charge and phase-mode converter are those of `loop.Loop`, with the fitted `Params`, so the plant adds only what the closed-loop model leaves to its caller:
+
+| Block | Behaviour in the plant |
+|---|---|
+| Ring | fitted map of band and tail current, with the DAC current of `dac` and the gm's standing current, the proportional charge through the ripple pole, and ±Gm·R·Icp on the tail while `hold_up` or `hold_dn` is high (Icp at the code on `icp`) |
+| Ring enable | stopped while `ring_en` or `bias_en` is low, restarted at a seeded random phase |
+| Feedback divider | held while `sync` is high, released on the edge where it falls, first fb edge N + latency ring cycles after the next ring edge, plus the clock-to-fb delay |
+| PFD and pump | the ref edge on which `pfd_clr` falls is not compared. Each later ref edge is paired with the first fb edge since the last comparison, and further fb edges in that interval are dropped. An fb edge that has not come by the next ref edge keeps `up` on for the whole cycle and drops that ref edge |
+| T2D, phase mode | the fitted count with `ovr`, and `ovr` with `sign` = 1 for a cycle with `up` on throughout |
+| T2D, cal mode | ring cycles from the edge where `t2d_clr` falls with `cal` high to the edge where `cal` falls, modulo 1024, returned for the following edge |
+
+`gm_fast` is not modelled, because the ring is off during the bias wait. The plant also holds the disturbances of the logic bench:
+
+| Attribute | Effect |
+|---|---|
+| `speed`, `temperature` | factors on the ring frequency (the plant's `Params.scale`) |
+| `kprop_scale` | factor on Gm·R, 0 for a pump that does not move the ring |
+| `fb_stopped` | no fb edge reaches the PFD, so every cycle reads `ovr` |
+| `slip(seconds)` | holds the ring back by that time, as a cycle slip would |
+| `t2d_stuck` | the phase-mode result stuck at count 7 with `sign` and `ovr` high |
+
+A logic output that is missing, not an integer or outside its port's range raises `ValueError`, and so does a divider released with N under 12. `tests/test_plant.py` checks the cal-mode count against 16·Tref·f of the fitted ring, the phase-mode count and sign against placed errors of ±0.2 to ±1 ns at 1.2 GHz, a stopped fb and the rejection of garbled outputs.
+
+### Nominal parameters
+
+The logic bench runs with no corner, so `plant.nominal_params()` builds a `Params` from stated values instead of block runs. They are round figures of the tt fits, not a fit. The ring period is linear in the band between the tt periods of bands 0 and 31 at both guard-window ends and follows a power law of the tail current, which the usual ring fit turns into coefficients (0.08% rms).
+
+| Value | Nominal |
+|---|---|
+| Period at codes 256 and 1791, band 0 | 0.58, 0.52 ns |
+| Period at codes 256 and 1791, band 31 | 2.72, 1.75 ns |
+| Tail current | 62 µA + 96 nA per code |
+| Gm·R | 1.47 |
+| Pump LSB, up and dn | 2.46, 2.47 µA |
+| PFD reset overlap | 120 ps |
+| R on `vprop`, ripple pole | 9.6 kΩ, 2.6 ns |
+| T2D gain, offset up and dn | 1.03, +0.25, +0.38 |
+| fb latency, clock to fb delay | N, 90 ps |
+
+Against the tt fits of the model bench (tt, schematic fits), the nominal ring puts every N in the same band or the next slower one, with Kdac and Kprop 4% to 20% lower at the preset.
+
+### Cold lock and wake in the model bench
+
+After the Python figures, the model bench builds `ophid_logic` with Icarus in `$SIGNOFF_DIR/sequence` and runs `tests/logic_tb/sequence_cases.py` under cocotb around the plant with the corner's fits (`model.rtl.Sequence`). At each N of 12, 13, 18, 23 and 24 the logic leaves reset, `conf.n` is written during the bias wait, and the whole sequence runs until `locked` rises: bias wait, band search, Kdac and Kprop counts, trim, divider phase reset and the closed loop. `cold_lock_us` is the worst N, from the release of reset to `locked`.
+
+After 200 more cycles the logic is put in standby four times for 50 cycles, the ring is shifted by +1%, −1%, −1% and +1% in turn, and each wake runs for 400 cycles. `relock_us` is now this RTL figure: the worst time from the `ctrl` write that ends standby to the last cycle outside 100 ps of the final phase error, and every wake must end locked. The Python wake of the bench figures above still runs and is logged as a cross-check, but its figure is no longer printed. An N that does not lock or relock leaves both `cold_lock_us` and `relock_us` unprinted, so their rows fail. The RTL part adds about 5 s to the bench.
+
+| Figure | tt | ss_hot | ff_cold | Target |
+|---|---|---|---|---|
+| `cold_lock_us` | 10.70 | 10.80 | not printed | ≤ 30 |
+| `relock_us` (RTL) | 1.18 | 1.16 | not printed | ≤ 2 |
+| Python wake, logged | 1.16 | 1.24 | 1.28 | |
+
+All figures come from the model bench with schematic fits, one run a corner. At ff_cold the sequence ended in cal_fail at N = 12, because the first preset in band 31 fell below the guard window (see the loop logic notes, design failures), so neither figure was printed there. Over the other four N it locked within 10.66 µs and relocked within 1.12 µs. At ss_hot the calibration put N = 23 and 24 at codes 717 and 1064 with pump codes 45 and 47, so the missing pump code at the top of the guard window (see the design failures above) did not arise in the RTL's own sequence.
