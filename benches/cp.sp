@@ -16,8 +16,8 @@ XMbp out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XMbn out mid 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends drv
 
-* bias currents into the forced pump's pins
-Ibcp vdd ib_cp 10u
+* bias currents into the forced pump's pins, as the bias block delivers them
+Ibcp vdd ib_cp 14u
 Ibvcm vdd ib_vcm 10u
 
 * bias block for the loaded pump and its transconductor

@@ -32,14 +32,16 @@ ICP_TRIM = 4
 # the model's settling time is counted to this distance from its final error
 SETTLE_TOLERANCE = 20e-12
 # longest lock run; a loop that the model does not settle by then is judged on its whole run
-MAX_CYCLES = 70
+MAX_CYCLES = 75
 DAC_BITS = 11
 BAND_BITS = 5
 GUARD = (256, 1791)
 # The first fb edge after the divider's release comes N ring cycles and this
-# delay after the reference edge that releases it (bridge, kit buffer, divider
-# retiming), from the first whole-PLL lock run at tt. It only aims the step.
-RELEASE_DELAY = 0.27e-9
+# delay after the reference edge that releases it (one more ring cycle, bridge,
+# kit buffer, divider retiming), from the whole-PLL lock run at tt. It only aims
+# the step, and the run is sized for a step half as large again.
+RELEASE_DELAY = 1.1e-9
+STEP_MARGIN = 1.5
 KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_4")
 
 # Logic output vector, bit order of the d_cosim wrapper
@@ -316,7 +318,9 @@ def trim_segments(preset):
 
     The tail settles within about 10 ns of a DAC step, and vprop within about
     40 ns of a hold, with some ringing, so each count starts late and spans
-    many ring periods.
+    many ring periods. The idle count between the holds halves the swing of
+    vprop at each change, because a swing from up straight to dn stopped the
+    transient at ss_hot with a time step too small in the transconductor.
     """
     step = 128
     return [
@@ -324,7 +328,8 @@ def trim_segments(preset):
         ("plus", preset + step, 0, 0, 16e-9, 28e-9, 40e-9),
         ("minus", preset - step, 0, 0, 40e-9, 52e-9, 64e-9),
         ("up", preset, 1, 0, 64e-9, 104e-9, 124e-9),
-        ("dn", preset, 0, 1, 124e-9, 174e-9, 194e-9),
+        ("idle", preset, 0, 0, 124e-9, 126e-9, 134e-9),
+        ("dn", preset, 0, 1, 134e-9, 174e-9, 194e-9),
     ]
 
 
@@ -361,7 +366,7 @@ def trim_deck(corner, kit, band, preset, n, icp_trim, fguess):
     lines += [""] + pll_lines() + ["", ".control", "set num_threads=1",
                                     "set wr_singlescale", "set wr_vecnames",
                                     "save v(xpll.clk) v(vprop) v(vcm) i(v.xpll.vtail)",
-                                    f"tran 20p {tstop:.4e} 0 20p",
+                                    f"tran 15p {tstop:.4e} 0 15p",
                                     "wrdata trim.dat v(xpll.clk) v(vprop) v(vcm) i(v.xpll.vtail)",
                                     "let offset = v(vprop) - v(vcm)"]
     for name, _, _, _, _, begin, end in segments:
@@ -406,23 +411,37 @@ def measure_trim(corner, folder, kit, band, preset, n, icp_trim):
 def gain_trim(corner, folder, kit, band, preset, n):
     """Preset and loop gains counted in the whole PLL with the loop open."""
     target = n * FREF
-    for attempt in range(2):
+    stepped = None
+    for attempt in range(4):
         freqs, offsets = measure_trim(corner, folder, kit, band, preset, n, ICP_TRIM)
         counted = preset
         kdac = (freqs["plus"] - freqs["minus"]) / 256
         if kdac <= 0:
             fail(f"ring does not speed up with the DAC code at {preset} in band {band}")
         moved = int(round(preset + (target - freqs["preset"]) / kdac))
+        log(f"band {band}: preset {preset} runs {freqs['preset'] / 1e6:.3f} MHz, "
+            f"Kdac {kdac / 1e3:.2f} kHz per step, moved to {moved}")
+
+        # Step band as the calibration does when the preset leaves the guard window,
+        # a higher band being slower, and never back to a band already left.
         if not GUARD[0] <= moved <= GUARD[1]:
-            fail(f"preset code {moved} of band {band} lies outside the guard window {GUARD}")
-        log(f"preset {preset} runs {freqs['preset'] / 1e6:.3f} MHz, Kdac {kdac / 1e3:.2f} kHz per step, "
-            f"moved to {moved}")
-        # A second count is needed only where the first preset was more than 64 codes off,
-        # because Kdac was measured around the first one.
+            step = -1 if moved > GUARD[1] else 1
+            if stepped == -step or not 0 <= band + step < 2 ** BAND_BITS:
+                fail(f"preset code {moved} of band {band} lies outside the guard window {GUARD}, "
+                     "and no band fits")
+            stepped = step
+            band += step
+            preset = 1024
+            continue
+
+        # A further count is needed only where the preset moved by more than 64 codes,
+        # because Kdac was measured around the counted one.
         if abs(moved - preset) <= 64:
             preset = moved
             break
         preset = moved
+    else:
+        log(f"four counts taken: the preset {preset} is set from the count at {counted}")
 
     # proportional gain per amp of pump current, with up and then dn held on
     kprop = (freqs["up"] - freqs["dn"]) / (2 * ICP_TRIM * ICP_LSB)
@@ -576,16 +595,18 @@ def counted_gains(params, loop_model, presets, n, error):
     """
     band, code = presets["band"], presets["integ"]
     target = n * FREF * (1 + error)
+    fitted = None
     for _ in range(3):
         ring = loop_model.fitted_to(params, band, code, target)
         kdac = loop_model.kdac(ring, band, code)
         kprop = loop_model.kprop(ring, band, code)
+        fitted = fitted or (kdac, kprop)
         per_code = params.tail_per_code * presets["kdac"] / kdac
         params = dataclasses.replace(
             params, tail_per_code=per_code,
             tail_offset=params.tail_offset + (params.tail_per_code - per_code) * code,
             gm_r=params.gm_r * presets["kprop"] / kprop)
-    return params, kdac, kprop
+    return (params,) + fitted
 
 
 def run_lock(corner, folder, name, vvp, kit, presets, n, args, cycles, step, cells=None, natural=None):
@@ -687,10 +708,10 @@ def main():
         f"(fit {kdac / 1e3:.1f}), Kprop {presets['kprop'] / 1e12:.3f} MHz/uA (fit {kprop / 1e12:.3f})")
     codes = {key: presets[key] for key in ("band", "integ", "icp", "ratio", "ki")}
     step = args.step_ns * 1e-9
-    settle = loop_model.settle_cycles(loop_model.step_response(params, codes, args.n, step, 0.0, 300),
-                                      SETTLE_TOLERANCE)
+    settle = loop_model.settle_cycles(
+        loop_model.step_response(params, codes, args.n, STEP_MARGIN * step, 0.0, 300), SETTLE_TOLERANCE)
     cycles = min(max(args.cycles, settle + args.settle_cycles + 5), MAX_CYCLES)
-    log(f"the model settles the {args.step_ns} ns step within {SETTLE_TOLERANCE * 1e12:.0f} ps "
+    log(f"the model settles a {STEP_MARGIN * args.step_ns:.2f} ns step within {SETTLE_TOLERANCE * 1e12:.0f} ps "
         f"in {settle} cycles, so the settling run takes {cycles}")
 
     log("building the logic")

@@ -47,12 +47,16 @@ First review
        a whole DAC step every cycle and the relay limit-cycled with 5 to
        10 dB of peaking.
      - serious
-     - A count of 0 moves the word by 1/32 of a DAC step through the ΣΔ
-       fraction, and a count reaches the word one cycle after its PFD edge.
-       Bandwidth and peaking are measured by cross-spectrum with in-lock noise.
-     - ``tests/test_filter.py`` (count-0 step, count steps, saturation and
-       ``ovr`` in both signs, latency, ΣΔ mean). The 2000-cycle wander run and
-       the cross-spectrum rows come with the model.
+     - In lock a count of 0 moves the word by the gear's floor of 1/256 of a
+       DAC step through the ΣΔ fraction (8 fraction bits), and a count reaches
+       the word one cycle after its PFD edge. A floor of 1/32 gave 3 to 3.6 dB
+       of peaking and 4.4 ps of wander in the model with the budget's noise,
+       and 1/256 is the largest floor that met every row at every corner.
+       Bandwidth and peaking are read from the cross-spectrum of reference and
+       output phase at small reference tones with the budget's in-lock noise.
+     - ``tests/test_filter.py`` (gear cases at the floor, bit-exact). Model
+       bench: ``wander_ps`` over 2000 noiseless cycles, ``bw_low_mhz``,
+       ``bw_high_mhz`` and ``peaking_db``.
    * - R4
      - A binary bank spaces bands unevenly, so a one-sided search can leave
        the preset past the clamp, and loss of lock recalibrates into the same
@@ -213,6 +217,24 @@ waveforms at all three corners. Its findings and their state are below.
      - serious
      - The lock run saves only the vectors that it measures or plots.
      - CI log of each bench's wall and CPU time.
+   * - L4
+     - The ring moves 10 to 14% over the supply range, because its fixed
+       share comes through a resistor from vdd and its starvers are short.
+     - serious
+     - Fixed share from the compensated bias, starvers at twice the minimum
+       length, supply drift in the drift budget.
+     - Not built yet. It comes with the ring's redesign for its drawn layout,
+       and the range bench (``drift_budget`` in ``signoff/pending``).
+   * - L5
+     - Bands were judged at tail currents the DAC cannot reach.
+     - serious
+     - Every band judged at the guard window's real tail currents.
+     - Not built yet: the range bench (``range_bench`` in ``signoff/pending``).
+   * - L6
+     - The clamped DAC reaches far less than ±18.7% in frequency at ss_hot.
+     - serious
+     - Drift budgeted in frequency at each corner.
+     - Not built yet: the range bench's drift budget.
    * - L7
      - Gm·R is not a resistor ratio, and the lock run measured Kprop with an
        ideal current into vprop.
@@ -233,6 +255,41 @@ waveforms at all three corners. Its findings and their state are below.
      - serious
      - A count c ≥ 1 moves the word by Ki·c + d.
      - ``tests/test_filter.py`` (``gear_count_steps``).
+   * - L10
+     - The pump bench loaded vprop with 8 fF instead of the transconductor's
+       input, so the ripple pole was near 9 ns, not 5 ns.
+     - serious
+     - The pump bench carries the real transconductor, whose input pair is now
+       40/0.5 µm with a short vprop-side feedback sink, and Cr is 0.32 pF.
+     - ``cp`` testbench (``ripple_pole_ns``, 3.4 ns at tt and 4.6 ns at
+       ss_hot, schematic) and ``cp_t2d`` testbench (rows ``ripple_pole`` and
+       ``ripple_pole_lock``).
+   * - L11
+     - The transconductor and tail-noise benches ran at an ideal 0.9 V vcm and
+       a tail near 1.25 V.
+     - serious
+     - Both take vcm from the pump's own buffer and load the tail with the
+       ring's tail input and the DAC at mid-code.
+     - ``gm`` and ``tail_noise`` testbenches at every corner.
+   * - L12
+     - The wake gate kept the clock off past 2 µs.
+     - serious
+     - On wake the gate opens once the wake count is within 2% and eight
+       results show count 0.
+     - Logic bench case ``standby_wake`` (gate open 0.90 µs after a 1% wake
+       with the logic bench's plant), which also checks that a wake more than
+       2% off keeps the gate shut until lock. The planted fault
+       ``gate_without_wake_count`` is caught by it.
+   * - L13
+     - The DAC's monotonicity and the pump's matching could not fail without
+       mismatch, off band-bank plates float, and the transconductor's gate
+       filter took about 14 µs to settle.
+     - minor
+     - Mismatch rows for the DAC and the pump, and a filter bypass during the
+       bias wait. The plates' pull-ups come with the ring's redesign.
+     - Rows ``dac_monotonic_samples`` and ``pump_mismatch_samples`` (10
+       samples at tt), row ``gm_settle``. The floating plates are not fixed
+       yet.
    * - L14
      - The lock run's preset came from a tuning deck with lumped loads, and
        the ring ran 2% slow of it at ss_hot.
@@ -241,3 +298,14 @@ waveforms at all three corners. Its findings and their state are below.
        open, the way the calibration counts it, and prints the preset error
        from the held cycles of the lock run itself.
      - Loop bench (``preset_error_pct``).
+   * - L15
+     - Between PFD pulses vprop held 110 mV above vcm at ss_hot and jumped at
+       the reference's falling edge.
+     - serious
+     - The path was the transconductor's slow followers, which held vprop up
+       through the large input gate and made the vcm buffer ring. The smaller
+       input pair and the short feedback sink removed it.
+     - ``cp_t2d`` testbench (row ``vprop_rest``, 1.1 mV at tt). The lock run
+       saves vprop, vcm, up, dn and the tail current and plots two locked
+       cycles of them. The jump at the falling edge of ``ref`` did not appear
+       in the pump testbench with either version of the blocks.

@@ -176,7 +176,9 @@ def write_spiceinit(folder):
         "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n")
 
 
-def run_ngspice(folder, name, text, log, minutes=6):
+# A hang guard only: each deck ends at its own stop time, and a machine shared by
+# other benches can take several times as long as a quiet one.
+def run_ngspice(folder, name, text, log, minutes=30):
     deck = folder / name
     deck.write_text(text)
     start = time.time()

@@ -49,19 +49,22 @@ XMnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 .ends idac_nor3
 
 * units x 97.7 nA
+* Every multiplied device also carries mult, because the kit's mismatch model
+* otherwise gives all m copies one shared offset. The layout must draw them as
+* separate units spread over the array for the same reason.
 .subckt idac_cell on off out g vdd vss units=1
 * long unit device, about 0.25 V overdrive keeps its gm per amp low
-XMs c g s vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={units}
+XMs c g s vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={units} mult={units}
 * 2 MOhm unit degeneration, 0.2 V drop
-XRs s vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=294 m={units}
+XRs s vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=294 m={units} mult={units}
 * Junction clamp to the n-well, reverse biased in operation. The xhigh_po
 * resistance turns negative past about 2 kV, which gave the DC solver a second
 * solution with s near 1e9 V. The clamp removes that solution.
 XMk s s s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * steers the unit into the tail
-XMon out on c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={units}
+XMon out on c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={units} mult={units}
 * dumps the unit to vdd when off
-XMoff vdd off c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={units}
+XMoff vdd off c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={units} mult={units}
 .ends idac_cell
 
 .subckt idac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10 ib_dac idac vdd vss
@@ -69,16 +72,16 @@ XMoff vdd off c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 * bias receiver, 10 uA
 * diode for the 10 uA from the bias block
 XMr ib_dac ib_dac rr vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 20 kOhm degeneration, 0.2 V drop
-XRr rr vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.9
+* 20 kOhm degeneration, 0.2 V drop, 1.41 um wide: about 1% matching where a 0.35 um strip gave 4.6%
+XRr rr vss vss sky130_fd_pr__res_xhigh_po w=1.41 l=14.3
 * 10x copy sinks 100 uA from the pMOS diode
-XMr2 pd ib_dac rr2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMr2 pd ib_dac rr2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 2 kOhm degeneration, 0.2 V drop
 XRr2 rr2 vss vss sky130_fd_pr__res_high_po w=1 l=6
 * pMOS diode, 20 units of 5 uA
-XMpd pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpd pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=20 mult=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 100 uA into the DAC reference
-XMpr gr pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpr gr pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=20 mult=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reference diode at 100 uA, 966 units trims out the gain loss of the output drain voltage
 XRef vdd vss gr gr vdd vss idac_cell units=966

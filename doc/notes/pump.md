@@ -46,6 +46,36 @@ In the first whole-PLL lock runs `vprop` stayed about 110 mV above `vcm` for the
 
 The path was the transconductor, not the converter or the bias. The slow vprop-side follower held `vprop` up through the input device's gate, as in the ripple-pole failure above, and the equally large vcm-side input gate, bootstrapped only by a slow follower loop, made the vcm buffer ring. The bias lines moved by less than 1 mV at the pulses and at the converter's close and clear, and nothing of it could be seen on `vprop`. The same change that fixed the ripple pole removed the path, and the testbench now reads 1.08 mV at tt and 0.53 mV at ss_hot. The jump of `vprop` at the falling edge of `ref` that the lock runs showed at tt and ff_cold did not appear in this testbench with either version of the blocks, so its source, if it is still there, lies outside the pump, the transconductor, the converter and the bias (the dividers, the ring or the supply).
 
+## Up/dn mismatch under the mismatch models
+
+The first run of `pump_mismatch_samples` (`signoff sim signoff/ophid.toml cp --corner tt --samples 10`, 10 fixed-seed samples) read 2.4 to 11.5%, with 7 samples over the 5% limit. The kit's mismatch models draw one offset per device instance, scaled by 1/sqrt(W·L·mult), and every source array and bias mirror was written with `m` alone, so a 32-unit bit matched like a single 1/2 µm unit. Every multiplied device now also carries `mult`, as the layout will draw them (separate units, common-centroid for each bit against its diode), and the same run read 1.9 to 4.7%.
+
+Most of what remained came from the two devices that only the up path passes through, the nMOS copy `XMbm` and the pMOS diode `XMbp`, because `XMbn` divides out of the up/dn ratio. Both went from 4 to 16 units, which costs 42 µA of bias current, and the run read 1.8 to 3.5%.
+
+The forced pump in the `cp` testbench was still fed 10 µA after the bias block's pump output moved to 14 µA, so its rows were measured at a 2.5 µA LSB. With the testbench at 14 µA the full scale is 220 µA, and at ss_hot with `vprop` 0.3 V above `vcm` (about 0.55 V left for the pfet sources and the up switch) the up current at code 63 fell to 185 µA against 217 µA down, a mismatch of 16.0%. Doubling the width of the up units (8/2 µm, with the diode at 7.8/2 µm) gave 9.0%, and widening the up switches from 3 to 6 µm gave 1.0% at that point. The worst case at ss_hot is now code 63 with `vprop` 0.3 V below `vcm` (3.98%), where the dn side runs short of headroom.
+
+Schematic simulations with estimated wire loads, testbench at 14 µA. The nominal figures come from `signoff sim signoff/ophid.toml cp --corner C --samples 0` and `cp_t2d` in the same way, and the tt column of `cp` from the nominal run of the sample command.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `cp.mismatch_pct` | 2.37 | 3.98 | 1.82 |
+| `cp.ripple_pole_ns` | 3.51 | 4.75 | 2.57 |
+| `cp.icp_up_ua`, `cp.icp_dn_ua` at code 40 | 140.4, 139.2 | 140.9, 138.4 | 140.3, 140.1 |
+| `cp_t2d.ripple_pole_ns` | 3.26 | 4.58 | 2.45 |
+| `cp_t2d.vprop_rest_mv` | 1.14 | 0.72 | 1.82 |
+| `cp_t2d.lock_step_mv` | −25.4 | −26.4 | −23.5 |
+
+| Run at tt, 10 samples | `cp.mismatch_pct` | sigma |
+|---|---|---|
+| first sizes, testbench at 10 µA | 2.4 to 11.5 | 2.8 |
+| `mult` declared, testbench at 10 µA | 1.9 to 4.7 | 0.95 |
+| 16-unit bias copy and diode, testbench at 10 µA | 1.8 to 3.5 | 0.62 |
+| present sizes, testbench at 14 µA | 1.3 to 3.8 | 0.99 |
+
+At tt the up current is now about 1% above the dn current at zero offset (140.4 against 139.2 µA at code 40). The 2.5% lift that the narrower diode gives was set for the 3 µm up switch and is now slightly too large. The dn switch is still 3 µm and sets the worst case at −0.3 V.
+
+The step that a reset pulse leaves on `vprop` in lock (`lock_step_mv`) read −25.5 mV at tt and −26.4 mV at ss_hot with the 16-unit bias and the first up units and switch, and reads the same with the present sizes, so the wider up path added no net charge. The −17 mV in the open items below was measured with the pump at 10 µA.
+
 ## Open items
 
 The transconductor's output current still lags `vprop`. After a 1 ns dn pulse its minimum came about 9 ns after the pulse in a scratch run at tt, because the vcm-side sink and the output copy (about 3 pF of gate on `y2`) are driven down by the 10 µA level shifter. Tripling that current made the fall faster but added ringing. This puts a delay in the proportional path that the loop model does not have yet.
