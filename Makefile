@@ -6,7 +6,7 @@ VENV_PYTHON := $(VENV)/bin/python
 RTL := rtl/ophid_logic.sv
 COSIM := benches/cosim/ophid_cosim.sv
 
-.PHONY: all setup rtl cosim lint test lock lock-two-run signoff plots clean
+.PHONY: all setup rtl cosim lint test lock lock-long lock-two-run signoff plots clean
 
 all: rtl cosim
 
@@ -46,8 +46,12 @@ test: setup cosim
 lock: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ophid.toml loop --corner tt
 
-# Lock check in its two-run form at one corner: behavioural ring and dividers, then transistors
+# Lock run on transistors to the model's settling time at one corner, about 75 minutes
 CORNER ?= tt
+lock-long: setup
+	OPHID_LOCK_LONG=1 PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ophid.toml loop --corner $(CORNER)
+
+# Lock check in its two-run form at one corner: behavioural ring and dividers, then transistors
 lock-two-run: setup
 	OPHID_LOCK_TWO_RUN=1 PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ophid.toml loop --corner $(CORNER)
 

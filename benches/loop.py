@@ -31,8 +31,12 @@ ICP_LSB = 3.5e-6
 ICP_TRIM = 4
 # the model's settling time is counted to this distance from its final error
 SETTLE_TOLERANCE = 20e-12
-# longest lock run; a loop that the model does not settle by then is judged on its whole run
-MAX_CYCLES = 75
+# Closed cycles of the sign-off's lock run. The model's settling time plus the judged
+# window is about 55 to 75 cycles, over an hour a corner on transistors, so the
+# sign-off's run ends sooner and its lock figure reads the whole run. make lock-long
+# runs up to LONG_CYCLES.
+MAX_CYCLES = 30
+LONG_CYCLES = 75
 DAC_BITS = 11
 BAND_BITS = 5
 GUARD = (256, 1791)
@@ -667,7 +671,7 @@ def converter_check(run, presets, vdd):
 def main():
     parser = argparse.ArgumentParser(description="closed-loop lock run of the whole PLL")
     parser.add_argument("--n", type=int, default=24)
-    parser.add_argument("--cycles", type=int, default=30,
+    parser.add_argument("--cycles", type=int, default=20,
                         help="least reference cycles of the settling run after the loop closes")
     parser.add_argument("--step-ns", type=float, default=1.3,
                         help="phase error to start from, fb late, made up by a reference phase step")
@@ -677,8 +681,9 @@ def main():
     parser.add_argument("--two-run", action="store_true",
                         help="settle with the behavioural ring and dividers, then ten cycles on transistors")
     args = parser.parse_args()
-    # the make target lock-two-run reaches the bench through signoff, which passes no arguments
+    # the make targets reach the bench through signoff, which passes no arguments
     args.full = not (args.two_run or os.environ.get("OPHID_LOCK_TWO_RUN") == "1")
+    longest = LONG_CYCLES if os.environ.get("OPHID_LOCK_LONG") == "1" else MAX_CYCLES
 
     corner = Corner()
     folder = corner.dir
@@ -710,7 +715,7 @@ def main():
     step = args.step_ns * 1e-9
     settle = loop_model.settle_cycles(
         loop_model.step_response(params, codes, args.n, STEP_MARGIN * step, 0.0, 300), SETTLE_TOLERANCE)
-    cycles = min(max(args.cycles, settle + args.settle_cycles + 5), MAX_CYCLES)
+    cycles = min(max(args.cycles, settle + args.settle_cycles + 5), longest)
     log(f"the model settles a {STEP_MARGIN * args.step_ns:.2f} ns step within {SETTLE_TOLERANCE * 1e12:.0f} ps "
         f"in {settle} cycles, so the settling run takes {cycles}")
 

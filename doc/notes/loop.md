@@ -4,7 +4,35 @@ The lock run (`benches/loop.py`, bench `loop`) first picks the band on the trans
 
 ## Tail chain preset 3.4% off the whole PLL
 
-At tt the tail chain put band 6 at 1200 MHz with code 1020, but in the whole PLL the same code ran 1159 MHz, and the trim moved the preset to 1190. Two effects add up. The real T2D on the bias block's `ib_t2d` output raises the DAC's current at code 1024 from 145.5 µA (with a diode in its place) to 160.9 µA, so the bias outputs are not independent of their loads. The ring on its real clock loads (converter, dividers, output buffer) also runs about 3% slower at equal tail current than on 30 fF. The trim therefore counts the ring only in the whole-PLL deck, and the model's ring fit must carry the same loads.
+At tt the tail chain put band 6 at 1200 MHz with code 1020, but in the whole PLL the same code ran 1159 MHz, and the trim moved the preset to 1190. Two effects add up. With the real converter, dividers and output buffer on the ring's clock and the real converter on `ib_t2d`, the DAC's current at code 1024 reads 160.9 µA, against 145.5 µA with a diode on `ib_t2d` and 30 fF on the clock. Which of these loads moves the DAC current has not been isolated. The ring on its real clock loads also runs about 3% slower at equal tail current than on 30 fF. The trim therefore counts the ring only in the whole-PLL deck, and the model's ring fit must carry the same loads.
+
+## Lock on transistors at tt
+
+With the gear-shifted filter and the whole-PLL trim, the transistor loop at tt (loop bench, schematic) went from a 2.13 ns step through an overshoot of −401 ps at cycle 17, crossed zero at cycle 36 and stayed within ±10 ps of its last error from cycle 43 to 58. The model's curve, run with the trim's counted Kdac and Kprop, lay within 272 ps (12.7% of the step) at every cycle. Between pulses vprop decayed to vcm within about 10 ns and the tail current moved by under 0.5 µA. The reference spur in the last ten cycles was −44.5 dBc.
+
+## Lock on transistors at ss_hot and ff_cold
+
+The same long runs at the other corners (loop bench, schematic, transistors alone):
+
+| Corner | Step | Overshoot | Last ten cycles, largest deviation from the last | Counted as proven | Spur | Model difference |
+|---|---|---|---|---|---|---|
+| tt | 2133 ps | −401 ps at cycle 17 | 10.6 ps (cycles 49 to 58) | no, 59 cycles against 60 + 10 | −44.5 dBc | 12.7% |
+| ss_hot | 1489 ps | −402 ps at cycle 18 | 12.2 ps (cycles 57 to 66) | yes, 67 cycles against 49 + 10 | −46.8 dBc | 21.8% |
+| ff_cold | 2019 ps | −337 ps at cycle 15 | 5.5 ps (cycles 55 to 64) | no, 65 cycles against 59 + 10 | −49.0 dBc | 25.8% |
+
+At ss_hot the step came from the corrected release delay, at tt and ff_cold from the old one. Every corner settles on transistors, but the return from the overshoot is slower than the model's at ss_hot (about 10 ps a cycle from cycle 30 on, where the converter reads count 0 for errors up to about 200 ps) and faster in the first cycles at ff_cold, where the proportional path removes 37% of the step in the first cycle against the designed 20%. The model difference at ss_hot and ff_cold is over the 20% row. A likely cause, not checked yet, is that the trim counts Kprop with vprop held ±137 mV off vcm, while the loop's pulses swing vprop differently, and the transconductor's Gm moves 24 to 30% over ±0.3 V.
+
+## Step aimed 0.83 ns long
+
+That run was meant to start 1.3 ns late and started 2.13 ns late, because the rebuilt sequencer releases the divider one ring cycle later than the first one, and the release delay of 0.27 ns was carried over. The bench sizes the run from the model's settling time for its aimed step, so the run of 59 cycles ended before the model's 60 cycles for the real step plus the judged window, and the bench read the whole run's deviation (2127 ps) as its lock figure, as it must. The release delay is now 1.1 ns, and the run is sized for a step half as large again as the aim.
+
+## Trim stopped at ss_hot with a time step too small
+
+Going from the pump's up held straight to its dn held swung vprop by 270 mV at once, and at ss_hot the transient stopped 6 ns into the dn hold with a time step too small in the transconductor. An idle count between the two holds halves each swing, and the trim's time step is 15 ps. The trim at ss_hot then moved the tail chain's preset of code 1292 (1132.8 MHz in the whole PLL) to 1725 and then 1733.
+
+## Two-run form
+
+The behavioural ring and dividers (`benches/behavioural/`, `doc/notes/standin.md`) are fitted in the whole PLL at the corner, and `make lock-two-run` settles with them and then runs twelve cycles on transistors alone from the settled code and error. At tt the stand-ins cost 15 to 22 s of CPU a reference cycle against about 30 s on transistors, because the converter, pump, DAC and bias stay transistors and still need 50 steps a ring cycle. That saves less than the stand-in fit and the second run cost, so the loop bench settles on transistors alone at every corner, and the two-run form has not been run in closed loop yet.
 
 ## Trim counts started too early
 

@@ -53,7 +53,7 @@ The lock run imports the model as follows.
 
 ## Bench figures
 
-The jitter transfer is the cross-spectrum of reference and fb phase over 2^19 locked cycles (Hann windows of 512 cycles with half overlap). The in-lock noise comes from the jitter budget in the architecture (section Budgets) and is the same at every corner and N:
+The jitter transfer is read from the cross-spectrum of reference and fb phase at 13 reference phase tones of 1 ps each, from 0.2 to 4.6 MHz, over 2^18 locked cycles with the in-lock noise of the jitter budget present. The in-lock noise comes from the jitter budget in the architecture (section Budgets) and is the same at every corner and N:
 
 | Source | Model | Level | Derivation |
 |---|---|---|---|
@@ -62,25 +62,25 @@ The jitter transfer is the cross-spectrum of reference and fb phase over 2^19 lo
 
 The crystal's skirt of −150 dBc/Hz at 10 kHz, falling at 20 dB a decade to the floor, raises the reference's rms from 10 kHz to 25 MHz by less than 0.001 ps and is left out. The ring's level follows from its 6 ps share of the jitter row. White FM of c seconds per second gives a one-sided timing spectrum of 2c/(2πf)², the loop passes it to fb through |1 − H(f)|², and with H of the sampled loop at the design point (α = 0.20, ζ = 1.2, one cycle of integral latency, 2.11 MHz and 0.97 dB) the integral from 10 kHz to 25 MHz is (6 ps)² for c = 6.47e-16 s. The bench rounds this to 6.5e-16 s. The in-lock error is then 6.1 to 6.6 ps rms (model bench, every corner, schematic fits).
 
-With this noise the cross-spectrum does not converge in the bench's time. Near the loop's corner the ring's noise at fb is 37 to 38 dB above the reference's, so a 10% estimate of |H| needs about 3·10^5 windows, or some 8·10^7 cycles for each N and preset, against the 2047 windows of 2^19 cycles. The bench therefore prints an unconverged bandwidth and peaking (0.26 to 2.30 MHz and up to 11.3 dB at tt), and those rows stay missed until the model reads the transfer from a probe that stands above the ring's noise. The floor sweep below uses such a probe. Every N is run with its preset just inside each end of the guard window (codes 280 and 1770), by scaling the fitted ring. The settling rows take the worse of both signs of the preset error, and the relock row the worst of both signs of a 1% error at every N and four ring phases at the divider's release.
+With this noise alone a plain cross-spectrum does not converge in the bench's time, because near the loop's corner the ring's noise at fb is 37 to 38 dB above the reference's (a first version of the bench read 0.26 MHz and 11 dB that way). The tones stand above the ring's noise in their own bins, and at 1 ps they are far smaller than one T2D step, so the relay sees the same in-lock error as without them. Every N is run with its preset just inside each end of the guard window (codes 280 and 1770), by scaling the fitted ring. The settling rows take the worse of both signs of the preset error.
 
 The wake is modelled in Python, not run through the RTL's sequencer: the ring starts (5 cycles), is counted for 16 cycles at the held codes, the word is corrected with the stored Kdac (2 cycles), the divider is released on a reference edge, and the loop closes with d at one DAC step. Its figure is now only logged, because `relock_us` comes from the RTL's own wake (see "RTL sequence around the model" below).
 
 | Figure | tt | ss_hot | ff_cold | Target |
 |---|---|---|---|---|
-| `bw_low_mhz` | 0.26 | not printed | 0.26 | ≥ 1.5 |
-| `bw_high_mhz` | 2.30 | not printed | 3.22 | ≤ 3.0 |
-| `peaking_db` | 11.29 | not printed | 11.23 | ≤ 2 |
-| `relock_us` | 1.18 | 1.16 | not printed | ≤ 2 |
-| `cold_lock_us` | 10.7 | 10.8 | not printed | ≤ 30 |
-| `settle_01_cycles` | 51 | 42 | 58 | |
-| `settle_02_cycles` | 57 | 46 | 53 | |
-| `settle_05_cycles` | 48 | 52 | 61 | |
-| `wander_ps` | 1.55 | 1.27 | 2.24 | < 3 |
-| `zeta_min` | 1.163 | not printed | 1.161 | ≥ 1.08 |
-| `zeta_max` | 1.248 | not printed | 1.268 | ≤ 1.32 |
+| `bw_low_mhz` | 1.70 | 1.61 | 1.66 | ≥ 1.5 |
+| `bw_high_mhz` | 2.16 | 2.22 | 2.18 | ≤ 3.0 |
+| `peaking_db` | 1.16 | 1.03 | 1.15 | ≤ 2 |
+| `relock_us` (RTL wake) | 1.18 | 1.24 | 1.16 | ≤ 2 |
+| `cold_lock_us` (RTL sequence) | 10.86 | 10.74 | 10.8 | ≤ 30 |
+| `settle_01_cycles` | 50 | 41 | 44 | |
+| `settle_02_cycles` | 58 | 47 | 46 | |
+| `settle_05_cycles` | 56 | 51 | 53 | |
+| `wander_ps` | 1.65 | 1.47 | 2.33 | < 3 |
+| `zeta_min` | 1.175 | 1.176 | 1.162 | ≥ 1.08 |
+| `zeta_max` | 1.245 | 1.242 | 1.256 | ≤ 1.32 |
 
-The bandwidth and peaking lines are the unconverged cross-spectrum of the noise paragraph above, so their rows are missed. The floor sweep reads 1.70 to 2.17 MHz and at most 1.37 dB over the same cases. At ss_hot the trim has no pump code for N = 23 and 24 with the preset at code 1770, so the bench leaves out the bandwidth, peaking and ζ lines and those rows fail (see the design failures below). At ff_cold the RTL's sequence ends in cal_fail at N = 12 (band 31, word 1024.0), with the earlier RTL as well, so `relock_us` and `cold_lock_us` are not printed there.
+These come from `signoff sim signoff/ophid.toml model --corner C` with the pump LSB at 3.5 µA and the sequencer that measures a nominal preset from the guard edge (schematic fits). With the pump LSB at 2.5 µA the trim had no pump code for N = 23 and 24 at ss_hot with the preset at code 1770, and with the earlier sequencer the RTL's cold start ended in cal_fail at N = 12 at ff_cold, because its nominal preset of code 179 lay below the guard window of band 31, the slowest band, whose measured preset is code 480.
 
 All figures come from the model bench with schematic fits, in one run a corner, with the filter at a floor of 1/256 and 8 fraction bits. The targets of bandwidth, peaking and relock are the specification's rows, and those of wander and ζ come from the design review (R3 and R2). The bench took 382 s of wall time at tt, 389 s at ss_hot and 498 s at ff_cold on one core, with four benches sharing the machine.
 
