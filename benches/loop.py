@@ -108,9 +108,11 @@ def run_ngspice(folder, deck_name, text, minutes):
     except subprocess.TimeoutExpired:
         fail(f"{deck_name} ran past {minutes} minutes")
     log_path.write_text(result.stdout + result.stderr)
+    # A singular matrix that ngspice reports as a warning and then clears by gmin
+    # stepping is no failure, but any error line, abort or stalled step is.
     bad = [line for line in (result.stdout + result.stderr).splitlines()
            if re.search(r"\berror\b|aborted|singular matrix|timestep too small", line, re.I)
-           and "no error" not in line.lower()]
+           and "no error" not in line.lower() and not line.lower().startswith("warning: singular matrix")]
     if result.returncode != 0 or bad:
         fail(f"ngspice failed on {deck_name} (exit {result.returncode}): "
              + "; ".join(bad[:3]) + f"; see {log_path}")

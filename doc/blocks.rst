@@ -32,14 +32,16 @@ Ports
 Block     Ports                                                                       Function
 ========  ==========================================================================  ==========================================
 bias      ``en ib_cp ib_gm ib_dac ib_t2d ib_vcm vdd vss``                             Beta multiplier with start-up, temperature
-                                                                                      compensated, five 10 µA outputs
-pfd       ``ref fb clr up upb dn dnb vdd vss``                                        Tri-state PFD, reset pulse ≤ 150 ps,
-                                                                                      ``clr`` holds both outputs low
-cp        ``up upb dn dnb icp0..icp5 ib_cp ib_vcm vprop vcm vdd vss``                 Current-steering pump, 2.5 µA a code,
-                                                                                      R = 10 kΩ in parallel with Cr = 0.5 pF
+                                                                                      compensated, 10 µA outputs, 14 µA on ``ib_cp``
+pfd       ``ref fb clr hold_up hold_dn up upb dn dnb vdd vss``                        Tri-state PFD, reset pulse ≤ 150 ps,
+                                                                                      ``clr`` holds both outputs low, ``hold_up``
+                                                                                      or ``hold_dn`` holds one on for the trim
+cp        ``up upb dn dnb icp0..icp5 ib_cp ib_vcm vprop vcm vdd vss``                 Current-steering pump, 3.5 µA a code,
+                                                                                      R = 10 kΩ in parallel with Cr = 0.32 pF
                                                                                       from ``vprop`` to ``vcm``
-gm        ``vprop vcm ib_gm iprop vdd vss``                                           Sinks 75 µA + Gm·(vprop − vcm) from the
-                                                                                      ring's tail node, Gm ≈ 200 µS, ±0.3 V
+gm        ``vprop vcm ib_gm fast iprop vdd vss``                                      Sinks 75 µA + Gm·(vprop − vcm) from the
+                                                                                      ring's tail node, Gm ≈ 150 µS at tt,
+                                                                                      ``fast`` bypasses its gate filter
 idac      ``dac0..dac10 ib_dac idac vdd vss``                                         Sinks code × 97.7 nA from the ring's tail
                                                                                       node (100 µA at mid-code)
 vco       ``tail band0..band4 en clk vdd vss``                                        Ring, tail mirror, bank and restorer,

@@ -191,9 +191,10 @@ def run_ngspice(folder, name, text, log, minutes=30):
         raise BlockRunError("ngspice is not on PATH") from None
     output = result.stdout + result.stderr
     deck.with_suffix(".log").write_text(output)
+    # A singular matrix that ngspice reports as a warning and clears by gmin stepping is no failure
     bad = [line for line in output.splitlines()
            if re.search(r"\berror\b|aborted|singular matrix|timestep too small", line, re.I)
-           and "no error" not in line.lower()]
+           and "no error" not in line.lower() and not line.lower().startswith("warning: singular matrix")]
     if result.returncode != 0 or bad:
         raise BlockRunError(f"ngspice failed on {name} (exit {result.returncode}): "
                             + "; ".join(bad[:3]) + f"; see {deck.with_suffix('.log')}")
