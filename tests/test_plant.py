@@ -160,7 +160,7 @@ def test_settle_after_bad_records_fail(errors):
 # Records of the model bench's RTL sequence
 
 def model_bench():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model_bench.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module

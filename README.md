@@ -53,20 +53,20 @@ Between pulses vprop decays to vcm within about 10 ns, and the tail current move
 
 ### Loop model and logic
 
-The loop model (`model/`) is fitted at each corner to short runs of the transistor blocks and steps the loop one reference edge at a time. The `model` bench trims it at N = 12, 13, 18, 23 and 24 with presets near both guard edges, reads the jitter transfer from the cross-spectrum of reference and output phase at small reference tones with the in-lock noise of the jitter budget, and runs the RTL's own start-up sequence and wake around it under cocotb. The figures below come from `signoff sim signoff/ophid.toml model --corner C` on the schematic fits (model).
+The loop model (`model/`) is fitted at each corner to short runs of the transistor blocks and steps the loop one reference edge at a time. The `model` bench trims it at N = 12, 13, 18, 23 and 24 with presets near both guard edges, reads the jitter transfer from the cross-spectrum of reference and output phase at small reference tones with the in-lock noise of the jitter budget, and runs the RTL's own start-up sequence and wake around it under cocotb. The figures below come from the `model` bench of the CI sign-off run (`signoff run signoff/ophid.toml`) on the schematic fits (model).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Smallest bandwidth over N (`bw_low_mhz`) | 1.70 | 1.61 | 1.66 | ≥ 1.5 MHz |
-| Largest bandwidth over N (`bw_high_mhz`) | 2.16 | 2.22 | 2.18 | ≤ 3.0 MHz |
-| Largest peaking (`peaking_db`) | 1.16 | 1.03 | 1.15 | ≤ 2 dB |
-| Cold lock, RTL sequence from reset, worst N (`cold_lock_us`) | 10.86 | 10.74 | 10.8 | ≤ 30 µs |
+| Smallest bandwidth over N (`bw_low_mhz`) | 1.68 | 1.62 | 1.63 | ≥ 1.5 MHz |
+| Largest bandwidth over N (`bw_high_mhz`) | 2.18 | 2.21 | 2.21 | ≤ 3.0 MHz |
+| Largest peaking (`peaking_db`) | 1.20 | 1.05 | 1.18 | ≤ 2 dB |
+| Cold lock, RTL sequence from reset, worst N (`cold_lock_us`) | 10.76 | 10.72 | 10.76 | ≤ 30 µs |
 | Relock after a 1% wake, RTL, worst N (`relock_us`) | 1.18 | 1.24 | 1.16 | ≤ 2 µs |
-| Noiseless fb wander over 2000 cycles (`wander_ps`) | 1.65 | 1.47 | 2.33 | < 3 ps (R3) |
-| ζ over N after trim (`zeta_min` to `zeta_max`) | 1.17 to 1.24 | 1.18 to 1.24 | 1.16 to 1.26 | 1.2 ± 10% (R2) |
-| Settling of a 1 ns step with 0.1, 0.2 and 0.5% preset error, within 20 ps (cycles) | 50, 58, 56 | 41, 47, 51 | 44, 46, 53 | |
+| Noiseless fb wander over 2000 cycles (`wander_ps`) | 1.60 | 1.50 | 2.04 | < 3 ps (R3) |
+| ζ over N after trim (`zeta_min` to `zeta_max`) | 1.13 to 1.25 | 1.16 to 1.24 | 1.16 to 1.26 | 1.2 ± 10% (R2) |
+| Settling of a 1 ns step with 0.1, 0.2 and 0.5% preset error, within 20 ps (cycles) | 54, 46, 61 | 41, 46, 53 | 45, 56, 55 | |
 
-The logic bench (`signoff sim signoff/ophid.toml logic`, RTL in Icarus under cocotb around the model's per-cycle plant with nominal parameters) runs nine cases, among them cold starts at N = 12 and 24, a ring speed sweep from 0.7 to 1.3, a calibration that cannot succeed, fb stopped and a cycle slip, standby and wake after 1% and 4% shifts, `conf` changes, reset in mid-sequence and a temperature ramp. It reports 0 failed checks, and the Icarus reset test reports 0 unknown outputs.
+The logic bench (`signoff sim signoff/ophid.toml logic`, RTL in Icarus under cocotb around the model's per-cycle plant with nominal parameters) runs nine cases, among them cold starts at N = 12 and 24, a ring speed sweep from 0.7 to 1.3, a calibration that cannot succeed, fb stopped and a cycle slip, standby and wake after 1% and 4% shifts, `conf` changes, reset in mid-sequence and a temperature ramp. In the CI sign-off run it reported 0 failed checks and a cold lock of 10.64 µs, and the Icarus reset test reported 0 unknown outputs.
 
 ### Blocks
 

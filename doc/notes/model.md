@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model (`model/`) steps the PLL one reference edge at a time. Its parameters are fitted at the corner it runs in, from short ngspice runs of the transistor blocks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so no number is carried over from an earlier run. The bench `model` (`python3 benches/model.py`) fits the blocks, trims the loop at every N and prints the bandwidth, peaking, relock, settling, wander and damping figures. The lock run (bench `loop`) calls the same fits and runs the model on its own step, preset and codes.
+The loop model (`model/`) steps the PLL one reference edge at a time. Its parameters are fitted at the corner it runs in, from short ngspice runs of the transistor blocks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so no number is carried over from an earlier run. The bench `model` (`python3 benches/model_bench.py`) fits the blocks, trims the loop at every N and prints the bandwidth, peaking, relock, settling, wander and damping figures. The lock run (bench `loop`) calls the same fits and runs the model on its own step, preset and codes.
 
 ## Equations
 
