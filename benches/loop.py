@@ -21,11 +21,10 @@ import loopmeas  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 
+from model.loop import gains as loop_gains  # noqa: E402
+
 FREF = 50e6
 TREF = 1 / FREF
-ALPHA = 0.20
-ZETA = 1.2
-BETA = (ALPHA / (2 * ZETA)) ** 2
 ICP_LSB = 3.5e-6
 # pump code while up or dn is held for Kprop: vprop moves about 0.1 V, inside the gm's linear range
 ICP_TRIM = 4
@@ -182,26 +181,6 @@ def measure_tuning(corner, folder, runs):
     if len(freqs) != len(runs):
         fail(f"tuning deck printed {len(freqs)} of {len(runs)} frequencies")
     return [freqs[i] for i in range(len(runs))], [currents[i] for i in range(len(runs))]
-
-
-def loop_gains(kdac, kprop, n):
-    """Pump code, Ki shift and discharge ratio for alpha = 0.20 and zeta = 1.2.
-
-    alpha = Kprop Icp Tref / N and beta = Ki (64/m) Kdac Tref, Ki = 2^ki / 4.
-    Returns None when the ring's gains lie outside what the codes can reach.
-    """
-    if kdac <= 0 or kprop <= 0:
-        return None
-    icp = round(ALPHA * n / (TREF * kprop) / ICP_LSB)
-    if not 1 <= icp <= 63:
-        return None
-    for ki in range(0, 5):
-        ratio = round((2 ** ki / 4) * 64 * kdac * TREF / BETA)
-        if 8 <= ratio <= 31:
-            alpha = kprop * icp * ICP_LSB * TREF / n
-            beta = (2 ** ki / 4) * (64 / ratio) * kdac * TREF
-            return icp, ki, ratio, alpha, beta
-    return None
 
 
 def coarse_trim(corner, folder, n):
