@@ -22,6 +22,10 @@ The same long runs at the other corners (loop bench, schematic, transistors alon
 
 At ss_hot the step came from the corrected release delay, at tt and ff_cold from the old one. Every corner settles on transistors, but the return from the overshoot is slower than the model's at ss_hot (about 10 ps a cycle from cycle 30 on, where the converter reads count 0 for errors up to about 200 ps) and faster in the first cycles at ff_cold, where the proportional path removes 37% of the step in the first cycle against the designed 20%. The model difference at ss_hot and ff_cold is over the 20% row. A likely cause, not checked yet, is that the trim counts Kprop with vprop held ±137 mV off vcm, while the loop's pulses swing vprop differently, and the transconductor's Gm moves 24 to 30% over ±0.3 V.
 
+## Waveforms in lock at ss_hot and ff_cold
+
+The last cycles of the same long runs (the lock plots of the loop bench) show two things that the phase error alone does not. At ss_hot each reset pulse takes vprop to about −10 mV, and vprop returns to vcm over about 15 ns with a shoulder instead of one pole of 4.6 ns, and the tail current moves by ±0.3 µA at 50 MHz. At ff_cold vprop returns within about 10 ns, but the tail current rings by ±0.5 µA at about 150 MHz through the whole cycle. Neither has been traced yet. Both are candidates for the spur and the model difference.
+
 ## Step aimed 0.83 ns long
 
 That run was meant to start 1.3 ns late and started 2.13 ns late, because the rebuilt sequencer releases the divider one ring cycle later than the first one, and the release delay of 0.27 ns was carried over. The bench sizes the run from the model's settling time for its aimed step, so the run of 59 cycles ended before the model's 60 cycles for the real step plus the judged window, and the bench read the whole run's deviation (2127 ps) as its lock figure, as it must. The release delay is now 1.1 ns, and the run is sized for a step half as large again as the aim.
