@@ -6,7 +6,7 @@ VENV_PYTHON := $(VENV)/bin/python
 RTL := rtl/ophid_logic.sv
 COSIM := benches/cosim/ophid_cosim.sv
 
-.PHONY: all setup rtl cosim lint test lock lock-long lock-two-run signoff plots clean
+.PHONY: all setup rtl cosim lint test lock lock-full signoff plots clean
 
 all: rtl cosim
 
@@ -42,18 +42,14 @@ build/cosim/smoke.vvp: $(RTL) $(COSIM)
 test: setup cosim
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV_PYTHON) -m pytest -v tests
 
-# Typical lock on transistors
-lock: setup
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ophid.toml loop --corner tt
-
-# Lock run on transistors to the model's settling time at one corner, about 75 minutes
+# Lock check at one corner as the sign-off runs it: behavioural ring and dividers, then transistors
 CORNER ?= tt
-lock-long: setup
-	OPHID_LOCK_LONG=1 PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ophid.toml loop --corner $(CORNER)
+lock: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ophid.toml loop --corner $(CORNER)
 
-# Lock check in its two-run form at one corner: behavioural ring and dividers, then transistors
-lock-two-run: setup
-	OPHID_LOCK_TWO_RUN=1 PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ophid.toml loop --corner $(CORNER)
+# Whole settle on transistors alone at one corner, about 75 minutes
+lock-full: setup
+	OPHID_LOCK_FULL=1 PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ophid.toml loop --corner $(CORNER)
 
 # Whole sign-off run
 signoff: setup all

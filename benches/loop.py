@@ -2,6 +2,7 @@
 # Closed-loop lock run
 
 import argparse
+import concurrent.futures
 import dataclasses
 import os
 import re
@@ -30,21 +31,21 @@ ICP_LSB = 3.5e-6
 ICP_TRIM = 4
 # the model's settling time is counted to this distance from its final error
 SETTLE_TOLERANCE = 20e-12
-# Closed cycles of the sign-off's lock run. The model's settling time plus the judged
-# window is about 55 to 75 cycles, over an hour a corner on transistors, so the
-# sign-off's run ends sooner and its lock figure reads the whole run. make lock-long
-# runs up to LONG_CYCLES.
-MAX_CYCLES = 30
-LONG_CYCLES = 75
+# Longest settling run. The model's settling time plus the judged window is about
+# 55 to 75 cycles, over an hour a corner on transistors alone, so the sign-off
+# settles with the behavioural ring and dividers and make lock-full runs the
+# transistors alone.
+MAX_CYCLES = 80
+# Cycles of the step on transistors alone that the model is held to, past the
+# overshoot, where the model and the transistors part most
+STEP_CYCLES = 25
 DAC_BITS = 11
 BAND_BITS = 5
 GUARD = (256, 1791)
-# The first fb edge after the divider's release comes N ring cycles and this
-# delay after the reference edge that releases it (one more ring cycle, bridge,
-# kit buffer, divider retiming), from the whole-PLL lock run at tt. It only aims
-# the step, and the run is sized for a step half as large again.
+# The first fb edge after the divider's release comes N ring cycles and about this
+# delay after the reference edge that releases it. The step is aimed from an open
+# run of the same deck up to that edge, and this estimate only sizes that run.
 RELEASE_DELAY = 1.1e-9
-STEP_MARGIN = 1.5
 KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_4")
 
 # Logic output vector, bit order of the d_cosim wrapper
@@ -106,12 +107,18 @@ def run_ngspice(folder, deck_name, text, minutes):
         )
     except subprocess.TimeoutExpired:
         fail(f"{deck_name} ran past {minutes} minutes")
-    log_path.write_text(result.stdout + result.stderr)
-    # A singular matrix that ngspice reports as a warning and then clears by gmin
-    # stepping is no failure, but any error line, abort or stalled step is.
-    bad = [line for line in (result.stdout + result.stderr).splitlines()
+    output = result.stdout + result.stderr
+    log_path.write_text(output)
+    # A singular matrix or a kit resistor's range error on the way to an operating
+    # point that gmin or source stepping then reaches is no failure, but any other
+    # error line, abort or stalled step is.
+    lines = output.splitlines()
+    found = [k for k, line in enumerate(lines) if re.search(r"stepping completed", line, re.I)]
+    searched = found[-1] if found else -1
+    bad = [line for k, line in enumerate(lines)
            if re.search(r"\berror\b|aborted|singular matrix|timestep too small", line, re.I)
-           and "no error" not in line.lower() and not line.lower().startswith("warning: singular matrix")]
+           and "no error" not in line.lower() and not line.lower().startswith("warning: singular matrix")
+           and not (k < searched and re.search(r"out of range for \^", line))]
     if result.returncode != 0 or bad:
         fail(f"ngspice failed on {deck_name} (exit {result.returncode}): "
              + "; ".join(bad[:3]) + f"; see {log_path}")
@@ -483,6 +490,7 @@ def reset_values(presets, n):
 
 def loop_deck(corner, vvp, kit, presets, n, sync_cycles, cycles, step, name="loop", cells=None,
               natural=None):
+    """Lock run deck; with cycles 0, the aim run that stops after the first fb edge."""
     vdd = corner.vdd
     fvco = presets["freq"]
     first = 10e-9
@@ -494,7 +502,7 @@ def loop_deck(corner, vvp, kit, presets, n, sync_cycles, cycles, step, name="loo
     shift = step - natural
     edges = [first + k * TREF for k in range(sync_cycles + 1)]
     edges += [release + k * TREF - shift for k in range(1, cycles + 1)]
-    tstop = edges[-1] + TREF / 2
+    tstop = edges[-1] + TREF / 2 if cycles else release + TREF + natural + 3e-9
     tmax = 1 / (50 * fvco)
 
     reset = reset_values(presets, n)
@@ -543,18 +551,22 @@ def loop_deck(corner, vvp, kit, presets, n, sync_cycles, cycles, step, name="loo
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(xpll.clk) " + " ".join(SAVED),
+        "save v(xpll.clk) " + (" ".join(SAVED) if cycles else "v(fb)"),
         f"tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e}",
         "let tp1 = -1",
         "let tp2 = -1",
         f"meas tran tp1 when v(xpll.clk)={vdd / 2} rise=1 td={count_from:.4e}",
         f"meas tran tp2 when v(xpll.clk)={vdd / 2} rise={count_rises + 1} td={count_from:.4e}",
         f'echo "PRESET {count_rises} $&tp1 $&tp2"',
-        f"wrdata {name}.dat " + " ".join(SAVED),
-        ".endc",
-        ".end",
-        "",
     ]
+    if cycles:
+        lines.append(f"wrdata {name}.dat " + " ".join(SAVED))
+    else:
+        lines += ["let tfb = -1", "let trel = -1",
+                  f"meas tran tfb when v(fb)={vdd / 2} rise=1 td={release:.6e}",
+                  f"meas tran trel when v(ref_buf)={vdd / 2} rise={sync_cycles + 1}",
+                  'echo "FIRST_FB $&tfb $&trel"']
+    lines += [".endc", ".end", ""]
     closing = edges[sync_cycles] + TREF / 2
     return "\n".join(lines), closing, shift
 
@@ -592,6 +604,32 @@ def counted_gains(params, loop_model, presets, n, error):
             tail_offset=params.tail_offset + (params.tail_per_code - per_code) * code,
             gm_r=params.gm_r * presets["kprop"] / kprop)
     return (params,) + fitted
+
+
+def aim_run(corner, folder, name, vvp, kit, presets, n, args, cells=None):
+    """Divider's own lateness and the ring's frequency at the preset, from an open run.
+
+    The run is the lock run's own deck with no reference edge after the release, so
+    it is the same circuit up to its first fb edge, which falls anywhere within one
+    ring period of an estimate.
+    """
+    deck, closing, _ = loop_deck(corner, vvp, kit, presets, n, args.sync_cycles, 0, 0.0,
+                                 f"{name}_aim", cells)
+    text = run_ngspice(folder, f"{name}_aim.sp", deck, minutes=20)
+    release = closing - TREF / 2
+    freq, error = preset_error(text, n, release)
+    match = re.search(r"^FIRST_FB (\S+) (\S+)$", text, re.M)
+    first_fb, buffered = (float(match[1]), float(match[2])) if match else (-1.0, -1.0)
+    if not release < buffered < release + 1e-9:
+        fail(f"{name}: aim run found no buffered reference edge at the release at {release} (got {buffered})")
+    if not buffered < first_fb < buffered + TREF + n / freq + 3e-9:
+        fail(f"{name}: aim run found no first fb edge after the release at {release} (got {first_fb})")
+    # the phase error is taken at the reference buffer's output, one buffer delay late
+    natural = first_fb - (buffered + TREF)
+    log(f"{name}: aim run: first fb edge {natural * 1e12:+.1f} ps from the buffered reference edge after "
+        f"the release (buffer {(buffered - release) * 1e12:.1f} ps), ring at {freq / 1e6:.3f} MHz "
+        f"({error * 100:+.3f}%)")
+    return natural, freq, error
 
 
 def run_lock(corner, folder, name, vvp, kit, presets, n, args, cycles, step, cells=None, natural=None):
@@ -649,6 +687,25 @@ def converter_check(run, presets, vdd):
     return count_misses, sign_misses
 
 
+def fit_standin(corner, folder, band, n):
+    """Stand-in parameters fitted in their own folder at the band."""
+    import behavioural_fit
+    place = folder / "standin"
+    place.mkdir(exist_ok=True)
+    try:
+        return behavioural_fit.fit(corner, place, band, n, place / f"standin_band{band}.spice")
+    except behavioural_fit.FitError as error:
+        fail(f"stand-in fit at band {band}: {error}")
+
+
+def fit_model(corner, folder):
+    from model import blocks
+    try:
+        return blocks.fit(corner.name, corner.vdd, corner.header, corner.netlist, folder / "model", log=log)
+    except blocks.BlockRunError as error:
+        fail(f"model block runs: {error}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="closed-loop lock run of the whole PLL")
     parser.add_argument("--n", type=int, default=24)
@@ -659,12 +716,11 @@ def main():
     parser.add_argument("--sync-cycles", type=int, default=2)
     parser.add_argument("--settle-cycles", type=int, default=10)
     parser.add_argument("--trim-only", action="store_true", help="stop after the gain trim")
-    parser.add_argument("--two-run", action="store_true",
-                        help="settle with the behavioural ring and dividers, then ten cycles on transistors")
+    parser.add_argument("--full", action="store_true",
+                        help="settle on transistors alone instead of the two-run form")
     args = parser.parse_args()
     # the make targets reach the bench through signoff, which passes no arguments
-    args.full = not (args.two_run or os.environ.get("OPHID_LOCK_TWO_RUN") == "1")
-    longest = LONG_CYCLES if os.environ.get("OPHID_LOCK_LONG") == "1" else MAX_CYCLES
+    args.full = args.full or os.environ.get("OPHID_LOCK_FULL") == "1"
 
     corner = Corner()
     folder = corner.dir
@@ -673,7 +729,7 @@ def main():
     for tool in ("ngspice", "iverilog"):
         if shutil.which(tool) is None:
             fail(f"{tool} is not on PATH")
-    from model import blocks, loop as loop_model
+    from model import loop as loop_model
     import behavioural_fit
     wall = time.time()
 
@@ -681,90 +737,133 @@ def main():
     log("searching the band on the tail chain")
     band, estimate = coarse_trim(corner, folder, args.n)
     kit = kit_cells(folder)
-    log("trimming in the whole PLL with the loop open")
-    presets = gain_trim(corner, folder, kit, band, estimate, args.n)
-    if args.trim_only:
-        return
 
-    # fit the model and predict the settling of the same step
-    log("fitting the loop model to its block runs")
-    fitted = blocks.fit(corner.name, corner.vdd, corner.header, corner.netlist, folder / "model", log=log)
+    # The model's block runs and the stand-in fit need nothing of the trim but the
+    # band, so they run beside it, one ngspice each.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        model_job = None if args.trim_only else pool.submit(fit_model, corner, folder)
+        standin_job = None if args.full or args.trim_only else pool.submit(fit_standin, corner, folder, band, args.n)
+        log("trimming in the whole PLL with the loop open")
+        presets = gain_trim(corner, folder, kit, band, estimate, args.n)
+        if args.trim_only:
+            return
+        if standin_job is not None and presets["band"] != band:
+            standin_job.result()
+            log(f"the trim stepped to band {presets['band']}: fitting the stand-ins again there")
+            standin_job = pool.submit(fit_standin, corner, folder, presets["band"], args.n)
+        fitted = model_job.result()
+        standin = standin_job.result() if standin_job is not None else None
+
     params, kdac, kprop = counted_gains(fitted, loop_model, presets, args.n, 0.0)
     log(f"model gains set to the trim's counts: Kdac {presets['kdac'] / 1e3:.1f} kHz per step "
         f"(fit {kdac / 1e3:.1f}), Kprop {presets['kprop'] / 1e12:.3f} MHz/uA (fit {kprop / 1e12:.3f})")
     codes = {key: presets[key] for key in ("band", "integ", "icp", "ratio", "ki")}
     step = args.step_ns * 1e-9
-    settle = loop_model.settle_cycles(
-        loop_model.step_response(params, codes, args.n, STEP_MARGIN * step, 0.0, 300), SETTLE_TOLERANCE)
-    cycles = min(max(args.cycles, settle + args.settle_cycles + 5), longest)
-    log(f"the model settles a {STEP_MARGIN * args.step_ns:.2f} ns step within {SETTLE_TOLERANCE * 1e12:.0f} ps "
-        f"in {settle} cycles, so the settling run takes {cycles}")
 
     log("building the logic")
     vvp = build_logic(folder, presets, args.n, args.sync_cycles)
 
-    # settling run: behavioural ring and dividers, or transistors alone for the long run
-    if args.full:
-        log(f"settling on transistors alone, {cycles} reference cycles")
-        settling = run_lock(corner, folder, "lock_full", vvp, kit, presets, args.n, args, cycles, step)
-        kind = "transistors"
-    else:
-        log("fitting the behavioural ring and dividers in the whole PLL")
-        standin = behavioural_fit.fit(corner, folder, band, args.n, folder / "standin_params.spice")
-        cells = behavioural_fit.standin_includes(corner, folder, standin)
-        log(f"settling run: behavioural ring and dividers, {cycles} reference cycles")
-        settling = run_lock(corner, folder, "settling_run", vvp, kit, presets, args.n, args, cycles, step,
-                            cells)
-        kind = "behavioural ring and dividers, other blocks transistors"
+    def model_against(run):
+        """The model on the run's own step and preset error, and its largest difference."""
+        errors = run["cycles"].errors
+        predicted = loop_model.step_response(params, codes, args.n, errors[0], run["error"],
+                                             max(300, len(errors)))
+        count = min(len(predicted), len(errors))
+        difference = np.abs(predicted[:count] - errors[:count])
+        worst = int(np.argmax(difference))
+        share = 100 * difference[worst] / abs(errors[0])
+        log(f"model against the {run['name']}: largest difference {difference[worst] * 1e12:.1f} ps "
+            f"at cycle {worst} of {count} ({share:.1f}% of the step)")
+        path = folder / f"model_{run['name']}.txt"
+        np.savetxt(path, predicted[:count])
+        return share, predicted, path
 
-    # compare the model with the settling run on the same step and preset error
+    def settle_from_step(name, cells, kind):
+        natural, _, preset_err = aim_run(corner, folder, name, vvp, kit, presets, args.n, args, cells)
+        settle = loop_model.settle_cycles(
+            loop_model.step_response(params, codes, args.n, step, preset_err, 300), SETTLE_TOLERANCE)
+        cycles = min(max(args.cycles, settle + args.settle_cycles + 5), MAX_CYCLES)
+        log(f"the model settles a {args.step_ns:.2f} ns step within {SETTLE_TOLERANCE * 1e12:.0f} ps "
+            f"in {settle} cycles, so the {name} takes {cycles} ({kind})")
+        return run_lock(corner, folder, name, vvp, kit, presets, args.n, args, cycles, step, cells, natural)
+
+    def step_on_transistors():
+        natural, _, _ = aim_run(corner, folder, "step_run", vvp, kit, presets, args.n, args)
+        log(f"step_run: the same step on transistors alone, {STEP_CYCLES} reference cycles")
+        return run_lock(corner, folder, "step_run", vvp, kit, presets, args.n, args, STEP_CYCLES, step,
+                        natural=natural)
+
+    # The settling run and the step on transistors alone start from the same trim,
+    # so they run side by side.
+    if args.full:
+        kind = "transistors"
+        settling = settle_from_step("lock_full", None, kind)
+        stepped = settling
+    else:
+        kind = "behavioural ring and dividers, other blocks transistors"
+        cells = behavioural_fit.standin_includes(corner, folder, standin)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            settle_job = pool.submit(settle_from_step, "settling_run", cells, kind)
+            step_job = pool.submit(step_on_transistors)
+            settling, stepped = settle_job.result(), step_job.result()
+
+    # model against the transistors, and against the settling run
+    model_error, _, model_file = model_against(stepped)
+    standin_error, predicted, settling_model = model_against(settling)
     errors = settling["cycles"].errors
-    predicted = loop_model.step_response(params, codes, args.n, errors[0], settling["error"],
-                                         max(300, len(errors)))
-    count = min(len(predicted), len(errors))
-    difference = np.abs(predicted[:count] - errors[:count])
-    worst = int(np.argmax(difference))
-    model_error = 100 * difference[worst] / abs(errors[0])
     settle = loop_model.settle_cycles(predicted, SETTLE_TOLERANCE)
-    log(f"model against the settling run: largest difference {difference[worst] * 1e12:.1f} ps "
-        f"at cycle {worst} ({model_error:.1f}% of the step), model settles in {settle} cycles")
+    log(f"the model settles the {settling['name']}'s step in {settle} cycles")
     settled_lock = loopmeas.proven_lock(errors, args.settle_cycles, settle)
     if settle + args.settle_cycles > len(errors):
-        log(f"the settling run ends before the model's settling time plus the judged window "
+        log(f"the {settling['name']} ends before the model's settling time plus the judged window "
             f"({settle} + {args.settle_cycles} cycles), so its lock figure is the whole run's deviation")
-    model_file = folder / "model_errors.txt"
-    np.savetxt(model_file, predicted[:count])
 
     lock = settled_lock
     final = settling
-    count_misses = sign_misses = None
+    locked = presets
     if not args.full:
-        # second run: transistors alone, started in lock from the settling run's code
+        # Second run: transistors alone, started in lock at the settled code, corrected
+        # by the transistor ring's own count there, with fb aimed at the settled error.
         reads = settling["cycles"].ref_times[-args.settle_cycles:] + TREF - 1e-9
         code = int(round(float(np.mean(sampled_bus(settling["columns"], "dac", DAC_BITS, reads, corner.vdd)))))
-        natural = errors[0] - settling["shift"]
-        locked = dict(presets, integ=code, freq=presets["freq"] + presets["kdac"] * (code - presets["integ"]))
-        log(f"transistor run: started in lock at code {code} with fb {errors[-1] * 1e12:+.1f} ps, "
+        for attempt in range(3):
+            locked = dict(presets, integ=code, freq=presets["freq"] + presets["kdac"] * (code - presets["integ"]))
+            vvp = build_logic(folder, locked, args.n, args.sync_cycles)
+            natural, freq, _ = aim_run(corner, folder, "transistor_run", vvp, kit, locked, args.n, args)
+            locked["freq"] = freq
+            moved = int(round(code + (args.n * FREF - freq) / presets["kdac"]))
+            if abs(moved - code) <= 1:
+                break
+            log(f"transistor run: code {code} runs {freq / 1e6:.3f} MHz, moved to {moved}")
+            code = moved
+        else:
+            fail(f"transistor run: no code within one step of {args.n * FREF / 1e6:.0f} MHz after three counts")
+        log(f"transistor run: started in lock at code {code} with fb {errors[-1] * 1e12:+.1f} ps late, "
             f"{args.settle_cycles + 2} reference cycles")
-        vvp = build_logic(folder, locked, args.n, args.sync_cycles)
         final = run_lock(corner, folder, "transistor_run", vvp, kit, locked, args.n, args,
                          args.settle_cycles + 2, errors[-1], natural=natural)
         final_errors = final["cycles"].errors
         lock = max(settled_lock, loopmeas.lock_deviation(final_errors, len(final_errors) - 1))
-        count_misses, sign_misses = converter_check(final, locked, corner.vdd)
+    count_misses, sign_misses = converter_check(final, locked, corner.vdd)
 
-    label = f"loop bench, {corner.name}, {kind} (schematic)"
-    plot = subprocess.run(
-        [sys.executable, str(ROOT / "benches" / "plot_lock.py"), str(settling["data"]), str(folder / "lock.png"),
-         "--vdd", str(corner.vdd), "--start", str(settling["closing"]), "--label", label,
-         "--model", str(model_file)],
-        capture_output=True, text=True)
-    if plot.returncode != 0:
-        fail("lock plot failed: " + plot.stderr.strip())
+    # plot each run, the settling run beside the model
+    plots = [(settling, "lock.png", kind, ["--model", str(settling_model)])]
+    if stepped is not settling:
+        plots.append((stepped, "lock_step.png", "transistors", ["--model", str(model_file)]))
+    if final is not settling:
+        plots.append((final, "lock_transistors.png", "transistors", []))
+    for run, picture, curve, extra in plots:
+        label = f"loop bench, {corner.name}, {run['name']}, schematic"
+        plot = subprocess.run(
+            [sys.executable, str(ROOT / "benches" / "plot_lock.py"), str(run["data"]), str(folder / picture),
+             "--vdd", str(corner.vdd), "--start", str(run["closing"]), "--label", label, "--run", curve] + extra,
+            capture_output=True, text=True)
+        if plot.returncode != 0:
+            fail(f"lock plot {picture} failed: " + plot.stderr.strip())
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = final["figures"]
-    print(f"step_ps = {settling['figures'].step_ps:.6g}")
+    print(f"step_ps = {stepped['figures'].step_ps:.6g}")
     print(f"lock_ps = {lock * 1e12:.6g}")
     print(f"settle_lock_ps = {settled_lock * 1e12:.6g}")
     print(f"static_ps = {figures.static_ps:.6g}")
@@ -772,12 +871,13 @@ def main():
     print(f"power_mw = {figures.power_mw:.6g}")
     print(f"preset_error_pct = {settling['error'] * 100:.4g}")
     print(f"model_error_pct = {model_error:.4g}")
+    print(f"standin_error_pct = {standin_error:.4g}")
     print(f"settle_cycles = {settle}")
-    if count_misses is not None:
-        print(f"count_misses = {count_misses}")
-        print(f"sign_misses = {sign_misses}")
-    log(f"figures: step, settling lock and model agreement from the {settling['name']} ({kind}); "
-        f"lock from both runs; static error, spur and power from the {final['name']}")
+    print(f"count_misses = {count_misses}")
+    print(f"sign_misses = {sign_misses}")
+    log(f"figures: step and model agreement from the {stepped['name']} (transistors); settling lock "
+        f"and the model against it from the {settling['name']} ({kind}); lock from both runs; static "
+        f"error, spur, power and the converter's counts and signs from the {final['name']} (transistors)")
     log(f"wall time {time.time() - wall:.0f} s, CPU time {usage.ru_utime + usage.ru_stime:.0f} s")
 
 

@@ -24,7 +24,7 @@ DETAIL = {
 }
 
 
-def plot(cycles, label, output, settle_cycles=0, columns=None, model=None):
+def plot(cycles, label, output, settle_cycles=0, columns=None, model=None, run="transistors"):
     detail = columns is not None and all(name in columns for name in DETAIL.values())
     rows = 4 if detail else 1
     figure, axes = plt.subplots(rows, 1, figsize=(8, 2.2 + 1.6 * rows), dpi=100, squeeze=False)
@@ -33,7 +33,7 @@ def plot(cycles, label, output, settle_cycles=0, columns=None, model=None):
     # phase error per cycle
     error_axes = axes[0]
     error_axes.plot(np.arange(len(cycles.errors)), cycles.errors * 1e12, marker=".", linewidth=1,
-                    label="transistors")
+                    label=run)
     if model is not None:
         count = min(len(model), len(cycles.errors))
         error_axes.plot(np.arange(count), np.asarray(model[:count]) * 1e12, linestyle="--",
@@ -88,6 +88,8 @@ def main(argv=None):
                         help="time in s when the loop closes; earlier cycles are skipped")
     parser.add_argument("--model", default=None,
                         help="text file of the model's phase error per cycle (s)")
+    parser.add_argument("--run", default="transistors",
+                        help="legend of the simulated curve, e.g. \"behavioural ring and dividers\"")
     args = parser.parse_args(argv)
 
     try:
@@ -100,7 +102,7 @@ def main(argv=None):
         print(f"plot_lock: error: {exc}", file=sys.stderr)
         return 2
 
-    plot(cycles, args.label, args.output, args.settle_cycles, columns, model)
+    plot(cycles, args.label, args.output, args.settle_cycles, columns, model, args.run)
     print(f"plot_lock: wrote {args.output} ({len(cycles.errors)} cycles)")
     return 0
 
