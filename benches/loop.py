@@ -551,7 +551,7 @@ def loop_deck(corner, vvp, kit, presets, n, sync_cycles, cycles, step, name="loo
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(xpll.clk) " + (" ".join(SAVED) if cycles else "v(fb)"),
+        "save v(xpll.clk) " + (" ".join(SAVED) if cycles else "v(fb) v(ref_buf)"),
         f"tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e}",
         "let tp1 = -1",
         "let tp2 = -1",
