@@ -196,7 +196,7 @@ class Corner:
                 raise FitError(f"{path} does not exist")
 
 
-def run_ngspice(folder, deck_name, text, minutes=10):
+def run_ngspice(folder, deck_name, text, minutes=40):
     """Run a deck and return its output and the CPU seconds that ngspice used."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
@@ -432,7 +432,8 @@ def measure_ring(corner, folder, band, n, codes, standin_params=None, name="ring
     """Tail current (A), frequency (Hz) and 10 to 90% edge time (s) at each code, in the whole PLL."""
     kit_cells(folder)
     deck, names = pll_ring_deck(corner, folder, n, band, codes, standin_params)
-    text, cpu = run_ngspice(folder, f"{name}.sp", deck, minutes=10)
+    # Shared machines run these several times slower, so the limit only catches a hang.
+    text, cpu = run_ngspice(folder, f"{name}.sp", deck, minutes=40)
     parts = re.split(r"^RUN (\d+)\s*$", text, flags=re.M)
     runs = {int(index): body for index, body in zip(parts[1::2], parts[2::2])}
     if sorted(runs) != list(range(len(codes))):

@@ -555,9 +555,11 @@ def loop_deck(corner, vvp, kit, presets, n, sync_cycles, cycles, step, name="loo
         f"tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e}",
         "let tp1 = -1",
         "let tp2 = -1",
+        "let ton = -1",
         f"meas tran tp1 when v(xpll.clk)={vdd / 2} rise=1 td={count_from:.4e}",
         f"meas tran tp2 when v(xpll.clk)={vdd / 2} rise={count_rises + 1} td={count_from:.4e}",
-        f'echo "PRESET {count_rises} $&tp1 $&tp2"',
+        f"meas tran ton when v(xpll.clk)={vdd / 2} rise=1",
+        f'echo "PRESET {count_rises} $&tp1 $&tp2 $&ton"',
     ]
     if cycles:
         lines.append(f"wrdata {name}.dat " + " ".join(SAVED))
@@ -571,15 +573,21 @@ def loop_deck(corner, vvp, kit, presets, n, sync_cycles, cycles, step, name="loo
     return "\n".join(lines), closing, shift
 
 
-def preset_error(text, n, release):
-    match = re.search(r"^PRESET (\d+) (\S+) (\S+)$", text, re.M)
+def preset_count(text, n, release):
+    """Ring frequency and error at the preset, and the count's window and the ring's first edge."""
+    match = re.search(r"^PRESET (\d+) (\S+) (\S+) (\S+)$", text, re.M)
     if not match:
         fail("lock run printed no preset count")
-    rises, t1, t2 = int(match[1]), float(match[2]), float(match[3])
-    if not 0 < t1 < t2 < release:
-        fail(f"preset count failed (t1={t1}, t2={t2}, divider released at {release})")
+    rises, t1, t2, start = int(match[1]), float(match[2]), float(match[3]), float(match[4])
+    if not 0 < start <= t1 < t2 < release:
+        fail(f"preset count failed (ring on at {start}, t1={t1}, t2={t2}, divider released at {release})")
     freq = rises / (t2 - t1)
-    return freq, freq / (n * FREF) - 1
+    return freq, freq / (n * FREF) - 1, (t1, t2, start)
+
+
+def preset_error(text, n, release):
+    freq, error, _ = preset_count(text, n, release)
+    return freq, error
 
 
 # Model comparison
@@ -637,7 +645,7 @@ def run_lock(corner, folder, name, vvp, kit, presets, n, args, cycles, step, cel
     deck, closing, shift = loop_deck(corner, vvp, kit, presets, n, args.sync_cycles, cycles, step,
                                      name, cells, natural)
     text = run_ngspice(folder, f"{name}.sp", deck, minutes=75)
-    freq, error = preset_error(text, n, closing)
+    freq, error, (t1, t2, start) = preset_count(text, n, closing)
     log(f"{name}: ring at the preset, divider held: {freq / 1e6:.3f} MHz, preset error {error * 100:+.3f}%")
     data = folder / f"{name}.dat"
     try:
@@ -649,8 +657,13 @@ def run_lock(corner, folder, name, vvp, kit, presets, n, args, cycles, step, cel
         fail(f"{name}: measurement failed: {error_text}")
     for k, value in enumerate(cycles_found.errors):
         log(f"{name}: cycle {k:3d}: phase error {value * 1e12:+9.1f} ps")
+    # The transistor ring creeps from its start, so the model is told its age at the
+    # first compared edge and at the preset count.
+    ages = None
+    if cells is None:
+        ages = (float(cycles_found.ref_times[0]) - start, 0.5 * (t1 + t2) - start)
     return {"name": name, "data": data, "closing": closing, "shift": shift, "error": error,
-            "figures": figures, "cycles": cycles_found, "columns": columns}
+            "figures": figures, "cycles": cycles_found, "columns": columns, "ages": ages}
 
 
 def sampled_bus(columns, prefix, width, times, vdd):
@@ -766,8 +779,9 @@ def main():
     def model_against(run):
         """The model on the run's own step and preset error, and its largest difference."""
         errors = run["cycles"].errors
+        ring_age, count_age = run["ages"] or (None, None)
         predicted = loop_model.step_response(params, codes, args.n, errors[0], run["error"],
-                                             max(300, len(errors)))
+                                             max(300, len(errors)), ring_age, count_age)
         count = min(len(predicted), len(errors))
         difference = np.abs(predicted[:count] - errors[:count])
         worst = int(np.argmax(difference))

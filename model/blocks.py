@@ -39,6 +39,22 @@ T2D_ERRORS = (0.2e-9, 0.4e-9, 0.6e-9, 0.8e-9, 1.0e-9, 1.3e-9, 1.6e-9, -0.4e-9, -
 FBDIV_CLOCK = 1.2e9
 FBDIV_N = 24
 
+# ring creep run: timed over 24 periods at each age after the ring starts, 30 steps a period
+CREEP_AGES = (12e-9, 24e-9, 48e-9, 96e-9, 192e-9)
+CREEP_PERIODS = 24
+CREEP_STEPS = 30
+
+# proportional kicks: PFD pulses (s, + is fb late) into the pump, gm and tail, each on its own
+# from the operating point, the tail charge recorded from the leading edge on a 0.1 ns grid.
+# The pulses are dense near zero, because the shorter of the two PFD outputs turns its
+# pump switch on only partly and the charge there grows about twice as fast as Icp.
+KICK_ERRORS = (-4e-9, -2e-9, -1e-9, -0.4e-9, -0.15e-9, -0.05e-9, -0.02e-9, 0.0,
+               0.02e-9, 0.05e-9, 0.15e-9, 0.4e-9, 1e-9, 2e-9, 4e-9)
+KICK_LEAD = 2e-9
+KICK_WINDOW = 50e-9
+KICK_STEP = 0.1e-9
+KICK_TIME_STEP = 20e-12
+
 
 class BlockRunError(RuntimeError):
     pass
@@ -74,6 +90,14 @@ class Params:
     checks: dict
     # ring speed factor, 1 for the fitted ring
     scale: float = 1.0
+    # relative rise of the ring frequency per e-fold of the time since the ring started
+    ring_creep: float = 0.0
+    # tail charge after PFD pulses of kick_errors from their leading edge, on the KICK_STEP
+    # grid, at pump code kick_icp and Gm R kick_gm_r; None for a one-pole proportional path
+    kick_errors: tuple = ()
+    kick_charge: object = None
+    kick_icp: int = 0
+    kick_gm_r: float = 0.0
 
     def period(self, band, current):
         x = np.log(np.asarray(current, dtype=float) / CURRENT_REFERENCE)
@@ -149,6 +173,48 @@ def fit_t2d(scaled_errors, counts, signs):
     if not 0.3 < gain < 3:
         raise BlockRunError(f"converter count per scaled error {gain:.3f} is far from 1")
     return float(gain), float(offset_up), float(offset_dn)
+
+
+def fit_creep(ages, frequencies):
+    """Relative frequency rise per e-fold of the ring's running time, and the rms of the fit."""
+    ages = np.asarray(ages, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if len(ages) < 3 or not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0) or np.any(ages <= 0):
+        raise BlockRunError("too few or invalid ring creep points to fit")
+    slope, offset = np.polyfit(np.log(ages), np.log(frequencies), 1)
+    residual = np.log(frequencies) - (offset + slope * np.log(ages))
+    return float(slope), float(np.sqrt(np.mean(residual ** 2)))
+
+
+def kick_record(columns, lead):
+    """Tail charge on the KICK_STEP grid from the leading edge, and the integral of vprop - vcm.
+
+    columns holds time, tail current, vprop and vcm. The tail current before the edge is the baseline.
+    """
+    time, current, vprop, vcm = (np.asarray(c, dtype=float) for c in columns)
+    before = (time >= lead - 1.5e-9) & (time <= lead - 0.1e-9)
+    if np.count_nonzero(before) < 2 or time[-1] < lead + KICK_WINDOW:
+        raise BlockRunError(f"kick record spans {time[0] * 1e9:.2f} to {time[-1] * 1e9:.2f} ns, "
+                            f"short of {(lead + KICK_WINDOW) * 1e9:.1f} ns")
+    base = float(np.mean(current[before]))
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1] - 2 * base) * np.diff(time))))
+    grid = lead + KICK_STEP * np.arange(int(round(KICK_WINDOW / KICK_STEP)) + 1)
+    curve = np.interp(grid, time, charge) - np.interp(lead, time, charge)
+    offset = vprop - vcm
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (offset[1:] + offset[:-1]) * np.diff(time))))
+    return curve, float(np.interp(grid[-1], time, area) - np.interp(lead, time, area))
+
+
+def one_pole_kicks(params, pump=32):
+    """Kick table of a one-pole proportional path per unit of Gm R, the pump charge settling with the ripple pole."""
+    grid = KICK_STEP * np.arange(int(round(KICK_WINDOW / KICK_STEP)) + 1)
+    settle = 1 - np.exp(-grid / params.ripple_tau)
+    rows = []
+    for error in KICK_ERRORS:
+        current = pump * (params.icp_up_lsb if error > 0 else params.icp_dn_lsb)
+        charge = current * error + pump * (params.icp_up_lsb - params.icp_dn_lsb) * params.reset_overlap
+        rows.append(charge * settle)
+    return np.array(rows)
 
 
 def fit_pole(frequencies, magnitudes):
@@ -268,7 +334,7 @@ def parse_records(text, tag, count, fields):
 # Ring and tail chain
 
 class Chain:
-    """Decks of the tail chain, as the loop sees it with the pump idle or held."""
+    """Decks of the tail chain, as the loop sees it with the pump idle, held or pulsed."""
 
     def __init__(self, corner, vdd, header, netlist, folder, log):
         self.corner, self.vdd, self.folder, self.log = corner, vdd, folder, log
@@ -288,7 +354,7 @@ class Chain:
             f"vsupply vdd 0 {self.vdd}",
         ]
 
-    def pump_drive(self, prefix):
+    def pump_drive(self, prefix, source="0"):
         """Pump inputs from the PFD, idle or with its up or dn held through the hold ports."""
         if "hold_up" not in self.ports["pfd"]:
             raise BlockRunError("the pfd cell has no hold_up and hold_dn ports")
@@ -302,8 +368,8 @@ class Chain:
                 "hold_up": f"{prefix}hold_up", "hold_dn": f"{prefix}hold_dn",
                 "up": f"{prefix}up", "upb": f"{prefix}upb", "dn": f"{prefix}dn", "dnb": f"{prefix}dnb",
                 "vdd": "vdd", "vss": "0"}),
-            f"v{prefix}ref {prefix}ref_src 0 0",
-            f"v{prefix}fb {prefix}fb_src 0 0",
+            f"v{prefix}ref {prefix}ref_src 0 {source}",
+            f"v{prefix}fb {prefix}fb_src 0 {source}",
             f"v{prefix}hu {prefix}hold_up_src 0 0",
             f"v{prefix}hd {prefix}hold_dn_src 0 0",
         ]
@@ -318,18 +384,18 @@ class Chain:
         return [f"alter v{prefix}up dc={up * self.vdd}", f"alter v{prefix}upb dc={(not up) * self.vdd}",
                 f"alter v{prefix}dn dc={dn * self.vdd}", f"alter v{prefix}dnb dc={(not dn) * self.vdd}"]
 
-    def ring_deck(self, runs):
-        """runs: (band, code, hold, stop time, time step); hold is None, 'up' or 'dn' at pump code HOLD_CODE."""
+    def chain(self, title, ring_enable, source="0"):
+        """The tail chain with the band on the b bits, the DAC on the d bits and the pump code on the c bits."""
         vdd = self.vdd
-        lines = self.front("ring runs")
+        lines = self.front(title)
         lines += [
             f"ven bias_en 0 {vdd}",
-            f"vring ring_en 0 pwl(0 0 {RING_START} 0 {RING_START + 50e-12} {vdd})",
+            f"vring ring_en 0 {ring_enable}",
             instance("xbias", "bias", self.ports["bias"], {
                 "en": "bias_en", "ib_cp": "ib_cp", "ib_gm": "ib_gm", "ib_dac": "ib_dac",
                 "ib_t2d": "ib_t2d", "ib_vcm": "ib_vcm", "vdd": "vdd", "vss": "0"}),
         ]
-        lines += self.pump_drive("")
+        lines += self.pump_drive("", source)
         cp_nets = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "ib_cp": "ib_cp",
                    "ib_vcm": "ib_vcm", "vprop": "vprop", "vcm": "vcm", "vdd": "vdd", "vss": "0"}
         cp_nets.update({f"icp{i}": f"c{i}" for i in range(ICP_BITS)})
@@ -353,12 +419,22 @@ class Chain:
         lines += [f"vd{i} d{i} 0 0" for i in range(DAC_BITS)]
         lines += [f"vb{i} b{i} 0 0" for i in range(BAND_BITS)]
         lines += [f"vc{i} c{i} 0 0" for i in range(ICP_BITS)]
+        return lines
+
+    def codes(self, band, code, pump):
+        vdd = self.vdd
+        lines = [f"alter vd{i} dc={b * vdd}" for i, b in enumerate(bits(code, DAC_BITS))]
+        lines += [f"alter vb{i} dc={b * vdd}" for i, b in enumerate(bits(band, BAND_BITS))]
+        lines += [f"alter vc{i} dc={b * vdd}" for i, b in enumerate(bits(pump, ICP_BITS))]
+        return lines
+
+    def ring_deck(self, runs):
+        """runs: (band, code, hold, stop time, time step); hold is None, 'up' or 'dn' at pump code HOLD_CODE."""
+        vdd = self.vdd
+        lines = self.chain("ring runs", f"pwl(0 0 {RING_START} 0 {RING_START + 50e-12} {vdd})")
         lines += [".control", "set num_threads=1"]
         for index, (band, code, hold, stop, step) in enumerate(runs):
-            lines += [f"alter vd{i} dc={b * vdd}" for i, b in enumerate(bits(code, DAC_BITS))]
-            lines += [f"alter vb{i} dc={b * vdd}" for i, b in enumerate(bits(band, BAND_BITS))]
-            pump = HOLD_CODE if hold else 0
-            lines += [f"alter vc{i} dc={b * vdd}" for i, b in enumerate(bits(pump, ICP_BITS))]
+            lines += self.codes(band, code, HOLD_CODE if hold else 0)
             lines += self.hold_alters("", hold)
             lines += [
                 f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
@@ -381,6 +457,60 @@ class Chain:
         self.runs += 1
         text = run_ngspice(self.folder, f"ring{self.runs}.sp", self.ring_deck(runs), self.log)
         return parse_ring(text, runs)
+
+    def creep_deck(self, band, code, period):
+        """One long run from the ring's start, timed over CREEP_PERIODS at each of CREEP_AGES."""
+        vdd = self.vdd
+        lines = self.chain("ring creep", f"pwl(0 0 {RING_START} 0 {RING_START + 50e-12} {vdd})")
+        stop = RING_START + CREEP_AGES[-1] + (CREEP_PERIODS + 4) * period
+        step = period / CREEP_STEPS
+        lines += [".control", "set num_threads=1"] + self.codes(band, code, 0)
+        lines.append(f"tran {step:.3e} {stop:.4e} 0 {step:.3e}")
+        for index, age in enumerate(CREEP_AGES):
+            lines += [
+                f"let ta{index} = -1",
+                f"let tb{index} = -1",
+                f"meas tran ta{index} when v(clk)={vdd / 2} rise=1 td={RING_START + age:.4e}",
+                f"meas tran tb{index} when v(clk)={vdd / 2} rise={CREEP_PERIODS + 1} td={RING_START + age:.4e}",
+                f'echo "CREEP {index} $&ta{index} $&tb{index}"',
+            ]
+        lines += [".endc", ".end", ""]
+        return "\n".join(lines)
+
+    def creep(self, band, code, period):
+        text = run_ngspice(self.folder, "creep.sp", self.creep_deck(band, code, period), self.log)
+        return parse_creep(text)
+
+    def kick_deck(self, band, code, pump):
+        """PFD pulses of KICK_ERRORS into the pump and the gm, one run each with the ring stopped.
+
+        The stopped ring still carries the tail current through its tail diode, so the
+        gm and the DAC see the load they see in the loop, at a far coarser time step.
+        """
+        vdd = self.vdd
+        lines = self.chain("proportional kicks", "0", "pulse(0 0 0 50p 50p 10n 100n)")
+        stop = KICK_LEAD + KICK_WINDOW + 0.5e-9
+        lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+        lines += self.codes(band, code, pump)
+        for index, error in enumerate(KICK_ERRORS):
+            ref = KICK_LEAD + max(-error, 0.0)
+            fb = KICK_LEAD + max(error, 0.0)
+            lines += [
+                f"alter @vref[pulse] = [ 0 {vdd} {ref:.4e} 50p 50p 10n 100n ]",
+                f"alter @vfb[pulse] = [ 0 {vdd} {fb:.4e} 50p 50p 10n 100n ]",
+                f"tran {KICK_TIME_STEP:.3e} {stop:.4e} 0 {KICK_TIME_STEP:.3e}",
+                f"wrdata kick{index}.dat i(vtail) v(vprop) v(vcm)",
+                "destroy all",
+            ]
+        lines += [".endc", ".end", ""]
+        return "\n".join(lines)
+
+    def kicks(self, band, code, pump):
+        for index in range(len(KICK_ERRORS)):
+            (self.folder / f"kick{index}.dat").unlink(missing_ok=True)
+        run_ngspice(self.folder, "kicks.sp", self.kick_deck(band, code, pump), self.log)
+        return [kick_record(read_columns(self.folder / f"kick{index}.dat", 4), KICK_LEAD)
+                for index in range(len(KICK_ERRORS))]
 
     def pump_deck(self):
         """Pump currents by code into a held vprop, PFD reset overlap, and vprop's impedance."""
@@ -606,6 +736,46 @@ def parse_pump(text, count, sweep_path):
     return {"up": up, "dn": dn, "overlap": overlap, "r": resistance, "tau": tau}
 
 
+def read_columns(path, count):
+    """Columns of a wrdata file written with one time scale, with or without its header of names."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise BlockRunError(f"cannot read {path}: {error.strerror}") from None
+    rows = []
+    for number, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(w) for w in words]
+        except ValueError:
+            if number == 0 and not rows:
+                continue
+            raise BlockRunError(f"unreadable line in {path}: {line!r}") from None
+        if len(values) != count or not all(math.isfinite(v) for v in values):
+            raise BlockRunError(f"line in {path} is not {count} finite values: {line!r}")
+        rows.append(values)
+    if len(rows) < 10:
+        raise BlockRunError(f"{path} has {len(rows)} rows")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise BlockRunError(f"time does not increase in {path}")
+    return [table[:, i] for i in range(count)]
+
+
+def parse_creep(text):
+    """Ages after the ring's start and frequencies of the creep run."""
+    rows = parse_records(text, "CREEP", len(CREEP_AGES), 2)
+    ages, frequencies = [], []
+    for (ta, tb), age in zip(rows, CREEP_AGES):
+        if ta <= 0 or tb <= ta:
+            raise BlockRunError(f"ring creep run gave no clock at {age * 1e9:.0f} ns (ta={ta}, tb={tb})")
+        ages.append(0.5 * (ta + tb) - RING_START)
+        frequencies.append(CREEP_PERIODS / (tb - ta))
+    return ages, frequencies
+
+
 def read_sweep(path):
     """Frequency and magnitude columns of a wrdata file."""
     try:
@@ -759,9 +929,34 @@ def fit(corner_name, vdd, header_path, netlist_path, folder, log=print):
     latency, delay = chain.fbdiv()
     log(f"blocks: first fb edge {FBDIV_N} + {latency} ring cycles after sync, clk to fb {delay * 1e12:.0f} ps")
 
+    # ring creep after its start, at the N = 24 preset
+    period = 1 / loop.ring_at(params, band, preset)
+    log(f"blocks: ring creep at band {band}, preset {preset}, from {CREEP_AGES[0] * 1e9:.0f} "
+        f"to {CREEP_AGES[-1] * 1e9:.0f} ns after the start")
+    ages, frequencies = chain.creep(band, preset, period)
+    creep, creep_rms = fit_creep(ages, frequencies)
+    log(f"blocks: ring creep {creep * 100:+.3f}% per e-fold of running time, "
+        f"{frequencies[0] / 1e6:.2f} MHz at {ages[0] * 1e9:.0f} ns to {frequencies[-1] / 1e6:.2f} MHz "
+        f"at {ages[-1] * 1e9:.0f} ns, rms {creep_rms * 100:.3f}%")
+
+    # proportional kicks at the pump code that the trim gives for N = 24
+    try:
+        pump = loop.trim_at(params, 24, band, preset)["icp"]
+    except loop.TrimError as error:
+        raise BlockRunError(f"no pump code for the kick runs: {error}") from None
+    log(f"blocks: proportional kicks at band {band}, preset {preset}, pump code {pump}, "
+        f"PFD pulses of {KICK_ERRORS[0] * 1e9:+.1f} to {KICK_ERRORS[-1] * 1e9:+.1f} ns")
+    records = chain.kicks(band, preset, pump)
+    for error, (curve, area) in zip(KICK_ERRORS, records):
+        within = curve[int(round(TREF / KICK_STEP))]
+        log(f"blocks: kick {error * 1e9:+.2f} ns: pump charge {area / params.r_prop * 1e15:+7.1f} fC, "
+            f"tail charge {within * 1e15:+7.1f} fC within a reference cycle, {curve[-1] * 1e15:+7.1f} fC in all")
+    kick_charge = np.array([curve for curve, _ in records])
+
     checks = {"kdac_count": kdac_count, "kdac_fit": kdac_fit, "kprop_count": kprop_count,
               "kprop_fit": kprop_fit, "check_band": band, "check_preset": preset}
     params = dataclasses.replace(params, t2d_gain=gain, t2d_offset_up=offset_up, t2d_offset_dn=offset_dn, fb_latency=latency,
-                                 fb_delay=delay, checks=checks)
+                                 fb_delay=delay, checks=checks, ring_creep=creep, kick_errors=KICK_ERRORS,
+                                 kick_charge=kick_charge, kick_icp=pump, kick_gm_r=params.gm_r)
     log(f"blocks: done in {time.time() - start:.0f} s")
     return params

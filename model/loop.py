@@ -1,11 +1,12 @@
 # Edge-by-edge loop model
 
+import bisect
 import math
 
 import numpy as np
 
 from model import logic
-from model.blocks import BAND_BITS, FREF, GUARD, HOLD_CODE, ICP_LSB, TREF
+from model.blocks import BAND_BITS, FREF, GUARD, HOLD_CODE, ICP_LSB, KICK_ERRORS, KICK_STEP, TREF, one_pole_kicks
 
 ALPHA = 0.20
 ZETA = 1.2
@@ -145,57 +146,175 @@ def convert(params, error, fvco, ratio):
 
 # Loop
 
+class Kicks:
+    """Tail charge of the proportional path after each PFD pulse, from the kick runs.
+
+    A pulse's tail charge is the kick run's record interpolated between its two nearest
+    pulse widths and scaled by the pump code and Gm R against those of the runs. Past the
+    widest pulses the record of the widest is scaled by the width.
+    """
+
+    def __init__(self, params):
+        if params.kick_charge is None:
+            rows, self.pump, self.gm_r = one_pole_kicks(params), 32, 1.0
+            self.errors = list(KICK_ERRORS)
+        else:
+            rows, self.pump, self.gm_r = np.asarray(params.kick_charge), params.kick_icp, params.kick_gm_r
+            self.errors = [float(e) for e in params.kick_errors]
+        if (rows.ndim != 2 or rows.shape[0] != len(self.errors) or self.errors != sorted(set(self.errors))
+                or self.pump <= 0 or not self.gm_r > 0):
+            raise ValueError("the kick table does not match its pulse errors or has no pump code")
+        self.rows = [[float(x) for x in row] for row in rows]
+        self.last = rows.shape[1] - 1
+        # time after which a row's tail charge stays within a thousandth of its largest
+        self.settled = []
+        for row in rows:
+            moving = np.nonzero(np.abs(row - row[-1]) > 1e-3 * np.max(np.abs(row)) + 1e-18)[0]
+            self.settled.append(KICK_STEP * (int(moving[-1]) + 1 if moving.size else 0))
+
+    def expiry(self, pulse):
+        """Time after its leading edge from which a pulse's tail charge no longer moves."""
+        return max(self.settled[pulse[0]], self.settled[pulse[1]])
+
+    def pulse(self, error, pump, gm_r):
+        """Rows and weights of one pulse."""
+        scale = pump / self.pump * gm_r / self.gm_r
+        if error <= self.errors[0]:
+            return 0, 0, scale * error / self.errors[0], 0.0
+        if error >= self.errors[-1]:
+            top = len(self.errors) - 1
+            return top, top, scale * error / self.errors[-1], 0.0
+        j = bisect.bisect_left(self.errors, error)
+        low, high = self.errors[j - 1], self.errors[j]
+        share = (error - low) / (high - low)
+        return j - 1, j, scale * (1 - share), scale * share
+
+    def moved(self, pulse, age):
+        """Tail charge of one pulse from its leading edge until age."""
+        if age <= 0:
+            return 0.0
+        low, high, weight_low, weight_high = pulse
+        a, b = self.rows[low], self.rows[high]
+        x = age / KICK_STEP
+        i = int(x)
+        if i >= self.last:
+            return weight_low * a[-1] + weight_high * b[-1]
+        share = x - i
+        return (weight_low * (a[i] + share * (a[i + 1] - a[i]))
+                + weight_high * (b[i] + share * (b[i + 1] - b[i])))
+
+    def current(self, pulse, age):
+        """Tail current of one pulse at age."""
+        if age < 0:
+            return 0.0
+        low, high, weight_low, weight_high = pulse
+        i = int(age / KICK_STEP)
+        if i >= self.last:
+            return 0.0
+        a, b = self.rows[low], self.rows[high]
+        return (weight_low * (a[i + 1] - a[i]) + weight_high * (b[i + 1] - b[i])) / KICK_STEP
+
+
 class Loop:
     """Ring, dividers, PFD, pump and converter around a pluggable filter, one reference edge a step.
 
     The filter takes (count, sign, ovr) at a reference edge and returns the DAC code,
     which drives the ring from that edge on. It may be None when steps() is driven
     from outside, as the RTL under cocotb does.
+
+    With born (the time the ring started, s) the ring creeps by params.ring_creep per
+    e-fold of its running time, and runs at its fitted frequency at the age creep_from.
     """
 
-    def __init__(self, params, codes, n, filter_, rng=None, ref_jitter=0.0, ring_noise=0.0):
+    def __init__(self, params, codes, n, filter_, rng=None, ref_jitter=0.0, ring_noise=0.0, born=None,
+                 creep_from=None):
         self.params, self.codes, self.n = params, codes, n
         self.filter = filter_
         self.band = codes["band"]
         self.ratio = codes["ratio"]
-        self.icp_up = codes["icp"] * params.icp_up_lsb
-        self.icp_dn = codes["icp"] * params.icp_dn_lsb
-        self.mismatch_charge = (self.icp_up - self.icp_dn) * params.reset_overlap
+        self.icp = codes["icp"]
+        self.table = Kicks(params)
+        self.pulses = []
         self.rng = rng
         self.ref_jitter = ref_jitter
         # white FM of the ring, as timing jitter variance per second (s)
         self.ring_noise = ring_noise
+        self.born = born
+        self.creep_from = creep_from
+        if born is not None and not (creep_from and creep_from > 0):
+            raise ValueError("a ring start time needs a positive age for its fitted frequency")
         self.code = codes["integ"]
+        self.maps = {}
         self.ref_offsets = []
-        self.charge = 0.0
         self.phase = 0.0
         self.time = 0.0
         self.set_code(self.code)
 
     def set_code(self, code):
         self.code = code
-        current = float(self.params.tail_current(code, self.band))
-        self.f0 = float(self.params.frequency(self.band, current))
-        self.gain = self.params.kvco(self.band, current) * self.params.gm_r
+        if code not in self.maps:
+            current = float(self.params.tail_current(code, self.band))
+            self.maps[code] = (float(self.params.frequency(self.band, current)), self.params.kvco(self.band, current))
+        self.f0, self.kvco = self.maps[code]
+
+    def kick(self, start, error):
+        """A PFD pulse of this error whose leading edge came at start, up to now."""
+        pulse = self.table.pulse(error, self.icp, self.params.gm_r)
+        moved = self.table.moved(pulse, self.time - start)
+        self.pulses.append([start, pulse, moved, start + self.table.expiry(pulse)])
+        self.phase += self.kvco * moved
+
+    def kicked(self, dt):
+        """Tail charge of the pulses still moving, from now to dt later."""
+        total = 0.0
+        for start, pulse, moved, _ in self.pulses:
+            total += self.table.moved(pulse, self.time + dt - start) - moved
+        return total
+
+    def tail(self, dt):
+        """Tail current of the pulses dt from now."""
+        total = 0.0
+        for start, pulse, _, _ in self.pulses:
+            total += self.table.current(pulse, self.time + dt - start)
+        return total
+
+    def drift(self, dt):
+        """Ring cycles from now to dt later at the DAC's frequency, with the creep."""
+        if self.born is None:
+            return self.f0 * dt
+        creep = self.params.ring_creep
+
+        def integral(age):
+            return age * math.log(age / self.creep_from) - age
+
+        start = max(self.time - self.born, 1e-12)
+        return self.f0 * (dt + creep * (integral(start + dt) - integral(start)))
+
+    def rate(self, dt):
+        if self.born is None:
+            return self.f0
+        age = max(self.time + dt - self.born, 1e-12)
+        return self.f0 * (1 + self.params.ring_creep * math.log(age / self.creep_from))
 
     def advance(self, dt):
-        tau = self.params.ripple_tau
-        decay = math.exp(-dt / tau)
-        self.phase += self.f0 * dt + self.gain * self.charge * (1 - decay)
-        self.charge *= decay
+        self.phase += self.drift(dt)
+        self.time += dt
+        for entry in self.pulses:
+            moved = self.table.moved(entry[1], self.time - entry[0])
+            self.phase += self.kvco * (moved - entry[2])
+            entry[2] = moved
         if self.ring_noise and self.rng is not None and dt > 0:
             self.phase += self.rng.standard_normal() * self.f0 * math.sqrt(self.ring_noise * dt)
-        self.time += dt
+        if self.pulses and self.pulses[0][3] < self.time:
+            self.pulses = [entry for entry in self.pulses if entry[3] >= self.time]
 
     def time_to(self, target):
         """Time from now until the ring phase reaches target, with no noise or code change."""
-        tau = self.params.ripple_tau
         need = target - self.phase
-        dt = max(need / self.f0, 0.0)
+        dt = max(need / (self.f0 + self.kvco * self.tail(0.0)), 0.0)
         for _ in range(30):
-            decay = math.exp(-dt / tau)
-            value = self.f0 * dt + self.gain * self.charge * (1 - decay) - need
-            slope = self.f0 + self.gain * self.charge * decay / tau
+            value = self.drift(dt) + self.kvco * self.kicked(dt) - need
+            slope = self.rate(dt) + self.kvco * self.tail(dt)
             step = value / slope
             dt -= step
             if abs(step) < 1e-16:
@@ -215,7 +334,7 @@ class Loop:
         crossing = t_ref + first_error - delay
         self.time = min(t_ref, crossing) - 1e-12
         target = float(self.n)
-        self.phase = target - self.f0 * (crossing - self.time)
+        self.phase = target - self.drift(crossing - self.time)
         code = None
         while True:
             crossing = self.time + self.time_to(target)
@@ -231,8 +350,8 @@ class Loop:
                 self.advance(crossing - self.time)
             error = crossing + delay - t_ref
 
-            # pump charge of this pulse, plus the reset overlap's mismatch
-            self.charge += (self.icp_up if error > 0 else self.icp_dn) * error + self.mismatch_charge
+            # the pump's pulse from the earlier of the two edges
+            self.kick(t_ref + min(error, 0.0), error)
             code = yield error, convert(self.params, error, self.f0, self.ratio)
             target += self.n
             k += 1
@@ -259,14 +378,18 @@ class Loop:
             self.set_code(code)
 
 
-def step_response(params, codes, n, step_s, preset_error, cycles):
+def step_response(params, codes, n, step_s, preset_error, cycles, ring_age=None, count_age=None):
     """Phase error per reference cycle after the loop closes with fb step_s late.
 
     preset_error is the relative ring frequency error at the preset, (f - N fref) / (N fref).
+    A ring that started ring_age before the first compared reference edge creeps from the
+    frequency counted at count_age after its start. Without them the ring does not creep.
     """
     ring = fitted_to(params, codes["band"], codes["integ"], n * FREF * (1 + preset_error))
     filter_ = logic.Filter(codes["integ"], codes["ki"])
-    return Loop(ring, codes, n, filter_).run(cycles, step_s)
+    if ring_age is None:
+        return Loop(ring, codes, n, filter_).run(cycles, step_s)
+    return Loop(ring, codes, n, filter_, born=-ring_age, creep_from=count_age).run(cycles, step_s)
 
 
 def settle_cycles(errors, tolerance_s):

@@ -87,6 +87,8 @@ class Ring(loop.Loop):
     def configure(self, params, key, band, code, extra):
         """Ring of params (named by key) at a band, DAC code and extra tail current."""
         if key != self.key or band != self.band or code != self.code or extra != self.extra:
+            if key != self.key:
+                self.table = loop.Kicks(params)
             self.params, self.key, self.band, self.extra = params, key, band, extra
             self.set_code(code)
 
@@ -95,9 +97,8 @@ class Ring(loop.Loop):
         key = (self.key, self.band, code, self.extra)
         if key not in self.cache:
             current = float(self.params.tail_current(code, self.band)) + self.extra
-            self.cache[key] = (float(self.params.frequency(self.band, current)),
-                               self.params.kvco(self.band, current) * self.params.gm_r)
-        self.f0, self.gain = self.cache[key]
+            self.cache[key] = (float(self.params.frequency(self.band, current)), self.params.kvco(self.band, current))
+        self.f0, self.kvco = self.cache[key]
 
 
 class Plant:
@@ -214,8 +215,7 @@ class Plant:
         # Codes from this edge on
         if ring is not None:
             ring.configure(params, self.params_key, out.band, out.dac, self.hold_current(out, params))
-            ring.icp_up = out.icp * params.icp_up_lsb
-            ring.icp_dn = out.icp * params.icp_dn_lsb
+            ring.icp = out.icp
             ring.ratio = out.ratio
         self.frequency = ring.f0 if ring is not None else 0.0
         self.error = None
@@ -247,13 +247,12 @@ class Plant:
             error = None
         if error is None:
             # fb has not come by the next ref edge, so up stays on and that edge is swallowed
-            ring.charge += ring.icp_up * TREF
+            ring.kick(start, TREF)
             count, _, _ = loop.convert(params, TREF, ring.f0, out.ratio)
             result = (count, 1, 1)
         else:
             width = max(-TREF, min(TREF, error))
-            ring.charge += (ring.icp_up if error > 0 else ring.icp_dn) * width
-            ring.charge += (ring.icp_up - ring.icp_dn) * params.reset_overlap
+            ring.kick(start + min(width, 0.0), width)
             result = loop.convert(params, error, ring.f0, out.ratio)
             self.error = error
         if self.t2d_stuck:

@@ -89,6 +89,86 @@ def test_pole_fit_recovers_resistance_and_pole():
     assert t == pytest.approx(tau, rel=0.02)
 
 
+def test_creep_fit_recovers_rise_per_e_fold():
+    ages = np.array([20e-9, 40e-9, 80e-9, 160e-9, 320e-9])
+    for creep in (0.002, -0.001):
+        frequencies = 1.2e9 * (ages / 20e-9) ** creep
+        fitted, rms = blocks.fit_creep(ages, frequencies)
+        print(f"creep {creep:+.4f}: fitted {fitted:+.6f}, rms {rms:.1e}")
+        assert fitted == pytest.approx(creep, rel=1e-6)
+        assert rms < 1e-9
+
+
+@pytest.mark.parametrize("ages, frequencies", [
+    ([20e-9, 40e-9], [1.2e9, 1.21e9]),
+    ([20e-9, 40e-9, 80e-9], [1.2e9, float("nan"), 1.21e9]),
+    ([20e-9, 40e-9, 80e-9], [1.2e9, -1.0, 1.21e9]),
+], ids=["two points", "not a number", "negative"])
+def test_creep_fit_rejects_bad_points(ages, frequencies):
+    with pytest.raises(BlockRunError):
+        blocks.fit_creep(ages, frequencies)
+
+
+def kick_columns(lead, start, stop, step_ua, base_ua=180.0):
+    """Tail current with a rectangular step from lead + start to lead + stop, and vprop 50 mV over the same span."""
+    time = np.arange(0.0, lead + blocks.KICK_WINDOW + 1e-9, 10e-12)
+    inside = (time >= lead + start) & (time < lead + stop)
+    current = base_ua * 1e-6 + inside * step_ua * 1e-6
+    vcm = np.full(time.size, 0.9)
+    return [time, current, vcm + inside * 0.05, vcm]
+
+
+@pytest.mark.parametrize("step_ua", [10.0, -4.0])
+def test_kick_record_integrates_the_tail_current(step_ua):
+    lead = blocks.KICK_LEAD
+    curve, area = blocks.kick_record(kick_columns(lead, 2e-9, 12e-9, step_ua), lead)
+    at = (lambda t: curve[int(round(t / blocks.KICK_STEP))])
+    print(f"step {step_ua:+.0f} uA: {at(5e-9) * 1e15:.2f} fC at 5 ns, {curve[-1] * 1e15:.2f} fC in all")
+    assert at(1.5e-9) == pytest.approx(0.0, abs=1e-18)
+    assert at(5e-9) == pytest.approx(step_ua * 1e-6 * 3e-9, rel=0.01)
+    assert curve[-1] == pytest.approx(step_ua * 1e-6 * 10e-9, rel=0.01)
+    assert area == pytest.approx(0.05 * 10e-9, rel=0.01)
+
+
+def test_kick_record_fails_on_a_short_run():
+    time, current, vprop, vcm = kick_columns(blocks.KICK_LEAD, 2e-9, 12e-9, 10.0)
+    keep = time < blocks.KICK_LEAD + 20e-9
+    with pytest.raises(BlockRunError):
+        blocks.kick_record([time[keep], current[keep], vprop[keep], vcm[keep]], blocks.KICK_LEAD)
+
+
+def test_columns_read_and_fail(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text(" time i(vtail) v(vprop) v(vcm)\n" + "".join(f"{k * 1e-10} 1e-4 0.9 0.9\n" for k in range(12)))
+    columns = blocks.read_columns(good, 4)
+    assert len(columns) == 4 and columns[0][-1] == pytest.approx(1.1e-9)
+    cases = {
+        "short.dat": "".join(f"{k * 1e-10} 1e-4 0.9\n" for k in range(12)),
+        "garbled.dat": "".join(f"{k * 1e-10} 1e-4 0.9 0.9\n" for k in range(12)) + "1.2e-9 x 0.9 0.9\n",
+        "backwards.dat": "".join(f"{(11 - k) * 1e-10} 1e-4 0.9 0.9\n" for k in range(12)),
+        "few.dat": "0 1e-4 0.9 0.9\n",
+    }
+    for name, text in cases.items():
+        (tmp_path / name).write_text(text)
+        with pytest.raises(BlockRunError):
+            blocks.read_columns(tmp_path / name, 4)
+    with pytest.raises(BlockRunError):
+        blocks.read_columns(tmp_path / "absent.dat", 4)
+
+
+def test_creep_records_read_and_fail():
+    period = 1 / 1.2e9
+    text = "".join(f"CREEP {k} {blocks.RING_START + age} {blocks.RING_START + age + 24 * period}\n"
+                   for k, age in enumerate(blocks.CREEP_AGES))
+    ages, frequencies = blocks.parse_creep(text)
+    assert frequencies == pytest.approx([1.2e9] * len(blocks.CREEP_AGES))
+    assert ages[0] == pytest.approx(blocks.CREEP_AGES[0] + 12 * period)
+    with pytest.raises(BlockRunError):
+        blocks.parse_creep(text.replace("CREEP 2 ", "CREEP 9 "))
+    with pytest.raises(BlockRunError):
+        blocks.parse_creep(text.replace(f"CREEP 1 {blocks.RING_START + blocks.CREEP_AGES[1]}", "CREEP 1 -1"))
+
+
 def test_pole_fit_fails_without_a_corner():
     with pytest.raises(BlockRunError):
         blocks.fit_pole([1e5, 1e6, 1e7, 1e8], [1e4, 1e4, 1e4, 1e4])
@@ -260,6 +340,86 @@ def test_step_settles_and_preset_error_sign():
     fast = loop.step_response(params, codes, 24, 1e-9, 0.005, 5)
     slow = loop.step_response(params, codes, 24, 1e-9, -0.005, 5)
     assert fast[4] < slow[4] - 100e-12
+
+
+def ramp_table(errors, current=100e-6, rise=10e-9):
+    """Kick rows whose tail charge is current times the error, reached linearly over rise."""
+    grid = blocks.KICK_STEP * np.arange(int(round(blocks.KICK_WINDOW / blocks.KICK_STEP)) + 1)
+    return np.array([current * error * np.minimum(grid / rise, 1.0) for error in errors])
+
+
+def test_kicks_interpolate_and_scale():
+    params = synthetic_params(kick_errors=blocks.KICK_ERRORS, kick_charge=ramp_table(blocks.KICK_ERRORS),
+                              kick_icp=10, kick_gm_r=1.4)
+    table = loop.Kicks(params)
+    # 0.7 ns lies between the 0.4 and 1 ns rows, twice the pump code and half the Gm R
+    pulse = table.pulse(0.7e-9, 20, 0.7)
+    assert table.moved(pulse, 30e-9) == pytest.approx(100e-6 * 0.7e-9, rel=1e-9)
+    assert table.moved(pulse, 5e-9) == pytest.approx(100e-6 * 0.7e-9 * 0.5, rel=1e-9)
+    assert table.current(pulse, 5e-9) == pytest.approx(100e-6 * 0.7e-9 / 10e-9, rel=1e-6)
+    assert table.moved(pulse, -1e-9) == 0.0
+    # an early fb past the widest pulse scales the widest record
+    wide = table.pulse(-8e-9, 10, 1.4)
+    assert table.moved(wide, 40e-9) == pytest.approx(-100e-6 * 8e-9, rel=1e-9)
+    with pytest.raises(ValueError):
+        loop.Kicks(synthetic_params(kick_errors=blocks.KICK_ERRORS, kick_charge=ramp_table(blocks.KICK_ERRORS[:-1]),
+                                    kick_icp=10, kick_gm_r=1.4))
+    with pytest.raises(ValueError):
+        loop.Kicks(synthetic_params(kick_errors=blocks.KICK_ERRORS[::-1], kick_charge=ramp_table(blocks.KICK_ERRORS),
+                                    kick_icp=10, kick_gm_r=1.4))
+
+
+def test_kick_moves_the_ring_by_its_tail_charge():
+    params = synthetic_params(kick_errors=blocks.KICK_ERRORS, kick_charge=ramp_table(blocks.KICK_ERRORS),
+                              kick_icp=10, kick_gm_r=1.4)
+    codes = {"band": 8, "integ": 1024, "icp": 10, "ratio": 16, "ki": 0}
+    model = loop.Loop(params, codes, 24, None)
+    model.time = 1e-9
+    model.kick(0.0, 0.4e-9)
+    assert model.phase == pytest.approx(model.kvco * 100e-6 * 0.4e-9 * 0.1, rel=1e-9)
+    model.advance(29e-9)
+    expected = model.f0 * 29e-9 + model.kvco * 100e-6 * 0.4e-9
+    print(f"phase {model.phase:.6f} cycles against {expected:.6f}")
+    assert model.phase == pytest.approx(expected, rel=1e-12)
+    # the crossing time solves the same phase
+    model.time, model.phase = 0.0, 0.0
+    model.pulses = []
+    model.kick(0.0, -1e-9)
+    dt = model.time_to(12.0)
+    assert model.f0 * dt - model.kvco * 100e-6 * 1e-9 * min(dt / 10e-9, 1.0) == pytest.approx(12.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("error", [1e-9, -0.6e-9])
+def test_one_pole_kick_is_gm_r_times_the_pump_charge(error):
+    params = synthetic_params(icp_up_lsb=2.6e-6, icp_dn_lsb=2.4e-6)
+    codes = {"band": 8, "integ": 1024, "icp": 20, "ratio": 16, "ki": 0}
+    model = loop.Loop(params, codes, 24, None)
+    model.kick(0.0, error)
+    model.advance(40e-9)
+    current = 20 * (2.6e-6 if error > 0 else 2.4e-6)
+    charge = current * error + 20 * 0.2e-6 * params.reset_overlap
+    expected = model.f0 * 40e-9 + model.kvco * params.gm_r * charge * (1 - math.exp(-40e-9 / params.ripple_tau))
+    print(f"error {error * 1e9:+.1f} ns: phase {model.phase:.6f} cycles against {expected:.6f}")
+    assert model.phase == pytest.approx(expected, rel=1e-9)
+
+
+def test_creep_integral_and_sign():
+    params = synthetic_params(ring_creep=0.002)
+    codes = {"band": 8, "integ": 1024, "icp": 10, "ratio": 16, "ki": 0}
+    model = loop.Loop(params, codes, 24, None, born=-60e-9, creep_from=30e-9)
+    ages = np.linspace(60e-9, 260e-9, 200001)
+    numeric = np.trapezoid(model.f0 * (1 + 0.002 * np.log(ages / 30e-9)), ages)
+    assert model.drift(200e-9) == pytest.approx(numeric, rel=1e-9)
+    assert model.rate(0.0) == pytest.approx(model.f0 * (1 + 0.002 * math.log(2)), rel=1e-12)
+    # a ring that speeds up after the count pulls fb in, and the ages must come together
+    codes = loop.trim(params, 24)
+    still = loop.step_response(params, codes, 24, 1e-9, 0.0, 12)
+    creeping = loop.step_response(params, codes, 24, 1e-9, 0.0, 12, ring_age=60e-9, count_age=30e-9)
+    print(f"cycle 11: {still[11] * 1e12:.1f} ps without creep, {creeping[11] * 1e12:.1f} ps with")
+    assert creeping[0] == pytest.approx(still[0], abs=1e-15)
+    assert creeping[11] < still[11] - 20e-12
+    with pytest.raises(ValueError):
+        loop.step_response(params, codes, 24, 1e-9, 0.0, 12, ring_age=60e-9)
 
 
 def test_settle_cycles():

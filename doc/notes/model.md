@@ -6,9 +6,17 @@ The loop model (`model/`) steps the PLL one reference edge at a time. Its parame
 
 Between two reference edges the ring runs at
 
-f = f(band, I_tail) + Kvco,I · Gm · v(t)
+f = f(band, I_tail) · (1 + κ · ln(t_run / t_count)) + Kvco,I · i_p(t)
 
-where I_tail is the DAC current of the code that the ΣΔ gives plus the transconductor's standing current, and v(t) is the charge left on `vprop`. Each PFD pulse of width e adds a charge Icp·e (up current when fb is late, dn current when it is early) plus (Iup − Idn) times the reset overlap, and the charge decays with the ripple pole τ. A charge Q therefore moves the ring by Kvco,I·Gm·R·Q cycles in all, spread over the next few nanoseconds. The fb edge is the N-th ring edge after the previous one, plus the divider's clock-to-fb delay, and the phase error is e = t_fb − t_ref (positive when fb is late).
+where I_tail is the DAC current of the code that the ΣΔ gives plus the transconductor's standing current, and i_p(t) is the tail current that the PFD pulses of the last 50 ns still drive through the transconductor. The fb edge is the N-th ring edge after the previous one, plus the divider's clock-to-fb delay, and the phase error is e = t_fb − t_ref (positive when fb is late).
+
+Each PFD pulse adds the tail current that the kick runs recorded after a pulse of the same error, counted from its leading edge. Between two recorded errors the records are interpolated linearly in e, and the result is scaled by the pump code and by Gm·R against the values of the runs. A pulse therefore moves the ring by Kvco,I · Q_tail(e) cycles in all, where Q_tail is the recorded tail charge, and the record also carries its timing. A one-pole path would give Q_tail = Gm·R·Icp·e. The records differ from that in three ways, and the loop sees all of them.
+
+- The shorter of the two PFD outputs turns its pump switch on only partly, so within about ±50 ps of zero the pump's charge grows about twice as fast as Icp, and at e = 0 a net dn charge remains.
+- The transconductor's output starts 1.5 to 3 ns after the pulse and falls at a limited rate, so an up pulse gives more tail charge than Gm·R times the pump charge and a dn pulse less.
+- At ss_hot 4% to 23% of the tail charge of a pulse of 1 to 4 ns comes after the next reference edge.
+
+The creep term is used only when the caller gives the ring's running time. t_run is the time since the ring started and t_count the running time at which the preset was counted, so the ring runs at its counted frequency at t_count and speeds up by κ per e-fold of its running time after it. Params without kick runs (the nominal plant and the made-up rings of the tests) get a one-pole table instead, the pump charge Icp·e plus (Iup − Idn) times the reset overlap, times Gm·R, settling with the ripple pole τ.
 
 The converter turns |e| into a count
 
@@ -28,13 +36,15 @@ The filter (`model/logic.py`) mirrors the RTL's `ophid_filter` bit for bit: an 1
 | Gm·R | the held-pump runs | tail current change over twice the held pump current |
 | Icp per code, up and dn | forced pump with `vprop` held at `vcm`, codes 8, 24 and 63 | slope of a line |
 | Reset overlap | PFD into the pump and the gm, ref and fb 1 ps apart | overlap of `up` and `dn` at vdd/2 |
-| R and τ of `vprop` | AC impedance of `vprop` with the pump idle and the real gm on it | low-frequency value and −3 dB point |
+| R and τ of `vprop` | AC impedance of `vprop` with the pump idle and the real gm on it | low-frequency value and −3 dB point, used only by the one-pole table |
+| Ring creep κ | the chain of the ring runs at the N = 24 preset, one run from the ring's start, timed over 24 periods from 12, 24, 48, 96 and 192 ns after it, 30 steps a period | slope of ln f over ln t_run |
+| Proportional kicks | the same chain with the ring stopped, whose tail diode still carries the DAC and transconductor current, the pump at the code of the N = 24 trim, one PFD pulse per run from the operating point, 15 errors from −4 to +4 ns, dense near zero, 20 ps steps | tail current above its level before the pulse, integrated from the leading edge on a 0.1 ns grid for 50 ns |
 | T2D gain and offsets | one transient of 10 errors from 0.2 to 1.6 ns, both signs, at 1.2 GHz, m = 16, N = 24 | least squares through c + 0.5 of the counts 1 to 6 |
 | fb latency and delay | fbdiv at 1.2 GHz, N = 24, sync released between clock edges | whole ring cycles and the remainder |
 
 The trim (`loop.trim`) picks the band as the calibration does, presets the word to the code for N·50 MHz, takes Kdac from the fitted ring at the preset ± 1/16 of full scale and Kprop from the held pump at code 4, and then writes icp, m and ki with the arithmetic of the lock run (α = 0.20, ζ = 1.2).
 
-All block runs of one corner take 300 to 340 s on one core (model bench, schematic, with four benches sharing the machine). A failed simulation, a failed measure or a garbled result stops the bench with a non-zero exit.
+All block runs of one corner took 300 to 340 s on one core before the creep and kick runs were added, and those add about 70 s and 170 s (model bench, schematic, with four benches sharing the machine). The kick runs need their 20 ps step, because with 50 ps the charge of the short pulses near zero changed by up to 3 fC and was no longer monotonic in e, while 10 ps gave the same charges as 20 ps within 0.2 fC (scratch runs at tt, schematic). A failed simulation, a failed measure or a garbled result stops the bench with a non-zero exit.
 
 ## Interface
 
@@ -44,10 +54,10 @@ The lock run imports the model as follows.
 |---|---|
 | `blocks.fit(corner_name, vdd, header_path, netlist_path, folder, log=print)` | a `blocks.Params` of the fits, after running the block decks in `folder` |
 | `loop.trim(params, n)` | dict with `band`, `integ`, `icp`, `ratio`, `ki`, `kdac_hz`, `kprop_hz_per_a`, `alpha`, `beta` |
-| `loop.step_response(params, codes, n, step_s, preset_error, cycles)` | numpy array of e per reference cycle (s), cycle 0 being the first compared edge, with fb `step_s` late |
+| `loop.step_response(params, codes, n, step_s, preset_error, cycles, ring_age=None, count_age=None)` | numpy array of e per reference cycle (s), cycle 0 being the first compared edge, with fb `step_s` late |
 | `loop.settle_cycles(errors, tolerance_s)` | first cycle after which abs(e − e[−1]) stays within the tolerance |
 
-`step_response` uses the codes it is given (`band`, `integ`, `icp`, `ratio`, `ki`) and never trims again. It scales the fitted ring so that the preset runs at N·50 MHz·(1 + `preset_error`).
+`step_response` uses the codes it is given (`band`, `integ`, `icp`, `ratio`, `ki`) and never trims again. It scales the fitted ring so that the preset runs at N·50 MHz·(1 + `preset_error`). With `ring_age`, the time from the ring's start to the first compared reference edge, and `count_age`, the ring's running time at the middle of the count that gave `preset_error`, the ring creeps as in the equations above. You must give both or neither. A lock run whose ring stands in for the transistor ring, as in the two-run form, must give neither, because the stand-in does not creep.
 
 `model/rtl.py` runs the same loop around the RTL's `ophid_filter` under cocotb. `tests/test_model.py` builds it with Icarus and checks that the RTL and the Python filter give the same phase error at every edge for 150 cycles in two cases.
 
@@ -68,21 +78,21 @@ The wake is modelled in Python, not run through the RTL's sequencer: the ring st
 
 | Figure | tt | ss_hot | ff_cold | Target |
 |---|---|---|---|---|
-| `bw_low_mhz` | 1.70 | 1.61 | 1.66 | ≥ 1.5 |
-| `bw_high_mhz` | 2.16 | 2.22 | 2.18 | ≤ 3.0 |
-| `peaking_db` | 1.16 | 1.03 | 1.15 | ≤ 2 |
-| `relock_us` (RTL wake) | 1.18 | 1.24 | 1.16 | ≤ 2 |
-| `cold_lock_us` (RTL sequence) | 10.86 | 10.74 | 10.8 | ≤ 30 |
-| `settle_01_cycles` | 50 | 41 | 44 | |
-| `settle_02_cycles` | 58 | 47 | 46 | |
-| `settle_05_cycles` | 56 | 51 | 53 | |
-| `wander_ps` | 1.65 | 1.47 | 2.33 | < 3 |
-| `zeta_min` | 1.175 | 1.176 | 1.162 | ≥ 1.08 |
-| `zeta_max` | 1.245 | 1.242 | 1.256 | ≤ 1.32 |
+| `bw_low_mhz` | 3.64 | 3.76 | 2.92 | ≥ 1.5 |
+| `bw_high_mhz` | 4.17 | 4.20 | 3.31 | ≤ 3.0, missed |
+| `peaking_db` | 0.61 | 0.59 | 0.71 | ≤ 2 |
+| `relock_us` (RTL wake) | 1.14 | 1.18 | 1.22 | ≤ 2 |
+| `cold_lock_us` (RTL sequence) | 10.44 | 10.42 | 10.76 | ≤ 30 |
+| `settle_01_cycles` | 30 | 31 | 39 | |
+| `settle_02_cycles` | 34 | 35 | 43 | |
+| `settle_05_cycles` | 42 | 35 | 53 | |
+| `wander_ps` | 1.61 | 2.07 | 2.50 | < 3 |
+| `zeta_min` | 1.133 | 1.156 | 1.157 | ≥ 1.08 |
+| `zeta_max` | 1.248 | 1.245 | 1.261 | ≤ 1.32 |
 
-These come from `signoff sim signoff/ophid.toml model --corner C` with the pump LSB at 3.5 µA and the sequencer that measures a nominal preset from the guard edge (schematic fits). With the pump LSB at 2.5 µA the trim had no pump code for N = 23 and 24 at ss_hot with the preset at code 1770, and with the earlier sequencer the RTL's cold start ended in cal_fail at N = 12 at ff_cold, because its nominal preset of code 179 lay below the guard window of band 31, the slowest band, whose measured preset is code 480.
+These come from `signoff sim signoff/ophid.toml model --corner C` with the build/venv tools on the path (schematic fits), after the kick and creep runs were added. The in-lock error is 4.8 to 5.8 ps rms. The earlier runs of the same bench, with the one-pole proportional path, had read 1.61 to 2.22 MHz and 1.03 to 1.16 dB, an in-lock error of 6.1 to 6.6 ps rms and 41 to 58 cycles of settling. The bandwidth row is missed because the proportional gain in lock is twice the trim's (see the design failures below). The wake and the settling rows leave the ring's creep out.
 
-All figures come from the model bench with schematic fits, in one run a corner, with the filter at a floor of 1/256 and 8 fraction bits. The targets of bandwidth, peaking and relock are the specification's rows, and those of wander and ζ come from the design review (R3 and R2). The bench took 382 s of wall time at tt, 389 s at ss_hot and 498 s at ff_cold on one core, with four benches sharing the machine.
+All figures come from the model bench with schematic fits, in one run a corner, with the filter at a floor of 1/256 and 8 fraction bits. The targets of bandwidth, peaking and relock are the specification's rows, and those of wander and ζ come from the design review (R3 and R2). The bench took 697 s of wall time at tt, 672 s at ss_hot and 1011 s at ff_cold on one core, with four benches sharing the machine.
 
 The fitted block values of the same runs are listed below.
 
@@ -90,15 +100,18 @@ The fitted block values of the same runs are listed below.
 |---|---|---|---|
 | Ring fit, rms over 19 points | 0.35% | 0.85% | 0.79% |
 | Ring fit at the check point (band 13, code 700) | −0.15% | −0.36% | +0.18% |
-| Kdac at the N = 24 preset, counted and fitted (kHz) | 227.8, 220.1 | 135.0, 133.8 | 328.6, 319.7 |
-| Kprop at the N = 24 preset, counted and fitted (MHz/µA) | 3.448, 3.327 | 1.836, 1.852 | 5.380, 5.276 |
-| Gm·R | 1.469 | 1.321 | 1.613 |
-| Pump LSB, up and dn (µA) | 2.456, 2.474 | 2.154, 2.149 | 2.865, 2.904 |
-| PFD reset overlap (ps) | 122 | 146 | 97 |
-| R on `vprop` (kΩ) and ripple pole (ns) | 9.64, 2.64 | 11.49, 3.51 | 8.08, 1.98 |
+| Kdac at the N = 24 preset, counted and fitted (kHz) | 227.8, 220.0 | 134.9, 133.9 | 328.6, 319.7 |
+| Kprop at the N = 24 preset, counted and fitted (MHz/µA) | 3.354, 3.233 | 1.796, 1.825 | 5.177, 5.077 |
+| Gm·R | 1.461 | 1.316 | 1.603 |
+| Pump LSB, up and dn (µA) | 3.390, 3.353 | 3.010, 2.944 | 3.916, 3.899 |
+| PFD reset overlap (ps) | 120 | 144 | 96 |
+| R on `vprop` (kΩ) and ripple pole (ns) | 9.64, 2.66 | 11.50, 3.53 | 8.08, 1.99 |
 | T2D gain, offset up and dn (counts) | 1.029, +0.25, +0.38 | 1.029, +0.25, +0.38 | 1.029, +0.25, +0.38 |
 | fb latency after the first clock edge, clk to fb delay | N, 93 ps | N, 122 ps | N, 75 ps |
-| Block runs on one core | 342 s | 299 s | 324 s |
+| Ring creep per e-fold of running time (band of the N = 24 preset) | +0.088% (band 6) | +0.192% (band 2) | +0.037% (band 12) |
+| Pump code of the kick runs | 21 | 38 | 14 |
+| Tail charge of a −2, 0 and +2 ns pulse (fC) | −144, −11.6, +212 | −194, −20.4, +258 | −98, −7.4, +257 |
+| Block runs on one core | 585 s | 556 s | 851 s |
 
 ## Count-0 floor
 
@@ -127,9 +140,37 @@ The wander follows the floor only loosely, because most of it comes from the DAC
 
 ## What the model leaves out
 
-The ring, DAC and transconductor are static maps, so the DAC's settling, the gm's own bandwidth and the supply are not modelled. The ring's load is the tuning deck's 30 fF, not the dividers and converter, so its absolute frequency can differ from the whole PLL's, and the lock run passes its own measured preset error for that reason. The converter is fitted at one clock and one m from integer counts, so its gain and offsets resolve only to about a tenth of a count (tt and ff_cold gave the same fit), its arbiter is ideal, and ovr follows a charge-and-discharge timing estimate. The logic's delay between a reference edge and `sync` is not included. Random jitter (`rj_ps`) is not printed yet, because the tail-noise fold-in is not in the model.
+The ring and the DAC are static maps apart from the creep, so the DAC's settling and the supply are not modelled. The ring's load is the tuning deck's 30 fF, not the dividers and converter, so its absolute frequency can differ from the whole PLL's, and the lock run passes its own measured preset error for that reason. The logic's delay between a reference edge and `sync` is not included. Random jitter (`rj_ps`) is not printed yet, because the tail-noise fold-in is not in the model.
+
+The pump and the transconductor come in only through the kick records. These are measured at one band, DAC code and pump code (the N = 24 preset), scaled linearly to other pump codes, and added when pulses overlap. A train of pulses of 2.0, 1.3, 0.8, 0.5 and 0.25 ns, 20 ns apart, gave within 1 fC of the sum of single pulses at tt and ss_hot, and 5% less at ff_cold, where the transconductor's output rings at about 150 MHz for more than 100 ns after a pulse (scratch runs of the tail chain with a running ring, schematic). A stopped ring gave the same tail current as a running one within 0.1 fC for a 2 ns pulse at tt (same scratch runs).
+
+The creep is measured only at the band of the N = 24 preset, and it grows with the number of unused band capacitors (see the design failure below). The wake, the settling rows and the plant do not use it, although the ring restarts at every wake.
+
+The converter is fitted at one clock and one m from integer counts, so its gain and offsets resolve only to about a tenth of a count (tt and ff_cold gave the same fit), its arbiter is ideal, and ovr follows a charge-and-discharge timing estimate. The fit uses only the counts 1 to 6, so a count of 0 does not bound its offset, and the block run's +0.2 ns case reads 0 where the fit gives 1. In the long lock runs the converter read 0 up to 250 to 310 ps of error on the dn side, against 1 from about 150 ps in the fit, and at ss_hot it never read 1 on the dn side (loop bench, long runs, schematic). The model keeps the fitted counts.
 
 ## Design failures
+
+### Lock runs 13 to 26% off the model
+
+The long transistor lock runs (loop bench, schematic, transistors alone, 59 to 67 closed cycles) differed from the model by 12.7% of the step at tt, 21.8% at ss_hot and 25.8% at ff_cold, against the 20% row. Each run was taken apart cycle by cycle from its saved vectors: the DAC word, the converter's count and sign, the widths of `up` and `dn`, the integrals of `vprop` − `vcm` and of the tail current, and the ring's frequency from fb and from the output clock. The Python filter, fed the run's own counts, gave every DAC code of the run. The ring's gain per µA from the trim's DAC steps and from its held pump agreed within 3.1%, and the ring's frequency followed the measured tail current with that gain, apart from the rise with time described below. The word's moves and the frequency per code were therefore right, and two effects that the model left out made the difference.
+
+At a fixed tail current the ring speeds up for microseconds after it starts. At ss_hot the whole PLL ran 2.6 MHz faster than at its preset count 70 ns later, 4.9 MHz faster 230 ns later and 7.6 MHz (0.64%) faster 1.2 µs later, at equal tail current. The tail chain alone did the same with its tail current held at 193.6 µA, from 1198.7 MHz 16 ns after the start to 1207.7 MHz 1.55 µs after it (scratch run, ss_hot, band 3, schematic). The rise follows the logarithm of the running time. It comes from the unused capacitors of the band bank, whose bottom plates float behind their off switches. In band 31, where every unit is connected, the frequency did not move, and in band 0, where every unit floats, it rose 0.73% in 550 ns (same scratch chain). The lock run counts its preset 5 to 38 ns after the ring starts and closes the loop about 60 ns after it, so at ss_hot the transistor ring kept speeding up while the model's held still. The transistor loop fell by about 290 ps a cycle and overshot to −402 ps, against the model's −162 ps.
+
+The tail current of the proportional path differed from a one-pole pump charge in size and in timing. In the first cycle at ff_cold the tail carried 328 fC above the DAC's current against 169 fC for Gm·R times the pump charge, and the transistor loop removed 37% of the step against the model's 20%. At ss_hot the first cycle carried 191 fC against 243 fC, and the rest came in the next cycle. The kick runs show the causes. The transconductor's output starts 1.5 to 3 ns after the pulse and falls at about 1 µA/ns at ss_hot and 3 µA/ns at ff_cold, so a 2 ns up pulse gives 1.4 (ss_hot) to 2.8 (ff_cold) times its pump charge as tail charge and a 2 ns dn pulse 0.87 (ss_hot) to 1.04 (tt) times (kick runs of the model bench, schematic). Within ±20 ps of zero the pump's charge grows about twice as fast as Icp, because the shorter PFD output turns its pump switch on only partly (see the pump notes, open items).
+
+The model now takes the creep from the creep run and every pulse's tail current from the kick runs, as the equations above describe, and `step_response` takes the ring's age. The prediction was rebuilt for each long run with its own step, preset error, codes and counted gains, from the run's own block fits with creep and kick runs on the same netlist (schematic).
+
+| Corner | Model of the run | Kick records, no creep | Kick records and creep |
+|---|---|---|---|
+| tt | 12.7% at cycle 7 | 9.9% at cycle 7 | 4.2% at cycle 7 |
+| ss_hot | 21.8% at cycle 7 | 23.1% at cycle 18 | 4.1% at cycle 46 |
+| ff_cold | 25.8% at cycle 4 | 8.0% at cycle 5 | 6.6% at cycle 4 |
+
+Without the ring's age the model still misses ss_hot, so the lock run must pass `ring_age` and `count_age`.
+
+### Proportional gain in lock twice the trim's
+
+The kick records give the proportional path twice the held pump's gain for errors within ±20 ps. Against Gm·R·Icp they give 207 against 103 fC of tail charge per ns at tt, 295 against 149 at ss_hot and 178 against 88 at ff_cold (model bench, schematic fits). In lock α is therefore about 0.4 and not 0.2, and the model bench reads 2.9 to 4.2 MHz of jitter-transfer bandwidth with at most 0.71 dB of peaking, over the 3 MHz row at every corner. The trim counts Kprop with the pump held on, where the short pulses' partial switching is absent, so it cannot see this. The fix belongs to the pump's switch drive (the open item of the pump notes) or to a trim that counts with pulses, and it is not made here.
 
 ### Peaking far above 2 dB in lock
 
@@ -161,11 +202,11 @@ The first Python filter halved d before moving the word on a sign reversal, one 
 
 ## RTL sequence around the model
 
-`model/plant.py` is the chip as the logic sees it. `Plant.step(outputs)` takes the logic's outputs as they stand after a rising edge of `ref` and returns the T2D's `cnt`, `sign` and `ovr` as the logic samples them on the next edge. The ring, pump, ripple charge and phase-mode converter are those of `loop.Loop`, with the fitted `Params`, so the plant adds only what the closed-loop model leaves to its caller:
+`model/plant.py` is the chip as the logic sees it. `Plant.step(outputs)` takes the logic's outputs as they stand after a rising edge of `ref` and returns the T2D's `cnt`, `sign` and `ovr` as the logic samples them on the next edge. The ring, pump, proportional kicks and phase-mode converter are those of `loop.Loop`, with the fitted `Params`, so the plant adds only what the closed-loop model leaves to its caller:
 
 | Block | Behaviour in the plant |
 |---|---|
-| Ring | fitted map of band and tail current, with the DAC current of `dac` and the gm's standing current, the proportional charge through the ripple pole, and ±Gm·R·Icp on the tail while `hold_up` or `hold_dn` is high (Icp at the code on `icp`) |
+| Ring | fitted map of band and tail current, with the DAC current of `dac` and the gm's standing current, the tail current of the proportional kicks, and ±Gm·R·Icp on the tail while `hold_up` or `hold_dn` is high (Icp at the code on `icp`). It does not creep, because the plant gives it no running time |
 | Ring enable | stopped while `ring_en` or `bias_en` is low, restarted at a seeded random phase |
 | Feedback divider | held while `sync` is high, released on the edge where it falls, first fb edge N + latency ring cycles after the next ring edge, plus the clock-to-fb delay |
 | PFD and pump | the ref edge on which `pfd_clr` falls is not compared. Each later ref edge is paired with the first fb edge since the last comparison, and further fb edges in that interval are dropped. An fb edge that has not come by the next ref edge keeps `up` on for the whole cycle and drops that ref edge |
