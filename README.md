@@ -32,24 +32,17 @@ Every figure names the run that made it and says whether it comes from the model
 
 ### Closed loop
 
-The `loop` bench (`signoff sim signoff/ophid.toml loop --corner C`) picks the band on the transistor tail chain, trims the preset, Kdac and Kprop in the whole-PLL deck with the loop held open, fits the loop model to its block runs, and then runs the whole transistor PLL with its logic in `d_cosim` at N = 24, output ÷1 into 50 fF, from a phase step of more than 1 ns. The lock figure counts only if the run has passed the model's settling time for the same step, preset and corner plus the ten judged cycles, and otherwise reads the whole run. That time is 55 to 75 cycles, over an hour a corner on transistors, so the sign-off's run stops after 30 closed cycles and its lock rows stay in `signoff/pending`. `make lock-long CORNER=C` runs to the settling time. The bench then runs the model on the same step, codes and preset error.
+The `loop` bench (`signoff sim signoff/ophid.toml loop --corner C`) picks the band on the transistor tail chain and trims the preset, Kdac and Kprop in the whole-PLL deck with the loop held open. Beside the trim it fits the loop model to its block runs and fits the behavioural ring and dividers (`benches/behavioural/`) in the whole PLL. The whole PLL then runs at N = 24, output ÷1 into 50 fF, with its logic in `d_cosim`, from a phase step of 1.3 ns. Each step is aimed from an open run of the same deck up to its first fb edge.
 
-The figures below are from a long run of the bench at tt on the schematic, without noise, whose step came out at 2.13 ns because the divider's release delay was aimed 0.83 ns short. The run was sized for a 1.3 ns step and ended one cycle before the model's settling time for 2.13 ns plus the window, so the bench read its whole run (2127 ps) as the lock figure. The release delay has been corrected since.
+The lock is judged in the specification's two-run form, because settling on transistors alone takes 55 to 75 reference cycles, over an hour a corner.
 
-| Figure | tt | Limit |
-|---|---|---|
-| Phase error at the start (`step_ps`) | 2133 | ≥ 1000 ps |
-| Largest deviation from the last error over the last ten of 59 cycles | 10.6 | ≤ 100 ps |
-| Last cycle's error (`static_ps`) | 6.4 | |
-| Model against transistors, largest difference as a share of the step (`model_error_pct`) | 12.7 | ≤ 20% |
-| Reference spur in lock (`spur_dbc`) | −44.5 | ≤ −32 dBc |
-| PLL supply power at 1.2 GHz into 50 fF, logic excluded (`power_mw`) | 4.60 | ≤ 24 mW |
-| Preset error counted with the divider held (`preset_error_pct`) | +0.029 | |
-| Wall time of the bench, four other benches sharing 8 cores (minutes) | 61 | |
+1. The settling run replaces only the ring and the dividers by their stand-ins and runs past the model's settling time plus the ten judged cycles. Its lock figure is the largest deviation from the last error over the last ten cycles.
+2. Beside it, the same step runs for 25 cycles on transistors alone. The model is held to this run (`model_error_pct`), and it gives the step (`step_ps`).
+3. Ten reference cycles then run on transistors alone, started in lock at the settled code, corrected by the transistor ring's own count, with fb at the settled error. They give the static error, the spur and the power, and the converter's count and sign in every cycle (`count_misses`, `sign_misses`).
 
-![Lock transient at tt: phase error per cycle against the model, and vprop − vcm, up and dn and the tail current over the last two and a half cycles (loop bench, tt, transistors, schematic)](doc/lock_tt.png)
+The printed lock figure is the larger of the settling run's and the third run's deviation. `make lock CORNER=C` runs the bench at one corner, and `make lock-full CORNER=C` settles on transistors alone.
 
-Between pulses vprop decays to vcm within about 10 ns, and the tail current moves by less than 0.5 µA, so the standing offset and the mid-cycle ripple of the first loop are gone. Each reset pulse still leaves a net dn charge of a few millivolts on vprop (see `doc/notes/pump.md`).
+RESULTS_TABLE
 
 ### Loop model and logic
 
@@ -96,9 +89,9 @@ model, Icarus Verilog, Verilator, Yosys, the SKY130 PDK under `$PDK_ROOT`, and
 `signoff run` means signed off. `SIGNOFF OPEN` means every failure is on the
 pending list.
 
-Run the main job, the typical-corner lock of the whole transistor PLL with its
-logic in `d_cosim` (about 45 minutes, or `make lock-long` for the settle to the
-model's settling time, about 75 minutes):
+Run the main job, the lock check of the whole PLL with its logic in `d_cosim`
+at the typical corner (about 45 minutes on a free machine, or
+`make lock-full` for the settle on transistors alone, about 75 minutes):
 
     make setup lock
 
@@ -118,7 +111,7 @@ corner.
 | `rtl/` | the loop logic in SystemVerilog |
 | `benches/` | ngspice testbenches of each block, the lock run (`loop.py`) and its measurements |
 | `benches/cosim/` | the logic's wrapper for ngspice's `d_cosim` |
-| `benches/behavioural/` | behavioural ring and dividers for the two-run form of the lock check (`make lock-two-run`) |
+| `benches/behavioural/` | behavioural ring and dividers for the settling run of the lock check |
 | `model/` | the edge-by-edge loop model, its block fits and its per-cycle plant for the logic |
 | `tests/` | pytest tests of the measurements, the filter, the model and the gain arithmetic, the logic bench's cocotb cases, and the planted faults |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |

@@ -36,7 +36,23 @@ Going from the pump's up held straight to its dn held swung vprop by 270 mV at o
 
 ## Two-run form
 
-The behavioural ring and dividers (`benches/behavioural/`, `doc/notes/standin.md`) are fitted in the whole PLL at the corner, and `make lock-two-run` settles with them and then runs twelve cycles on transistors alone from the settled code and error. At tt the stand-ins cost 15 to 22 s of CPU a reference cycle against about 30 s on transistors, because the converter, pump, DAC and bias stay transistors and still need 50 steps a ring cycle. That saves less than the stand-in fit and the second run cost, so the loop bench settles on transistors alone at every corner, and the two-run form has not been run in closed loop yet.
+The sign-off judges the lock in the specification's two-run form at every corner. The behavioural ring and dividers (`benches/behavioural/`, `doc/notes/standin.md`) are fitted in the whole PLL at the trim's band, beside the trim and the model's block runs. The settling run with the stand-ins and a 25-cycle run of the same step on transistors alone then run side by side, and ten cycles on transistors alone follow from the settled code. The stand-ins cost 15 to 22 s of CPU a reference cycle against about 30 s on transistors at tt, because the converter, pump, DAC and bias stay transistors and still need 50 steps a ring cycle, so the form saves about a third of the settle and takes the run under an hour a corner.
+
+## Stand-in and transistor rings settle differently
+
+The same 1.3 ns step at ss_hot (loop bench, schematic, runs of the two-run form side by side) overshoots to −28 ps with the stand-in ring and to −390 ps on transistors alone. Every other block is the same transistor circuit in both runs. The transistor ring keeps speeding up for microseconds after it starts at a fixed tail current, by about 0.1% in the first 50 ns and 0.64% after 1.2 µs at ss_hot, log-linear in its running time. Band 31, where every bank capacitor is connected, does not creep, and band 0, where every bottom plate floats, rises 0.73% in 550 ns. The floating bottom plates of the off bank units are therefore the likely cause. The architecture asks for a weak device that holds every off plate near vdd, and the ring does not have it yet. The loop model now carries the creep, fitted from its own block run, and the stand-in does not.
+
+## Step aimed from the reference source, not its buffer
+
+The first runs of the two-run form aimed a 1.3 ns step and measured 1157 ps at ss_hot, and the transistor run that was meant to start 27 ps late started 116 ps early. The aim took the divider's lateness from the reference source, while the phase error is taken at the output of the reference's kit buffer, which adds 96 to 141 ps over the corners. The aim run now measures the buffered reference edge, and the same runs then started at 1298 ps for a 1.3 ns aim.
+
+## Kit resistor's range error while the operating point was sought
+
+The aim run with the stand-ins at tt printed a range error of a kit resistor in the converter during gmin stepping, and then reached its operating point by source stepping. The lock run's ngspice check now passes such a range error only when a later line reports that a stepping method completed. Any other error line still fails the run.
+
+## Stand-in fit stopped at 10 minutes
+
+With about 14 simulations sharing 8 cores, the stand-in fit's ring run at ff_cold passed its 10-minute limit, and the bench stopped after its trim. The limit only has to catch a hung run, so it is now 40 minutes.
 
 ## Trim counts started too early
 
@@ -68,4 +84,4 @@ In the sign-off run, with eight benches sharing eight cores, the lock run took 2
 
 ## Behavioural stand-ins gave no speed-up
 
-The fallback run with the behavioural ring and dividers of `benches/behavioural/` (`python3 benches/loop.py --behavioural`, fitted to the transistor ring's tuning runs) had not finished its 22 cycles at tt after 20 minutes and was stopped. The converter, pump, DAC and bias stay transistors in that run, and their device evaluation dominates, so the stand-ins save little. The transistor lock run fits in its time at tt, so the fallback is kept for a corner that does not, and has no recorded result yet.
+The fallback run with the behavioural ring and dividers of `benches/behavioural/` (`python3 benches/loop.py --behavioural`, fitted to the transistor ring's tuning runs) had not finished its 22 cycles at tt after 20 minutes and was stopped. The converter, pump, DAC and bias stay transistors in that run, and their device evaluation dominates, so the stand-ins save little. The two-run form now settles with them beside a shorter step on transistors alone, which together fit in the sign-off's time (see the section on the two-run form).
