@@ -42,7 +42,7 @@ The lock is judged in the specification's two-run form, because settling on tran
 
 The printed lock figure is the larger of the settling run's and the third run's deviation. `make lock CORNER=C` runs the bench at one corner, and `make lock-full CORNER=C` settles on transistors alone.
 
-RESULTS_TABLE
+In the runs of this form at ss_hot (loop bench, schematic, commit 3a43d4f), the 1.3 ns step started at 1298 ps on both rings. The settling run with the stand-ins overshot to −28 ps and settled near +25 ps, while the step on transistors alone overshot to −390 ps. The ten cycles on transistors alone started 22 ps late and drifted to −175 ps, because the transistor ring keeps speeding up for microseconds after it starts (see `doc/notes/loop.md`).
 
 ### Loop model and logic
 
