@@ -56,3 +56,19 @@ With regular `pfet_01v8` devices in the inverters, band 8 at 175 µA ran from 11
 ### Reduced swing at ff_cold and low tail current
 
 With 120 µm pMOS starvers at L = 0.5 µm, the ring at ff_cold and 75 µA swung only between 0.63 and 1.46 V, `clk` did not reach full swing and band 4 ran faster at 75 µA than at 175 µA. The large drain capacitance of the starvers acted as a local reservoir, so the ring nodes charge-shared instead of being starved. Starvers at L = 0.35 µm and half the width brought back full swing and monotonic tuning for band 4 and above.
+
+### Frequency creeps for microseconds after the ring starts
+
+At a fixed tail current the ring keeps speeding up, log-linearly in its running time, for microseconds after it starts. In the tail chain at ss_hot with 193.6 µA held, it went from 1198.7 to 1207.7 MHz over 1.55 µs. In the whole PLL with the loop open it rose 0.52% (ss_hot, band 3, code 1732), 0.27% (tt, band 6, code 1191) and 0.094% (ff_cold, band 13, code 1101) from 20 to 390 ns after the start, and the loop model's creep run gives 0.088 to 0.192% per e-fold of running time. A step of the tail current, by contrast, is followed within 1.2 to 1.7 ns with no slow tail. Band 31, where every bank unit is connected, does not creep. Band 0, where every bottom plate floats behind an off switch, rises 0.73% in 550 ns.
+
+The off plates of n1 and n3 cause it. Each cycle drives them about 0.3 V below ground, their switch's drain junction conducts and charges them, and nothing pulls them back but leakage, so their mean level at ss_hot rises from 0.24 to 0.38 V between 20 and 390 ns, and the load they add falls slowly. In the loop the ten cycles on transistors alone that the lock check starts in lock drift from +22 to −175 ps at ss_hot, and the step on transistors alone overshoots to −390 ps where the stand-in ring without creep overshoots to −28 ps.
+
+Three holders were tried in scratch runs of the whole PLL (schematic, loop open, 400 ns each).
+
+| Holder of each off plate | Result |
+|---|---|
+| Minimum pMOS from `vdd`, on while the band bit is off | the plate is tied to `vdd`, n1 swings only 0.35 to 1.40 V and the ring runs at 1770 MHz instead of 1198 MHz (ring alone, ss_hot, band 3) |
+| Always-off lvt pMOS leaking from `vdd` | the ring runs 1.6% faster and still drifts −0.21% over 400 ns, and the n2 plates reach 2.26 V, which forward-biases the holder's drain junction |
+| Minimum pMOS from the plate to its own ring node, on while the band bit is off | the plate follows its node inside the rails, no junction conducts, and the creep from 20 to 390 ns falls to +0.006% (ss_hot), +0.008% (tt) and −0.003% (ff_cold) |
+
+The third holder removes the creep, but the ring runs 0.7 to 5% slower (about 2.4% at the lock codes), and it holds the plate at its node rather than near `vdd` as the architecture's section on range and drift asks. It has not been put into `spice/vco.spice` yet, because it moves the band plan, the stand-in fits, the presets and the model's creep term, which are redone with the ring's redesign for its layout.
