@@ -215,7 +215,10 @@ waveforms at all three corners. Its findings and their state are below.
      - The lock run took 26 to 32 minutes a corner for 22 cycles and saved
        every node.
      - serious
-     - The lock run saves only the vectors that it measures or plots.
+     - The lock run saves only the vectors that it measures or plots, and the
+       lock is judged in the two-run form: the settling run with the
+       behavioural ring and dividers beside 25 cycles of the same step on
+       transistors alone, then ten cycles on transistors alone from lock.
      - CI log of each bench's wall and CPU time.
    * - L4
      - The ring moves 10 to 14% over the supply range, because its fixed
@@ -241,7 +244,10 @@ waveforms at all three corners. Its findings and their state are below.
      - serious
      - The trim counts the ring with the pump's up and then its dn held on at
        pump code 4 through the PFD's ``hold_up`` and ``hold_dn``.
-     - Loop bench trim, which prints vprop − vcm in each hold (±96 mV at tt).
+     - Loop bench trim, which prints vprop − vcm in each hold (±130 mV at tt).
+       The model's kick runs show that near zero error the pump's charge
+       grows about twice as fast as the held count implies, which the held
+       trim cannot see (row ``bandwidth_high``).
    * - L8
      - Kdac and Kprop were counted at mid-code, away from the lock point.
      - serious
@@ -289,7 +295,8 @@ waveforms at all three corners. Its findings and their state are below.
        bias wait. The plates' pull-ups come with the ring's redesign.
      - Rows ``dac_monotonic_samples`` and ``pump_mismatch_samples`` (10
        samples at tt), row ``gm_settle``. The floating plates are not fixed
-       yet.
+       yet. They make the ring creep for microseconds after it starts, which
+       the lock check's runs on transistors show (see the ring's notes).
    * - L14
      - The lock run's preset came from a tuning deck with lumped loads, and
        the ring ran 2% slow of it at ss_hot.
