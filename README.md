@@ -42,22 +42,36 @@ The lock is judged in the specification's two-run form, because settling on tran
 
 The printed lock figure is the larger of the settling run's and the third run's deviation. `make lock CORNER=C` runs the bench at one corner, and `make lock-full CORNER=C` settles on transistors alone.
 
-In the runs of this form at ss_hot (loop bench, schematic, commit 3a43d4f), the 1.3 ns step started at 1298 ps on both rings. The settling run with the stand-ins overshot to −28 ps and settled near +25 ps, while the step on transistors alone overshot to −390 ps. The ten cycles on transistors alone started 22 ps late and drifted to −175 ps, because the transistor ring keeps speeding up for microseconds after it starts (see `doc/notes/loop.md`).
+The figures below are from the loop bench of the CI sign-off run on commit e04a9b5 (schematic). ff_cold had not finished when this table was written. Each figure names its run in the bench's log.
+
+| Figure | Run | tt | ss_hot | Limit |
+|---|---|---|---|---|
+| Phase error at the start (`step_ps`) | step on transistors | 1298 | 1298 | ≥ 1000 ps |
+| Settling run's deviation from its last error over its last ten cycles (`settle_lock_ps`) | settling, stand-ins | 6.9 | 5.8 | |
+| Lock figure, the larger of the settling run's and the third run's deviation (`lock_ps`) | settling and transistors | 72.1 | 171.7 | ≤ 100 ps |
+| Last cycle's error (`static_ps`) | transistors from lock | −71.6 | −174.6 | |
+| Model against transistors, largest difference as a share of the step (`model_error_pct`) | step on transistors | 5.5 | 5.9 | ≤ 20% |
+| Model against the settling run (`standin_error_pct`) | settling, stand-ins | 5.7 | 9.9 | |
+| Reference spur (`spur_dbc`) | transistors from lock | −34.1 | −33.3 | ≤ −32 dBc |
+| PLL supply power at 1.2 GHz into 50 fF, logic excluded (`power_mw`) | transistors from lock | 4.68 | 4.11 | ≤ 24 mW (tt) |
+| Converter counts off by more than one, and wrong signs (`count_misses`, `sign_misses`) | transistors from lock | 0, 0 | 0, 0 | 0 |
+
+The ten cycles on transistors alone start within 3 ps of the settled error and then drift: to −71.6 ps at tt and to −174.6 ps at ss_hot, which misses the lock row there. The transistor ring keeps speeding up for microseconds after it starts, because the off plates of its band bank float (see `doc/notes/vco.md`), and the relay of the integral path follows it only at one DAC step a cycle. The same creep makes the step on transistors alone overshoot to about −390 ps at ss_hot, where the stand-in ring overshoots to −28 ps. The model now carries the creep and the recorded charge of each pump pulse, and agrees with the transistors within 6% at tt and ss_hot.
 
 ### Loop model and logic
 
-The loop model (`model/`) is fitted at each corner to short runs of the transistor blocks and steps the loop one reference edge at a time. The `model` bench trims it at N = 12, 13, 18, 23 and 24 with presets near both guard edges, reads the jitter transfer from the cross-spectrum of reference and output phase at small reference tones with the in-lock noise of the jitter budget, and runs the RTL's own start-up sequence and wake around it under cocotb. The figures below come from the `model` bench of the CI sign-off run (`signoff run signoff/ophid.toml`) on the schematic fits (model).
+The loop model (`model/`) is fitted at each corner to short runs of the transistor blocks and steps the loop one reference edge at a time. The `model` bench trims it at N = 12, 13, 18, 23 and 24 with presets near both guard edges, reads the jitter transfer from the cross-spectrum of reference and output phase at small reference tones with the in-lock noise of the jitter budget, and runs the RTL's own start-up sequence and wake around it under cocotb. The figures below come from the `model` bench of the CI sign-off run on commit e04a9b5, on the schematic fits (model). The model now adds each pump pulse's tail charge as its kick runs recorded it, and near zero error that charge grows about twice as fast as the held-pump trim assumes, so the in-lock bandwidth misses its upper limit at every corner (see `signoff/pending`).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Smallest bandwidth over N (`bw_low_mhz`) | 1.68 | 1.62 | 1.63 | ≥ 1.5 MHz |
-| Largest bandwidth over N (`bw_high_mhz`) | 2.18 | 2.21 | 2.21 | ≤ 3.0 MHz |
-| Largest peaking (`peaking_db`) | 1.20 | 1.05 | 1.18 | ≤ 2 dB |
-| Cold lock, RTL sequence from reset, worst N (`cold_lock_us`) | 10.76 | 10.72 | 10.76 | ≤ 30 µs |
-| Relock after a 1% wake, RTL, worst N (`relock_us`) | 1.18 | 1.24 | 1.16 | ≤ 2 µs |
-| Noiseless fb wander over 2000 cycles (`wander_ps`) | 1.60 | 1.50 | 2.04 | < 3 ps (R3) |
+| Smallest bandwidth over N (`bw_low_mhz`) | 3.64 | 3.76 | 2.92 | ≥ 1.5 MHz |
+| Largest bandwidth over N (`bw_high_mhz`) | 4.17 | 4.20 | 3.31 | ≤ 3.0 MHz |
+| Largest peaking (`peaking_db`) | 0.61 | 0.59 | 0.71 | ≤ 2 dB |
+| Cold lock, RTL sequence from reset, worst N (`cold_lock_us`) | 10.44 | 10.42 | 10.76 | ≤ 30 µs |
+| Relock after a 1% wake, RTL, worst N (`relock_us`) | 1.14 | 1.18 | 1.22 | ≤ 2 µs |
+| Noiseless fb wander over 2000 cycles (`wander_ps`) | 1.61 | 2.07 | 2.50 | < 3 ps (R3) |
 | ζ over N after trim (`zeta_min` to `zeta_max`) | 1.13 to 1.25 | 1.16 to 1.24 | 1.16 to 1.26 | 1.2 ± 10% (R2) |
-| Settling of a 1 ns step with 0.1, 0.2 and 0.5% preset error, within 20 ps (cycles) | 54, 46, 61 | 41, 46, 53 | 45, 56, 55 | |
+| Settling of a 1 ns step with 0.1, 0.2 and 0.5% preset error, within 20 ps (cycles) | 30, 34, 42 | 31, 35, 35 | 39, 43, 53 | |
 
 The logic bench (`signoff sim signoff/ophid.toml logic`, RTL in Icarus under cocotb around the model's per-cycle plant with nominal parameters) runs nine cases, among them cold starts at N = 12 and 24, a ring speed sweep from 0.7 to 1.3, a calibration that cannot succeed, fb stopped and a cycle slip, standby and wake after 1% and 4% shifts, `conf` changes, reset in mid-sequence and a temperature ramp. In the CI sign-off run it reported 0 failed checks and a cold lock of 10.64 µs, and the Icarus reset test reported 0 unknown outputs.
 
