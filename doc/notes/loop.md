@@ -85,3 +85,11 @@ In the sign-off run, with eight benches sharing eight cores, the lock run took 2
 ## Behavioural stand-ins gave no speed-up
 
 The fallback run with the behavioural ring and dividers of `benches/behavioural/` (`python3 benches/loop.py --behavioural`, fitted to the transistor ring's tuning runs) had not finished its 22 cycles at tt after 20 minutes and was stopped. The converter, pump, DAC and bias stay transistors in that run, and their device evaluation dominates, so the stand-ins save little. The two-run form now settles with them beside a shorter step on transistors alone, which together fit in the sign-off's time (see the section on the two-run form).
+
+## Waveforms of the transistor cycles from lock
+
+The ten cycles on transistors alone of the CI sign-off run on commit e04a9b5 (loop bench, schematic) were read at every corner from their lock plots. At tt the error falls from +20 to −72 ps and is still moving 1 to 3 ps a cycle at the end, so its 72.1 ps lock figure meets the row while the loop still follows the ring's creep. At ss_hot it falls steadily from +23 to −175 ps, each dn pulse takes vprop to about −75 mV, vprop returns to vcm over about 15 ns, and the tail current swings by about 4 µA a cycle. At ff_cold the error stays within −5 to +13 ps and vprop moves by under 4 mV, but the tail current rings by about ±0.5 µA near 150 MHz through the whole cycle, which the transconductor's output stage gives and which is not traced yet.
+
+## Model bench stopped at its time limit
+
+The first CI run of this form shared 8 cores with about ten other simulations, and the model bench, whose block runs now include the creep and kick runs, reached its 20-minute limit at every corner and gave no figure. The loop bench came within a few minutes of its 90-minute limit. The limits are now 60 and 150 minutes, which only catch a hung run, and the CI run that followed took 89 minutes in all.
