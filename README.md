@@ -60,7 +60,7 @@ The figures below are from the loop bench of the CI sign-off run on commit e04a9
 
 ![Ten cycles on transistors alone from lock at tt: phase error, vprop − vcm, up and dn, and the tail current over the last two and a half cycles (loop bench, tt, transistor_run, CI sign-off run on commit e04a9b5, schematic)](doc/lock_tt.png)
 
-The ten cycles on transistors alone start within 3 ps of the settled error and then drift: to −71.6 ps at tt and to −174.6 ps at ss_hot, which misses the lock row there. The transistor ring keeps speeding up for microseconds after it starts, because the off plates of its band bank float (see `doc/notes/vco.md`), and the relay of the integral path follows it only at one DAC step a cycle. The same creep makes the step on transistors alone overshoot to about −390 ps at ss_hot, where the stand-in ring overshoots to −28 ps. The model now carries the creep and the recorded charge of each pump pulse, and agrees with the transistors within 6% at tt and ss_hot.
+The ten cycles on transistors alone start within 3 ps of the settled error and then drift: to −71.6 ps at tt and to −174.6 ps at ss_hot, which misses the lock row there. The transistor ring keeps speeding up for microseconds after it starts, because the off plates of its band bank float (see `doc/notes/vco.md`), and the relay of the integral path follows it only at one DAC step a cycle. The same creep made the step on transistors alone overshoot to about −390 ps at ss_hot, where the stand-in ring overshot to −28 ps (loop bench runs on commit 3a43d4f, schematic). The model now carries the creep and the recorded charge of each pump pulse, and agrees with the transistors within 6% at tt and ss_hot.
 
 ### Loop model and logic
 

@@ -61,7 +61,7 @@ With 120 µm pMOS starvers at L = 0.5 µm, the ring at ff_cold and 75 µA swung 
 
 At a fixed tail current the ring keeps speeding up, log-linearly in its running time, for microseconds after it starts. In a scratch run of the tail chain at ss_hot with 193.6 µA held (schematic), it went from 1198.7 to 1207.7 MHz over 1.55 µs. In scratch runs of the whole PLL with the loop open (schematic) it rose 0.52% (ss_hot, band 3, code 1732), 0.27% (tt, band 6, code 1191) and 0.094% (ff_cold, band 13, code 1101) from 20 to 390 ns after the start, and the loop model's creep run (model bench block run, schematic) gives 0.088 to 0.192% per e-fold of running time. A step of the tail current, by contrast, is followed within 1.2 to 1.7 ns with no slow tail. Band 31, where every bank unit is connected, does not creep. Band 0, where every bottom plate floats behind an off switch, rises 0.73% in 550 ns.
 
-The off plates of n1 and n3 cause it. Each cycle drives them about 0.3 V below ground, their switch's drain junction conducts and charges them, and nothing pulls them back but leakage, so their mean level at ss_hot rises from 0.24 to 0.38 V between 20 and 390 ns, and the load they add falls slowly. In the CI sign-off run on commit e04a9b5 (loop bench, schematic) the ten cycles on transistors alone that the lock check starts in lock drift from +22 to −175 ps at ss_hot, and the step on transistors alone overshoots to −390 ps where the stand-in ring without creep overshoots to −28 ps.
+The off plates of n1 and n3 cause it. Each cycle drives them about 0.3 V below ground, their switch's drain junction conducts and charges them, and nothing pulls them back but leakage, so their mean level at ss_hot rises from 0.24 to 0.38 V between 20 and 390 ns, and the load they add falls slowly. In the CI sign-off run on commit e04a9b5 (loop bench, schematic) the ten cycles on transistors alone that the lock check starts in lock drift from +22 to −175 ps at ss_hot, and in the runs of the same form at ss_hot on commit 3a43d4f the step on transistors alone overshot to −390 ps where the stand-in ring without creep overshot to −28 ps.
 
 Three holders were tried in scratch runs of the whole PLL (schematic, loop open, 400 ns each).
 
