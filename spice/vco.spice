@@ -79,6 +79,17 @@ XB1S2 b1s2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 ad=0.145 as=0.
 XB1S3 b1s3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XB1S4 b1s4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* off plate holders, node n1
+* Ties each off plate to n1, so the plate follows n1 inside the rails and the
+* switch drain never conducts. A floating plate was pumped by that junction and
+* the ring crept for microseconds after a start. Held at vdd instead, the plate
+* clamped n1's swing, see the notes. Minimum size, it only restores charge
+XB1H0 n1 band0 b1s0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XB1H1 n1 band1 b1s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XB1H2 n1 band2 b1s2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XB1H3 n1 band3 b1s3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XB1H4 n1 band4 b1s4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * band bank, node n2, as node n1
 XB2C0 n2 b2s0 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 XB2C1 n2 b2s1 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 m=2
@@ -91,6 +102,13 @@ XB2S2 b2s2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 ad=0.145 as=0.
 XB2S3 b2s3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XB2S4 b2s4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* off plate holders, node n2, as node n1
+XB2H0 n2 band0 b2s0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XB2H1 n2 band1 b2s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XB2H2 n2 band2 b2s2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XB2H3 n2 band3 b2s3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XB2H4 n2 band4 b2s4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * band bank, node n3, as node n1
 XB3C0 n3 b3s0 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 XB3C1 n3 b3s1 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 m=2
@@ -102,6 +120,13 @@ XB3S1 b3s1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 ad=0.145 as=0.
 XB3S2 b3s2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XB3S3 b3s3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XB3S4 b3s4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* off plate holders, node n3, as node n1
+XB3H0 n3 band0 b3s0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XB3H1 n3 band1 b3s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XB3H2 n3 band2 b3s2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XB3H3 n3 band3 b3s3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XB3H4 n3 band4 b3s4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * output restorer
 * small first stage, loads n2 lightly

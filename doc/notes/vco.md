@@ -71,4 +71,4 @@ Three holders were tried in scratch runs of the whole PLL (schematic, loop open,
 | Always-off lvt pMOS leaking from `vdd` | the ring runs 1.6% faster and still drifts −0.21% over 400 ns, and the n2 plates reach 2.26 V, which forward-biases the holder's drain junction |
 | Minimum pMOS from the plate to its own ring node, on while the band bit is off | the plate follows its node inside the rails, no junction conducts, and the creep from 20 to 390 ns falls to +0.006% (ss_hot), +0.008% (tt) and −0.003% (ff_cold) |
 
-The third holder removes the creep, but the ring runs 0.7 to 5% slower (about 2.4% at the lock codes), and it holds the plate at its node rather than near `vdd` as the architecture's section on range and drift asks. It has not been put into `spice/vco.spice` yet, because it moves the band plan, the stand-in fits, the presets and the model's creep term, which are redone with the ring's redesign for its layout.
+The third holder is now in the ring. It removes the creep, but the ring runs 0.7 to 5% slower (about 2.4% at the lock codes), and it holds each off plate at its own ring node rather than near `vdd` as the architecture's section on range and drift asks, because a plate held at `vdd` clamps the node's swing. The vco bench with the holder (schematic, `signoff sim` at each corner on the commit that adds it) reads `ring_top` 1914.0, 1540.9 and 2424.9 MHz and `ring_bottom` 344.9, 262.3 and 474.9 MHz at tt, ss_hot and ff_cold, inside their rows. The band plan, stand-in fits, presets and the model's creep term are all made again at each corner by the loop and model benches, so none of them needed a change.
