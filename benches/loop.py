@@ -64,7 +64,9 @@ INPUTS = ["ref_buf", "rst_n"] + [f"cnt{i}" for i in range(10)] + ["sign", "ovr"]
 
 
 def log(message):
-    print(f"loop: {message}", flush=True)
+    # one write a line, because the runs log from their own threads
+    sys.stdout.write(f"loop: {message}\n")
+    sys.stdout.flush()
 
 
 def fail(message):
@@ -454,8 +456,8 @@ def gain_trim(corner, folder, kit, band, preset, n):
 
 # Logic
 
-def build_logic(folder, presets, n, sync_cycles):
-    vvp = folder / "logic.vvp"
+def build_logic(folder, presets, n, sync_cycles, name="logic"):
+    vvp = folder / f"{name}.vvp"
     parameters = {
         "BAND": presets["band"], "ICP": presets["icp"], "RATIO": presets["ratio"],
         "INTEG": presets["integ"], "N": n, "POST": 0, "KI": presets["ki"],
@@ -747,14 +749,15 @@ def main():
     wall = time.time()
 
     log(f"corner {corner.name}, vdd {corner.vdd} V, N = {args.n}")
-    log("searching the band on the tail chain")
-    band, estimate = coarse_trim(corner, folder, args.n)
     kit = kit_cells(folder)
 
-    # The model's block runs and the stand-in fit need nothing of the trim but the
-    # band, so they run beside it, one ngspice each.
+    # The model's block runs need nothing of the band or the trim, so they start
+    # first, and the stand-in fit needs only the band. Both run beside the band
+    # search and the trim.
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         model_job = None if args.trim_only else pool.submit(fit_model, corner, folder)
+        log("searching the band on the tail chain")
+        band, estimate = coarse_trim(corner, folder, args.n)
         standin_job = None if args.full or args.trim_only else pool.submit(fit_standin, corner, folder, band, args.n)
         log("trimming in the whole PLL with the loop open")
         presets = gain_trim(corner, folder, kit, band, estimate, args.n)
@@ -807,8 +810,44 @@ def main():
         return run_lock(corner, folder, "step_run", vvp, kit, presets, args.n, args, STEP_CYCLES, step,
                         natural=natural)
 
-    # The settling run and the step on transistors alone start from the same trim,
-    # so they run side by side.
+    def transistors_from_lock():
+        """The judged cycles on transistors alone, started in lock where the model settles.
+
+        The code is the model's settled code, corrected by the transistor ring's own
+        count there, and fb is aimed at the model's static error.
+        """
+        trim_error = presets["freq"] / (args.n * FREF) - 1
+        predicted, dac = loop_model.step_codes(params, codes, args.n, step, trim_error, 300)
+        settle = loop_model.settle_cycles(predicted, SETTLE_TOLERANCE)
+        static = float(np.mean(predicted[-args.settle_cycles:]))
+        code = int(round(float(np.mean(dac[-args.settle_cycles:]))))
+        if settle + args.settle_cycles > len(predicted) or not GUARD[0] <= code <= GUARD[1]:
+            log(f"transistor_run: the model does not settle inside the guard window (code {code} after "
+                f"{settle} cycles), so the run starts from the trim's preset {presets['integ']}")
+            code = presets["integ"]
+        else:
+            log(f"transistor_run: the model settles the step at trim error {trim_error * 100:+.3f}% in {settle} "
+                f"cycles, at code {code} with fb {static * 1e12:+.1f} ps late")
+        for attempt in range(3):
+            locked = dict(presets, integ=code, freq=presets["freq"] + presets["kdac"] * (code - presets["integ"]))
+            vvp_locked = build_logic(folder, locked, args.n, args.sync_cycles, "transistor_logic")
+            natural, freq, _ = aim_run(corner, folder, "transistor_run", vvp_locked, kit, locked, args.n, args)
+            locked["freq"] = freq
+            moved = int(round(code + (args.n * FREF - freq) / presets["kdac"]))
+            if abs(moved - code) <= 1:
+                break
+            log(f"transistor_run: code {code} runs {freq / 1e6:.3f} MHz, moved to {moved}")
+            code = moved
+        else:
+            fail(f"transistor_run: no code within one step of {args.n * FREF / 1e6:.0f} MHz after three counts")
+        log(f"transistor_run: started in lock at code {code} with fb {static * 1e12:+.1f} ps late, "
+            f"{args.settle_cycles + 2} reference cycles")
+        run = run_lock(corner, folder, "transistor_run", vvp_locked, kit, locked, args.n, args,
+                       args.settle_cycles + 2, static, natural=natural)
+        return run, locked
+
+    # The settling run, the step on transistors alone and the transistor run from
+    # lock all start from the trim and the model, so they run side by side.
     if args.full:
         kind = "transistors"
         settling = settle_from_step("lock_full", None, kind)
@@ -816,10 +855,12 @@ def main():
     else:
         kind = "behavioural ring and dividers, other blocks transistors"
         cells = behavioural_fit.standin_includes(corner, folder, standin)
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
             settle_job = pool.submit(settle_from_step, "settling_run", cells, kind)
             step_job = pool.submit(step_on_transistors)
+            locked_job = pool.submit(transistors_from_lock)
             settling, stepped = settle_job.result(), step_job.result()
+            final, locked = locked_job.result()
 
     # model against the transistors, and against the settling run
     model_error, _, model_file = model_against(stepped)
@@ -833,29 +874,9 @@ def main():
             f"({settle} + {args.settle_cycles} cycles), so its lock figure is the whole run's deviation")
 
     lock = settled_lock
-    final = settling
-    locked = presets
-    if not args.full:
-        # Second run: transistors alone, started in lock at the settled code, corrected
-        # by the transistor ring's own count there, with fb aimed at the settled error.
-        reads = settling["cycles"].ref_times[-args.settle_cycles:] + TREF - 1e-9
-        code = int(round(float(np.mean(sampled_bus(settling["columns"], "dac", DAC_BITS, reads, corner.vdd)))))
-        for attempt in range(3):
-            locked = dict(presets, integ=code, freq=presets["freq"] + presets["kdac"] * (code - presets["integ"]))
-            vvp = build_logic(folder, locked, args.n, args.sync_cycles)
-            natural, freq, _ = aim_run(corner, folder, "transistor_run", vvp, kit, locked, args.n, args)
-            locked["freq"] = freq
-            moved = int(round(code + (args.n * FREF - freq) / presets["kdac"]))
-            if abs(moved - code) <= 1:
-                break
-            log(f"transistor run: code {code} runs {freq / 1e6:.3f} MHz, moved to {moved}")
-            code = moved
-        else:
-            fail(f"transistor run: no code within one step of {args.n * FREF / 1e6:.0f} MHz after three counts")
-        log(f"transistor run: started in lock at code {code} with fb {errors[-1] * 1e12:+.1f} ps late, "
-            f"{args.settle_cycles + 2} reference cycles")
-        final = run_lock(corner, folder, "transistor_run", vvp, kit, locked, args.n, args,
-                         args.settle_cycles + 2, errors[-1], natural=natural)
+    if args.full:
+        final, locked = settling, presets
+    else:
         final_errors = final["cycles"].errors
         lock = max(settled_lock, loopmeas.lock_deviation(final_errors, len(final_errors) - 1))
     count_misses, sign_misses = converter_check(final, locked, corner.vdd)
@@ -889,9 +910,10 @@ def main():
     print(f"settle_cycles = {settle}")
     print(f"count_misses = {count_misses}")
     print(f"sign_misses = {sign_misses}")
+    start = "transistors" if args.full else "transistors, started at the model's settled code and error"
     log(f"figures: step and model agreement from the {stepped['name']} (transistors); settling lock "
         f"and the model against it from the {settling['name']} ({kind}); lock from both runs; static "
-        f"error, spur, power and the converter's counts and signs from the {final['name']} (transistors)")
+        f"error, spur, power and the converter's counts and signs from the {final['name']} ({start})")
     log(f"wall time {time.time() - wall:.0f} s, CPU time {usage.ru_utime + usage.ru_stime:.0f} s")
 
 

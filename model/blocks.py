@@ -1,5 +1,6 @@
 # Block runs and fits of the loop model
 
+import concurrent.futures
 import dataclasses
 import math
 import os
@@ -54,6 +55,13 @@ KICK_LEAD = 2e-9
 KICK_WINDOW = 50e-9
 KICK_STEP = 0.1e-9
 KICK_TIME_STEP = 20e-12
+
+# Three decks at a time. The longest chain of dependent decks (ends, grid, direct
+# counts, kicks) sets the fit's wall time from three on, and the sign-off runs
+# the loop and model benches of all corners at once on 8 cores.
+WORKERS = 3
+# the 17-point ring grid in three decks, so that it is not the longest step
+GRID_DECKS = 3
 
 
 class BlockRunError(RuntimeError):
@@ -268,6 +276,32 @@ def run_ngspice(folder, name, text, log, minutes=30):
     return result.stdout
 
 
+class Runs:
+    """Decks on a bounded pool of threads, each holding its messages until its result is taken.
+
+    Results are taken in a fixed order, so the log reads the same whichever deck ends first.
+    """
+
+    def __init__(self, workers, log):
+        self.pool = concurrent.futures.ThreadPoolExecutor(max_workers=workers)
+        self.log = log
+
+    def start(self, function, *args):
+        messages = []
+        return self.pool.submit(function, *args, log=messages.append), messages
+
+    def take(self, job):
+        future, messages = job
+        try:
+            return future.result()
+        finally:
+            for message in messages:
+                self.log(message)
+
+    def close(self):
+        self.pool.shutdown(wait=True, cancel_futures=True)
+
+
 def subckt_ports(netlist_text, cell):
     match = re.search(rf"^\.subckt\s+{cell}\s+((?:.*\n\+.*)*.*)$", netlist_text, re.M | re.I)
     if not match:
@@ -342,7 +376,6 @@ class Chain:
         text = Path(netlist).read_text()
         self.ports = {cell: subckt_ports(text, cell)
                       for cell in ("bias", "pfd", "cp", "gm", "idac", "vco", "t2d", "fbdiv")}
-        self.runs = 0
 
     def front(self, title):
         return [
@@ -453,9 +486,8 @@ class Chain:
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
 
-    def ring(self, runs):
-        self.runs += 1
-        text = run_ngspice(self.folder, f"ring{self.runs}.sp", self.ring_deck(runs), self.log)
+    def ring(self, runs, name, log=None):
+        text = run_ngspice(self.folder, name, self.ring_deck(runs), log or self.log)
         return parse_ring(text, runs)
 
     def creep_deck(self, band, code, period):
@@ -477,8 +509,8 @@ class Chain:
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
 
-    def creep(self, band, code, period):
-        text = run_ngspice(self.folder, "creep.sp", self.creep_deck(band, code, period), self.log)
+    def creep(self, band, code, period, log=None):
+        text = run_ngspice(self.folder, "creep.sp", self.creep_deck(band, code, period), log or self.log)
         return parse_creep(text)
 
     def kick_deck(self, band, code, pump):
@@ -505,10 +537,10 @@ class Chain:
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
 
-    def kicks(self, band, code, pump):
+    def kicks(self, band, code, pump, log=None):
         for index in range(len(KICK_ERRORS)):
             (self.folder / f"kick{index}.dat").unlink(missing_ok=True)
-        run_ngspice(self.folder, "kicks.sp", self.kick_deck(band, code, pump), self.log)
+        run_ngspice(self.folder, "kicks.sp", self.kick_deck(band, code, pump), log or self.log)
         return [kick_record(read_columns(self.folder / f"kick{index}.dat", 4), KICK_LEAD)
                 for index in range(len(KICK_ERRORS))]
 
@@ -601,9 +633,9 @@ class Chain:
         ]
         return "\n".join(lines), len(codes) * 2
 
-    def pump(self):
+    def pump(self, log=None):
         text, count = self.pump_deck()
-        output = run_ngspice(self.folder, "pump.sp", text, self.log)
+        output = run_ngspice(self.folder, "pump.sp", text, log or self.log)
         return parse_pump(output, count, self.folder / "zprop.dat")
 
     def t2d_deck(self):
@@ -664,8 +696,8 @@ class Chain:
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
 
-    def t2d(self):
-        output = run_ngspice(self.folder, "t2d.sp", self.t2d_deck(), self.log)
+    def t2d(self, log=None):
+        output = run_ngspice(self.folder, "t2d.sp", self.t2d_deck(), log or self.log)
         return parse_t2d(output, len(T2D_ERRORS), self.vdd)
 
     def fbdiv_deck(self):
@@ -699,8 +731,8 @@ class Chain:
         ]
         return "\n".join(lines)
 
-    def fbdiv(self):
-        output = run_ngspice(self.folder, "fbdiv.sp", self.fbdiv_deck(), self.log)
+    def fbdiv(self, log=None):
+        output = run_ngspice(self.folder, "fbdiv.sp", self.fbdiv_deck(), log or self.log)
         return parse_fbdiv(output, 1 / FBDIV_CLOCK, FBDIV_N)
 
 
@@ -824,20 +856,17 @@ def parse_fbdiv(text, period, n):
 
 # The fits at one corner
 
-def fit(corner_name, vdd, header_path, netlist_path, folder, log=print):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for path in (header_path, netlist_path):
-        if not Path(path).is_file():
-            raise BlockRunError(f"{path} does not exist")
-    write_spiceinit(folder)
-    kit_cells(folder)
-    chain = Chain(corner_name, vdd, header_path, netlist_path, folder, log)
-    start = time.time()
+def fit_runs(chain, runs, corner_name, vdd, log):
+    """The block decks and their fits. A deck starts once the results it needs are in,
+    and each result is taken, and its messages logged, in the order of the fits."""
 
-    # time two bands at mid-code to size the later runs
+    # time two bands at mid-code to size the later runs, the pump and divider beside them
+    ends_job = runs.start(chain.ring, [(0, 1024, None, 20e-9, 10e-12), (31, 1024, None, 60e-9, 30e-12)],
+                          "ring1.sp")
+    pump_job = runs.start(chain.pump)
+    fbdiv_job = runs.start(chain.fbdiv)
     log(f"blocks: ring at mid-code in bands 0 and 31, {corner_name}")
-    ends = chain.ring([(0, 1024, None, 20e-9, 10e-12), (31, 1024, None, 60e-9, 30e-12)])
+    ends = runs.take(ends_job)
     fast, slow = ends[0][0], ends[1][0]
 
     def timing(band, code):
@@ -846,12 +875,19 @@ def fit(corner_name, vdd, header_path, netlist_path, folder, log=print):
         longest, shortest = (1.5, 1.0) if code < 1024 else (1.1, 0.75)
         return RING_START + (RING_LAST_RISE + 2) * period * longest, period * shortest / RING_STEPS
 
-    # grid of bands and codes over the guard window
+    # grid of bands and codes over the guard window, in decks of about equal length
     grid = [(band, code) for band in (0, 8, 16, 24, 31) for code in (GUARD[0], 1024, GUARD[1])]
     grid += [(4, 640), (12, 1408), (20, 1408), (28, 640)]
     grid = [point for point in grid if point not in ((0, 1024), (31, 1024))]
-    log(f"blocks: ring over {len(grid)} band and code points")
-    results = chain.ring([(b, c, None) + timing(b, c) for b, c in grid])
+    size = math.ceil(len(grid) / GRID_DECKS)
+    parts = [grid[k:k + size] for k in range(0, len(grid), size)]
+    grid_jobs = [runs.start(chain.ring, [(b, c, None) + timing(b, c) for b, c in part], f"ring2{'abc'[k]}.sp")
+                 for k, part in enumerate(parts)]
+
+    # The converter run waits behind the grid, which is on the longest chain.
+    t2d_job = runs.start(chain.t2d)
+    log(f"blocks: ring over {len(grid)} band and code points in {len(parts)} decks")
+    results = [result for job in grid_jobs for result in runs.take(job)]
     points = [(0, 1024) + tuple(ends[0]), (31, 1024) + tuple(ends[1])]
     points += [(b, c) + tuple(r) for (b, c), r in zip(grid, results)]
     bands = [p[0] for p in points]
@@ -865,9 +901,26 @@ def fit(corner_name, vdd, header_path, netlist_path, folder, log=print):
     log(f"blocks: ring fit over {len(points)} points, rms error {rms * 100:.2f}%, "
         f"tail {tail_offset * 1e6:.1f} uA + {tail_per_code * 1e9:.2f} nA per code")
 
+    # direct counts where N = 24 will run, and the creep there, which need only the ring fit
+    # Import here, because loop imports this module.
+    from model import loop
+    ring_only = Params(
+        corner=corner_name, vdd=vdd, ring_coeffs=coeffs, ring_fit_error=rms, ring_check_error=float("nan"),
+        tail_offset=float(tail_offset), tail_per_code=float(tail_per_code), tail_per_band=float(tail_per_band),
+        gm_r=float("nan"), icp_up_lsb=float("nan"), icp_dn_lsb=float("nan"), r_prop=float("nan"),
+        ripple_tau=float("nan"), reset_overlap=float("nan"), t2d_gain=float("nan"), t2d_offset_up=float("nan"),
+        t2d_offset_dn=float("nan"), fb_latency=0, fb_delay=0.0, checks={})
+    band, preset = loop.preset(ring_only, 24)
+    check = (13, 700)
+    direct_runs = [(band, preset - 128, None), (band, preset + 128, None), (band, preset, "up"),
+                   (band, preset, "dn"), check + (None,)]
+    direct_job = runs.start(chain.ring, [r + timing(r[0], r[1]) for r in direct_runs], "ring3.sp")
+    period = 1 / loop.ring_at(ring_only, band, preset)
+    creep_job = runs.start(chain.creep, band, preset, period)
+
     # pump, PFD overlap and ripple pole
     log("blocks: pump currents, PFD overlap and the vprop impedance")
-    pump = chain.pump()
+    pump = runs.take(pump_job)
     up_lsb, _ = fit_line(list(pump["up"]), list(pump["up"].values()))
     dn_lsb, _ = fit_line(list(pump["dn"]), list(pump["dn"].values()))
     up_lsb, dn_lsb = abs(up_lsb), abs(dn_lsb)
@@ -876,25 +929,12 @@ def fit(corner_name, vdd, header_path, netlist_path, folder, log=print):
     log(f"blocks: pump LSB up {up_lsb * 1e6:.3f} uA, dn {dn_lsb * 1e6:.3f} uA, "
         f"PFD overlap {pump['overlap'] * 1e12:.0f} ps, R {pump['r'] / 1e3:.2f} kOhm, "
         f"ripple pole {pump['tau'] * 1e9:.2f} ns")
+    params = dataclasses.replace(ring_only, icp_up_lsb=up_lsb, icp_dn_lsb=dn_lsb, r_prop=pump["r"],
+                                 ripple_tau=pump["tau"], reset_overlap=pump["overlap"])
 
-    params = Params(
-        corner=corner_name, vdd=vdd, ring_coeffs=coeffs,
-        ring_fit_error=rms, ring_check_error=float("nan"),
-        tail_offset=float(tail_offset), tail_per_code=float(tail_per_code),
-        tail_per_band=float(tail_per_band), gm_r=float("nan"),
-        icp_up_lsb=up_lsb, icp_dn_lsb=dn_lsb, r_prop=pump["r"], ripple_tau=pump["tau"],
-        reset_overlap=pump["overlap"], t2d_gain=float("nan"), t2d_offset_up=float("nan"), t2d_offset_dn=float("nan"),
-        fb_latency=0, fb_delay=0.0, checks={})
-
-    # direct counts where N = 24 will run: Kdac, Kprop and a check point off the grid
-    # Import here, because loop imports this module.
-    from model import loop
-    band, preset = loop.preset(params, 24)
-    check = (13, 700)
-    runs = [(band, preset - 128, None), (band, preset + 128, None), (band, preset, "up"),
-            (band, preset, "dn"), check + (None,)]
+    # Kdac, Kprop and a check point off the grid
     log(f"blocks: direct counts at band {band}, preset {preset} for N of 24 and check point {check}")
-    direct = chain.ring([r + timing(r[0], r[1]) for r in runs])
+    direct = runs.take(direct_job)
     f_low, f_high = 1 / direct[0][0], 1 / direct[1][0]
     f_up, f_dn = 1 / direct[2][0], 1 / direct[3][0]
     kdac_count = (f_high - f_low) / 256
@@ -911,9 +951,16 @@ def fit(corner_name, vdd, header_path, netlist_path, folder, log=print):
         f"(Gm R {gm_r:.3f}, vprop {direct[2][2] * 1e3:.0f} and {direct[3][2] * 1e3:.0f} mV)")
     log(f"blocks: check point {check}, fit {check_error * 100:+.2f}% in period")
 
+    # proportional kicks at the pump code that the trim gives for N = 24
+    try:
+        kick_pump = loop.trim_at(params, 24, band, preset)["icp"]
+    except loop.TrimError as error:
+        raise BlockRunError(f"no pump code for the kick runs: {error}") from None
+    kicks_job = runs.start(chain.kicks, band, preset, kick_pump)
+
     # converter
     log(f"blocks: converter at {T2D_CLOCK / 1e9:.1f} GHz, ratio {T2D_RATIO}")
-    t2d = chain.t2d()
+    t2d = runs.take(t2d_job)
     scale = 64 / T2D_RATIO * T2D_CLOCK
     for error, (count, sign, ovr) in zip(T2D_ERRORS, t2d):
         expected_sign = int(error > 0)
@@ -926,27 +973,21 @@ def fit(corner_name, vdd, header_path, netlist_path, folder, log=print):
 
     # divider
     log("blocks: feedback divider latency")
-    latency, delay = chain.fbdiv()
+    latency, delay = runs.take(fbdiv_job)
     log(f"blocks: first fb edge {FBDIV_N} + {latency} ring cycles after sync, clk to fb {delay * 1e12:.0f} ps")
 
     # ring creep after its start, at the N = 24 preset
-    period = 1 / loop.ring_at(params, band, preset)
     log(f"blocks: ring creep at band {band}, preset {preset}, from {CREEP_AGES[0] * 1e9:.0f} "
         f"to {CREEP_AGES[-1] * 1e9:.0f} ns after the start")
-    ages, frequencies = chain.creep(band, preset, period)
+    ages, frequencies = runs.take(creep_job)
     creep, creep_rms = fit_creep(ages, frequencies)
     log(f"blocks: ring creep {creep * 100:+.3f}% per e-fold of running time, "
         f"{frequencies[0] / 1e6:.2f} MHz at {ages[0] * 1e9:.0f} ns to {frequencies[-1] / 1e6:.2f} MHz "
         f"at {ages[-1] * 1e9:.0f} ns, rms {creep_rms * 100:.3f}%")
 
-    # proportional kicks at the pump code that the trim gives for N = 24
-    try:
-        pump = loop.trim_at(params, 24, band, preset)["icp"]
-    except loop.TrimError as error:
-        raise BlockRunError(f"no pump code for the kick runs: {error}") from None
-    log(f"blocks: proportional kicks at band {band}, preset {preset}, pump code {pump}, "
+    log(f"blocks: proportional kicks at band {band}, preset {preset}, pump code {kick_pump}, "
         f"PFD pulses of {KICK_ERRORS[0] * 1e9:+.1f} to {KICK_ERRORS[-1] * 1e9:+.1f} ns")
-    records = chain.kicks(band, preset, pump)
+    records = runs.take(kicks_job)
     for error, (curve, area) in zip(KICK_ERRORS, records):
         within = curve[int(round(TREF / KICK_STEP))]
         log(f"blocks: kick {error * 1e9:+.2f} ns: pump charge {area / params.r_prop * 1e15:+7.1f} fC, "
@@ -955,8 +996,26 @@ def fit(corner_name, vdd, header_path, netlist_path, folder, log=print):
 
     checks = {"kdac_count": kdac_count, "kdac_fit": kdac_fit, "kprop_count": kprop_count,
               "kprop_fit": kprop_fit, "check_band": band, "check_preset": preset}
-    params = dataclasses.replace(params, t2d_gain=gain, t2d_offset_up=offset_up, t2d_offset_dn=offset_dn, fb_latency=latency,
-                                 fb_delay=delay, checks=checks, ring_creep=creep, kick_errors=KICK_ERRORS,
-                                 kick_charge=kick_charge, kick_icp=pump, kick_gm_r=params.gm_r)
+    return dataclasses.replace(params, t2d_gain=gain, t2d_offset_up=offset_up, t2d_offset_dn=offset_dn,
+                               fb_latency=latency, fb_delay=delay, checks=checks, ring_creep=creep,
+                               kick_errors=KICK_ERRORS, kick_charge=kick_charge, kick_icp=kick_pump,
+                               kick_gm_r=params.gm_r)
+
+
+def fit(corner_name, vdd, header_path, netlist_path, folder, log=print):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in (header_path, netlist_path):
+        if not Path(path).is_file():
+            raise BlockRunError(f"{path} does not exist")
+    write_spiceinit(folder)
+    kit_cells(folder)
+    chain = Chain(corner_name, vdd, header_path, netlist_path, folder, log)
+    start = time.time()
+    runs = Runs(WORKERS, log)
+    try:
+        params = fit_runs(chain, runs, corner_name, vdd, log)
+    finally:
+        runs.close()
     log(f"blocks: done in {time.time() - start:.0f} s")
     return params

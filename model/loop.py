@@ -392,6 +392,23 @@ def step_response(params, codes, n, step_s, preset_error, cycles, ring_age=None,
     return Loop(ring, codes, n, filter_, born=-ring_age, creep_from=count_age).run(cycles, step_s)
 
 
+def step_codes(params, codes, n, step_s, preset_error, cycles):
+    """Phase error per reference cycle after a step, as step_response gives it with no creep,
+    and the DAC code that the filter drives after each cycle's converter result."""
+    ring = fitted_to(params, codes["band"], codes["integ"], n * FREF * (1 + preset_error))
+    filter_ = logic.Filter(codes["integ"], codes["ki"])
+    walk = Loop(ring, codes, n, filter_).steps(step_s)
+    errors = np.empty(cycles)
+    dac = np.empty(cycles, dtype=int)
+    error, result = next(walk)
+    for k in range(cycles):
+        errors[k] = error
+        dac[k] = filter_.update(*result)
+        if k + 1 < cycles:
+            error, result = walk.send(int(dac[k]))
+    return errors, dac
+
+
 def settle_cycles(errors, tolerance_s):
     """First cycle after which |e - e[-1]| stays within tolerance."""
     errors = np.asarray(errors, dtype=float)

@@ -5,6 +5,8 @@ import importlib.util
 import math
 import shutil
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -228,6 +230,124 @@ def test_missing_sweep_file_raises(tmp_path):
         blocks.read_sweep(garbled)
 
 
+# Block runs on the pool
+
+class FakeChain:
+    """Block runs that answer from a made-up ring and pump, each after its own delay."""
+
+    def __init__(self, truth, delays, broken=None):
+        self.truth, self.delays, self.broken = truth, delays, broken
+        self.decks = {}
+        self.lock = threading.Lock()
+        self.active = self.peak = 0
+
+    def deck(self, name, log, answer):
+        with self.lock:
+            self.active += 1
+            self.peak = max(self.peak, self.active)
+        time.sleep(self.delays.get(name, 0.01))
+        with self.lock:
+            self.active -= 1
+        if name == self.broken:
+            raise BlockRunError(f"{name} failed")
+        log(f"{name}: done")
+        return answer()
+
+    def ring(self, runs, name, log=None):
+        self.decks[name] = [(band, code, hold) for band, code, hold, _, _ in runs]
+        truth = self.truth
+        held = {None: 0.0, "up": truth.gm_r * blocks.HOLD_CODE * truth.icp_up_lsb,
+                "dn": -truth.gm_r * blocks.HOLD_CODE * truth.icp_dn_lsb}
+
+        def answer():
+            rows = []
+            for band, code, hold, _, _ in runs:
+                current = float(truth.tail_current(code, band)) + held[hold]
+                rows.append((float(truth.period(band, current)), current, 0.0))
+            return rows
+        return self.deck(name, log, answer)
+
+    def pump(self, log=None):
+        up, dn = self.truth.icp_up_lsb, self.truth.icp_dn_lsb
+        return self.deck("pump.sp", log, lambda: {
+            "up": {c: c * up for c in (8, 24, 63)}, "dn": {c: -c * dn for c in (8, 24, 63)},
+            "overlap": 100e-12, "r": 10e3, "tau": 4e-9})
+
+    def t2d(self, log=None):
+        scale = 64 / blocks.T2D_RATIO * blocks.T2D_CLOCK
+        return self.deck("t2d.sp", log, lambda: [
+            (math.floor(1.1 * scale * abs(e) + 0.3), int(e > 0), 0) for e in blocks.T2D_ERRORS])
+
+    def fbdiv(self, log=None):
+        return self.deck("fbdiv.sp", log, lambda: (1, 80e-12))
+
+    def creep(self, band, code, period, log=None):
+        ages = np.array(blocks.CREEP_AGES)
+        return self.deck("creep.sp", log, lambda: (ages, (1 / period) * (ages / ages[0]) ** 0.002))
+
+    def kicks(self, band, code, pump, log=None):
+        self.decks["kicks.sp"] = [(band, code, pump)]
+        grid = blocks.KICK_STEP * np.arange(int(round(blocks.KICK_WINDOW / blocks.KICK_STEP)) + 1)
+        return self.deck("kicks.sp", log, lambda: [
+            (100e-6 * e * np.minimum(grid / 5e-9, 1.0), 0.05 * e) for e in blocks.KICK_ERRORS])
+
+
+def pool_fit(chain):
+    messages = []
+    runs = blocks.Runs(blocks.WORKERS, messages.append)
+    try:
+        params = blocks.fit_runs(chain, runs, "test", 1.8, messages.append)
+    finally:
+        runs.close()
+    return params, messages
+
+
+@pytest.mark.parametrize("up_lsb, dn_lsb", [(2.4e-6, 2.7e-6), (2.7e-6, 2.4e-6)], ids=["dn larger", "up larger"])
+def test_pool_fit_recovers_blocks(up_lsb, dn_lsb):
+    truth = synthetic_params(icp_up_lsb=up_lsb, icp_dn_lsb=dn_lsb)
+    chain = FakeChain(truth, {})
+    params, messages = pool_fit(chain)
+    print("\n".join(messages))
+    assert params.ring_fit_error < 1e-6
+    assert float(params.frequency(13, 130e-6)) == pytest.approx(float(truth.frequency(13, 130e-6)), rel=1e-4)
+    assert params.tail_per_code == pytest.approx(truth.tail_per_code, rel=1e-6)
+    assert params.icp_up_lsb == pytest.approx(up_lsb, rel=1e-9)
+    assert params.icp_dn_lsb == pytest.approx(dn_lsb, rel=1e-9)
+    assert params.gm_r == pytest.approx(truth.gm_r, rel=1e-6)
+    assert params.t2d_gain == pytest.approx(1.1, rel=0.1)
+    assert (params.fb_latency, params.fb_delay) == (1, 80e-12)
+    assert params.ring_creep == pytest.approx(0.002, rel=1e-6)
+    assert params.kick_charge.shape == (len(blocks.KICK_ERRORS), int(round(blocks.KICK_WINDOW / blocks.KICK_STEP)) + 1)
+
+    # every grid point in exactly one of the split decks, and the direct counts at the N = 24 preset
+    grid = [point for name in ("ring2a.sp", "ring2b.sp", "ring2c.sp") for point in chain.decks[name]]
+    assert len(grid) == len(set(grid)) == 17
+    band, preset = loop.preset(truth, 24)
+    assert chain.decks["ring3.sp"][:2] == [(band, preset - 128, None), (band, preset + 128, None)]
+    assert chain.decks["kicks.sp"] == [(band, preset, loop.trim_at(truth, 24, band, preset)["icp"])]
+    assert 2 <= chain.peak <= blocks.WORKERS
+
+
+def test_pool_fit_log_is_in_a_fixed_order():
+    truth = synthetic_params()
+    names = ["ring1.sp", "pump.sp", "fbdiv.sp", "ring2a.sp", "ring2b.sp", "ring2c.sp", "t2d.sp", "ring3.sp",
+             "creep.sp", "kicks.sp"]
+    quick_first = {name: 0.005 * k for k, name in enumerate(names)}
+    slow_first = {name: 0.005 * (len(names) - k) for k, name in enumerate(names)}
+    _, one = pool_fit(FakeChain(truth, quick_first))
+    _, two = pool_fit(FakeChain(truth, slow_first))
+    assert one == two
+    done = [m.split(":")[0] for m in one if m.endswith(": done")]
+    assert done == ["ring1.sp", "ring2a.sp", "ring2b.sp", "ring2c.sp", "pump.sp", "ring3.sp", "t2d.sp",
+                    "fbdiv.sp", "creep.sp", "kicks.sp"]
+
+
+@pytest.mark.parametrize("broken", ["ring2b.sp", "t2d.sp", "kicks.sp"])
+def test_pool_fit_fails_with_a_failed_deck(broken):
+    with pytest.raises(BlockRunError, match=broken):
+        pool_fit(FakeChain(synthetic_params(), {}, broken))
+
+
 # Filter gear rule
 
 def test_count_zero_step_halves_on_reversal():
@@ -340,6 +460,21 @@ def test_step_settles_and_preset_error_sign():
     fast = loop.step_response(params, codes, 24, 1e-9, 0.005, 5)
     slow = loop.step_response(params, codes, 24, 1e-9, -0.005, 5)
     assert fast[4] < slow[4] - 100e-12
+
+
+@pytest.mark.parametrize("preset_error", [0.005, -0.005], ids=["fast ring", "slow ring"])
+def test_step_codes_settle_where_the_ring_runs_at_n(preset_error):
+    params = synthetic_params()
+    codes = loop.trim(params, 24)
+    errors, dac = loop.step_codes(params, codes, 24, 1.3e-9, preset_error, 300)
+    assert np.array_equal(errors, loop.step_response(params, codes, 24, 1.3e-9, preset_error, 300))
+    # a ring fast by 0.5% settles about 0.005 N fref / Kdac codes below its preset
+    expected = codes["integ"] - preset_error * 24 * loop.FREF / codes["kdac_hz"]
+    settled = float(np.mean(dac[-10:]))
+    print(f"preset error {preset_error:+.3f}: settled code {settled:.1f}, expected {expected:.1f}")
+    assert settled == pytest.approx(expected, abs=2)
+    assert abs(np.mean(errors[-10:])) < 20e-12
+    assert dac.dtype.kind == "i" and len(dac) == 300
 
 
 def ramp_table(errors, current=100e-6, rise=10e-9):
