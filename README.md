@@ -38,7 +38,7 @@ The lock is judged in the specification's two-run form, because settling on tran
 
 1. The settling run replaces only the ring and the dividers by their stand-ins and runs past the model's settling time plus the ten judged cycles. Its lock figure is the largest deviation from the last error over the last ten cycles.
 2. Beside it, the same step runs for 25 cycles on transistors alone. The model is held to this run (`model_error_pct`), and it gives the step (`step_ps`).
-3. Ten reference cycles then run on transistors alone, started in lock at the settled code, corrected by the transistor ring's own count, with fb at the settled error. They give the static error, the spur and the power, and the converter's count and sign in every cycle (`count_misses`, `sign_misses`).
+3. Beside both, twelve reference cycles run on transistors alone, started in lock. Their code is the model's settled code for the same step, corrected by the transistor ring's own count in up to three open runs, and fb starts at the model's static error. They give the static error, the spur and the power, and the converter's count and sign in every cycle (`count_misses`, `sign_misses`).
 
 The printed lock figure is the larger of the settling run's and the third run's deviation. `make lock CORNER=C` runs the bench at one corner, and `make lock-full CORNER=C` settles on transistors alone.
 

@@ -36,7 +36,7 @@ Going from the pump's up held straight to its dn held swung vprop by 270 mV at o
 
 ## Two-run form
 
-The sign-off judges the lock in the specification's two-run form at every corner. The behavioural ring and dividers (`benches/behavioural/`, `doc/notes/standin.md`) are fitted in the whole PLL at the trim's band, beside the trim and the model's block runs. The settling run with the stand-ins and a 25-cycle run of the same step on transistors alone then run side by side, and ten cycles on transistors alone follow from the settled code. The stand-ins cost 15 to 22 s of CPU a reference cycle against about 30 s on transistors at tt, because the converter, pump, DAC and bias stay transistors and still need 50 steps a ring cycle, so the form saves about a third of the settle and takes the run under an hour a corner.
+The sign-off judges the lock in the specification's two-run form at every corner. The behavioural ring and dividers (`benches/behavioural/`, `doc/notes/standin.md`) are fitted in the whole PLL at the trim's band, beside the trim and the model's block runs. The settling run with the stand-ins, a 25-cycle run of the same step on transistors alone and twelve cycles on transistors alone started in lock then run side by side. The run from lock starts at the model's settled code for the same step, corrected by the transistor ring's own count, with fb at the model's static error. The stand-ins cost 15 to 22 s of CPU a reference cycle against about 30 s on transistors at tt, because the converter, pump, DAC and bias stay transistors and still need 50 steps a ring cycle, so the form saves about a third of the settle and takes the run under an hour a corner.
 
 ## Stand-in and transistor rings settle differently
 

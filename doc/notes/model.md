@@ -44,7 +44,7 @@ The filter (`model/logic.py`) mirrors the RTL's `ophid_filter` bit for bit: an 1
 
 The trim (`loop.trim`) picks the band as the calibration does, presets the word to the code for N·50 MHz, takes Kdac from the fitted ring at the preset ± 1/16 of full scale and Kprop from the held pump at code 4, and then writes icp, m and ki with the arithmetic of the lock run (α = 0.20, ζ = 1.2).
 
-All block runs of one corner took 300 to 340 s on one core before the creep and kick runs were added, and those add about 70 s and 170 s (model bench, schematic, with four benches sharing the machine). The kick runs need their 20 ps step, because with 50 ps the charge of the short pulses near zero changed by up to 3 fC and was no longer monotonic in e, while 10 ps gave the same charges as 20 ps within 0.2 fC (scratch runs at tt, schematic). A failed simulation, a failed measure or a garbled result stops the bench with a non-zero exit.
+The block decks run three at a time, each as soon as the results it needs are in, and the 17-point ring grid is split into three decks. At tt they add up to 588 s of simulation and take 322 s of wall time, and the chain of the first ring run, one grid deck, the direct counts and the kick runs sets that time (loop bench at tt, schematic, with one model bench beside it). Three workers are enough, because from three on the longest chain of dependent decks sets the wall time. The kick runs need their 20 ps step, because with 50 ps the charge of the short pulses near zero changed by up to 3 fC and was no longer monotonic in e, while 10 ps gave the same charges as 20 ps within 0.2 fC (scratch runs at tt, schematic). A failed simulation, a failed measure or a garbled result stops the bench with a non-zero exit.
 
 ## Interface
 
@@ -55,6 +55,7 @@ The lock run imports the model as follows.
 | `blocks.fit(corner_name, vdd, header_path, netlist_path, folder, log=print)` | a `blocks.Params` of the fits, after running the block decks in `folder` |
 | `loop.trim(params, n)` | dict with `band`, `integ`, `icp`, `ratio`, `ki`, `kdac_hz`, `kprop_hz_per_a`, `alpha`, `beta` |
 | `loop.step_response(params, codes, n, step_s, preset_error, cycles, ring_age=None, count_age=None)` | numpy array of e per reference cycle (s), cycle 0 being the first compared edge, with fb `step_s` late |
+| `loop.step_codes(params, codes, n, step_s, preset_error, cycles)` | the errors of `step_response` without creep, and the DAC code after each cycle |
 | `loop.settle_cycles(errors, tolerance_s)` | first cycle after which abs(e − e[−1]) stays within the tolerance |
 
 `step_response` uses the codes it is given (`band`, `integ`, `icp`, `ratio`, `ki`) and never trims again. It scales the fitted ring so that the preset runs at N·50 MHz·(1 + `preset_error`). With `ring_age`, the time from the ring's start to the first compared reference edge, and `count_age`, the ring's running time at the middle of the count that gave `preset_error`, the ring creeps as in the equations above. You must give both or neither. A lock run whose ring stands in for the transistor ring, as in the two-run form, must give neither, because the stand-in does not creep.
