@@ -40,7 +40,7 @@ The sign-off judges the lock in the specification's two-run form at every corner
 
 ## Stand-in and transistor rings settle differently
 
-The same 1.3 ns step at ss_hot (loop bench, schematic, runs of the two-run form side by side on commit 3a43d4f) overshoots to −28 ps with the stand-in ring and to −390 ps on transistors alone. Every other block is the same transistor circuit in both runs. The transistor ring keeps speeding up for microseconds after it starts at a fixed tail current, by about 0.1% in the first 50 ns and 0.64% after 1.2 µs at ss_hot, log-linear in its running time. Band 31, where every bank capacitor is connected, does not creep, and band 0, where every bottom plate floats, rises 0.73% in 550 ns. The floating bottom plates of the off bank units are therefore the likely cause. The architecture asks for a weak device that holds every off plate near vdd, and the ring does not have it yet. The loop model now carries the creep, fitted from its own block run, and the stand-in does not.
+The same 1.3 ns step at ss_hot (loop bench, schematic, runs of the two-run form side by side on commit 3a43d4f) overshoots to −28 ps with the stand-in ring and to −390 ps on transistors alone. Every other block is the same transistor circuit in both runs. The transistor ring keeps speeding up for microseconds after it starts at a fixed tail current, by about 0.1% in the first 50 ns and 0.64% after 1.2 µs at ss_hot, log-linear in its running time. Band 31, where every bank capacitor is connected, does not creep, and band 0, where every bottom plate floats, rises 0.73% in 550 ns. The floating bottom plates of the off bank units are therefore the likely cause. The loop model carries the creep, fitted from its own block run, and the stand-in does not. The ring now ties each off plate to its own ring node (see the ring's notes). With that holder the creep run fits +0.001% per e-fold, the step on transistors alone at ss_hot overshoots to −86 ps against −56 ps with the stand-ins, and the cycles from lock stay within 27 to 8 ps instead of drifting to −175 ps (loop bench at ss_hot on commit ecad0d6, schematic).
 
 ## Step aimed from the reference source, not its buffer
 
