@@ -281,6 +281,9 @@ Xcalq cal calq clri clrib vdd vss t2d_tg
 * arbitrate the first rising edge of up and dn
 Xarba up arbb arba vdd vss t2d_nand2
 Xarbb dn arba arbb vdd vss t2d_nand2
+* dummy load on arbb, the twin of the upseen gate on arba
+* Without it arba fell later, and up had to lead dn by 12 to 18 ps to win at ss_hot.
+Xarbd arbb clrib arbdum vdd vss t2d_nand2
 
 * hold an up decision until the clear
 * Only a dn pulse can start before the close, so the flag never takes the next conversion's sign.

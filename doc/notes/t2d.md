@@ -87,3 +87,7 @@ At ff_cold, a 0.5 ns dn error at 600 MHz read 3 after a 5 ns case that ended in 
 ## Extended clear took the next charge
 
 The first extended clear held while the comparator read below and no charge phase was on, up to the fall of `match`. A 0.5 ns dn pulse then ended at the rising edge of `ref` with the capacitor still below the trip level, and the clear threw that charge away. The hold now also ends at the rising edge of `ref`, after which only a new conversion's charge can be on the capacitor.
+
+## Arbiter favoured dn by 12 to 18 ps
+
+In the lock check's cycles on transistors alone at ss_hot (loop bench, schematic, run on commit ecad0d6) the arbiter gave dn for four cycles in which up led dn by 13 to 17 ps at half supply, and it first gave up at a lead of about 19 ps. The lock row `lock_sign` counted them as wrong signs. The upseen gate loads `arba` and nothing loads `arbb`, so `arba` falls later and dn wins a close race. A screen of the latch alone at ss_hot with 100 ps input edges (scratch run, schematic) put the decision at +12.5 ps of lead for up, and at −2.5 ps with a dummy NAND input on `arbb`, which the converter now carries. The t2d and cp_t2d benches still meet their rows at every corner with it (`signoff sim` on the commit that adds it, schematic).
