@@ -292,11 +292,14 @@ waveforms at all three corners. Its findings and their state are below.
        filter took about 14 µs to settle.
      - minor
      - Mismatch rows for the DAC and the pump, and a filter bypass during the
-       bias wait. The plates' pull-ups come with the ring's redesign.
+       bias wait. Each off plate is tied to its own ring node by a minimum
+       pMOS while its band bit is off, because a plate held at vdd clamped
+       the node's swing (see the ring's notes).
      - Rows ``dac_monotonic_samples`` and ``pump_mismatch_samples`` (10
-       samples at tt), row ``gm_settle``. The floating plates are not fixed
-       yet. They make the ring creep for microseconds after it starts, which
-       the lock check's runs on transistors show (see the ring's notes).
+       samples at tt), row ``gm_settle``. The model's creep run in the loop
+       and model benches fits the ring's creep at every corner (+0.001% per
+       e-fold at ss_hot against +0.192% with floating plates), and the lock
+       rows' transistor runs no longer drift.
    * - L14
      - The lock run's preset came from a tuning deck with lumped loads, and
        the ring ran 2% slow of it at ss_hot.
