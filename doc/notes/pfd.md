@@ -77,3 +77,79 @@ The worst mismatch is always at code 63 with `vprop` 0.3 V above `vcm`, where th
 ## Pump code range too small at the slow corner
 
 With R = 5 kΩ the lock run's gain trim at tt asked for pump code 57 of 63 to reach α = 0.2 (transconductor at 179 µS), and the slow corner, whose ring and transconductor gains are both lower, would have needed more than 63. The filter resistor was doubled to 10 kΩ and Cr halved to 0.5 pF, which keeps R·Cr at 5 ns and Gm·R a ratio of the same poly, and brings the typical code near 30. Cr was later reduced to 0.32 pF, so that the ripple pole with the transconductor's input stays under 5 ns (see the pump notes).
+
+## Pump charge steep near zero skew
+
+In lock the PFD sits near zero skew, where `up` and `dn` are both pulses of the reset overlap. The `pfd_cp` testbench drives the PFD from `ref` and `fb` through `sky130_fd_sc_hd__buf_4` cells, and the PFD drives the pump at code 38 on the bias block, with the transconductor, the DAC at mid-code and the stopped ring behind it as in `cp_t2d`. The converter is held in its clear with its clock stopped and loads `up` and `dn`. One event comes every 50 ns, with the skew stepped through −1000, −150, −50, −20, 0, +20, +50, +150 and +1000 ps (positive: `fb` late). The charge of an event is the area of `vprop` − `vcm` over its 50 ns window, less the level of the window's last 5 ns, divided by a replica of the filter resistor. This is the pump charge that the loop model's kick runs record.
+
+| Figure | Meaning | Aim of a fix |
+|---|---|---|
+| `pfd_cp.kick_gain` | slope of the charge between −50 and +50 ps, over the mean of its slopes from 150 ps to 1 ns on both sides | 0.8 to 1.25 |
+| `pfd_cp.kick_gain_20` | the same with the slope between −20 and +20 ps | none |
+| `pfd_cp.kick_offset_ps` | skew at which the charge crosses zero, interpolated | none |
+| `pfd_cp.slope_near_fc_ns`, `slope_20_fc_ns`, `slope_far_up_fc_ns`, `slope_far_dn_fc_ns` | the slopes themselves | none |
+
+The testbench is not in the sign-off yet. It and a row `pump_kick_linear` on `kick_gain` come with the fix that they guard. The figures here were made with `signoff sim` under a `[[bench]]` entry named `pfd_cp` for `benches/pfd_cp.sp` in a scratch copy of the configuration. The committed PFD and pump miss the aim at every corner (schematic, 10 ps time step limit). A run at tt with a 5 ps limit read a gain of 2.183 and an offset of 40.5 ps, so the step does not change the figures.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `kick_gain` | 2.18 | 2.36 | 2.13 |
+| `kick_gain_20` | 1.80 | 2.02 | 2.02 |
+| `kick_offset_ps` | 40.6 | 44.1 | 36.7 |
+| `slope_near_fc_ns` | 251.6 | 240.9 | 273.5 |
+| `slope_far_up_fc_ns` | 113.6 | 101.0 | 123.3 |
+| `slope_far_dn_fc_ns` | 116.9 | 103.5 | 133.4 |
+
+The waveforms of a scratch run at tt show the cause. At zero skew `au` is a triangular pulse of about 150 ps that peaks at 1.54 V. The and-or-invert stage restores it, so `u1` falls to the rail and `up` reaches 1.5 V. The pass gate that makes `u2` (0.5/0.75 µm) lifts `u2` to only 1.16 V, so `upb` falls to only 0.78 V (0.84 V with a lighter load) and the up switch into `vprop` barely turns on. The pfet switches need their gate well below `nup` − |Vt|, and `nup` rests at 1.21 V. `dnb` reaches 0.27 V and `dn` 1.73 V, so the dn side conducts. The charge of the late side's pulse therefore grows far faster than Icp with its width, and at zero skew the dn side wins, which gives the offset of about 40 ps.
+
+The following scratch variants were run with the same testbench at 10 ps and 30 ns between events, and none was kept.
+
+| Variant | tt gain, offset | ss_hot gain, offset | ff_cold gain, offset |
+|---|---|---|---|
+| committed | 2.18, 40.6 ps | | |
+| output inverters 6/3 µm, and-or-invert stage 8/4 µm, pass gate 1.5/2 µm, dn balancing gates 6 µm | 1.80, −6.5 ps, no charge from −20 to +20 ps | | |
+| an inverter in the pump for each switch gate (2/2 µm on the up side, 4/1 µm on the dn side), PFD unchanged | 2.83, −3.2 ps | 4.03, 0.2 ps | 2.55, 0.5 ps |
+| the same pump, PFD output inverters 6/3 µm and pass gate 1/1.5 µm | 2.91, 20.0 ps | 2.19, 20.1 ps | |
+| the same pump, PFD pass gate 1.5/2 µm alone | 3.29, 10.3 ps | 3.58, 22.5 ps | |
+
+Stronger stages after `au` load it, and its short pulse then does not form at all, which gives a dead zone. Inverters in the pump for the switch gates remove the offset, because both switches of a side now see a full-swing gate, but the upb path still does not switch the up side's dump off at the reset width, so the charge is even steeper near zero. A fix must give `u2` and `d2` a full swing at the reset width without loading `au`, `ad` or the evaluate nodes, because the reset overlap is 144 ps at ss_hot against its 150 ps limit. Two further directions were tried in a second set of scratch runs, described next: deriving both gates of a side in the pump from `up` or `dn` alone, and a faster chain from `yu` and `yd` with the reset loop retimed.
+
+### Switch gates from `up` and `dn` alone
+
+In these variants each side of the pump makes both of its switch gates from `up` or `dn` alone, one and two inverters after it. The up switch into `vprop` and the dn dump switch take the first inverter, the up dump switch and the dn switch out of `vprop` the second, so `upb` and `dnb` leave the pump. Every switch gate then swings from rail to rail at zero skew (the `vprop` switch gate of the up side falls to 0.07 V at tt, against 0.78 V on `upb` before). The gain hardly changed, as the table shows. Each figure comes from the deck that `signoff sim` generated for `pfd_cp` at that corner, rerun by hand with the variant's cells (schematic, 10 ps, committed PFD unless stated).
+
+| Variant (first/second inverter, up side then dn side, µm) | tt gain, offset | ss_hot gain, offset |
+|---|---|---|
+| 4/2 and 4/2 on both sides | 2.16, 51.4 ps | |
+| 2/2 and 2/2 on the up side, 4/1 and 4/1 on the dn side, so that each `vprop` switch closes before its dump opens | 2.49, 25.2 ps | |
+| 3/1.5 and 6/3 on the up side, 3/1.5 and 3/1.5 on the dn side | 2.00, 70.0 ps | |
+| 4/2 and 4/2, with the reworked PFD below | 1.22, 66.8 ps | 1.32, 82.8 ps |
+| 6/3 and 6/3 on both sides, with the reworked PFD | | 1.32, 79.0 ps |
+| 3/1.5 and 6/3 on the up side, 3/1.5 and 3/1.5 on the dn side, with the reworked PFD | | 1.40, 103.0 ps |
+| 3/1.5 and 6/3 on both sides, with the reworked PFD | | 1.40, 109.9 ps |
+
+The pump was not the main cause. The widths of `up` and `dn` at half supply in the first of these runs are already nonlinear in the skew. The late side's pulse is widest at zero skew (115 ps on `dn` at tt, 86 ps at +50 ps), and its peak varies with the skew (1.45 V at +50 ps, 1.29 V at +1 ns). The net width alone gives a gain of 1.6 at tt.
+
+### The PFD's own output widths
+
+A scratch deck with nine PFD copies at the nine skews of `pfd_cp`, each driven from `ref` and `fb` through `sky130_fd_sc_hd__buf_4` cells and loaded like the pump inverters above and the converter's input, gives the slope of the net width (`up` − `dn` at half supply) within ±50 ps over its slope from 150 ps to 1 ns in 47 s a corner. With the committed PFD it reads 1.78 at tt.
+
+Although one `rst` edge ends both pulses, the early side's pulse ends later than the late side's. Timing each node of that deck at 1 ns of skew (third row of the table below, tt) showed the two ends parting stage by stage: 2 ps at the evaluate nodes, 9 ps at `au` and `ad`, 19 ps at `u1` and `d1` and 20 ps at the outputs. The late side's nodes have not settled when `rst` arrives, so each of its stages switches back early. Moving the static hold pfet of the and-or-invert stage to vdd, so that the node between its series pfets no longer keeps the pulse's charge, cut the 19 ps at `u1` and `d1` to 14 ps. Every change that lets the late side settle within the reset width made the pulse wider, and every change that shortened the reset loop brought the nonlinearity back.
+
+| PFD variant (scratch, schematic) | Corner | Net-width gain | Width at zero skew |
+|---|---|---|---|
+| committed | tt | 1.78 | 104 ps |
+| evaluate devices 2 µm, `au` inverter 4/2 µm | tt | 1.19 | 185 ps |
+| the same, reset NOR 2.5 µm, reset pull-downs 2 µm, `yu` pull-ups 2.5 µm, output inverters 6/3 µm, balancing gates on `up` and `dn` removed | tt | 1.30 | 139 ps |
+| the same, the and-or-invert stage's hold pfet moved to vdd | tt | 1.25 | 144 ps |
+| the same, and-or-invert stage 8/4 µm | tt | 1.23 | 131 ps |
+| the same, `upb` and `dnb` made by 1/0.5 µm inverters from `up` and `dn`, pass gates, their hold drivers and the other balancing gates removed | tt | 1.13 | 143 ps |
+| the same, reset pull-downs 3 µm, `yu` pull-ups 4 µm | tt | 1.16 | 121 ps |
+| | ss_hot | 1.22 | 151 ps |
+| | ff_cold | 1.11 | 100 ps |
+| the same, evaluate devices 3 µm, `yu` pull-ups 5 µm (the reworked PFD of the first table) | ss_hot | 1.18 | 153 ps |
+| the same, reset NOR 3.5 µm | ss_hot | 1.26 | 139 ps |
+
+The width at zero skew in this deck is the overlap of the two outputs at half supply, which `pfd.reset_ps` bounds, but with other drivers and loads than the `pfd` testbench, which was not run on any of these variants. The only variant with a net-width gain under 1.2 at ss_hot is 153 ps wide there. Together with the pump, the reworked PFD read 1.22 at tt and 1.32 at ss_hot, which misses the 1.25 limit, and the offset grew to 67 to 83 ps. The cause of the larger offset was not isolated. Note that on the dn side the dump opens one stage before the switch out of `vprop` closes, and on the up side the dump closes one stage after the switch into `vprop` opens, so both edges that leave a source floating favour dn. None of these variants was kept, and the committed PFD and pump are unchanged.
+
+These runs suggest that a fix must let the late side's nodes settle within the reset overlap, so every stage from the evaluate node to the switch gate must switch in well under a third of 150 ps at ss_hot. With four stages between the evaluate node and the switch gate (`au`, `u1`, `up` and the pump's inverter) that was not reached. A shorter chain was not tried, for example making `upb` and `dnb` with and-or-invert stages in parallel with `u1` and `d1` again and driving the switches of matching polarity from them, so that fewer stages lie between the evaluate node and each switch gate.
