@@ -42,40 +42,40 @@ The lock is judged in the specification's two-run form, because settling on tran
 
 The printed lock figure is the larger of the settling run's and the third run's deviation. `make lock CORNER=C` runs the bench at one corner, and `make lock-full CORNER=C` settles on transistors alone.
 
-The figures below are from the loop bench of the CI sign-off run on commit e04a9b5 (schematic). ff_cold had not finished when this table was written. Each figure names its run in the bench's log.
+The figures below are from the loop bench of the CI sign-off run on commit 0395e32 (schematic). Each figure names its run in the bench's log.
 
-| Figure | Run | tt | ss_hot | Limit |
-|---|---|---|---|---|
-| Phase error at the start (`step_ps`) | step on transistors | 1298 | 1298 | ≥ 1000 ps |
-| Settling run's deviation from its last error over its last ten cycles (`settle_lock_ps`) | settling, stand-ins | 6.9 | 5.8 | |
-| Lock figure, the larger of the settling run's and the third run's deviation (`lock_ps`) | settling and transistors | 72.1 | 171.7 | ≤ 100 ps |
-| Last cycle's error (`static_ps`) | transistors from lock | −71.6 | −174.6 | |
-| Model against transistors, largest difference as a share of the step (`model_error_pct`) | step on transistors | 5.5 | 5.9 | ≤ 20% |
-| Model against the settling run (`standin_error_pct`) | settling, stand-ins | 5.7 | 9.9 | |
-| Reference spur (`spur_dbc`) | transistors from lock | −34.1 | −33.3 | ≤ −32 dBc |
-| PLL supply power at 1.2 GHz into 50 fF, logic excluded (`power_mw`) | transistors from lock | 4.68 | 4.11 | ≤ 24 mW (tt) |
-| Converter counts off by more than one, and wrong signs (`count_misses`, `sign_misses`) | transistors from lock | 0, 0 | 0, 0 | 0 |
+| Figure | Run | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|---|
+| Phase error at the start (`step_ps`) | step on transistors | 1298 | 1298 | 1298 | ≥ 1000 ps |
+| Settling run's deviation from its last error over its last ten cycles (`settle_lock_ps`) | settling, stand-ins | 26.9 | 14.5 | 4.8 | |
+| Lock figure, the larger of the settling run's and the third run's deviation (`lock_ps`) | settling and transistors | 35.1 | 19.5 | 24.6 | ≤ 100 ps |
+| Last cycle's error (`static_ps`) | transistors from lock | −14.1 | −1.1 | −10.0 | |
+| Model against transistors, largest difference as a share of the step (`model_error_pct`) | step on transistors | 7.3 | 8.6 | 8.6 | ≤ 20% |
+| Model against the settling run (`standin_error_pct`) | settling, stand-ins | 5.9 | 7.1 | 7.7 | |
+| Reference spur (`spur_dbc`) | transistors from lock | −46.2 | −46.4 | −44.9 | ≤ −32 dBc |
+| PLL supply power at 1.2 GHz into 50 fF, logic excluded (`power_mw`) | transistors from lock | 4.62 | 3.85 | 5.73 | ≤ 24 mW (tt) |
+| Converter counts off by more than one, and wrong signs (`count_misses`, `sign_misses`) | transistors from lock | 0, 0 | 0, 0 | 0, 0 | 0 |
 
-![Step on transistors alone at tt against the model (loop bench, tt, step_run, CI sign-off run on commit e04a9b5, schematic)](doc/lock_step_tt.png)
+![Step on transistors alone at tt against the model (loop bench, tt, step_run, CI sign-off run on commit 0395e32, schematic)](doc/lock_step_tt.png)
 
-![Ten cycles on transistors alone from lock at tt: phase error, vprop − vcm, up and dn, and the tail current over the last two and a half cycles (loop bench, tt, transistor_run, CI sign-off run on commit e04a9b5, schematic)](doc/lock_tt.png)
+![Ten cycles on transistors alone from lock at tt: phase error, vprop − vcm, up and dn, and the tail current over the last two and a half cycles (loop bench, tt, transistor_run, CI sign-off run on commit 0395e32, schematic)](doc/lock_tt.png)
 
-The ten cycles on transistors alone start within 3 ps of the settled error and then drift: to −71.6 ps at tt and to −174.6 ps at ss_hot, which misses the lock row there. The transistor ring keeps speeding up for microseconds after it starts, because the off plates of its band bank float (see `doc/notes/vco.md`), and the relay of the integral path follows it only at one DAC step a cycle. The same creep made the step on transistors alone overshoot to about −390 ps at ss_hot, where the stand-in ring overshot to −28 ps (loop bench runs on commit 3a43d4f, schematic). The model now carries the creep and the recorded charge of each pump pulse, and agrees with the transistors within 6% at tt and ss_hot.
+With the ring's plate holder the cycles from lock no longer drift. In the run on commit 0395e32 they wander within −14 to +21 ps at tt, −1 to +18 ps at ss_hot and −12 to +15 ps at ff_cold as the integral path's relay turns, and vprop returns to vcm within about 10 ns of each pulse at every corner. At ff_cold the tail current carries a steady oscillation of about ±1.5 µA near 150 MHz through the whole cycle, which has not been traced. The settling runs overshoot to about −120 ps at tt and then climb back over some 20 cycles, and the model follows them within 6 to 8% of the step.
 
 ### Loop model and logic
 
-The loop model (`model/`) is fitted at each corner to short runs of the transistor blocks and steps the loop one reference edge at a time. The `model` bench trims it at N = 12, 13, 18, 23 and 24 with presets near both guard edges, reads the jitter transfer from the cross-spectrum of reference and output phase at small reference tones with the in-lock noise of the jitter budget, and runs the RTL's own start-up sequence and wake around it under cocotb. The figures below come from the `model` bench of the CI sign-off run on commit e04a9b5, on the schematic fits (model). The model now adds each pump pulse's tail charge as its kick runs recorded it, and near zero error that charge grows about twice as fast as the held-pump trim assumes, so the in-lock bandwidth misses its upper limit at every corner (see `signoff/pending`).
+The loop model (`model/`) is fitted at each corner to short runs of the transistor blocks and steps the loop one reference edge at a time. The `model` bench trims it at N = 12, 13, 18, 23 and 24 with presets near both guard edges, reads the jitter transfer from the cross-spectrum of reference and output phase at small reference tones with the in-lock noise of the jitter budget, and runs the RTL's own start-up sequence and wake around it under cocotb. The figures below come from the `model` bench of the CI sign-off run on commit 0395e32, on the schematic fits (model). The model now adds each pump pulse's tail charge as its kick runs recorded it, and near zero error that charge grows about twice as fast as the held-pump trim assumes, so the in-lock bandwidth misses its upper limit at every corner (see `signoff/pending`).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Smallest bandwidth over N (`bw_low_mhz`) | 3.64 | 3.76 | 2.92 | ≥ 1.5 MHz |
-| Largest bandwidth over N (`bw_high_mhz`) | 4.17 | 4.20 | 3.31 | ≤ 3.0 MHz |
-| Largest peaking (`peaking_db`) | 0.61 | 0.59 | 0.71 | ≤ 2 dB |
-| Cold lock, RTL sequence from reset, worst N (`cold_lock_us`) | 10.44 | 10.42 | 10.76 | ≤ 30 µs |
-| Relock after a 1% wake, RTL, worst N (`relock_us`) | 1.14 | 1.18 | 1.22 | ≤ 2 µs |
-| Noiseless fb wander over 2000 cycles (`wander_ps`) | 1.61 | 2.07 | 2.50 | < 3 ps (R3) |
-| ζ over N after trim (`zeta_min` to `zeta_max`) | 1.13 to 1.25 | 1.16 to 1.24 | 1.16 to 1.26 | 1.2 ± 10% (R2) |
-| Settling of a 1 ns step with 0.1, 0.2 and 0.5% preset error, within 20 ps (cycles) | 30, 34, 42 | 31, 35, 35 | 39, 43, 53 | |
+| Smallest bandwidth over N (`bw_low_mhz`) | 3.74 | 3.75 | 2.93 | ≥ 1.5 MHz |
+| Largest bandwidth over N (`bw_high_mhz`) | 4.19 | 4.42 | 3.19 | ≤ 3.0 MHz |
+| Largest peaking (`peaking_db`) | 0.65 | 0.64 | 0.70 | ≤ 2 dB |
+| Cold lock, RTL sequence from reset, worst N (`cold_lock_us`) | 10.62 | 10.64 | 10.72 | ≤ 30 µs |
+| Relock after a 1% wake, RTL, worst N (`relock_us`) | 1.08 | 1.12 | 1.04 | ≤ 2 µs |
+| Noiseless fb wander over 2000 cycles (`wander_ps`) | 1.85 | 1.54 | 2.43 | < 3 ps (R3) |
+| ζ over N after trim (`zeta_min` to `zeta_max`) | 1.15 to 1.24 | 1.15 to 1.25 | 1.11 to 1.24 | 1.2 ± 10% (R2) |
+| Settling of a 1 ns step with 0.1, 0.2 and 0.5% preset error, within 20 ps (cycles) | 30, 35, 39 | 28, 33, 37 | 39, 49, 42 | |
 
 The logic bench (`signoff sim signoff/ophid.toml logic`, RTL in Icarus under cocotb around the model's per-cycle plant with nominal parameters) runs nine cases, among them cold starts at N = 12 and 24, a ring speed sweep from 0.7 to 1.3, a calibration that cannot succeed, fb stopped and a cycle slip, standby and wake after 1% and 4% shifts, `conf` changes, reset in mid-sequence and a temperature ramp. In the CI sign-off run it reported 0 failed checks and a cold lock of 10.64 µs, and the Icarus reset test reported 0 unknown outputs.
 
