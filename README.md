@@ -108,7 +108,7 @@ model, Icarus Verilog, Verilator, Yosys, the SKY130 PDK under `$PDK_ROOT`, and
 pending list.
 
 Run the main job, the lock check of the whole PLL with its logic in `d_cosim`
-at the typical corner (about 45 minutes on a free machine, or
+at the typical corner (about 30 minutes on a free machine, or
 `make lock-full` for the settle on transistors alone, about 75 minutes):
 
     make setup lock
@@ -119,7 +119,10 @@ Run the tests:
 
 `make all` builds the logic (lint, synthesis to the standard cells and the
 compiled cosimulation), and `make signoff` runs the whole sign-off at every
-corner.
+corner. It takes about an hour on 8 cores (3673 s in the CI sign-off run on
+commit 0395e32, while another study used up to three more simulations), and
+the three loop benches set that time. On 2 cores expect about three hours,
+because the benches take some 25000 s of CPU in all.
 
 ## Layout of the repository
 
