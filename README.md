@@ -121,7 +121,7 @@ Run the tests:
 compiled cosimulation), and `make signoff` runs the whole sign-off at every
 corner. It takes about an hour on 8 cores (3673 s in the CI sign-off run on
 commit 0395e32, while another study used up to three more simulations), and
-the three loop benches set that time. On 2 cores expect about three hours,
+the three loop benches set that time. On 2 cores expect about three and a half hours,
 because the benches take some 25000 s of CPU in all.
 
 ## Layout of the repository
