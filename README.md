@@ -119,9 +119,9 @@ Run the tests:
 
 `make all` builds the logic (lint, synthesis to the standard cells and the
 compiled cosimulation), and `make signoff` runs the whole sign-off at every
-corner. It takes about an hour on 8 cores (3673 s in the CI sign-off run on
-commit 0395e32, while another study used up to three more simulations), and
-the three loop benches set that time. On 2 cores expect about three and a half hours,
+corner. It takes about an hour on 8 cores (3613 s of the 3654 s CI run on commit
+0cf91ba, with nothing else running), and the loop bench at ff_cold sets that
+time at 3427 s. On 2 cores expect about three and a half hours,
 because the benches take some 25000 s of CPU in all.
 
 ## Layout of the repository
