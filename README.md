@@ -60,7 +60,7 @@ The figures below are from the loop bench of the CI sign-off run on commit 0395e
 
 ![Ten cycles on transistors alone from lock at tt: phase error, vprop − vcm, up and dn, and the tail current over the last two and a half cycles (loop bench, tt, transistor_run, CI sign-off run on commit 0395e32, schematic)](doc/lock_tt.png)
 
-With the ring's plate holder the cycles from lock no longer drift. In the run on commit 0395e32 they wander within −14 to +21 ps at tt, −1 to +18 ps at ss_hot and −12 to +15 ps at ff_cold as the integral path's relay turns, and vprop returns to vcm within about 10 ns of each pulse at every corner. At ff_cold the tail current carries a steady oscillation of about ±1.5 µA near 150 MHz through the whole cycle, which has not been traced. The settling runs overshoot to about −120 ps at tt and then climb back over some 20 cycles, and the model follows them within 6 to 8% of the step.
+With the ring's plate holder the cycles from lock no longer drift. In the run on commit 0395e32 they wander within −14 to +21 ps at tt, −1 to +18 ps at ss_hot and −12 to +15 ps at ff_cold as the integral path's relay turns, and vprop returns to vcm within about 10 ns of each pulse at every corner. At ff_cold the tail current carries a steady oscillation near 150 MHz through the whole cycle, about ±1.5 µA in the cycles from lock and ±3 µA in the step run. It is there in the settling run too, whose ring and dividers are behavioural, so it comes from the tail chain and not from the ring's transistors. Its source has not been traced. The settling runs overshoot to about −120 ps at tt and then climb back over some 20 cycles, and the model follows them within 6 to 8% of the step.
 
 ### Loop model and logic
 

@@ -44,7 +44,7 @@ The filter (`model/logic.py`) mirrors the RTL's `ophid_filter` bit for bit: an 1
 
 The trim (`loop.trim`) picks the band as the calibration does, presets the word to the code for N·50 MHz, takes Kdac from the fitted ring at the preset ± 1/16 of full scale and Kprop from the held pump at code 4, and then writes icp, m and ki with the arithmetic of the lock run (α = 0.20, ζ = 1.2).
 
-The block decks run three at a time, each as soon as the results it needs are in, and the 17-point ring grid is split into three decks. At tt they add up to 588 s of simulation and take 322 s of wall time, and the chain of the first ring run, one grid deck, the direct counts and the kick runs sets that time (loop bench at tt, schematic, with one model bench beside it). Three workers are enough, because from three on the longest chain of dependent decks sets the wall time. The kick runs need their 20 ps step, because with 50 ps the charge of the short pulses near zero changed by up to 3 fC and was no longer monotonic in e, while 10 ps gave the same charges as 20 ps within 0.2 fC (scratch runs at tt, schematic). A failed simulation, a failed measure or a garbled result stops the bench with a non-zero exit.
+The block decks run three at a time, each as soon as the results it needs are in, and the 17-point ring grid is split into three decks. At tt they add up to 588 s of simulation and take 322 s of wall time, and the chain of the first ring run, one grid deck, the direct counts and the kick runs sets that time (loop bench at tt on commit 134c521, schematic, with one model bench beside it). Three workers are enough, because from three on the longest chain of dependent decks sets the wall time. The kick runs need their 20 ps step, because with 50 ps the charge of the short pulses near zero changed by up to 3 fC and was no longer monotonic in e, while 10 ps gave the same charges as 20 ps within 0.2 fC (scratch runs at tt, schematic). A failed simulation, a failed measure or a garbled result stops the bench with a non-zero exit.
 
 ## Interface
 
