@@ -22,6 +22,7 @@ import loopmeas  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 
+from model.loop import KDAC_COUNT_CYCLES, KPROP_COUNT_CYCLES, trim_counts  # noqa: E402
 from model.loop import gains as loop_gains  # noqa: E402
 
 FREF = 50e6
@@ -250,9 +251,10 @@ PLL_PORTS = (["ref_buf"] + [f"dac{i}" for i in range(11)] + [f"band{i}" for i in
                 "sel0", "sel1", "oe"]
              + [f"cnt{i}" for i in range(10)] + ["sign", "ovr", "fb", "vprop", "vcm", "clk_out", "vdd", "0"])
 
-# vectors that the lock run measures or plots, and nothing else
+# vectors that the lock run measures or plots, and nothing else; the ring's clock
+# sets the cycles over which the tail current is averaged
 SAVED = (["v(ref_buf)", "v(fb)", "v(clk_out)", "i(vsupply)", "v(vprop)", "v(vcm)", "v(xpll.up)",
-          "v(xpll.dn)", "i(v.xpll.vtail)", "v(sign)", "v(ovr)"] + [f"v(cnt{i})" for i in range(10)]
+          "v(xpll.dn)", "i(v.xpll.vtail)", "v(xpll.clk)", "v(sign)", "v(ovr)"] + [f"v(cnt{i})" for i in range(10)]
          + [f"v(dac{i})" for i in range(DAC_BITS)])
 
 
@@ -441,6 +443,10 @@ def gain_trim(corner, folder, kit, band, preset, n):
     kprop = (freqs["up"] - freqs["dn"]) / (2 * ICP_TRIM * ICP_LSB)
     if kprop <= 0:
         fail(f"holding up does not speed up the ring (up {freqs['up']:.4e}, dn {freqs['dn']:.4e} Hz)")
+    # codes from the counts that the calibration would take of these frequencies
+    kdac_count, kprop_count = trim_counts(kdac, kprop)
+    log(f"counts as the calibration takes them: Kdac {kdac_count} in {KDAC_COUNT_CYCLES} cycles, "
+        f"Kprop {kprop_count} in {KPROP_COUNT_CYCLES}")
     gains = loop_gains(kdac, kprop, n)
     if gains is None:
         fail(f"no icp, Ki and m fit Kdac = {kdac / 1e3:.1f} kHz and Kprop = {kprop / 1e12:.3f} MHz/uA")
@@ -553,7 +559,7 @@ def loop_deck(corner, vvp, kit, presets, n, sync_cycles, cycles, step, name="loo
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(xpll.clk) " + (" ".join(SAVED) if cycles else "v(fb) v(ref_buf)"),
+        "save " + (" ".join(SAVED) if cycles else "v(xpll.clk) v(fb) v(ref_buf)"),
         f"tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e}",
         "let tp1 = -1",
         "let tp2 = -1",
@@ -881,6 +887,18 @@ def main():
         lock = max(settled_lock, loopmeas.lock_deviation(final_errors, len(final_errors) - 1))
     count_misses, sign_misses = converter_check(final, locked, corner.vdd)
 
+    # Take the tail ripple over the cycles from lock. The tail current is first averaged
+    # over each ring cycle, because it also carries the ring's own switching current.
+    ref_times = final["cycles"].ref_times
+    if args.full:
+        ref_times = ref_times[-args.settle_cycles - 1:]
+    try:
+        tail_ring = loopmeas.tail_ring_columns(final["columns"], ref_times, corner.vdd)
+    except ValueError as error_text:
+        fail(f"{final['name']}: tail ripple: {error_text}")
+    log(f"{final['name']}: largest tail oscillation from 10 ns after a reference edge to the next, "
+        f"{tail_ring * 1e9:.1f} nA over {len(ref_times) - 1} cycles")
+
     # plot each run, the settling run beside the model
     plots = [(settling, "lock.png", kind, ["--model", str(settling_model)])]
     if stepped is not settling:
@@ -910,6 +928,7 @@ def main():
     print(f"settle_cycles = {settle}")
     print(f"count_misses = {count_misses}")
     print(f"sign_misses = {sign_misses}")
+    print(f"tail_ring_na = {tail_ring * 1e9:.6g}")
     start = "transistors" if args.full else "transistors, started at the model's settled code and error"
     log(f"figures: step and model agreement from the {stepped['name']} (transistors); settling lock "
         f"and the model against it from the {settling['name']} ({kind}); lock from both runs; static "

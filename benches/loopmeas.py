@@ -19,6 +19,10 @@ SIGNALS = {
     "supply": ("i(vsupply)", "vsupply#branch"),
 }
 
+# tail current of the ring and the ring's own clock, as the lock run saves them
+TAIL = "i(v.xpll.vtail)"
+RING_CLOCK = "v(xpll.clk)"
+
 # Ringing on a slow edge must not count twice, so a crossing is armed only
 # after the trace has been this share of vdd below the threshold.
 REARM_SHARE = 0.1
@@ -249,6 +253,75 @@ def window_mean(time, values, t_begin, t_end):
                         [np.interp(t_end, time, values)]))
     area = np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t))
     return float(area / (t_end - t_begin))
+
+
+def integral_at(time, values, points):
+    """Integral of a piecewise-linear trace from its first sample to each point."""
+    steps = np.diff(time)
+    cumulative = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * steps)))
+    k = np.clip(np.searchsorted(time, points, side="right") - 1, 0, len(time) - 2)
+    dt = points - time[k]
+    slope = (values[k + 1] - values[k]) / steps[k]
+    return cumulative[k] + values[k] * dt + 0.5 * slope * dt ** 2
+
+
+def tail_ring(time, current, clock, ref_edges, vdd, quiet=10e-9, window=5e-9):
+    """Largest oscillation of the tail current between PFD pulses (A).
+
+    The ring's own switching current is removed first by averaging the current over
+    each ring cycle between rising clock edges, the mean placed at the cycle's middle.
+    Over the span from quiet after each reference edge to the next one, the figure is
+    the largest |i(t) - mean of i over the window centred on t|. Only ring cycles that
+    lie wholly inside a span are used, and t is kept where its window lies inside them,
+    so that no window reaches into the next pulse. A centred mean leaves a straight
+    decay at zero, so only the part that turns over within the window counts.
+    """
+    time, current, clock = (np.asarray(x, dtype=float) for x in (time, current, clock))
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if not (time.ndim == current.ndim == clock.ndim == 1 and time.size == current.size == clock.size):
+        raise ValueError("time, tail current and clock must be vectors of one length")
+    if time.size < 3 or not np.all(np.isfinite(time)) or not np.all(np.isfinite(current)) \
+            or not np.all(np.isfinite(clock)):
+        raise ValueError("tail current trace is short or holds non-finite values")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("tail current trace time does not rise")
+    if ref_edges.ndim != 1 or ref_edges.size < 2 or np.any(np.diff(ref_edges) <= quiet + window):
+        raise ValueError("need at least two reference edges further apart than the quiet time and window")
+    if ref_edges[0] < time[0] or ref_edges[-1] > time[-1]:
+        raise ValueError("reference edges lie outside the tail current trace")
+
+    # Integral of the current at each rising clock edge. Between two edges it rises by
+    # the cycle's mean times its length, so the ring-cycle means are exact.
+    edges = rising_edges(time, clock, vdd / 2, REARM_SHARE * vdd)
+    half = window / 2
+    worst = 0.0
+    for begin, end in zip(ref_edges[:-1], ref_edges[1:]):
+        inside = edges[(edges >= begin + quiet) & (edges <= end)]
+        if inside.size < 2 or np.max(np.diff(inside)) > half or inside[0] > begin + quiet + half \
+                or inside[-1] < end - half:
+            raise ValueError(f"the ring clock has {inside.size} rising edges from {(begin + quiet) * 1e9:.2f} to "
+                             f"{end * 1e9:.2f} ns, too few to average the tail current over its cycles")
+        area = integral_at(time, current, inside)
+        middles = 0.5 * (inside[1:] + inside[:-1])
+        means = np.diff(area) / np.diff(inside)
+
+        # deviation of each cycle's mean from the mean of the window centred on it
+        keep = (middles - half >= inside[0]) & (middles + half <= inside[-1])
+        if not np.any(keep):
+            raise ValueError(f"no {window * 1e9:.0f} ns window fits from {(begin + quiet) * 1e9:.2f} to "
+                             f"{end * 1e9:.2f} ns")
+        centres = middles[keep]
+        local = (np.interp(centres + half, inside, area) - np.interp(centres - half, inside, area)) / window
+        worst = max(worst, float(np.max(np.abs(means[keep] - local))))
+    return worst
+
+
+def tail_ring_columns(columns, ref_edges, vdd):
+    """tail_ring of a lock run's wrdata columns."""
+    missing = [name for name in ("time", TAIL, RING_CLOCK) if name not in columns]
+    if missing:
+        raise ValueError(f"the run saved no {', '.join(missing)}")
+    return tail_ring(columns["time"], columns[TAIL], columns[RING_CLOCK], ref_edges, vdd)
 
 
 def measure_trace(trace, vdd, fref, settle_cycles, start=None):

@@ -65,10 +65,18 @@ def environment():
 # RTL cold start and wake around the plant, settled within 100 ps as for relock_us
 SEQUENCE_CASES = ROOT / "tests" / "logic_tb"
 RTL_TOLERANCE_PS = 100
+# Run lengths in reference cycles. A cold start that never locks reads as its whole
+# run (80 us), and a wake that never settles as its whole run (8 us), so both rows fail.
+RTL_LOCK_CYCLES = 4000
+RTL_WAKE_CYCLES = 400
 
 
-def sequence_times(text, values):
-    """Records by N, cold lock times (us) by N, every relock time (us) and the N without lock or relock."""
+def sequence_times(text, values, lock_cycles=RTL_LOCK_CYCLES, wake_cycles=RTL_WAKE_CYCLES):
+    """Records by N, cold lock times (us) by N, every relock time (us) and the N without lock or relock.
+
+    An N that never locks, or has no record, reads the cold start's whole run and the
+    wake's whole run. A wake that does not settle or ends unlocked reads the wake's run.
+    """
     import json
 
     records = {}
@@ -82,16 +90,21 @@ def sequence_times(text, values):
             raise ValueError(f"garbled RTL sequence record on line {number}: {error}") from error
         if lock is not None and (not isinstance(lock, int) or lock <= 0 or not wakes):
             raise ValueError(f"RTL sequence record on line {number} has lock {lock!r} and {len(wakes)} wakes")
+    cold_run = lock_cycles * blocks.TREF * 1e6
+    wake_run = wake_cycles * blocks.TREF * 1e6
     locks, relocks, missing = {}, [], set()
     for n in values:
         record = records.get(n)
         if record is None or record["lock_cycles"] is None:
             missing.add(n)
+            locks[n] = cold_run
+            relocks.append(wake_run)
             continue
         locks[n] = record["lock_cycles"] * blocks.TREF * 1e6
         for settle, locked in ((w["settle_cycles"], w["locked"]) for w in record["wakes"]):
             if settle is None or not locked:
                 missing.add(n)
+                relocks.append(wake_run)
             else:
                 relocks.append(settle * blocks.TREF * 1e6)
     return records, locks, relocks, sorted(missing)
@@ -101,13 +114,21 @@ def rtl_sequence(params, folder, figures):
     """cold_lock_us and relock_us of ophid_logic's own sequence around model.plant with these fits.
 
     relock_us replaces the Python wake's figure, which stays in the log as a cross-check.
+    Both figures are always set. Returns False when the RTL run itself failed, which
+    the bench reports by its exit status after printing every figure.
     """
     import pickle
+    import subprocess
 
+    # Set both figures to the whole runs first, so that no failure below leaves them out
+    python_relock = figures.pop("relock_us", math.nan)
+    figures["cold_lock_us"] = RTL_LOCK_CYCLES * blocks.TREF * 1e6
+    figures["relock_us"] = RTL_WAKE_CYCLES * blocks.TREF * 1e6
     try:
         from cocotb_tools import runner as runner_module
     except ImportError as error:
-        fail(f"cocotb 2.x is needed for the RTL sequence: {error}")
+        print(f"model: error: cocotb 2.x is needed for the RTL sequence: {error}", file=sys.stderr, flush=True)
+        return False
     build = folder / "sequence"
     build.mkdir(parents=True, exist_ok=True)
     (build / "params.pkl").write_bytes(pickle.dumps(params))
@@ -128,23 +149,36 @@ def rtl_sequence(params, folder, figures):
         runner.test(test_module="sequence_cases", hdl_toplevel="ophid_logic", build_dir=build, test_dir=build,
                     seed=1, log_file=build / "sequence.log",
                     extra_env={"MODEL_PARAMS": str(build / "params.pkl"), "MODEL_RESULTS": str(results),
-                               "MODEL_N": ",".join(map(str, N_VALUES)), "MODEL_TOLERANCE_PS": str(RTL_TOLERANCE_PS)})
+                               "MODEL_N": ",".join(map(str, N_VALUES)), "MODEL_TOLERANCE_PS": str(RTL_TOLERANCE_PS),
+                               "MODEL_LOCK_CYCLES": str(RTL_LOCK_CYCLES),
+                               "MODEL_WAKE_CYCLES": str(RTL_WAKE_CYCLES)})
     except SystemExit:
+        # cocotb exits non-zero on a failed case, and the records tell what ran
         pass
+    except (subprocess.CalledProcessError, OSError) as error:
+        print(f"model: error: the RTL sequence did not run: {error}", file=sys.stderr, flush=True)
+        return False
     if not results.exists():
-        fail(f"the RTL sequence wrote no results, see {build / 'sequence.log'}")
+        print(f"model: error: the RTL sequence wrote no results, see {build / 'sequence.log'}",
+              file=sys.stderr, flush=True)
+        return False
 
     # read one record per N
     try:
         records, locks, relocks, missing = sequence_times(results.read_text(), N_VALUES)
     except ValueError as error:
-        fail(f"{error} in {results}")
+        print(f"model: error: {error} in {results}", file=sys.stderr, flush=True)
+        return False
     for n in N_VALUES:
         record = records.get(n)
-        if n not in locks:
-            state = "no record" if record is None else (
-                f"state {record['state']}, band {record['band']}, icp {record['icp']}, word {record['word']:.2f}")
-            log(f"RTL sequence at N {n}: no lock ({state})")
+        if record is None or record["lock_cycles"] is None:
+            if record is None:
+                log(f"RTL sequence at N {n}: no record")
+                continue
+            cause = "ended in cal_fail" if record.get("cal_fail") else f"no lock within {RTL_LOCK_CYCLES} cycles"
+            log(f"RTL sequence at N {n}: {cause} (state {record['state']}, band {record['band']}, "
+                f"icp {record['icp']}, word {record['word']:.2f}), so cold_lock_us reads the whole run "
+                f"of {RTL_LOCK_CYCLES * blocks.TREF * 1e6:.0f} us")
             continue
         log(f"RTL sequence at N {n}: locked after {locks[n]:.2f} us, band {record['band']}, icp {record['icp']}, "
             f"m {record['ratio']}, ki {record['ki']}, word {record['word']:.2f}")
@@ -156,15 +190,16 @@ def rtl_sequence(params, folder, figures):
                     f"within {RTL_TOLERANCE_PS} ps after {wake['settle_cycles'] * blocks.TREF * 1e6:.2f} us")
     log(f"RTL sequence took {time.time() - start:.0f} s")
 
-    # A case with no lock or no relock leaves both figures unprinted, so that their rows fail
-    python_relock = figures.pop("relock_us", math.nan)
-    if missing:
-        print(f"model: error: the RTL sequence did not lock or relock at N {missing}, "
-              "so cold_lock_us and relock_us are not printed", file=sys.stderr, flush=True)
-        return
     figures["cold_lock_us"] = max(locks.values())
     figures["relock_us"] = max(relocks)
+    if missing:
+        print(f"model: error: the RTL sequence did not lock or relock at N {missing}, so cold_lock_us and "
+              "relock_us read the whole runs there", file=sys.stderr, flush=True)
     log(f"relock_us is the RTL's worst wake, {max(relocks):.2f} us, and the Python wake gave {python_relock:.2f} us")
+    absent = [n for n in N_VALUES if n not in records]
+    if absent:
+        print(f"model: error: the RTL sequence left no record at N {absent}", file=sys.stderr, flush=True)
+    return not absent
 
 
 class ProbedLoop(loop.Loop):
@@ -204,8 +239,15 @@ def main():
     log(f"corner {corner}, vdd {vdd} V, block runs")
     params = blocks.fit(corner, vdd, header, netlist, folder / "blocks", log=log)
 
+    # in-lock slope of the proportional path against the held pump
+    slope = loop.inlock_slope(params)
+    log(f"proportional charge near zero skew: {slope:.2f} of the held pump's Gm R Icp (kick records within "
+        f"{loop.SLOPE_SKEW * 1e12:.0f} ps)")
+
     # trim at every N with the preset the calibration picks, and at both guard edges
     zetas, bandwidths, peaks, untrimmed = [], [], [], []
+    slope_bandwidths = {share: [] for share in loop.SLOPE_RANGE}
+    slope_peaks = []
     for n in N_VALUES:
         nominal = loop.trim(params, n)
         zetas.append(loop.zeta(nominal))
@@ -227,8 +269,18 @@ def main():
             peaks.append(peak_db)
             log(f"N {n}, preset {edge}: Kdac {codes['kdac_hz'] / 1e3:.1f} kHz, icp {codes['icp']}, "
                 f"m {codes['ratio']}, ki {codes['ki']}, zeta {loop.zeta(codes):.3f}, "
+                f"counts {codes['kdac_count']} and {codes['kprop_count']}, "
                 f"bandwidth {corner_hz / 1e6:.2f} MHz, peaking {peak_db:.2f} dB, "
                 f"in-lock error {np.std(output - reference) * 1e12:.1f} ps rms")
+
+            # the same codes with the pump's slope at either end of its range
+            for share in loop.SLOPE_RANGE:
+                _, _, freqs, transfer = probed_transfer(loop.with_slope(ring, share), codes, n, SEED + n)
+                corner_hz, peak_db = loop.bandwidth(freqs, transfer)
+                slope_bandwidths[share].append(corner_hz)
+                slope_peaks.append(peak_db)
+                log(f"N {n}, preset {edge}, pump slope {share:.2f} of the held Icp: bandwidth "
+                    f"{corner_hz / 1e6:.2f} MHz, peaking {peak_db:.2f} dB")
 
     # settling after a phase step with a preset error, both signs
     log(f"settling after a {STEP * 1e9:.0f} ns step at N {SETTLE_N}")
@@ -277,6 +329,9 @@ def main():
         "bw_low_mhz": min(bandwidths, default=math.nan) / 1e6,
         "bw_high_mhz": max(bandwidths, default=math.nan) / 1e6,
         "peaking_db": max(peaks, default=math.nan),
+        "bw_low_slope_mhz": min(slope_bandwidths[loop.SLOPE_RANGE[0]], default=math.nan) / 1e6,
+        "bw_high_slope_mhz": max(slope_bandwidths[loop.SLOPE_RANGE[1]], default=math.nan) / 1e6,
+        "peaking_slope_db": max(slope_peaks, default=math.nan),
         "relock_us": relock,
         "settle_01_cycles": settles[0.001],
         "settle_02_cycles": settles[0.002],
@@ -291,14 +346,17 @@ def main():
         cases = ", ".join(f"N {n} at code {edge}" for n, edge in untrimmed)
         print(f"model: error: no trim for {cases}, so bandwidth, peaking and zeta are not printed",
               file=sys.stderr, flush=True)
-        for name in ("bw_low_mhz", "bw_high_mhz", "peaking_db", "zeta_min", "zeta_max"):
+        for name in ("bw_low_mhz", "bw_high_mhz", "peaking_db", "bw_low_slope_mhz", "bw_high_slope_mhz",
+                     "peaking_slope_db", "zeta_min", "zeta_max"):
             del figures[name]
-    rtl_sequence(params, folder, figures)
+    sequence_ran = rtl_sequence(params, folder, figures)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     cpu = sum(u.ru_utime + u.ru_stime for u in usage)
     log(f"wall time {time.time() - wall:.0f} s, CPU time {cpu:.0f} s")
+    if not sequence_ran:
+        fail("the RTL sequence failed to run, so cold_lock_us and relock_us read the whole runs")
 
 
 if __name__ == "__main__":

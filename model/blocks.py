@@ -58,8 +58,9 @@ KICK_TIME_STEP = 20e-12
 
 # Three decks at a time. The longest chain of dependent decks (ends, grid, direct
 # counts, kicks) sets the fit's wall time from three on, and the sign-off runs
-# the loop and model benches of all corners at once on 8 cores.
-WORKERS = 3
+# the loop and model benches of all corners at once on 8 cores. Set OPHID_WORKERS
+# to run fewer on a smaller machine, one ngspice a core.
+WORKERS = int(os.environ.get("OPHID_WORKERS", "3"))
 # the 17-point ring grid in three decks, so that it is not the longest step
 GRID_DECKS = 3
 

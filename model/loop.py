@@ -1,6 +1,7 @@
 # Edge-by-edge loop model
 
 import bisect
+import dataclasses
 import math
 
 import numpy as np
@@ -13,6 +14,13 @@ ZETA = 1.2
 BETA = (ALPHA / (2 * ZETA)) ** 2
 MID_CODE = 1024
 TRIM_SPAN = 128
+# trim counts in reference cycles, as the calibration takes them
+KDAC_COUNT_CYCLES = 16
+KPROP_COUNT_CYCLES = 32
+# pump charge slope near zero skew, as a share of the held Icp, that the pump's target allows
+SLOPE_RANGE = (0.8, 1.25)
+# kick records within this skew set the in-lock slope
+SLOPE_SKEW = 20e-12
 # converter window closes 0.75 Tref after the ref edge, and its discharge starts
 # no earlier than 2.5 ns after it
 T2D_WINDOW = 0.75 * TREF
@@ -89,20 +97,46 @@ def kprop(params, band, code):
     return (up - dn) / (2 * HOLD_CODE * ICP_LSB)
 
 
-def gains(kdac_hz, kprop_hz_per_a, n):
-    """Pump code, Ki shift and discharge ratio for alpha and zeta; None when out of reach."""
-    if kdac_hz <= 0 or kprop_hz_per_a <= 0:
+def trim_counts(kdac_hz, kprop_hz_per_a):
+    """Held differences of the calibration's counts in whole ring cycles: Kdac over
+    2 TRIM_SPAN codes in 16 cycles, and Kprop between up and dn held in 32."""
+    kdac_count = round(KDAC_COUNT_CYCLES * TREF * 2 * TRIM_SPAN * kdac_hz)
+    kprop_count = round(KPROP_COUNT_CYCLES * TREF * 2 * HOLD_CODE * ICP_LSB * kprop_hz_per_a)
+    return kdac_count, kprop_count
+
+
+def counted_codes(kdac_count, kprop_count, n):
+    """icp, Ki shift and m from the two counts with the RTL's integer arithmetic; None where the RTL fails.
+
+    icp = round(0.2 N 8 C / Kprop count) for a count of C cycles, which is 0.2 N 256 / count at 32, and
+    m = round(2^ki 9/16 Kdac count) at the smallest ki that puts m in 8..31.
+    """
+    target = KDAC_COUNT_CYCLES * n
+    if kdac_count <= 0 or kprop_count <= 0 or kdac_count * 80 < target or kdac_count * 5 > target:
         return None
-    icp = round(ALPHA * n / (TREF * kprop_hz_per_a) / ICP_LSB)
+    scale = 16 * KPROP_COUNT_CYCLES
+    icp = (n * scale + kprop_count * 5) // (kprop_count * 10)
     if not 1 <= icp <= 63:
         return None
-    for ki in range(0, 5):
-        ratio = round((2 ** ki / 4) * 64 * kdac_hz * TREF / BETA)
+    for ki in range(5):
+        ratio = ((kdac_count * 9 << ki) + 8) >> 4
         if 8 <= ratio <= 31:
-            alpha = kprop_hz_per_a * icp * ICP_LSB * TREF / n
-            beta = (2 ** ki / 4) * (64 / ratio) * kdac_hz * TREF
-            return icp, ki, ratio, alpha, beta
+            return icp, ki, ratio
     return None
+
+
+def gains(kdac_hz, kprop_hz_per_a, n):
+    """Pump code, Ki shift and discharge ratio as the calibration counts and writes them,
+    with the alpha and beta that they give; None when out of reach."""
+    if not kdac_hz > 0 or not kprop_hz_per_a > 0:
+        return None
+    found = counted_codes(*trim_counts(kdac_hz, kprop_hz_per_a), n)
+    if found is None:
+        return None
+    icp, ki, ratio = found
+    alpha = kprop_hz_per_a * icp * ICP_LSB * TREF / n
+    beta = (2 ** ki / 4) * (64 / ratio) * kdac_hz * TREF
+    return icp, ki, ratio, alpha, beta
 
 
 def trim(params, n):
@@ -118,8 +152,10 @@ def trim_at(params, n, band, code):
     if found is None:
         raise TrimError(f"no icp, Ki and m fit Kdac = {kd / 1e3:.1f} kHz and Kprop = {kp / 1e12:.3f} MHz/uA")
     icp, ki, ratio, alpha, beta = found
+    kdac_count, kprop_count = trim_counts(kd, kp)
     return {"band": band, "integ": code, "icp": icp, "ratio": ratio, "ki": ki,
-            "kdac_hz": kd, "kprop_hz_per_a": kp, "alpha": alpha, "beta": beta}
+            "kdac_hz": kd, "kprop_hz_per_a": kp, "alpha": alpha, "beta": beta,
+            "kdac_count": kdac_count, "kprop_count": kprop_count}
 
 
 def zeta(codes):
@@ -129,6 +165,36 @@ def zeta(codes):
 def fitted_to(params, band, code, frequency):
     """The same ring, sped up or slowed so that band and code give frequency."""
     return params.scaled(params.scale * frequency / ring_at(params, band, code))
+
+
+# Pump slope in lock
+
+def inlock_slope(params):
+    """Slope of the proportional path's charge against skew near zero, over the held pump's.
+
+    The kick records hold tail charge, so the pump charge is taken as the tail charge over
+    Gm R, which is the gain that the loop sees. The slope is a least-squares line through
+    the records within SLOPE_SKEW of zero.
+    """
+    table = Kicks(params)
+    errors = np.array(table.errors)
+    near = np.abs(errors) <= SLOPE_SKEW + 1e-15
+    if np.count_nonzero(near) < 2:
+        raise ValueError(f"fewer than two kick records within {SLOPE_SKEW * 1e12:.0f} ps of zero skew")
+    charge = np.array([row[-1] for row in table.rows])[near]
+    slope = np.polyfit(errors[near], charge, 1)[0]
+    held = table.gm_r * table.pump * 0.5 * (params.icp_up_lsb + params.icp_dn_lsb)
+    if not held > 0 or not np.isfinite(slope):
+        raise ValueError("the kick records give no slope against the held pump")
+    return float(slope / held)
+
+
+def with_slope(params, share):
+    """The same loop with its proportional charge near zero skew at share of the held Icp.
+
+    Gm R scales only the kick records here, because the trim has already counted the ring.
+    """
+    return dataclasses.replace(params, gm_r=params.gm_r * share / inlock_slope(params))
 
 
 # Converter

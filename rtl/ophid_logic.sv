@@ -422,6 +422,9 @@ module ophid_logic
     localparam int unsigned RING_START_CYCLES = 5;
     localparam int unsigned SETTLE_CYCLES = 2;
     localparam int unsigned COUNT_CYCLES = 16;
+    // Kprop is counted over 32 cycles, because its held difference is small and one
+    // count in 16 cycles moved icp by up to 10%.
+    localparam int unsigned KPROP_COUNT_CYCLES = 32;
     localparam logic [9:0]  LOCK_TIMEOUT = 10'd511;
 
     typedef enum logic [4:0] {
@@ -732,12 +735,13 @@ module ophid_logic
                         timer <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
                     end
 
-                    // Count ring cycles for 16 reference cycles in the converter's cal mode
+                    // Count ring cycles in the converter's cal mode, 32 reference cycles with the pump held
                     MEAS_SETTLE: if (timer != 0) begin
                         timer <= timer - 1'b1;
                     end else begin
                         state <= MEAS_COUNT;
-                        timer <= TIMER_WIDTH'(COUNT_CYCLES - 1);
+                        timer <= pump_hold != HOLD_NONE ? TIMER_WIDTH'(KPROP_COUNT_CYCLES - 1)
+                                                        : TIMER_WIDTH'(COUNT_CYCLES - 1);
                     end
                     MEAS_COUNT: if (timer != 0)
                         timer <= timer - 1'b1;
@@ -933,13 +937,13 @@ module ophid_logic
                         state <= FAIL;
                     end else begin
                         div_start    <= 1'b1;
-                        div_dividend <= 24'({n_active, 8'd0}) + 24'(kprop_difference * 5);
+                        div_dividend <= 24'({n_active, 9'd0}) + 24'(kprop_difference * 5);
                         div_divisor  <= 16'(kprop_difference * 10);
                         resume       <= RATIO_PICK;
                         state        <= DIVIDE;
                     end
 
-                    // icp = 0.2 N 128 / Kprop count, then m and Ki from Kdac
+                    // icp = 0.2 N 256 / Kprop count of 32 cycles, then m and Ki from Kdac
                     RATIO_PICK: if (quotient == 0 || quotient > 24'd63 || !ratio_found) begin
                         state <= FAIL;
                     end else begin

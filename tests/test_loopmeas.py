@@ -395,3 +395,139 @@ def test_plot(tmp_path):
     # one panel without the pump and tail columns
     assert (width, height) == (800, 380)
     assert len(data) < 100_000
+
+
+# Tail ripple between pulses
+
+RING_CLOCK = 1.1837e9
+TAIL_REFS = 10e-9 + PERIOD * np.arange(6)
+TAIL_END = TAIL_REFS[-1] + 8e-9
+
+
+def tail_trace(current, seed=2):
+    """Time, tail current and ring clock on an uneven grid of about 15 ps."""
+    rng = np.random.default_rng(seed)
+    time = np.unique(np.concatenate(([0.0, TAIL_END], np.cumsum(rng.uniform(10e-12, 20e-12, 8000)))))
+    time = time[time <= TAIL_END]
+    clock = VDD / 2 * (1 + np.sin(2 * np.pi * RING_CLOCK * time))
+    return time, current(time), clock
+
+
+def since_edge(time):
+    """Time since the last reference edge (negative before the first)."""
+    k = np.searchsorted(TAIL_REFS, time, side="right") - 1
+    return np.where(k >= 0, time - TAIL_REFS[np.maximum(k, 0)], -1.0)
+
+
+def ring_reading(amplitude, frequency):
+    # ring-cycle averaging keeps sinc(f / f_ring), and the 5 ns centred mean keeps sinc(f 5 ns) of it
+    return amplitude * np.sinc(frequency / RING_CLOCK) * (1 - np.sinc(frequency * 5e-9))
+
+
+def test_tail_ring_decay_alone_reads_near_zero():
+    def current(t):
+        age = since_edge(t)
+        return 150e-6 + np.where(age >= 0, 5e-6 * np.exp(-np.maximum(age, 0) / 3e-9), 0.0)
+
+    value = loopmeas.tail_ring(*tail_trace(current), TAIL_REFS, VDD)
+    print(f"decay alone: {value * 1e9:.1f} nA")
+    assert value < 20e-9
+
+
+def test_tail_ring_150mhz_ring_reads_its_share():
+    # The 5 ns window holds only 0.75 of a 150 MHz period, so its mean keeps 30% of the ring
+    # and a 1 uA ring reads about 680 nA, not 1000.
+    def current(t):
+        return 150e-6 + 1e-6 * np.sin(2 * np.pi * 150e6 * t + 0.4)
+
+    value = loopmeas.tail_ring(*tail_trace(current), TAIL_REFS, VDD)
+    expected = ring_reading(1e-6, 150e6)
+    print(f"150 MHz ring of 1 uA: {value * 1e9:.1f} nA, expected {expected * 1e9:.1f} nA")
+    assert value == pytest.approx(expected, rel=0.05)
+    assert 600e-9 < value < 750e-9
+
+
+@pytest.mark.parametrize("amplitude", [0.5e-6, 2e-6])
+def test_tail_ring_scales_with_the_ring(amplitude):
+    def current(t):
+        return 150e-6 + amplitude * np.sin(2 * np.pi * 150e6 * t)
+
+    value = loopmeas.tail_ring(*tail_trace(current), TAIL_REFS, VDD)
+    assert value == pytest.approx(ring_reading(amplitude, 150e6), rel=0.05)
+
+
+def test_tail_ring_ignores_the_ring_clock_ripple():
+    def current(t):
+        phase = 2 * np.pi * RING_CLOCK * t
+        return 150e-6 + 20e-6 * np.sin(phase) + 8e-6 * np.sin(2 * phase + 0.3)
+
+    value = loopmeas.tail_ring(*tail_trace(current), TAIL_REFS, VDD)
+    print(f"ring clock ripple of 20 and 8 uA: {value * 1e9:.2f} nA")
+    assert value < 10e-9
+
+
+def test_tail_ring_sum_of_all_three():
+    def current(t):
+        age = since_edge(t)
+        phase = 2 * np.pi * RING_CLOCK * t
+        return (150e-6 + np.where(age >= 0, 5e-6 * np.exp(-np.maximum(age, 0) / 3e-9), 0.0)
+                + 20e-6 * np.sin(phase) + 1e-6 * np.sin(2 * np.pi * 150e6 * t + 0.4))
+
+    value = loopmeas.tail_ring(*tail_trace(current), TAIL_REFS, VDD)
+    assert value == pytest.approx(ring_reading(1e-6, 150e6), rel=0.07)
+
+
+def test_tail_ring_counts_only_from_10ns_after_the_edge():
+    # a ring in the first 8 ns after each edge is the pulse itself and must not count
+    def early(t):
+        age = since_edge(t)
+        return 150e-6 + np.where((age >= 0) & (age < 8e-9), 1e-6 * np.sin(2 * np.pi * 150e6 * age), 0.0)
+
+    def late(t):
+        age = since_edge(t)
+        return 150e-6 + np.where(age >= 10e-9, 1e-6 * np.sin(2 * np.pi * 150e6 * age), 0.0)
+
+    quiet = loopmeas.tail_ring(*tail_trace(early), TAIL_REFS, VDD)
+    loud = loopmeas.tail_ring(*tail_trace(late), TAIL_REFS, VDD)
+    print(f"ring before 8 ns: {quiet * 1e9:.1f} nA, ring from 10 ns: {loud * 1e9:.1f} nA")
+    assert quiet < 20e-9
+    assert loud > 400e-9
+
+
+def test_tail_ring_columns_need_tail_and_clock():
+    time, current, clock = tail_trace(lambda t: 150e-6 + 0 * t)
+    columns = {"time": time, loopmeas.TAIL: current, loopmeas.RING_CLOCK: clock}
+    assert loopmeas.tail_ring_columns(columns, TAIL_REFS, VDD) < 1e-9
+    for name in (loopmeas.TAIL, loopmeas.RING_CLOCK):
+        partial = {key: value for key, value in columns.items() if key != name}
+        with pytest.raises(ValueError, match="saved no"):
+            loopmeas.tail_ring_columns(partial, TAIL_REFS, VDD)
+
+
+def test_tail_ring_bad_inputs_fail():
+    time, current, clock = tail_trace(lambda t: 150e-6 + 1e-6 * np.sin(2 * np.pi * 150e6 * t))
+    broken = current.copy()
+    broken[1000] = np.nan
+    stopped = np.where(time > 40e-9, 0.0, clock)
+    cases = [
+        (time, broken, clock, TAIL_REFS),
+        (time, current[:-5], clock, TAIL_REFS),
+        (time[::-1], current, clock, TAIL_REFS),
+        (time, current, stopped, TAIL_REFS),
+        (time, current, np.zeros_like(clock), TAIL_REFS),
+        (time, current, clock, TAIL_REFS[:1]),
+        (time, current, clock, TAIL_REFS + 40e-9),
+        (time, current, clock, TAIL_REFS[::-1]),
+    ]
+    for case in cases:
+        with pytest.raises(ValueError):
+            loopmeas.tail_ring(*case, VDD)
+
+
+def test_tail_ring_from_a_wrdata_file(tmp_path):
+    time, current, clock = tail_trace(lambda t: 150e-6 + 1e-6 * np.sin(2 * np.pi * 150e6 * t + 0.4))
+    path = tmp_path / "run.dat"
+    header = f"time {loopmeas.TAIL} {loopmeas.RING_CLOCK}"
+    np.savetxt(path, np.column_stack((time, current, clock)), header=header, comments="")
+    value = loopmeas.tail_ring_columns(loopmeas.read_wrdata(path), TAIL_REFS, VDD)
+    assert value == pytest.approx(ring_reading(1e-6, 150e6), rel=0.05)

@@ -23,12 +23,13 @@ def steps(model, controls, cycles):
 
 
 def cal_count(model, band, code, hold=None):
-    """One calibration count as the sequencer takes it: clear with cal, 16 cycles, read."""
+    """One calibration count as the sequencer takes it: clear with cal, 16 cycles (32 with the pump held), read."""
     base = plant.Controls(band=band, dac=code, icp=4 if hold else 0, ring_en=1, bias_en=1,
                           hold_up=int(hold == "up"), hold_dn=int(hold == "dn"))
+    cycles = loop.KPROP_COUNT_CYCLES if hold else loop.KDAC_COUNT_CYCLES
     steps(model, base, 5)
     steps(model, dataclasses.replace(base, cal=1), 2)
-    steps(model, dataclasses.replace(base, cal=1, t2d_clr=0), 16)
+    steps(model, dataclasses.replace(base, cal=1, t2d_clr=0), cycles)
     return model.step(dataclasses.replace(base, t2d_clr=0))
 
 
@@ -47,10 +48,10 @@ def test_cal_count_follows_speed_and_pump_hold():
     fast = cal_count(plant.Plant(PARAMS, speed=1.1, seed=4), 12, 1024)[0]
     up = cal_count(plant.Plant(PARAMS, seed=4), 12, 1024, "up")[0]
     dn = cal_count(plant.Plant(PARAMS, seed=4), 12, 1024, "dn")[0]
-    shift = 16 * TREF * PARAMS.kvco(12, float(PARAMS.tail_current(1024, 12))) * PARAMS.gm_r * PARAMS.icp(4)
+    shift = 32 * TREF * PARAMS.kvco(12, float(PARAMS.tail_current(1024, 12))) * PARAMS.gm_r * PARAMS.icp(4)
     print(f"counts {plain}, at speed 1.1 {fast}, held up {up}, held dn {dn}, hold shift {shift:.1f}")
     assert abs(fast / plain - 1.1) < 0.01
-    assert up > plain > dn
+    assert up > 2 * plain > dn
     assert abs((up - dn) / 2 - shift) < 1.5
 
 
@@ -169,8 +170,8 @@ def model_bench():
 def record(n, lock, settles, locked=True):
     wakes = [{"shift": 0.01, "settle_cycles": s, "locked": locked, "first_error": 1e-10, "final_error": 0.0}
              for s in settles]
-    return json.dumps({"n": n, "lock_cycles": lock, "state": 24, "band": 6, "icp": 30, "ratio": 10, "ki": 0,
-                       "word": 1000.0, "wakes": wakes})
+    return json.dumps({"n": n, "lock_cycles": lock, "state": 28 if lock is None else 24, "cal_fail": lock is None,
+                       "band": 6, "icp": 30, "ratio": 10, "ki": 0, "word": 1000.0, "wakes": wakes})
 
 
 def test_sequence_times():
@@ -183,12 +184,67 @@ def test_sequence_times():
 
 
 def test_sequence_times_missing_lock_and_relock():
+    # cal_fail at N 12, a wake that never settles at 13, one that ends unlocked at 18, no record at 24
     bench = model_bench()
     text = "\n".join([record(12, None, []), record(13, 500, [None, 40]), record(18, 500, [40], locked=False)])
-    _, locks, relocks, missing = bench.sequence_times(text, (12, 13, 18, 24))
+    _, locks, relocks, missing = bench.sequence_times(text, (12, 13, 18, 24), lock_cycles=4000, wake_cycles=400)
     assert missing == [12, 13, 18, 24]
-    assert list(locks) == [13, 18]
-    assert relocks == [pytest.approx(0.8)]
+    assert locks == {12: pytest.approx(80.0), 13: pytest.approx(10.0), 18: pytest.approx(10.0),
+                     24: pytest.approx(80.0)}
+    assert sorted(relocks) == pytest.approx([0.8, 8.0, 8.0, 8.0, 8.0])
+
+
+def test_cal_fail_still_prints_failing_figures(tmp_path, monkeypatch, capsys):
+    # A sequence that ends in cal_fail at one N reads the whole runs, and the other N keep theirs
+    bench = model_bench()
+    results = tmp_path / "sequence" / "results.jsonl"
+
+    class Runner:
+        def build(self, **kwargs):
+            pass
+
+        def test(self, **kwargs):
+            assert kwargs["extra_env"]["MODEL_LOCK_CYCLES"] == str(bench.RTL_LOCK_CYCLES)
+            results.write_text("\n".join([record(12, None, []), record(13, 500, [45, 30]),
+                                          record(18, 520, [40]), record(23, 510, [41]), record(24, 530, [44])]))
+            raise SystemExit(1)
+
+    fake = type(sys)("cocotb_tools")
+    fake.runner = type(sys)("cocotb_tools.runner")
+    fake.runner.get_runner = lambda name: Runner()
+    monkeypatch.setitem(sys.modules, "cocotb_tools", fake)
+    monkeypatch.setitem(sys.modules, "cocotb_tools.runner", fake.runner)
+    figures = {"bw_low_mhz": 1.9, "relock_us": 1.1}
+    assert bench.rtl_sequence(PARAMS, tmp_path, figures) is True
+    output = capsys.readouterr()
+    print(output.out, output.err)
+    assert "N 12: ended in cal_fail" in output.out and "whole run of 80 us" in output.out
+    assert figures["bw_low_mhz"] == 1.9
+    assert figures["cold_lock_us"] == pytest.approx(bench.RTL_LOCK_CYCLES * TREF * 1e6)
+    assert figures["cold_lock_us"] > 30
+    assert figures["relock_us"] == pytest.approx(bench.RTL_WAKE_CYCLES * TREF * 1e6)
+    assert figures["relock_us"] > 2
+
+
+def test_sequence_that_cannot_run_fails_with_every_figure(tmp_path, monkeypatch):
+    bench = model_bench()
+
+    class Runner:
+        def build(self, **kwargs):
+            pass
+
+        def test(self, **kwargs):
+            raise SystemExit(1)
+
+    fake = type(sys)("cocotb_tools")
+    fake.runner = type(sys)("cocotb_tools.runner")
+    fake.runner.get_runner = lambda name: Runner()
+    monkeypatch.setitem(sys.modules, "cocotb_tools", fake)
+    monkeypatch.setitem(sys.modules, "cocotb_tools.runner", fake.runner)
+    figures = {"zeta_min": 1.1}
+    assert bench.rtl_sequence(PARAMS, tmp_path, figures) is False
+    assert set(figures) == {"zeta_min", "cold_lock_us", "relock_us"}
+    assert figures["cold_lock_us"] > 30 and figures["relock_us"] > 2
 
 
 @pytest.mark.parametrize("text", ['{"n": 12, "lock_cycles": 500', '{"n": 12}', record(12, -3, [10]),

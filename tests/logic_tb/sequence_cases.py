@@ -8,10 +8,8 @@ from pathlib import Path
 import cocotb
 
 from model.plant import Plant, settle_after
-from model.rtl import Sequence
+from model.rtl import FAIL_STATE, Sequence
 
-LOCK_LIMIT = 4000
-WAKE_CYCLES = 400
 # two wakes each way, so that the ring meets the released divider at different phases
 WAKE_SHIFTS = (0.01, -0.01, -0.01, 0.01)
 
@@ -23,11 +21,14 @@ async def cold_start_and_wake(dut):
     values = [int(n) for n in os.environ["MODEL_N"].split(",")]
     results = Path(os.environ["MODEL_RESULTS"])
     tolerance = float(os.environ["MODEL_TOLERANCE_PS"]) * 1e-12
+    lock_cycles = int(os.environ["MODEL_LOCK_CYCLES"])
+    wake_cycles = int(os.environ["MODEL_WAKE_CYCLES"])
     sequence = Sequence(dut, Plant(params))
 
     for n in values:
-        cycles = await sequence.cold_start(Plant(params, seed=n), n, LOCK_LIMIT)
-        record = {"n": n, "lock_cycles": cycles, "state": int(dut.state.value), "band": int(dut.band.value),
+        cycles = await sequence.cold_start(Plant(params, seed=n), n, lock_cycles)
+        record = {"n": n, "lock_cycles": cycles, "state": int(dut.state.value),
+                  "cal_fail": int(dut.state.value) == FAIL_STATE, "band": int(dut.band.value),
                   "icp": int(dut.icp.value), "ratio": int(dut.ratio.value), "ki": int(dut.ki_q.value),
                   "word": int(dut.word.value) / 2 ** (len(dut.word) - 11), "wakes": []}
         dut._log.info("N %d: %s", n, "no lock" if cycles is None else f"locked after {cycles} cycles")
@@ -36,7 +37,7 @@ async def cold_start_and_wake(dut):
         if cycles is not None:
             await sequence.cycles(200)
             for shift in WAKE_SHIFTS:
-                errors, locked = await sequence.wake(shift, WAKE_CYCLES)
+                errors, locked = await sequence.wake(shift, wake_cycles)
                 try:
                     settle = settle_after(errors, tolerance)
                 except ValueError:

@@ -14,12 +14,12 @@ With `ctrl.enable` set (its reset value), the sequencer runs these steps after r
 | Band choice | the band whose preset lies nearer mid-window | two divisions |
 | Kdac | counts at the preset − 128 and + 128 | two counts |
 | Preset correction | preset moved by the measured Kdac | one division |
-| Kprop | counts with `hold_up` and then `hold_dn` at pump code 4 | two counts |
+| Kprop | counts with `hold_up` and then `hold_dn` at pump code 4 | two counts of 32 cycles |
 | icp, m, Ki | written for α = 0.20 and ζ = 1.2 | two divisions |
 | Divider phase reset | `sync`, `pfd_clr`, `t2d_clr` high at the preset | `SYNC_CYCLES` (2) |
 | Closed loop | clears low, count-0 step at one DAC step | until lock |
 
-Each count raises `cal` with `t2d_clr` for two cycles, releases `t2d_clr` at a `ref` edge, drops `cal` 16 edges later and reads `cnt` on the next edge, as the T2D's cal mode expects. The count is compared with 16·N (a higher band is slower). A count of 0 means the ring does not run and stops the sequencer in cal_fail.
+Each count raises `cal` with `t2d_clr` for two cycles, releases `t2d_clr` at a `ref` edge, drops `cal` 16 edges later and reads `cnt` on the next edge, as the T2D's cal mode expects. The two Kprop counts run for 32 edges instead (`KPROP_COUNT_CYCLES`), because their difference is small. A band count is compared with 16·N (a higher band is slower). A count of 0 means the ring does not run and stops the sequencer in cal_fail.
 
 The search sets the band bits from the top, keeping a bit while the count is at least 16·N. It ends on the slowest band that still runs at or above N·50 MHz at mid-code and its slower neighbour, and counts whichever of the two it has not counted yet. The preset of each is 1024 + (16·N − count)·5120 / count, the linear code for N·50 MHz with a nominal gain of 40% over the 2048 codes, and the one nearer 1024 is kept.
 
@@ -29,10 +29,10 @@ The counts at the preset ± 128 give the Kdac count ΔC = C+ − C−. A Kdac co
 
 | Code | Value | Range |
 |---|---|---|
-| `icp` | round(25.6·N / ΔP) | 1 to 63, else cal_fail |
+| `icp` | round(51.2·N / ΔP) | 1 to 63, else cal_fail |
 | `ki`, `ratio` | the smallest `ki` of 0 to 4 for which m = round(2^ki · 9/16 · ΔC) lies in 8 to 31 | none fits is cal_fail |
 
-These follow from α = Kprop·Icp·Tref / N with Kprop counted through 4 pump LSBs each way, and β = Ki·(64/m)·Kdac·Tref = (α / 2ζ)² = 1/144 with Ki = 2^ki / 4 steps per count.
+These follow from α = Kprop·Icp·Tref / N with Kprop counted through 4 pump LSBs each way over 32 cycles, and β = Ki·(64/m)·Kdac·Tref = (α / 2ζ)² = 1/144 with Ki = 2^ki / 4 steps per count.
 
 ## Integral filter
 
@@ -176,7 +176,7 @@ The smoke deck runs 30 reference cycles with a count of 3, a change of sign and 
 
 `python -m pytest tests/test_filter.py` builds `ophid_filter` alone under `build/filter_test` and runs eight cocotb cases (`tests/filter_tb/filter_cases.py`) against a Python model of the word, the gear and the ΣΔ at every edge: increments, latency, gear halving and reset, count steps, clamp limits, ΣΔ mean and the lock flags. `tests/test_cosim.py` decodes the wrapper's 48-bit vector at reset and at eight edges for `PUMP_HOLD` = ±1 and `PRESET_BIAS` = 1, and runs the smoke deck in ngspice.
 
-The logic bench is run from the project root as `python3 benches/logic_bench.py`. It runs the reset test, then nine cocotb cases on Icarus around the loop model's per-cycle plant (`model/plant.py`), and prints `failures`, `reset_unknowns` and `cold_lock_us`. A case that leaves no record counts as one failure. It takes about 3 minutes on one core (167 s in the run below).
+The logic bench is run from the project root as `python3 benches/logic_bench.py`. It runs the reset test, then nine cocotb cases on Icarus around the loop model's per-cycle plant (`model/plant.py`), and prints `failures`, `reset_unknowns` and `cold_lock_us`. A case that leaves no record counts as one failure. It takes about 3 to 4 minutes on one core (234 s in the run below, with the model bench beside it).
 
 The plant answers every reference cycle with the T2D result that the transistor blocks would give, from the loop model's equations (see the loop model notes, section "RTL sequence around the model"). The bench runs with no corner, so it cannot fit the blocks, and it uses the model's nominal parameters (`plant.nominal_params()`). These are round figures of the tt fits and not a corner's fit. At the presets of the trim they give Kdac and Kprop 4% to 20% below the tt fits of the model bench, so the trim arithmetic is exercised away from the exact tt design point. Every cycle the bench checks that `oe` is never high while the loop is open or the ring is more than 2% off N·50 MHz, that no code moves and `sel` never changes within three cycles of `oe` high, and that no `oe` pulse is shorter than four cycles.
 
@@ -198,18 +198,18 @@ Results of `signoff sim signoff/ophid.toml logic` (RTL around the model with its
 
 | Figure | Result |
 |---|---|
-| `failures` | 1 |
+| `failures` | 0 |
 | `reset_unknowns` | 0 |
-| `cold_lock_us` (N = 12, 24) | 10.22, 10.78 |
-| α, ζ after trim at N = 12 | 0.205, 1.25 |
-| α, ζ after trim at N = 24 | 0.204, 1.24 |
-| speed sweep | 1572 locked, 1 in cal_fail (N = 24 at 0.700) |
+| `cold_lock_us` (N = 12, 24) | 10.90, 11.42 |
+| α, ζ after trim at N = 12 | 0.196, 1.19 |
+| α, ζ after trim at N = 24 | 0.201, 1.22 |
+| speed sweep | 1573 locked, none in cal_fail |
 | lock dropped after fb stop, after the slip | 2, 2 cycles |
 | wake +1%: gate open, within 100 ps | 0.90 µs, 0.90 µs |
-| wake −4%: gate open, within 100 ps | 2.40 µs, 2.40 µs |
-| worst error in the temperature ramp | 94.5 ps |
+| wake −4%: gate open, within 100 ps | 2.42 µs, 2.42 µs |
+| worst error in the temperature ramp | 94.9 ps |
 
-The one failure is the speed sweep's cal_fail at N = 24 and speed 0.70, where a band fits but the pump code would exceed 63 (see the design failures below). The −4% wake opens the gate at lock, because its count lies outside 2% of 16·N.
+These come from the run with Kprop counted over 32 cycles. The two Kprop counts add 32 reference cycles to every calibration, and the cold starts took 0.68 µs (N = 12) and 0.64 µs (N = 24) longer than with 16-cycle counts (10.22 and 10.78 µs in the same bench). With the trim counts taken in the order A, B, B, A, as the architecture's sequence asks, there are four Kprop counts, and the 32-cycle length then adds 64 cycles (1.28 µs) against 16-cycle counts. The −4% wake opens the gate at lock, because its count lies outside 2% of 16·N.
 
 ## Design failures
 
@@ -243,8 +243,8 @@ After `dfflibmap` and `abc`, `check -assert` reported 93 wires with no driver, a
 
 ### Pump code above 63 for a slow ring at N = 24
 
-Around the loop model, the speed sweep ended in cal_fail at N = 24 with the ring at 0.70 of its nominal speed, although band 1 reaches 1.2 GHz inside the guard window (logic bench, nominal model parameters). The Kprop count there was 9 (388 − 379), which asks for a pump code of 68, and the 6-bit pump stops at 63, so the trim ended in cal_fail. With a count of 10 the same point gives 61 and locks, so the outcome depends on where the count window falls on the ring's phase. The ring tunes weakly at the top of its fast bands when it is slow, which is the pump and transconductor range problem that the loop model notes report at ss_hot. The fix lies in that range and is not made here, and the case stays in the bench as one failure.
+Around the loop model, the speed sweep ended in cal_fail at N = 24 with the ring at 0.70 of its nominal speed, although band 1 reaches 1.2 GHz inside the guard window (logic bench, nominal model parameters). The Kprop count there was 9 (388 − 379), which asks for a pump code of 68, and the 6-bit pump stops at 63, so the trim ended in cal_fail. With a count of 10 the same point gives 61 and locks, so the outcome depends on where the count window falls on the ring's phase. The ring tunes weakly at the top of its fast bands when it is slow, which is the pump and transconductor range problem that the loop model notes report at ss_hot. Kprop is now counted over 32 cycles, which halves the share of one count, and the same point locked in the logic bench (nominal model parameters). Only the speed sweep's own seed was run there, and the pump code at that point is still near 63, so the range problem that the loop model notes report remains.
 
 ### First preset below the guard window in the slowest band at ff_cold
 
-Around the fitted model at ff_cold, the cold start at N = 12 ended in cal_fail (model bench, ff_cold, schematic fits). The band search ended on band 31, which counted 230 against 192 at mid-code. The first preset uses the nominal tuning range of 40% over the codes and came to 1024 − 38·5120/230 = 179, below the guard window, so the sequencer tried to step to a slower band and, having none, stopped. The fitted ring tunes about 60% over the codes in band 31 at ff_cold, and the loop model's trim puts N = 12 at code 480 of that band, well inside the window. The guard check of the first preset therefore rejects a band that the Kdac correction would have accepted. The fix lies in the sequencer (for example, counting Kdac in the end band before the guard check decides) and is not made here.
+Around the fitted model at ff_cold, the cold start at N = 12 ended in cal_fail (model bench, ff_cold, schematic fits). The band search ended on band 31, which counted 230 against 192 at mid-code. The first preset uses the nominal tuning range of 40% over the codes and came to 1024 − 38·5120/230 = 179, below the guard window, so the sequencer tried to step to a slower band and, having none, stopped. The fitted ring tunes about 60% over the codes in band 31 at ff_cold, and the loop model's trim puts N = 12 at code 480 of that band, well inside the window. The guard check of the first preset therefore rejects a band that the Kdac correction would have accepted. The guard check now measures a nominal preset that falls outside the window from the nearer guard edge before it decides, and N = 12 at ff_cold locked in band 31 at word 511.8 (model bench, ff_cold, schematic fits, with Kprop counted over 32 cycles).

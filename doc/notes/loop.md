@@ -1,6 +1,6 @@
 # Lock run notes
 
-The lock run (`benches/loop.py`, bench `loop`) first picks the band on the transistor tail chain, as the band search does, and then trims in the whole-PLL deck with the loop held open. That deck is the lock run's own netlist, with the DAC word and the PFD's `hold_up` and `hold_dn` driven through kit buffers. It counts the ring at the preset and at the preset ± 128 codes for Kdac, and with the pump's up and then its dn held on at pump code 4 for Kprop. Where the preset moves by more than 64 codes it counts again at the new one. From these it sets the pump code, the discharge ratio and Ki for α = 0.20 and ζ = 1.2. It then compiles the logic with those presets and runs the whole transistor PLL with the logic in `d_cosim`. The reference comes through a kit buffer and makes one phase step where the divider starts, so that fb starts at least 1 ns late. The ring is counted again in the lock run while the divider is held, and that count gives the printed preset error.
+The lock run (`benches/loop.py`, bench `loop`) first picks the band on the transistor tail chain, as the band search does, and then trims in the whole-PLL deck with the loop held open. That deck is the lock run's own netlist, with the DAC word and the PFD's `hold_up` and `hold_dn` driven through kit buffers. It counts the ring at the preset and at the preset ± 128 codes for Kdac, and with the pump's up and then its dn held on at pump code 4 for Kprop. Where the preset moves by more than 64 codes it counts again at the new one. The deck times each held frequency over whole ring periods, and the bench turns the frequencies into the counts that the calibration would take (Kdac over 16 reference cycles, Kprop over 32) before it sets the pump code, the discharge ratio and Ki for α = 0.20 and ζ = 1.2 with the RTL's integer arithmetic (`model.loop.gains`). The run therefore carries the calibration's count quantization without simulating 1.3 µs of counts. It then compiles the logic with those presets and runs the whole transistor PLL with the logic in `d_cosim`. The reference comes through a kit buffer and makes one phase step where the divider starts, so that fb starts at least 1 ns late. The ring is counted again in the lock run while the divider is held, and that count gives the printed preset error.
 
 ## Tail chain preset 3.4% off the whole PLL
 
@@ -89,6 +89,12 @@ The fallback run with the behavioural ring and dividers of `benches/behavioural/
 ## Waveforms of the transistor cycles from lock
 
 The ten cycles on transistors alone of the CI sign-off run on commit e04a9b5 (loop bench, schematic) were read at every corner from their lock plots. At tt the error falls from +20 to −72 ps and is still moving 1 to 3 ps a cycle at the end, so its 72.1 ps lock figure meets the row while the loop still follows the ring's creep. At ss_hot it falls steadily from +23 to −175 ps, each dn pulse takes vprop to about −75 mV, vprop returns to vcm over about 15 ns, and the tail current swings by about 4 µA a cycle. At ff_cold the error stays within −5 to +13 ps and vprop moves by under 4 mV, but the tail current rings by about ±0.5 µA near 150 MHz through the whole cycle, which the transconductor's output stage gives and which is not traced yet.
+
+## Tail ripple between pulses
+
+The run from lock also prints `tail_ring_na`, the largest oscillation of the tail chain's current (transconductor and DAC, `i(v.xpll.vtail)`) between PFD pulses, over every cycle of that run. The saved current also carries the ring's own switching current at the ring frequency, so it is first averaged over each ring cycle between rising edges of `v(xpll.clk)`, which the run now saves, and each mean is placed at its cycle's middle. From 10 ns after each reference edge to the next one, the figure is the largest difference between a cycle's mean and the mean over the 5 ns centred on it. Only ring cycles that lie wholly in that span are used, and only centres whose 5 ns fit inside them, so that no window reaches into the next pulse. A straight decay reads zero against a centred mean. A 5 ns window holds only three quarters of a 150 MHz period and keeps 30% of such a ring in its mean, so a 150 MHz ring of 1 µA reads about 680 nA and a 10 fC kick's ring of 1.6 µA about 1.1 µA. `benches/loopmeas.py` holds the measurement (`tail_ring`) and `tests/test_loopmeas.py` its tests. It has not yet run on a transistor run.
+
+The first version of the measurement interpolated the ring-cycle means across the whole run and let a window end at the next reference edge. A decaying exponential alone then read 177 nA instead of about 8 nA (`tests/test_loopmeas.py`), because the ring cycle that holds the next edge carries the start of the next pulse and the interpolation pulled it into the last windows. Each span now uses only its own whole ring cycles.
 
 ## Model bench stopped at its time limit
 

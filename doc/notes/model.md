@@ -42,9 +42,9 @@ The filter (`model/logic.py`) mirrors the RTL's `ophid_filter` bit for bit: an 1
 | T2D gain and offsets | one transient of 10 errors from 0.2 to 1.6 ns, both signs, at 1.2 GHz, m = 16, N = 24 | least squares through c + 0.5 of the counts 1 to 6 |
 | fb latency and delay | fbdiv at 1.2 GHz, N = 24, sync released between clock edges | whole ring cycles and the remainder |
 
-The trim (`loop.trim`) picks the band as the calibration does, presets the word to the code for N·50 MHz, takes Kdac from the fitted ring at the preset ± 1/16 of full scale and Kprop from the held pump at code 4, and then writes icp, m and ki with the arithmetic of the lock run (α = 0.20, ζ = 1.2).
+The trim (`loop.trim`) picks the band as the calibration does, presets the word to the code for N·50 MHz, and takes Kdac from the fitted ring at the preset ± 1/16 of full scale and Kprop from the held pump at code 4. It turns both into the counts that the calibration takes (`loop.trim_counts`), the Kdac difference over 16 reference cycles and the Kprop difference over 32, each rounded to a whole count, and writes icp, m and ki from them with the RTL's integer arithmetic (`loop.counted_codes`, α = 0.20, ζ = 1.2). The lock run uses the same functions. α and β are those of the written codes on the fitted ring, so the bandwidth and ζ figures carry the quantization of the counts and codes. Because the counts are rounded, the extra ±1 count that the phase of a count window can add on chip is not in the figures. `tests/test_model.py` runs three cold starts of the RTL around the nominal plant and checks that the held counts last 32 cycles, the others 16, and that the written codes equal `loop.counted_codes` of the RTL's own counts.
 
-The block decks run three at a time, each as soon as the results it needs are in, and the 17-point ring grid is split into three decks. At tt they add up to 588 s of simulation and take 322 s of wall time, and the chain of the first ring run, one grid deck, the direct counts and the kick runs sets that time (loop bench at tt on commit 134c521, schematic, with one model bench beside it). Three workers are enough, because from three on the longest chain of dependent decks sets the wall time. The kick runs need their 20 ps step, because with 50 ps the charge of the short pulses near zero changed by up to 3 fC and was no longer monotonic in e, while 10 ps gave the same charges as 20 ps within 0.2 fC (scratch runs at tt, schematic). A failed simulation, a failed measure or a garbled result stops the bench with a non-zero exit.
+The block decks run three at a time (`OPHID_WORKERS` sets fewer on a smaller machine), each as soon as the results it needs are in, and the 17-point ring grid is split into three decks. At tt they add up to 588 s of simulation and take 322 s of wall time, and the chain of the first ring run, one grid deck, the direct counts and the kick runs sets that time (loop bench at tt on commit 134c521, schematic, with one model bench beside it). Three workers are enough, because from three on the longest chain of dependent decks sets the wall time. The kick runs need their 20 ps step, because with 50 ps the charge of the short pulses near zero changed by up to 3 fC and was no longer monotonic in e, while 10 ps gave the same charges as 20 ps within 0.2 fC (scratch runs at tt, schematic). A failed simulation, a failed measure or a garbled result stops the bench with a non-zero exit.
 
 ## Interface
 
@@ -53,7 +53,8 @@ The lock run imports the model as follows.
 | Call | Returns |
 |---|---|
 | `blocks.fit(corner_name, vdd, header_path, netlist_path, folder, log=print)` | a `blocks.Params` of the fits, after running the block decks in `folder` |
-| `loop.trim(params, n)` | dict with `band`, `integ`, `icp`, `ratio`, `ki`, `kdac_hz`, `kprop_hz_per_a`, `alpha`, `beta` |
+| `loop.trim(params, n)` | dict with `band`, `integ`, `icp`, `ratio`, `ki`, `kdac_hz`, `kprop_hz_per_a`, `alpha`, `beta`, `kdac_count`, `kprop_count` |
+| `loop.gains(kdac_hz, kprop_hz_per_a, n)` | `(icp, ki, ratio, alpha, beta)` as the calibration would write them from its counts, or None where it fails |
 | `loop.step_response(params, codes, n, step_s, preset_error, cycles, ring_age=None, count_age=None)` | numpy array of e per reference cycle (s), cycle 0 being the first compared edge, with fb `step_s` late |
 | `loop.step_codes(params, codes, n, step_s, preset_error, cycles)` | the errors of `step_response` without creep, and the DAC code after each cycle |
 | `loop.settle_cycles(errors, tolerance_s)` | first cycle after which abs(e − e[−1]) stays within the tolerance |
@@ -79,21 +80,24 @@ The wake is modelled in Python, not run through the RTL's sequencer: the ring st
 
 | Figure | tt | ss_hot | ff_cold | Target |
 |---|---|---|---|---|
-| `bw_low_mhz` | 3.64 | 3.76 | 2.92 | ≥ 1.5 |
-| `bw_high_mhz` | 4.17 | 4.20 | 3.31 | ≤ 3.0, missed |
-| `peaking_db` | 0.61 | 0.59 | 0.71 | ≤ 2 |
-| `relock_us` (RTL wake) | 1.14 | 1.18 | 1.22 | ≤ 2 |
-| `cold_lock_us` (RTL sequence) | 10.44 | 10.42 | 10.76 | ≤ 30 |
-| `settle_01_cycles` | 30 | 31 | 39 | |
-| `settle_02_cycles` | 34 | 35 | 43 | |
-| `settle_05_cycles` | 42 | 35 | 53 | |
-| `wander_ps` | 1.61 | 2.07 | 2.50 | < 3 |
-| `zeta_min` | 1.133 | 1.156 | 1.157 | ≥ 1.08 |
-| `zeta_max` | 1.248 | 1.245 | 1.261 | ≤ 1.32 |
+| `bw_low_mhz` | 3.68 | 3.84 | 2.93 | ≥ 1.5 |
+| `bw_high_mhz` | 4.24 | 4.42 | 3.19 | ≤ 3.0, missed |
+| `peaking_db` | 0.65 | 0.64 | 0.70 | ≤ 2 |
+| `bw_low_slope_mhz` | 1.26 | 1.25 | 1.20 | no row yet |
+| `bw_high_slope_mhz` | 2.47 | 2.45 | 2.35 | no row yet |
+| `peaking_slope_db` | 1.72 | 1.68 | 1.64 | no row yet |
+| `relock_us` (RTL wake) | 1.08 | 1.12 | 1.10 | ≤ 2 |
+| `cold_lock_us` (RTL sequence) | 11.26 | 11.12 | 11.28 | ≤ 30 |
+| `settle_01_cycles` | 30 | 33 | 39 | |
+| `settle_02_cycles` | 35 | 34 | 43 | |
+| `settle_05_cycles` | 39 | 38 | 46 | |
+| `wander_ps` | 1.85 | 1.54 | 2.43 | < 3 |
+| `zeta_min` | 1.167 | 1.146 | 1.156 | ≥ 1.08 |
+| `zeta_max` | 1.235 | 1.268 | 1.242 | ≤ 1.32 |
 
-These come from `signoff sim signoff/ophid.toml model --corner C` with the build/venv tools on the path (schematic fits), after the kick and creep runs were added. The in-lock error is 4.8 to 5.8 ps rms. The earlier runs of the same bench, with the one-pole proportional path, had read 1.61 to 2.22 MHz and 1.03 to 1.16 dB, an in-lock error of 6.1 to 6.6 ps rms and 41 to 58 cycles of settling. The bandwidth row is missed because the proportional gain in lock is twice the trim's (see the design failures below). The wake and the settling rows leave the ring's creep out.
+These come from `signoff sim signoff/ophid.toml model --corner C` with the build/venv tools on the path (schematic fits, the blocks of commit 16c0e09), with Kprop counted over 32 cycles and the codes written from whole counts. The in-lock error is 4.8 to 5.8 ps rms. The earlier runs of the same bench, with the one-pole proportional path, had read 1.61 to 2.22 MHz and 1.03 to 1.16 dB, an in-lock error of 6.1 to 6.6 ps rms and 41 to 58 cycles of settling. The bandwidth row is missed because the proportional gain in lock is twice the trim's (see the design failures below). The wake and the settling rows leave the ring's creep out. Against the same bench with the 16-cycle count and an unquantized trim at tt, the bandwidth moved from 3.74 to 4.19 MHz to 3.68 to 4.24 MHz, ζ from 1.149 to 1.235 to 1.167 to 1.235, and the settling and wander figures did not change.
 
-All figures come from the model bench with schematic fits, in one run a corner, with the filter at a floor of 1/256 and 8 fraction bits. The targets of bandwidth, peaking and relock are the specification's rows, and those of wander and ζ come from the design review (R3 and R2). The bench took 697 s of wall time at tt, 672 s at ss_hot and 1011 s at ff_cold on one core, with four benches sharing the machine.
+All figures come from the model bench with schematic fits, in one run a corner, with the filter at a floor of 1/256 and 8 fraction bits. The targets of bandwidth, peaking and relock are the specification's rows, and those of wander and ζ come from the design review (R3 and R2). The bench took 801 s of wall time at tt with two decks at a time, and 965 s at ss_hot and 1129 s at ff_cold with one deck at a time and both corners side by side on two cores. The slope transfers add 20 runs of about 11 s each to the 10 of the bandwidth rows.
 
 The fitted block values of the same runs are listed below.
 
@@ -113,6 +117,19 @@ The fitted block values of the same runs are listed below.
 | Pump code of the kick runs | 21 | 38 | 14 |
 | Tail charge of a −2, 0 and +2 ns pulse (fC) | −144, −11.6, +212 | −194, −20.4, +258 | −98, −7.4, +257 |
 | Block runs on one core | 585 s | 556 s | 851 s |
+
+### Pump slope at the ends of its range
+
+The trim counts Kprop with the pump held on, so it sets α for a pump whose charge against skew rises with the held Icp. The pump's target allows a slope of 0.8 to 1.25 of the held Icp near zero skew, so the bench runs the jitter transfer of every N and guard-edge preset twice more with the same codes, once with the proportional path at each end of that range. `loop.inlock_slope` reads the slope from the kick records within ±20 ps of zero, as tail charge over Gm·R against the held pump at the kick runs' code, and `loop.with_slope` scales the Gm·R of the kick records alone so that the slope becomes the wanted share. The trim has already counted the ring by then, and the integral relay runs as in every other transfer. The bench prints `bw_low_slope_mhz` (smallest at 0.8), `bw_high_slope_mhz` (largest at 1.25) and `peaking_slope_db` (largest at either end). These have no rows yet.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| slope of the kick records near zero, against the held Icp | 2.02 | 2.07 | 1.70 |
+| `bw_low_slope_mhz` | 1.26 (N = 12, code 1770) | 1.25 (N = 13, code 1770) | 1.20 (N = 12, code 1770) |
+| `bw_high_slope_mhz` | 2.47 (N = 12, code 280) | 2.45 (N = 18, code 280) | 2.35 (N = 12 and 18, code 280) |
+| `peaking_slope_db` | 1.72 (N = 12, code 280, slope 0.8) | 1.68 (N = 12, code 280, slope 0.8) | 1.64 (N = 12, code 280, slope 0.8) |
+
+These come from the model bench, one run a corner (schematic fits, the PFD, pump and transconductor of commit 16c0e09). At a slope of 0.8 the bandwidth lies at 1.20 to 1.53 MHz, below 1.5 MHz in every case but N = 24 at tt (1.50 and 1.53 MHz). At 1.25 it lies at 1.86 to 2.47 MHz, and the peaking stays under 1.8 dB at both ends. At tt, with the slope at exactly the held Icp, the same codes give 1.47 to 2.10 MHz and at most 1.25 dB (a scratch run of the bench's transfer on the fits of the tt run), so the design point already sits near the bottom of the row at N = 18 (1.47 and 1.55 MHz), and the low end of the slope range takes it below. A pump that meets its slope target therefore does not yet meet the bandwidth row at every N in the model.
 
 ## Count-0 floor
 
@@ -197,6 +214,10 @@ A fit of the form period = (c0 + band·cu)·g(I) left a 4.9% rms error and put K
 
 When the N-th ring edge came before a reference edge but the retimed fb edge came after it, the model read the error as exactly the divider's delay (93 ps) for one cycle. The crossing time is now kept when the ring edge comes first.
 
+### Bench printed nothing when its RTL case could not start
+
+A model bench run at tt whose cocotb case stopped at once (the case asked for an environment variable that the bench did not yet pass) exited with an error after the RTL stage and printed no figure at all, so every row of the bench, bandwidth included, read no value (model bench, tt, schematic fits). A cal_fail at one N would have left `cold_lock_us` and `relock_us` out in the same way. The bench now sets both figures to the whole runs before the RTL stage, prints every figure whatever the RTL stage gives, and only then exits with an error if the RTL run itself failed.
+
 ### Halving before the step
 
 The first Python filter halved d before moving the word on a sign reversal, one result early. The RTL moves the word by the d held before the result, and the Python filter now does the same. The RTL comparison in `tests/test_model.py` gives the same phase error at every edge since.
@@ -224,7 +245,7 @@ The first Python filter halved d before moving the word on a sign reversal, one 
 | `slip(seconds)` | holds the ring back by that time, as a cycle slip would |
 | `t2d_stuck` | the phase-mode result stuck at count 7 with `sign` and `ovr` high |
 
-A logic output that is missing, not an integer or outside its port's range raises `ValueError`, and so does a divider released with N under 12. `tests/test_plant.py` checks the cal-mode count against 16·Tref·f of the fitted ring, the phase-mode count and sign against placed errors of ±0.2 to ±1 ns at 1.2 GHz, a stopped fb and the rejection of garbled outputs.
+A logic output that is missing, not an integer or outside its port's range raises `ValueError`, and so does a divider released with N under 12. `tests/test_plant.py` checks the cal-mode count against 16·Tref·f of the fitted ring, the held counts over 32 cycles against the held pump's shift, the phase-mode count and sign against placed errors of ±0.2 to ±1 ns at 1.2 GHz, a stopped fb and the rejection of garbled outputs.
 
 ### Nominal parameters
 
@@ -248,12 +269,13 @@ Against the tt fits of the model bench (tt, schematic fits), the nominal ring pu
 
 After the Python figures, the model bench builds `ophid_logic` with Icarus in `$SIGNOFF_DIR/sequence` and runs `tests/logic_tb/sequence_cases.py` under cocotb around the plant with the corner's fits (`model.rtl.Sequence`). At each N of 12, 13, 18, 23 and 24 the logic leaves reset, `conf.n` is written during the bias wait, and the whole sequence runs until `locked` rises: bias wait, band search, Kdac and Kprop counts, trim, divider phase reset and the closed loop. `cold_lock_us` is the worst N, from the release of reset to `locked`.
 
-After 200 more cycles the logic is put in standby four times for 50 cycles, the ring is shifted by +1%, −1%, −1% and +1% in turn, and each wake runs for 400 cycles. `relock_us` is now this RTL figure: the worst time from the `ctrl` write that ends standby to the last cycle outside 100 ps of the final phase error, and every wake must end locked. The Python wake of the bench figures above still runs and is logged as a cross-check, but its figure is no longer printed. An N that does not lock or relock leaves both `cold_lock_us` and `relock_us` unprinted, so their rows fail. The RTL part adds about 5 s to the bench.
+After 200 more cycles the logic is put in standby four times for 50 cycles, the ring is shifted by +1%, −1%, −1% and +1% in turn, and each wake runs for 400 cycles. `relock_us` is now this RTL figure: the worst time from the `ctrl` write that ends standby to the last cycle outside 100 ps of the final phase error, and every wake must end locked. The Python wake of the bench figures above still runs and is logged as a cross-check, but its figure is no longer printed. An N whose cold start never locks (cal_fail, or no lock within the run of 4000 cycles) reads `cold_lock_us` as that whole run, 80 µs, and its missing wakes read `relock_us` as the whole wake run, 8 µs. A wake that does not settle or ends unlocked reads 8 µs too. Both rows then fail, and every other figure is still printed. If the RTL run itself fails (no cocotb, a build error, no or garbled records, an N without a record), both figures read the whole runs, every figure is printed, and the bench then exits with an error. `tests/test_plant.py` checks both cases with a stand-in runner. The RTL part adds about 5 s to the bench.
 
 | Figure | tt | ss_hot | ff_cold | Target |
 |---|---|---|---|---|
-| `cold_lock_us` | 10.70 | 10.80 | not printed | ≤ 30 |
-| `relock_us` (RTL) | 1.18 | 1.16 | not printed | ≤ 2 |
-| Python wake, logged | 1.16 | 1.24 | 1.28 | |
+| `cold_lock_us`, Kprop over 32 cycles | 11.26 | 11.12 | 11.28 | ≤ 30 |
+| `cold_lock_us`, Kprop over 16 cycles | 10.62 | 10.64 | 10.72 | ≤ 30 |
+| `relock_us` (RTL) | 1.08 | 1.12 | 1.10 | ≤ 2 |
+| Python wake, logged | 1.12 | 1.14 | 1.26 | |
 
-All figures come from the model bench with schematic fits, one run a corner. At ff_cold the sequence ended in cal_fail at N = 12, because the first preset in band 31 fell below the guard window (see the loop logic notes, design failures), so neither figure was printed there. Over the other four N it locked within 10.66 µs and relocked within 1.12 µs. At ss_hot the calibration put N = 23 and 24 at codes 717 and 1064 with pump codes 45 and 47, so the missing pump code at the top of the guard window (see the design failures above) did not arise in the RTL's own sequence.
+The first and the last two lines come from the model bench with schematic fits, one run a corner. The 16-cycle line is the earlier RTL run through the same cocotb case on the fits of those runs. The two Kprop counts of 32 cycles add 32 reference cycles (0.64 µs) to every calibration. The worst N grew by 0.64 µs at tt, 0.48 µs at ss_hot and 0.56 µs at ff_cold, and single N by 0.30 to 0.76 µs, because the written codes also change the acquisition after the loop closes. Every N locked at every corner, so the cal_fail at N = 12 at ff_cold that an earlier sequencer gave (see the loop logic notes, design failures) did not arise.
