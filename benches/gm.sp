@@ -19,8 +19,9 @@ XMbn out mid 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 Ven en_pwl 0 PWL(0 0 100n 0 110n {vdd})
 Venable en_src en_pwl 0
 Xen en_src en vdd drv
-* gm filter bypass for the first 2 us after enable
-Vfast fast_src 0 PWL(0 {vdd} 2.1u {vdd} 2.11u 0)
+* gm filter bypass for the first 2 us after enable, or held off by Vfastoff for the kick
+Vfast fast_pwl 0 PWL(0 {vdd} 2.1u {vdd} 2.11u 0)
+Vfastoff fast_src fast_pwl 0
 Xfast fast_src fast vdd drv
 Vlo lo_src 0 0
 Xlo lo_src lo vdd drv
@@ -35,9 +36,14 @@ XLt2d ib_t2d ib_t2d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 * idle pump at code 32: its buffer gives vcm
 XP lo hi lo hi lo lo lo lo lo hi ib_cp ib_vcm pprop vcm vdd 0 cp
 
-* vprop from vcm through the 10 kOhm pump resistor
+* vprop from vcm through the pump's filter, 10 kOhm and 0.32 pF
 Vdiff vprop_src vcm dc 0
 XRp vprop_src vprop 0 sky130_fd_pr__res_high_po w=1 l=28.4
+XCp vprop_src vprop sky130_fd_pr__cap_mim_m3_1 w=20 l=8
+
+* kick of about 10 fC into vprop: a 0.23 V step through 45 fF of MIM at 20 ns
+Vkick kick_src 0 PWL(0 0 20n 0 20.5n 0.23)
+XCk kick_src vprop sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * gm input wire, 50 um
 Cwvprop vprop 0 5f
 
@@ -102,12 +108,55 @@ if dev_after gt 0.01
 end
 echo "progress: gm current $&dev_on of its final value off at 2.1 us"
 
+set gm_settle_pct = "$&gm_settle_pct"
+set gm_settle_us = "$&gm_settle_us"
+
+* kick vprop from the DC operating point, filter bypass off
+alter venable dc = $vv
+alter vfastoff dc = -$vv
+tran 0.02n 66n 0 0.05n
+let itail = i(Vring)
+meas tran kick_charge integ i(Vkick) from=19.9n to=20.6n
+meas tran i_before avg itail from=15n to=20n
+let kick_rise = itail - i_before
+meas tran kick_peak max kick_rise from=20n to=40n
+let half_peak = kick_peak/2
+meas tran kick_half_at when kick_rise=$&half_peak rise=1
+let kick_fc = 1e15*abs(kick_charge)
+set kick_fc = "$&kick_fc"
+let kick_peak_ua = 1e6*kick_peak
+set kick_peak_ua = "$&kick_peak_ua"
+let kick_half_ns = 1e9*(kick_half_at - 20n)
+set kick_half_ns = "$&kick_half_ns"
+
+* Take the ring as the largest distance of the tail current from its own mean over
+* the 5 ns centred on each point, 10 to 40 ns after the kick. The kick's decay
+* through the 5 ns ripple pole is nearly straight over 5 ns and drops out of it.
+linearize itail
+let step = 0.02n
+let k0 = 30n/step
+let k1 = 60n/step
+let half = 2.5n/step
+let q = integ(itail)
+let lo_a = k0 - half
+let lo_b = k1 - half
+let hi_a = k0 + half
+let hi_b = k1 + half
+let mean5 = (q[$&hi_a,$&hi_b] - q[$&lo_a,$&lo_b])/5n
+let ring = abs(itail[$&k0,$&k1] - mean5)
+let tail_ring_na = 1e9*vecmax(ring)
+echo "progress: kick of $kick_fc fC, tail up by $kick_peak_ua uA, half of it $kick_half_ns ns after the kick"
+
 echo "gm_us = $gm_us"
 echo "i0_ua = $i0_ua"
 echo "gm_linearity_pct = $gm_linearity_pct"
 echo "vcm_v = $vcm_v"
 echo "vtail_v = $vtail_v"
-echo "gm_settle_pct = $&gm_settle_pct"
-echo "gm_settle_us = $&gm_settle_us"
+echo "gm_settle_pct = $gm_settle_pct"
+echo "gm_settle_us = $gm_settle_us"
+echo "kick_fc = $kick_fc"
+echo "kick_peak_ua = $kick_peak_ua"
+echo "kick_half_ns = $kick_half_ns"
+echo "tail_ring_na = $&tail_ring_na"
 .endc
 .end

@@ -50,8 +50,9 @@ XMb pc cx cr vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XR2 cr vss vss sky130_fd_pr__res_high_po w=0.5 l=140
 * CTAT pMOS diode
 XMPc pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* dominant pole of the CTAT loop
-XCc cx vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* dominant pole of the CTAT loop, 0.45 pF
+* At 50 fF the loop had 24 deg of phase margin at ff_cold (local_loops bench).
+XCc cx vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * compensated outputs, 10 uA each but the pump's 14 uA
 * Both shares of ib_cp are 1.4 times wider: the pump LSB of 3.5 uA keeps the trim's

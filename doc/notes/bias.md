@@ -1,6 +1,6 @@
 # Bias, tail DAC and transconductor notes
 
-The bias block is a beta multiplier (K = 4, `res_high_po` degeneration) whose PTAT current is summed at each output with a CTAT current, Vgs of a wide lvt nMOS forced across a second `res_high_po` resistor. Every `ib_*` output is one PTAT and one CTAT pMOS in parallel, so all five outputs carry the same compensated current. The DAC runs its reference at 100 µA with degenerated mirrors and an RC-filtered unit gate line (2 MΩ, 10 pF). A timed switch shorts the filter resistor for about 1.4 µs after the bias current appears, so the DAC current settles before the ring is counted. The transconductor is a pair of flipped followers with the 5 kΩ `res_high_po` degeneration between their sources, so Gm tracks the pump resistor. The vcm-side feedback sink and the output copy are degenerated L = 4 µm devices, and the vprop-side sink is short and fast. Its pMOS sources share a gate line filtered by 1 MΩ and 5 pF, which a transmission gate shorts while `fast` is high.
+The bias block is a beta multiplier (K = 4, `res_high_po` degeneration) whose PTAT current is summed at each output with a CTAT current, Vgs of a wide lvt nMOS forced across a second `res_high_po` resistor. Every `ib_*` output is one PTAT and one CTAT pMOS in parallel, so all five outputs carry the same compensated current. The DAC runs its reference at 100 µA with degenerated mirrors and an RC-filtered unit gate line (2 MΩ, 10 pF). A timed switch shorts the filter resistor for about 1.4 µs after the bias current appears, so the DAC current settles before the ring is counted. The transconductor has its own notes (`gm.md`).
 
 ## Results
 
@@ -16,7 +16,22 @@ Schematic simulations with estimated wire loads, benches `bias`, `gm`, `tail_noi
 | idac largest DNL (LSB) | 0.006 | 0.006 | 0.007 |
 | idac monotonic | yes | yes | yes |
 
-The bias and DAC rows above were not rerun after the transconductor changes below, which do not touch those blocks.
+The bias and DAC rows above were not rerun after the transconductor changes below, which do not touch those blocks. The `bias` testbench was rerun with the CTAT loop's larger capacitor (see Local loops) and gave the same figures.
+
+## Local loops
+
+The bias block holds two loops, which the `local_loops` command bench opens at a gate and measures with `.ac` inside the chip's chain (see `gm.md` for the method).
+
+The CTAT loop (`cr` → XMa → `cx` → XMb → `cr`) is negative, and XCc on `cx` is its dominant pole. With the first 50 fF it had 29.4° at 106 MHz at tt, 33.3° at ss_hot and 24.4° at ff_cold, because the second pole, XMa's 40 µm² gate on `cr`, sat close to the crossover. XCc is now 0.45 pF (15/15 µm MIM).
+
+The beta multiplier's core (`pg` → XMP1 → `ng` → XM2 → `pg`) is a positive loop. It is stable when its gain stays under 1 at every frequency, and its largest gain is at DC, where the degeneration R1 holds it under 1. The bench prints that largest gain.
+
+| Figure (`local_loops`) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `bias_ctat_margin_deg` | 69.4 | 70.2 | 67.7 |
+| `bias_ctat_crossover_mhz` | 26.1 | 19.3 | 35.4 |
+| `bias_ctat_gain_margin_db` | 23.8 | 26.1 | 21.5 |
+| `bias_core_gain_db` | −5.47 | −5.55 | −5.45 |
 
 ## Transconductor at the chip's voltages
 
@@ -24,29 +39,11 @@ The `gm` and `tail_noise` testbenches take `vcm` from an idle pump's own buffer 
 
 The `fast` input shorts the 1 MΩ gate-line resistor with a 2/1 µm transmission gate. With `fast` high from the bias enable until 2 µs after it, the `gm` testbench compares the transconductor's output current with its DC value from 2 µs after the enable to 2.9 µs (`gm_settle_pct`) and prints when it last crossed 1% of that value (`gm_settle_us`). Without the bypass the filter takes about 14 µs.
 
-Schematic simulations, `signoff sim signoff/ophid.toml gm` and `tail_noise` at each corner, after the changes in the pump notes (input pair 40/0.5 µm, short vprop-side sink).
-
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| `gm_us` | 151.9 | 113.9 | 199.3 |
-| `i0_ua` | 62.0 | 51.1 | 75.6 |
-| `gm_linearity_pct` (±0.3 V) | 28.8 | 30.1 | 24.2 |
-| `vcm_v` | 0.900 | 0.855 | 0.945 |
-| `vtail_v` | 0.994 | 0.974 | 1.057 |
-| `gm_settle_pct` (2 µs after enable) | 0.082 | 0.039 | 0.125 |
-| `gm_settle_us` | 1.13 | 1.30 | 0.88 |
-| `tail_current_ua` | 160.3 | 135.4 | 191.4 |
-| `tail_noise_dbhz` | −150.97 | −150.80 | −150.29 |
-
-At tt the earlier transconductor gave 146.5 µS and 32.7% in the same testbench, so the smaller input pair cost no Gm.
+The present transconductor's figures are in `gm.md`.
 
 ## Settling read as 5.9% at ff_cold
 
 The first `gm` run at ff_cold read the output current 5.9% off at 2 µs, and its waveform swung by 20 µA peak to peak with a 15 ns period until `fast` fell. The testbench's time step was at most 5 ns. From the DC operating point with a 10 ps step there was no oscillation, and the start-up with a 0.5 ns step settled to 0.12%, so the swing was the integration ringing at the step. The testbench now limits the step to 0.5 ns.
-
-## Open items
-
-The transconductor's linearity misses its 10% target at every corner (24 to 30%). At tt Gm is 166 µS at −0.3 V and 108 µS at +0.3 V. At the positive end the vcm-side sink carries 130 µA, its long degenerated device needs a high gate voltage, and the follower node `x2` rises to 1.65 V, so the pMOS source above it leaves saturation and the follower's gain falls. This matters in acquisition and during the gain trim at large pump codes, and needs another pass on the follower's level shift.
 
 ## Failures met
 
@@ -96,7 +93,7 @@ The lock run at tt showed `vprop` swinging from 0.75 to 1.06 V every reference c
 | `gm_linearity_pct` (±0.3 V) | 32 | 23 | 46 |
 | `tail_noise_dbhz` | −150.97 | −150.90 | −150.25 |
 
-The low Gm is taken up by the pump code, which the gain trim sets from the measured ring gain. The linearity misses its 10% target because `XMfb1` enters triode at the low end of the input range. In lock `vprop` moves by tens of millivolts, so this matters only in acquisition. Compensating the follower loops for the undegenerated devices would recover both and remains open.
+The low Gm is taken up by the pump code, which the gain trim sets from the measured ring gain. The linearity misses its 10% target because `XMfb1` enters triode at the low end of the input range. In lock `vprop` moves by tens of millivolts, so this matters only in acquisition. Compensating the follower loops for the undegenerated devices would recover both. The present circuit does that, and its notes are in `gm.md`.
 
 ### DAC start-up bypass
 

@@ -78,11 +78,21 @@ The step that a reset pulse leaves on `vprop` in lock (`lock_step_mv`) read −2
 
 ## Open items
 
-The transconductor's output current still lags `vprop`. After a 1 ns dn pulse its minimum came about 9 ns after the pulse in a scratch run at tt, because the vcm-side sink and the output copy (about 3 pF of gate on `y2`) are driven down by the 10 µA level shifter. Tripling that current made the fall faster but added ringing. This puts a delay in the proportional path that the loop model does not have yet.
+The transconductor's output current still lags `vprop`. After a 1 ns dn pulse its minimum came about 9 ns after the pulse in a scratch run at tt, because the vcm-side sink and the output copy (about 3 pF of gate on `y2`) were driven down by the 10 µA level shifter. Tripling that current made the fall faster but added ringing, because the follower loop had two slow poles. The transconductor now drives those gates from `x2` directly and no longer rings, but its output still lags a fast kick by 3.2 to 5.1 ns to half its peak (`gm` testbench, see `gm.md`). This puts a delay in the proportional path that the loop model does not have yet.
 
 With `ref` and `fb` together, as in lock, every reset pulse leaves a negative step of 17 to 24 mV on `vprop` (about 7 fC of net dn charge). `lock_step_mv` in `cp_t2d` reads it 1 ns after the pulse at 22 ns, and scratch runs of the same deck read −17.1 mV at tt, −17.4 mV at ss_hot and −16.0 mV at ff_cold. The up current reaches `vprop` only while `upb` is low, and in a 120 ps pulse `upb` falls to only 0.65 V while `dnb` falls to 0.25 V, so the up switch into `vprop` barely turns on. Part of the up current charges the source array's drain node (`nup` rose by 100 mV) and returns to `vcm` after the pulse. This is a systematic error of the same size as the spur budget's 20 ps, and it has not been fixed.
 
 Scratch runs at tt tried the drivers of `upb` and `dnb`. A 3 µm pull-down on `upb` left the step at −19.9 mV. A 1 µm pull-up on `upb` alone gave −3.4 mV at tt (−1.8 mV at ss_hot, −3.0 mV at ff_cold) but unbalanced the PFD by about 9 ps (`pulse_1ps_up_ps` 11.0 and `pulse_1ps_dn_ps` −8.0 at tt). Pull-ups of 1 µm on both gave −9.9 mV and of 0.5 µm on both −4.4 mV, but a 2.5 µm dummy gate that restored the load on `u2` brought the step back to −17.4 mV. The gain comes from the lighter `u2`, which lets `upb` fall about 25 ps before `up` rises, so that the switch into `vprop` closes before the dump switch opens. With 0.5 µm pull-ups the `pfd` testbench gave 161.7 ps of reset overlap at ss_hot, over the 150 ps limit, so the drivers were left at 3 µm. A fix must make the up switch close before its dump switch opens without slowing the reset. Scratch runs of the `pfd_cp` deck that made both switch gates of each side from `up` or `dn` alone, one and two inverters after it, gave full-swing gates at zero skew but still 2.0 to 2.5 times the far slope of the charge near zero skew at tt, and the dn side still won by 25 to 70 ps. The widths of `up` and `dn` are themselves nonlinear near zero skew, so the pump alone cannot fix it (see the PFD notes, section Pump charge steep near zero skew).
+
+## vcm buffer loop
+
+The `local_loops` command bench opens the buffer's loop at the gate of its feedback input XMvc and measures it with `.ac` in the chip's chain, with the pump idle and with up or dn held at code 9 (see `gm.md` for the method). The Miller capacitor and the zero-nulling resistor need no change.
+
+| Figure (`local_loops`) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `vcm_buffer_margin_deg` | 80.6 | 80.4 | 80.9 |
+| `vcm_buffer_crossover_mhz` | 11.1 | 7.4 | 16.3 |
+| `vcm_buffer_gain_margin_db` | 45.2 | 47.6 | 43.1 |
 
 ## ngspice stopped at the end of the `cp` run
 
