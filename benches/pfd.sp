@@ -25,9 +25,9 @@ XMc4 clr clra 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 p
 * detector under test
 Xpfd ref fb clr hold_up hold_dn up upb dn dnb vdd 0 pfd
 
-* pump switch gates: 3 um pfets on up and upb, 3 um nfets on dn and dnb
-XLu1 vdd up vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XLu2 vdd upb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* pump switch gates: 6 um pfets on up and upb, 3 um nfets on dn and dnb
+XLu1 vdd up vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XLu2 vdd upb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XLd1 0 dn 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XLd2 0 dnb 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * t2d inputs: an inverter of about 5 fF on up and on dn

@@ -1,10 +1,29 @@
 # PFD and charge pump design notes
 
-The PFD is a pair of precharge flip-flops (a precharged node x, an evaluate node y and a weak keeper) reset by a NOR of the two evaluate nodes. Two static inputs, `hold_up` and `hold_dn`, force the outputs for the gain trim. The pump steers binary-weighted current sources either into `vprop` or into `vcm`, which is driven by a two-stage buffer from a half-supply divider. The pump's loop filter, its ripple pole and the behaviour of `vprop` between pulses are covered in the pump notes. The failures met while designing them are listed below, with the run that showed each one.
+The PFD is a pair of precharge flip-flops (a precharged node x, an evaluate node y and a weak keeper). A NOR of the two evaluate nodes (`rst`) starts a delayed reset, and every output pulse ends on that delayed reset, not on the flip-flops. The flip-flops reset from the same edge. Two static inputs, `hold_up` and `hold_dn`, force the outputs for the gain trim. The pump steers binary-weighted current sources either into `vprop` or into `vcm`, which is driven by a two-stage buffer from a half-supply divider. The pump's loop filter, its ripple pole and the behaviour of `vprop` between pulses are covered in the pump notes.
+
+## Output stages
+
+| Node | Function | Drives |
+|---|---|---|
+| `rstb` | not `rst` | `rstu`, `rstd`, `rstf` |
+| `rstu`, `rstd` | `rst` or `hold_dn`, `rst` or `hold_up` | the first output gate of each side |
+| `rstf` | `rst`, delayed like `rstu` | the reset devices of both flip-flops |
+| `pu` | `hold_up` or not(`yu` or `rstu`) | `upb` inverter |
+| `upb` | not `pu` | up switch into `vprop`, `up` inverter |
+| `up` | not `upb` | up dump switch, converter input |
+| `pd` | `hold_dn` or not(`yd` or `rstd`) | `dnx` inverter |
+| `dnx` | not `pd`, loaded like `upb` | `dn` inverter |
+| `dn` | not `dnx` | dn switch out of `vprop`, `dnb` inverter, converter input |
+| `dnb` | not `dn` | dn dump switch |
+
+A pulse starts one gate after the evaluate node falls and ends one gate after `rstu` or `rstd` rises, so both sides end on the same edge and the end does not depend on how far the late side's stages had swung. The up switch into `vprop` is on while `upb` is low, two stages after the evaluate node, and the dn switch while `dn` is high, three stages after it. Both windows therefore have the same length. Each dump switch is driven one inverter after its side's `vprop` switch, so a source always has a path while the `vprop` switch closes, and `up` and `dn` reach the converter at the same stage.
+
+Every output net carries a 6 µm pfet gate and a 3 µm nfet gate: the pump switch of its own side and a balancing gate of the other side's switch type and size. `dnx` carries the same pair, so it switches like `upb`.
 
 ## Hold inputs
 
-The gain trim counts the ring with the pump's up and then its dn held on at a small pump code, so that `vprop` sits at `vcm` ± Icp·R. The holds act on the first stage after each flip-flop, so the flip-flops, the reset and the keepers run as before and the outputs return to the flip-flop state when the hold is released.
+The gain trim counts the ring with the pump's up and then its dn held on at the hold code (4), so that `vprop` sits at `vcm` ± Icp·R.
 
 | `hold_up` | `hold_dn` | `up` | `upb` | `dn` | `dnb` |
 |---|---|---|---|---|---|
@@ -13,15 +32,92 @@ The gain trim counts the ring with the pump's up and then its dn held on at a sm
 | 0 | 1 | 0 | 1 | 1 | 0 |
 | 1 | 1 | 1 | 0 | 1 | 0 |
 
-The first inverter of each output became an and-or-invert gate, and the always-on pass gate that makes `upb` became a transmission gate that opens while either hold is high, with two minimum devices that set or clear its output. The holds are static, so you must change them only while the pump code is settled and the result of the converter is ignored. The `pfd` testbench drives a fifth copy with `hold_up` high from 4 to 24 ns and `hold_dn` high from 28 to 48 ns, each window with a late and then an early `fb` edge, and releases both before a 1 ns error at 52 ns. `hold_ok` is 1 when the held output stays above 90% of vdd and the other below 10% in both windows and the net pulse after the release is 1 ns within 100 ps.
+A high `hold_up` sets `pu` through a minimum pfet and opens the series pull-down of `pu`, and it holds `rstd` high, which clears `pd`. `hold_dn` acts on the dn side in the same way. The flip-flops and the reset run as before, so the outputs return to the flip-flop state when the hold is released. The holds are static, so you must change them only while the pump code is settled and the result of the converter is ignored. The `pfd` testbench drives a fifth copy with `hold_up` high from 4 to 24 ns and `hold_dn` high from 28 to 48 ns, each window with a late and then an early `fb` edge, and releases both before a 1 ns error at 52 ns. `hold_ok` is 1 when the held output stays above 90% of vdd and the other below 10% in both windows and the net pulse after the release is 1 ns within 100 ps.
 
-## Output skew from the hold gate
+## Pump charge against skew
 
-With the and-or-invert stage at the size of the old 1.5/0.75 µm inverter, `up` rose 12.3 ps after `upb` fell (tt), against 3.5 ps before, because the series devices are slower than the pass gate that they must match. At 4/2 µm the skew is within 3 ps at tt.
+The `pfd_cp` testbench drives the PFD from `ref` and `fb` through `sky130_fd_sc_hd__buf_4` cells. The PFD drives the pump on the bias block with the transconductor on `vprop`, the DAC at mid-code and the stopped ring on the tail, and the converter held in its clear as the load on `up` and `dn`. Its pump code and holds come through `sky130_fd_sc_hd__buf_1` cells from sources that the control section changes between analyses.
 
-## Reset overlap at ss_hot
+1. Three operating points give the replica resistor's value and the held current at the trim's hold code 4, first with `hold_up` and then with `hold_dn`, as |`vprop` − `vcm`| over R.
+2. A transient at the loop code 38 runs one settling event on time and then the skews 0, ±5, ±10, ±20, ±50, ±150, ±200 and ±300 ps (positive: `fb` late). The events within ±20 ps come 5 ns apart, the others 7 and 10 ns, so that what a large event leaves on `vprop` falls on the far points only.
+3. The charge of each side is the drain current of its switch into `vprop` integrated from 1 ns before to 3 ns after the `ref` edge, and the net charge is their difference.
 
-The reset overlap was 175 ps at ss_hot against the 150 ps target. The wider hold stage alone brought it to 154 ps, and widening the reset pull-downs of `xu` and `xd` from 1 to 1.5 µm brought it to 144 ps (`pfd` testbench, ss_hot, schematic). Two faster versions were tried and rejected. Widening the reset NOR's pfets to 2.5 µm, or the pull-downs to 2 µm together with the `yu` and `yd` pull-ups at 2.5 µm, left no pulse on the late side at 1 ns of skew, because the evaluate node of that side was reset before it had fallen through the next inverter's threshold. Widening the NOR's pfets to 2 µm gave 131 ps but shortened the late side's pulse to 72 ps, so the net pulse at 1 ns came out 1105 ps and `gain_ok` failed.
+Every slope is taken over the held current scaled to the loop code, Icp = (Iup,hold + Idn,hold)/2 · 38/4, which is what the trim assumes.
+
+| Figure | Meaning |
+|---|---|
+| `slope_20`, `slope_50` | slope between −20 and +20 ps, and between −50 and +50 ps |
+| `step_min`, `step_max` | smallest and largest slope between adjacent skews from −20 to +20 ps |
+| `slope_far_up`, `slope_far_dn` | least-squares slope through 150, 200 and 300 ps on each side |
+| `slope_min`, `slope_max` | smallest and largest of all the slopes above |
+| `zero_ps` | skew of zero net charge, interpolated, nearest zero |
+| `qup0_fc`, `qdn0_fc` | charge of each side at zero skew |
+| `up_form_pct`, `dn_form_pct` | each side's charge at zero skew over Icp times the overlap of `up` and `dn` at half supply |
+| `balance_pct` | difference of the two charges at zero skew over their mean |
+
+The rows `pump_slope`, `pump_slope_min`, `pump_zero_ps` and `pump_balance` hold the last three figures at every corner, and their `_samples` twins at tt under the kit's mismatch models. Ten fixed seeds are a weak test of a 3-sigma budget (20 ps systematic and 25 ps at 3 sigma from mismatch), so read the spread of `zero_ps` over the samples, not only the worst sample. Skews of ±2 ps are not run. A 10 ps time-step limit moved single charges by up to 0.4 fC against the 20 ps limit that the testbench uses, about 3 ps of Icp, so a 2 ps step cannot be resolved. The run takes about 110 s of CPU at tt, 120 s at ss_hot and 200 s at ff_cold.
+
+## Results
+
+Schematic simulations with estimated wire loads (`signoff sim signoff/ophid.toml pfd pfd_cp --corner C`). The `pfd_cp` figures come from runs with the reworked transconductor and agree with runs on the earlier one within 0.1 ps and 0.5%.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `pfd.reset_ps` | 109.8 | 144.8 | 81.5 |
+| `pfd.hold_ok`, `gain_ok` | 1, 1 | 1, 1 | 1, 1 |
+| `pfd.pulse_1ps_up_ps`, `pulse_1ps_dn_ps` | 3.80, −1.40 | 3.29, −0.87 | 3.72, −1.35 |
+| `pfd_cp` held current at code 4, up and dn (µA) | 13.64, 13.52 | 12.12, 11.91 | 15.75, 15.68 |
+| `pfd_cp.slope_20` | 1.42 | 1.35 | 1.35 |
+| `pfd_cp.slope_50` | 1.20 | 1.26 | 1.22 |
+| `pfd_cp.step_min`, `step_max` | 0.34, 2.75 | 0.92, 1.59 | 0.64, 1.64 |
+| `pfd_cp.slope_far_up`, `slope_far_dn` | 0.94, 0.92 | 0.97, 0.91 | 0.92, 0.95 |
+| `pfd_cp.zero_ps` | 6.1 | 14.0 | 5.4 |
+| `pfd_cp.qup0_fc`, `qdn0_fc` | 6.85, 8.93 | 8.06, 10.56 | 5.79, 6.93 |
+| `pfd_cp.up_form_pct`, `dn_form_pct` | 50, 65 | 49, 65 | 50, 60 |
+| `pfd_cp.balance_pct` | 26.3 | 26.7 | 17.8 |
+| `pfd_cp` overlap of `up` and `dn` (ps) | 106 | 143 | 78 |
+
+With the kit's mismatch models (`signoff sim signoff/ophid.toml pfd_cp --corner tt --samples 10`, transconductor before its rework), `zero_ps` read 4.5 to 16.2 ps over the ten samples (mean 8.8 ps, sigma 4.5 ps), `balance_pct` 6.1 to 42.7%, `slope_20` 1.26 to 1.64 and `slope_max` 2.27 to 3.62.
+
+The PFD meets its own rows and `cp_t2d` meets its rows, but the pump's charge is not yet linear near zero skew. The slope within ±20 ps is 1.35 to 1.42 times Icp against the 1.25 limit, and the slopes between adjacent points near zero spread from 0.34 to 2.75. The up side forms only half of Icp times the overlap against 60 to 65% for the dn side, so `pump_balance` misses its 20% at tt and ss_hot. The zero of the net charge is 6 to 14 ps late, within the ±20 ps of `pump_zero_ps` at every corner and in every sample. A 3/3 µm `dnb` inverter, tried against the `vprop` rest error of the former transconductor (see the pump notes), moved the zero 7 to 9 ps later and the balance to 32 to 37%, and it was not kept. The attempts below show why a linear pump did not fit within the 150 ps reset overlap at ss_hot.
+
+## Pump charge steep near zero skew
+
+With the former PFD (outputs ending on the flip-flops' own reset, `upb` made through a 0.5/0.75 µm pass gate), `u2` reached only 1.13 to 1.18 V at zero skew, so `upb` fell only to 0.64 to 0.82 V and the up switch into `vprop` passed almost nothing while dn passed 12.4 to 13.0 fC. The net charge crossed zero with `fb` 38 to 47 ps late, and the slope within ±20 ps was 1.5 to 1.65 times Icp. The late side's pulse shrank as `fb` got later, because the late side's stages had not settled when the reset arrived and each one switched back early. About twenty variants of that structure were tried, and none was kept. Stronger stages after `au` loaded the evaluate node and left a dead zone, inverters in the pump removed the offset but made the charge steeper, and every change that let the late side settle within the reset width made the reset overlap at ss_hot exceed 150 ps.
+
+The PFD was then rebuilt as described above. The failures met on the way are listed next, each with the `pfd_cp` figures at tt unless stated (schematic).
+
+### Dump switch opened before the `vprop` switch closed
+
+The first rebuild drove each dump switch from its own gate, one stage before or after the `vprop` switch of the same side. On the dn side the dump opened one stage before the `vprop` switch closed, and the drain node of the dn sources (`ndn`, about 35 fF) fell by 360 mV in that gap and was then recharged from `vprop`, about 12 fC on top of the dn pulse. Each dump switch is now driven from its side's `vprop` switch gate through one inverter.
+
+### Series hold device shared charge with the output
+
+With the hold devices at the bottom of a three-device pull-down stack, the held-high output of the other side dipped to 1.08 V whenever `ad` and the reset chain switched during a hold, because the output shared its charge with the stack's internal nodes (`pfd` testbench, tt, `hold_ok` 0). The holds now act through `rstu`, `rstd` and a minimum set device on `pu` and `pd`, so no held node is connected to a switching stack.
+
+### First output gate short of full swing
+
+With three series pfets in `pu` (the hold in series with `rstu` and `yu`), `pu` reached only 1.48 to 1.68 V before `rstu` ended it, and the late side's pulse ended earlier the less it had swung. Two series pfets of 6 µm brought `pu` to 1.70 to 1.77 V. At 10 µm `pu` reached 1.82 V and the slope within ±20 ps fell to 1.05, but the overlap of `up` and `dn` grew to 161 ps at tt.
+
+### Up side short of charge
+
+At equal widths of `upb` and `dn` the up side delivered about 3 fC less than the dn side. The up switch into `vprop` conducts only once `upb` is below about 0.46 V, because its source sits at 1.21 V with the n-well at vdd. A narrower pull-up in `rstu` (2.5 µm against 4 µm in `rstd`) balanced the two sides at tt (20.0 and 20.0 fC, `zero_ps` 1.6 at ss_hot), but it made `up` about 22 ps wider than `dn` at the converter's input, which the converter reads as an error, so it was dropped. Tying the switches' n-well to `nup` did not help (7.2 against 9.7 fC, scratch deck).
+
+### Attempts against the reset overlap
+
+| Variant (scratch, schematic) | tt slope ±20 ps | tt zero | tt overlap of `up` and `dn` | `pfd.reset_ps` at ss_hot |
+|---|---|---|---|---|
+| reset chain 1 to 2 µm, `pu` pfets 6 µm, `rstu` pull-up 4 µm | 1.00 | +22 ps | 188 ps | |
+| the same, `rstu` pull-up 2.5 µm | 0.94 | −5.3 ps | 189 ps | |
+| reset NOR 3 µm, `rstb` 6/3 µm, `au` 1/0.5 µm | 1.22 | +9.0 ps | 112 ps | 151.2 ps |
+| the same, `pu` pfets 8 µm | | | | 184.0 ps |
+| the same, `pu` pfets 10 µm | 1.05 | +23 ps | 161 ps | |
+| the same, `pu` pfets 8 µm and `upb` pull-up 4 µm | | | 166 ps | |
+| reset as a NAND of `au` and `ad`, one stage less | dead zone at +20 ps | | 74 ps | 98.5 ps |
+| the same, `pu` pfets 10 µm | 1.33 | +14 ps | 119 ps | 156.3 ps |
+| reset NOR 3 µm, `rstu` pull-up 6 µm (kept) | 1.42 | +6.1 ps | 106 ps | 144.8 ps |
+
+The first, second and fifth rows are linear near zero skew, because `pu` and `pd` reach vdd before the reset ends them, but their pulses are 160 to 190 ps wide at tt and would exceed 150 ps at ss_hot. Every variant that keeps the overlap under 150 ps at ss_hot leaves `pu` and `pd` short of vdd on the late side, which brings back a slope of 1.3 to 1.4 within ±20 ps. A fix must make the first output gate rise in well under a third of the reset width without loading the evaluate node, for example by moving the hold and the reset out of its pull-up path.
 
 ## Testbench stopped on 1 ps edge pairs
 
@@ -33,15 +129,15 @@ In the first testbench runs `<` and `>` inside `let` and `if` were taken as file
 
 ## Reset overlap of 295 ps
 
-The first PFD built its reset as two NAND stages after the output inverters, and the keeper was a long-channel inverter on the buffered node. The `pfd` testbench at tt measured 295 ps of overlap against the 150 ps target. The reset was moved to a NOR of the evaluate nodes (three stages around the loop), the keeper became one weak pfet, and the first inverter and the reset pull-down were widened, which gave 136 ps at tt.
+The first PFD built its reset as two NAND stages after the output inverters, and the keeper was a long-channel inverter on the buffered node. The `pfd` testbench at tt measured 295 ps of overlap against the 150 ps target. The reset was moved to a NOR of the evaluate nodes, the keeper became one weak pfet, and the first inverter and the reset pull-down were widened, which gave 136 ps at tt.
 
 ## Wrong sign at 1 ps
 
-With the pump switch gates on the outputs (pfets on `up` and `upb`, nfets on `dn` and `dnb`), the up pulse came out 6.8 ps narrower than the dn pulse at zero skew, so a 1 ps late `fb` gave a net dn pulse. The two gate types load their drivers differently on the rising and the falling edge. Each output now also carries a 3 um gate of the other type, so up and dn see the same load, and the offset dropped to 0.65 ps.
+With the pump switch gates on the outputs, the up pulse came out 6.8 ps narrower than the dn pulse at zero skew, so a 1 ps late `fb` gave a net dn pulse. The two gate types load their drivers differently on the rising and the falling edge. Each output now also carries a gate of the other type, so up and dn see the same load. The remaining offset came from the reset NOR, where `yu` drove the top pfet of the stack and `yd` the bottom one. Two parallel stacks in opposite order removed it. With the present output stages `up` is still 1 to 2 ps wider than `dn` at zero skew, so a 1 ps early `fb` still gives a net up pulse and `pulse_1ps_dn_ps` reads −0.87 to −1.40 ps.
 
-## Offset from the reset stack order
+## Held current at the loop code
 
-The remaining 0.65 ps came from the reset NOR, where `yu` drove the top pfet of the stack and `yd` the bottom one, so the two evaluate nodes had different loads. Two parallel stacks in opposite order removed it (+1.34 ps and -1.34 ps net at +1 ps and -1 ps of skew, tt).
+The first `pfd_cp` testbench held the pump at the loop code 38, where Icp·R is about 1.3 V and `vprop` cannot settle. The held current is now read at the trim's hold code 4 from operating points, and the slopes use it scaled by 38/4. Each `op` starts a new plot, so the results are carried in control variables with `set`. The first event after the operating point also read 0.5 to 1 fC more than its neighbours at ±2 ps, so an unmeasured event on time now comes first.
 
 ## Pump figures lost between operating points
 
@@ -49,107 +145,12 @@ In the `cp` testbench every `op` starts a new plot, and vectors made with `let` 
 
 ## Up current 2.4% low
 
-At code 40 the first pump gave 97.5 uA up and 99.9 uA dn at `vprop` = `vcm` (tt), and 3.6% mismatch at code 63 and +0.3 V. The pfet array runs at about 0.85 V source-drain against 1.1 V on its diode. The pfet diode was narrowed from 4 to 3.9 um per unit, which moved the worst case to 1.9% at tt and 3.5% at ss_hot.
-
-## Results
-
-These are schematic simulations of the `pfd` and `cp` testbenches (`signoff sim signoff/ophid.toml pfd` and `cp` at each corner), with the hold inputs, the 0.32 pF ripple capacitor and the transconductor on `vprop`. The loaded pump now carries the transconductor and the bias block, so its `vcm` figures are not comparable with earlier runs.
-
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| `reset_ps` | 120.1 | 144.4 | 95.1 |
-| `pulse_1ps_up_ps` | 1.54 | 1.89 | 1.48 |
-| `pulse_1ps_dn_ps` | 1.54 | 1.89 | 1.48 |
-| `net_1ns_up_ps` | 1035 | 1062 | 1026 |
-| `gain_ok` | 1 | 1 | 1 |
-| `upb_skew_ps` | −2.3 | 1.8 | −8.4 |
-| `hold_ok` | 1 | 1 | 1 |
-| `icp_up_ua` (code 40) | 99.3 | 99.7 | 99.3 |
-| `icp_dn_ua` (code 40) | 99.9 | 99.4 | 100.5 |
-| `mismatch_pct` | 1.85 | 3.50 | 2.09 |
-| `vcm_v` | 0.900 | 0.855 | 0.945 |
-| `vcm_shift_mv` | 1.49 | 2.08 | 1.07 |
-| `vprop_peak_mv` (1 ns at code 40) | 219.9 | 175.1 | 276.7 |
-| `ripple_pole_ns` | 3.36 | 4.59 | 2.52 |
-
-The worst mismatch is always at code 63 with `vprop` 0.3 V above `vcm`, where the pfet sources have the least headroom. Note that `vcm` is half of `vdd` rather than a fixed voltage, which keeps that headroom equal for up and dn at every supply. The vcm buffer's stability was judged from the transient only, not from a loop-gain or phase-margin analysis. With the transconductor's input on `vcm` it moves by 6.4 to 8.4 mV peak to peak around the pulses (`vcm_kick_mv`).
+At code 40 the first pump gave 97.5 µA up and 99.9 µA dn at `vprop` = `vcm` (tt), and 3.6% mismatch at code 63 and +0.3 V. The pfet array runs at about 0.85 V source-drain against 1.1 V on its diode. The pfet diode was narrowed from 4 to 3.9 µm per unit, which moved the worst case to 1.9% at tt and 3.5% at ss_hot. The pump notes record the later sizes.
 
 ## Pump code range too small at the slow corner
 
 With R = 5 kΩ the lock run's gain trim at tt asked for pump code 57 of 63 to reach α = 0.2 (transconductor at 179 µS), and the slow corner, whose ring and transconductor gains are both lower, would have needed more than 63. The filter resistor was doubled to 10 kΩ and Cr halved to 0.5 pF, which keeps R·Cr at 5 ns and Gm·R a ratio of the same poly, and brings the typical code near 30. Cr was later reduced to 0.32 pF, so that the ripple pole with the transconductor's input stays under 5 ns (see the pump notes).
 
-## Pump charge steep near zero skew
+## Reset overlap at ss_hot with the former output stages
 
-In lock the PFD sits near zero skew, where `up` and `dn` are both pulses of the reset overlap. The `pfd_cp` testbench drives the PFD from `ref` and `fb` through `sky130_fd_sc_hd__buf_4` cells, and the PFD drives the pump at code 38 on the bias block, with the transconductor, the DAC at mid-code and the stopped ring behind it as in `cp_t2d`. The converter is held in its clear with its clock stopped and loads `up` and `dn`. One event comes every 50 ns, with the skew stepped through −1000, −150, −50, −20, 0, +20, +50, +150 and +1000 ps (positive: `fb` late). The charge of an event is the area of `vprop` − `vcm` over its 50 ns window, less the level of the window's last 5 ns, divided by a replica of the filter resistor. This is the pump charge that the loop model's kick runs record.
-
-| Figure | Meaning | Aim of a fix |
-|---|---|---|
-| `pfd_cp.kick_gain` | slope of the charge between −50 and +50 ps, over the mean of its slopes from 150 ps to 1 ns on both sides | 0.8 to 1.25 |
-| `pfd_cp.kick_gain_20` | the same with the slope between −20 and +20 ps | none |
-| `pfd_cp.kick_offset_ps` | skew at which the charge crosses zero, interpolated | none |
-| `pfd_cp.slope_near_fc_ns`, `slope_20_fc_ns`, `slope_far_up_fc_ns`, `slope_far_dn_fc_ns` | the slopes themselves | none |
-
-The testbench is not in the sign-off yet. It and a row `pump_kick_linear` on `kick_gain` come with the fix that they guard. The figures here were made with `signoff sim` under a `[[bench]]` entry named `pfd_cp` for `benches/pfd_cp.sp` in a scratch copy of the configuration. The committed PFD and pump miss the aim at every corner (schematic, 10 ps time step limit). A run at tt with a 5 ps limit read a gain of 2.183 and an offset of 40.5 ps, so the step does not change the figures.
-
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| `kick_gain` | 2.18 | 2.36 | 2.13 |
-| `kick_gain_20` | 1.80 | 2.02 | 2.02 |
-| `kick_offset_ps` | 40.6 | 44.1 | 36.7 |
-| `slope_near_fc_ns` | 251.6 | 240.9 | 273.5 |
-| `slope_far_up_fc_ns` | 113.6 | 101.0 | 123.3 |
-| `slope_far_dn_fc_ns` | 116.9 | 103.5 | 133.4 |
-
-The waveforms of a scratch run at tt show the cause. At zero skew `au` is a triangular pulse of about 150 ps that peaks at 1.54 V. The and-or-invert stage restores it, so `u1` falls to the rail and `up` reaches 1.5 V. The pass gate that makes `u2` (0.5/0.75 µm) lifts `u2` to only 1.16 V, so `upb` falls to only 0.78 V (0.84 V with a lighter load) and the up switch into `vprop` barely turns on. The pfet switches need their gate well below `nup` − |Vt|, and `nup` rests at 1.21 V. `dnb` reaches 0.27 V and `dn` 1.73 V, so the dn side conducts. The charge of the late side's pulse therefore grows far faster than Icp with its width, and at zero skew the dn side wins, which gives the offset of about 40 ps.
-
-The following scratch variants were run with the same testbench at 10 ps and 30 ns between events, and none was kept.
-
-| Variant | tt gain, offset | ss_hot gain, offset | ff_cold gain, offset |
-|---|---|---|---|
-| committed | 2.18, 40.6 ps | | |
-| output inverters 6/3 µm, and-or-invert stage 8/4 µm, pass gate 1.5/2 µm, dn balancing gates 6 µm | 1.80, −6.5 ps, no charge from −20 to +20 ps | | |
-| an inverter in the pump for each switch gate (2/2 µm on the up side, 4/1 µm on the dn side), PFD unchanged | 2.83, −3.2 ps | 4.03, 0.2 ps | 2.55, 0.5 ps |
-| the same pump, PFD output inverters 6/3 µm and pass gate 1/1.5 µm | 2.91, 20.0 ps | 2.19, 20.1 ps | |
-| the same pump, PFD pass gate 1.5/2 µm alone | 3.29, 10.3 ps | 3.58, 22.5 ps | |
-
-Stronger stages after `au` load it, and its short pulse then does not form at all, which gives a dead zone. Inverters in the pump for the switch gates remove the offset, because both switches of a side now see a full-swing gate, but the upb path still does not switch the up side's dump off at the reset width, so the charge is even steeper near zero. A fix must give `u2` and `d2` a full swing at the reset width without loading `au`, `ad` or the evaluate nodes, because the reset overlap is 144 ps at ss_hot against its 150 ps limit. Two further directions were tried in a second set of scratch runs, described next: deriving both gates of a side in the pump from `up` or `dn` alone, and a faster chain from `yu` and `yd` with the reset loop retimed.
-
-### Switch gates from `up` and `dn` alone
-
-In these variants each side of the pump makes both of its switch gates from `up` or `dn` alone, one and two inverters after it. The up switch into `vprop` and the dn dump switch take the first inverter, the up dump switch and the dn switch out of `vprop` the second, so `upb` and `dnb` leave the pump. Every switch gate then swings from rail to rail at zero skew (the `vprop` switch gate of the up side falls to 0.07 V at tt, against 0.78 V on `upb` before). The gain hardly changed, as the table shows. Each figure comes from the deck that `signoff sim` generated for `pfd_cp` at that corner, rerun by hand with the variant's cells (schematic, 10 ps, committed PFD unless stated).
-
-| Variant (first/second inverter, up side then dn side, µm) | tt gain, offset | ss_hot gain, offset |
-|---|---|---|
-| 4/2 and 4/2 on both sides | 2.16, 51.4 ps | |
-| 2/2 and 2/2 on the up side, 4/1 and 4/1 on the dn side, so that each `vprop` switch closes before its dump opens | 2.49, 25.2 ps | |
-| 3/1.5 and 6/3 on the up side, 3/1.5 and 3/1.5 on the dn side | 2.00, 70.0 ps | |
-| 4/2 and 4/2, with the reworked PFD below | 1.22, 66.8 ps | 1.32, 82.8 ps |
-| 6/3 and 6/3 on both sides, with the reworked PFD | | 1.32, 79.0 ps |
-| 3/1.5 and 6/3 on the up side, 3/1.5 and 3/1.5 on the dn side, with the reworked PFD | | 1.40, 103.0 ps |
-| 3/1.5 and 6/3 on both sides, with the reworked PFD | | 1.40, 109.9 ps |
-
-The pump was not the main cause. The widths of `up` and `dn` at half supply in the first of these runs are already nonlinear in the skew. The late side's pulse is widest at zero skew (115 ps on `dn` at tt, 86 ps at +50 ps), and its peak varies with the skew (1.45 V at +50 ps, 1.29 V at +1 ns). The net width alone gives a gain of 1.6 at tt.
-
-### The PFD's own output widths
-
-A scratch deck with nine PFD copies at the nine skews of `pfd_cp`, each driven from `ref` and `fb` through `sky130_fd_sc_hd__buf_4` cells and loaded like the pump inverters above and the converter's input, gives the slope of the net width (`up` − `dn` at half supply) within ±50 ps over its slope from 150 ps to 1 ns in 47 s a corner. With the committed PFD it reads 1.78 at tt.
-
-Although one `rst` edge ends both pulses, the early side's pulse ends later than the late side's. Timing each node of that deck at 1 ns of skew (third row of the table below, tt) showed the two ends parting stage by stage: 2 ps at the evaluate nodes, 9 ps at `au` and `ad`, 19 ps at `u1` and `d1` and 20 ps at the outputs. The late side's nodes have not settled when `rst` arrives, so each of its stages switches back early. Moving the static hold pfet of the and-or-invert stage to vdd, so that the node between its series pfets no longer keeps the pulse's charge, cut the 19 ps at `u1` and `d1` to 14 ps. Every change that lets the late side settle within the reset width made the pulse wider, and every change that shortened the reset loop brought the nonlinearity back.
-
-| PFD variant (scratch, schematic) | Corner | Net-width gain | Width at zero skew |
-|---|---|---|---|
-| committed | tt | 1.78 | 104 ps |
-| evaluate devices 2 µm, `au` inverter 4/2 µm | tt | 1.19 | 185 ps |
-| the same, reset NOR 2.5 µm, reset pull-downs 2 µm, `yu` pull-ups 2.5 µm, output inverters 6/3 µm, balancing gates on `up` and `dn` removed | tt | 1.30 | 139 ps |
-| the same, the and-or-invert stage's hold pfet moved to vdd | tt | 1.25 | 144 ps |
-| the same, and-or-invert stage 8/4 µm | tt | 1.23 | 131 ps |
-| the same, `upb` and `dnb` made by 1/0.5 µm inverters from `up` and `dn`, pass gates, their hold drivers and the other balancing gates removed | tt | 1.13 | 143 ps |
-| the same, reset pull-downs 3 µm, `yu` pull-ups 4 µm | tt | 1.16 | 121 ps |
-| | ss_hot | 1.22 | 151 ps |
-| | ff_cold | 1.11 | 100 ps |
-| the same, evaluate devices 3 µm, `yu` pull-ups 5 µm (the reworked PFD of the first table) | ss_hot | 1.18 | 153 ps |
-| the same, reset NOR 3.5 µm | ss_hot | 1.26 | 139 ps |
-
-The width at zero skew in this deck is the overlap of the two outputs at half supply, which `pfd.reset_ps` bounds, but with other drivers and loads than the `pfd` testbench, which was not run on any of these variants. The only variant with a net-width gain under 1.2 at ss_hot is 153 ps wide there. Together with the pump, the reworked PFD read 1.22 at tt and 1.32 at ss_hot, which misses the 1.25 limit, and the offset grew to 67 to 83 ps. The cause of the larger offset was not isolated. Note that on the dn side the dump opens one stage before the switch out of `vprop` closes, and on the up side the dump closes one stage after the switch into `vprop` opens, so both edges that leave a source floating favour dn. None of these variants was kept, and the committed PFD and pump are unchanged.
-
-These runs suggest that a fix must let the late side's nodes settle within the reset overlap, so every stage from the evaluate node to the switch gate must switch in well under a third of 150 ps at ss_hot. With four stages between the evaluate node and the switch gate (`au`, `u1`, `up` and the pump's inverter) that was not reached. A shorter chain was not tried, for example making `upb` and `dnb` with and-or-invert stages in parallel with `u1` and `d1` again and driving the switches of matching polarity from them, so that fewer stages lie between the evaluate node and each switch gate.
+The former PFD's reset overlap was 175 ps at ss_hot. A wider hold stage and 1.5 µm reset pull-downs brought it to 144 ps. Faster reset loops (2.5 µm NOR pfets, or 2 µm pull-downs with 2.5 µm pull-ups on `yu` and `yd`) left no pulse on the late side at 1 ns of skew, because the evaluate node was reset before it had fallen through the next inverter's threshold. In the present PFD the flip-flops reset only after both evaluate nodes have fallen, so the late side always starts its pulse, but the NAND variant in the attempts table shows that its first output gate still needs most of the reset width to swing.

@@ -2,11 +2,19 @@
 
 The pump's current flows through R = 10 kΩ (`res_high_po`) in parallel with Cr = 0.32 pF (MIM) between `vprop` and `vcm`, and the transconductor's input sits on both nodes. The ripple pole is R times the whole capacitance on `vprop`, the transconductor's input included, and must stay at or below 5 ns. Between PFD pulses `vprop` must decay to `vcm` as one pulse, because anything else on it moves the ring within the reference cycle.
 
+## Steering switches
+
+Each side steers its sources between `vprop` and the dump at `vcm` through a pair of switches, 6 µm pfets on the up side and 3 µm nfets on the dn side. The PFD drives all four gates directly. The up switch into `vprop` takes `upb` and its dump switch takes `up`, one inverter later. The dn switch out of `vprop` takes `dn` and its dump switch `dnb`, one inverter later. A dump switch therefore opens only after its side's `vprop` switch has closed, and closes again after the `vprop` switch has opened, so the drain node of the sources never floats while the `vprop` switch turns on. The `ndn` node has only about 35 fF, and when its dump opened first it fell by 360 mV and took its charge back from `vprop` (see the PFD notes).
+
+The up switch's source sits at about 1.21 V with its n-well at vdd, so it conducts only once `upb` is below about 0.46 V, and the dn switch only once `dn` is above about 1.3 V. The switches therefore see only the flat part of each pulse, and each side's charge at zero skew is half to two thirds of Icp times the overlap of `up` and `dn` (`pfd_cp.up_form_pct` and `dn_form_pct`).
+
 ## Testbenches
 
 The `cp` testbench measures the pump's currents on a copy whose `vprop` is forced, and drives a second copy with a 1 ns up pulse at 5 ns and a 1 ns dn pulse at 35 ns. That copy carries the real transconductor, whose output is loaded with the DAC at mid-code and the stopped ring's tail input, and takes its bias from the bias block. The ripple pole is the time that `vprop` − `vcm` takes to fall from 60% to 60%/e of its peak, after each pulse, and the larger of the two is printed.
 
 The `cp_t2d` testbench runs the PFD, the pump at code 40 with its transconductor, and the converter at N = 24 and m = 11, all on one bias block. `ref` and `fb` come through `sky130_fd_sc_hd__buf_4` cells at 50 MHz. `fb` is on time for the first two edges, as in lock, and then 300 ps late, so that the converter charges, counts and clears in every later cycle, and the converter's clock is a 1.2 GHz source through the same buffer. The converter reads a count of 2 with the up sign and no overrange at tt, against 2.1 expected for m = 11. The ring is stopped and its clock comes from the source, and the supply is ideal, so coupling through the ring's own activity or the supply is not covered.
+
+The `pfd_cp` testbench runs the PFD, the pump at the loop code 38 and its transconductor on one bias block with the converter as the load, sweeps the skew from −300 to +300 ps and measures the charge of each side against the held current at the trim's hold code. Its figures and rows are described in the PFD notes.
 
 Five ripple poles do not fit in a 20 ns cycle, so `vprop_rest_mv` compares the rest of each cycle with one decaying pulse. From one pole after the pulse ends to the next reference edge, `vprop` − `vcm` is compared with its own value at the start of that window decaying toward zero with the pole measured in the same run, and the largest difference over four cycles is printed. A standing offset, a jump at the falling edge of `ref` or a ripple in mid-cycle all appear in that difference.
 
@@ -33,6 +41,15 @@ Schematic simulations with estimated wire loads. The `cp` figures come from `sig
 | `cp_t2d.ripple_pole_ns` | 3.22 | 4.50 | 2.38 |
 | `cp_t2d.vprop_pulse_mv` | 92.8 | 77.7 | 115.9 |
 | `cp_t2d.lock_step_mv` | −17.0 | −17.4 | −16.0 |
+
+With the reworked PFD, the present pump and the reworked transconductor (`signoff sim signoff/ophid.toml cp_t2d --corner C`, schematic) the `cp_t2d` figures are the following. The `cp` testbench drives the pump from its own sources, so its figures do not change with the PFD.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `cp_t2d.vprop_rest_mv` | 0.51 | 0.43 | 0.67 |
+| `cp_t2d.ripple_pole_ns` | 3.47 | 4.71 | 2.55 |
+| `cp_t2d.vprop_pulse_mv` | 111.1 | 89.8 | 138.6 |
+| `cp_t2d.lock_step_mv` | −4.4 | −6.2 | −3.2 |
 
 ## Ripple pole of 8.3 ns with the transconductor on `vprop`
 
@@ -80,9 +97,7 @@ The step that a reset pulse leaves on `vprop` in lock (`lock_step_mv`) read −2
 
 The transconductor's output current still lags `vprop`. After a 1 ns dn pulse its minimum came about 9 ns after the pulse in a scratch run at tt, because the vcm-side sink and the output copy (about 3 pF of gate on `y2`) were driven down by the 10 µA level shifter. Tripling that current made the fall faster but added ringing, because the follower loop had two slow poles. The transconductor now drives those gates from `x2` directly and no longer rings, but its output still lags a fast kick by 3.2 to 5.1 ns to half its peak (`gm` testbench, see `gm.md`). This puts a delay in the proportional path that the loop model does not have yet.
 
-With `ref` and `fb` together, as in lock, every reset pulse leaves a negative step of 17 to 24 mV on `vprop` (about 7 fC of net dn charge). `lock_step_mv` in `cp_t2d` reads it 1 ns after the pulse at 22 ns, and scratch runs of the same deck read −17.1 mV at tt, −17.4 mV at ss_hot and −16.0 mV at ff_cold. The up current reaches `vprop` only while `upb` is low, and in a 120 ps pulse `upb` falls to only 0.65 V while `dnb` falls to 0.25 V, so the up switch into `vprop` barely turns on. Part of the up current charges the source array's drain node (`nup` rose by 100 mV) and returns to `vcm` after the pulse. This is a systematic error of the same size as the spur budget's 20 ps, and it has not been fixed.
-
-Scratch runs at tt tried the drivers of `upb` and `dnb`. A 3 µm pull-down on `upb` left the step at −19.9 mV. A 1 µm pull-up on `upb` alone gave −3.4 mV at tt (−1.8 mV at ss_hot, −3.0 mV at ff_cold) but unbalanced the PFD by about 9 ps (`pulse_1ps_up_ps` 11.0 and `pulse_1ps_dn_ps` −8.0 at tt). Pull-ups of 1 µm on both gave −9.9 mV and of 0.5 µm on both −4.4 mV, but a 2.5 µm dummy gate that restored the load on `u2` brought the step back to −17.4 mV. The gain comes from the lighter `u2`, which lets `upb` fall about 25 ps before `up` rises, so that the switch into `vprop` closes before the dump switch opens. With 0.5 µm pull-ups the `pfd` testbench gave 161.7 ps of reset overlap at ss_hot, over the 150 ps limit, so the drivers were left at 3 µm. A fix must make the up switch close before its dump switch opens without slowing the reset. Scratch runs of the `pfd_cp` deck that made both switch gates of each side from `up` or `dn` alone, one and two inverters after it, gave full-swing gates at zero skew but still 2.0 to 2.5 times the far slope of the charge near zero skew at tt, and the dn side still won by 25 to 70 ps. The widths of `up` and `dn` are themselves nonlinear near zero skew, so the pump alone cannot fix it (see the PFD notes, section Pump charge steep near zero skew).
+With `ref` and `fb` together, as in lock, the former PFD left a negative step of 17 to 26 mV on `vprop` after every reset pulse, because `upb` fell only to about 0.65 V and the up switch into `vprop` barely turned on. With the present PFD `upb` reaches the rail and `lock_step_mv` reads −4.4 mV at tt, −6.2 mV at ss_hot and −3.2 mV at ff_cold (`cp_t2d`, schematic). What is left comes from the up side forming less charge than the dn side at zero skew (`pfd_cp.balance_pct`, see the PFD notes).
 
 ## vcm buffer loop
 
@@ -93,6 +108,10 @@ The `local_loops` command bench opens the buffer's loop at the gate of its feedb
 | `vcm_buffer_margin_deg` | 80.6 | 80.4 | 80.9 |
 | `vcm_buffer_crossover_mhz` | 11.1 | 7.4 | 16.3 |
 | `vcm_buffer_gain_margin_db` | 45.2 | 47.6 | 43.1 |
+
+## `vprop` rest error at ff_cold after the PFD rework
+
+With the reworked PFD the up side delivers its full charge, and the 300 ps pulse of `cp_t2d` at ff_cold peaks at 140 mV against 116 mV before. With the transconductor before its follower-loop rework `vprop_rest_mv` then read 3.16 mV at ff_cold against its 3 mV limit. In a hand run of the same deck `vcm` rose by 4.4 mV within 1 ns of the pulse's end and rang back with a period of about 10 ns. A faster `up` inverter (8 µm nfet) and a weaker `upb` pull-up left the figure at 3.17 and 3.19 mV. A 3/3 µm `dnb` inverter, which lets `ndn` take back from `vcm` about the charge that `nup` gives to it after an up pulse, read 2.85 mV but moved the pump's zero 7 to 9 ps later. With the reworked transconductor the 6/3 µm `dnb` inverter reads 0.67 mV at ff_cold, so it was kept.
 
 ## ngspice stopped at the end of the `cp` run
 
