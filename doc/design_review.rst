@@ -319,3 +319,181 @@ waveforms at all three corners. Its findings and their state are below.
        saves vprop, vcm, up, dn and the tail current and plots two locked
        cycles of them. The jump at the falling edge of ``ref`` did not appear
        in the pump testbench with either version of the blocks.
+
+Review of the locked loop
+-------------------------
+
+The loop that locks at every corner in the two-run form was reviewed from the
+netlists of the PFD, pump and transconductor, from the PFD and pump driven
+across skew, and from loop-gain probes of the tail chain at every corner. The
+findings of the proportional path are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - At zero skew the pass gate lifted ``u2`` to only 1.13 to 1.18 V, so
+       ``upb`` fell to 0.64 to 0.82 V and the up switch into vprop passed
+       almost no charge while dn passed 12.4 to 13.0 fC. Zero net charge sat
+       at fb +38 to +47 ps. The balancing gates were 3 µm, sized for an older
+       3 µm up switch.
+     - serious
+     - Both outputs of each side now end on one delayed reset edge through
+       matched first gates (``pu`` and ``pd``), the up switch's gate is a
+       full-swing inverter after ``pu``, the pass gate is gone, and the
+       balancing gates are 6 µm pfets and 3 µm nfets. Zero net charge now
+       lies within ±20 ps at every corner. The up side still forms only about
+       half of Icp times the overlap against 60 to 72% for dn, so the
+       charges at zero skew differ by 18 to 27%.
+     - ``pfd_cp`` testbench, rows ``pump_zero_ps`` (met), ``pump_balance``
+       (listed) and their mismatch twins.
+   * - M2
+     - The charge against skew rose 1.5 to 1.65 times the held Icp within
+       ±20 ps and 2.3 to 2.4 times from 0 to +50 ps, because the late side's
+       pulse shrank as fb came later. The loop ran at 3.19 to 4.42 MHz.
+     - serious
+     - The common reset edge ends both pulses together, which brings the
+       slope within ±20 ps to 1.35 to 1.43. A slope of 1.0 to 1.05 needed a
+       first gate at full swing for the late side, which made the reset
+       overlap 160 to 190 ps at tt and breaks the 150 ps row at ss_hot (see
+       the PFD's notes, attempts against the reset overlap).
+     - ``pfd_cp`` testbench, rows ``pump_slope`` and ``pump_slope_min``
+       (listed). Model bench rows ``bandwidth_low``, ``bandwidth_high`` and
+       ``peaking``, now met at every corner (2.11 to 2.91 MHz, at most
+       1.01 dB).
+   * - M3
+     - The transconductor's vcm-side follower loop had 6.8° of phase margin
+       at ff_cold, and a 10 fC kick left a 151 MHz ring of 1.6 µA on the tail
+       for 22 ns.
+     - serious
+     - The vcm side has no follower any more. Its input's drain drives the
+       feedback sink and the output copy directly, and their gates are the
+       loop's dominant pole.
+     - ``local_loops`` command bench, rows ``gm_margin`` and
+       ``gm_gain_margin``, with the loop broken at a gate and by double
+       injection, pump idle and held. ``gm`` testbench row ``gm_tail_ring``
+       after a 10 fC kick. Loop bench ``tail_ring_na`` over the cycles from
+       lock.
+   * - M4
+     - The vprop-side follower loop had 7.0 to 13.7° of margin, and at
+       ff_cold ``x1`` rang near 1 GHz after every pump pulse.
+     - serious
+     - A 2.6 pF MIM capacitor on ``x1`` sets the loop's dominant pole, and the
+       follower runs at 40 µA with its body on its source.
+     - As M3.
+   * - D5
+     - A pump slope of 0.8 to 1.25 and the Kprop count's ±10% quantization
+       spread ζ from 0.86 to 1.65.
+     - minor
+     - Kprop is counted over 32 reference cycles, and the model bench prints
+       the bandwidth and peaking with the pump's slope at 0.8 and at 1.25 of
+       the held Icp. At 1.25 the loop stays inside the rows (at most
+       2.79 MHz and 1.51 dB), but at 0.8 it falls to 1.35 to 1.40 MHz, under
+       the 1.5 MHz row, so the design point sits low and a pump made linear
+       must come with a higher alpha.
+     - Model bench (``bw_low_slope_mhz``, ``bw_high_slope_mhz``,
+       ``peaking_slope_db``), ``tests/test_model.py`` and the logic bench
+       (held counts of 32 cycles).
+
+Review of the proportional path's plan
+--------------------------------------
+
+The plan for M1 to M4 and D5 was reviewed before the circuits changed by a
+reviewer who saw only the specification, the architecture and the plan, and
+who worked its cases by hand and on small decks of the kit's devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - At vprop = vcm − 0.3 V the vprop-side input had almost no headroom
+       (its source near 0 V at ss, −40 °C, 1.71 V), and a rebuilt copy lost
+       half of its Gm at tt.
+     - serious
+     - The linearity is judged at both ends of ±0.3 V. The new
+       transconductor holds 1.6 to 5.5% at the three corners. At ss, −40 °C
+       and 1.71 V, a crossing outside the sign-off's corners, Gm at −0.3 V
+       still collapses.
+     - ``gm`` testbench row ``gm_linearity``. The crossing stays listed
+       under ``crossings``.
+   * - P2
+     - The chain from ``x`` through a follower to a 40/4 µm sink gate did not
+       fit under 1.71 V at ss, −40 °C, which left the pMOS source 0.1 V.
+     - serious
+     - The vcm side's sink gate is driven from ``x2`` directly.
+     - ``local_loops`` (margins with the pump held at ±0.3 V), ``gm``
+       testbench.
+   * - P3
+     - A break with an inductor and a capacitor at the sink's gate removes
+       that gate's capacitance from the slow node, which read 76° where
+       double injection read 42.5°.
+     - serious
+     - Every loop is run both ways and the smaller margin is printed.
+     - ``local_loops`` command bench and ``tests/test_local_loops.py``.
+   * - P4
+     - A held pump at the loop's code saturates vprop, so a slope against
+       the held current at that code reads high.
+     - serious
+     - The held current is measured at the trim's hold code 4 and scaled by
+       the loop's code over the hold code, as the trim assumes.
+     - ``pfd_cp`` testbench.
+   * - P5
+     - With no skew points inside ±20 ps, a pump twice as steep below 4 ps
+       passes a slope taken over ±20 ps.
+     - serious
+     - Points at ±5 and ±10 ps, and the slope between adjacent points.
+       Points at ±2 ps were left out, because the time step moved single
+       charges by up to 0.4 fC.
+     - ``pfd_cp`` testbench (``step_min``, ``step_max``).
+   * - P6
+     - A fall-back trim with a forced small skew cannot count Kprop to ±5%
+       within the cold-lock time and needs a calibrated delay.
+     - serious
+     - Dropped. The pump's rows stay listed while they are missed.
+     - None.
+   * - P7
+     - Ten fixed seeds test a 3σ budget of the zero-charge skew weakly.
+     - minor
+     - The samples' mean and σ are given in the PFD's notes. The row holds
+       every sample within ±20 ps.
+     - ``pump_zero_ps_samples``.
+   * - P8
+     - Up and dn charges within 20% of each other pass a pump whose two sides
+       form equally partially.
+     - minor
+     - The testbench prints each side's charge against Icp times the overlap
+       (``up_form_pct``, ``dn_form_pct``).
+     - ``pfd_cp`` testbench.
+   * - P9
+     - The 32-cycle Kprop counts add 0.64 µs to cold lock, and 1.28 µs once
+       each count is taken in the order A, B, B, A.
+     - minor
+     - The model bench's cold lock grew by 0.48 to 0.64 µs at its worst N.
+     - Model bench ``cold_lock_us``.
+   * - P10
+     - A cold lock that ends in cal_fail after 4.5 µs would read 4.5 µs and
+       pass.
+     - minor
+     - A cold start that never locks reads its whole run of 80 µs, and a
+       wake that never settles its whole run of 8 µs, with the cause in the
+       log.
+     - ``tests/test_plant.py`` (stand-in runner).
+   * - P11
+     - The standing current must stay well above 0.3 V over the degeneration,
+       and the tail ring needs a limit.
+     - minor
+     - 70 µA against 48 µA of signal. The ring's limit of 100 nA is a
+       modulation index of about 10⁻³ at 150 MHz, about −66 dBc.
+     - ``gm_tail_ring`` row.

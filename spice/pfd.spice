@@ -140,6 +140,10 @@ XBu1 vss up vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 p
 XBu2 vss upb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XBd1 vdd dn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XBd2 vdd dnb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* dnb inverter's gates on up: without them up rose 14 ps before dn at zero skew
+* (ss_hot), which moved the converter's sign 14 ps off zero
+XBu3 vss up vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XBu4 vdd up vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * wire loads
 * 5 um local nets
@@ -158,6 +162,15 @@ Cwhdnb hold_dnb vss 1f
 * 5 um, reset stack
 Cwsr1 sr1 vss 0.5f
 Cwsr2 sr2 vss 0.5f
+* 5 um, series nodes of the evaluate stacks and the output gates
+Cwsu su vss 0.5f
+Cwsd sd vss 0.5f
+Cwu11a u11a vss 0.5f
+Cwu11b u11b vss 0.5f
+Cwd11a d11a vss 0.5f
+Cwd11b d11b vss 0.5f
+Cwc2a c2a vss 0.5f
+Cwc3a c3a vss 0.5f
 * 20 um each, the reset chain spans both halves
 Cwrst rst vss 2f
 Cwrstb rstb vss 2f

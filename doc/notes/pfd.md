@@ -119,6 +119,14 @@ At equal widths of `upb` and `dn` the up side delivered about 3 fC less than the
 
 The first, second and fifth rows are linear near zero skew, because `pu` and `pd` reach vdd before the reset ends them, but their pulses are 160 to 190 ps wide at tt and would exceed 150 ps at ss_hot. Every variant that keeps the overlap under 150 ps at ss_hot leaves `pu` and `pd` short of vdd on the late side, which brings back a slope of 1.3 to 1.4 within ±20 ps. A fix must make the first output gate rise in well under a third of the reset width without loading the evaluate node, for example by moving the hold and the reset out of its pull-up path.
 
+## Converter's sign 14 ps off zero
+
+In the first lock check with these output stages (loop bench at ss_hot, transistor run from lock, schematic), the converter's arbiter read "up" at an error of −10.1 ps, one wrong sign, so `lock_sign` failed, and the cycles from lock wandered between −3 and −31 ps. At the converter's inputs `up` rose 14 ps before `dn` at zero error, because `dn` also drives the `dnb` inverter (6/3 µm) and `up` had nothing in its place. `up` now carries the gates of a dummy 6/3 µm pair. A rerun of the same transistor deck with it read the right sign in every cycle, down to ±2 ps, `up` rising about 5 ps before `dn` at zero error, and cycles from −3 to +13 ps.
+
+## Time step too small on the evaluate stack
+
+The settling run of the same lock check at ff_cold stopped at 1.269 µs with "Timestep too small" on `sd`, the node between the `fb` and `xd` devices of the fb half's evaluate stack, which carried only its junctions. Every series node of the evaluate stacks and of the first output gates now carries its 0.5 fF of local wire, as the other 5 µm nets do.
+
 ## Testbench stopped on 1 ps edge pairs
 
 The first `pfd` testbench repeated its edges every 20 ns with PULSE sources and measured the second edge pair. At 22 ns ngspice cut its time step to 2.5e-24 s next to the 1 ps edge pair and stopped, with PULSE and with PWL sources alike, because at that time the step falls below double-precision resolution. The measured edges were moved to 2 ns, and the later edges only test `clr`.
