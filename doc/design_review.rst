@@ -349,8 +349,10 @@ findings of the proportional path are below.
        full-swing inverter after ``pu``, the pass gate is gone, and the
        balancing gates are 6 µm pfets and 3 µm nfets. Zero net charge now
        lies within ±20 ps at every corner. The up side still forms only about
-       half of Icp times the overlap against 60 to 72% for dn, so the
-       charges at zero skew differ by 18 to 27%.
+       half of Icp times the overlap against 60 to 64% for dn, so the
+       charges at zero skew differ by 14 to 26%. A dummy of the ``dnb``
+       inverter's gates on ``up`` keeps the converter's sign within a few
+       ps of zero error.
      - ``pfd_cp`` testbench, rows ``pump_zero_ps`` (met), ``pump_balance``
        (listed) and their mismatch twins.
    * - M2
@@ -359,7 +361,7 @@ findings of the proportional path are below.
        pulse shrank as fb came later. The loop ran at 3.19 to 4.42 MHz.
      - serious
      - The common reset edge ends both pulses together, which brings the
-       slope within ±20 ps to 1.35 to 1.43. A slope of 1.0 to 1.05 needed a
+       slope within ±20 ps to 1.31 to 1.36. A slope of 1.0 to 1.05 needed a
        first gate at full swing for the late side, which made the reset
        overlap 160 to 190 ps at tt and breaks the 150 ps row at ss_hot (see
        the PFD's notes, attempts against the reset overlap).

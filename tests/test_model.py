@@ -612,16 +612,16 @@ def test_cross_spectrum_rejects_bad_records():
         loop.jitter_transfer(x, np.ones(2048), 512)
 
 
-# RTL filter with the model in the loop
+# cocotb cases of the RTL around the model
 
-def test_rtl_filter_in_loop(pytestconfig):
+def run_rtl_cases(pytestconfig, toplevel, module, folder, message, expected):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("iverilog and vvp must be on PATH")
     try:
         runner_module = importlib.import_module("cocotb_tools.runner")
     except ImportError as error:
         pytest.fail(f"cocotb 2.x is needed: {error}")
-    build = ROOT / "build" / "model_test"
+    build = ROOT / "build" / folder
     cases = Path(__file__).resolve().parent / "cases"
     for path in (str(ROOT), str(cases)):
         if path not in sys.path:
@@ -629,50 +629,31 @@ def test_rtl_filter_in_loop(pytestconfig):
     runner = runner_module.get_runner("icarus")
     capture = pytestconfig.pluginmanager.getplugin("capturemanager")
     with capture.global_and_fixture_disabled():
-        print(f"\nbuilding ophid_filter in {build.relative_to(ROOT)}", flush=True)
-        runner.build(sources=[ROOT / "rtl" / "ophid_logic.sv"], hdl_toplevel="ophid_filter",
+        print(f"\nbuilding {toplevel} in {build.relative_to(ROOT)}", flush=True)
+        runner.build(sources=[ROOT / "rtl" / "ophid_logic.sv"], hdl_toplevel=toplevel,
                      build_args=["-g2012"], timescale=("1ns", "1ps"), build_dir=build, always=True)
-        print("running the loop model around the RTL filter", flush=True)
+        print(message, flush=True)
         try:
-            results = runner.test(test_module="model_rtl", hdl_toplevel="ophid_filter",
+            results = runner.test(test_module=module, hdl_toplevel=toplevel,
                                   build_dir=build, test_dir=build, seed=1)
         except SystemExit:
             results = build / "results.xml"
             if not results.exists():
                 pytest.fail("the simulation ended without a results file")
     total, failed = runner_module.get_results(results)
-    assert total == 2, f"{total} cases ran, expected 2"
+    assert total == expected, f"{total} cases ran, expected {expected}"
     assert failed == 0, f"{failed} of {total} cases failed"
+
+
+# RTL filter with the model in the loop
+
+def test_rtl_filter_in_loop(pytestconfig):
+    run_rtl_cases(pytestconfig, "ophid_filter", "model_rtl", "model_test",
+                  "running the loop model around the RTL filter", 2)
 
 
 # RTL gain trim against the Python trim arithmetic
 
 def test_rtl_trim_counts_and_codes(pytestconfig):
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        pytest.fail("iverilog and vvp must be on PATH")
-    try:
-        runner_module = importlib.import_module("cocotb_tools.runner")
-    except ImportError as error:
-        pytest.fail(f"cocotb 2.x is needed: {error}")
-    build = ROOT / "build" / "trim_test"
-    cases = Path(__file__).resolve().parent / "cases"
-    for path in (str(ROOT), str(cases)):
-        if path not in sys.path:
-            sys.path.insert(0, path)
-    runner = runner_module.get_runner("icarus")
-    capture = pytestconfig.pluginmanager.getplugin("capturemanager")
-    with capture.global_and_fixture_disabled():
-        print(f"\nbuilding ophid_logic in {build.relative_to(ROOT)}", flush=True)
-        runner.build(sources=[ROOT / "rtl" / "ophid_logic.sv"], hdl_toplevel="ophid_logic",
-                     build_args=["-g2012"], timescale=("1ns", "1ps"), build_dir=build, always=True)
-        print("running three cold starts around the nominal plant", flush=True)
-        try:
-            results = runner.test(test_module="trim_rtl", hdl_toplevel="ophid_logic",
-                                  build_dir=build, test_dir=build, seed=1)
-        except SystemExit:
-            results = build / "results.xml"
-            if not results.exists():
-                pytest.fail("the simulation ended without a results file")
-    total, failed = runner_module.get_results(results)
-    assert total == 1, f"{total} cases ran, expected 1"
-    assert failed == 0, f"{failed} of {total} cases failed"
+    run_rtl_cases(pytestconfig, "ophid_logic", "trim_rtl", "trim_test",
+                  "running three cold starts around the nominal plant", 1)

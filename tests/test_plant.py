@@ -194,6 +194,14 @@ def test_sequence_times_missing_lock_and_relock():
     assert sorted(relocks) == pytest.approx([0.8, 8.0, 8.0, 8.0, 8.0])
 
 
+def stand_in_runner(monkeypatch, runner):
+    fake = type(sys)("cocotb_tools")
+    fake.runner = type(sys)("cocotb_tools.runner")
+    fake.runner.get_runner = lambda name: runner
+    monkeypatch.setitem(sys.modules, "cocotb_tools", fake)
+    monkeypatch.setitem(sys.modules, "cocotb_tools.runner", fake.runner)
+
+
 def test_cal_fail_still_prints_failing_figures(tmp_path, monkeypatch, capsys):
     # A sequence that ends in cal_fail at one N reads the whole runs, and the other N keep theirs
     bench = model_bench()
@@ -209,11 +217,7 @@ def test_cal_fail_still_prints_failing_figures(tmp_path, monkeypatch, capsys):
                                           record(18, 520, [40]), record(23, 510, [41]), record(24, 530, [44])]))
             raise SystemExit(1)
 
-    fake = type(sys)("cocotb_tools")
-    fake.runner = type(sys)("cocotb_tools.runner")
-    fake.runner.get_runner = lambda name: Runner()
-    monkeypatch.setitem(sys.modules, "cocotb_tools", fake)
-    monkeypatch.setitem(sys.modules, "cocotb_tools.runner", fake.runner)
+    stand_in_runner(monkeypatch, Runner())
     figures = {"bw_low_mhz": 1.9, "relock_us": 1.1}
     assert bench.rtl_sequence(PARAMS, tmp_path, figures) is True
     output = capsys.readouterr()
@@ -236,11 +240,7 @@ def test_sequence_that_cannot_run_fails_with_every_figure(tmp_path, monkeypatch)
         def test(self, **kwargs):
             raise SystemExit(1)
 
-    fake = type(sys)("cocotb_tools")
-    fake.runner = type(sys)("cocotb_tools.runner")
-    fake.runner.get_runner = lambda name: Runner()
-    monkeypatch.setitem(sys.modules, "cocotb_tools", fake)
-    monkeypatch.setitem(sys.modules, "cocotb_tools.runner", fake.runner)
+    stand_in_runner(monkeypatch, Runner())
     figures = {"zeta_min": 1.1}
     assert bench.rtl_sequence(PARAMS, tmp_path, figures) is False
     assert set(figures) == {"zeta_min", "cold_lock_us", "relock_us"}

@@ -59,27 +59,27 @@ The rows `pump_slope`, `pump_slope_min`, `pump_zero_ps` and `pump_balance` hold 
 
 ## Results
 
-Schematic simulations with estimated wire loads (`signoff sim signoff/ophid.toml pfd pfd_cp --corner C`). The `pfd_cp` figures come from runs with the reworked transconductor and agree with runs on the earlier one within 0.1 ps and 0.5%.
+Schematic simulations with estimated wire loads (`signoff sim signoff/ophid.toml pfd pfd_cp --corner C`), with the dummy load on `up` and the stack nodes' wire loads. The samples line comes from `--samples 10` at tt.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `pfd.reset_ps` | 109.8 | 144.8 | 81.5 |
+| `pfd.reset_ps` | 111.1 | 146.9 | 82.5 |
 | `pfd.hold_ok`, `gain_ok` | 1, 1 | 1, 1 | 1, 1 |
-| `pfd.pulse_1ps_up_ps`, `pulse_1ps_dn_ps` | 3.80, −1.40 | 3.29, −0.87 | 3.72, −1.35 |
+| `pfd.pulse_1ps_up_ps`, `pulse_1ps_dn_ps` | 0.79, 1.65 | 0.77, 1.67 | 0.64, 1.78 |
 | `pfd_cp` held current at code 4, up and dn (µA) | 13.64, 13.52 | 12.12, 11.91 | 15.75, 15.68 |
-| `pfd_cp.slope_20` | 1.42 | 1.35 | 1.35 |
-| `pfd_cp.slope_50` | 1.20 | 1.26 | 1.22 |
-| `pfd_cp.step_min`, `step_max` | 0.34, 2.75 | 0.92, 1.59 | 0.64, 1.64 |
-| `pfd_cp.slope_far_up`, `slope_far_dn` | 0.94, 0.92 | 0.97, 0.91 | 0.92, 0.95 |
-| `pfd_cp.zero_ps` | 6.1 | 14.0 | 5.4 |
-| `pfd_cp.qup0_fc`, `qdn0_fc` | 6.85, 8.93 | 8.06, 10.56 | 5.79, 6.93 |
-| `pfd_cp.up_form_pct`, `dn_form_pct` | 50, 65 | 49, 65 | 50, 60 |
-| `pfd_cp.balance_pct` | 26.3 | 26.7 | 17.8 |
-| `pfd_cp` overlap of `up` and `dn` (ps) | 106 | 143 | 78 |
+| `pfd_cp.slope_20` | 1.36 | 1.31 | 1.33 |
+| `pfd_cp.slope_50` | 1.17 | 1.24 | 1.21 |
+| `pfd_cp.step_min`, `step_max` | 0.29, 2.53 | 1.03, 1.45 | 0.97, 1.54 |
+| `pfd_cp.slope_far_up`, `slope_far_dn` | 0.95, 0.92 | 0.97, 0.91 | 0.91, 0.95 |
+| `pfd_cp.zero_ps` | 5.7 | 14.8 | 4.4 |
+| `pfd_cp.qup0_fc`, `qdn0_fc` | 6.94, 8.74 | 8.05, 10.45 | 5.94, 6.85 |
+| `pfd_cp.up_form_pct`, `dn_form_pct` | 51, 64 | 49, 64 | 52, 60 |
+| `pfd_cp.balance_pct` | 22.9 | 25.9 | 14.2 |
+| `pfd_cp` overlap of `up` and `dn` (ps) | 105 | 143 | 77 |
 
-With the kit's mismatch models (`signoff sim signoff/ophid.toml pfd_cp --corner tt --samples 10`, transconductor before its rework), `zero_ps` read 4.5 to 16.2 ps over the ten samples (mean 8.8 ps, sigma 4.5 ps), `balance_pct` 6.1 to 42.7%, `slope_20` 1.26 to 1.64 and `slope_max` 2.27 to 3.62.
+With the kit's mismatch models at tt, `zero_ps` reads 4.4 to 15.1 ps over the ten samples, `balance_pct` 11.9 to 40.2%, `slope_max` 2.25 to 3.59 and `slope_min` −0.62 to 0.79. Ten fixed seeds test a 3σ budget of the zero's offset only weakly.
 
-The PFD meets its own rows and `cp_t2d` meets its rows, but the pump's charge is not yet linear near zero skew. The slope within ±20 ps is 1.35 to 1.42 times Icp against the 1.25 limit, and the slopes between adjacent points near zero spread from 0.34 to 2.75. The up side forms only half of Icp times the overlap against 60 to 65% for the dn side, so `pump_balance` misses its 20% at tt and ss_hot. The zero of the net charge is 6 to 14 ps late, within the ±20 ps of `pump_zero_ps` at every corner and in every sample. A 3/3 µm `dnb` inverter, tried against the `vprop` rest error of the former transconductor (see the pump notes), moved the zero 7 to 9 ps later and the balance to 32 to 37%, and it was not kept. The attempts below show why a linear pump did not fit within the 150 ps reset overlap at ss_hot.
+The PFD meets its own rows and `cp_t2d` meets its rows, but the pump's charge is not yet linear near zero skew. The slope within ±20 ps is 1.31 to 1.36 times Icp against the 1.25 limit, and the slopes between adjacent points 5 ps apart spread from 0.29 to 2.53, partly from the time step's error of up to 0.4 fC on a single charge. The up side forms only half of Icp times the overlap against 60 to 64% for the dn side, so `pump_balance` misses its 20% at tt and ss_hot. The zero of the net charge is 4 to 15 ps late, within the ±20 ps of `pump_zero_ps` at every corner and in every sample. A 3/3 µm `dnb` inverter, tried against the `vprop` rest error of the former transconductor (see the pump notes), moved the zero 7 to 9 ps later and the balance to 32 to 37%, and it was not kept. The attempts below show why a linear pump did not fit within the 150 ps reset overlap at ss_hot.
 
 ## Pump charge steep near zero skew
 
