@@ -367,8 +367,8 @@ findings of the proportional path are below.
        the PFD's notes, attempts against the reset overlap).
      - ``pfd_cp`` testbench, rows ``pump_slope`` and ``pump_slope_min``
        (listed). Model bench rows ``bandwidth_low``, ``bandwidth_high`` and
-       ``peaking``, now met at every corner (2.11 to 2.91 MHz, at most
-       1.01 dB).
+       ``peaking``, now met at every corner (2.05 to 2.61 MHz, at most
+       1.02 dB).
    * - M3
      - The transconductor's vcm-side follower loop had 6.8° of phase margin
        at ff_cold, and a 10 fC kick left a 151 MHz ring of 1.6 µA on the tail
@@ -396,7 +396,7 @@ findings of the proportional path are below.
      - Kprop is counted over 32 reference cycles, and the model bench prints
        the bandwidth and peaking with the pump's slope at 0.8 and at 1.25 of
        the held Icp. At 1.25 the loop stays inside the rows (at most
-       2.79 MHz and 1.51 dB), but at 0.8 it falls to 1.35 to 1.40 MHz, under
+       2.81 MHz and 1.64 dB), but at 0.8 it falls to 1.32 to 1.40 MHz, under
        the 1.5 MHz row, so the design point sits low and a pump made linear
        must come with a higher alpha.
      - Model bench (``bw_low_slope_mhz``, ``bw_high_slope_mhz``,

@@ -42,60 +42,77 @@ The lock is judged in the specification's two-run form, because settling on tran
 
 The printed lock figure is the larger of the settling run's and the third run's deviation. `make lock CORNER=C` runs the bench at one corner, and `make lock-full CORNER=C` settles on transistors alone.
 
-The figures below are from the loop bench of the CI sign-off run on commit 0395e32 (schematic). Each figure names its run in the bench's log.
+The figures below are from `signoff sim signoff/ophid.toml loop --corner C` runs on commit 0a6502b (schematic), with the reworked PFD and transconductor. That commit's converter read one wrong sign at ss_hot, because `up` rose 14 ps before `dn` at zero error, and its settling run at ff_cold stopped on a time step too small in the PFD's evaluate stack, so its ff_cold row gives only the figures of its transistor runs. Both were fixed on commit 98766c8 (see the PFD's notes), whose figures come from the CI run of that commit. A rerun of the ss_hot transistor deck with the fix read the right sign in every cycle down to ±2 ps, and a rerun of the ff_cold settling deck ran to its end with a deviation of 8.4 ps over its last ten cycles.
 
 | Figure | Run | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Phase error at the start (`step_ps`) | step on transistors | 1298 | 1298 | 1298 | ≥ 1000 ps |
-| Settling run's deviation from its last error over its last ten cycles (`settle_lock_ps`) | settling, stand-ins | 26.9 | 14.5 | 4.8 | |
-| Lock figure, the larger of the settling run's and the third run's deviation (`lock_ps`) | settling and transistors | 35.1 | 19.5 | 24.6 | ≤ 100 ps |
-| Last cycle's error (`static_ps`) | transistors from lock | −14.1 | −1.1 | −10.0 | |
-| Model against transistors, largest difference as a share of the step (`model_error_pct`) | step on transistors | 7.3 | 8.6 | 8.6 | ≤ 20% |
-| Model against the settling run (`standin_error_pct`) | settling, stand-ins | 5.9 | 7.1 | 7.7 | |
-| Reference spur (`spur_dbc`) | transistors from lock | −46.2 | −46.4 | −44.9 | ≤ −32 dBc |
-| PLL supply power at 1.2 GHz into 50 fF, logic excluded (`power_mw`) | transistors from lock | 4.62 | 3.85 | 5.73 | ≤ 24 mW (tt) |
-| Converter counts off by more than one, and wrong signs (`count_misses`, `sign_misses`) | transistors from lock | 0, 0 | 0, 0 | 0, 0 | 0 |
+| Phase error at the start (`step_ps`) | step on transistors | 1298 | 1297 | | ≥ 1000 ps |
+| Settling run's deviation from its last error over its last ten cycles (`settle_lock_ps`) | settling, stand-ins | 23.5 | 17.5 | stopped | |
+| Lock figure, the larger of the settling run's and the third run's deviation (`lock_ps`) | settling and transistors | 32.5 | 17.5 | | ≤ 100 ps |
+| Last cycle's error (`static_ps`) | transistors from lock | −31.3 | −21.2 | −1.1 | |
+| Model against transistors, largest difference as a share of the step (`model_error_pct`) | step on transistors | 4.9 | 5.6 | | ≤ 20% |
+| Model against the settling run (`standin_error_pct`) | settling, stand-ins | 4.7 | 7.0 | | |
+| Reference spur (`spur_dbc`) | transistors from lock | −47.7 | −53.7 | | ≤ −32 dBc |
+| PLL supply power at 1.2 GHz into 50 fF, logic excluded (`power_mw`) | transistors from lock | 4.71 | 3.92 | | ≤ 24 mW (tt) |
+| Converter counts off by more than one, and wrong signs (`count_misses`, `sign_misses`) | transistors from lock | 0, 0 | 0, 1 | | 0 |
+| Tail ring over the cycles from lock (`tail_ring_na`) | transistors from lock | 2.6 | 2.3 | 3.6 | ≤ 100 nA |
+
+The ff_cold ring figure was read from that corner's transistor run with the bench's own measurement after the bench had stopped.
 
 ![Step on transistors alone at tt against the model (loop bench, tt, step_run, CI sign-off run on commit 0395e32, schematic)](doc/lock_step_tt.png)
 
 ![Ten cycles on transistors alone from lock at tt: phase error, vprop − vcm, up and dn, and the tail current over the last two and a half cycles (loop bench, tt, transistor_run, CI sign-off run on commit 0395e32, schematic)](doc/lock_tt.png)
 
-With the ring's plate holder the cycles from lock no longer drift. In the run on commit 0395e32 they wander within −14 to +21 ps at tt, −1 to +18 ps at ss_hot and −12 to +15 ps at ff_cold as the integral path's relay turns, and vprop returns to vcm within about 10 ns of each pulse at every corner. At ff_cold the tail current carries a steady oscillation near 150 MHz through the whole cycle, about ±1.5 µA in the cycles from lock and ±3 µA in the step run. It is there in the settling run too, whose ring and dividers are behavioural, so it comes from the tail chain and not from the ring's transistors. Its source has not been traced. The settling runs overshoot to about −120 ps at tt and then climb back over some 20 cycles, and the model follows them within 6 to 8% of the step.
+In the cycles from lock vprop returns to vcm within about 10 ns of each pulse at every corner. The tail no longer rings: the transconductor's follower loops have at least 56° of phase margin, and the tail current's ring over the cycles from lock reads 2 to 4 nA, where the former transconductor carried a steady oscillation of about ±1.5 µA near 150 MHz at ff_cold. Before the converter's load balance the cycles from lock wandered between −37 and +1 ps as the integral path's relay turned, around the converter's offset. With it the ss_hot transistor deck wandered between −3 and +13 ps.
 
 ### Loop model and logic
 
-The loop model (`model/`) is fitted at each corner to short runs of the transistor blocks and steps the loop one reference edge at a time. The `model` bench trims it at N = 12, 13, 18, 23 and 24 with presets near both guard edges, reads the jitter transfer from the cross-spectrum of reference and output phase at small reference tones with the in-lock noise of the jitter budget, and runs the RTL's own start-up sequence and wake around it under cocotb. The figures below come from the `model` bench of the CI sign-off run on commit 0395e32, on the schematic fits (model). The model now adds each pump pulse's tail charge as its kick runs recorded it, and near zero error that charge grows about twice as fast as the held-pump trim assumes, so the in-lock bandwidth misses its upper limit at every corner (see `signoff/pending`).
+The loop model (`model/`) is fitted at each corner to short runs of the transistor blocks and steps the loop one reference edge at a time. The `model` bench trims it at N = 12, 13, 18, 23 and 24 with presets near both guard edges, reads the jitter transfer from the cross-spectrum of reference and output phase at small reference tones with the in-lock noise of the jitter budget, and runs the RTL's own start-up sequence and wake around it under cocotb. The figures below come from the `model` bench of a CI run on commit 98766c8 (a clean clone, `CI=true bash .ci/run`), on the schematic fits (model). The model adds each pump pulse's tail charge as its kick runs recorded it. Near zero error that charge still rises about 1.3 to 1.4 times as fast as the held-pump trim assumes (`pfd_cp`), but the design point sat low enough that the in-lock bandwidth now meets both rows at every corner. Kprop is counted over 32 reference cycles. The bench also runs every transfer with the pump's slope set to 0.8 and to 1.25 of the held Icp.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Smallest bandwidth over N (`bw_low_mhz`) | 3.74 | 3.75 | 2.93 | ≥ 1.5 MHz |
-| Largest bandwidth over N (`bw_high_mhz`) | 4.19 | 4.42 | 3.19 | ≤ 3.0 MHz |
-| Largest peaking (`peaking_db`) | 0.65 | 0.64 | 0.70 | ≤ 2 dB |
-| Cold lock, RTL sequence from reset, worst N (`cold_lock_us`) | 10.62 | 10.64 | 10.72 | ≤ 30 µs |
-| Relock after a 1% wake, RTL, worst N (`relock_us`) | 1.08 | 1.12 | 1.04 | ≤ 2 µs |
-| Noiseless fb wander over 2000 cycles (`wander_ps`) | 1.85 | 1.54 | 2.43 | < 3 ps (R3) |
-| ζ over N after trim (`zeta_min` to `zeta_max`) | 1.15 to 1.24 | 1.15 to 1.25 | 1.11 to 1.24 | 1.2 ± 10% (R2) |
-| Settling of a 1 ns step with 0.1, 0.2 and 0.5% preset error, within 20 ps (cycles) | 30, 35, 39 | 28, 33, 37 | 39, 49, 42 | |
+| Smallest bandwidth over N (`bw_low_mhz`) | 2.12 | 2.18 | 2.05 | ≥ 1.5 MHz |
+| Largest bandwidth over N (`bw_high_mhz`) | 2.45 | 2.61 | 2.42 | ≤ 3.0 MHz |
+| Largest peaking (`peaking_db`) | 1.02 | 0.86 | 0.99 | ≤ 2 dB |
+| Smallest bandwidth with the pump's slope at 0.8 (`bw_low_slope_mhz`) | 1.32 | 1.40 | 1.38 | printed, see `signoff/pending` |
+| Largest bandwidth with the pump's slope at 1.25 (`bw_high_slope_mhz`) | 2.48 | 2.81 | 2.73 | printed |
+| Largest peaking at either end (`peaking_slope_db`) | 1.64 | 1.34 | 1.42 | printed |
+| Cold lock, RTL sequence from reset, worst N (`cold_lock_us`) | 11.46 | 11.48 | 11.32 | ≤ 30 µs |
+| Relock after a 1% wake, RTL, worst N (`relock_us`) | 1.18 | 1.20 | 1.18 | ≤ 2 µs |
+| Noiseless fb wander over 2000 cycles (`wander_ps`) | 1.68 | 1.51 | 2.45 | < 3 ps (R3) |
+| ζ over N after trim (`zeta_min` to `zeta_max`) | 1.13 to 1.25 | 1.14 to 1.25 | 1.17 to 1.25 | 1.2 ± 10% (R2) |
+| Settling of a 1 ns step with 0.1, 0.2 and 0.5% preset error, within 20 ps (cycles) | 42, 40, 54 | 39, 43, 47 | 55, 54, 57 | |
+
+A cold start that never locks (cal_fail, or no lock within the run) reads `cold_lock_us` as the whole run of 80 µs, and a wake that never settles reads `relock_us` as its whole run of 8 µs, so both rows fail and the bench still prints every figure.
 
 The logic bench (`signoff sim signoff/ophid.toml logic`, RTL in Icarus under cocotb around the model's per-cycle plant with nominal parameters) runs nine cases, among them cold starts at N = 12 and 24, a ring speed sweep from 0.7 to 1.3, a calibration that cannot succeed, fb stopped and a cycle slip, standby and wake after 1% and 4% shifts, `conf` changes, reset in mid-sequence and a temperature ramp. In the CI sign-off run it reported 0 failed checks and a cold lock of 10.64 µs, and the Icarus reset test reported 0 unknown outputs.
 
 ### Blocks
 
-Each figure comes from the block's own testbench (`signoff sim signoff/ophid.toml BENCH --corner C`), on the schematic with estimated wire loads. Mismatch figures are ten fixed-seed samples at tt.
+Each figure comes from the block's own testbench (`signoff sim signoff/ophid.toml BENCH --corner C`), on the schematic with estimated wire loads, on commit 98766c8 for pfd, pfd_cp, cp, cp_t2d, bias and tail_noise and on commit 66ccf17 for gm and local_loops. Mismatch figures are ten fixed-seed samples at tt. `local_loops` breaks each loop at a gate, both with a 1 kH and 1 F break and by double injection, in a copy that it writes from the netlist under test, and prints the smaller margin.
 
 | Block | Figure | tt | ss_hot | ff_cold | Target |
 |---|---|---|---|---|---|
-| pfd | reset overlap (ps) | 120 | 144 | 95 | ≤ 150 |
+| pfd | reset overlap (ps) | 111 | 147 | 82 | ≤ 150 |
+| pfd_cp | charge slope over ±20 ps, against the held Icp | 1.36 | 1.31 | 1.33 | 0.8 to 1.25 |
+| pfd_cp | smallest and largest slope, ±5 ps steps to ±200 ps (`slope_min`, `slope_max`) | 0.29, 2.53 | 0.91, 1.45 | 0.91, 1.54 | 0.8 to 1.25 |
+| pfd_cp | skew of zero net charge (ps) | 5.7 | 14.8 | 4.4 | ±20 |
+| pfd_cp | up and dn charge at zero skew, difference (%) | 22.9 | 25.9 | 14.2 | ≤ 20 |
+| pfd_cp | skew of zero net charge under mismatch (ps) | 4.4 to 15.1 | | | ±20 |
 | cp | up/dn mismatch, worst case (%) | 2.37 | 3.98 | 1.82 | ≤ 5 |
 | cp | up/dn mismatch under mismatch, worst sample (%) | 3.8 | | | ≤ 5 |
-| cp | ripple pole with the transconductor on vprop (ns) | 3.51 | 4.75 | 2.57 | ≤ 5 |
-| cp_t2d | vprop against one decaying pulse between pulses (mV) | 1.14 | 0.72 | 1.82 | ≤ 3 |
-| gm | Gm (µS) | 152 | 114 | 199 | set by the trim |
-| gm | Gm change over ±0.3 V (%) | 28.8 | 30.1 | 24.2 | ≤ 10 |
-| gm | settled after bias enable with the filter bypassed (µs) | 1.13 | 1.30 | 0.88 | ≤ 2 |
+| cp | ripple pole with the transconductor on vprop (ns) | 3.40 | 4.61 | 2.51 | ≤ 5 |
+| cp_t2d | vprop against one decaying pulse between pulses (mV) | 0.51 | 0.43 | 0.67 | ≤ 3 |
+| gm | Gm (µS) | 151 | 127 | 179 | set by the trim |
+| gm | Gm change over ±0.3 V (%) | 1.6 | 5.5 | 0.1 | ≤ 10 |
+| gm | settled after bias enable with the filter bypassed (µs) | 0.83 | 0.99 | 0.62 | ≤ 2 |
+| gm | tail ring 10 to 40 ns after a 10 fC kick (nA) | 30.6 | 33.2 | 16.0 | ≤ 100 |
+| local_loops | transconductor follower loops, smaller phase margin (°) | 61.6 | 56.4 | 56.5 | ≥ 45 |
+| local_loops | vcm buffer and bias CTAT loop, phase margin (°) | 80.6, 69.4 | 80.4, 70.2 | 80.9, 67.7 | ≥ 45 |
+| local_loops | beta multiplier's positive loop, largest gain (dB) | −5.5 | −5.6 | −5.5 | ≤ −3 |
 | idac | current at mid-code (µA) | 99.8 | 96.9 | 101.7 | 100 |
 | idac | monotonic, and in every mismatch sample (worst DNL 0.54 LSB) | yes | yes | yes | yes |
-| tail | s²·Si/I², worst of 0.1 to 10 MHz (dB/Hz) | −151.0 | −150.8 | −150.3 | ≤ −150 |
+| tail | s²·Si/I², worst of 0.1 to 10 MHz (dB/Hz) | −151.0 | −150.1 | −151.4 | ≤ −150 |
 
 The ring, converter and divider figures of the first cut are unchanged (see `doc/notes/`). The rows that are not met, and every part of the specification that is not built yet, are listed in `signoff/pending`, which CI prints.
 

@@ -119,6 +119,6 @@ With the loaded pump running to 82 ns the transient always failed at its final t
 
 ## Planted fault of a model row
 
-The sign-off's `pump_up_bit2_short` fault (`tests/faults/pump_up_bit2_short.patch`) draws bit 2 of the up array with two units instead of four. The trim holds the pump at code 4, bit 2 alone, so the held up current is half and the counted Kprop about a quarter low (2.70 against 3.56 MHz/µA in the model bench at tt, schematic). The trim then writes a pump code about a third high, and the loop, whose codes use bit 2 only in part, runs fast. In the model bench at tt the patched pump gives `bw_high_mhz` 3.35 and `bw_low_mhz` 3.13 against 2.46 and 2.11 without it, so the `bandwidth_high` row catches it. The sign-off reruns the model bench at every corner for it.
+The sign-off's `pump_up_bit2_short` fault (`tests/faults/pump_up_bit2_short.patch`) draws bit 2 of the up array with two units instead of four. The trim holds the pump at code 4, bit 2 alone, so the held up current is half and the counted Kprop about a quarter low (2.70 against 3.56 MHz/µA, model bench at tt on commit 0a6502b with the patch applied, schematic fits). The trim then writes a pump code about a third high, and the loop, whose codes use bit 2 only in part, runs fast. In that run the patched pump gives `bw_high_mhz` 3.35 and `bw_low_mhz` 3.13 against 2.46 and 2.11 without it, so the `bandwidth_high` row catches it. The sign-off reruns the model bench at every corner for it.
 
 Two slips of the PFD were tried first and were not kept as the planted fault, because they left the pump with no charge near zero instead of a steeper one. With the pfets of the first output gates (`pu` and `pd`) at 1 µm or 3 µm instead of 6 µm, the late side's pulse never formed, and `pfd_cp` at tt read a charge of zero from −20 to +20 ps (`slope_20` 0.00), a dead zone. The model bench was not run on either.
