@@ -42,22 +42,22 @@ The lock is judged in the specification's two-run form, because settling on tran
 
 The printed lock figure is the larger of the settling run's and the third run's deviation. `make lock CORNER=C` runs the bench at one corner, and `make lock-full CORNER=C` settles on transistors alone.
 
-The figures at tt and ss_hot below are from the loop bench of a CI run on commit 98766c8 (a clean clone, `CI=true bash .ci/run`, schematic). At ff_cold that run had not finished when this was written, and the figures come from the loop bench's run on commit 0a6502b, whose settling run stopped on a time step too small in the PFD's evaluate stack, so only its transistor runs gave figures there. That commit's converter also read one wrong sign at ss_hot, because `up` rose 14 ps before `dn` at zero error. Commit 98766c8 fixes both (see the PFD's notes). A rerun of the ff_cold settling deck with the fix ran to its end with a deviation of 8.4 ps over its last ten cycles.
+The figures below are from the loop bench of a CI run on commit 98766c8 (a clean clone, `CI=true bash .ci/run`, schematic). The loop bench's run on commit 0a6502b before it read one wrong sign at ss_hot, because `up` rose 14 ps before `dn` at zero error, and its settling run at ff_cold stopped on a time step too small in the PFD's evaluate stack. Commit 98766c8 fixes both (see the PFD's notes).
 
-| Figure | Run | tt | ss_hot | ff_cold (0a6502b) | Limit |
+| Figure | Run | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Phase error at the start (`step_ps`) | step on transistors | 1298 | 1297 | | ≥ 1000 ps |
-| Settling run's deviation from its last error over its last ten cycles (`settle_lock_ps`) | settling, stand-ins | 24.3 | 17.7 | stopped | |
-| Lock figure, the larger of the settling run's and the third run's deviation (`lock_ps`) | settling and transistors | 24.3 | 17.7 | | ≤ 100 ps |
-| Last cycle's error (`static_ps`) | transistors from lock | −8.0 | −1.6 | −1.1 | |
-| Model against transistors, largest difference as a share of the step (`model_error_pct`) | step on transistors | 5.0 | 5.4 | | ≤ 20% |
-| Model against the settling run (`standin_error_pct`) | settling, stand-ins | 4.6 | 5.2 | | |
-| Reference spur (`spur_dbc`) | transistors from lock | −50.8 | −59.2 | | ≤ −32 dBc |
-| PLL supply power at 1.2 GHz into 50 fF, logic excluded (`power_mw`) | transistors from lock | 4.71 | 3.93 | | ≤ 24 mW (tt) |
-| Converter counts off by more than one, and wrong signs (`count_misses`, `sign_misses`) | transistors from lock | 0, 0 | 0, 0 | | 0 |
-| Tail ring over the cycles from lock (`tail_ring_na`) | transistors from lock | 1.7 | 0.7 | 3.6 | ≤ 100 nA |
+| Phase error at the start (`step_ps`) | step on transistors | 1298 | 1297 | 1297 | ≥ 1000 ps |
+| Settling run's deviation from its last error over its last ten cycles (`settle_lock_ps`) | settling, stand-ins | 24.3 | 17.7 | 12.3 | |
+| Lock figure, the larger of the settling run's and the third run's deviation (`lock_ps`) | settling and transistors | 24.3 | 17.7 | 12.3 | ≤ 100 ps |
+| Last cycle's error (`static_ps`) | transistors from lock | −8.0 | −1.6 | −8.2 | |
+| Model against transistors, largest difference as a share of the step (`model_error_pct`) | step on transistors | 5.0 | 5.4 | 3.1 | ≤ 20% |
+| Model against the settling run (`standin_error_pct`) | settling, stand-ins | 4.6 | 5.2 | 2.2 | |
+| Reference spur (`spur_dbc`) | transistors from lock | −50.8 | −59.2 | −56.1 | ≤ −32 dBc |
+| PLL supply power at 1.2 GHz into 50 fF, logic excluded (`power_mw`) | transistors from lock | 4.71 | 3.93 | 5.83 | ≤ 24 mW (tt) |
+| Converter counts off by more than one, and wrong signs (`count_misses`, `sign_misses`) | transistors from lock | 0, 0 | 0, 0 | 0, 0 | 0 |
+| Tail ring over the cycles from lock (`tail_ring_na`) | transistors from lock | 1.7 | 0.7 | 1.2 | ≤ 100 nA |
 
-The ff_cold ring figure was read from that corner's transistor run with the bench's own measurement after the bench had stopped. The plots below are still those of the CI run on commit 0395e32.
+The plots below are still those of the CI run on commit 0395e32.
 
 ![Step on transistors alone at tt against the model (loop bench, tt, step_run, CI sign-off run on commit 0395e32, schematic)](doc/lock_step_tt.png)
 
@@ -136,9 +136,9 @@ Run the tests:
 
 `make all` builds the logic (lint, synthesis to the standard cells and the
 compiled cosimulation), and `make signoff` runs the whole sign-off at every
-corner. The CI run on commit 98766c8 had been running for 67 minutes on 8 cores
-when this was written, with the loop bench at ff_cold and the planted pump fault's
-three model runs (about 1300 s of CPU each) still to come, so expect 75 to 90 minutes.
+corner. In the CI run on commit 98766c8 on 8 cores the loop bench at ff_cold
+took 4004 s of wall time and 6415 s of CPU, and the planted pump fault's three model
+runs (about 1300 s of CPU each) had not finished after 70 minutes, so expect 80 to 95 minutes.
 The benches take about 31000 s of CPU in all, the earlier 25000 s plus the pump
 testbench's 13 runs and the fault's reruns, so on 2 cores expect over four hours.
 
