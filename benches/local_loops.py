@@ -327,10 +327,11 @@ def main():
     except LoopError as error:
         fail(str(error))
 
-    # Run the three pump settings side by side
+    # Run the three pump settings one after another. Each deck holds ten whole chains and
+    # takes about 2.6 GB, and nine of them side by side ran the machine out of memory.
     log(f"ac runs at {corner}")
     results = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         jobs = {case: pool.submit(run, folder, case, deck(header, netlist_path, broken, case, pump))
                 for case, pump in CASES.items()}
         for case, job in jobs.items():

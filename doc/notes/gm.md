@@ -128,3 +128,7 @@ With 2 kΩ on each pMOS source (14 kΩ on the diode) and the 5 pF filter capacit
 ### L-C break on a large gate
 
 The L-C break at the vcm-side sink's gate drops about 1.8 pF from `x2`, which is the loop's dominant node. It reads 56.4° at ss_hot with the up side held where double injection reads 76.2°, so the break is pessimistic there, and the gain-margin row (at least 6 dB) is met by the break's 7.7 dB. Where the broken gate is small (the follower XMf1, the buffer's input XMvc and the bias block's XMb and XMP1) both methods agree within 0.5°.
+
+## Loop-gain decks ran the machine out of memory
+
+In a CI run on commit 98766c8 the kernel killed two of the `local_loops` decks at tt for lack of memory, so every margin row had no value at tt. Each deck holds ten whole chains of bias, pump, transconductor, DAC and ring and takes about 2.6 GB, and the bench ran its three pump settings side by side at each of the three corners beside the other benches. Saving only the probes did not shrink a deck. The bench now runs its three decks one after another.
