@@ -5,8 +5,6 @@ import argparse
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -14,6 +12,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import spice  # noqa: E402
 STANDIN = ROOT / "benches" / "behavioural"
 STANDIN_CELLS = ("vco", "fbdiv", "postdiv", "outbuf")
 STANDIN_FILES = [STANDIN / f"{cell}.spice" for cell in STANDIN_CELLS]
@@ -36,8 +37,6 @@ RING_PERIODS = 6
 RING_STOP = 16e-9
 FIRST_REF = 10e-9
 
-FATAL = re.compile(r"\berror\b|aborted|timestep too small|^\s*meas.*failed|source stepping failed|"
-                   r"no convergence|transient solution failed", re.I)
 
 
 class FitError(Exception):
@@ -196,29 +195,16 @@ class Corner:
                 raise FitError(f"{path} does not exist")
 
 
-def run_ngspice(folder, deck_name, text, minutes=40):
+# Each deck ends at its own stop time. The CPU limits catch a hang only, at about three
+# times the deck's cost in the CI run on commit 98766c8 at its slowest corner.
+def run_ngspice(folder, deck_name, text, cpu_limit=1800):
     """Run a deck and return its output and the CPU seconds that ngspice used."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    deck = folder / deck_name
-    deck.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise FitError(f"{deck_name} ran past {minutes} minutes") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    output = result.stdout + result.stderr
-    deck.with_suffix(".log").write_text(output)
-    # gmin stepping and a singular matrix on the way to the operating point are warnings
-    bad = [line for line in output.splitlines()
-           if FATAL.search(line) and "no error" not in line.lower()]
-    if result.returncode != 0 or bad:
-        raise FitError(f"ngspice failed on {deck_name} (exit {result.returncode}): "
-                       + "; ".join(bad[:3]) + f"; see {deck.with_suffix('.log')}")
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return result.stdout, cpu
+        return spice.run(folder, deck_name, text, cpu_limit)
+    except spice.SpiceError as error:
+        raise FitError(str(error)) from None
 
 
 def printed(text, names):
@@ -432,8 +418,7 @@ def measure_ring(corner, folder, band, n, codes, standin_params=None, name="ring
     """Tail current (A), frequency (Hz) and 10 to 90% edge time (s) at each code, in the whole PLL."""
     kit_cells(folder)
     deck, names = pll_ring_deck(corner, folder, n, band, codes, standin_params)
-    # Shared machines run these several times slower, so the limit only catches a hang.
-    text, cpu = run_ngspice(folder, f"{name}.sp", deck, minutes=40)
+    text, cpu = run_ngspice(folder, f"{name}.sp", deck)
     parts = re.split(r"^RUN (\d+)\s*$", text, flags=re.M)
     runs = {int(index): body for index, body in zip(parts[1::2], parts[2::2])}
     if sorted(runs) != list(range(len(codes))):
@@ -572,7 +557,7 @@ def cost(corner, folder, params, band, n, cycles, factors):
         tmax = 1 / (steps * freq)
         deck, names = pll_timing_deck(corner, folder, n, band, code, tmax, stop, standin)
         log(f"whole PLL on {kind}, DAC code {code}, tmax {tmax * 1e12:.1f} ps ({steps} a ring cycle)")
-        text, cpu = run_ngspice(folder, f"pll_{kind}_{steps}.sp", deck, minutes=30)
+        text, cpu = run_ngspice(folder, f"pll_{kind}_{steps}.sp", deck, cpu_limit=3600)
         values = printed(text, names)
         transient = re.search(r"Transient analysis time\s*=\s*(\S+)", text)
         points = re.search(r"Transient timepoints\s*=\s*(\d+)", text)

@@ -22,6 +22,7 @@ import loopmeas  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 
+from model import spice  # noqa: E402
 from model.loop import KDAC_COUNT_CYCLES, KPROP_COUNT_CYCLES, trim_counts  # noqa: E402
 from model.loop import gains as loop_gains  # noqa: E402
 
@@ -99,33 +100,15 @@ def write_spiceinit(folder):
     )
 
 
-def run_ngspice(folder, deck_name, text, minutes):
-    deck = folder / deck_name
-    deck.write_text(text)
-    log_path = deck.with_suffix(".log")
+# Each deck ends at its own stop time. The CPU limits catch a hang only, at about three
+# times the deck's cost in the CI run on commit 98766c8 at its slowest corner.
+def run_ngspice(folder, deck_name, text, cpu_limit):
     try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-            timeout=minutes * 60,
-        )
-    except subprocess.TimeoutExpired:
-        fail(f"{deck_name} ran past {minutes} minutes")
-    output = result.stdout + result.stderr
-    log_path.write_text(output)
-    # A singular matrix or a kit resistor's range error on the way to an operating
-    # point that gmin or source stepping then reaches is no failure, but any other
-    # error line, abort or stalled step is.
-    lines = output.splitlines()
-    found = [k for k, line in enumerate(lines) if re.search(r"stepping completed", line, re.I)]
-    searched = found[-1] if found else -1
-    bad = [line for k, line in enumerate(lines)
-           if re.search(r"\berror\b|aborted|singular matrix|timestep too small", line, re.I)
-           and "no error" not in line.lower() and not line.lower().startswith("warning: singular matrix")
-           and not (k < searched and re.search(r"out of range for \^", line))]
-    if result.returncode != 0 or bad:
-        fail(f"ngspice failed on {deck_name} (exit {result.returncode}): "
-             + "; ".join(bad[:3]) + f"; see {log_path}")
-    return result.stdout
+        output, cpu = spice.run(folder, deck_name, text, cpu_limit)
+    except spice.SpiceError as error:
+        fail(str(error))
+    log(f"{deck_name}: {cpu:.0f} s of CPU")
+    return output
 
 
 def bits(value, count):
@@ -180,7 +163,7 @@ def tuning_deck(corner, runs):
 
 
 def measure_tuning(corner, folder, runs):
-    text = run_ngspice(folder, "tune.sp", tuning_deck(corner, runs), minutes=15)
+    text = run_ngspice(folder, "tune.sp", tuning_deck(corner, runs), cpu_limit=900)
     freqs, currents = {}, {}
     for match in re.finditer(r"^TUNE (\d+) (\S+) (\S+) (\S+)$", text, re.M):
         index, start, stop, current = int(match[1]), float(match[2]), float(match[3]), float(match[4])
@@ -387,7 +370,7 @@ def periods(begin, end, fguess):
 
 def measure_trim(corner, folder, kit, band, preset, n, icp_trim):
     fguess = n * FREF
-    text = run_ngspice(folder, "trim.sp", trim_deck(corner, kit, band, preset, n, icp_trim, fguess), minutes=30)
+    text = run_ngspice(folder, "trim.sp", trim_deck(corner, kit, band, preset, n, icp_trim, fguess), cpu_limit=3600)
     segments = trim_segments(preset)
     freqs, offsets = {}, {}
     for match in re.finditer(r"^TRIM (\w+) (\S+) (\S+) (\S+)$", text, re.M):
@@ -631,7 +614,7 @@ def aim_run(corner, folder, name, vvp, kit, presets, n, args, cells=None):
     """
     deck, closing, _ = loop_deck(corner, vvp, kit, presets, n, args.sync_cycles, 0, 0.0,
                                  f"{name}_aim", cells)
-    text = run_ngspice(folder, f"{name}_aim.sp", deck, minutes=20)
+    text = run_ngspice(folder, f"{name}_aim.sp", deck, cpu_limit=1800)
     release = closing - TREF / 2
     freq, error = preset_error(text, n, release)
     match = re.search(r"^FIRST_FB (\S+) (\S+)$", text, re.M)
@@ -652,7 +635,8 @@ def run_lock(corner, folder, name, vvp, kit, presets, n, args, cycles, step, cel
     """One lock transient; returns its cycles, figures and timing."""
     deck, closing, shift = loop_deck(corner, vvp, kit, presets, n, args.sync_cycles, cycles, step,
                                      name, cells, natural)
-    text = run_ngspice(folder, f"{name}.sp", deck, minutes=75)
+    # a cycle on transistors took up to 100 s in the CI run on commit 98766c8
+    text = run_ngspice(folder, f"{name}.sp", deck, cpu_limit=1800 + 300 * (args.sync_cycles + cycles))
     freq, error, (t1, t2, start) = preset_count(text, n, closing)
     log(f"{name}: ring at the preset, divider held: {freq / 1e6:.3f} MHz, preset error {error * 100:+.3f}%")
     data = folder / f"{name}.dat"

@@ -5,11 +5,12 @@ import dataclasses
 import math
 import os
 import re
-import subprocess
 import time
 from pathlib import Path
 
 import numpy as np
+
+from model import spice
 
 FREF = 50e6
 TREF = 1 / FREF
@@ -251,30 +252,15 @@ def write_spiceinit(folder):
         "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n")
 
 
-# A hang guard only: each deck ends at its own stop time, and a machine shared by
-# other benches can take several times as long as a quiet one.
-def run_ngspice(folder, name, text, log, minutes=30):
-    deck = folder / name
-    deck.write_text(text)
-    start = time.time()
+# Each deck ends at its own stop time. The CPU limit catches a hang only, at about three
+# times the slowest deck's cost (the ring's tuning, 621 s) in the CI run on commit 98766c8.
+def run_ngspice(folder, name, text, log, cpu_limit=1800):
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise BlockRunError(f"{name} ran past {minutes} minutes") from None
-    except FileNotFoundError:
-        raise BlockRunError("ngspice is not on PATH") from None
-    output = result.stdout + result.stderr
-    deck.with_suffix(".log").write_text(output)
-    # A singular matrix that ngspice reports as a warning and clears by gmin stepping is no failure
-    bad = [line for line in output.splitlines()
-           if re.search(r"\berror\b|aborted|singular matrix|timestep too small", line, re.I)
-           and "no error" not in line.lower() and not line.lower().startswith("warning: singular matrix")]
-    if result.returncode != 0 or bad:
-        raise BlockRunError(f"ngspice failed on {name} (exit {result.returncode}): "
-                            + "; ".join(bad[:3]) + f"; see {deck.with_suffix('.log')}")
-    log(f"{name}: {time.time() - start:.1f} s")
-    return result.stdout
+        output, cpu = spice.run(folder, name, text, cpu_limit)
+    except spice.SpiceError as error:
+        raise BlockRunError(str(error)) from None
+    log(f"{name}: {cpu:.1f} s of CPU")
+    return output
 
 
 class Runs:
