@@ -57,13 +57,11 @@ The figures below are from the loop bench of a CI run on commit 98766c8 (a clean
 | Converter counts off by more than one, and wrong signs (`count_misses`, `sign_misses`) | transistors from lock | 0, 0 | 0, 0 | 0, 0 | 0 |
 | Tail ring over the cycles from lock (`tail_ring_na`) | transistors from lock | 1.7 | 0.7 | 1.2 | ≤ 100 nA |
 
-The plots below are still those of the CI run on commit 0395e32.
+![Step on transistors alone at tt against the model (loop bench, tt, step_run, CI sign-off run on commit 98766c8, schematic)](doc/lock_step_tt.png)
 
-![Step on transistors alone at tt against the model (loop bench, tt, step_run, CI sign-off run on commit 0395e32, schematic)](doc/lock_step_tt.png)
+![Ten cycles on transistors alone from lock at tt: phase error, vprop − vcm, up and dn, and the tail current over the last two and a half cycles (loop bench, tt, transistor_run, CI sign-off run on commit 98766c8, schematic)](doc/lock_tt.png)
 
-![Ten cycles on transistors alone from lock at tt: phase error, vprop − vcm, up and dn, and the tail current over the last two and a half cycles (loop bench, tt, transistor_run, CI sign-off run on commit 0395e32, schematic)](doc/lock_tt.png)
-
-In the cycles from lock vprop returns to vcm within about 10 ns of each pulse at every corner. The tail no longer rings: the transconductor's follower loops have at least 56° of phase margin, and the tail current's ring over the cycles from lock reads 2 to 4 nA, where the former transconductor carried a steady oscillation of about ±1.5 µA near 150 MHz at ff_cold. Before the converter's load balance the cycles from lock wandered between −37 and +1 ps as the integral path's relay turned around the converter's offset. In the CI run on commit 98766c8 they wander within −25 to +3 ps at tt and −4 to +13 ps at ss_hot.
+In the cycles from lock vprop returns to vcm within about 10 ns of each pulse at every corner. The tail no longer rings: the transconductor's follower loops have at least 56° of phase margin, and the tail current's ring over the cycles from lock reads 0.7 to 1.7 nA in the CI run on commit 98766c8, where the former transconductor carried a steady oscillation of about ±1.5 µA near 150 MHz at ff_cold. Before the converter's load balance the cycles from lock wandered between −37 and +1 ps as the integral path's relay turned around the converter's offset. In the CI run on commit 98766c8 they wander within −25 to +3 ps at tt, −4 to +13 ps at ss_hot and −13 to +4 ps at ff_cold. The transistor run starts from the settling run's codes and node voltages, so a small frequency difference between the stand-in ring and the transistor ring would show as such a drift after the hand-over. That share has not been separated from the relay's own wander. After each pulse vprop shows a short spike of switch feedthrough (6 to 12 mV for well under 1 ns) and then the pulse's net charge decaying on R and Cr (about 3 mV at tt, 1 mV at ss_hot and ff_cold).
 
 ### Loop model and logic
 

@@ -119,6 +119,10 @@ At equal widths of `upb` and `dn` the up side delivered about 3 fC less than the
 
 The first, second and fifth rows are linear near zero skew, because `pu` and `pd` reach vdd before the reset ends them, but their pulses are 160 to 190 ps wide at tt and would exceed 150 ps at ss_hot. Every variant that keeps the overlap under 150 ps at ss_hot leaves `pu` and `pd` short of vdd on the late side, which brings back a slope of 1.3 to 1.4 within ±20 ps. A fix must make the first output gate rise in well under a third of the reset width without loading the evaluate node, for example by moving the hold and the reset out of its pull-up path.
 
+### Trim of the gain that the loop sees
+
+Because the pulses cannot be formed within the reset row at ss_hot, a trim that counts the in-lock gain was considered. A count with a forced skew of 20 ps moves `vprop` by a thousandth of what the held pump moves it in the same 32 cycles, so the ring's frequency difference drops below one count, and on-chip there is no delay that is known to a few picoseconds (see the plan's review, P6). A trim in closed loop that steps the word by a known number of DAC steps and reads the static phase error from the converter reads the error at 150 ps or more, where the slope is 1.12 to 1.24, not the slope near zero skew, because the converter's step is 75 to 300 ps. Neither was built. The trim still counts the held gain. The slope that the loop itself sees, fitted by the model to the lock run's kick records within ±20 ps, is 1.23, 1.20 and 1.15 of the held pump (tt, ss_hot, ff_cold; model bench, CI run on commit 98766c8, schematic fits), inside the 0.8 to 1.25 that the bandwidth budget allows, and the bandwidth rows are met with it. Over the ten mismatch samples at tt the `pfd_cp` slope within ±20 ps is 1.22 to 1.60 (same run).
+
 ## Converter's sign 14 ps off zero
 
 In the first lock check with these output stages (loop bench at ss_hot, transistor run from lock, schematic), the converter's arbiter read "up" at an error of −10.1 ps, one wrong sign, so `lock_sign` failed, and the cycles from lock wandered between −3 and −31 ps. At the converter's inputs `up` rose 14 ps before `dn` at zero error, because `dn` also drives the `dnb` inverter (6/3 µm) and `up` had nothing in its place. `up` now carries the gates of a dummy 6/3 µm pair. A rerun of the same transistor deck with it read the right sign in every cycle, down to ±2 ps, `up` rising about 5 ps before `dn` at zero error, and cycles from −3 to +13 ps.
