@@ -23,8 +23,8 @@ import loopmeas  # noqa: E402
 sys.path.insert(0, str(ROOT))
 
 from model import spice  # noqa: E402
-from model.loop import KDAC_COUNT_CYCLES, KPROP_COUNT_CYCLES, trim_counts  # noqa: E402
-from model.loop import gains as loop_gains  # noqa: E402
+from model.trim import KDAC_COUNT_CYCLES, KPROP_COUNT_CYCLES, trim_counts  # noqa: E402
+from model.trim import gains as loop_gains  # noqa: E402
 
 FREF = 50e6
 TREF = 1 / FREF

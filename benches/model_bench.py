@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from model import blocks, loop  # noqa: E402
+from model.constants import FREF, TREF  # noqa: E402
 
 N_VALUES = (12, 13, 18, 23, 24)
 # presets placed just inside the guard window, by speeding up or slowing the fitted ring
@@ -90,8 +91,8 @@ def sequence_times(text, values, lock_cycles=RTL_LOCK_CYCLES, wake_cycles=RTL_WA
             raise ValueError(f"garbled RTL sequence record on line {number}: {error}") from error
         if lock is not None and (not isinstance(lock, int) or lock <= 0 or not wakes):
             raise ValueError(f"RTL sequence record on line {number} has lock {lock!r} and {len(wakes)} wakes")
-    cold_run = lock_cycles * blocks.TREF * 1e6
-    wake_run = wake_cycles * blocks.TREF * 1e6
+    cold_run = lock_cycles * TREF * 1e6
+    wake_run = wake_cycles * TREF * 1e6
     locks, relocks, missing = {}, [], set()
     for n in values:
         record = records.get(n)
@@ -100,13 +101,13 @@ def sequence_times(text, values, lock_cycles=RTL_LOCK_CYCLES, wake_cycles=RTL_WA
             locks[n] = cold_run
             relocks.append(wake_run)
             continue
-        locks[n] = record["lock_cycles"] * blocks.TREF * 1e6
+        locks[n] = record["lock_cycles"] * TREF * 1e6
         for settle, locked in ((w["settle_cycles"], w["locked"]) for w in record["wakes"]):
             if settle is None or not locked:
                 missing.add(n)
                 relocks.append(wake_run)
             else:
-                relocks.append(settle * blocks.TREF * 1e6)
+                relocks.append(settle * TREF * 1e6)
     return records, locks, relocks, sorted(missing)
 
 
@@ -122,8 +123,8 @@ def rtl_sequence(params, folder, figures):
 
     # Set both figures to the whole runs first, so that no failure below leaves them out
     python_relock = figures.pop("relock_us", math.nan)
-    figures["cold_lock_us"] = RTL_LOCK_CYCLES * blocks.TREF * 1e6
-    figures["relock_us"] = RTL_WAKE_CYCLES * blocks.TREF * 1e6
+    figures["cold_lock_us"] = RTL_LOCK_CYCLES * TREF * 1e6
+    figures["relock_us"] = RTL_WAKE_CYCLES * TREF * 1e6
     try:
         from cocotb_tools import runner as runner_module
     except ImportError as error:
@@ -178,7 +179,7 @@ def rtl_sequence(params, folder, figures):
             cause = "ended in cal_fail" if record.get("cal_fail") else f"no lock within {RTL_LOCK_CYCLES} cycles"
             log(f"RTL sequence at N {n}: {cause} (state {record['state']}, band {record['band']}, "
                 f"icp {record['icp']}, word {record['word']:.2f}), so cold_lock_us reads the whole run "
-                f"of {RTL_LOCK_CYCLES * blocks.TREF * 1e6:.0f} us")
+                f"of {RTL_LOCK_CYCLES * TREF * 1e6:.0f} us")
             continue
         log(f"RTL sequence at N {n}: locked after {locks[n]:.2f} us, band {record['band']}, icp {record['icp']}, "
             f"m {record['ratio']}, ki {record['ki']}, word {record['word']:.2f}")
@@ -187,7 +188,7 @@ def rtl_sequence(params, folder, figures):
                 log(f"RTL wake at N {n}, {wake['shift'] * 100:+.0f}%: not settled or not locked after the run")
             else:
                 log(f"RTL wake at N {n}, {wake['shift'] * 100:+.0f}%: first error {wake['first_error'] * 1e12:.0f} ps, "
-                    f"within {RTL_TOLERANCE_PS} ps after {wake['settle_cycles'] * blocks.TREF * 1e6:.2f} us")
+                    f"within {RTL_TOLERANCE_PS} ps after {wake['settle_cycles'] * TREF * 1e6:.2f} us")
     log(f"RTL sequence took {time.time() - start:.0f} s")
 
     figures["cold_lock_us"] = max(locks.values())
@@ -212,15 +213,15 @@ class ProbedLoop(loop.Loop):
     def reference(self, k):
         offset = self.rng.standard_normal() * self.ref_jitter + self.tones[k]
         self.ref_offsets.append(offset)
-        return k * blocks.TREF + offset
+        return k * TREF + offset
 
 
 def probed_transfer(ring, codes, n, seed):
     """Jitter transfer at the tone bins of a noisy locked run, from the cross-spectrum."""
     rng = np.random.default_rng(seed)
-    bins = np.array([round(f * RECORD * blocks.TREF) for f in TONES_HZ])
+    bins = np.array([round(f * RECORD * TREF) for f in TONES_HZ])
     filter_ = loop.logic.Filter(codes["integ"], codes["ki"])
-    model = ProbedLoop(loop.fitted_to(ring, codes["band"], codes["integ"], n * blocks.FREF), codes, n, filter_,
+    model = ProbedLoop(loop.fitted_to(ring, codes["band"], codes["integ"], n * FREF), codes, n, filter_,
                        rng=rng, ref_jitter=REF_JITTER, ring_noise=RING_NOISE)
     model.add_tones(bins, rng.uniform(0, 2 * np.pi, bins.size))
     errors = model.run(WARMUP + RECORD, 0.0)
@@ -228,7 +229,7 @@ def probed_transfer(ring, codes, n, seed):
     output = reference + errors[WARMUP:]
     spectrum_in, spectrum_out = np.fft.rfft(reference), np.fft.rfft(output)
     transfer = spectrum_out[bins] * np.conj(spectrum_in[bins]) / np.abs(spectrum_in[bins]) ** 2
-    return reference, output, bins / (RECORD * blocks.TREF), transfer
+    return reference, output, bins / (RECORD * TREF), transfer
 
 
 def main():
@@ -255,7 +256,7 @@ def main():
             f"m {nominal['ratio']}, ki {nominal['ki']}, alpha {nominal['alpha']:.3f}, "
             f"zeta {loop.zeta(nominal):.3f}")
         for edge in EDGE_CODES:
-            ring = loop.fitted_to(params, nominal["band"], edge, n * blocks.FREF)
+            ring = loop.fitted_to(params, nominal["band"], edge, n * FREF)
             try:
                 codes = loop.trim_at(ring, n, nominal["band"], edge)
             except loop.TrimError as error:
@@ -313,7 +314,7 @@ def main():
                 if worst is None or cycles > worst[0]:
                     worst = (cycles, lead, errors[0])
             cycles, lead, first = worst
-            micro = (lead + cycles) * blocks.TREF * 1e6
+            micro = (lead + cycles) * TREF * 1e6
             log(f"wake at N {n}, {sign * WAKE_ERROR * 100:+.0f}%: worst first error {first * 1e12:.0f} ps, "
                 f"within 100 ps after {lead} + {cycles} cycles, {micro:.2f} us")
             relock = max(relock, micro)

@@ -10,18 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from model import spice
+from model import loop, spice
+from model.constants import (BAND_BITS, DAC_BITS, GUARD, HOLD_CODE, ICP_BITS, ICP_LSB, KICK_ERRORS, KICK_STEP,
+                             KICK_WINDOW, TREF)
 
-FREF = 50e6
-TREF = 1 / FREF
-DAC_BITS = 11
-BAND_BITS = 5
-ICP_BITS = 6
-GUARD = (256, 1791)
-# the pump's unit current source, per code LSB
-ICP_LSB = 3.5e-6
-# pump code for the held-pump Kprop count: 10 uA keeps vprop inside the gm's linear range
-HOLD_CODE = 4
 CURRENT_REFERENCE = 100e-6
 KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_4")
 
@@ -46,15 +38,8 @@ CREEP_AGES = (12e-9, 24e-9, 48e-9, 96e-9, 192e-9)
 CREEP_PERIODS = 24
 CREEP_STEPS = 30
 
-# proportional kicks: PFD pulses (s, + is fb late) into the pump, gm and tail, each on its own
-# from the operating point, the tail charge recorded from the leading edge on a 0.1 ns grid.
-# The pulses are dense near zero, because the shorter of the two PFD outputs turns its
-# pump switch on only partly and the charge there grows about twice as fast as Icp.
-KICK_ERRORS = (-4e-9, -2e-9, -1e-9, -0.4e-9, -0.15e-9, -0.05e-9, -0.02e-9, 0.0,
-               0.02e-9, 0.05e-9, 0.15e-9, 0.4e-9, 1e-9, 2e-9, 4e-9)
+# proportional kicks: each pulse's leading edge and the run's time step
 KICK_LEAD = 2e-9
-KICK_WINDOW = 50e-9
-KICK_STEP = 0.1e-9
 KICK_TIME_STEP = 20e-12
 
 # Three decks at a time. The longest chain of dependent decks (ends, grid, direct
@@ -213,18 +198,6 @@ def kick_record(columns, lead):
     offset = vprop - vcm
     area = np.concatenate(([0.0], np.cumsum(0.5 * (offset[1:] + offset[:-1]) * np.diff(time))))
     return curve, float(np.interp(grid[-1], time, area) - np.interp(lead, time, area))
-
-
-def one_pole_kicks(params, pump=32):
-    """Kick table of a one-pole proportional path per unit of Gm R, the pump charge settling with the ripple pole."""
-    grid = KICK_STEP * np.arange(int(round(KICK_WINDOW / KICK_STEP)) + 1)
-    settle = 1 - np.exp(-grid / params.ripple_tau)
-    rows = []
-    for error in KICK_ERRORS:
-        current = pump * (params.icp_up_lsb if error > 0 else params.icp_dn_lsb)
-        charge = current * error + pump * (params.icp_up_lsb - params.icp_dn_lsb) * params.reset_overlap
-        rows.append(charge * settle)
-    return np.array(rows)
 
 
 def fit_pole(frequencies, magnitudes):
@@ -889,8 +862,6 @@ def fit_runs(chain, runs, corner_name, vdd, log):
         f"tail {tail_offset * 1e6:.1f} uA + {tail_per_code * 1e9:.2f} nA per code")
 
     # direct counts where N = 24 will run, and the creep there, which need only the ring fit
-    # Import here, because loop imports this module.
-    from model import loop
     ring_only = Params(
         corner=corner_name, vdd=vdd, ring_coeffs=coeffs, ring_fit_error=rms, ring_check_error=float("nan"),
         tail_offset=float(tail_offset), tail_per_code=float(tail_per_code), tail_per_band=float(tail_per_band),

@@ -7,7 +7,7 @@ import random
 import numpy as np
 
 from model import blocks, loop
-from model.blocks import BAND_BITS, FREF, GUARD, TREF
+from model.constants import BAND_BITS, FREF, GUARD, TREF
 
 # Nominal ring at tt: period at the guard-window ends of bands 0 and 31 (s)
 NOMINAL_PERIODS = {(0, GUARD[0]): 0.58e-9, (0, GUARD[1]): 0.52e-9,

@@ -4,7 +4,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-from model.blocks import TREF
+from model.constants import TREF
 from model.plant import LIMITS, Controls
 
 

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import loop  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import loop as model_loop  # noqa: E402
+from model import constants, trim  # noqa: E402
 
 KDAC = 234e3
 KPROP = 2.3e12
@@ -50,17 +50,17 @@ def test_out_of_reach(kdac, kprop):
 # Trim counts and the RTL's integer arithmetic
 
 def test_counts_span_their_cycles():
-    kdac_count, kprop_count = model_loop.trim_counts(KDAC, KPROP)
+    kdac_count, kprop_count = trim.trim_counts(KDAC, KPROP)
     # 16 cycles over 256 codes, and 32 cycles between up and dn held at code 4
-    assert kdac_count == round(16 * model_loop.TREF * 256 * KDAC)
-    assert kprop_count == round(32 * model_loop.TREF * 8 * model_loop.ICP_LSB * KPROP)
+    assert kdac_count == round(16 * constants.TREF * 256 * KDAC)
+    assert kprop_count == round(32 * constants.TREF * 8 * constants.ICP_LSB * KPROP)
     print(f"Kdac count {kdac_count}, Kprop count {kprop_count}")
 
 
 @pytest.mark.parametrize("n, kprop_count, icp", [(24, 60, 20), (24, 52, 24), (12, 43, 14), (12, 20, 31), (24, 19, 65)])
 def test_icp_from_kprop_count(n, kprop_count, icp):
     # icp = round(51.2 N / count), the last case above the 6-bit pump
-    found = model_loop.counted_codes(18, kprop_count, n)
+    found = trim.counted_codes(18, kprop_count, n)
     if icp > 63:
         assert found is None
     else:
@@ -69,8 +69,8 @@ def test_icp_from_kprop_count(n, kprop_count, icp):
 
 @pytest.mark.parametrize("first, second", [(19, 21), (21, 19)], ids=["rising", "falling"])
 def test_icp_falls_as_kprop_count_rises(first, second):
-    one = model_loop.counted_codes(18, first, 18)
-    two = model_loop.counted_codes(18, second, 18)
+    one = trim.counted_codes(18, first, 18)
+    two = trim.counted_codes(18, second, 18)
     print(f"Kprop count {first}: icp {one[0]}, count {second}: icp {two[0]}")
     assert (one[0] > two[0]) == (first < second)
     assert one[0] * first == pytest.approx(two[0] * second, rel=0.06)
@@ -80,8 +80,8 @@ def test_icp_falls_as_kprop_count_rises(first, second):
 @pytest.mark.parametrize("first, second", [(12, 25), (25, 12)], ids=["rising", "falling"])
 def test_ratio_from_kdac_count(first, second):
     # m = round(2^ki 9/16 count) at the smallest ki with m in 8..31
-    one = model_loop.counted_codes(first, 40, 24)
-    two = model_loop.counted_codes(second, 40, 24)
+    one = trim.counted_codes(first, 40, 24)
+    two = trim.counted_codes(second, 40, 24)
     for count, (_, ki, ratio) in ((first, one), (second, two)):
         assert ratio == ((count * 9 << ki) + 8) >> 4
         assert 8 <= ratio <= 31
@@ -94,14 +94,14 @@ def test_ratio_from_kdac_count(first, second):
 @pytest.mark.parametrize("kdac_count, kprop_count", [(0, 40), (18, 0), (18, -3), (4, 40), (77, 40)])
 def test_counts_out_of_range_fail(kdac_count, kprop_count):
     # Kdac must lie between 16 N / 80 and 16 N / 5 at N = 24
-    assert model_loop.counted_codes(kdac_count, kprop_count, 24) is None
+    assert trim.counted_codes(kdac_count, kprop_count, 24) is None
 
 
 def test_longer_count_halves_the_quantization():
     # one count of a small Kprop moves alpha by about 10% over 16 cycles and 5% over 32
     kprop = 1.3e12
-    count = model_loop.trim_counts(KDAC, kprop)[1]
-    alphas = [kprop * model_loop.counted_codes(18, c, 24)[0] * model_loop.ICP_LSB * model_loop.TREF / 24 for c in (count - 1, count + 1)]
+    count = trim.trim_counts(KDAC, kprop)[1]
+    alphas = [kprop * trim.counted_codes(18, c, 24)[0] * constants.ICP_LSB * constants.TREF / 24 for c in (count - 1, count + 1)]
     spread = (max(alphas) - min(alphas)) / 2 / 0.2
     print(f"Kprop count {count}, alpha {alphas[0]:.3f} to {alphas[1]:.3f}, spread +-{spread * 100:.1f}%")
     assert 16 <= count <= 24
@@ -127,7 +127,7 @@ def test_lock_run_saves_the_tail_and_ring_clock():
 
 def test_rtl_integers_hold_the_design_point():
     # 51.2 N / count and 9/16 count are alpha = 0.2 and beta = (alpha / 2 zeta)^2 in count units
-    assert 512 / 10 == pytest.approx(model_loop.ALPHA * 2 * model_loop.HOLD_CODE * model_loop.KPROP_COUNT_CYCLES)
+    assert 512 / 10 == pytest.approx(trim.ALPHA * 2 * constants.HOLD_CODE * trim.KPROP_COUNT_CYCLES)
     # m = Ki (64 / beta) Kdac Tref with Ki = 1/4 and Kdac = count / (16 Tref 256)
-    per_count = 64 / 4 / (model_loop.KDAC_COUNT_CYCLES * 2 * model_loop.TRIM_SPAN * model_loop.BETA)
+    per_count = 64 / 4 / (trim.KDAC_COUNT_CYCLES * 2 * constants.TRIM_SPAN * trim.BETA)
     assert 9 / 16 == pytest.approx(per_count)

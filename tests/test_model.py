@@ -15,7 +15,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import blocks, logic, loop  # noqa: E402
+from model import blocks, logic, loop, trim  # noqa: E402
 from model.blocks import BlockRunError  # noqa: E402
 
 # A made-up ring: T = A(x) + band B(x) + band^2 C(x), x = ln(I / 100 uA)
@@ -425,7 +425,7 @@ def test_gains_match_lock_run_arithmetic():
     lock_run = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(lock_run)
     for kdac, kprop, n in ((234e3, 2.3e12, 24), (120e3, 3.1e12, 12), (300e3, 1.9e12, 18)):
-        assert loop.gains(kdac, kprop, n) == lock_run.loop_gains(kdac, kprop, n)
+        assert trim.gains(kdac, kprop, n) == lock_run.loop_gains(kdac, kprop, n)
 
 
 def test_converter_count_sign_and_ovr():

@@ -12,8 +12,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import loop, plant  # noqa: E402
-from model.blocks import FREF, TREF  # noqa: E402
+from model import loop, plant, trim  # noqa: E402
+from model.constants import FREF, TREF  # noqa: E402
 
 PARAMS = plant.nominal_params()
 
@@ -26,7 +26,7 @@ def cal_count(model, band, code, hold=None):
     """One calibration count as the sequencer takes it: clear with cal, 16 cycles (32 with the pump held), read."""
     base = plant.Controls(band=band, dac=code, icp=4 if hold else 0, ring_en=1, bias_en=1,
                           hold_up=int(hold == "up"), hold_dn=int(hold == "dn"))
-    cycles = loop.KPROP_COUNT_CYCLES if hold else loop.KDAC_COUNT_CYCLES
+    cycles = trim.KPROP_COUNT_CYCLES if hold else trim.KDAC_COUNT_CYCLES
     steps(model, base, 5)
     steps(model, dataclasses.replace(base, cal=1), 2)
     steps(model, dataclasses.replace(base, cal=1, t2d_clr=0), cycles)

@@ -3,6 +3,7 @@
 import cocotb
 
 from model import blocks, logic, loop
+from model.constants import FREF
 from model.rtl import run_rtl
 
 RING = (0.55e-9, -0.12e-9, 0.01e-9, 0.05e-9, -0.02e-9, 0.002e-9, -2e-13, 1e-13)
@@ -22,7 +23,7 @@ async def compare(dut, n, step, preset_error, ki=None):
     codes = loop.trim(params, n)
     if ki is not None:
         codes = dict(codes, ki=ki)
-    ring = loop.fitted_to(params, codes["band"], codes["integ"], n * blocks.FREF * (1 + preset_error))
+    ring = loop.fitted_to(params, codes["band"], codes["integ"], n * FREF * (1 + preset_error))
     expected = loop.Loop(ring, codes, n, logic.Filter(codes["integ"], codes["ki"])).run(CYCLES, step)
     model = loop.Loop(ring, codes, n, None)
     errors = await run_rtl(dut, model, codes, CYCLES, step)

@@ -2,7 +2,7 @@
 
 import cocotb
 
-from model import loop, plant
+from model import plant, trim
 from model.rtl import CONF, LATCH_NS, Sequence
 
 MEAS_COUNT, ICP_DIVIDE, RUN = 6, 21, 24
@@ -45,9 +45,9 @@ async def held_counts_and_codes(dut):
                       "icp %d, ki %d, m %d", n, speed, windows, kdac, up, dn, *codes)
         held = [length for is_held, length in windows if is_held]
         plain = [length for is_held, length in windows if not is_held]
-        assert held == [loop.KPROP_COUNT_CYCLES] * 2, f"held count windows {held}"
-        assert plain and set(plain) == {loop.KDAC_COUNT_CYCLES}, f"count windows {plain}"
-        expected = loop.counted_codes(kdac, up - dn, n)
+        assert held == [trim.KPROP_COUNT_CYCLES] * 2, f"held count windows {held}"
+        assert plain and set(plain) == {trim.KDAC_COUNT_CYCLES}, f"count windows {plain}"
+        expected = trim.counted_codes(kdac, up - dn, n)
         assert codes == expected, f"RTL wrote icp, ki, m {codes}, the Python trim gives {expected}"
         found.append((n, up - dn, codes[0]))
 

@@ -9,7 +9,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import RisingEdge, Timer
 
 from model import plant as model_plant
-from model.blocks import FREF, GUARD, TREF
+from model.constants import FREF, GUARD, TREF
 from model.plant import Controls, band_fits, nominal_params
 
 PERIOD_NS = 20

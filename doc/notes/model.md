@@ -42,19 +42,19 @@ The filter (`model/logic.py`) mirrors the RTL's `ophid_filter` bit for bit: an 1
 | T2D gain and offsets | one transient of 10 errors from 0.2 to 1.6 ns, both signs, at 1.2 GHz, m = 16, N = 24 | least squares through c + 0.5 of the counts 1 to 6 |
 | fb latency and delay | fbdiv at 1.2 GHz, N = 24, sync released between clock edges | whole ring cycles and the remainder |
 
-The trim (`loop.trim`) picks the band as the calibration does, presets the word to the code for N·50 MHz, and takes Kdac from the fitted ring at the preset ± 1/16 of full scale and Kprop from the held pump at code 4. It turns both into the counts that the calibration takes (`loop.trim_counts`), the Kdac difference over 16 reference cycles and the Kprop difference over 32, each rounded to a whole count, and writes icp, m and ki from them with the RTL's integer arithmetic (`loop.counted_codes`, α = 0.20, ζ = 1.2). The lock run uses the same functions. α and β are those of the written codes on the fitted ring, so the bandwidth and ζ figures carry the quantization of the counts and codes. Because the counts are rounded, the extra ±1 count that the phase of a count window can add on chip is not in the figures. `tests/test_model.py` runs three cold starts of the RTL around the nominal plant and checks that the held counts last 32 cycles, the others 16, and that the written codes equal `loop.counted_codes` of the RTL's own counts.
+The trim (`loop.trim`) picks the band as the calibration does, presets the word to the code for N·50 MHz, and takes Kdac from the fitted ring at the preset ± 1/16 of full scale and Kprop from the held pump at code 4. It turns both into the counts that the calibration takes (`trim.trim_counts`), the Kdac difference over 16 reference cycles and the Kprop difference over 32, each rounded to a whole count, and writes icp, m and ki from them with the RTL's integer arithmetic (`trim.counted_codes`, α = 0.20, ζ = 1.2). The lock run uses the same functions. α and β are those of the written codes on the fitted ring, so the bandwidth and ζ figures carry the quantization of the counts and codes. Because the counts are rounded, the extra ±1 count that the phase of a count window can add on chip is not in the figures. `tests/test_model.py` runs three cold starts of the RTL around the nominal plant and checks that the held counts last 32 cycles, the others 16, and that the written codes equal `trim.counted_codes` of the RTL's own counts.
 
 The block decks run three at a time (`OPHID_WORKERS` sets fewer on a smaller machine), each as soon as the results it needs are in, and the 17-point ring grid is split into three decks. At tt they add up to 588 s of simulation and take 322 s of wall time, and the chain of the first ring run, one grid deck, the direct counts and the kick runs sets that time (loop bench at tt on commit 134c521, schematic, with one model bench beside it). Three workers are enough, because from three on the longest chain of dependent decks sets the wall time. The kick runs need their 20 ps step, because with 50 ps the charge of the short pulses near zero changed by up to 3 fC and was no longer monotonic in e, while 10 ps gave the same charges as 20 ps within 0.2 fC (scratch runs at tt, schematic). A failed simulation, a failed measure or a garbled result stops the bench with a non-zero exit.
 
 ## Interface
 
-The lock run imports the model as follows.
+The constants that the fits, the trim and the loop share are in `model/constants.py`, and the calibration's count arithmetic is in `model/trim.py`, which imports nothing else of the model. `model/blocks.py` calls the trim of `model/loop.py` to place its direct counts and kick runs, and `model/loop.py` never imports `model/blocks.py`. The lock run imports the model as follows.
 
 | Call | Returns |
 |---|---|
 | `blocks.fit(corner_name, vdd, header_path, netlist_path, folder, log=print)` | a `blocks.Params` of the fits, after running the block decks in `folder` |
 | `loop.trim(params, n)` | dict with `band`, `integ`, `icp`, `ratio`, `ki`, `kdac_hz`, `kprop_hz_per_a`, `alpha`, `beta`, `kdac_count`, `kprop_count` |
-| `loop.gains(kdac_hz, kprop_hz_per_a, n)` | `(icp, ki, ratio, alpha, beta)` as the calibration would write them from its counts, or None where it fails |
+| `trim.gains(kdac_hz, kprop_hz_per_a, n)` | `(icp, ki, ratio, alpha, beta)` as the calibration would write them from its counts, or None where it fails |
 | `loop.step_response(params, codes, n, step_s, preset_error, cycles, ring_age=None, count_age=None)` | numpy array of e per reference cycle (s), cycle 0 being the first compared edge, with fb `step_s` late |
 | `loop.step_codes(params, codes, n, step_s, preset_error, cycles)` | the errors of `step_response` without creep, and the DAC code after each cycle |
 | `loop.settle_cycles(errors, tolerance_s)` | first cycle after which abs(e − e[−1]) stays within the tolerance |
