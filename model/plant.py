@@ -246,14 +246,17 @@ class Plant:
         else:
             error = None
         if error is None:
-            # fb has not come by the next ref edge, so up stays on and that edge is swallowed
+            # fb has not come by the next ref edge, so up stays on and that edge is swallowed.
+            # The charge phase then fills the converter's window, so it never discharges or counts.
             ring.kick(start, TREF)
-            count, _, _ = loop.convert(params, TREF, ring.f0, out.ratio)
-            result = (count, 1, 1)
+            result = (0, 1, 1)
         else:
             width = max(-TREF, min(TREF, error))
             ring.kick(start + min(width, 0.0), width)
             result = loop.convert(params, error, ring.f0, out.ratio)
+            if error > loop.T2D_WINDOW:
+                # the charge phase outlasts the window, as with no fb edge
+                result = (0, 1, 1)
             self.error = error
         if self.t2d_stuck:
             result = (FULL_COUNT, 1, 1)

@@ -8,31 +8,38 @@ BETA = (ALPHA / (2 * ZETA)) ** 2
 # trim counts in reference cycles, as the calibration takes them
 KDAC_COUNT_CYCLES = 16
 KPROP_COUNT_CYCLES = 32
+# each gain is counted in the order A, B, B, A, so every difference sums two windows of each side
+COUNT_REPEATS = 2
+# expected range of the Kprop sum, as the RTL's KPROP_MIN and KPROP_MAX
+KPROP_RANGE = (24, 512)
 
 
 def trim_counts(kdac_hz, kprop_hz_per_a):
-    """Held differences of the calibration's counts in whole ring cycles: Kdac over
-    2 TRIM_SPAN codes in 16 cycles, and Kprop between up and dn held in 32."""
-    kdac_count = round(KDAC_COUNT_CYCLES * TREF * 2 * TRIM_SPAN * kdac_hz)
-    kprop_count = round(KPROP_COUNT_CYCLES * TREF * 2 * HOLD_CODE * ICP_LSB * kprop_hz_per_a)
+    """Differences of the calibration's count sums in whole ring cycles: Kdac over
+    2 TRIM_SPAN codes in two windows of 16 cycles, and Kprop between up and dn held in two of 32."""
+    kdac_count = round(COUNT_REPEATS * KDAC_COUNT_CYCLES * TREF * 2 * TRIM_SPAN * kdac_hz)
+    kprop_count = round(COUNT_REPEATS * KPROP_COUNT_CYCLES * TREF * 2 * HOLD_CODE * ICP_LSB * kprop_hz_per_a)
     return kdac_count, kprop_count
 
 
 def counted_codes(kdac_count, kprop_count, n):
     """icp, Ki shift and m from the two counts with the RTL's integer arithmetic; None where the RTL fails.
 
-    icp = round(0.2 N 8 C / Kprop count) for a count of C cycles, which is 0.2 N 256 / count at 32, and
-    m = round(2^ki 9/16 Kdac count) at the smallest ki that puts m in 8..31.
+    Both counts are sums over two windows of each side. icp = round(0.2 N 8 C / Kprop count) for
+    C = 64 cycles, which is 0.2 N 512 / count, and m = round(2^ki 9/32 Kdac count) at the smallest
+    ki that puts m in 8..31. Kdac must lie within 1/80 to 1/5 of 16 N per 16 cycles.
     """
     target = KDAC_COUNT_CYCLES * n
-    if kdac_count <= 0 or kprop_count <= 0 or kdac_count * 80 < target or kdac_count * 5 > target:
+    if kdac_count <= 0 or kdac_count * 40 < target or kdac_count * 5 > 2 * target:
         return None
-    scale = 16 * KPROP_COUNT_CYCLES
+    if not KPROP_RANGE[0] <= kprop_count <= KPROP_RANGE[1]:
+        return None
+    scale = 16 * COUNT_REPEATS * KPROP_COUNT_CYCLES
     icp = (n * scale + kprop_count * 5) // (kprop_count * 10)
     if not 1 <= icp <= 63:
         return None
     for ki in range(5):
-        ratio = ((kdac_count * 9 << ki) + 8) >> 4
+        ratio = ((kdac_count * 9 << ki) + 16) >> 5
         if 8 <= ratio <= 31:
             return icp, ki, ratio
     return None

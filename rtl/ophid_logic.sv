@@ -29,7 +29,9 @@ module ophid_filter
     output logic [10:0]      dac,
     output logic [6:0]       zero_run,
     output logic             locked,
-    output logic             lol
+    output logic             lol,
+    output logic             lost,
+    output logic             restart
 );
 
     localparam logic [WIDTH-1:0] WORD_MIN = WIDTH'(64 << FRACTION);
@@ -44,8 +46,11 @@ module ophid_filter
     logic [WIDTH-1:0]     word_q;
     logic [FRACTION-1:0]  accum;
     logic [10:0]          dac_q;
-    logic [3:0]           ovr_run;
+    logic [9:0]           ovr_run;
+    logic [9:0]           ovr_limit;
     logic [6:0]           clamp_run;
+    logic                 wide;
+    logic                 wide_before;
     logic [GEAR_BITS-1:0] gear;
     logic                 zero_seen;
     logic                 zero_sign;
@@ -117,20 +122,41 @@ module ophid_filter
         end
     end
 
+    // Longest ovr run that a slew across the clamp range takes
+    // Every ovr result after the first moves the word by 7 counts plus one DAC step.
+    always_comb begin
+        case (ki)
+            3'd0:    ovr_limit = 10'd698;
+            3'd1:    ovr_limit = 10'd427;
+            3'd2:    ovr_limit = 10'd240;
+            3'd3:    ovr_limit = 10'd128;
+            default: ovr_limit = 10'd67;
+        endcase
+    end
+
+    assign wide = ovr || magnitude >= 3'd2;
+
     // Lock and loss of lock
+    // lol survives the loop opening, so that it stays up through a calibration
+    // until the next lock is declared.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            zero_run  <= '0;
-            ovr_run   <= '0;
-            clamp_run <= '0;
-            locked    <= 1'b0;
-            lol       <= 1'b0;
+            zero_run    <= '0;
+            ovr_run     <= '0;
+            clamp_run   <= '0;
+            wide_before <= 1'b0;
+            locked      <= 1'b0;
+            lol         <= 1'b0;
+            lost        <= 1'b0;
+            restart     <= 1'b0;
         end else if (!live) begin
-            zero_run  <= '0;
-            ovr_run   <= '0;
-            clamp_run <= '0;
-            locked    <= 1'b0;
-            lol       <= 1'b0;
+            zero_run    <= '0;
+            ovr_run     <= '0;
+            clamp_run   <= '0;
+            wide_before <= 1'b0;
+            locked      <= 1'b0;
+            lost        <= 1'b0;
+            restart     <= 1'b0;
         end else begin
             if (ovr || cnt != 0)
                 zero_run <= '0;
@@ -139,7 +165,7 @@ module ophid_filter
 
             if (!ovr)
                 ovr_run <= '0;
-            else if (ovr_run != 4'd8)
+            else if (ovr_run != 10'd1023)
                 ovr_run <= ovr_run + 1'b1;
 
             if (word_q != WORD_MIN && word_q != WORD_MAX)
@@ -147,13 +173,20 @@ module ophid_filter
             else if (clamp_run != 7'd64)
                 clamp_run <= clamp_run + 1'b1;
 
-            if (ovr || lol)
-                locked <= 1'b0;
-            else if (zero_run == 7'd63 && cnt == 0)
-                locked <= 1'b1;
+            wide_before <= wide;
 
-            if ((ovr && ovr_run == 4'd7) || clamp_run == 7'd63 && (word_q == WORD_MIN || word_q == WORD_MAX))
-                lol <= 1'b1;
+            lost <= locked && (ovr || (wide && wide_before));
+            if (ovr || (wide && wide_before)) begin
+                locked <= 1'b0;
+                if (locked)
+                    lol <= 1'b1;
+            end else if (zero_run == 7'd63 && cnt == 0) begin
+                locked <= 1'b1;
+                lol    <= 1'b0;
+            end
+
+            restart <= (ovr && ovr_run >= ovr_limit)
+                    || (clamp_run == 7'd63 && (word_q == WORD_MIN || word_q == WORD_MAX));
         end
     end
 
@@ -240,7 +273,7 @@ module ophid_registers #(
     output logic [29:0] codes_data,
 
     input  logic        locked,
-    input  logic        lol,
+    input  logic        lost,
     input  logic        cal_done,
     input  logic        cal_fail,
     input  logic [4:0]  state,
@@ -255,6 +288,8 @@ module ophid_registers #(
     localparam logic [2:0] CTRL = 3'd0, CONF = 3'd1, STATUS = 3'd2, CODES = 3'd3;
 
     logic        n_refused;
+    logic        lol_sticky;
+    logic [7:0]  losses;
     logic        codes_pending;
     logic [2:0]  index;
     logic        setup;
@@ -276,7 +311,8 @@ module ophid_registers #(
         case (index)
             CTRL:   read_value = {27'd0, override, out_en, 1'b0, standby, enable};
             CONF:   read_value = {22'd0, conf_post, 3'd0, conf_n};
-            STATUS: read_value = {14'd0, failures, 3'd0, state, 3'd0, lol, n_refused, cal_fail, cal_done, locked};
+            STATUS: read_value = {losses, 6'd0, failures, 3'd0, state, 3'd0, lol_sticky, n_refused, cal_fail, cal_done,
+                                  locked};
             CODES:  read_value = {2'd0, ki, integ, ratio, icp, band};
             default: error = 1'b1;
         endcase
@@ -308,6 +344,8 @@ module ophid_registers #(
             conf_n      <= PRESET_N;
             conf_post   <= PRESET_POST;
             n_refused     <= 1'b0;
+            lol_sticky    <= 1'b0;
+            losses        <= '0;
             codes_pending <= 1'b0;
             codes_write   <= 1'b0;
             codes_data    <= '0;
@@ -338,8 +376,17 @@ module ophid_registers #(
                         codes_pending <= 1'b1;
                         codes_data    <= pwdata[29:0];
                     end
+                    STATUS: if (pwdata[4])
+                        lol_sticky <= 1'b0;
                     default: ;
                 endcase
+            end
+
+            // Record a loss of lock, which wins over a clear on the same edge
+            if (lost) begin
+                lol_sticky <= 1'b1;
+                if (losses != 8'd255)
+                    losses <= losses + 1'b1;
             end
         end
     end
@@ -426,11 +473,19 @@ module ophid_logic
     // count in 16 cycles moved icp by up to 10%.
     localparam int unsigned KPROP_COUNT_CYCLES = 32;
     localparam logic [9:0]  LOCK_TIMEOUT = 10'd511;
+    // Kprop counts (up minus dn over 32 cycles) of 27 to 123 were seen at every corner, N and
+    // preset of the model and loop benches. The range of the two-count sum allows half the
+    // smallest and twice the largest.
+    localparam logic [9:0]  KPROP_MIN = 10'd24;
+    localparam logic [9:0]  KPROP_MAX = 10'd512;
+    // A gate open for fewer cycles would pass a runt
+    localparam logic [2:0]  GATE_MIN_OPEN = 3'd4;
+    localparam logic [3:0]  QUIET_CYCLES = 4'd8;
 
     typedef enum logic [4:0] {
         IDLE, BIAS, GATE, CAL_START, RING_WAIT, MEAS_SETTLE, MEAS_COUNT, MEAS_READ,
         SEARCH, NEIGHBOUR, NEIGHBOUR_READ, PRESET_FAST, PRESET_SLOW, CHOOSE, GUARD, STEP,
-        STEP_DONE, KDAC_HIGH, CORRECT, CORRECTED, KPROP_DN, ICP_DIVIDE, RATIO_PICK, HOLD,
+        STEP_DONE, TRIM_NEXT, CORRECT, CORRECTED, TRIM_CHECK, ICP_DIVIDE, RATIO_PICK, HOLD,
         RUN, STANDBY, WAKE_CORRECT, TRIM_DONE, FAIL, DIVIDE
     } state_t;
 
@@ -456,7 +511,10 @@ module ophid_logic
     logic [2:0]  bit_index;
     logic [4:0]  band_fast;
     logic        fast_valid, slow_valid;
-    logic [9:0]  count_fast, count_slow, count_value, count_minus, count_up;
+    logic [9:0]  count_fast, count_slow, count_value, count_a1, count_b1, count_b2;
+    logic [1:0]  trim_stage;
+    logic [1:0]  recounts;
+    logic        trim_kprop;
     logic [10:0] distance_fast;
     logic signed [12:0] preset;
     logic signed [12:0] preset_inside;
@@ -473,6 +531,10 @@ module ophid_logic
     logic        lock_seen;
     logic        wake_near;
     logic        gate_open;
+    logic [2:0]  gate_age;
+    logic [3:0]  quiet_run;
+    logic        slew_closed;
+    logic [WIDTH-1:0] locked_word;
     logic        load;
     logic [WIDTH-1:0] load_word;
 
@@ -483,7 +545,8 @@ module ophid_logic
     logic        div_done;
 
     logic [6:0]  zero_run;
-    logic        filter_locked, filter_lol;
+    logic        filter_locked, filter_lol, filter_lost, filter_restart;
+    logic        feedback_lost;
 
     ophid_registers #(
         .PRESET(PRESET),
@@ -495,7 +558,7 @@ module ophid_logic
         .prdata(prdata), .pready(pready), .pslverr(pslverr),
         .enable(enable), .standby(standby), .recal(recal), .out_en(out_en), .override(override),
         .conf_n(conf_n), .conf_post(conf_post), .codes_write(codes_write), .codes_data(codes_data),
-        .locked(locked), .lol(lol), .cal_done(cal_done), .cal_fail(cal_fail), .state(state),
+        .locked(locked), .lost(filter_lost), .cal_done(cal_done), .cal_fail(cal_fail), .state(state),
         .failures(failures), .band(band_q), .icp(icp_q), .ratio(ratio_q), .integ(word[WIDTH-1:FRACTION]), .ki(ki_q)
     );
 
@@ -510,18 +573,25 @@ module ophid_logic
         .live(live && state == RUN),
         .hold(state == IDLE),
         .load(load), .load_word(load_word),
-        .word(word), .dac(dac), .zero_run(zero_run), .locked(filter_locked), .lol(filter_lol)
+        .word(word), .dac(dac), .zero_run(zero_run), .locked(filter_locked), .lol(filter_lol),
+        .lost(filter_lost), .restart(filter_restart)
     );
+
+    // A result with ovr and no count is a cycle whose charge phase filled the converter's
+    // whole window, which only a missing fb edge gives in the closed loop.
+    assign feedback_lost = live && state == RUN && ovr && cnt == 0;
 
     // Arithmetic of the trim
     logic [8:0]          target;
     logic signed [11:0]  count_error;
     logic [10:0]         error_size;
     logic [11:0]         quotient_code;
-    logic signed [10:0]  kdac_difference;
-    logic signed [10:0]  kprop_difference;
-    logic signed [12:0]  pair_error;
-    logic [11:0]         pair_size;
+    logic [10:0]         a_sum, b_sum;
+    logic [9:0]          a_spread;
+    logic signed [11:0]  trim_difference;
+    logic                recount;
+    logic signed [13:0]  pair_error;
+    logic [12:0]         pair_size;
     logic                ratio_found;
     logic [4:0]          ratio_pick;
     logic [2:0]          ki_pick;
@@ -530,10 +600,16 @@ module ophid_logic
     assign count_error   = $signed({3'd0, target}) - $signed({2'd0, count_value});
     assign error_size    = count_error < 0 ? 11'(-count_error) : 11'(count_error);
     assign quotient_code = quotient > 24'd2047 ? 12'd2047 : quotient[11:0];
-    assign kdac_difference  = $signed({1'b0, count_value}) - $signed({1'b0, count_minus});
-    assign kprop_difference = $signed({1'b0, count_up}) - $signed({1'b0, count_value});
-    assign pair_error    = $signed({3'd0, target, 1'b0}) - $signed({3'd0, count_value}) - $signed({3'd0, count_minus});
-    assign pair_size     = pair_error < 0 ? 12'(-pair_error) : 12'(pair_error);
+    // Sums of the A and B counts, with the second A count in count_value
+    assign a_sum           = 11'(count_a1) + 11'(count_value);
+    assign b_sum           = 11'(count_b1) + 11'(count_b2);
+    assign a_spread        = count_a1 > count_value ? count_a1 - count_value : count_value - count_a1;
+    assign trim_difference = trim_kprop ? $signed({1'b0, a_sum}) - $signed({1'b0, b_sum})
+                                        : $signed({1'b0, b_sum}) - $signed({1'b0, a_sum});
+    // A spread of one count is the counter's own quantization, not a ring that moved.
+    assign recount         = a_spread > 10'd1 && $signed({2'b00, a_spread, 4'd0}) > 16'(trim_difference);
+    assign pair_error      = $signed({3'd0, target, 2'b00}) - $signed({3'd0, a_sum}) - $signed({3'd0, b_sum});
+    assign pair_size       = pair_error < 0 ? 13'(-pair_error) : 13'(pair_error);
 
     // Band search and nominal presets
     logic               accept;
@@ -559,18 +635,18 @@ module ophid_logic
     assign direction     = preset < $signed({2'b00, GUARD_LOW}) ? 2'b01 : 2'b10;
     assign preset_inside = preset < $signed({2'b00, GUARD_LOW}) ? $signed({2'b00, GUARD_LOW})
                          : preset > $signed({2'b00, GUARD_HIGH}) ? $signed({2'b00, GUARD_HIGH}) : preset;
-    assign kdac_scaled   = 18'(kdac_difference);
+    assign kdac_scaled   = 18'(trim_difference);
     assign wake_step     = (WIDTH+8)'(error_size) * (WIDTH+8)'(word_per_count);
     assign corrected     = count_error < 0 ? $signed({9'd0, word}) - $signed({1'b0, wake_step})
                                            : $signed({9'd0, word}) + $signed({1'b0, wake_step});
     assign wake_word     = corrected < 0 ? '0 : corrected[WIDTH+8:WIDTH] != 0 ? '1 : corrected[WIDTH-1:0];
 
-    // Pick the smallest Ki shift whose m lies in 8..31, m = round(2^ki * 9/16 * Kdac count)
+    // Pick the smallest Ki shift whose m lies in 8..31, m = round(2^ki * 9/32 * Kdac count)
     logic [13:0] ratio_candidate [5];
     logic [4:0]  ratio_fits;
 
     for (genvar shift = 0; shift < 5; shift++) begin : candidates
-        assign ratio_candidate[shift] = 14'(((18'(kdac_count) * 18'd9 << shift) + 18'd8) >> 4);
+        assign ratio_candidate[shift] = 14'(((18'(kdac_count) * 18'd9 << shift) + 18'd16) >> 5);
         assign ratio_fits[shift] = ratio_candidate[shift] >= 14'd8 && ratio_candidate[shift] <= 14'd31;
     end
 
@@ -578,6 +654,16 @@ module ophid_logic
     assign ki_pick     = ratio_fits[0] ? 3'd0 : ratio_fits[1] ? 3'd1 : ratio_fits[2] ? 3'd2
                        : ratio_fits[3] ? 3'd3 : 3'd4;
     assign ratio_pick  = ratio_candidate[ki_pick][4:0];
+
+    // Slew window around the last locked word
+    // 5% of frequency is 0.8 N counts of the 16-cycle wake count, at the stored word step per count.
+    logic [31:0]      slew_product;
+    logic [WIDTH-1:0] locked_distance;
+    logic             near_locked;
+
+    assign slew_product    = 32'(n_active) * 32'(word_per_count) * 32'd205;
+    assign locked_distance = word > locked_word ? word - locked_word : locked_word - word;
+    assign near_locked     = 32'(locked_distance) <= slew_product >> 8;
 
     // Sequence
     logic start_over;
@@ -604,8 +690,12 @@ module ophid_logic
             count_fast     <= '0;
             count_slow     <= '0;
             count_value    <= '0;
-            count_minus    <= '0;
-            count_up       <= '0;
+            count_a1       <= '0;
+            count_b1       <= '0;
+            count_b2       <= '0;
+            trim_stage     <= '0;
+            recounts       <= '0;
+            trim_kprop     <= 1'b0;
             distance_fast  <= '0;
             preset         <= '0;
             step_dir       <= '0;
@@ -622,6 +712,8 @@ module ophid_logic
             lock_seen      <= 1'b0;
             wake_near      <= 1'b0;
             gate_open      <= 1'b0;
+            slew_closed    <= 1'b0;
+            locked_word    <= RESET_WORD;
             load           <= 1'b0;
             load_word      <= '0;
             div_start      <= 1'b0;
@@ -631,7 +723,8 @@ module ophid_logic
             live      <= state == RUN;
             load      <= 1'b0;
             div_start <= 1'b0;
-            gate_open <= gate_open && state == RUN;
+            gate_open   <= gate_open && state == RUN;
+            slew_closed <= slew_closed && state == RUN;
 
             // Take codes written in override mode
             if (codes_write) begin
@@ -860,19 +953,25 @@ module ophid_logic
                             timer     <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
                         end
                     end else if (!refined) begin
-                        preset    <= preset_inside;
-                        load      <= 1'b1;
-                        load_word <= {11'(preset_inside) - 11'(TRIM_SPAN), NO_FRACTION};
-                        resume    <= KDAC_HIGH;
-                        state     <= MEAS_SETTLE;
-                        timer     <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
+                        preset     <= preset_inside;
+                        load       <= 1'b1;
+                        load_word  <= {11'(preset_inside) - 11'(TRIM_SPAN), NO_FRACTION};
+                        trim_kprop <= 1'b0;
+                        trim_stage <= '0;
+                        recounts   <= '0;
+                        resume     <= TRIM_NEXT;
+                        state      <= MEAS_SETTLE;
+                        timer      <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
                     end else begin
-                        load      <= 1'b1;
-                        load_word <= {11'(preset), NO_FRACTION};
-                        pump_hold <= HOLD_UP;
-                        resume    <= KPROP_DN;
-                        state     <= MEAS_SETTLE;
-                        timer     <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
+                        load       <= 1'b1;
+                        load_word  <= {11'(preset), NO_FRACTION};
+                        pump_hold  <= HOLD_UP;
+                        trim_kprop <= 1'b1;
+                        trim_stage <= '0;
+                        recounts   <= '0;
+                        resume     <= TRIM_NEXT;
+                        state      <= MEAS_SETTLE;
+                        timer      <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
                     end
 
                     STEP: if (count_value == 0) begin
@@ -892,26 +991,70 @@ module ophid_logic
                         state <= GUARD;
                     end
 
-                    // Kdac from the preset +- 128 codes
-                    KDAC_HIGH: begin
-                        count_minus <= count_value;
-                        load        <= 1'b1;
-                        load_word   <= {11'(preset) + 11'(TRIM_SPAN), NO_FRACTION};
-                        resume      <= CORRECT;
-                        state       <= MEAS_SETTLE;
-                        timer       <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
+                    // Trim counts in the order A, B, B, A
+                    // Kdac counts the preset - 128 (A) and + 128 (B), Kprop the pump's up (A) and dn (B)
+                    // held on at a small code with the word at the preset.
+                    TRIM_NEXT: begin
+                        case (trim_stage)
+                            2'd0:    count_a1 <= count_value;
+                            2'd1:    count_b1 <= count_value;
+                            2'd2:    count_b2 <= count_value;
+                            default: ;
+                        endcase
+                        trim_stage <= trim_stage + 1'b1;
+                        if (trim_stage == 2'd3) begin
+                            state <= TRIM_CHECK;
+                        end else begin
+                            if (trim_kprop) begin
+                                if (trim_stage == 2'd2)
+                                    pump_hold <= HOLD_UP;
+                                else
+                                    pump_hold <= HOLD_DN;
+                            end else begin
+                                load      <= 1'b1;
+                                load_word <= trim_stage == 2'd2 ? {11'(preset) - 11'(TRIM_SPAN), NO_FRACTION}
+                                                                : {11'(preset) + 11'(TRIM_SPAN), NO_FRACTION};
+                            end
+                            resume <= TRIM_NEXT;
+                            state  <= MEAS_SETTLE;
+                            timer  <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
+                        end
                     end
+
+                    // Count again when the ring moved between the two A counts
+                    TRIM_CHECK: if (!recount) begin
+                        if (trim_kprop)
+                            state <= ICP_DIVIDE;
+                        else
+                            state <= CORRECT;
+                    end else if (recounts == 2'd3) begin
+                        state <= FAIL;
+                    end else begin
+                        recounts   <= recounts + 1'b1;
+                        trim_stage <= '0;
+                        if (trim_kprop) begin
+                            pump_hold <= HOLD_UP;
+                        end else begin
+                            load      <= 1'b1;
+                            load_word <= {11'(preset) - 11'(TRIM_SPAN), NO_FRACTION};
+                        end
+                        resume <= TRIM_NEXT;
+                        state  <= MEAS_SETTLE;
+                        timer  <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
+                    end
+
+                    // Kdac over 2 x 16 cycles, and the preset moved to 16 N
                     CORRECT: begin
                         // A Kdac count outside 1/80 to 1/5 of 16 N over 256 codes fails the part
-                        if (kdac_difference <= 0 || kdac_scaled * 18'd80 < 18'(target)
-                            || kdac_scaled * 18'd5 > 18'(target)) begin
+                        if (trim_difference <= 0 || kdac_scaled * 18'd40 < 18'(target)
+                            || kdac_scaled * 18'd5 > 18'({target, 1'b0})) begin
                             state <= FAIL;
                         end else begin
-                            kdac_count     <= 10'(kdac_difference);
+                            kdac_count     <= 10'(trim_difference);
                             error_negative <= pair_error < 0;
                             div_start      <= 1'b1;
-                            div_dividend   <= 24'({pair_size, 7'd0} + 19'(kdac_difference[10:1]));
-                            div_divisor    <= 16'(kdac_difference);
+                            div_dividend   <= 24'({pair_size, 7'd0}) + 24'(trim_difference[11:1]);
+                            div_divisor    <= 16'(trim_difference);
                             resume         <= CORRECTED;
                             state          <= DIVIDE;
                         end
@@ -925,25 +1068,19 @@ module ophid_logic
                         state   <= GUARD;
                     end
 
-                    // Kprop from the pump's up and then its dn held on at a small code
-                    KPROP_DN: begin
-                        count_up  <= count_value;
-                        pump_hold <= HOLD_DN;
-                        resume    <= ICP_DIVIDE;
-                        state     <= MEAS_SETTLE;
-                        timer     <= TIMER_WIDTH'(SETTLE_CYCLES - 1);
-                    end
-                    ICP_DIVIDE: if (kprop_difference <= 0) begin
+                    // Kprop over 2 x 32 cycles, inside its expected range
+                    ICP_DIVIDE: if (trim_difference < $signed({2'b00, KPROP_MIN})
+                                    || trim_difference > $signed({2'b00, KPROP_MAX})) begin
                         state <= FAIL;
                     end else begin
                         div_start    <= 1'b1;
-                        div_dividend <= 24'({n_active, 9'd0}) + 24'(kprop_difference * 5);
-                        div_divisor  <= 16'(kprop_difference * 10);
+                        div_dividend <= 24'({n_active, 10'd0}) + 24'(trim_difference * 5);
+                        div_divisor  <= 16'(trim_difference * 10);
                         resume       <= RATIO_PICK;
                         state        <= DIVIDE;
                     end
 
-                    // icp = 0.2 N 256 / Kprop count of 32 cycles, then m and Ki from Kdac
+                    // icp = 0.2 N 512 / Kprop count of 2 x 32 cycles, then m and Ki from Kdac
                     RATIO_PICK: if (quotient == 0 || quotient > 24'd63 || !ratio_found) begin
                         state <= FAIL;
                     end else begin
@@ -951,7 +1088,7 @@ module ophid_logic
                         ratio_q      <= ratio_pick;
                         ki_q         <= ki_pick;
                         div_start    <= 1'b1;
-                        div_dividend <= 24'(256 << FRACTION) + 24'(kdac_count[9:1]);
+                        div_dividend <= 24'(512 << FRACTION) + 24'(kdac_count[9:1]);
                         div_divisor  <= 16'(kdac_count);
                         resume       <= TRIM_DONE;
                         state        <= DIVIDE;
@@ -989,16 +1126,28 @@ module ophid_logic
                         if (lock_timer != LOCK_TIMEOUT)
                             lock_timer <= lock_timer + 1'b1;
                         if (filter_locked) begin
-                            lock_seen <= 1'b1;
-                            cal_done  <= 1'b1;
-                            failures  <= '0;
-                            gate_open <= 1'b1;
+                            wake_near   <= 1'b0;
+                            lock_seen   <= 1'b1;
+                            cal_done    <= 1'b1;
+                            failures    <= '0;
+                            gate_open   <= 1'b1;
+                            slew_closed <= 1'b0;
+                            locked_word <= word;
                         end
                         if (wake_near && zero_run >= 7'd8)
                             gate_open <= 1'b1;
 
-                        // Recalibrate on loss of lock, or stop after three failures in a row
-                        if (filter_lol || (!lock_seen && lock_timer == LOCK_TIMEOUT)) begin
+                        // Keep the gate open in a slew only near the last locked word
+                        if (!filter_locked && gate_open && gate_age == GATE_MIN_OPEN && !near_locked) begin
+                            gate_open   <= 1'b0;
+                            slew_closed <= 1'b1;
+                        end
+                        if (slew_closed && quiet_run >= QUIET_CYCLES && near_locked)
+                            gate_open <= 1'b1;
+
+                        // Recalibrate on lost feedback, a slew that cannot end, or no lock after
+                        // closing, and stop after three failures in a row
+                        if (feedback_lost || filter_restart || (!lock_seen && lock_timer == LOCK_TIMEOUT)) begin
                             live      <= 1'b0;
                             gate_open <= 1'b0;
                             if (failures == 2'd2) begin
@@ -1052,6 +1201,24 @@ module ophid_logic
         end
     end
 
+    // Gate timers
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gate_age  <= '0;
+            quiet_run <= '0;
+        end else begin
+            if (!gate_open)
+                gate_age <= '0;
+            else if (gate_age != GATE_MIN_OPEN)
+                gate_age <= gate_age + 1'b1;
+
+            if (!slew_closed || !live || ovr || cnt != 0)
+                quiet_run <= '0;
+            else if (quiet_run != QUIET_CYCLES)
+                quiet_run <= quiet_run + 1'b1;
+        end
+    end
+
     // Output divider select, gated for three reference cycles either side of a change
     // Three cycles cover four output cycles at the slowest output (600 MHz / 8).
     logic [1:0] sel_q;
@@ -1065,7 +1232,8 @@ module ophid_logic
             post_timer <= post_timer - 1'b1;
             if (post_timer == 3'd4)
                 sel_q <= conf_post;
-        end else if (conf_post != sel_q) begin
+        end else if (conf_post != sel_q && (!gate_open || gate_age == GATE_MIN_OPEN)) begin
+            // A gate that has just opened stays open for its minimum first, to avoid a runt
             post_timer <= 3'd6;
         end
     end

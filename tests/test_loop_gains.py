@@ -51,60 +51,66 @@ def test_out_of_reach(kdac, kprop):
 
 def test_counts_span_their_cycles():
     kdac_count, kprop_count = trim.trim_counts(KDAC, KPROP)
-    # 16 cycles over 256 codes, and 32 cycles between up and dn held at code 4
-    assert kdac_count == round(16 * constants.TREF * 256 * KDAC)
-    assert kprop_count == round(32 * constants.TREF * 8 * constants.ICP_LSB * KPROP)
+    # two windows of 16 cycles over 256 codes, and two of 32 cycles between up and dn held at code 4
+    assert kdac_count == round(2 * 16 * constants.TREF * 256 * KDAC)
+    assert kprop_count == round(2 * 32 * constants.TREF * 8 * constants.ICP_LSB * KPROP)
     print(f"Kdac count {kdac_count}, Kprop count {kprop_count}")
 
 
-@pytest.mark.parametrize("n, kprop_count, icp", [(24, 60, 20), (24, 52, 24), (12, 43, 14), (12, 20, 31), (24, 19, 65)])
+@pytest.mark.parametrize("n, kprop_count, icp", [(24, 120, 20), (24, 104, 24), (12, 86, 14), (12, 40, 31), (24, 38, 65)])
 def test_icp_from_kprop_count(n, kprop_count, icp):
-    # icp = round(51.2 N / count), the last case above the 6-bit pump
-    found = trim.counted_codes(18, kprop_count, n)
+    # icp = round(102.4 N / count), the last case above the 6-bit pump
+    found = trim.counted_codes(36, kprop_count, n)
     if icp > 63:
         assert found is None
     else:
         assert found[0] == icp
 
 
-@pytest.mark.parametrize("first, second", [(19, 21), (21, 19)], ids=["rising", "falling"])
+@pytest.mark.parametrize("first, second", [(38, 42), (42, 38)], ids=["rising", "falling"])
 def test_icp_falls_as_kprop_count_rises(first, second):
-    one = trim.counted_codes(18, first, 18)
-    two = trim.counted_codes(18, second, 18)
+    one = trim.counted_codes(36, first, 18)
+    two = trim.counted_codes(36, second, 18)
     print(f"Kprop count {first}: icp {one[0]}, count {second}: icp {two[0]}")
     assert (one[0] > two[0]) == (first < second)
     assert one[0] * first == pytest.approx(two[0] * second, rel=0.06)
     assert one[1:] == two[1:]
 
 
-@pytest.mark.parametrize("first, second", [(12, 25), (25, 12)], ids=["rising", "falling"])
+@pytest.mark.parametrize("first, second", [(24, 50), (50, 24)], ids=["rising", "falling"])
 def test_ratio_from_kdac_count(first, second):
-    # m = round(2^ki 9/16 count) at the smallest ki with m in 8..31
-    one = trim.counted_codes(first, 40, 24)
-    two = trim.counted_codes(second, 40, 24)
+    # m = round(2^ki 9/32 count) at the smallest ki with m in 8..31
+    one = trim.counted_codes(first, 80, 24)
+    two = trim.counted_codes(second, 80, 24)
     for count, (_, ki, ratio) in ((first, one), (second, two)):
-        assert ratio == ((count * 9 << ki) + 8) >> 4
+        assert ratio == ((count * 9 << ki) + 16) >> 5
         assert 8 <= ratio <= 31
-        assert ki == 0 or ((count * 9 << (ki - 1)) + 8) >> 4 < 8
+        assert ki == 0 or ((count * 9 << (ki - 1)) + 16) >> 5 < 8
     # m / 2^ki follows the Kdac count, so beta holds
     weights = [ratio / 2 ** ki / count for count, (_, ki, ratio) in ((first, one), (second, two))]
     assert weights[0] == pytest.approx(weights[1], rel=0.1)
 
 
-@pytest.mark.parametrize("kdac_count, kprop_count", [(0, 40), (18, 0), (18, -3), (4, 40), (77, 40)])
+@pytest.mark.parametrize("kdac_count, kprop_count",
+                         [(0, 80), (36, 0), (36, -6), (9, 80), (154, 80), (36, 23), (36, 513)])
 def test_counts_out_of_range_fail(kdac_count, kprop_count):
-    # Kdac must lie between 16 N / 80 and 16 N / 5 at N = 24
+    # Kdac must lie between 16 N / 80 and 16 N / 5 per 16 cycles at N = 24, and Kprop within 24 to 512
     assert trim.counted_codes(kdac_count, kprop_count, 24) is None
 
 
+@pytest.mark.parametrize("kdac_count, kprop_count, n", [(10, 80, 24), (36, 24, 12), (36, 512, 24)])
+def test_counts_at_the_range_ends_pass(kdac_count, kprop_count, n):
+    assert trim.counted_codes(kdac_count, kprop_count, n) is not None
+
+
 def test_longer_count_halves_the_quantization():
-    # one count of a small Kprop moves alpha by about 10% over 16 cycles and 5% over 32
+    # one count of a small Kprop moves alpha by about 10% over 16 cycles, 5% over 32 and less over two windows of 32
     kprop = 1.3e12
     count = trim.trim_counts(KDAC, kprop)[1]
-    alphas = [kprop * trim.counted_codes(18, c, 24)[0] * constants.ICP_LSB * constants.TREF / 24 for c in (count - 1, count + 1)]
+    alphas = [kprop * trim.counted_codes(36, c, 24)[0] * constants.ICP_LSB * constants.TREF / 24 for c in (count - 1, count + 1)]
     spread = (max(alphas) - min(alphas)) / 2 / 0.2
     print(f"Kprop count {count}, alpha {alphas[0]:.3f} to {alphas[1]:.3f}, spread +-{spread * 100:.1f}%")
-    assert 16 <= count <= 24
+    assert 32 <= count <= 48
     assert spread < 0.075
 
 
@@ -126,8 +132,9 @@ def test_lock_run_saves_the_tail_and_ring_clock():
 
 
 def test_rtl_integers_hold_the_design_point():
-    # 51.2 N / count and 9/16 count are alpha = 0.2 and beta = (alpha / 2 zeta)^2 in count units
-    assert 512 / 10 == pytest.approx(trim.ALPHA * 2 * constants.HOLD_CODE * trim.KPROP_COUNT_CYCLES)
-    # m = Ki (64 / beta) Kdac Tref with Ki = 1/4 and Kdac = count / (16 Tref 256)
-    per_count = 64 / 4 / (trim.KDAC_COUNT_CYCLES * 2 * constants.TRIM_SPAN * trim.BETA)
-    assert 9 / 16 == pytest.approx(per_count)
+    # 102.4 N / count and 9/32 count are alpha = 0.2 and beta = (alpha / 2 zeta)^2 in count units
+    repeats = trim.COUNT_REPEATS
+    assert 1024 / 10 == pytest.approx(trim.ALPHA * 2 * constants.HOLD_CODE * repeats * trim.KPROP_COUNT_CYCLES)
+    # m = Ki (64 / beta) Kdac Tref with Ki = 1/4 and Kdac = count / (2 16 Tref 256)
+    per_count = 64 / 4 / (repeats * trim.KDAC_COUNT_CYCLES * 2 * constants.TRIM_SPAN * trim.BETA)
+    assert 9 / 32 == pytest.approx(per_count)

@@ -27,8 +27,9 @@ async def calibrate(dut, sequence, n, speed):
         elif length:
             windows.append((held, length))
             length = 0
+        # Kdac sum difference, and the sums of the up and the dn counts
         if state == ICP_DIVIDE:
-            counts = (int(dut.kdac_count.value), int(dut.count_up.value), int(dut.count_value.value))
+            counts = (int(dut.kdac_count.value), int(dut.a_sum.value), int(dut.b_sum.value))
         if int(dut.locked.value):
             codes = (int(dut.icp.value), int(dut.ki_q.value), int(dut.ratio.value))
             return windows, counts, codes
@@ -41,11 +42,11 @@ async def held_counts_and_codes(dut):
     found = []
     for n, speed in ((24, 1.0), (12, 1.08), (18, 0.93)):
         windows, (kdac, up, dn), codes = await calibrate(dut, sequence, n, speed)
-        dut._log.info("N %d, speed %.2f: count windows %s, Kdac count %d, Kprop counts %d and %d, "
+        dut._log.info("N %d, speed %.2f: count windows %s, Kdac count %d, Kprop sums %d and %d, "
                       "icp %d, ki %d, m %d", n, speed, windows, kdac, up, dn, *codes)
         held = [length for is_held, length in windows if is_held]
         plain = [length for is_held, length in windows if not is_held]
-        assert held == [trim.KPROP_COUNT_CYCLES] * 2, f"held count windows {held}"
+        assert held == [trim.KPROP_COUNT_CYCLES] * 4, f"held count windows {held}"
         assert plain and set(plain) == {trim.KDAC_COUNT_CYCLES}, f"count windows {plain}"
         expected = trim.counted_codes(kdac, up - dn, n)
         assert codes == expected, f"RTL wrote icp, ki, m {codes}, the Python trim gives {expected}"

@@ -317,28 +317,53 @@ async def sigma_delta_mean(dut):
 async def lock_flags(dut):
     bench = Bench(dut)
 
-    # Lock after 64 zero counts, dropped by ovr
+    # Lock after 64 zero counts, kept by a count of 1 and by one count of 2
     await bench.start(1024, 2)
     for index in range(64):
         assert dut.locked.value == 0, f"locked after {index} zero counts"
         await bench.cycle(0, index % 2)
-    assert dut.locked.value == 1
+    assert dut.locked.value == 1 and dut.lol.value == 0
     await bench.cycle(1, 1)
-    assert dut.locked.value == 1
+    await bench.cycle(2, 0)
+    await bench.cycle(0, 1)
+    assert dut.locked.value == 1 and dut.lol.value == 0
+
+    # Two counts of 2 or more in a row drop the lock and raise lol with one loss pulse
+    await bench.cycle(2, 1)
+    assert dut.locked.value == 1 and dut.lost.value == 0
+    await bench.cycle(3, 0)
+    assert dut.locked.value == 0 and dut.lol.value == 1 and dut.lost.value == 1
+    await bench.cycle(0, 1)
+    assert dut.lol.value == 1 and dut.lost.value == 0
+
+    # lol clears only when lock is declared again, 64 zero counts after the loss
+    for index in range(63):
+        assert dut.lol.value == 1, f"lol cleared after {index} zero counts"
+        await bench.cycle(0, index % 2)
+    assert dut.locked.value == 1 and dut.lol.value == 0
+
+    # ovr drops the lock at once, and lol stays up while the loop is open
     await bench.cycle(0, 1, 1)
-    assert dut.locked.value == 0
+    assert dut.locked.value == 0 and dut.lol.value == 1 and dut.restart.value == 0
+    await Timer(1, unit="ns")
+    dut.live.value = 0
+    for _ in range(3):
+        await RisingEdge(dut.clk)
+    await ReadOnly()
+    assert dut.lol.value == 1 and dut.locked.value == 0, "lol cleared by the open loop"
 
-    # Loss of lock after 8 ovr in a row
-    await bench.start(1024, 0)
-    for index in range(8):
-        assert dut.lol.value == 0, f"lol after {index} ovr cycles"
+    # Restart after an ovr run longer than a slew across the clamp range (67 results at ki 4)
+    await bench.start(1024, 4)
+    for index in range(68):
+        assert dut.restart.value == 0, f"restart after {index} ovr results"
         await bench.cycle(0, index % 2, 1)
-    assert dut.lol.value == 1
+    assert dut.restart.value == 1
+    assert dut.lol.value == 0, "lol raised without a lock"
 
-    # Loss of lock after 64 cycles at the clamp
+    # Restart after 64 cycles at the clamp
     await bench.start(64, 2)
     for index in range(64):
-        assert dut.lol.value == 0, f"lol after {index} cycles at the clamp"
+        assert dut.restart.value == 0, f"restart after {index} cycles at the clamp"
         await bench.cycle(1, 0)
-    assert dut.lol.value == 1
-    bench.log.info("locked and lol thresholds exact")
+    assert dut.restart.value == 1
+    bench.log.info("locked, lol and restart thresholds exact")

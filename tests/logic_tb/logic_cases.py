@@ -19,6 +19,16 @@ ENABLE, STANDBY, RECAL, OUT_EN = 1, 2, 4, 8
 RUN_STATE = 24
 FAIL_STATE = 28
 STANDBY_STATE = 25
+MEAS_COUNT_STATE = 6
+TRIM_NEXT_STATE = 17
+TRIM_CHECK_STATE = 20
+LOL_CLEAR = 1 << 4
+# Ring speed step of a 50 mV supply step. The vco bench does not print the pushing yet, so it is
+# sized from the first cut's worst, 994 MHz/V at ss_hot (design review L13): 50 MHz, or 4.2% of
+# 1.2 GHz. Its 10 to 14% over 1.71 to 1.89 V gives at most 3.9% in any band, so 4.2% serves both N.
+SUPPLY_STEP = 0.042
+# The slew rule keeps the gate open within 5% of frequency of the last locked word
+SLEW_SPEED = 0.05
 ALPHA, ZETA = 0.20, 1.2
 RESULTS = Path(os.environ.get("LOGIC_RESULTS", "logic_results.jsonl"))
 PARAMS = nominal_params()
@@ -37,6 +47,10 @@ class Outputs:
             setattr(self, name, unsigned(getattr(dut, name).value))
         self.ki = unsigned(dut.ki_q.value)
         self.state = unsigned(dut.state.value)
+        self.trim_kprop = unsigned(dut.trim_kprop.value)
+        self.trim_stage = unsigned(dut.trim_stage.value)
+        self.resume = unsigned(dut.resume.value)
+        self.recount = unsigned(dut.recount.value)
         # word has 11 integer bits, and the rest are fraction
         self.integ = self.word / 2 ** (len(dut.word) - 11)
 
@@ -61,6 +75,7 @@ class Harness:
         self.previous = None
         self.oe_rise = None
         self.unlocked_openings = []
+        self.speed_limit = 0.02
         self.clock = Clock(dut.clk, PERIOD_NS, unit="ns")
         self.clock.start(start_high=False)
         for signal in ("psel", "penable", "pwrite"):
@@ -108,7 +123,7 @@ class Harness:
         target = out.n * FREF
         if out.oe and (out.sync or out.cal or not out.ring_en):
             self.violation("open", f"oe high with sync={out.sync} cal={out.cal} ring_en={out.ring_en}")
-        if out.oe and (freq <= 0 or abs(freq / target - 1) > 0.02):
+        if out.oe and (freq <= 0 or abs(freq / target - 1) > self.speed_limit):
             self.violation("speed", f"oe high with the ring at {freq / target:.3f} of N fref")
         previous = self.previous
         self.oe_history.append(out.oe)
@@ -199,6 +214,11 @@ class Harness:
         self.check(error == 0, f"conf.n = {n} refused")
         cycles = await self.until(lambda out: out.locked or out.state == FAIL_STATE, limit)
         return cycles
+
+    async def lock_status(self):
+        """Sticky lol and the lock-loss count from the status register."""
+        status = await self.read(STATUS)
+        return status >> 4 & 1, status >> 24 & 0xFF
 
     def trim_quality(self, out):
         """alpha and zeta that the written codes give on the plant at the locked word."""
@@ -507,4 +527,183 @@ async def temperature_ramp(dut):
     bench.check(dropped == 0, f"lock dropped in {dropped} cycles of the ramp")
     bench.check(worst < 200e-12, f"phase error reached {worst * 1e12:.1f} ps in the ramp")
     dut._log.info("temperature ramp: worst error %.1f ps, %d cycles unlocked", worst * 1e12, dropped)
+    bench.close()
+
+
+@cocotb.test()
+async def supply_steps(dut):
+    bench = Harness(dut, "supply_steps")
+    for n in (12, 24):
+        for step in (-SUPPLY_STEP, SUPPLY_STEP):
+            label = f"N = {n}, step {step:+.1%}"
+            key = f"n{n}_{'down' if step < 0 else 'up'}"
+            cycles = await bench.cold_start(n)
+            if not bench.check(cycles is not None and bench.out.locked, f"{label}: no lock"):
+                continue
+            await bench.until(lambda out: out.oe, 20)
+            await bench.until(lambda out: False, 100)
+            sticky, losses = await bench.lock_status()
+            bench.check(sticky == 0 and losses == 0, f"{label}: status lol {sticky}, losses {losses} before the step")
+
+            # Step the ring and follow the slew until lock is declared again
+            bench.speed_limit = SLEW_SPEED
+            bench.plant.temperature *= 1 + step
+            start = bench.cycle
+            dropped = calibrated = closed = 0
+            worst = 0.0
+            lol_seen = False
+            for _ in range(4000):
+                await bench.step()
+                out = bench.out
+                worst = max(worst, abs(bench.plant.error or 0.0))
+                dropped += not out.locked
+                calibrated |= out.state != RUN_STATE
+                closed += not out.oe
+                lol_seen |= bool(out.lol)
+                if out.locked and dropped:
+                    break
+            relock_us = (bench.cycle - start) * TREF * 1e6
+            out = bench.out
+            bench.speed_limit = 0.02
+            sticky, losses = await bench.lock_status()
+            bench.check(out.locked, f"{label}: no relock")
+            bench.check(dropped > 0, f"{label}: locked never fell")
+            bench.check(lol_seen and not out.lol, f"{label}: live lol seen {lol_seen}, {out.lol} after relock")
+            bench.check(not calibrated, f"{label}: calibration ran")
+            bench.check(sticky == 1 and losses == 1, f"{label}: status lol {sticky}, losses {losses}")
+            await bench.write(STATUS, LOL_CLEAR)
+            cleared, _ = await bench.lock_status()
+            bench.check(cleared == 0, f"{label}: status lol not cleared by a write")
+            bench.figures[f"slew_relock_us_{key}"] = round(relock_us, 2)
+            bench.figures[f"slew_calibrated_{key}"] = int(calibrated)
+            bench.figures[f"slew_gate_closed_cycles_{key}"] = closed
+            bench.figures[f"slew_worst_error_ns_{key}"] = round(worst * 1e9, 2)
+            bench.figures[f"slew_locked_{key}"] = out.locked
+            bench.figures[f"slew_status_lol_{key}"] = sticky
+            bench.figures[f"slew_losses_{key}"] = losses
+            dut._log.info("%s: relocked after %.2f us, unlocked %d cycles, worst error %.2f ns, gate shut %d cycles, "
+                          "calibration %s, locked %d, status lol %d, losses %d", label, relock_us, dropped, worst * 1e9,
+                          closed, "ran" if calibrated else "did not run", out.locked, sticky, losses)
+    bench.figures["slew_relock_us"] = max([value for key, value in bench.figures.items()
+                                           if key.startswith("slew_relock_us_")] or [float("nan")])
+    bench.close()
+
+
+@cocotb.test()
+async def slew_window(dut):
+    bench = Harness(dut, "slew_window")
+    # A step larger than the window moves the word out of it, so the gate must shut during the slew
+    step = -0.09
+    cycles = await bench.cold_start(24)
+    if bench.check(cycles is not None and bench.out.locked, "no lock at N = 24"):
+        await bench.until(lambda out: out.oe, 20)
+        await bench.until(lambda out: False, 100)
+
+        # The gate is open on the stepped ring until the word leaves the window, so allow the step itself
+        bench.speed_limit = abs(step) + 0.005
+        bench.plant.temperature *= 1 + step
+        start = bench.cycle
+        shut = reopened = None
+        calibrated = False
+        for _ in range(4000):
+            await bench.step()
+            out = bench.out
+            calibrated |= out.state != RUN_STATE
+            if shut is None and not out.oe:
+                shut = bench.cycle - start
+            if shut is not None and reopened is None and out.oe:
+                reopened = bench.cycle - start
+            if reopened is not None:
+                break
+        bench.speed_limit = 0.02
+        ring = bench.plant.frequency / (bench.out.n * FREF)
+        bench.check(shut is not None, "gate never shut in the slew")
+        bench.check(reopened is not None and bench.out.locked, f"gate reopened at {reopened} without lock")
+        bench.check(not calibrated, "calibration ran")
+        bench.figures["window_shut_cycles"] = shut
+        bench.figures["window_reopen_us"] = None if reopened is None else round(reopened * TREF * 1e6, 2)
+        dut._log.info("step %+.0f%%: gate shut after %s cycles, open again after %s cycles with the ring at %.4f "
+                      "of N fref, calibration %s", step * 100, shut, reopened, ring,
+                      "ran" if calibrated else "did not run")
+    bench.close()
+
+@cocotb.test()
+async def feedback_stop(dut):
+    bench = Harness(dut, "feedback_stop")
+    for n in (12, 24):
+        for post in (0, 3):
+            label = f"N = {n}, /{1 << post}"
+            cycles = await bench.cold_start(n)
+            if not bench.check(cycles is not None and bench.out.locked, f"{label}: no lock"):
+                continue
+            await bench.write(CONF, n | post << 8)
+            opened = await bench.until(lambda out: out.oe and out.sel == post, 40)
+            bench.check(opened is not None, f"{label}: output gate not open")
+            await bench.until(lambda out: False, 50)
+
+            # Stop fb: the gate shuts and calibration restarts at once
+            bench.plant.fb_stopped = True
+            shut = await bench.until(lambda out: not out.oe, 10)
+            restarted = bench.out.state != RUN_STATE
+            bench.check(shut is not None and shut <= 2, f"{label}: gate shut after {shut} cycles")
+            bench.check(restarted, f"{label}: calibration did not restart with the gate")
+            sticky, losses = await bench.lock_status()
+            bench.check(sticky == 1 and losses == 1, f"{label}: status lol {sticky}, losses {losses}")
+            bench.check(bench.out.lol == 1, f"{label}: live lol low")
+
+            # fb back: a full calibration locks again
+            bench.plant.fb_stopped = False
+            relocked = await bench.until(lambda out: out.locked, 4000)
+            bench.check(relocked is not None, f"{label}: no lock after fb came back")
+            bench.check(not bench.out.lol, f"{label}: live lol still high after relock")
+            bench.figures[f"fb_stop_gate_cycles_n{n}_div{1 << post}"] = shut
+            dut._log.info("%s: gate shut %s cycles after fb stopped, calibration %s, locked again after %s cycles",
+                          label, shut, "restarted" if restarted else "not restarted", relocked)
+    bench.close()
+
+
+@cocotb.test()
+async def trim_steps(dut):
+    bench = Harness(dut, "trim_steps")
+    for n in (12, 24):
+        for trim in ("kdac", "kprop"):
+            for stage, count in ((0, "A"), (1, "B")):
+                for step in (-SUPPLY_STEP, SUPPLY_STEP):
+                    label = f"N = {n}, {trim} {count} count, step {step:+.1%}"
+                    await bench.reset(nominal_plant())
+                    await bench.write(CONF, n)
+
+                    # Step the ring halfway through the first count of this trim and stage
+                    half = 8 if trim == "kdac" else 16
+                    target = (trim == "kprop", stage)
+                    into = 0
+                    stepped = None
+                    recounts = 0
+                    for _ in range(4000):
+                        await bench.step()
+                        out = bench.out
+                        if stepped is None and out.state == MEAS_COUNT_STATE and out.resume == TRIM_NEXT_STATE \
+                                and (out.trim_kprop, out.trim_stage) == target:
+                            into += 1
+                            if into == half:
+                                bench.plant.temperature *= 1 + step
+                                stepped = bench.cycle
+                        if stepped is not None and out.state == TRIM_CHECK_STATE and out.recount:
+                            recounts += 1
+                        if out.locked or out.state == FAIL_STATE:
+                            break
+                    if not bench.check(stepped is not None, f"{label}: count never reached"):
+                        continue
+                    out = bench.out
+                    if not bench.check(out.locked, f"{label}: no lock, state {out.state}"):
+                        continue
+                    alpha, zeta = bench.trim_quality(out)
+                    key = f"n{n}_{trim}_{count}_{'down' if step < 0 else 'up'}"
+                    bench.figures[f"trim_alpha_{key}"] = round(alpha, 3)
+                    bench.figures[f"trim_zeta_{key}"] = round(zeta, 3)
+                    bench.figures[f"trim_recounts_{key}"] = recounts
+                    bench.check(abs(alpha / ALPHA - 1) <= 0.2, f"{label}: alpha {alpha:.3f}")
+                    bench.check(abs(zeta / ZETA - 1) <= 0.2, f"{label}: zeta {zeta:.3f}")
+                    dut._log.info("%s: %d recounts, icp %d, m %d, ki %d, alpha %.3f, zeta %.2f", label, recounts,
+                                  out.icp, out.ratio, out.ki, alpha, zeta)
     bench.close()

@@ -83,7 +83,17 @@ The loop model (`model/`) is fitted at each corner to short runs of the transist
 
 A cold start that never locks (cal_fail, or no lock within the run) reads `cold_lock_us` as the whole run of 80 µs, and a wake that never settles reads `relock_us` as its whole run of 8 µs, so both rows fail and the bench still prints every figure.
 
-The logic bench (`signoff sim signoff/ophid.toml logic`, RTL in Icarus under cocotb around the model's per-cycle plant with nominal parameters) runs nine cases, among them cold starts at N = 12 and 24, a ring speed sweep from 0.7 to 1.3, a calibration that cannot succeed, fb stopped and a cycle slip, standby and wake after 1% and 4% shifts, `conf` changes, reset in mid-sequence and a temperature ramp. In the CI sign-off run it reported 0 failed checks and a cold lock of 10.64 µs, and the Icarus reset test reported 0 unknown outputs.
+The logic bench (`signoff sim signoff/ophid.toml logic`, RTL in Icarus under cocotb around the model's per-cycle plant with nominal parameters) runs thirteen cases, among them cold starts at N = 12 and 24, a ring speed sweep from 0.7 to 1.3, a calibration that cannot succeed, fb stopped and a cycle slip, standby and wake after 1% and 4% shifts, `conf` changes, reset in mid-sequence, a temperature ramp, ring speed steps of ±4.2% while locked (a 50 mV supply step at the first cut's worst pushing) and of −9%, fb stopped at output dividers 1 and 8, and the same steps inside each trim count. Run with the rules below (`signoff sim signoff/ophid.toml logic`, no corner, nominal plant), it reported 0 failed checks, a cold lock of 13.54 µs (11.42 µs before each trim count was taken four times), a relock after the ±4.2% steps of 3.88 µs at worst with no calibration and the gate open throughout, and 0 unknown outputs in the Icarus reset test.
+
+After a loss of lock the logic keeps the band and the trim, because a supply step moves the ring by only a few percent. `ovr` results slew the word by the full-scale count with the arbiter's sign, and `locked` falls on any `ovr` or when two results in a row count two steps or more. During the slew the output gate stays open while the word lies within ±5% of frequency, by the stored Kdac, of the last locked word. A gate that leaves that window reopens after eight results in a row with count 0 and the word back inside it, or at lock, and it is never open for fewer than four cycles. A reference cycle with no fb edge (`ovr` with a count of 0) closes the gate and calibrates at once, and so does a word held at its clamp for 64 cycles or an `ovr` run longer than a slew across the clamp range. The trim takes every count in the order A, B, B, A and counts again when the two A counts differ by more than one count and by more than 1/8 of the difference. A Kprop outside its expected range ends in cal_fail, as a Kdac outside its range does. The live `lol` output stays high from the loss until lock is declared again, and the status register records the loss:
+
+| Field | Bits | Meaning |
+|---|---|---|
+| `status.locked` | 0 | live lock |
+| `status.lol` | 4 | sticky loss of lock, cleared by writing 1 |
+| `status.losses` | 31:24 | losses of lock since reset, held at 255 |
+
+The whole register map is in `doc/notes/logic.md`.
 
 ### Blocks
 

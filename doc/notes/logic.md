@@ -12,27 +12,29 @@ With `ctrl.enable` set (its reset value), the sequencer runs these steps after r
 | Ring start | `ring_en`, band 16, DAC at 1024, pump and T2D cleared | 5 cycles |
 | Band search | five counts, one per band bit, then the uncounted neighbour | 19 cycles a count |
 | Band choice | the band whose preset lies nearer mid-window | two divisions |
-| Kdac | counts at the preset − 128 and + 128 | two counts |
+| Kdac | counts at the preset − 128, + 128, + 128 and − 128 | four counts |
 | Preset correction | preset moved by the measured Kdac | one division |
-| Kprop | counts with `hold_up` and then `hold_dn` at pump code 4 | two counts of 32 cycles |
+| Kprop | counts with `hold_up`, `hold_dn`, `hold_dn` and `hold_up` at pump code 4 | four counts of 32 cycles |
 | icp, m, Ki | written for α = 0.20 and ζ = 1.2 | two divisions |
 | Divider phase reset | `sync`, `pfd_clr`, `t2d_clr` high at the preset | `SYNC_CYCLES` (2) |
 | Closed loop | clears low, count-0 step at one DAC step | until lock |
 
-Each count raises `cal` with `t2d_clr` for two cycles, releases `t2d_clr` at a `ref` edge, drops `cal` 16 edges later and reads `cnt` on the next edge, as the T2D's cal mode expects. The two Kprop counts run for 32 edges instead (`KPROP_COUNT_CYCLES`), because their difference is small. A band count is compared with 16·N (a higher band is slower). A count of 0 means the ring does not run and stops the sequencer in cal_fail.
+Each count raises `cal` with `t2d_clr` for two cycles, releases `t2d_clr` at a `ref` edge, drops `cal` 16 edges later and reads `cnt` on the next edge, as the T2D's cal mode expects. The Kprop counts run for 32 edges instead (`KPROP_COUNT_CYCLES`), because their difference is small. A band count is compared with 16·N (a higher band is slower). A count of 0 means the ring does not run and stops the sequencer in cal_fail.
 
 The search sets the band bits from the top, keeping a bit while the count is at least 16·N. It ends on the slowest band that still runs at or above N·50 MHz at mid-code and its slower neighbour, and counts whichever of the two it has not counted yet. The preset of each is 1024 + (16·N − count)·5120 / count, the linear code for N·50 MHz with a nominal gain of 40% over the 2048 codes, and the one nearer 1024 is kept.
 
 A preset outside the guard window (codes 256 to 1791) steps to the next band (slower below 256, faster above 1791), counts it at mid-code and presets again. A step that reverses an earlier one, or runs off band 0 or 31, stops in cal_fail, because then no band fits.
 
-The counts at the preset ± 128 give the Kdac count ΔC = C+ − C−. A Kdac count below 16·N/80 or above 16·N/5 stops in cal_fail. Otherwise the preset moves by (2·16·N − C+ − C−)·128 / ΔC, and the guard check runs again on the result. The pump counts give ΔP = Cup − Cdn, which must be positive. The codes are then the integer form of the sizing of the lock run:
+Each gain is counted four times in the order A, B, B, A, so that a ring that drifts linearly during the trim cancels out. For Kdac, A is the preset − 128 and B the preset + 128. For Kprop, A is `hold_up` and B is `hold_dn`, with the word at the preset. When the two A counts differ by more than one count and by more than 1/8 of the single-pair difference, that is when 16·|A1 − A2| > |ΔB − ΔA| in the sums below, the ring has moved during the trim (a supply step, for example), and the four counts are taken again. A spread of one count is the counter's own quantization and is accepted. The fourth set of counts that still disagrees stops in cal_fail. A step that falls between the two B counts cancels exactly, and one that falls anywhere else leaves at most 1/16 of the difference after the check.
+
+The Kdac sums give ΔC = (C+1 + C+2) − (C−1 + C−2), a difference over two windows of 16 cycles. A Kdac sum below 2·16·N/80 or above 2·16·N/5 stops in cal_fail. Otherwise the preset moves by (4·16·N − ΣC)·128 / ΔC, where ΣC is the sum of all four counts, and the guard check runs again on the result. The pump sums give ΔP = (Cup1 + Cup2) − (Cdn1 + Cdn2), a difference over two windows of 32 cycles, which must lie within 24 to 512. The Kprop counts of the model and loop benches at every corner, N and preset were 27 to 123 in one pair of 32-cycle windows, so this range allows half the smallest and twice the largest. The codes are then the integer form of the sizing of the lock run:
 
 | Code | Value | Range |
 |---|---|---|
-| `icp` | round(51.2·N / ΔP) | 1 to 63, else cal_fail |
-| `ki`, `ratio` | the smallest `ki` of 0 to 4 for which m = round(2^ki · 9/16 · ΔC) lies in 8 to 31 | none fits is cal_fail |
+| `icp` | round(102.4·N / ΔP), computed as (1024·N + 5·ΔP) / (10·ΔP) | 1 to 63, else cal_fail |
+| `ki`, `ratio` | the smallest `ki` of 0 to 4 for which m = ((9·ΔC << ki) + 16) >> 5 lies in 8 to 31 | none fits is cal_fail |
 
-These follow from α = Kprop·Icp·Tref / N with Kprop counted through 4 pump LSBs each way over 32 cycles, and β = Ki·(64/m)·Kdac·Tref = (α / 2ζ)² = 1/144 with Ki = 2^ki / 4 steps per count.
+These follow from α = Kprop·Icp·Tref / N with Kprop counted through 4 pump LSBs each way over 64 cycles, and β = Ki·(64/m)·Kdac·Tref = (α / 2ζ)² = 1/144 with Ki = 2^ki / 4 steps per count. `model/trim.py` (`trim_counts`, `counted_codes`) computes the same integers from the same sums, and `tests/cases/trim_rtl.py` compares the two at three cold starts.
 
 ## Integral filter
 
@@ -55,21 +57,29 @@ The floor of 1/256 is the largest that meets the peaking, bandwidth, wander and 
 
 | Event | Rule | Action |
 |---|---|---|
-| Lock | 64 results in a row with `cnt` = 0 and no `ovr` | `locked`, `status.cal_done`, the output gate opens |
-| Lock dropped | any `ovr` | `locked` cleared |
-| Loss of lock | 8 `ovr` results in a row, or 64 cycles with the word at 64.0 or 1983.0 | `lol`, gate closed, full calibration |
-| No lock | 511 cycles after closing without lock | counted like a loss of lock |
-| Failure | third loss of lock or timeout in a row | cal_fail, ring off, gate closed |
+| Lock | 64 results in a row with `cnt` = 0 and no `ovr` | `locked`, `status.cal_done`, the gate opens, `lol` clears |
+| Loss of lock | `ovr`, or two results in a row with `cnt` ≥ 2, while locked | `locked` falls, `lol` and `status.lol` rise, the loss count goes up by one |
+| Slew | `ovr` with the word inside its clamp | full-scale step with the arbiter's sign, loop stays closed |
+| Lost feedback | a result with `ovr` and `cnt` = 0 | gate closed, full calibration at once |
+| Slew that cannot end | 64 cycles with the word at 64.0 or 1983.0, or an `ovr` run longer than a slew across the clamp range | gate closed, full calibration |
+| No lock | 511 cycles after closing without lock | full calibration |
+| Failure | third calibration in a row started by one of the three rows above | cal_fail, ring off, gate closed |
 
-The failure count restarts at every lock, at `ctrl.recal`, at a change of `conf.n` and when `ctrl.enable` is cleared. cal_fail is left only through `ctrl.recal`, a new `conf.n` or `ctrl.enable`.
+A supply step of 50 mV moves the ring by a few percent, and the band and the trim are still right, so an `ovr` run only slews the word until the count falls back inside full scale. Each `ovr` result after the first moves the word by 7·64·2^ki + 256 LSBs, so a slew across the whole clamp range (1919 codes) takes 698, 427, 240, 128 and 67 results at `ki` = 0 to 4. A longer run of `ovr` cannot be a slew, and it restarts the calibration.
+
+A cycle with no fb edge leaves up on through the converter's whole window, so the converter neither discharges nor counts and reports `ovr` with `cnt` = 0. An error that ends inside the window reads `ovr` with the count that its discharge reached by the close, which is at least one unless the error ends within about one ring cycle of the close. The logic therefore takes `ovr` with `cnt` = 0 as lost feedback and calibrates at once, because a stopped fb would otherwise slew the word to its clamp with the gate open. An fb edge within about one ring cycle of the window's close (0.75 Tref) or later reads the same way. A supply step does not come near it, because the proportional path holds the error of a 4% step to a few nanoseconds while the word slews. The per-cycle plant of the logic bench gives `ovr` with `cnt` = 0 for a missing fb edge and for an error beyond the window. No transistor run has checked the converter's count in these two cases yet.
+
+`lol` is live: it rises with the loss and stays high through any calibration until lock is declared again. `status.lol` is sticky until you write 1 to it, and `status.losses` counts every loss of lock, so you can see an outage that has already ended. The failure count restarts at every lock, at `ctrl.recal`, at a change of `conf.n` and when `ctrl.enable` is cleared. cal_fail is left only through `ctrl.recal`, a new `conf.n` or `ctrl.enable`.
 
 ## Standby and wake
 
-Setting `ctrl.standby` closes the gate, freezes the word, holds `pfd_clr`, `t2d_clr` and `sync` high and stops the ring, while `bias_en` and every code stay. Clearing it wakes the loop. The ring restarts at the held codes, and after 5 cycles it is counted for 16 cycles. The word then moves by (16·N − count) times a step per count that the trim stored (16384 / ΔC word LSBs, kept from a division at the end of the trim so that the wake spends no cycles dividing). The divider phase is reset for 2 cycles, and the loop closes with d at one DAC step. A standby request during calibration aborts it, and the next wake calibrates in full, as it does after a change of `conf.n` in standby. Standby during the bias wait repeats the bias wait on wake.
+Setting `ctrl.standby` closes the gate, freezes the word, holds `pfd_clr`, `t2d_clr` and `sync` high and stops the ring, while `bias_en` and every code stay. Clearing it wakes the loop. The ring restarts at the held codes, and after 5 cycles it is counted for 16 cycles. The word then moves by (16·N − count) times a step per count that the trim stored (131072 / ΔC word LSBs for the two-window ΔC, kept from a division at the end of the trim so that the wake spends no cycles dividing). The divider phase is reset for 2 cycles, and the loop closes with d at one DAC step. A standby request during calibration aborts it, and the next wake calibrates in full, as it does after a change of `conf.n` in standby. Standby during the bias wait repeats the bias wait on wake.
 
 ## Output gate
 
-`oe` is high only while the loop is closed, `ctrl.out_en` is set, no `conf.post` change is under way and the gate is open. The gate closes whenever the loop opens (loss of lock, `ctrl.recal`, a change of `conf.n`, standby, cal_fail), and every calibration waits 2 cycles after it closes before any code moves, so the output divider's gate has shut before the band search runs the ring fast. After a calibration the gate opens one cycle after lock is declared. After a wake it opens when the wake count lay within 2% of 16·N and eight results in a row show count 0, or else at lock.
+`oe` is high only while the loop is closed, `ctrl.out_en` is set, no `conf.post` change is under way and the gate is open. The gate closes whenever the loop opens (lost feedback, a slew that cannot end, `ctrl.recal`, a change of `conf.n`, standby, cal_fail), and every calibration waits 2 cycles after it closes before any code moves, so the output divider's gate has shut before the band search runs the ring fast. After a calibration the gate opens one cycle after lock is declared. After a wake it opens when the wake count lay within 2% of 16·N and eight results in a row show count 0, or else at lock.
+
+During a slew the loop stays closed and the gate stays open while the word lies within ±5% of frequency of the last locked word. The window is 0.8·N counts of the 16-cycle wake count at the stored step per count, (N · step · 205) >> 8 word LSBs, and the last locked word is the word of the last cycle in lock. A gate that leaves the window closes, and it reopens by the wake rule: eight results in a row with count 0 since it closed, with the word back inside the window, or else at lock. The slew rule closes a gate only after it has been open for four cycles, and a `conf.post` change waits for the same four cycles, so the gate never passes a pulse shorter than four cycles.
 
 A change of `conf.post` holds `oe` low for six cycles and changes `sel` after the third. Three reference cycles cover four output cycles at the slowest output (600 MHz divided by 8).
 
@@ -92,16 +102,17 @@ The registers are word-aligned (`paddr[4:2]`). Read data and `pslverr` are captu
 | | | 1 | `cal_done`, set at lock, cleared when a calibration starts | R | 0 |
 | | | 2 | `cal_fail`, cleared when a calibration starts | R | 0 |
 | | | 3 | `n_refused`, set by a refused `conf` write, cleared by a valid one | R | 0 |
-| | | 4 | `lol` (live) | R | 0 |
+| | | 4 | `lol`, sticky loss of lock, cleared by writing 1 | R, W1C | 0 |
 | | | 12:8 | `state`, the sequencer state (24 closed loop, 25 standby, 28 cal_fail) | R | 0 |
 | | | 17:16 | failures in a row | R | 0 |
+| | | 31:24 | `losses`, losses of lock since reset, held at 255 | R | 0 |
 | 0x0C | codes | 4:0 | `band` | R, W in override | `PRESET_BAND` (16) |
 | | | 10:5 | `icp` | R, W in override | `PRESET_ICP` (32) |
 | | | 15:11 | `ratio` (m) | R, W in override | `PRESET_RATIO` (16) |
 | | | 26:16 | `integ`, the word's integer part | R, W in override | `PRESET_INTEG` (1024) |
 | | | 29:27 | `ki` | R, W in override | `PRESET_KI` (2) |
 
-A `conf` write with `n` outside 12 to 24 is refused whole, so `post` is not written either. In override mode the sequencer skips the search and trim, and after the bias wait it resets the divider phase for `SYNC_CYCLES` and closes the loop at the codes in the register. A loss of lock does not start a calibration there.
+A `conf` write with `n` outside 12 to 24 is refused whole, so `post` is not written either. A loss of lock on the same edge as a write that clears `status.lol` leaves it set. In override mode the sequencer skips the search and trim, and after the bias wait it resets the divider phase for `SYNC_CYCLES` and closes the loop at the codes in the register. A loss of lock does not start a calibration there.
 
 ## Ports
 
@@ -113,7 +124,7 @@ A `conf` write with `n` outside 12 to 24 is refused whole, so `post` is not writ
 | `cnt`, `sign`, `ovr` | in | 10, 1, 1 | T2D result |
 | `dac`, `band`, `icp`, `ratio`, `n`, `sel` | out | 11, 5, 6, 5, 5, 2 | codes |
 | `oe`, `sync`, `pfd_clr`, `t2d_clr`, `cal`, `ring_en`, `bias_en`, `hold_up`, `hold_dn`, `gm_fast` | out | 1 | block controls |
-| `locked`, `lol`, `word` | out | 1, 1, 17 | status and the filter word |
+| `locked`, `lol`, `word` | out | 1, 1, 19 | live lock, live loss of lock (high from a loss until the next lock) and the filter word |
 
 | Parameter | Default | Function |
 |---|---|---|
@@ -123,7 +134,7 @@ A `conf` write with `n` outside 12 to 24 is refused whole, so `post` is not writ
 | `CLOSED` | 0 | leave reset with the loop closed |
 | `PUMP_HOLD` | 0 | test setting that drives `hold_up` (1) or `hold_dn` (−1) during the divider phase reset |
 
-`make rtl` lints the file with `verilator -Wall` and synthesises it with Yosys (`read_slang`, `synth -flatten`, `dfflibmap` and `abc` with the kit's `sky130_fd_sc_hd__tt_025C_1v80` Liberty, `check -assert`). It prints 4144 cells (34278 µm², `stat -liberty`).
+`make rtl` lints the file with `verilator -Wall` and synthesises it with Yosys (`read_slang`, `synth -flatten`, `dfflibmap` and `abc` with the kit's `sky130_fd_sc_hd__tt_025C_1v80` Liberty, `check -assert`). It prints 5621 cells (46147 µm², `stat -liberty`). The slew window's multiplier, the trim's extra count registers and the lock-loss counters added about 1250 cells to the 4366 of the two-count trim.
 
 ## Cosimulation with ngspice
 
@@ -174,11 +185,11 @@ The smoke deck runs 30 reference cycles with a count of 3, a change of sign and 
 
 ## Tests
 
-`python -m pytest tests/test_filter.py` builds `ophid_filter` alone under `build/filter_test` and runs eight cocotb cases (`tests/filter_tb/filter_cases.py`) against a Python model of the word, the gear and the ΣΔ at every edge: increments, latency, gear halving and reset, count steps, clamp limits, ΣΔ mean and the lock flags. `tests/test_cosim.py` decodes the wrapper's 48-bit vector at reset and at eight edges for `PUMP_HOLD` = ±1 and `PRESET_BIAS` = 1, and runs the smoke deck in ngspice.
+`python -m pytest tests/test_filter.py` builds `ophid_filter` alone under `build/filter_test` and runs eight cocotb cases (`tests/filter_tb/filter_cases.py`) against a Python model of the word, the gear and the ΣΔ at every edge: increments, latency, gear halving and reset, count steps, clamp limits, ΣΔ mean and the lock flags (lock, loss of lock by `ovr` and by two wide counts, `lol` held through an open loop until the next lock, and the restart thresholds). `tests/test_cosim.py` decodes the wrapper's 48-bit vector at reset and at eight edges for `PUMP_HOLD` = ±1 and `PRESET_BIAS` = 1, and runs the smoke deck in ngspice.
 
-The logic bench is run from the project root as `python3 benches/logic_bench.py`. It runs the reset test, then nine cocotb cases on Icarus around the loop model's per-cycle plant (`model/plant.py`), and prints `failures`, `reset_unknowns` and `cold_lock_us`. A case that leaves no record counts as one failure. It takes about 3 to 4 minutes on one core (234 s in the run below, with the model bench beside it).
+The logic bench is run from the project root as `python3 benches/logic_bench.py`. It runs the reset test, then thirteen cocotb cases on Icarus around the loop model's per-cycle plant (`model/plant.py`), and prints `failures`, `reset_unknowns`, `cold_lock_us` and `slew_relock_us`. A case that leaves no record counts as one failure. It takes about 5 minutes on one core.
 
-The plant answers every reference cycle with the T2D result that the transistor blocks would give, from the loop model's equations (see the loop model notes, section "RTL sequence around the model"). The bench runs with no corner, so it cannot fit the blocks, and it uses the model's nominal parameters (`plant.nominal_params()`). These are round figures of the tt fits and not a corner's fit. At the presets of the trim they give Kdac and Kprop 4% to 20% below the tt fits of the model bench, so the trim arithmetic is exercised away from the exact tt design point. Every cycle the bench checks that `oe` is never high while the loop is open or the ring is more than 2% off N·50 MHz, that no code moves and `sel` never changes within three cycles of `oe` high, and that no `oe` pulse is shorter than four cycles.
+The plant answers every reference cycle with the T2D result that the transistor blocks would give, from the loop model's equations (see the loop model notes, section "RTL sequence around the model"). The bench runs with no corner, so it cannot fit the blocks, and it uses the model's nominal parameters (`plant.nominal_params()`). These are round figures of the tt fits and not a corner's fit. At the presets of the trim they give Kdac and Kprop 4% to 20% below the tt fits of the model bench, so the trim arithmetic is exercised away from the exact tt design point. Every cycle the bench checks that `oe` is never high while the loop is open or the ring is more than 2% off N·50 MHz (5% while a supply step is slewed, as the slew rule allows, and the step itself in `slew_window`), that no code moves and `sel` never changes within three cycles of `oe` high, and that no `oe` pulse is shorter than four cycles.
 
 | Case | Checks |
 |---|---|
@@ -191,25 +202,41 @@ The plant answers every reference cycle with the T2D result that the transistor 
 | `override_codes` | `codes` read back, writes refused outside override, override writes reach the outputs with the gate closed |
 | `reset_mid_sequence` | reset in the band search, the gain trim and the closed loop, outputs at reset values, lock after release |
 | `temperature_ramp` | ring slowed by 5% and back over 2000 cycles each way while locked, with no cycle unlocked and the error under 200 ps |
+| `supply_steps` | ring speed steps of −4.2% and +4.2% while locked at N = 12 and 24: `locked` falls, live `lol` rises and clears at relock, no calibration, `status.lol` set and one loss counted, then cleared by a write |
+| `slew_window` | a ring speed step of −9% while locked at N = 24, larger than the ±5% window: the gate shuts during the slew and opens again at lock, no calibration |
+| `feedback_stop` | fb stopped after lock at N = 12 and 24 with the output divider at 1 and 8: gate shut within two cycles, calibration restarted, `status.lol` and one loss, lock again once fb returns |
+| `trim_steps` | a ring speed step of −4.2% and +4.2% halfway through the first A and the first B count of the Kdac and of the Kprop trim at N = 12 and 24: lock, α and ζ on the plant within 20% of 0.20 and 1.2, recounts |
+
+The ring speed step of `supply_steps` and `trim_steps` stands for a 50 mV supply step. The vco bench does not print the supply pushing yet, so the step is sized from the first cut's worst, 994 MHz/V at ss_hot (design review, finding L13), which is 50 MHz or 4.2% at 1.2 GHz. The first cut's 10 to 14% over 1.71 to 1.89 V gives at most 3.9% in any band for 50 mV, so the same relative step serves N = 12.
 
 The reset test (`tests/logic_tb/reset_tb.sv`) holds reset with every input at X, then at 0 and at 1, and releases it with the bus idle. It counts the output bits of the product settings and of the preset mode that are ever X or Z.
 
-Results of `signoff sim signoff/ophid.toml logic` (RTL around the model with its nominal parameters):
+Results of `signoff sim signoff/ophid.toml logic` (RTL around the model with its nominal parameters), with each trim count taken in the order A, B, B, A and the slew rules above:
 
 | Figure | Result |
 |---|---|
 | `failures` | 0 |
 | `reset_unknowns` | 0 |
-| `cold_lock_us` (N = 12, 24) | 10.90, 11.42 |
+| `cold_lock_us` (N = 12, 24) | 13.38, 13.54 |
 | α, ζ after trim at N = 12 | 0.196, 1.19 |
 | α, ζ after trim at N = 24 | 0.201, 1.22 |
 | speed sweep | 1573 locked, none in cal_fail |
 | lock dropped after fb stop, after the slip | 2, 2 cycles |
-| wake +1%: gate open, within 100 ps | 0.90 µs, 0.90 µs |
-| wake −4%: gate open, within 100 ps | 2.42 µs, 2.42 µs |
-| worst error in the temperature ramp | 94.9 ps |
+| wake +1%: gate open, within 100 ps | 0.84 µs, 0.84 µs |
+| wake −4%: gate open, within 100 ps | 2.18 µs, 2.18 µs |
+| worst error in the temperature ramp | 94.4 ps |
+| `slew_relock_us` after −4.2% and +4.2% steps at N = 12 | 2.40, 2.28 µs |
+| `slew_relock_us` after −4.2% and +4.2% steps at N = 24 | 3.88, 3.22 µs |
+| worst error during those slews (N = 12, N = 24) | 3.58 and 3.23 ns, 3.87 and 3.46 ns |
+| calibration during a slew, gate shut during a slew | never, 0 cycles |
+| −9% step at N = 24: gate shut, open again | 116 cycles after the step, at lock 7.08 µs after it |
+| `locked`, `status.lol`, `status.losses` after each slew | 1, 1, 1 |
+| gate shut after fb stopped (N = 12 and 24, ÷1 and ÷8) | 2 cycles in all four |
+| α, ζ with a ±4.2% step inside a trim count (16 runs) | 0.178 to 0.225, 1.10 to 1.28, one recount in each |
 
-These come from the run with Kprop counted over 32 cycles. The two Kprop counts add 32 reference cycles to every calibration, and the cold starts took 0.68 µs (N = 12) and 0.64 µs (N = 24) longer than with 16-cycle counts (10.22 and 10.78 µs in the same bench). With the trim counts taken in the order A, B, B, A, as the architecture's sequence asks, there are four Kprop counts, and the 32-cycle length then adds 64 cycles (1.28 µs) against 16-cycle counts. The −4% wake opens the gate at lock, because its count lies outside 2% of 16·N.
+The relock time of a slew runs from the step to lock declared again, and 64 of its cycles (1.28 µs) are the lock rule itself. The four-count trim adds two Kdac counts of 16 cycles and two Kprop counts of 32 cycles to every calibration, so the cold starts took 2.48 µs (N = 12) and 2.12 µs (N = 24) longer than the 10.90 and 11.42 µs of the two-count trim in the same bench. The −4% wake opens the gate at lock, because its count lies outside 2% of 16·N.
+
+With the planted fault `gate_without_wake_count` applied, the same bench reported `failures` = 3: the gate opened before lock in both cold starts and in the −4% wake.
 
 ## Design failures
 
@@ -248,3 +275,15 @@ Around the loop model, the speed sweep ended in cal_fail at N = 24 with the ring
 ### First preset below the guard window in the slowest band at ff_cold
 
 Around the fitted model at ff_cold, the cold start at N = 12 ended in cal_fail (model bench, ff_cold, schematic fits). The band search ended on band 31, which counted 230 against 192 at mid-code. The first preset uses the nominal tuning range of 40% over the codes and came to 1024 − 38·5120/230 = 179, below the guard window, so the sequencer tried to step to a slower band and, having none, stopped. The fitted ring tunes about 60% over the codes in band 31 at ff_cold, and the loop model's trim puts N = 12 at code 480 of that band, well inside the window. The guard check of the first preset therefore rejects a band that the Kdac correction would have accepted. The guard check now measures a nominal preset that falls outside the window from the nearer guard edge before it decides, and N = 12 at ff_cold locked in band 31 at word 511.8 (model bench, ff_cold, schematic fits, with Kprop counted over 32 cycles).
+
+### Fourth trim count overwrote the second B count
+
+The first run of the A, B, B, A trim wrote α = 0.418 and ζ = 1.79 at N = 12, and 0.427 and 1.84 at N = 24 (logic bench, `cold_start`, nominal plant). The stage step that stores each count also stored the fourth count (the second A) into the second B, so each gain came out as A1 − B1 alone, half the sum that the arithmetic divides by. The fourth count now stays in `count_value` only, and the same cold starts gave 0.196 and 1.19 at N = 12 and 0.201 and 1.22 at N = 24.
+
+### Output divider change passed a three-cycle pulse
+
+In the logic bench's `feedback_stop` case at N = 12, a `conf.post` write three cycles after lock gave an `oe` pulse of three cycles, because the gate had just opened and the change closed it at once. A `conf.post` change now waits until the gate has been open for four cycles, the same minimum that the slew rule keeps, and the case passed.
+
+### Icarus refused a conditional between two enum values
+
+The first build of the trim stages stopped in Icarus with "This assignment requires an explicit cast" on `pump_hold <= cond ? HOLD_UP : HOLD_DN` and on the same form for the next state, although Verilator and Yosys accepted both. Both are now written as `if` and `else`.
