@@ -375,5 +375,9 @@ echo "ovr_ok = $&ovr_ok"
 echo "sign_ok = $&sign_ok"
 echo "count_2ns_1200 = $&count_2ns_1200"
 echo "lsb_ps_1200 = $&lsb_ps_1200"
+
+* read fb stopped and fb after the window as the logic's lost feedback does: ovr with a count of 0
+let lost_fb_count = cnt[7] + cnt[8] + cnt[16]
+echo "lost_fb_count = $&lost_fb_count"
 .endc
 .end
