@@ -67,7 +67,7 @@ The floor of 1/256 is the largest that meets the peaking, bandwidth, wander and 
 
 A supply step of 50 mV moves the ring by a few percent, and the band and the trim are still right, so an `ovr` run only slews the word until the count falls back inside full scale. Each `ovr` result after the first moves the word by 7·64·2^ki + 256 LSBs, so a slew across the whole clamp range (1919 codes) takes 698, 427, 240, 128 and 67 results at `ki` = 0 to 4. A longer run of `ovr` cannot be a slew, and it restarts the calibration.
 
-A cycle with no fb edge leaves up on through the converter's whole window, so the converter neither discharges nor counts and reports `ovr` with `cnt` = 0. An error that ends inside the window reads `ovr` with the count that its discharge reached by the close, which is at least one unless the error ends within about one ring cycle of the close. The logic therefore takes `ovr` with `cnt` = 0 as lost feedback and calibrates at once, because a stopped fb would otherwise slew the word to its clamp with the gate open. An fb edge within about one ring cycle of the window's close (0.75 Tref) or later reads the same way. A supply step does not come near it, because the proportional path holds the error of a 4% step to a few nanoseconds while the word slews. The per-cycle plant of the logic bench gives `ovr` with `cnt` = 0 for a missing fb edge and for an error beyond the window. No transistor run has checked the converter's count in these two cases yet.
+A cycle with no fb edge leaves up on through the converter's whole window, so the converter neither discharges nor counts and reports `ovr` with `cnt` = 0. An error that ends inside the window reads `ovr` with the count that its discharge reached by the close, which is at least one unless the error ends within about one ring cycle of the close. The logic therefore takes `ovr` with `cnt` = 0 as lost feedback and calibrates at once, because a stopped fb would otherwise slew the word to its clamp with the gate open. An fb edge within about one ring cycle of the window's close (0.75 Tref) or later reads the same way. A supply step does not come near it, because the proportional path holds the error of a 4% step to a few nanoseconds while the word slews. The per-cycle plant of the logic bench gives `ovr` with `cnt` = 0 for a missing fb edge and for an error beyond the window. The converter's own testbench reads both cases on transistors (fb stopped, and fb 19 ns after an up edge): `ovr` with a count of 0 at tt, ss_hot and ff_cold in the CI run on commit 98766c8, and the `t2d_lost_fb` row now judges it (schematic).
 
 `lol` is live: it rises with the loss and stays high through any calibration until lock is declared again. `status.lol` is sticky until you write 1 to it, and `status.losses` counts every loss of lock, so you can see an outage that has already ended. The failure count restarts at every lock, at `ctrl.recal`, at a change of `conf.n` and when `ctrl.enable` is cleared. cal_fail is left only through `ctrl.recal`, a new `conf.n` or `ctrl.enable`.
 
