@@ -208,10 +208,11 @@ class ProbedLoop(loop.Loop):
 
     def add_tones(self, bins, phases):
         k = np.arange(WARMUP + RECORD + 2) - WARMUP
-        self.tones = TONE_AMPLITUDE * np.sin(2 * np.pi * np.outer(k, bins) / RECORD + phases).sum(axis=1)
+        # Keep the tones as Python floats, because numpy scalars would slow every later step.
+        self.tones = (TONE_AMPLITUDE * np.sin(2 * np.pi * np.outer(k, bins) / RECORD + phases).sum(axis=1)).tolist()
 
     def reference(self, k):
-        offset = self.rng.standard_normal() * self.ref_jitter + self.tones[k]
+        offset = self.normal() * self.ref_jitter + self.tones[k]
         self.ref_offsets.append(offset)
         return k * TREF + offset
 
@@ -238,7 +239,9 @@ def main():
 
     # fit the blocks at this corner
     log(f"corner {corner}, vdd {vdd} V, block runs")
-    params = blocks.fit(corner, vdd, header, netlist, folder / "blocks", log=log)
+    # The loop here never starts the ring, and the lock run checks the fit against direct counts,
+    # so the creep deck and the check runs are left out.
+    params = blocks.fit(corner, vdd, header, netlist, folder / "blocks", log=log, creep=False, checks=False)
 
     # in-lock slope of the proportional path against the held pump
     slope = loop.inlock_slope(params)

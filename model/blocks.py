@@ -225,11 +225,17 @@ def write_spiceinit(folder):
         "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n")
 
 
-# Each deck ends at its own stop time. The CPU limit catches a hang only, at about three
-# times the slowest deck's cost (the ring's tuning, 621 s) in the CI run on commit 98766c8.
-def run_ngspice(folder, name, text, log, cpu_limit=1800):
+# CPU limit of each deck (s), about three times the most CPU that the deck took at any corner
+# in the model bench runs of doc/notes/model.md (Run time), or in the runs before them for the
+# creep and the checked direct counts. Each deck ends at its own stop time, so a limit only
+# catches a hang.
+CPU_LIMITS = {"ring1.sp": 60, "ring2a.sp": 160, "ring2b.sp": 160, "ring2c.sp": 160, "ring3.sp": 180,
+              "pump.sp": 50, "t2d.sp": 250, "fbdiv.sp": 60, "creep.sp": 190, "kicks.sp": 780}
+
+
+def run_ngspice(folder, name, text, log):
     try:
-        output, cpu = spice.run(folder, name, text, cpu_limit)
+        output, cpu = spice.run(folder, name, text, CPU_LIMITS[name])
     except spice.SpiceError as error:
         raise BlockRunError(str(error)) from None
     log(f"{name}: {cpu:.1f} s of CPU")
@@ -425,7 +431,10 @@ class Chain:
         """runs: (band, code, hold, stop time, time step); hold is None, 'up' or 'dn' at pump code HOLD_CODE."""
         vdd = self.vdd
         lines = self.chain("ring runs", f"pwl(0 0 {RING_START} 0 {RING_START + 50e-12} {vdd})")
-        lines += [".control", "set num_threads=1"]
+        # End each run at its last timed rise, which the stop time only bounds. The quit
+        # keeps batch mode from running this measure once more after the control block.
+        lines += [".option autostop", f".meas tran last_rise when v(clk)={vdd / 2} rise={RING_LAST_RISE}"]
+        lines += [".control", "set num_threads=1", "save v(clk) i(vtail) v(vprop) v(vcm)"]
         for index, (band, code, hold, stop, step) in enumerate(runs):
             lines += self.codes(band, code, HOLD_CODE if hold else 0)
             lines += self.hold_alters("", hold)
@@ -443,7 +452,7 @@ class Chain:
                 f'echo "RING {index} $&ta $&tb $&itail $&dv"',
                 "destroy all",
             ]
-        lines += [".endc", ".end", ""]
+        lines += ["quit", ".endc", ".end", ""]
         return "\n".join(lines)
 
     def ring(self, runs, name, log=None):
@@ -482,7 +491,8 @@ class Chain:
         vdd = self.vdd
         lines = self.chain("proportional kicks", "0", "pulse(0 0 0 50p 50p 10n 100n)")
         stop = KICK_LEAD + KICK_WINDOW + 0.5e-9
-        lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+        lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                  "save i(vtail) v(vprop) v(vcm)"]
         lines += self.codes(band, code, pump)
         for index, error in enumerate(KICK_ERRORS):
             ref = KICK_LEAD + max(-error, 0.0)
@@ -646,10 +656,11 @@ class Chain:
             instance("xt2d", "t2d", self.ports["t2d"], nets),
         ]
         lines += [f"cl{i} cnt{i} 0 5f" for i in range(10)] + ["clsign sign 0 5f", "clovr ovr 0 5f"]
-        lines += [".control", "set num_threads=1", f"tran 20p {stop:.4e} 0 20p"]
+        names = [f"cnt{i}" for i in range(10)] + ["sign", "ovr"]
+        lines += [".control", "set num_threads=1", "save " + " ".join(f"v({name})" for name in names),
+                  f"tran 20p {stop:.4e} 0 20p"]
         for k in range(cases):
             probe = edges[k + 2] - 1e-9
-            names = [f"cnt{i}" for i in range(10)] + ["sign", "ovr"]
             for name in names:
                 lines += [f"let {name}_v = -1", f"meas tran {name}_v find v({name}) at={probe:.4e}"]
             lines.append(f'echo "T2D {k} ' + " ".join(f"$&{name}_v" for name in names) + '"')
@@ -816,9 +827,14 @@ def parse_fbdiv(text, period, n):
 
 # The fits at one corner
 
-def fit_runs(chain, runs, corner_name, vdd, log):
+def fit_runs(chain, runs, corner_name, vdd, log, creep=True, checks=True):
     """The block decks and their fits. A deck starts once the results it needs are in,
-    and each result is taken, and its messages logged, in the order of the fits."""
+    and each result is taken, and its messages logged, in the order of the fits.
+
+    Without creep the ring's creep is not run and stays 0. Without checks the direct
+    counts hold only the held-pump runs that give Gm R, and Kdac and the fit are not
+    checked against direct counts.
+    """
 
     # time two bands at mid-code to size the later runs, the pump and divider beside them
     ends_job = runs.start(chain.ring, [(0, 1024, None, 20e-9, 10e-12), (31, 1024, None, 60e-9, 30e-12)],
@@ -870,11 +886,13 @@ def fit_runs(chain, runs, corner_name, vdd, log):
         t2d_offset_dn=float("nan"), fb_latency=0, fb_delay=0.0, checks={})
     band, preset = loop.preset(ring_only, 24)
     check = (13, 700)
-    direct_runs = [(band, preset - 128, None), (band, preset + 128, None), (band, preset, "up"),
-                   (band, preset, "dn"), check + (None,)]
+    direct_runs = [(band, preset, "up"), (band, preset, "dn")]
+    if checks:
+        direct_runs = [(band, preset - 128, None), (band, preset + 128, None)] + direct_runs + [check + (None,)]
     direct_job = runs.start(chain.ring, [r + timing(r[0], r[1]) for r in direct_runs], "ring3.sp")
-    period = 1 / loop.ring_at(ring_only, band, preset)
-    creep_job = runs.start(chain.creep, band, preset, period)
+    if creep:
+        period = 1 / loop.ring_at(ring_only, band, preset)
+        creep_job = runs.start(chain.creep, band, preset, period)
 
     # pump, PFD overlap and ripple pole
     log("blocks: pump currents, PFD overlap and the vprop impedance")
@@ -890,24 +908,32 @@ def fit_runs(chain, runs, corner_name, vdd, log):
     params = dataclasses.replace(ring_only, icp_up_lsb=up_lsb, icp_dn_lsb=dn_lsb, r_prop=pump["r"],
                                  ripple_tau=pump["tau"], reset_overlap=pump["overlap"])
 
-    # Kdac, Kprop and a check point off the grid
-    log(f"blocks: direct counts at band {band}, preset {preset} for N of 24 and check point {check}")
+    # Gm R and Kprop from the held pump, and Kdac and a check point off the grid
+    if checks:
+        log(f"blocks: direct counts at band {band}, preset {preset} for N of 24 and check point {check}")
+    else:
+        log(f"blocks: held-pump counts at band {band}, preset {preset} for N of 24")
     direct = runs.take(direct_job)
-    f_low, f_high = 1 / direct[0][0], 1 / direct[1][0]
-    f_up, f_dn = 1 / direct[2][0], 1 / direct[3][0]
-    kdac_count = (f_high - f_low) / 256
+    held = direct[2:4] if checks else direct
+    f_up, f_dn = 1 / held[0][0], 1 / held[1][0]
     kprop_count = (f_up - f_dn) / (2 * HOLD_CODE * ICP_LSB)
     icp_hold = HOLD_CODE * 0.5 * (up_lsb + dn_lsb)
-    gm_r = (direct[2][1] - direct[3][1]) / (2 * icp_hold)
-    check_period = float(params.period(check[0], direct[4][1]))
-    check_error = check_period / direct[4][0] - 1
-    params = dataclasses.replace(params, gm_r=gm_r, ring_check_error=check_error)
+    gm_r = (held[0][1] - held[1][1]) / (2 * icp_hold)
+    params = dataclasses.replace(params, gm_r=gm_r)
     kdac_fit = loop.kdac(params, band, preset)
     kprop_fit = loop.kprop(params, band, preset)
-    log(f"blocks: Kdac counted {kdac_count / 1e3:.1f} kHz, fitted {kdac_fit / 1e3:.1f} kHz per step")
+    found = {"kprop_count": kprop_count, "kprop_fit": kprop_fit, "check_band": band, "check_preset": preset}
+    if checks:
+        f_low, f_high = 1 / direct[0][0], 1 / direct[1][0]
+        kdac_count = (f_high - f_low) / 256
+        check_period = float(params.period(check[0], direct[4][1]))
+        params = dataclasses.replace(params, ring_check_error=check_period / direct[4][0] - 1)
+        found.update(kdac_count=kdac_count, kdac_fit=kdac_fit)
+        log(f"blocks: Kdac counted {kdac_count / 1e3:.1f} kHz, fitted {kdac_fit / 1e3:.1f} kHz per step")
     log(f"blocks: Kprop counted {kprop_count / 1e12:.3f} MHz/uA, fitted {kprop_fit / 1e12:.3f} MHz/uA "
-        f"(Gm R {gm_r:.3f}, vprop {direct[2][2] * 1e3:.0f} and {direct[3][2] * 1e3:.0f} mV)")
-    log(f"blocks: check point {check}, fit {check_error * 100:+.2f}% in period")
+        f"(Gm R {gm_r:.3f}, vprop {held[0][2] * 1e3:.0f} and {held[1][2] * 1e3:.0f} mV)")
+    if checks:
+        log(f"blocks: check point {check}, fit {params.ring_check_error * 100:+.2f}% in period")
 
     # proportional kicks at the pump code that the trim gives for N = 24
     try:
@@ -935,13 +961,15 @@ def fit_runs(chain, runs, corner_name, vdd, log):
     log(f"blocks: first fb edge {FBDIV_N} + {latency} ring cycles after sync, clk to fb {delay * 1e12:.0f} ps")
 
     # ring creep after its start, at the N = 24 preset
-    log(f"blocks: ring creep at band {band}, preset {preset}, from {CREEP_AGES[0] * 1e9:.0f} "
-        f"to {CREEP_AGES[-1] * 1e9:.0f} ns after the start")
-    ages, frequencies = runs.take(creep_job)
-    creep, creep_rms = fit_creep(ages, frequencies)
-    log(f"blocks: ring creep {creep * 100:+.3f}% per e-fold of running time, "
-        f"{frequencies[0] / 1e6:.2f} MHz at {ages[0] * 1e9:.0f} ns to {frequencies[-1] / 1e6:.2f} MHz "
-        f"at {ages[-1] * 1e9:.0f} ns, rms {creep_rms * 100:.3f}%")
+    ring_creep = 0.0
+    if creep:
+        log(f"blocks: ring creep at band {band}, preset {preset}, from {CREEP_AGES[0] * 1e9:.0f} "
+            f"to {CREEP_AGES[-1] * 1e9:.0f} ns after the start")
+        ages, frequencies = runs.take(creep_job)
+        ring_creep, creep_rms = fit_creep(ages, frequencies)
+        log(f"blocks: ring creep {ring_creep * 100:+.3f}% per e-fold of running time, "
+            f"{frequencies[0] / 1e6:.2f} MHz at {ages[0] * 1e9:.0f} ns to {frequencies[-1] / 1e6:.2f} MHz "
+            f"at {ages[-1] * 1e9:.0f} ns, rms {creep_rms * 100:.3f}%")
 
     log(f"blocks: proportional kicks at band {band}, preset {preset}, pump code {kick_pump}, "
         f"PFD pulses of {KICK_ERRORS[0] * 1e9:+.1f} to {KICK_ERRORS[-1] * 1e9:+.1f} ns")
@@ -952,15 +980,13 @@ def fit_runs(chain, runs, corner_name, vdd, log):
             f"tail charge {within * 1e15:+7.1f} fC within a reference cycle, {curve[-1] * 1e15:+7.1f} fC in all")
     kick_charge = np.array([curve for curve, _ in records])
 
-    checks = {"kdac_count": kdac_count, "kdac_fit": kdac_fit, "kprop_count": kprop_count,
-              "kprop_fit": kprop_fit, "check_band": band, "check_preset": preset}
     return dataclasses.replace(params, t2d_gain=gain, t2d_offset_up=offset_up, t2d_offset_dn=offset_dn,
-                               fb_latency=latency, fb_delay=delay, checks=checks, ring_creep=creep,
+                               fb_latency=latency, fb_delay=delay, checks=found, ring_creep=ring_creep,
                                kick_errors=KICK_ERRORS, kick_charge=kick_charge, kick_icp=kick_pump,
                                kick_gm_r=params.gm_r)
 
 
-def fit(corner_name, vdd, header_path, netlist_path, folder, log=print):
+def fit(corner_name, vdd, header_path, netlist_path, folder, log=print, creep=True, checks=True):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for path in (header_path, netlist_path):
@@ -972,7 +998,7 @@ def fit(corner_name, vdd, header_path, netlist_path, folder, log=print):
     start = time.time()
     runs = Runs(WORKERS, log)
     try:
-        params = fit_runs(chain, runs, corner_name, vdd, log)
+        params = fit_runs(chain, runs, corner_name, vdd, log, creep, checks)
     finally:
         runs.close()
     log(f"blocks: done in {time.time() - start:.0f} s")

@@ -24,6 +24,7 @@ T2D_DISCHARGE_START = 2.5e-9
 WAKE_START_CYCLES = 5
 WAKE_COUNT_CYCLES = 16
 WAKE_WRITE_CYCLES = 2
+NORMAL_BLOCK = 4096
 
 
 class TrimError(RuntimeError):
@@ -245,6 +246,56 @@ class Kicks:
         a, b = self.rows[low], self.rows[high]
         return (weight_low * (a[i + 1] - a[i]) + weight_high * (b[i + 1] - b[i])) / KICK_STEP
 
+    def totals(self, entries, now):
+        """Tail charge since each entry's last update, and tail current, of the pulses at now.
+
+        This is moved() and current() summed over the entries in one pass with the same
+        arithmetic, because the crossing search calls it several times a reference cycle.
+        """
+        rows, last = self.rows, self.last
+        charge = current = 0.0
+        for start, (low, high, weight_low, weight_high), before, _ in entries:
+            age = now - start
+            if age < 0:
+                charge -= before
+                continue
+            a, b = rows[low], rows[high]
+            x = age / KICK_STEP
+            i = int(x)
+            if i >= last:
+                charge += (weight_low * a[-1] + weight_high * b[-1]) - before
+                continue
+            step_a, step_b = a[i + 1] - a[i], b[i + 1] - b[i]
+            if age == 0:
+                charge -= before
+            else:
+                share = x - i
+                charge += (weight_low * (a[i] + share * step_a) + weight_high * (b[i] + share * step_b)) - before
+            current += (weight_low * step_a + weight_high * step_b) / KICK_STEP
+        return charge, current
+
+    def follow(self, entries, now, phase, kvco):
+        """Ring phase after each entry's tail charge is brought up to now, entry by entry, as moved() gives it."""
+        rows, last = self.rows, self.last
+        for entry in entries:
+            age = now - entry[0]
+            if age <= 0:
+                moved = 0.0
+            else:
+                low, high, weight_low, weight_high = entry[1]
+                a, b = rows[low], rows[high]
+                x = age / KICK_STEP
+                i = int(x)
+                if i >= last:
+                    moved = weight_low * a[-1] + weight_high * b[-1]
+                else:
+                    share = x - i
+                    moved = (weight_low * (a[i] + share * (a[i + 1] - a[i]))
+                             + weight_high * (b[i] + share * (b[i + 1] - b[i])))
+            phase += kvco * (moved - entry[2])
+            entry[2] = moved
+        return phase
+
 
 class Loop:
     """Ring, dividers, PFD, pump and converter around a pluggable filter, one reference edge a step.
@@ -270,6 +321,7 @@ class Loop:
         self.ref_jitter = ref_jitter
         # white FM of the ring, as timing jitter variance per second (s)
         self.ring_noise = ring_noise
+        self.normals, self.drawn = [], 0
         self.born = born
         self.creep_from = creep_from
         if born is not None and not (creep_from and creep_from > 0):
@@ -295,20 +347,6 @@ class Loop:
         self.pulses.append([start, pulse, moved, start + self.table.expiry(pulse)])
         self.phase += self.kvco * moved
 
-    def kicked(self, dt):
-        """Tail charge of the pulses still moving, from now to dt later."""
-        total = 0.0
-        for start, pulse, moved, _ in self.pulses:
-            total += self.table.moved(pulse, self.time + dt - start) - moved
-        return total
-
-    def tail(self, dt):
-        """Tail current of the pulses dt from now."""
-        total = 0.0
-        for start, pulse, _, _ in self.pulses:
-            total += self.table.current(pulse, self.time + dt - start)
-        return total
-
     def drift(self, dt):
         """Ring cycles from now to dt later at the DAC's frequency, with the creep."""
         if self.born is None:
@@ -330,22 +368,20 @@ class Loop:
     def advance(self, dt):
         self.phase += self.drift(dt)
         self.time += dt
-        for entry in self.pulses:
-            moved = self.table.moved(entry[1], self.time - entry[0])
-            self.phase += self.kvco * (moved - entry[2])
-            entry[2] = moved
+        self.phase = self.table.follow(self.pulses, self.time, self.phase, self.kvco)
         if self.ring_noise and self.rng is not None and dt > 0:
-            self.phase += self.rng.standard_normal() * self.f0 * math.sqrt(self.ring_noise * dt)
+            self.phase += self.normal() * self.f0 * math.sqrt(self.ring_noise * dt)
         if self.pulses and self.pulses[0][3] < self.time:
             self.pulses = [entry for entry in self.pulses if entry[3] >= self.time]
 
     def time_to(self, target):
         """Time from now until the ring phase reaches target, with no noise or code change."""
         need = target - self.phase
-        dt = max(need / (self.f0 + self.kvco * self.tail(0.0)), 0.0)
+        dt = max(need / (self.f0 + self.kvco * self.table.totals(self.pulses, self.time + 0.0)[1]), 0.0)
         for _ in range(30):
-            value = self.drift(dt) + self.kvco * self.kicked(dt) - need
-            slope = self.rate(dt) + self.kvco * self.tail(dt)
+            kicked, tail = self.table.totals(self.pulses, self.time + dt)
+            value = self.drift(dt) + self.kvco * kicked - need
+            slope = self.rate(dt) + self.kvco * tail
             step = value / slope
             dt -= step
             if abs(step) < 1e-16:
@@ -388,8 +424,17 @@ class Loop:
             k += 1
             t_ref = self.reference(k)
 
+    def normal(self):
+        """Next standard normal of rng. They are drawn in blocks, which give the same sequence
+        as single draws at a fraction of the cost, so no other user may draw from rng meanwhile."""
+        if self.drawn == len(self.normals):
+            self.normals = self.rng.standard_normal(NORMAL_BLOCK).tolist()
+            self.drawn = 0
+        self.drawn += 1
+        return self.normals[self.drawn - 1]
+
     def reference(self, k):
-        jitter = self.rng.standard_normal() * self.ref_jitter if self.ref_jitter else 0.0
+        jitter = self.normal() * self.ref_jitter if self.ref_jitter else 0.0
         self.ref_offsets.append(jitter)
         return k * TREF + jitter
 

@@ -328,6 +328,25 @@ def test_pool_fit_recovers_blocks(up_lsb, dn_lsb):
     assert 2 <= chain.peak <= blocks.WORKERS
 
 
+def test_pool_fit_without_creep_and_checks():
+    truth = synthetic_params()
+    chain = FakeChain(truth, {})
+    messages = []
+    runs = blocks.Runs(blocks.WORKERS, messages.append)
+    try:
+        params = blocks.fit_runs(chain, runs, "test", 1.8, messages.append, creep=False, checks=False)
+    finally:
+        runs.close()
+    print("\n".join(messages))
+    band, preset = loop.preset(truth, 24)
+    assert chain.decks["ring3.sp"] == [(band, preset, "up"), (band, preset, "dn")]
+    assert not any(m.startswith("creep.sp") for m in messages)
+    assert params.ring_creep == 0.0
+    assert math.isnan(params.ring_check_error)
+    assert params.gm_r == pytest.approx(truth.gm_r, rel=1e-6)
+    assert "kdac_count" not in params.checks
+
+
 def test_pool_fit_log_is_in_a_fixed_order():
     truth = synthetic_params()
     names = ["ring1.sp", "pump.sp", "fbdiv.sp", "ring2a.sp", "ring2b.sp", "ring2c.sp", "t2d.sp", "ring3.sp",

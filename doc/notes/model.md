@@ -32,19 +32,19 @@ The filter (`model/logic.py`) mirrors the RTL's `ophid_filter` bit for bit: an 1
 |---|---|---|
 | f(band, I_tail) | bias, idle pump, gm, idac and vco as in the lock run's tuning deck, 30 fF on `clk`, bands 0 to 31 at codes 256, 1024 and 1791 and four more points (19 in all), 8 periods after 3 | period = A(x) + band·B(x) + band²·C(x), x = ln(I/100 µA), A and B quadratic, C linear |
 | I_tail(code) | the same runs | offset + slope·code (+ band) |
-| Kdac, Kprop check | the same chain at the N = 24 preset ± 128 codes, and with the pump's up and then its dn held at code 4 through the PFD's hold ports | compared with the fit, not used by it |
+| Kdac, Kprop check | the same chain at the N = 24 preset ± 128 codes, with the pump's up and then its dn held at code 4 through the PFD's hold ports, and at band 13, code 700. The model bench runs only the two held-pump runs | compared with the fit, not used by it |
 | Gm·R | the held-pump runs | tail current change over twice the held pump current |
 | Icp per code, up and dn | forced pump with `vprop` held at `vcm`, codes 8, 24 and 63 | slope of a line |
 | Reset overlap | PFD into the pump and the gm, ref and fb 1 ps apart | overlap of `up` and `dn` at vdd/2 |
 | R and τ of `vprop` | AC impedance of `vprop` with the pump idle and the real gm on it | low-frequency value and −3 dB point, used only by the one-pole table |
-| Ring creep κ | the chain of the ring runs at the N = 24 preset, one run from the ring's start, timed over 24 periods from 12, 24, 48, 96 and 192 ns after it, 30 steps a period | slope of ln f over ln t_run |
+| Ring creep κ | the chain of the ring runs at the N = 24 preset, one run from the ring's start, timed over 24 periods from 12, 24, 48, 96 and 192 ns after it, 30 steps a period. Only the lock run fits it | slope of ln f over ln t_run |
 | Proportional kicks | the same chain with the ring stopped, whose tail diode still carries the DAC and transconductor current, the pump at the code of the N = 24 trim, one PFD pulse per run from the operating point, 15 errors from −4 to +4 ns, dense near zero, 20 ps steps | tail current above its level before the pulse, integrated from the leading edge on a 0.1 ns grid for 50 ns |
 | T2D gain and offsets | one transient of 10 errors from 0.2 to 1.6 ns, both signs, at 1.2 GHz, m = 16, N = 24 | least squares through c + 0.5 of the counts 1 to 6 |
 | fb latency and delay | fbdiv at 1.2 GHz, N = 24, sync released between clock edges | whole ring cycles and the remainder |
 
 The trim (`loop.trim`) picks the band as the calibration does, presets the word to the code for N·50 MHz, and takes Kdac from the fitted ring at the preset ± 1/16 of full scale and Kprop from the held pump at code 4. It turns both into the counts that the calibration takes (`trim.trim_counts`), the Kdac difference over 16 reference cycles and the Kprop difference over 32, each rounded to a whole count, and writes icp, m and ki from them with the RTL's integer arithmetic (`trim.counted_codes`, α = 0.20, ζ = 1.2). The lock run uses the same functions. α and β are those of the written codes on the fitted ring, so the bandwidth and ζ figures carry the quantization of the counts and codes. Because the counts are rounded, the extra ±1 count that the phase of a count window can add on chip is not in the figures. `tests/test_model.py` runs three cold starts of the RTL around the nominal plant and checks that the held counts last 32 cycles, the others 16, and that the written codes equal `trim.counted_codes` of the RTL's own counts.
 
-The block decks run three at a time (`OPHID_WORKERS` sets fewer on a smaller machine), each as soon as the results it needs are in, and the 17-point ring grid is split into three decks. At tt they add up to 588 s of simulation and take 322 s of wall time, and the chain of the first ring run, one grid deck, the direct counts and the kick runs sets that time (loop bench at tt on commit 134c521, schematic, with one model bench beside it). Three workers are enough, because from three on the longest chain of dependent decks sets the wall time. The kick runs need their 20 ps step, because with 50 ps the charge of the short pulses near zero changed by up to 3 fC and was no longer monotonic in e, while 10 ps gave the same charges as 20 ps within 0.2 fC (scratch runs at tt, schematic). A failed simulation, a failed measure or a garbled result stops the bench with a non-zero exit.
+Each ring run ends at its eleventh rise (`.option autostop` with a `.meas` on that rise), and its stop time only bounds it. The model bench calls `blocks.fit(..., creep=False, checks=False)`, which leaves out the creep deck and every direct count but the held-pump pair, because its loop never starts the ring and the lock run checks the fit against the direct counts. The creep then stays 0, and the bench's figures do not change (see Run time). The block decks run three at a time (`OPHID_WORKERS` sets fewer on a smaller machine), each as soon as the results it needs are in, and the 17-point ring grid is split into three decks. At tt they add up to 588 s of simulation and take 322 s of wall time, and the chain of the first ring run, one grid deck, the direct counts and the kick runs sets that time (loop bench at tt on commit 134c521, schematic, with one model bench beside it). Three workers are enough, because from three on the longest chain of dependent decks sets the wall time. The kick runs need their 20 ps step, because with 50 ps the charge of the short pulses near zero changed by up to 3 fC and was no longer monotonic in e, while 10 ps gave the same charges as 20 ps within 0.2 fC (scratch runs at tt, schematic). A failed simulation, a failed measure or a garbled result stops the bench with a non-zero exit.
 
 ## Interface
 
@@ -156,6 +156,32 @@ The limits are 1.5 to 3.0 MHz, 2 dB, 3 ps, and 100 ps within 2 µs. The floor of
 
 The wander follows the floor only loosely, because most of it comes from the DAC's first-order ΣΔ rather than from the relay. At N = 12 with the preset at code 280 (tt), an ideal DAC driven by the whole word gives 1.23, 0.73, 0.48 and 0.19 ps for the four floors, while the 11-bit DAC gives 4.39, 3.16, 3.30 and 2.39 ps. One DAC code there moves fb by about 8.6 ps a cycle, so the wander row's margin depends on where the word's fraction settles, and a finer floor cannot add to it. A smaller ring gain per DAC code at the bottom of the guard window would.
 
+## Run time
+
+The model bench logs the CPU of every deck (`kicks.sp: 200.5 s of CPU`) and its own total at the end. The table gives both for the bench before and after the changes listed below. Each pair of runs ran side by side on the same machine, one deck at a time each, while other work kept the load at 9 to 14 on 8 cores. The CPU of a deck that did not change (`pump.sp`, `t2d.sp`, `fbdiv.sp`) still moved by up to 25% between runs under that load. The simulated points of each deck (the sum of ngspice's data rows) do not depend on the load and are given for tt.
+
+| Deck | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after | Points at tt, before and after |
+|---|---|---|---|---|---|---|---|
+| `ring1.sp` | 25.1 | 11.8 | 24.8 | 14.8 | 30.7 | 17.7 | 4043, 1597 |
+| `ring2a.sp` to `ring2c.sp` | 135.3 | 106.2 | 140.0 | 103.1 | 159.2 | 121.4 | 20951, 14808 |
+| `ring3.sp` | 46.2 | 11.6 | 48.5 | 12.9 | 57.8 | 14.6 | 6251, 1945 |
+| `pump.sp` | 10.5 | 12.7 | 14.4 | 11.3 | 15.9 | 15.2 | 2631, 2631 |
+| `t2d.sp` | 66.2 | 67.4 | 77.7 | 75.8 | 59.0 | 51.6 | 15244, 15244 |
+| `fbdiv.sp` | 15.7 | 16.3 | 16.3 | 19.7 | 16.7 | 14.2 | 10611, 10611 |
+| `creep.sp` | 54.1 | not run | 63.0 | not run | 61.3 | not run | 7912, 0 |
+| `kicks.sp` | 243.3 | 200.5 | 183.5 | 196.6 | 217.5 | 152.9 | 39822, 39822 |
+| Python and RTL | 365 | 182 | 368 | 162 | 365 | 153 | |
+| Bench | 961 | 608 | 936 | 596 | 983 | 541 | |
+
+These come from `signoff sim signoff/ophid.toml model --corner C` with `OPHID_WORKERS=1` (schematic fits), before on commit c262d48 and after with the changes below. The ss_hot run after the changes did not yet save only the measured vectors, and a later run with every change, not side by side, took 537 s (`kicks.sp` 155.4 s) with the same figures. Every figure and every other log line of the bench stayed exactly as before at every corner, and the runs before the changes gave exactly the figures of the CI run on commit 98766c8, so the run-to-run spread of the figures is zero. The changes are these:
+
+- Each ring run ends at its eleventh rise (`.option autostop` with a `.meas` on that rise), so its stop time only bounds it.
+- The ring, kick and converter decks save only the vectors they measure. This cut a two-pulse kick deck by 5% to 15% in repeated scratch runs at ss_hot, with the same records bit for bit.
+- The model bench leaves out the creep deck and the direct Kdac and check-point counts, which no figure of this bench uses.
+- The loop model's crossing search takes the tail charge and current of all live pulses in one pass, the ring noise and reference jitter come from normal draws taken 4096 at a time (the same sequence as single draws), and the tones of the transfer runs are Python floats. The tones had been numpy scalars, which slowed every later step of the loop. On the fits of the CI run at tt the Python part fell from 360 to 172 s with the same output.
+
+Each deck's CPU limit (`blocks.CPU_LIMITS`) is about three times the most CPU that the deck took in these runs, and for the creep and the checked direct counts, which only the lock run still runs, in the runs before the changes. The kick runs are now the largest single cost. Their window and step cannot be cut without moving the kick records (see Fits), and at ss_hot a record still moves after 45 ns.
+
 ## What the model leaves out
 
 The ring and the DAC are static maps apart from the creep, so the DAC's settling and the supply are not modelled. The ring's load is the tuning deck's 30 fF, not the dividers and converter, so its absolute frequency can differ from the whole PLL's, and the lock run passes its own measured preset error for that reason. The logic's delay between a reference edge and `sync` is not included. Random jitter (`rj_ps`) is not printed yet, because the tail-noise fold-in is not in the model.
@@ -167,6 +193,10 @@ The creep is measured only at the band of the N = 24 preset, and it grows with t
 The converter is fitted at one clock and one m from integer counts, so its gain and offsets resolve only to about a tenth of a count (tt and ff_cold gave the same fit), its arbiter is ideal, and ovr follows a charge-and-discharge timing estimate. The fit uses only the counts 1 to 6, so a count of 0 does not bound its offset, and the block run's +0.2 ns case reads 0 where the fit gives 1. In the long lock runs the converter read 0 up to 250 to 310 ps of error on the dn side, against 1 from about 150 ps in the fit, and at ss_hot it never read 1 on the dn side (loop bench, long runs, schematic). The model keeps the fitted counts.
 
 ## Design failures
+
+### Autostopped ring deck reported an error
+
+With `.option autostop` and a `.meas` card, ngspice in batch mode runs the deck's measures once more after the control block, when no transient is left, and prints "Error: measure limited to tran, dc, sp, or ac analysis" (scratch run of `ring1.sp` at tt, schematic). The runner would have read that line as a failed deck. The control block of the ring deck now ends with `quit`, and the results are the same.
 
 ### Lock runs 13 to 26% off the model
 
