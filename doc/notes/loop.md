@@ -1,6 +1,6 @@
 # Lock run notes
 
-The lock run (`benches/loop.py`, bench `loop`) first picks the band on the transistor tail chain, as the band search does, and then trims in the whole-PLL deck with the loop held open. That deck is the lock run's own netlist, with the DAC word and the PFD's `hold_up` and `hold_dn` driven through kit buffers. It counts the ring at the preset and at the preset ± 128 codes for Kdac, and with the pump's up and then its dn held on at pump code 4 for Kprop. Where the preset moves by more than 64 codes it counts again at the new one. The deck times each held frequency over whole ring periods, and the bench turns the frequencies into the counts that the calibration would take (Kdac over 16 reference cycles, Kprop over 32) before it sets the pump code, the discharge ratio and Ki for α = 0.20 and ζ = 1.2 with the RTL's integer arithmetic (`model.loop.gains`). The run therefore carries the calibration's count quantization without simulating 1.3 µs of counts. It then compiles the logic with those presets and runs the whole transistor PLL with the logic in `d_cosim`. The reference comes through a kit buffer and makes one phase step where the divider starts, so that fb starts at least 1 ns late. The ring is counted again in the lock run while the divider is held, and that count gives the printed preset error.
+The lock run (`benches/loop.py`, bench `loop`) first picks the band on the transistor tail chain, as the band search does, and then trims in the whole-PLL deck with the loop held open. That deck is the lock run's own netlist, with the DAC word and the PFD's `hold_up` and `hold_dn` driven through kit buffers. It counts the ring at the preset and at the preset ± 128 codes for Kdac, and with the pump's up and then its dn held on at pump code 4 for Kprop. Where the preset moves by more than 64 codes it counts again at the new one. The deck times each held frequency over whole ring periods, and the bench turns the frequencies into the counts that the calibration would take (Kdac over 16 reference cycles, Kprop over 32) before it sets the pump code, the discharge ratio and Ki for α = 0.20 and ζ = 1.2 with the RTL's integer arithmetic (`model.trim.gains`). The run therefore carries the calibration's count quantization without simulating 1.3 µs of counts. It then compiles the logic with those presets and runs the whole transistor PLL with the logic in `d_cosim`. The reference comes through a kit buffer and makes one phase step where the divider starts, so that fb starts at least 1 ns late. The ring is counted again in the lock run while the divider is held, and that count gives the printed preset error.
 
 ## Tail chain preset 3.4% off the whole PLL
 
