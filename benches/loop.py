@@ -22,6 +22,7 @@ import loopmeas  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 
+from model import loop as loop_model  # noqa: E402
 from model import spice  # noqa: E402
 from model.trim import KDAC_COUNT_CYCLES, KPROP_COUNT_CYCLES, trim_counts  # noqa: E402
 from model.trim import gains as loop_gains  # noqa: E402
@@ -31,6 +32,13 @@ TREF = 1 / FREF
 ICP_LSB = 3.5e-6
 # pump code while up or dn is held for Kprop: vprop moves about 0.1 V, inside the gm's linear range
 ICP_TRIM = 4
+# Trim count spans and the waits before them. Spans 40% shorter left every written
+# code the same but moved the locked run's fb edges by up to 1.31 ps, so they were not kept.
+PRESET_SPAN = 10e-9
+DAC_SPAN = 12e-9
+HOLD_SPAN = 20e-9
+DAC_WAIT = 12e-9
+HOLD_WAIT = 40e-9
 # the model's settling time is counted to this distance from its final error
 SETTLE_TOLERANCE = 20e-12
 # Longest settling run. The model's settling time plus the judged window is about
@@ -101,7 +109,15 @@ def write_spiceinit(folder):
 
 
 # Each deck ends at its own stop time. The CPU limits catch a hang only, at about three
-# times the deck's cost in the CI run on commit 98766c8 at its slowest corner.
+# times the CPU that each deck took in the lock bench at tt and in the trims at ss_hot and
+# ff_cold: 19 s a tuning deck, 494 s the trim, 146 s an aim run and 45 s a reference cycle
+# on transistors.
+TUNE_CPU = 60
+TRIM_CPU = 1500
+AIM_CPU = 450
+CYCLE_CPU = 135
+
+
 def run_ngspice(folder, deck_name, text, cpu_limit):
     try:
         output, cpu = spice.run(folder, deck_name, text, cpu_limit)
@@ -163,7 +179,7 @@ def tuning_deck(corner, runs):
 
 
 def measure_tuning(corner, folder, runs):
-    text = run_ngspice(folder, "tune.sp", tuning_deck(corner, runs), cpu_limit=900)
+    text = run_ngspice(folder, "tune.sp", tuning_deck(corner, runs), cpu_limit=TUNE_CPU)
     freqs, currents = {}, {}
     for match in re.finditer(r"^TUNE (\d+) (\S+) (\S+) (\S+)$", text, re.M):
         index, start, stop, current = int(match[1]), float(match[2]), float(match[3]), float(match[4])
@@ -295,21 +311,59 @@ def level_pwl(vdd, changes, tstop):
 def trim_segments(preset):
     """Trim sequence: (name, code, hold_up, hold_dn, start, count from, end), times in s.
 
-    The tail settles within about 10 ns of a DAC step, and vprop within about
-    40 ns of a hold, with some ringing, so each count starts late and spans
-    many ring periods. The idle count between the holds halves the swing of
-    vprop at each change, because a swing from up straight to dn stopped the
-    transient at ss_hot with a time step too small in the transconductor.
+    Each gain is counted in the order A, B, B, A, as the calibration counts it, with
+    A at the preset - 128 for Kdac and with up held for Kprop. The
+    tail settles within about 10 ns of a DAC step, and vprop within about 40 ns of a
+    hold, with some ringing, so each count starts late. The idle counts between the
+    holds halve the swing of vprop at each change, because a swing from up straight
+    to dn stopped the transient at ss_hot with a time step too small in the
+    transconductor.
     """
     step = 128
-    return [
-        ("preset", preset, 0, 0, 0.0, 6e-9, 16e-9),
-        ("plus", preset + step, 0, 0, 16e-9, 28e-9, 40e-9),
-        ("minus", preset - step, 0, 0, 40e-9, 52e-9, 64e-9),
-        ("up", preset, 1, 0, 64e-9, 104e-9, 124e-9),
-        ("idle", preset, 0, 0, 124e-9, 126e-9, 134e-9),
-        ("dn", preset, 0, 1, 134e-9, 174e-9, 194e-9),
+    plan = [
+        ("preset", preset, 0, 0, 6e-9, PRESET_SPAN),
+        ("minus", preset - step, 0, 0, DAC_WAIT, DAC_SPAN),
+        ("plus", preset + step, 0, 0, DAC_WAIT, DAC_SPAN),
+        ("plus2", preset + step, 0, 0, 0.0, DAC_SPAN),
+        ("minus2", preset - step, 0, 0, DAC_WAIT, DAC_SPAN),
+        ("up", preset, 1, 0, HOLD_WAIT, HOLD_SPAN),
+        ("idle", preset, 0, 0, 2e-9, 8e-9),
+        ("dn", preset, 0, 1, HOLD_WAIT, HOLD_SPAN),
+        ("dn2", preset, 0, 1, 0.0, HOLD_SPAN),
+        ("idle2", preset, 0, 0, 2e-9, 8e-9),
+        ("up2", preset, 1, 0, HOLD_WAIT, HOLD_SPAN),
     ]
+    segments, start = [], 0.0
+    for name, code, up, dn, wait, span in plan:
+        segments.append((name, code, up, dn, start, start + wait, start + wait + span))
+        start += wait + span
+    return segments
+
+
+def ab_difference(first_a, first_b, second_b, second_a):
+    """Sum of the A counts less the sum of the B counts, taken in the order A, B, B, A,
+    or None where the calibration counts again.
+
+    It counts again when the two A counts differ by more than one count, the counter's
+    own quantization, and by more than 1/8 of the difference of one pair.
+    """
+    difference = (first_a + second_a) - (first_b + second_b)
+    spread = abs(first_a - second_a)
+    if spread > 1 and 16 * spread > abs(difference):
+        return None
+    return difference
+
+
+def counted_difference(freqs, a, b, cycles, what):
+    """Mean A less mean B frequency, checked as the calibration checks its counts over so many cycles."""
+    counts = {name: freqs[name] * cycles * TREF for name in (a, b, f"{b}2", f"{a}2")}
+    difference = ab_difference(counts[a], counts[b], counts[f"{b}2"], counts[f"{a}2"])
+    if difference is None:
+        # the deck holds no supply step, so a recount would give the same counts
+        fail(f"{what}: the two {a} counts ({counts[a]:.1f} and {counts[f'{a}2']:.1f} in {cycles} cycles) "
+             f"differ by more than one and more than 1/8 of the difference from {b}, so the calibration "
+             "would count again")
+    return difference / (2 * cycles * TREF)
 
 
 def trim_deck(corner, kit, band, preset, n, icp_trim, fguess):
@@ -370,7 +424,7 @@ def periods(begin, end, fguess):
 
 def measure_trim(corner, folder, kit, band, preset, n, icp_trim):
     fguess = n * FREF
-    text = run_ngspice(folder, "trim.sp", trim_deck(corner, kit, band, preset, n, icp_trim, fguess), cpu_limit=3600)
+    text = run_ngspice(folder, "trim.sp", trim_deck(corner, kit, band, preset, n, icp_trim, fguess), cpu_limit=TRIM_CPU)
     segments = trim_segments(preset)
     freqs, offsets = {}, {}
     for match in re.finditer(r"^TRIM (\w+) (\S+) (\S+) (\S+)$", text, re.M):
@@ -394,7 +448,7 @@ def gain_trim(corner, folder, kit, band, preset, n):
     for attempt in range(4):
         freqs, offsets = measure_trim(corner, folder, kit, band, preset, n, ICP_TRIM)
         counted = preset
-        kdac = (freqs["plus"] - freqs["minus"]) / 256
+        kdac = -counted_difference(freqs, "minus", "plus", KDAC_COUNT_CYCLES, "Kdac") / 256
         if kdac <= 0:
             fail(f"ring does not speed up with the DAC code at {preset} in band {band}")
         moved = int(round(preset + (target - freqs["preset"]) / kdac))
@@ -422,8 +476,8 @@ def gain_trim(corner, folder, kit, band, preset, n):
     else:
         log(f"four counts taken: the preset {preset} is set from the count at {counted}")
 
-    # proportional gain per amp of pump current, with up and then dn held on
-    kprop = (freqs["up"] - freqs["dn"]) / (2 * ICP_TRIM * ICP_LSB)
+    # proportional gain per amp of pump current, with up and dn held on in turn
+    kprop = counted_difference(freqs, "up", "dn", KPROP_COUNT_CYCLES, "Kprop") / (2 * ICP_TRIM * ICP_LSB)
     if kprop <= 0:
         fail(f"holding up does not speed up the ring (up {freqs['up']:.4e}, dn {freqs['dn']:.4e} Hz)")
     # codes from the counts that the calibration would take of these frequencies
@@ -614,7 +668,7 @@ def aim_run(corner, folder, name, vvp, kit, presets, n, args, cells=None):
     """
     deck, closing, _ = loop_deck(corner, vvp, kit, presets, n, args.sync_cycles, 0, 0.0,
                                  f"{name}_aim", cells)
-    text = run_ngspice(folder, f"{name}_aim.sp", deck, cpu_limit=1800)
+    text = run_ngspice(folder, f"{name}_aim.sp", deck, cpu_limit=AIM_CPU)
     release = closing - TREF / 2
     freq, error = preset_error(text, n, release)
     match = re.search(r"^FIRST_FB (\S+) (\S+)$", text, re.M)
@@ -635,8 +689,7 @@ def run_lock(corner, folder, name, vvp, kit, presets, n, args, cycles, step, cel
     """One lock transient; returns its cycles, figures and timing."""
     deck, closing, shift = loop_deck(corner, vvp, kit, presets, n, args.sync_cycles, cycles, step,
                                      name, cells, natural)
-    # a cycle on transistors took up to 100 s in the CI run on commit 98766c8
-    text = run_ngspice(folder, f"{name}.sp", deck, cpu_limit=1800 + 300 * (args.sync_cycles + cycles))
+    text = run_ngspice(folder, f"{name}.sp", deck, cpu_limit=CYCLE_CPU * (args.sync_cycles + cycles))
     freq, error, (t1, t2, start) = preset_count(text, n, closing)
     log(f"{name}: ring at the preset, divider held: {freq / 1e6:.3f} MHz, preset error {error * 100:+.3f}%")
     data = folder / f"{name}.dat"
@@ -711,7 +764,27 @@ def fit_model(corner, folder):
         fail(f"model block runs: {error}")
 
 
-def main():
+@dataclasses.dataclass
+class Bench:
+    """What every run of the lock check shares once the trim and the model are in."""
+    corner: Corner
+    kit: Path
+    args: argparse.Namespace
+    presets: dict
+    params: object
+    codes: dict
+    vvp: Path
+
+    @property
+    def folder(self):
+        return self.corner.dir
+
+    @property
+    def step(self):
+        return self.args.step_ns * 1e-9
+
+
+def parse_arguments():
     parser = argparse.ArgumentParser(description="closed-loop lock run of the whole PLL")
     parser.add_argument("--n", type=int, default=24)
     parser.add_argument("--cycles", type=int, default=20,
@@ -726,24 +799,25 @@ def main():
     args = parser.parse_args()
     # the make targets reach the bench through signoff, which passes no arguments
     args.full = args.full or os.environ.get("OPHID_LOCK_FULL") == "1"
+    return args
 
-    corner = Corner()
-    folder = corner.dir
-    folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
+
+def prepare(corner):
+    corner.dir.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(corner.dir)
     for tool in ("ngspice", "iverilog"):
         if shutil.which(tool) is None:
             fail(f"{tool} is not on PATH")
-    from model import loop as loop_model
-    import behavioural_fit
-    wall = time.time()
+    return kit_cells(corner.dir)
 
-    log(f"corner {corner.name}, vdd {corner.vdd} V, N = {args.n}")
-    kit = kit_cells(folder)
 
-    # The model's block runs need nothing of the band or the trim, so they start
-    # first, and the stand-in fit needs only the band. Both run beside the band
-    # search and the trim.
+def trim_and_fit(corner, kit, args):
+    """Band, trim, model fit and stand-in fit; the trim's presets alone with --trim-only.
+
+    The model's block runs need nothing of the band or the trim, so they start first,
+    and the stand-in fit needs only the band. Both run beside the band search and the trim.
+    """
+    folder = corner.dir
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         model_job = None if args.trim_only else pool.submit(fit_model, corner, folder)
         log("searching the band on the tail chain")
@@ -752,136 +826,212 @@ def main():
         log("trimming in the whole PLL with the loop open")
         presets = gain_trim(corner, folder, kit, band, estimate, args.n)
         if args.trim_only:
-            return
+            return presets, None, None
         if standin_job is not None and presets["band"] != band:
             standin_job.result()
             log(f"the trim stepped to band {presets['band']}: fitting the stand-ins again there")
             standin_job = pool.submit(fit_standin, corner, folder, presets["band"], args.n)
         fitted = model_job.result()
         standin = standin_job.result() if standin_job is not None else None
+    return presets, fitted, standin
 
+
+def set_up(corner, kit, args, presets, fitted):
     params, kdac, kprop = counted_gains(fitted, loop_model, presets, args.n, 0.0)
     log(f"model gains set to the trim's counts: Kdac {presets['kdac'] / 1e3:.1f} kHz per step "
         f"(fit {kdac / 1e3:.1f}), Kprop {presets['kprop'] / 1e12:.3f} MHz/uA (fit {kprop / 1e12:.3f})")
     codes = {key: presets[key] for key in ("band", "integ", "icp", "ratio", "ki")}
-    step = args.step_ns * 1e-9
-
     log("building the logic")
-    vvp = build_logic(folder, presets, args.n, args.sync_cycles)
+    vvp = build_logic(corner.dir, presets, args.n, args.sync_cycles)
+    return Bench(corner, kit, args, presets, params, codes, vvp)
 
-    def model_against(run):
-        """The model on the run's own step and preset error, and its largest difference."""
-        errors = run["cycles"].errors
-        ring_age, count_age = run["ages"] or (None, None)
-        predicted = loop_model.step_response(params, codes, args.n, errors[0], run["error"],
-                                             max(300, len(errors)), ring_age, count_age)
-        count = min(len(predicted), len(errors))
-        difference = np.abs(predicted[:count] - errors[:count])
-        worst = int(np.argmax(difference))
-        share = 100 * difference[worst] / abs(errors[0])
-        log(f"model against the {run['name']}: largest difference {difference[worst] * 1e12:.1f} ps "
-            f"at cycle {worst} of {count} ({share:.1f}% of the step)")
-        path = folder / f"model_{run['name']}.txt"
-        np.savetxt(path, predicted[:count])
-        return share, predicted, path
 
-    def settle_from_step(name, cells, kind):
-        natural, _, preset_err = aim_run(corner, folder, name, vvp, kit, presets, args.n, args, cells)
-        settle = loop_model.settle_cycles(
-            loop_model.step_response(params, codes, args.n, step, preset_err, 300), SETTLE_TOLERANCE)
-        cycles = min(max(args.cycles, settle + args.settle_cycles + 5), MAX_CYCLES)
-        log(f"the model settles a {args.step_ns:.2f} ns step within {SETTLE_TOLERANCE * 1e12:.0f} ps "
-            f"in {settle} cycles, so the {name} takes {cycles} ({kind})")
-        return run_lock(corner, folder, name, vvp, kit, presets, args.n, args, cycles, step, cells, natural)
+def model_against(bench, run):
+    """The model on the run's own step and preset error, and its largest difference."""
+    errors = run["cycles"].errors
+    ring_age, count_age = run["ages"] or (None, None)
+    predicted = loop_model.step_response(bench.params, bench.codes, bench.args.n, errors[0], run["error"],
+                                         max(300, len(errors)), ring_age, count_age)
+    count = min(len(predicted), len(errors))
+    difference = np.abs(predicted[:count] - errors[:count])
+    worst = int(np.argmax(difference))
+    share = 100 * difference[worst] / abs(errors[0])
+    log(f"model against the {run['name']}: largest difference {difference[worst] * 1e12:.1f} ps "
+        f"at cycle {worst} of {count} ({share:.1f}% of the step)")
+    path = bench.folder / f"model_{run['name']}.txt"
+    np.savetxt(path, predicted[:count])
+    return share, predicted, path
 
-    def step_on_transistors():
-        natural, _, _ = aim_run(corner, folder, "step_run", vvp, kit, presets, args.n, args)
-        log(f"step_run: the same step on transistors alone, {STEP_CYCLES} reference cycles")
-        return run_lock(corner, folder, "step_run", vvp, kit, presets, args.n, args, STEP_CYCLES, step,
-                        natural=natural)
 
-    def transistors_from_lock():
-        """The judged cycles on transistors alone, started in lock where the model settles.
+def settle_from_step(bench, name, cells, kind):
+    args = bench.args
+    natural, _, preset_err = aim_run(bench.corner, bench.folder, name, bench.vvp, bench.kit, bench.presets,
+                                     args.n, args, cells)
+    settle = loop_model.settle_cycles(
+        loop_model.step_response(bench.params, bench.codes, args.n, bench.step, preset_err, 300),
+        SETTLE_TOLERANCE)
+    cycles = min(max(args.cycles, settle + args.settle_cycles + 5), MAX_CYCLES)
+    log(f"the model settles a {args.step_ns:.2f} ns step within {SETTLE_TOLERANCE * 1e12:.0f} ps "
+        f"in {settle} cycles, so the {name} takes {cycles} ({kind})")
+    return run_lock(bench.corner, bench.folder, name, bench.vvp, bench.kit, bench.presets, args.n, args,
+                    cycles, bench.step, cells, natural)
 
-        The code is the model's settled code, corrected by the transistor ring's own
-        count there, and fb is aimed at the model's static error.
-        """
-        trim_error = presets["freq"] / (args.n * FREF) - 1
-        predicted, dac = loop_model.step_codes(params, codes, args.n, step, trim_error, 300)
-        settle = loop_model.settle_cycles(predicted, SETTLE_TOLERANCE)
-        static = float(np.mean(predicted[-args.settle_cycles:]))
-        code = int(round(float(np.mean(dac[-args.settle_cycles:]))))
-        if settle + args.settle_cycles > len(predicted) or not GUARD[0] <= code <= GUARD[1]:
-            log(f"transistor_run: the model does not settle inside the guard window (code {code} after "
-                f"{settle} cycles), so the run starts from the trim's preset {presets['integ']}")
-            code = presets["integ"]
-        else:
-            log(f"transistor_run: the model settles the step at trim error {trim_error * 100:+.3f}% in {settle} "
-                f"cycles, at code {code} with fb {static * 1e12:+.1f} ps late")
-        for attempt in range(3):
-            locked = dict(presets, integ=code, freq=presets["freq"] + presets["kdac"] * (code - presets["integ"]))
-            vvp_locked = build_logic(folder, locked, args.n, args.sync_cycles, "transistor_logic")
-            natural, freq, _ = aim_run(corner, folder, "transistor_run", vvp_locked, kit, locked, args.n, args)
-            locked["freq"] = freq
-            moved = int(round(code + (args.n * FREF - freq) / presets["kdac"]))
-            if abs(moved - code) <= 1:
-                break
-            log(f"transistor_run: code {code} runs {freq / 1e6:.3f} MHz, moved to {moved}")
-            code = moved
-        else:
-            fail(f"transistor_run: no code within one step of {args.n * FREF / 1e6:.0f} MHz after three counts")
-        log(f"transistor_run: started in lock at code {code} with fb {static * 1e12:+.1f} ps late, "
-            f"{args.settle_cycles + 2} reference cycles")
-        run = run_lock(corner, folder, "transistor_run", vvp_locked, kit, locked, args.n, args,
-                       args.settle_cycles + 2, static, natural=natural)
-        return run, locked
 
-    # The settling run, the step on transistors alone and the transistor run from
-    # lock all start from the trim and the model, so they run side by side.
-    if args.full:
-        kind = "transistors"
-        settling = settle_from_step("lock_full", None, kind)
-        stepped = settling
+def step_on_transistors(bench):
+    args = bench.args
+    natural, _, _ = aim_run(bench.corner, bench.folder, "step_run", bench.vvp, bench.kit, bench.presets,
+                            args.n, args)
+    log(f"step_run: the same step on transistors alone, {STEP_CYCLES} reference cycles")
+    return run_lock(bench.corner, bench.folder, "step_run", bench.vvp, bench.kit, bench.presets, args.n, args,
+                    STEP_CYCLES, bench.step, natural=natural)
+
+
+def transistors_from_lock(bench):
+    """The judged cycles on transistors alone, started in lock where the model settles.
+
+    The code is the model's settled code, corrected by the transistor ring's own
+    count there, and fb is aimed at the model's static error.
+    """
+    args, presets = bench.args, bench.presets
+    trim_error = presets["freq"] / (args.n * FREF) - 1
+    predicted, dac = loop_model.step_codes(bench.params, bench.codes, args.n, bench.step, trim_error, 300)
+    settle = loop_model.settle_cycles(predicted, SETTLE_TOLERANCE)
+    static = float(np.mean(predicted[-args.settle_cycles:]))
+    code = int(round(float(np.mean(dac[-args.settle_cycles:]))))
+    if settle + args.settle_cycles > len(predicted) or not GUARD[0] <= code <= GUARD[1]:
+        log(f"transistor_run: the model does not settle inside the guard window (code {code} after "
+            f"{settle} cycles), so the run starts from the trim's preset {presets['integ']}")
+        code = presets["integ"]
     else:
-        kind = "behavioural ring and dividers, other blocks transistors"
-        cells = behavioural_fit.standin_includes(corner, folder, standin)
-        with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-            settle_job = pool.submit(settle_from_step, "settling_run", cells, kind)
-            step_job = pool.submit(step_on_transistors)
-            locked_job = pool.submit(transistors_from_lock)
-            settling, stepped = settle_job.result(), step_job.result()
-            final, locked = locked_job.result()
+        log(f"transistor_run: the model settles the step at trim error {trim_error * 100:+.3f}% in {settle} "
+            f"cycles, at code {code} with fb {static * 1e12:+.1f} ps late")
 
-    # model against the transistors, and against the settling run
-    model_error, _, model_file = model_against(stepped)
-    standin_error, predicted, settling_model = model_against(settling)
+    # count the transistor ring at the code, and move the code until it runs within one step
+    for attempt in range(3):
+        locked = dict(presets, integ=code, freq=presets["freq"] + presets["kdac"] * (code - presets["integ"]))
+        vvp = build_logic(bench.folder, locked, args.n, args.sync_cycles, "transistor_logic")
+        natural, freq, _ = aim_run(bench.corner, bench.folder, "transistor_run", vvp, bench.kit, locked,
+                                   args.n, args)
+        locked["freq"] = freq
+        moved = int(round(code + (args.n * FREF - freq) / presets["kdac"]))
+        if abs(moved - code) <= 1:
+            break
+        log(f"transistor_run: code {code} runs {freq / 1e6:.3f} MHz, moved to {moved}")
+        code = moved
+    else:
+        fail(f"transistor_run: no code within one step of {args.n * FREF / 1e6:.0f} MHz after three counts")
+
+    log(f"transistor_run: started in lock at code {code} with fb {static * 1e12:+.1f} ps late, "
+        f"{args.settle_cycles + 2} reference cycles")
+    run = run_lock(bench.corner, bench.folder, "transistor_run", vvp, bench.kit, locked, args.n, args,
+                   args.settle_cycles + 2, static, natural=natural)
+    return run, locked
+
+
+def judged_runs(bench, standin):
+    """Settling run, step on transistors and cycles from lock; in --full one run is all three.
+
+    In the two-run form all three start from the trim and the model, so they run side by side.
+    """
+    if bench.args.full:
+        settling = settle_from_step(bench, "lock_full", None, "transistors")
+        return settling, settling, settling, bench.presets, "transistors"
+    import behavioural_fit
+    kind = "behavioural ring and dividers, other blocks transistors"
+    cells = behavioural_fit.standin_includes(bench.corner, bench.folder, standin)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        settle_job = pool.submit(settle_from_step, bench, "settling_run", cells, kind)
+        step_job = pool.submit(step_on_transistors, bench)
+        locked_job = pool.submit(transistors_from_lock, bench)
+        settling, stepped = settle_job.result(), step_job.result()
+        final, locked = locked_job.result()
+    return settling, stepped, final, locked, kind
+
+
+def judged_lock(bench, settling, final, predicted):
+    """Lock over the settling run after the model's settling time, and over the cycles from lock."""
     errors = settling["cycles"].errors
     settle = loop_model.settle_cycles(predicted, SETTLE_TOLERANCE)
     log(f"the model settles the {settling['name']}'s step in {settle} cycles")
-    settled_lock = loopmeas.proven_lock(errors, args.settle_cycles, settle)
-    if settle + args.settle_cycles > len(errors):
+    settled = loopmeas.proven_lock(errors, bench.args.settle_cycles, settle)
+    if settle + bench.args.settle_cycles > len(errors):
         log(f"the {settling['name']} ends before the model's settling time plus the judged window "
-            f"({settle} + {args.settle_cycles} cycles), so its lock figure is the whole run's deviation")
+            f"({settle} + {bench.args.settle_cycles} cycles), so its lock figure is the whole run's deviation")
+    if final is settling:
+        return settled, settled, settle
+    final_errors = final["cycles"].errors
+    return max(settled, loopmeas.lock_deviation(final_errors, len(final_errors) - 1)), settled, settle
 
-    lock = settled_lock
-    if args.full:
-        final, locked = settling, presets
-    else:
-        final_errors = final["cycles"].errors
-        lock = max(settled_lock, loopmeas.lock_deviation(final_errors, len(final_errors) - 1))
-    count_misses, sign_misses = converter_check(final, locked, corner.vdd)
 
-    # Take the tail ripple over the cycles from lock. The tail current is first averaged
-    # over each ring cycle, because it also carries the ring's own switching current.
+def tail_ripple(bench, final):
+    """Tail ripple over the cycles from lock.
+
+    The tail current is first averaged over each ring cycle, because it also carries
+    the ring's own switching current.
+    """
     ref_times = final["cycles"].ref_times
-    if args.full:
-        ref_times = ref_times[-args.settle_cycles - 1:]
+    if bench.args.full:
+        ref_times = ref_times[-bench.args.settle_cycles - 1:]
     try:
-        tail_ring = loopmeas.tail_ring_columns(final["columns"], ref_times, corner.vdd)
+        tail_ring = loopmeas.tail_ring_columns(final["columns"], ref_times, bench.corner.vdd)
     except ValueError as error_text:
         fail(f"{final['name']}: tail ripple: {error_text}")
     log(f"{final['name']}: largest tail oscillation from 10 ns after a reference edge to the next, "
         f"{tail_ring * 1e9:.1f} nA over {len(ref_times) - 1} cycles")
+    return tail_ring
+
+
+def plot_runs(bench, plots):
+    for run, picture, curve, extra in plots:
+        label = f"loop bench, {bench.corner.name}, {run['name']}, schematic"
+        plot = subprocess.run(
+            [sys.executable, str(ROOT / "benches" / "plot_lock.py"), str(run["data"]),
+             str(bench.folder / picture), "--vdd", str(bench.corner.vdd), "--start", str(run["closing"]),
+             "--label", label, "--run", curve] + extra,
+            capture_output=True, text=True)
+        if plot.returncode != 0:
+            fail(f"lock plot {picture} failed: " + plot.stderr.strip())
+
+
+def print_figures(stepped, settling, final, judged):
+    figures = final["figures"]
+    print(f"step_ps = {stepped['figures'].step_ps:.6g}")
+    print(f"lock_ps = {judged['lock'] * 1e12:.6g}")
+    print(f"settle_lock_ps = {judged['settled_lock'] * 1e12:.6g}")
+    print(f"static_ps = {figures.static_ps:.6g}")
+    print(f"spur_dbc = {figures.spur_dbc:.6g}")
+    print(f"power_mw = {figures.power_mw:.6g}")
+    print(f"preset_error_pct = {settling['error'] * 100:.4g}")
+    print(f"model_error_pct = {judged['model_error']:.4g}")
+    print(f"standin_error_pct = {judged['standin_error']:.4g}")
+    print(f"settle_cycles = {judged['settle']}")
+    print(f"count_misses = {judged['count_misses']}")
+    print(f"sign_misses = {judged['sign_misses']}")
+    print(f"tail_ring_na = {judged['tail_ring'] * 1e9:.6g}")
+
+
+def main():
+    args = parse_arguments()
+    corner = Corner()
+    kit = prepare(corner)
+    wall = time.time()
+    log(f"corner {corner.name}, vdd {corner.vdd} V, N = {args.n}")
+
+    # trim, model and stand-ins
+    presets, fitted, standin = trim_and_fit(corner, kit, args)
+    if args.trim_only:
+        return
+    bench = set_up(corner, kit, args, presets, fitted)
+
+    # judged runs, and the model against the step on transistors and the settling run
+    settling, stepped, final, locked, kind = judged_runs(bench, standin)
+    model_error, _, model_file = model_against(bench, stepped)
+    standin_error, predicted, settling_model = model_against(bench, settling)
+    lock, settled_lock, settle = judged_lock(bench, settling, final, predicted)
+
+    # converter and tail over the cycles from lock
+    count_misses, sign_misses = converter_check(final, locked, corner.vdd)
+    tail_ring = tail_ripple(bench, final)
 
     # plot each run, the settling run beside the model
     plots = [(settling, "lock.png", kind, ["--model", str(settling_model)])]
@@ -889,30 +1039,13 @@ def main():
         plots.append((stepped, "lock_step.png", "transistors", ["--model", str(model_file)]))
     if final is not settling:
         plots.append((final, "lock_transistors.png", "transistors", []))
-    for run, picture, curve, extra in plots:
-        label = f"loop bench, {corner.name}, {run['name']}, schematic"
-        plot = subprocess.run(
-            [sys.executable, str(ROOT / "benches" / "plot_lock.py"), str(run["data"]), str(folder / picture),
-             "--vdd", str(corner.vdd), "--start", str(run["closing"]), "--label", label, "--run", curve] + extra,
-            capture_output=True, text=True)
-        if plot.returncode != 0:
-            fail(f"lock plot {picture} failed: " + plot.stderr.strip())
+    plot_runs(bench, plots)
 
+    print_figures(stepped, settling, final, {
+        "lock": lock, "settled_lock": settled_lock, "settle": settle, "model_error": model_error,
+        "standin_error": standin_error, "count_misses": count_misses, "sign_misses": sign_misses,
+        "tail_ring": tail_ring})
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures = final["figures"]
-    print(f"step_ps = {stepped['figures'].step_ps:.6g}")
-    print(f"lock_ps = {lock * 1e12:.6g}")
-    print(f"settle_lock_ps = {settled_lock * 1e12:.6g}")
-    print(f"static_ps = {figures.static_ps:.6g}")
-    print(f"spur_dbc = {figures.spur_dbc:.6g}")
-    print(f"power_mw = {figures.power_mw:.6g}")
-    print(f"preset_error_pct = {settling['error'] * 100:.4g}")
-    print(f"model_error_pct = {model_error:.4g}")
-    print(f"standin_error_pct = {standin_error:.4g}")
-    print(f"settle_cycles = {settle}")
-    print(f"count_misses = {count_misses}")
-    print(f"sign_misses = {sign_misses}")
-    print(f"tail_ring_na = {tail_ring * 1e9:.6g}")
     start = "transistors" if args.full else "transistors, started at the model's settled code and error"
     log(f"figures: step and model agreement from the {stepped['name']} (transistors); settling lock "
         f"and the model against it from the {settling['name']} ({kind}); lock from both runs; static "

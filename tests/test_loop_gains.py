@@ -138,3 +138,42 @@ def test_rtl_integers_hold_the_design_point():
     # m = Ki (64 / beta) Kdac Tref with Ki = 1/4 and Kdac = count / (2 16 Tref 256)
     per_count = 64 / 4 / (repeats * trim.KDAC_COUNT_CYCLES * 2 * constants.TRIM_SPAN * trim.BETA)
     assert 9 / 32 == pytest.approx(per_count)
+
+
+
+# Trim order
+
+def test_trim_counts_each_gain_a_b_b_a():
+    segments = loop.trim_segments(1000)
+    names = [segment[0] for segment in segments]
+    codes = {segment[0]: segment[1] for segment in segments}
+    print(" ".join(names))
+    assert names.index("minus") < names.index("plus") < names.index("plus2") < names.index("minus2")
+    assert names.index("up") < names.index("dn") < names.index("dn2") < names.index("up2")
+    assert codes["minus"] == codes["minus2"] == 1000 - 128 and codes["plus"] == codes["plus2"] == 1000 + 128
+    # every count lies inside its own segment, and the segments follow each other
+    for (_, _, _, _, start, begin, end), following in zip(segments, segments[1:] + [None]):
+        assert start <= begin < end
+        assert following is None or following[4] == pytest.approx(end)
+
+
+def test_a_b_b_a_cancels_a_linear_drift():
+    # a drift of 0.5 counts a count moves the A and B sums alike
+    difference = loop.ab_difference(500.0, 400.0 + 0.5, 400.0 + 1.0, 500.0 + 1.5)
+    print(f"difference {difference}")
+    assert difference == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("second_a, recount", [(501.0, False), (513.0, False), (514.0, True), (488.0, True)],
+                         ids=["one_count", "at_limit", "over_limit", "below"])
+def test_a_b_b_a_recounts_when_the_a_counts_part(second_a, recount):
+    # B sums to 800 and the pair difference is about 100, so a spread over 1/8 of it recounts
+    difference = loop.ab_difference(500.0, 400.0, 400.0, second_a)
+    print(f"second A {second_a}: {difference}")
+    assert (difference is None) == recount
+
+
+def test_a_b_b_a_passes_one_count_of_spread():
+    # a small difference still passes a spread of one count, the counter's own quantization
+    assert loop.ab_difference(10.0, 9.0, 9.0, 11.0) == pytest.approx(3.0)
+    assert loop.ab_difference(10.0, 9.0, 9.0, 11.5) is None

@@ -1,6 +1,6 @@
 # Lock run notes
 
-The lock run (`benches/loop.py`, bench `loop`) first picks the band on the transistor tail chain, as the band search does, and then trims in the whole-PLL deck with the loop held open. That deck is the lock run's own netlist, with the DAC word and the PFD's `hold_up` and `hold_dn` driven through kit buffers. It counts the ring at the preset and at the preset ± 128 codes for Kdac, and with the pump's up and then its dn held on at pump code 4 for Kprop. Where the preset moves by more than 64 codes it counts again at the new one. The deck times each held frequency over whole ring periods, and the bench turns the frequencies into the counts that the calibration would take (Kdac over 16 reference cycles, Kprop over 32) before it sets the pump code, the discharge ratio and Ki for α = 0.20 and ζ = 1.2 with the RTL's integer arithmetic (`model.trim.gains`). The run therefore carries the calibration's count quantization without simulating 1.3 µs of counts. It then compiles the logic with those presets and runs the whole transistor PLL with the logic in `d_cosim`. The reference comes through a kit buffer and makes one phase step where the divider starts, so that fb starts at least 1 ns late. The ring is counted again in the lock run while the divider is held, and that count gives the printed preset error.
+The lock run (`benches/loop.py`, bench `loop`) first picks the band on the transistor tail chain, as the band search does, and then trims in the whole-PLL deck with the loop held open. That deck is the lock run's own netlist, with the DAC word and the PFD's `hold_up` and `hold_dn` driven through kit buffers. It counts the ring at the preset, then at the preset − 128, + 128, + 128 and − 128 codes for Kdac, and with the pump's up, dn, dn and up held on at pump code 4 for Kprop. This is the order A, B, B, A in which the calibration counts, and each gain comes from the difference of the A and B sums (`ab_difference`). The calibration counts again when its two A counts differ by more than one count and by more than 1/8 of one pair's difference, taken here over the calibration's own windows (16 reference cycles for Kdac, 32 for Kprop). The deck has no supply step that a second count could clear, so the bench stops there instead. Where the preset moves by more than 64 codes it counts again at the new one. The deck times each held frequency over whole ring periods, and the bench turns the frequencies into the counts that the calibration would take (Kdac over 16 reference cycles, Kprop over 32) before it sets the pump code, the discharge ratio and Ki for α = 0.20 and ζ = 1.2 with the RTL's integer arithmetic (`model.trim.gains`). The run therefore carries the calibration's count quantization without simulating 1.3 µs of counts. It then compiles the logic with those presets and runs the whole transistor PLL with the logic in `d_cosim`. The reference comes through a kit buffer and makes one phase step where the divider starts, so that fb starts at least 1 ns late. The ring is counted again in the lock run while the divider is held, and that count gives the printed preset error.
 
 ## Tail chain preset 3.4% off the whole PLL
 
@@ -56,7 +56,7 @@ With about 14 simulations sharing 8 cores, the stand-in fit's ring run at ff_col
 
 ## Trim counts started too early
 
-The first whole-PLL trim counted each code 4 ns after the DAC step. The tail current settles about 10 ns after a step of 128 codes, and the ring frequency creeps on for tens of nanoseconds more, so Kdac read 147 kHz per step against 227 to 239 kHz per step from settled counts. vprop settles about 40 ns after a hold starts, with a ripple near 75 MHz in the tail current. Each count now starts 12 ns after a DAC step and 40 to 50 ns after a hold starts, and spans 12 to 20 ns.
+The first whole-PLL trim counted each code 4 ns after the DAC step. The tail current settles about 10 ns after a step of 128 codes, and the ring frequency creeps on for tens of nanoseconds more, so Kdac read 147 kHz per step against 227 to 239 kHz per step from settled counts. vprop settles about 40 ns after a hold starts, with a ripple near 75 MHz in the tail current. Each count now starts 12 ns after a DAC step and 40 ns after a hold starts.
 
 ## Lock run killed at 40 minutes
 
@@ -99,3 +99,29 @@ The first version of the measurement interpolated the ring-cycle means across th
 ## Model bench stopped at its time limit
 
 The first CI run of this form shared 8 cores with about ten other simulations, and the model bench, whose block runs now include the creep and kick runs, reached its 20-minute limit at every corner and gave no figure. The loop bench came within a few minutes of its 90-minute limit. The limits are now 60 and 150 minutes, which only catch a hung run, and the CI run that followed took 89 minutes in all.
+
+## Shorter trim counts
+
+The trim's counts were shortened from 10 ns at the preset, 12 ns for Kdac and 20 ns for Kprop to 6, 8 and 12 ns, with the waits before them unchanged. Cut in the stored `trim.dat` of the CI run on commit 98766c8, spans 40% shorter moved no written code at any corner, and half-length spans moved the preset at ss_hot by one code, because the counts then start closer to the end of the settling. The short spans were then simulated in the order A, B, B, A at every corner (loop bench at tt, and its `--trim-only` runs at ss_hot and ff_cold with the sign-off's corner headers, schematic). Every written code is the same as the CI run's trim frequencies give with the present arithmetic (`model/trim.py`):
+
+| Corner | Band | Preset | icp | m | Ki | Kdac sum | Kprop sum |
+|---|---|---|---|---|---|---|---|
+| tt | 5 | 1005 | 19 | 11 | 0 | 40 | 129 |
+| ss_hot | 1 | 901 | 27 | 8 | 0 | 28 | 91 (92 from the CI run) |
+| ff_cold | 12 | 1034 | 15 | 14 | 0 | 51 | 162 |
+
+The extra A and B counts cost more than the short spans save:
+
+| Trim deck | Simulated | CPU at tt |
+|---|---|---|
+| Spans as before, one count each | 194 ns | 306 s |
+| Short spans, one count each | 166 ns | 187 s |
+| Short spans, A, B, B, A | 268 ns | 425 s (410 s at ss_hot, 494 s at ff_cold) |
+
+The CPU times come from runs on a shared machine, and the same deck can differ by tens of percent with its load.
+
+In the loop bench at tt with the short spans in the order A, B, B, A, the locked run's fb edges moved by up to 1.31 ps from the CI run on commit 98766c8, because the trim's measured gains and the model's aim moved slightly although no code did. That is more than the 1 ps that a saving may move an fb edge, so the spans went back to 10, 12 and 20 ns, and the trim now counts each of them twice in the order A, B, B, A.
+
+## Step after lock gave a larger model difference
+
+To save the separate step run, the run from lock was given a second step after its twelve cycles in lock. Every later reference edge came 5.5 converter steps early (785 ps at tt, inside the phase-mode full scale of 7 counts), and the model was held to the 25 cycles from that step, started at the DAC word in force there. The cycles in lock ran exactly as before. Their fb and clk_out edges matched the CI run on commit 98766c8 to 0.0 ps, and lock_ps (24.29 ps), static_ps (−7.98 ps), spur_dbc (−50.83 dBc), power_mw (4.710 mW), tail_ring_na (1.66 nA) and the converter's counts and signs were unchanged (loop bench at tt, schematic). The model's largest difference on the step fell from 65.3 ps to 49.9 ps, but the step is smaller, so model_error_pct rose from 5.0% to 6.4%. At ss_hot (m = 8) the same step would be 0.57 ns, against 1.3 ns in the separate run. The run from lock then took 37 cycles on transistors and 1734 s of CPU, against 1778 s for the separate step run, its aim run and the twelve cycles from lock (145, 1064 and 569 s in the loop bench at tt with the trim above, schematic), so it saved almost nothing and put the cycles of both runs on one core in series. The separate 25-cycle step run therefore stays.
