@@ -483,6 +483,9 @@ who worked its cases by hand and on small decks of the kit's devices.
        each count is taken in the order A, B, B, A.
      - minor
      - The model bench's cold lock grew by 0.48 to 0.64 µs at its worst N.
+       Counting in the order A, B, B, A later added 2.1 to 2.5 µs more,
+       because the Kdac counts are doubled as well (13.56 to 13.78 µs, model
+       bench at every corner on the sources of commit f6feb21).
      - Model bench ``cold_lock_us``.
    * - P10
      - A cold lock that ends in cal_fail after 4.5 µs would read 4.5 µs and
@@ -499,3 +502,103 @@ who worked its cases by hand and on small decks of the kit's devices.
      - 70 µA against 48 µA of signal. The ring's limit of 100 nA is a
        modulation index of about 10⁻³ at 150 MHz, about −66 dBc.
      - ``gm_tail_ring`` row.
+
+Review of the loss-of-lock rules and the sign-off's cost
+--------------------------------------------------------
+
+The same review of the locked loop ran cases of the logic bench's plant that
+the project's bench did not run and counted the sign-off's CPU. A second
+reviewer then tried to break the revised rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M5
+     - A ring speed step of a few percent while locked at N = 24 gave eight
+       ``ovr`` cycles, and the logic reran the whole calibration (about
+       8.5 µs) with the gate open for eight cycles.
+     - serious
+     - ``ovr`` with the word inside its clamp slews the word and keeps the
+       band and trim. Calibration restarts only after 64 cycles at the clamp
+       or an ``ovr`` run longer than a slew across the clamp range. Steps of
+       ±4.2% relock in 2.3 to 3.9 µs with no calibration.
+     - Logic bench case ``supply_steps`` at N = 12 and 24
+       (``slew_relock_us``).
+   * - M7
+     - ``locked`` stayed high with 2.3 to 2.5 ns of error at N = 12, and
+       ``lol`` was a two-cycle pulse that nothing recorded.
+     - serious
+     - ``locked`` falls on ``ovr`` or on two counts of two steps or more in
+       a row. ``status.lol`` is sticky until written 1, and
+       ``status.losses`` counts losses of lock.
+     - Logic bench case ``supply_steps`` (reads ``locked``, ``status.lol``
+       and the counter after each step).
+   * - D1
+     - Under a slew rule alone, a stopped fb would climb the word to its
+       clamp over 349 to 628 cycles with the gate open.
+     - serious
+     - A result with ``ovr`` and a count of 0 is lost feedback: the gate
+       closes and calibration restarts at once. The gate follows a ±5%
+       window around the last locked word during a slew and reopens by the
+       wake rule.
+     - Logic bench case ``feedback_stop`` at N = 12 and 24, ÷1 and ÷8 (gate
+       shut within two cycles). Row ``t2d_lost_fb`` (the converter's count
+       of 0 with fb stopped or late, on transistors).
+   * - D2
+     - A 50 mV droop between the two Kprop counts at ss_hot read Kprop 1.75
+       times high, and nothing noticed it.
+     - serious
+     - Every trim count is taken in the order A, B, B, A and recounted when
+       the two A counts differ by more than one count and by more than 1/8
+       of the difference. Kprop must lie within 24 to 512 counts. With a
+       step inside any count, α stays within 0.178 to 0.225 and ζ within
+       1.10 to 1.28.
+     - Logic bench case ``trim_steps`` (a step of each sign inside each
+       count). The lock bench's trim counts in the same order.
+   * - M8
+     - The lock bench ran only at N = 24, and at N = 16 it stopped in the
+       stand-in fit, whose windows were fixed times.
+     - serious
+     - See the lock bench at other N in ``doc/``.
+     - ``make lock`` at N = 12 and 16, tt.
+   * - M9
+     - The lock and model benches killed their ngspice runs after 15 to 75
+       minutes of wall time, so a loaded machine voided every loop row.
+     - serious
+     - Every deck of both benches runs through one runner
+       (``model/spice.py``) that ends a run only at its own stop time or at
+       a CPU limit (``RLIMIT_CPU``) about three times the deck's measured
+       CPU. The sign-off's ``minutes`` stays the outer limit.
+     - Loop bench at tt on a machine with a load of 9 to 14, with the same
+       figures as the CI run on commit 98766c8 (``doc/notes/loop.md``).
+   * - D3
+     - The model's agreement needs a step on transistors that the two-run
+       form does not name.
+     - minor
+     - A step ridden in the run from lock was measured and not kept: its
+       step must stay inside full scale (0.57 ns at ss_hot), the model
+       error grew from 5.0 to 6.4%, and it saved 44 s of CPU. The separate
+       25-cycle step run stays.
+     - Loop bench ``model_error_pct``.
+   * - M6, D4
+     - The sign-off took about 30000 s of CPU, and the runs still to come
+       would not fit CI's 120 minutes.
+     - serious
+     - CI prints each bench's CPU and the sign-off's total. The model
+       bench's decks stop at their last measured edge and skip what the
+       bench does not use (about 960 to 600 s a corner, every figure the
+       same). The savings measured so far do not bring the sign-off under
+       18000 s; the README gives the budget by bench.
+     - CI's CPU table.
+
+One case stays open. The ±5% rule bounds the word, not the output
+frequency, so a ring speed step larger than 5% passes the stepped clock
+until the slew carries the word out of the window: after a −9% step at
+N = 24 the gate shut 116 cycles after the step (logic bench case
+``slew_window``). A supply step of 50 mV stays near 4%.
