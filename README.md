@@ -75,7 +75,7 @@ The loop model (`model/`) is fitted at each corner to short runs of the transist
 | Smallest bandwidth with the pump's slope at 0.8 (`bw_low_slope_mhz`) | 1.32 | 1.40 | 1.38 | printed, see `signoff/pending` |
 | Largest bandwidth with the pump's slope at 1.25 (`bw_high_slope_mhz`) | 2.48 | 2.81 | 2.73 | printed |
 | Largest peaking at either end (`peaking_slope_db`) | 1.64 | 1.34 | 1.42 | printed |
-| Cold lock, RTL sequence from reset, worst N (`cold_lock_us`) | 11.46 | 11.48 | 11.32 | ≤ 30 µs |
+| Cold lock, RTL sequence from reset, worst N (`cold_lock_us`), with each trim count taken in the order A, B, B, A (model bench on the sources of commit f6feb21; 11.46, 11.48 and 11.32 µs in the CI run on 98766c8 with two counts) | 13.72 | 13.78 | 13.56 | ≤ 30 µs |
 | Relock after a 1% wake, RTL, worst N (`relock_us`) | 1.18 | 1.20 | 1.18 | ≤ 2 µs |
 | Noiseless fb wander over 2000 cycles (`wander_ps`) | 1.68 | 1.51 | 2.45 | < 3 ps (R3) |
 | ζ over N after trim (`zeta_min` to `zeta_max`) | 1.13 to 1.25 | 1.14 to 1.25 | 1.17 to 1.25 | 1.2 ± 10% (R2) |
@@ -144,11 +144,32 @@ Run the tests:
 
 `make all` builds the logic (lint, synthesis to the standard cells and the
 compiled cosimulation), and `make signoff` runs the whole sign-off at every
-corner. In the CI run on commit 98766c8 on 8 cores the loop bench at ff_cold
-took 4004 s of wall time and 6415 s of CPU, and the planted pump fault's three model
-runs (about 1300 s of CPU each) had not finished after 70 minutes, so expect 80 to 95 minutes.
-The benches take about 31000 s of CPU in all, the earlier 25000 s plus the pump
-testbench's 13 runs and the fault's reruns, so on 2 cores expect over four hours.
+corner. CI prints each bench's CPU time, sampled from `/proc` and summed over its
+corners and samples, and the sign-off's whole CPU from the shell's own count.
+
+The sign-off's budget by bench is below. Each figure is the CPU of one corner or
+sample and comes from the run named beside it. Where only wall time was recorded
+(the single-ngspice testbenches in the CI run on commit 98766c8, which shared
+8 cores with every other bench) the wall time is given, and the CPU is at most that.
+
+| Bench | Runs | Each | Whole | Source |
+|---|---|---|---|---|
+| `loop` | 3 corners | 4850 to 6420 s | 16750 s | CI run on 98766c8, CPU |
+| `model` | 3 corners | 540 to 610 s | 1750 s | model bench on the sources of f6feb21, CPU |
+| `pump_up_bit2_short` fault | model bench at 3 corners | 540 to 610 s | 1750 s | as the model bench |
+| `gate_without_wake_count` fault | logic bench once | about 300 s | 300 s | logic bench on the sources of ba044e1, wall |
+| `pfd_cp`, `cp`, `idac` | 3 corners and 10 samples each | 130 to 530 s | 7870 s | CI run on 98766c8, wall |
+| `cp_t2d`, `t2d`, `pfd`, `gm`, `local_loops` | 3 corners each | 140 to 560 s | 4350 s | CI run on 98766c8, wall |
+| `logic` | once | about 300 s | 300 s | logic bench on the sources of ba044e1, wall |
+| `fbdiv`, `postdiv`, `vco`, `tail_noise`, `bias`, `outbuf` | 3 corners each | 1 to 110 s | 650 s | CI run on 98766c8, wall |
+| Total | | | about 33700 s | |
+
+That is above the 18000 s that the sign-off must stay under, so that the drawn
+ring, jitter, mismatch, flow and fault runs still to come fit CI's 120 minutes. The
+loop bench is half of it, and most of that is its three runs on transistors and its
+settling run (about 1300 to 2600 s each at a corner). On 8 cores CI takes 80 to 90
+minutes, because the loop bench's three corners run side by side and each takes
+about an hour. On 2 cores it would take the total CPU over two, about 4.7 hours.
 
 ## Layout of the repository
 
