@@ -42,14 +42,17 @@ build/cosim/smoke.vvp: $(RTL) $(COSIM)
 test: setup cosim
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV_PYTHON) -m pytest -v tests
 
-# Lock check at one corner as the sign-off runs it: behavioural ring and dividers, then transistors
+# Lock check at one corner as the sign-off runs it: behavioural ring and dividers, then
+# transistors (for example make lock N=16 STEP_NS=2)
 CORNER ?= tt
+N ?= 24
+STEP_NS ?= 1.3
 lock: setup
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ophid.toml loop --corner $(CORNER)
+	OPHID_LOCK_N=$(N) OPHID_LOCK_STEP_NS=$(STEP_NS) PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ophid.toml loop --corner $(CORNER)
 
 # Whole settle on transistors alone at one corner, about 75 minutes
 lock-full: setup
-	OPHID_LOCK_FULL=1 PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ophid.toml loop --corner $(CORNER)
+	OPHID_LOCK_FULL=1 OPHID_LOCK_N=$(N) OPHID_LOCK_STEP_NS=$(STEP_NS) PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ophid.toml loop --corner $(CORNER)
 
 # Whole sign-off run
 signoff: setup all

@@ -34,7 +34,11 @@ FB_TOLERANCE = 2e-12
 # The transistor ring runs up to 5% fast for its first 5 ns and settles by 8 ns.
 SETTLE = 8e-9
 RING_PERIODS = 6
-RING_STOP = 16e-9
+# A band spans about +-20% over the guard window, so its slowest code can run at
+# two thirds of N times the reference. Each ring run lasts long enough for that.
+SLOWEST_SHARE = 0.6
+# the lock run's longest time step, which holds at every N
+MAX_STEP = 16.7e-12
 FIRST_REF = 10e-9
 
 
@@ -383,22 +387,28 @@ def pll_netlist(corner, folder, n, band, code, stop, closed, standin_params=None
     return lines
 
 
+def ring_stop(n):
+    """End of a ring run, after the settling time, the first rise and the timed periods."""
+    return SETTLE + (RING_PERIODS + 1) / (SLOWEST_SHARE * n * FREF)
+
+
 def pll_ring_deck(corner, folder, n, band, codes, standin_params=None):
     """Ring frequency, tail current and edge time at each code, loop open.
 
     Each code gets its own transient from the operating point, because a step of the DAC
     word disturbs the DAC's filtered gate line for much longer than a run lasts. The step
-    is that of the lock run, 50 points a cycle at N times the reference.
+    is that of the lock run, 50 points a cycle at N times the reference and at most MAX_STEP.
     """
     vdd = corner.vdd
-    step = 1 / (50 * n * FREF)
-    lines = pll_netlist(corner, folder, n, band, codes[0], RING_STOP, False, standin_params)
+    step = min(1 / (50 * n * FREF), MAX_STEP)
+    stop = ring_stop(n)
+    lines = pll_netlist(corner, folder, n, band, codes[0], stop, False, standin_params)
     lines += [".control", "set num_threads=1", "set numdgt=12"]
     names = ["ta", "tb", "it", "r10", "r90", "f90", "f10"]
     for k, code in enumerate(codes):
         lines += [f"alter v_dac{i} dc={bit * vdd}" for i, bit in enumerate(bits(code, DAC_BITS))]
         lines += [
-            f"tran {step:.3e} {RING_STOP:.3e} 0 {step:.3e}",
+            f"tran {step:.3e} {stop:.3e} 0 {step:.3e}",
             f"meas tran ta when v(xpll.clk)={vdd / 2} rise=1 td={SETTLE:.4e}",
             f"meas tran tb when v(xpll.clk)={vdd / 2} rise={1 + RING_PERIODS} td={SETTLE:.4e}",
             "meas tran it avg i(v.xpll.vtail) from=ta to=tb",

@@ -56,6 +56,9 @@ GUARD = (256, 1791)
 # delay after the reference edge that releases it. The step is aimed from an open
 # run of the same deck up to that edge, and this estimate only sizes that run.
 RELEASE_DELAY = 1.1e-9
+# Longest time step of a lock run. It is 50 points a ring cycle at N = 24, and it
+# stays there at lower N, because the PFD, pump and converter set their own edges.
+MAX_STEP = 16.7e-12
 KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_4")
 
 # Logic output vector, bit order of the d_cosim wrapper
@@ -258,6 +261,9 @@ SAVED = (["v(ref_buf)", "v(fb)", "v(clk_out)", "i(vsupply)", "v(vprop)", "v(vcm)
 
 
 def deck_top(corner, kit, title, cells=None):
+    # Keep the stand-in decks on the default solver, because KLU stalled them at
+    # N = 12 and 16 with a time step too small in the converter.
+    options = ".option method=trap klu" if cells is None else ".option method=trap"
     cells = cells or [f".include {corner.netlist}"]
     return [
         f"* OPHID {title} at {corner.name}",
@@ -267,7 +273,7 @@ def deck_top(corner, kit, title, cells=None):
         f".include {kit}",
         "* KLU saves about a quarter of the run time. Device bypass would save as much,",
         "* but it lets the operating point settle on a false solution here.",
-        ".option method=trap klu",
+        options,
         "",
         "* supplies: the PLL alone on vsupply",
         "vsupply vdd 0 {vdd}",
@@ -418,8 +424,8 @@ def trim_deck(corner, kit, band, preset, n, icp_trim, fguess):
 
 
 def periods(begin, end, fguess):
-    """Ring periods that surely fit in a count window, the ring being up to 15% fast."""
-    return int((end - begin) * fguess / 1.15)
+    """Ring periods that surely fit in a count window after its first rise, the ring being up to 15% slow."""
+    return int((end - begin) * fguess / 1.15) - 1
 
 
 def measure_trim(corner, folder, kit, band, preset, n, icp_trim):
@@ -548,7 +554,7 @@ def loop_deck(corner, vvp, kit, presets, n, sync_cycles, cycles, step, name="loo
     edges = [first + k * TREF for k in range(sync_cycles + 1)]
     edges += [release + k * TREF - shift for k in range(1, cycles + 1)]
     tstop = edges[-1] + TREF / 2 if cycles else release + TREF + natural + 3e-9
-    tmax = 1 / (50 * fvco)
+    tmax = min(1 / (50 * fvco), MAX_STEP)
 
     reset = reset_values(presets, n)
     low = [name for name in OUTPUTS if not reset[name]]
@@ -786,10 +792,11 @@ class Bench:
 
 def parse_arguments():
     parser = argparse.ArgumentParser(description="closed-loop lock run of the whole PLL")
-    parser.add_argument("--n", type=int, default=24)
+    # make lock passes N and the step through the environment, because signoff sim takes no bench arguments
+    parser.add_argument("--n", type=int, default=int(os.environ.get("OPHID_LOCK_N", "24")))
     parser.add_argument("--cycles", type=int, default=20,
                         help="least reference cycles of the settling run after the loop closes")
-    parser.add_argument("--step-ns", type=float, default=1.3,
+    parser.add_argument("--step-ns", type=float, default=float(os.environ.get("OPHID_LOCK_STEP_NS", "1.3")),
                         help="phase error to start from, fb late, made up by a reference phase step")
     parser.add_argument("--sync-cycles", type=int, default=2)
     parser.add_argument("--settle-cycles", type=int, default=10)

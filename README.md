@@ -138,6 +138,8 @@ at the typical corner (about 30 minutes on a free machine, or
 
     make setup lock
 
+`make lock N=16 STEP_NS=2` runs the same check at another N and step. The runs at N = 12 and 16 (tt, 2 ns step, schematic) are recorded in `doc/lock_other_n.md`.
+
 Run the tests:
 
     make setup test

@@ -34,6 +34,18 @@ That run was meant to start 1.3 ns late and started 2.13 ns late, because the re
 
 Going from the pump's up held straight to its dn held swung vprop by 270 mV at once, and at ss_hot the transient stopped 6 ns into the dn hold with a time step too small in the transconductor. An idle count between the two holds halves each swing, and the trim's time step is 15 ps. The trim at ss_hot then moved the tail chain's preset of code 1292 (1132.8 MHz in the whole PLL) to 1725 and then 1733.
 
+## Trim counts too long for a slow ring
+
+Each trim count timed `int(T · N · 50 MHz / 1.15)` ring periods from the first rise in a window of length T. The first rise can come a whole period after the window opens, so at N = 12 the 10 ns preset count held its 5 periods only for a ring at 600 MHz or faster, and the 8 ns idle count needed 625 MHz. The preset estimate from the tail chain can be a few percent slow, and the count at the preset − 128 codes is slower again. Each count now takes one period fewer, which holds for a ring up to 15% slow at any N. At N = 24 the counts shorten from 10, 12, 12, 20, 8 and 20 periods to 9, 11, 11, 19, 7 and 19. Recounting the saved trim waveforms of the CI run on commit 98766c8 (loop bench, every corner, schematic) with the shorter counts moves Kdac by −0.03 to −0.06% and Kprop by at most 0.07%, and the preset, `icp`, `m` and `Ki` stay the same at every corner.
+
+## Time step too small at N = 12 with the stand-ins
+
+The aim run of the settling run at N = 12 with a 2 ns step (loop bench, tt, schematic) stopped at 5.05 ns, where the logic leaves reset, with a time step too small at the converter's `ovr`. Its step was 50 points a ring cycle at 600 MHz (33.3 ps). The same deck ran on with a 25 ps step, or without KLU. A 33.3 ps step had already moved the PFD, pump and converter edges by up to 22 ps at N = 24 (stand-in cost run, see the stand-in notes), because those blocks set their own edges whatever the ring's frequency. The lock runs and the stand-in fit now take 50 points a ring cycle but never a step longer than 16.7 ps, which leaves the N = 24 decks as they were.
+
+## KLU stalled the stand-in decks at N = 16
+
+The aim run of the settling run at N = 16 with a 2 ns step (loop bench, tt, schematic, 16.7 ps step) used over 1000 s of CPU, where the same deck at N = 12 took 61 s, and then stopped at 71.0 ns with a time step too small at the converter's inverted ring clock (`xpll.xt2d.ckb`). Its time points were no denser than before (about 60 a nanosecond), but from 20 ns on each point cost about four times the CPU. The same deck with the default sparse solver ran to its end in 68 s of CPU, and the N = 12 deck that stopped at 5.05 ns also ran on without KLU. The stand-in decks of the lock run now use the default solver, and the transistor decks keep KLU.
+
 ## Two-run form
 
 The sign-off judges the lock in the specification's two-run form at every corner. The behavioural ring and dividers (`benches/behavioural/`, `doc/notes/standin.md`) are fitted in the whole PLL at the trim's band, beside the trim and the model's block runs. The settling run with the stand-ins, a 25-cycle run of the same step on transistors alone and twelve cycles on transistors alone started in lock then run side by side. The run from lock starts at the model's settled code for the same step, corrected by the transistor ring's own count, with fb at the model's static error. The stand-ins cost 15 to 22 s of CPU a reference cycle against about 30 s on transistors at tt, because the converter, pump, DAC and bias stay transistors and still need 50 steps a ring cycle, so the form saves about a third of the settle and takes the run under an hour a corner.

@@ -47,7 +47,7 @@ The fit runs inside the environment of a sign-off command bench (`SIGNOFF_HEADER
 
     python3 benches/behavioural_fit.py fit --band B --n 24 [--params FILE]
 
-The ring is measured inside the whole transistor PLL with the loop held open (`sync`, `pfd_clr` and `t2d_clr` high), so it carries its real clock load and tail chain. The DAC word takes the codes 256, 640, 1024, 1408 and 1791, which span the guard window, each in its own 16 ns transient from the operating point, at the lock run's step of 50 points a cycle at N · 50 MHz. `ring_en` rises at 0.5 ns. From 8 ns on, the frequency is taken over six periods and the tail current is averaged over the same periods. The quartic passes through the five points, and its slope must stay positive over the whole span. A table of more points gets a least-squares quartic, which must meet every point within 0.05%.
+The ring is measured inside the whole transistor PLL with the loop held open (`sync`, `pfd_clr` and `t2d_clr` high), so it carries its real clock load and tail chain. The DAC word takes the codes 256, 640, 1024, 1408 and 1791, which span the guard window, each in its own transient from the operating point, at the lock run's step of 50 points a cycle at N · 50 MHz but at most 16.7 ps. `ring_en` rises at 0.5 ns. From 8 ns on, the frequency is taken over six periods and the tail current is averaged over the same periods. Each transient ends after 8 ns plus seven periods of a ring at 0.6 · N · 50 MHz (17.7 ns at N = 24, 22.6 ns at N = 16 and 27.4 ns at N = 12), because a band spans about ±20% over the guard window, so its code 256 can run at two thirds of the loop's frequency. The quartic passes through the five points, and its slope must stay positive over the whole span. A table of more points gets a least-squares quartic, which must meet every point within 0.05%.
 
 Next, the fitted ring stand-in clocks the transistor `fbdiv` at N · 50 MHz, with `sync` through two inverters falling halfway between two `clk` edges and 8 fF on `fb`, at 5 ps steps. The first `fb` rise gives the latency and the delay, and the next two must be N cycles apart. The whole fit took 140 s of CPU at tt on a lightly loaded machine, and up to 216 s in later runs while other simulations shared it.
 
@@ -153,6 +153,10 @@ The first stand-in ring set its operating point with a 1 TΩ leak from the phase
 ### Operating point fell back on source stepping
 
 With the weak leak, the phase node had 1 pS to its reference at the operating point. Both kinds of gmin stepping failed on the whole-PLL deck, source stepping succeeded after a singular matrix at `vprop`, and one kit resistor in the converter printed a range error on the way. The operating point now holds the phase through 1 S, and the divider's held node tracks the phase whatever `sync` is, so the operating point converges without stepping.
+
+### Ring run too short at N = 16
+
+At N = 16 with a 2 ns step (loop bench, tt, schematic) the trim kept band 13, which runs 636 to 811 MHz at codes 256 to 1024. Each fit transient lasted a fixed 16 ns and timed six periods from the first rise after 8 ns, which takes up to 19 ns at 636 MHz, so the measure at code 256 failed and the bench stopped. Each ring run now lasts 8 ns plus seven periods at 0.6 · N · 50 MHz. The same bench at N = 16 then kept band 14 (618 to 923 MHz over the guard window) and fitted it, as it did band 22 (467 to 711 MHz) at N = 12.
 
 ## Limits
 
