@@ -142,6 +142,10 @@ class Harness:
                     self.unlocked_openings.append(self.cycle)
         self.previous = out
 
+    def largest(self, prefix):
+        """Largest figure whose name starts with prefix, nan when there is none."""
+        return max([value for key, value in self.figures.items() if key.startswith(prefix)] or [float("nan")])
+
     def close(self):
         for index in self.sel_changes:
             window = self.oe_history[max(0, index - 3):index + 3]
@@ -261,8 +265,7 @@ async def cold_start(dut):
         dut._log.info("cold start N = %d: locked after %.2f us, band %d, word %.2f, icp %d, m %d, ki %d, "
                       "alpha %.3f, zeta %.2f, error %.1f ps", n, lock_us, out.band, out.integ, out.icp,
                       out.ratio, out.ki, alpha, zeta, worst * 1e12)
-    bench.figures["cold_lock_us"] = max([value for key, value in bench.figures.items()
-                                         if key.startswith("cold_lock_us_")] or [float("nan")])
+    bench.figures["cold_lock_us"] = bench.largest("cold_lock_us_")
     bench.close()
 
 
@@ -584,8 +587,7 @@ async def supply_steps(dut):
             dut._log.info("%s: relocked after %.2f us, unlocked %d cycles, worst error %.2f ns, gate shut %d cycles, "
                           "calibration %s, locked %d, status lol %d, losses %d", label, relock_us, dropped, worst * 1e9,
                           closed, "ran" if calibrated else "did not run", out.locked, sticky, losses)
-    bench.figures["slew_relock_us"] = max([value for key, value in bench.figures.items()
-                                           if key.startswith("slew_relock_us_")] or [float("nan")])
+    bench.figures["slew_relock_us"] = bench.largest("slew_relock_us_")
     bench.close()
 
 
