@@ -17,16 +17,22 @@ def processes(root):
         if not entry.name.isdigit():
             continue
         try:
-            cwd = Path(os.readlink(f"/proc/{entry.name}/cwd"))
+            folder = Path(os.readlink(f"/proc/{entry.name}/cwd"))
             stat = Path(f"/proc/{entry.name}/stat").read_text()
+            environment = Path(f"/proc/{entry.name}/environ").read_bytes().split(b"\0")
         except OSError:
             continue
-        if root not in cwd.parents:
+        # a command bench and its children carry their run folder in SIGNOFF_DIR, whatever their cwd
+        for variable in environment:
+            if variable.startswith(b"SIGNOFF_DIR="):
+                named = Path(variable[len(b"SIGNOFF_DIR="):].decode(errors="replace"))
+                folder = named if root in named.parents else folder
+        if root not in folder.parents:
             continue
         # the command name may hold spaces, so the fields are counted from its closing bracket
         fields = stat[stat.rindex(")") + 2:].split()
         own = (int(fields[11]) + int(fields[12])) / TICK
-        found[(entry.name, fields[19])] = (str(cwd.relative_to(root)), own)
+        found[(entry.name, fields[19])] = (str(folder.relative_to(root)), own)
     return found
 
 

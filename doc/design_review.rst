@@ -593,8 +593,9 @@ reviewer then tried to break the revised rules.
      - CI prints each bench's CPU and the sign-off's total. The model
        bench's decks stop at their last measured edge and skip what the
        bench does not use (about 960 to 600 s a corner, every figure the
-       same). The savings measured so far do not bring the sign-off under
-       18000 s; the README gives the budget by bench.
+       same), and the planted pump fault's reruns with it. The sign-off took
+       26890 s of CPU in the CI run on commit bdbd15a, down from about
+       31000 s, and is still above 18000 s. The README gives it by bench.
      - CI's CPU table.
 
 One case stays open. The ±5% rule bounds the word, not the output

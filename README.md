@@ -149,29 +149,32 @@ compiled cosimulation), and `make signoff` runs the whole sign-off at every
 corner. CI prints each bench's CPU time, sampled from `/proc` and summed over its
 corners and samples, and the sign-off's whole CPU from the shell's own count.
 
-The sign-off's budget by bench is below. Each figure is the CPU of one corner or
-sample and comes from the run named beside it. Where only wall time was recorded
-(the single-ngspice testbenches in the CI run on commit 98766c8, which shared
-8 cores with every other bench) the wall time is given, and the CPU is at most that.
+The sign-off's CPU by bench in the CI run on commit bdbd15a (8 cores, 4631 s of
+wall time) is below, summed over every corner and sample. In that run the logic
+bench and the logic fault ran outside the sampled folders, so the difference between
+the sampled sum and the total covers them and the processes shorter than a second.
+The sampler now also takes a process's run folder from its `SIGNOFF_DIR`, which
+puts those two under their own names.
 
-| Bench | Runs | Each | Whole | Source |
-|---|---|---|---|---|
-| `loop` | 3 corners | 4850 to 6420 s | 16750 s | CI run on 98766c8, CPU |
-| `model` | 3 corners | 540 to 610 s | 1750 s | model bench on the sources of f6feb21, CPU |
-| `pump_up_bit2_short` fault | model bench at 3 corners | 540 to 610 s | 1750 s | as the model bench |
-| `gate_without_wake_count` fault | logic bench once | about 300 s | 300 s | logic bench on the sources of ba044e1, wall |
-| `pfd_cp`, `cp`, `idac` | 3 corners and 10 samples each | 130 to 530 s | 7870 s | CI run on 98766c8, wall |
-| `cp_t2d`, `t2d`, `pfd`, `gm`, `local_loops` | 3 corners each | 140 to 560 s | 4350 s | CI run on 98766c8, wall |
-| `logic` | once | about 300 s | 300 s | logic bench on the sources of ba044e1, wall |
-| `fbdiv`, `postdiv`, `vco`, `tail_noise`, `bias`, `outbuf` | 3 corners each | 1 to 110 s | 650 s | CI run on 98766c8, wall |
-| Total | | | about 33700 s | |
+| Bench | Runs | CPU |
+|---|---|---|
+| `loop` | 3 corners (4306 to 5765 s each, its own count) | 14899 s |
+| `idac` | 3 corners and 10 samples | 1865 s |
+| `pfd_cp` | 3 corners and 10 samples | 1744 s |
+| `model` | 3 corners (616 to 692 s each, its own count) | 1538 s |
+| `pump_up_bit2_short` fault | model bench at 3 corners | 1434 s |
+| `cp` | 3 corners and 10 samples | 870 s |
+| `local_loops` | 3 corners | 837 s |
+| `cp_t2d` | 3 corners | 708 s |
+| `pfd`, `fbdiv`, `gm`, `t2d`, `postdiv`, `vco`, `tail_noise`, `bias`, `outbuf` | 3 corners each | 1370 s |
+| `logic`, `gate_without_wake_count` fault, short processes | once each | 1625 s |
+| Total | | 26890 s |
 
 That is above the 18000 s that the sign-off must stay under, so that the drawn
 ring, jitter, mismatch, flow and fault runs still to come fit CI's 120 minutes. The
-loop bench is half of it, and most of that is its three runs on transistors and its
-settling run (about 1300 to 2600 s each at a corner). On 8 cores CI takes 80 to 90
-minutes, because the loop bench's three corners run side by side and each takes
-about an hour. On 2 cores it would take the total CPU over two, about 4.7 hours.
+loop bench is more than half of it, and most of that is its three runs on
+transistors and its settling run (about 500 to 1500 s each at a corner). On 2 cores
+CI would take the total CPU over two, about 3.7 hours.
 
 ## Layout of the repository
 
