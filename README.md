@@ -42,44 +42,44 @@ The lock is judged in the specification's two-run form, because settling on tran
 
 The printed lock figure is the larger of the settling run's and the third run's deviation. `make lock CORNER=C` runs the bench at one corner, and `make lock-full CORNER=C` settles on transistors alone.
 
-The figures below are from the loop bench of a CI run on commit 98766c8 (a clean clone, `CI=true bash .ci/run`, schematic). The loop bench's run on commit 0a6502b before it read one wrong sign at ss_hot, because `up` rose 14 ps before `dn` at zero error, and its settling run at ff_cold stopped on a time step too small in the PFD's evaluate stack. Commit 98766c8 fixes both (see the PFD's notes).
+The figures below are from the loop bench of the CI run on commit bdbd15a (a clean clone, `CI=true bash .ci/run`, schematic). The loop bench's run on commit 0a6502b before it read one wrong sign at ss_hot, because `up` rose 14 ps before `dn` at zero error, and its settling run at ff_cold stopped on a time step too small in the PFD's evaluate stack. Commit 98766c8 fixes both (see the PFD's notes).
 
 | Figure | Run | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
 | Phase error at the start (`step_ps`) | step on transistors | 1298 | 1297 | 1297 | ≥ 1000 ps |
-| Settling run's deviation from its last error over its last ten cycles (`settle_lock_ps`) | settling, stand-ins | 24.3 | 17.7 | 12.3 | |
-| Lock figure, the larger of the settling run's and the third run's deviation (`lock_ps`) | settling and transistors | 24.3 | 17.7 | 12.3 | ≤ 100 ps |
-| Last cycle's error (`static_ps`) | transistors from lock | −8.0 | −1.6 | −8.2 | |
-| Model against transistors, largest difference as a share of the step (`model_error_pct`) | step on transistors | 5.0 | 5.4 | 3.1 | ≤ 20% |
-| Model against the settling run (`standin_error_pct`) | settling, stand-ins | 4.6 | 5.2 | 2.2 | |
-| Reference spur (`spur_dbc`) | transistors from lock | −50.8 | −59.2 | −56.1 | ≤ −32 dBc |
+| Settling run's deviation from its last error over its last ten cycles (`settle_lock_ps`) | settling, stand-ins | 24.4 | 17.7 | 10.3 | |
+| Lock figure, the larger of the settling run's and the third run's deviation (`lock_ps`) | settling and transistors | 24.4 | 17.7 | 27.2 | ≤ 100 ps |
+| Last cycle's error (`static_ps`) | transistors from lock | −7.1 | −2.2 | +13.4 | |
+| Model against transistors, largest difference as a share of the step (`model_error_pct`) | step on transistors | 5.0 | 5.3 | 2.6 | ≤ 20% |
+| Model against the settling run (`standin_error_pct`) | settling, stand-ins | 4.6 | 5.2 | 3.1 | |
+| Reference spur (`spur_dbc`) | transistors from lock | −51.6 | −59.7 | −62.4 | ≤ −32 dBc |
 | PLL supply power at 1.2 GHz into 50 fF, logic excluded (`power_mw`) | transistors from lock | 4.71 | 3.93 | 5.83 | ≤ 24 mW (tt) |
 | Converter counts off by more than one, and wrong signs (`count_misses`, `sign_misses`) | transistors from lock | 0, 0 | 0, 0 | 0, 0 | 0 |
-| Tail ring over the cycles from lock (`tail_ring_na`) | transistors from lock | 1.7 | 0.7 | 1.2 | ≤ 100 nA |
+| Tail ring over the cycles from lock (`tail_ring_na`) | transistors from lock | 1.6 | 0.7 | 2.6 | ≤ 100 nA |
 
-![Step on transistors alone at tt against the model (loop bench, tt, step_run, CI sign-off run on commit 98766c8, schematic)](doc/lock_step_tt.png)
+![Step on transistors alone at tt against the model (loop bench, tt, step_run, CI sign-off run on commit bdbd15a, schematic)](doc/lock_step_tt.png)
 
-![Ten cycles on transistors alone from lock at tt: phase error, vprop − vcm, up and dn, and the tail current over the last two and a half cycles (loop bench, tt, transistor_run, CI sign-off run on commit 98766c8, schematic)](doc/lock_tt.png)
+![Ten cycles on transistors alone from lock at tt: phase error, vprop − vcm, up and dn, and the tail current over the last two and a half cycles (loop bench, tt, transistor_run, CI sign-off run on commit bdbd15a, schematic)](doc/lock_tt.png)
 
-In the cycles from lock vprop returns to vcm within about 10 ns of each pulse at every corner. The tail no longer rings: the transconductor's follower loops have at least 56° of phase margin, and the tail current's ring over the cycles from lock reads 0.7 to 1.7 nA in the CI run on commit 98766c8, where the former transconductor carried a steady oscillation of about ±1.5 µA near 150 MHz at ff_cold. Before the converter's load balance the cycles from lock wandered between −37 and +1 ps as the integral path's relay turned around the converter's offset. In the CI run on commit 98766c8 they wander within −25 to +3 ps at tt, −4 to +13 ps at ss_hot and −13 to +4 ps at ff_cold. The transistor run starts from the settling run's codes and node voltages, so a small frequency difference between the stand-in ring and the transistor ring would show as such a drift after the hand-over. That share has not been separated from the relay's own wander. After each pulse vprop shows a short spike of switch feedthrough (6 to 12 mV for well under 1 ns) and then the pulse's net charge decaying on R and Cr (about 3 mV at tt, 1 mV at ss_hot and ff_cold).
+In the cycles from lock vprop returns to vcm within about 10 ns of each pulse at every corner. The tail no longer rings: the transconductor's follower loops have at least 56° of phase margin, and the tail current's ring over the cycles from lock reads 0.7 to 2.6 nA in the CI run on commit bdbd15a, where the former transconductor carried a steady oscillation of about ±1.5 µA near 150 MHz at ff_cold. Before the converter's load balance the cycles from lock wandered between −37 and +1 ps as the integral path's relay turned around the converter's offset. In the CI run on commit 98766c8 they wandered within −25 to +3 ps at tt, −4 to +13 ps at ss_hot and −13 to +4 ps at ff_cold, and in the CI run on commit bdbd15a within −25 to +3 ps at tt and −14 to +13 ps at ff_cold, where the error still rose about 1 ps a cycle at the end. A start that differs by a few picoseconds (slightly different trim counts and stand-in fits) moved the ff_cold lock figure from 12.3 to 27.2 ps, so the figure carries a run-to-run spread of that size. A wander of 25 ps peak to peak is about 8 ps rms, well above the model's 1.5 to 2.5 ps (`wander_ps`) and the 3 ps budget of the relay's limit cycle; twelve cycles cannot tell a slow limit cycle from the hand-over. The transistor run starts from the settling run's codes and node voltages, so a small frequency difference between the stand-in ring and the transistor ring would show as such a drift after the hand-over. That share has not been separated from the relay's own wander. After each pulse vprop shows a short spike of switch feedthrough (6 to 12 mV for well under 1 ns) and then the pulse's net charge decaying on R and Cr (about 3 mV at tt, 1 mV at ss_hot and ff_cold).
 
 ### Loop model and logic
 
-The loop model (`model/`) is fitted at each corner to short runs of the transistor blocks and steps the loop one reference edge at a time. The `model` bench trims it at N = 12, 13, 18, 23 and 24 with presets near both guard edges, reads the jitter transfer from the cross-spectrum of reference and output phase at small reference tones with the in-lock noise of the jitter budget, and runs the RTL's own start-up sequence and wake around it under cocotb. The figures below come from the `model` bench of a CI run on commit 98766c8 (a clean clone, `CI=true bash .ci/run`), on the schematic fits (model). The model adds each pump pulse's tail charge as its kick runs recorded it. Near zero error that charge still rises about 1.3 to 1.4 times as fast as the held-pump trim assumes (`pfd_cp`), but the design point sat low enough that the in-lock bandwidth now meets both rows at every corner. Kprop is counted over 32 reference cycles. The bench also runs every transfer with the pump's slope set to 0.8 and to 1.25 of the held Icp.
+The loop model (`model/`) is fitted at each corner to short runs of the transistor blocks and steps the loop one reference edge at a time. The `model` bench trims it at N = 12, 13, 18, 23 and 24 with presets near both guard edges, reads the jitter transfer from the cross-spectrum of reference and output phase at small reference tones with the in-lock noise of the jitter budget, and runs the RTL's own start-up sequence and wake around it under cocotb. The figures below come from the `model` bench of the CI run on commit bdbd15a (a clean clone, `CI=true bash .ci/run`), on the schematic fits (model). The model adds each pump pulse's tail charge as its kick runs recorded it. Near zero error that charge rises 1.3 to 1.4 times as fast as the held-pump trim assumes in the `pfd_cp` testbench, and 1.15 to 1.23 times in the model's fit to the lock run's kick records, but the design point sat low enough that the in-lock bandwidth now meets both rows at every corner. Kprop is counted over 32 reference cycles. The bench also runs every transfer with the pump's slope set to 0.8 and to 1.25 of the held Icp.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Smallest bandwidth over N (`bw_low_mhz`) | 2.12 | 2.18 | 2.05 | ≥ 1.5 MHz |
+| Smallest bandwidth over N (`bw_low_mhz`) | 2.12 | 2.20 | 2.05 | ≥ 1.5 MHz |
 | Largest bandwidth over N (`bw_high_mhz`) | 2.45 | 2.61 | 2.42 | ≤ 3.0 MHz |
 | Largest peaking (`peaking_db`) | 1.02 | 0.86 | 0.99 | ≤ 2 dB |
 | Smallest bandwidth with the pump's slope at 0.8 (`bw_low_slope_mhz`) | 1.32 | 1.40 | 1.38 | printed, see `signoff/pending` |
 | Largest bandwidth with the pump's slope at 1.25 (`bw_high_slope_mhz`) | 2.48 | 2.81 | 2.73 | printed |
 | Largest peaking at either end (`peaking_slope_db`) | 1.64 | 1.34 | 1.42 | printed |
-| Cold lock, RTL sequence from reset, worst N (`cold_lock_us`), with each trim count taken in the order A, B, B, A (model bench on the sources of commit f6feb21; 11.46, 11.48 and 11.32 µs in the CI run on 98766c8 with two counts) | 13.72 | 13.78 | 13.56 | ≤ 30 µs |
-| Relock after a 1% wake, RTL, worst N (`relock_us`) | 1.18 | 1.20 | 1.18 | ≤ 2 µs |
-| Noiseless fb wander over 2000 cycles (`wander_ps`) | 1.68 | 1.51 | 2.45 | < 3 ps (R3) |
-| ζ over N after trim (`zeta_min` to `zeta_max`) | 1.13 to 1.25 | 1.14 to 1.25 | 1.17 to 1.25 | 1.2 ± 10% (R2) |
-| Settling of a 1 ns step with 0.1, 0.2 and 0.5% preset error, within 20 ps (cycles) | 42, 40, 54 | 39, 43, 47 | 55, 54, 57 | |
+| Cold lock, RTL sequence from reset, worst N (`cold_lock_us`), with each trim count taken in the order A, B, B, A (11.46, 11.48 and 11.32 µs in the CI run on 98766c8 with two counts) | 13.72 | 13.78 | 13.56 | ≤ 30 µs |
+| Relock after a 1% wake, RTL, worst N (`relock_us`) | 1.18 | 1.20 | 1.16 | ≤ 2 µs |
+| Noiseless fb wander over 2000 cycles (`wander_ps`) | 1.68 | 1.51 | 2.42 | < 3 ps (R3) |
+| ζ over N after trim (`zeta_min` to `zeta_max`) | 1.13 to 1.25 | 1.18 to 1.25 | 1.12 to 1.25 | 1.2 ± 10% (R2) |
+| Settling of a 1 ns step with 0.1, 0.2 and 0.5% preset error, within 20 ps (cycles) | 42, 40, 54 | 39, 43, 47 | 59, 56, 57 | |
 
 A cold start that never locks (cal_fail, or no lock within the run) reads `cold_lock_us` as the whole run of 80 µs, and a wake that never settles reads `relock_us` as its whole run of 8 µs, so both rows fail and the bench still prints every figure.
 
