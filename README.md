@@ -61,7 +61,7 @@ The figures below are from the loop bench of the CI run on commit bdbd15a (a cle
 
 ![Ten cycles on transistors alone from lock at tt: phase error, vprop − vcm, up and dn, and the tail current over the last two and a half cycles (loop bench, tt, transistor_run, CI sign-off run on commit bdbd15a, schematic)](doc/lock_tt.png)
 
-In the cycles from lock vprop returns to vcm within about 10 ns of each pulse at every corner. The tail no longer rings: the transconductor's follower loops have at least 56° of phase margin, and the tail current's ring over the cycles from lock reads 0.7 to 2.6 nA in the CI run on commit bdbd15a, where the former transconductor carried a steady oscillation of about ±1.5 µA near 150 MHz at ff_cold. Before the converter's load balance the cycles from lock wandered between −37 and +1 ps as the integral path's relay turned around the converter's offset. In the CI run on commit 98766c8 they wandered within −25 to +3 ps at tt, −4 to +13 ps at ss_hot and −13 to +4 ps at ff_cold, and in the CI run on commit bdbd15a within −25 to +3 ps at tt and −14 to +13 ps at ff_cold, where the error still rose about 1 ps a cycle at the end. A start that differs by a few picoseconds (slightly different trim counts and stand-in fits) moved the ff_cold lock figure from 12.3 to 27.2 ps, so the figure carries a run-to-run spread of that size. A wander of 25 ps peak to peak is about 8 ps rms, well above the model's 1.5 to 2.5 ps (`wander_ps`) and the 3 ps budget of the relay's limit cycle; twelve cycles cannot tell a slow limit cycle from the hand-over. The transistor run starts from the settling run's codes and node voltages, so a small frequency difference between the stand-in ring and the transistor ring would show as such a drift after the hand-over. That share has not been separated from the relay's own wander. After each pulse vprop shows a short spike of switch feedthrough (6 to 12 mV for well under 1 ns) and then the pulse's net charge decaying on R and Cr (about 3 mV at tt, 1 mV at ss_hot and ff_cold).
+In the cycles from lock vprop returns to vcm within about 10 ns of each pulse at every corner. The tail no longer rings: the transconductor's follower loops have at least 56° of phase margin, and the tail current's ring over the cycles from lock reads 0.7 to 2.6 nA in the CI run on commit bdbd15a, where the former transconductor carried a steady oscillation of about ±1.5 µA near 150 MHz at ff_cold. Before the converter's load balance the cycles from lock wandered between −37 and +1 ps as the integral path's relay turned around the converter's offset. In the CI run on commit 98766c8 they wandered within −25 to +3 ps at tt, −4 to +13 ps at ss_hot and −13 to +4 ps at ff_cold, and in the CI run on commit bdbd15a within −24 to +2 ps at tt, −4 to +14 ps at ss_hot and −14 to +13 ps at ff_cold, where the error still rose about 1 ps a cycle at the end. A start that differs by a few picoseconds (slightly different trim counts and stand-in fits) moved the ff_cold lock figure from 12.3 to 27.2 ps, so the figure carries a run-to-run spread of that size. A wander of 25 ps peak to peak is about 8 ps rms, well above the model's 1.5 to 2.5 ps (`wander_ps`) and the 3 ps budget of the relay's limit cycle; twelve cycles cannot tell a slow limit cycle from the hand-over. The transistor run starts from the settling run's codes and node voltages, so a small frequency difference between the stand-in ring and the transistor ring would show as such a drift after the hand-over. That share has not been separated from the relay's own wander. After each pulse vprop shows a short spike of switch feedthrough (6 to 12 mV for well under 1 ns) and then the pulse's net charge decaying on R and Cr (about 3 mV at tt, 1 mV at ss_hot and ff_cold).
 
 ### Loop model and logic
 
