@@ -137,3 +137,7 @@ In the loop bench at tt with the short spans in the order A, B, B, A, the locked
 ## Step after lock gave a larger model difference
 
 To save the separate step run, the run from lock was given a second step after its twelve cycles in lock. Every later reference edge came 5.5 converter steps early (785 ps at tt, inside the phase-mode full scale of 7 counts), and the model was held to the 25 cycles from that step, started at the DAC word in force there. The cycles in lock ran exactly as before. Their fb and clk_out edges matched the CI run on commit 98766c8 to 0.0 ps, and lock_ps (24.29 ps), static_ps (−7.98 ps), spur_dbc (−50.83 dBc), power_mw (4.710 mW), tail_ring_na (1.66 nA) and the converter's counts and signs were unchanged (loop bench at tt, schematic). The model's largest difference on the step fell from 65.3 ps to 49.9 ps, but the step is smaller, so model_error_pct rose from 5.0% to 6.4%. At ss_hot (m = 8) the same step would be 0.57 ns, against 1.3 ns in the separate run. The run from lock then took 37 cycles on transistors and 1734 s of CPU, against 1778 s for the separate step run, its aim run and the twelve cycles from lock (145, 1064 and 569 s in the loop bench at tt with the trim above, schematic), so it saved almost nothing and put the cycles of both runs on one core in series. The separate 25-cycle step run therefore stays.
+
+## Wander of the runs from lock
+
+The twelve cycles on transistors from lock do not sit still. In the CI run on commit bdbd15a (loop bench, schematic) they moved within −24 to +2 ps at tt, −4 to +14 ps at ss_hot and −14 to +13 ps at ff_cold, and at ff_cold the error still rose by about 1 ps a cycle at the end. The same circuits in the CI run on commit 98766c8 gave 12.3 ps at ff_cold instead of 27.2 ps, because the trim's counts and the stand-in fits changed the start by a few picoseconds. A wander of 25 ps peak to peak is about 8 ps rms, against the model's 1.5 to 2.5 ps (`wander_ps`, noiseless, 2000 cycles) and the 3 ps that the relay's limit cycle may take from the jitter budget. Twelve cycles cannot tell a slow limit cycle from the hand-over after the settling run, so a longer run from lock is needed before the jitter estimate is built on the model.
