@@ -527,7 +527,8 @@ reviewer then tried to break the revised rules.
      - ``ovr`` with the word inside its clamp slews the word and keeps the
        band and trim. Calibration restarts only after 64 cycles at the clamp
        or an ``ovr`` run longer than a slew across the clamp range. Steps of
-       ±4.2% relock in 2.3 to 3.9 µs with no calibration.
+       ±4.2% relock in 2.3 to 3.9 µs with no calibration (logic bench,
+       RTL around the model's nominal plant, sources of commit bdbd15a).
      - Logic bench case ``supply_steps`` at N = 12 and 24
        (``slew_relock_us``).
    * - M7
@@ -558,7 +559,7 @@ reviewer then tried to break the revised rules.
        the two A counts differ by more than one count and by more than 1/8
        of the difference. Kprop must lie within 24 to 512 counts. With a
        step inside any count, α stays within 0.178 to 0.225 and ζ within
-       1.10 to 1.28.
+       1.10 to 1.28 (logic bench, model plant, sources of commit ba044e1).
      - Logic bench case ``trim_steps`` (a step of each sign inside each
        count). The lock bench's trim counts in the same order.
    * - M8
@@ -583,8 +584,9 @@ reviewer then tried to break the revised rules.
      - minor
      - A step ridden in the run from lock was measured and not kept: its
        step must stay inside full scale (0.57 ns at ss_hot), the model
-       error grew from 5.0 to 6.4%, and it saved 44 s of CPU. The separate
-       25-cycle step run stays.
+       error grew from 5.0 to 6.4%, and it saved 44 s of CPU (loop bench at
+       tt, schematic, sources of commit 029ac8b with the step added). The
+       separate 25-cycle step run stays.
      - Loop bench ``model_error_pct``.
    * - M6, D4
      - The sign-off took about 30000 s of CPU, and the runs still to come
@@ -602,4 +604,4 @@ One case stays open. The ±5% rule bounds the word, not the output
 frequency, so a ring speed step larger than 5% passes the stepped clock
 until the slew carries the word out of the window: after a −9% step at
 N = 24 the gate shut 116 cycles after the step (logic bench case
-``slew_window``). A supply step of 50 mV stays near 4%.
+``slew_window``, model plant, sources of commit bdbd15a). A supply step of 50 mV stays near 4%.
