@@ -6,9 +6,9 @@ VENV_PYTHON := $(VENV)/bin/python
 RTL := rtl/ophid_logic.sv
 COSIM := benches/cosim/ophid_cosim.sv
 
-.PHONY: all setup rtl cosim lint test lock lock-full signoff plots clean
+.PHONY: all setup rtl cosim layout lint test lock lock-full signoff plots clean
 
-all: rtl cosim
+all: rtl cosim layout
 
 # Python environment for tests and benches
 setup: $(VENV)/.installed
@@ -37,6 +37,18 @@ cosim: build/cosim/smoke.vvp
 build/cosim/smoke.vvp: $(RTL) $(COSIM)
 	mkdir -p build/cosim
 	iverilog -g2012 -s ophid_cosim -P ophid_cosim.INTEG=1000 -P ophid_cosim.SYNC_CYCLES=4 -o $@ $(COSIM) $(RTL)
+
+# Ring oscillator layout from the kit's device generators in Magic
+MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/vco.gds
+
+# Magic carries on past a script error, so a missing summary line fails the build
+build/layout/vco.gds: layout/vco.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep "^vco:" build/layout/magic.log || (tail -20 build/layout/magic.log; exit 1)
 
 # Tests of the measurement code, the filter and the cosim path
 test: setup cosim

@@ -238,13 +238,15 @@ def divider_deck(corner, params, band, n, current, compare=False):
         lines.append(".include fbdiv_standin.spice")
     connections = {"vdd": "vdd", "vss": "0", "clk": "clk", "sync": "sync",
                    **{f"n{i}": f"n{i}" for i in range(5)}}
-    ring = {"vdd": "vdd", "vss": "0", "tail": "tail", "en": "vdd", "clk": "clk",
+    ring = {"vdd": "vdd", "vss": "0", "tail": "tail", "ifix": "ifix", "en": "vdd", "clk": "clk",
             **{f"band{i}": f"b{i}" for i in range(BAND_BITS)}}
     lines += [f"vb{i} b{i} 0 {bit * vdd}" for i, bit in enumerate(bits(band, BAND_BITS))]
     lines += [
         ".option method=trap klu",
         "vsupply vdd 0 {vdd}",
         f"itail tail 0 dc {current:.6e}",
+        "* fixed share, as the bias block delivers it",
+        "iifix vdd ifix dc 30u",
         instance("xvco", "vco", subckt_ports(cells, "vco"), ring),
         "* ring clock wire",
         "cwclk clk 0 15f",

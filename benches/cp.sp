@@ -27,7 +27,7 @@ Vlo lo_src 0 0
 Xlo lo_src lo vdd drv
 Vhi hi_src 0 {vdd}
 Xhi hi_src hi vdd drv
-XB en ib_cp2 ib_gm ib_dac ib_t2d ib_vcm2 vdd 0 bias
+XB en ib_cp2 ib_gm ib_dac ib_t2d ib_vcm2 ib_ring vdd 0 bias
 * receiver of the t2d's share
 XLt2d ib_t2d ib_t2d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -80,7 +80,7 @@ Xloaded lup lupb ldn ldnb icp0 icp1 icp2 icp3 icp4 icp5 ib_cp2 ib_vcm2 lprop lvc
 * the transconductor on vprop, loaded as in the chip
 XG lprop lvcm ib_gm lo iprop vdd 0 gm
 XI lo lo lo lo lo lo lo lo lo lo hi ib_dac iprop vdd 0 idac
-XV iprop lo lo lo lo hi lo clk vdd 0 vco
+XV iprop ib_ring lo lo lo lo hi lo clk vdd 0 vco
 * tail wire, 100 um
 Cwtail iprop 0 10f
 

@@ -52,7 +52,7 @@ Vclr clrsrc 0 PWL(0 {vdd} 12n {vdd} 12.1n 0)
 Xbclr clrsrc 0 0 vdd vdd t2d_clr sky130_fd_sc_hd__buf_1
 
 * shared bias block, as in the chip
-XB hi ib_cp ib_gm ib_dac ib_t2d ib_vcm vdd 0 bias
+XB hi ib_cp ib_gm ib_dac ib_t2d ib_vcm ib_ring vdd 0 bias
 
 * proportional path at pump code 40
 XPFD ref fb lo lo lo up upb dn dnb vdd 0 pfd
@@ -65,7 +65,7 @@ XT up dn clk ref lo hi hi hi hi lo hi lo lo t2d_clr ib_t2d
 
 * tail: the DAC at mid-code and the stopped ring's tail input
 XI lo lo lo lo lo lo lo lo lo lo hi ib_dac tail vdd 0 idac
-XV tail lo lo lo lo hi lo ringclk vdd 0 vco
+XV tail ib_ring lo lo lo lo hi lo ringclk vdd 0 vco
 
 * wire loads as in the whole PLL
 Cwclk clk 0 15f

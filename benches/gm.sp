@@ -29,7 +29,7 @@ Vhi hi_src 0 {vdd}
 Xhi hi_src hi vdd drv
 
 * shared bias block, as in the chip
-XB en ib_cp ib_gm ib_dac ib_t2d ib_vcm vdd 0 bias
+XB en ib_cp ib_gm ib_dac ib_t2d ib_vcm ib_ring vdd 0 bias
 * receiver of the t2d's share
 XLt2d ib_t2d ib_t2d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -53,7 +53,7 @@ Vgm iprop tail 0
 * tail load: the DAC at mid-code and the stopped ring's tail input
 XI lo lo lo lo lo lo lo lo lo lo hi ib_dac tail vdd 0 idac
 Vring ring_tail tail 0
-XV ring_tail lo lo lo lo hi lo clk vdd 0 vco
+XV ring_tail ib_ring lo lo lo lo hi lo clk vdd 0 vco
 * tail wire, 100 um
 Cwtail tail 0 10f
 

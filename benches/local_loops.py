@@ -211,12 +211,12 @@ def environment(name, cells, pump):
     dac = ["0"] * 10 + ["vdd"]
     return "\n".join([
         f".subckt env_{name} inj ret vdd",
-        f"xbias vdd ib_cp ib_gm ib_dac ib_t2d ib_vcm vdd 0{bias_extra} {cells['bias']}",
+        f"xbias vdd ib_cp ib_gm ib_dac ib_t2d ib_vcm ib_ring vdd 0{bias_extra} {cells['bias']}",
         "xlt2d ib_t2d ib_t2d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         f"xcp {' '.join(pump_pins)} ib_cp ib_vcm vprop vcm vdd 0{pump_extra} {cells['cp']}",
         f"xgm vprop vcm ib_gm 0 tail vdd 0{gm_extra} {cells['gm']}",
         f"xidac {' '.join(dac)} ib_dac tail vdd 0 idac",
-        "xvco tail 0 0 0 0 vdd 0 clk vdd 0 vco",
+        "xvco tail ib_ring 0 0 0 0 vdd 0 clk vdd 0 vco",
         "cwtail tail 0 10f",
         f".ends env_{name}",
     ])

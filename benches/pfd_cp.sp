@@ -85,7 +85,7 @@ Vhi hisrc 0 {vdd}
 Xbhi hisrc 0 0 vdd vdd hi sky130_fd_sc_hd__buf_1
 
 * shared bias block, as in the chip
-XB hi ib_cp ib_gm ib_dac ib_t2d ib_vcm vdd 0 bias
+XB hi ib_cp ib_gm ib_dac ib_t2d ib_vcm ib_ring vdd 0 bias
 
 * proportional path
 XPFD ref fb lo hold_up hold_dn up upb dn dnb vdd 0 pfd
@@ -98,7 +98,7 @@ XT up dn lo ref lo hi hi hi hi lo hi lo lo hi ib_t2d
 
 * tail: the DAC at mid-code and the stopped ring's tail input
 XI lo lo lo lo lo lo lo lo lo lo hi ib_dac tail vdd 0 idac
-XV tail lo lo lo lo hi lo ringclk vdd 0 vco
+XV tail ib_ring lo lo lo lo hi lo ringclk vdd 0 vco
 
 * wire loads as in the whole PLL
 Cwfb fb 0 8f

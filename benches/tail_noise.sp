@@ -69,7 +69,7 @@ XNbit10a bit10_mid bit10_src 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 a
 XPbit10b bit10 bit10_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XNbit10b bit10 bit10_mid 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-XB en ib_cp ib_gm ib_dac ib_t2d ib_vcm vdd 0 bias
+XB en ib_cp ib_gm ib_dac ib_t2d ib_vcm ib_ring vdd 0 bias
 * receiver of the t2d's share
 XLib_t2d ib_t2d ib_t2d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -84,7 +84,7 @@ XG vprop vcm ib_gm bit0 tail_in vdd 0 gm
 * one, because a fully-on g5v0d10v5 switch reads negative thermal noise in .noise.
 Vtail tail_in tail 0
 Hsense sense 0 Vtail 1
-XV tail bit0 bit0 bit0 bit0 en bit0 clk vdd 0 vco
+XV tail ib_ring bit0 bit0 bit0 bit0 en bit0 clk vdd 0 vco
 * tail wire, 100 um
 Cwt tail 0 10f
 

@@ -17,10 +17,11 @@ Conventions
   ``pd = ps = 2·(W + 0.29)`` in µm, per finger.
 * Each internal net that would carry a noticeable wire has an estimated wire
   load, a plain capacitor to ``vss`` named ``Cw…`` with its estimate in the
-  comment (about 0.1 fF/µm of routing).
-* Digital levels are full swing. A bias port ``ib_*`` carries 10 µA that the
-  bias block sources into a diode-connected ``nfet_01v8`` of the receiver,
-  which mirrors it as it needs.
+  comment (about 0.1 fF/µm of routing). The ring is drawn, so it has none and
+  every bench simulates its extraction instead.
+* Digital levels are full swing. A bias port ``ib_*`` carries 10 µA (``ib_cp``
+  14 µA, ``ib_ring`` 30 µA) that the bias block sources into a diode-connected
+  ``nfet_01v8`` of the receiver, which mirrors it as it needs.
 * Loop polarity: ``up`` means the feedback edge is late. Up charge raises
   ``vprop``, a higher ``vprop`` and a higher DAC code both draw more current
   from the ring's tail node, and more tail current makes the ring faster.
@@ -31,8 +32,9 @@ Ports
 ========  ==========================================================================  ==========================================
 Block     Ports                                                                       Function
 ========  ==========================================================================  ==========================================
-bias      ``en ib_cp ib_gm ib_dac ib_t2d ib_vcm vdd vss``                             Beta multiplier with start-up, temperature
-                                                                                      compensated, 10 µA outputs, 14 µA on ``ib_cp``
+bias      ``en ib_cp ib_gm ib_dac ib_t2d ib_vcm ib_ring vdd vss``                     Beta multiplier with start-up, temperature
+                                                                                      compensated, 10 µA outputs, 14 µA on
+                                                                                      ``ib_cp`` and 30 µA on ``ib_ring``
 pfd       ``ref fb clr hold_up hold_dn up upb dn dnb vdd vss``                        Tri-state PFD, reset pulse ≤ 150 ps,
                                                                                       ``clr`` holds both outputs low, ``hold_up``
                                                                                       or ``hold_dn`` holds one on for the trim
@@ -44,8 +46,10 @@ gm        ``vprop vcm ib_gm fast iprop vdd vss``                                
                                                                                       ``fast`` bypasses its gate filter
 idac      ``dac0..dac10 ib_dac idac vdd vss``                                         Sinks code × 97.7 nA from the ring's tail
                                                                                       node (100 µA at mid-code)
-vco       ``tail band0..band4 en clk vdd vss``                                        Ring, tail mirror, bank and restorer,
-                                                                                      tuned by the current sunk from ``tail``
+vco       ``tail ifix band0..band4 en clk vdd vss``                                   Ring, tail mirror, bank and restorer,
+                                                                                      tuned by the current sunk from ``tail``,
+                                                                                      fixed share into ``ifix``; drawn in
+                                                                                      ``layout/vco.tcl``
 t2d       ``up dn clk ref n2 n3 n4 ratio0..ratio4 cal clr ib_t2d cnt0..cnt9 sign      Charge-pump T2D with its own window,
           ovr vdd vss``                                                               latched result
 fbdiv     ``clk n0..n4 sync fb vdd vss``                                              ÷12 to ÷24, ``sync`` holds its phase

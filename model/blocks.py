@@ -392,7 +392,7 @@ class Chain:
             f"vring ring_en 0 {ring_enable}",
             instance("xbias", "bias", self.ports["bias"], {
                 "en": "bias_en", "ib_cp": "ib_cp", "ib_gm": "ib_gm", "ib_dac": "ib_dac",
-                "ib_t2d": "ib_t2d", "ib_vcm": "ib_vcm", "vdd": "vdd", "vss": "0"}),
+                "ib_t2d": "ib_t2d", "ib_vcm": "ib_vcm", "ib_ring": "ib_ring", "vdd": "vdd", "vss": "0"}),
         ]
         lines += self.pump_drive("", source)
         cp_nets = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "ib_cp": "ib_cp",
@@ -409,7 +409,7 @@ class Chain:
             "vtail tail_ring tail 0",
             instance("xvco", "vco", self.ports["vco"], dict(
                 {f"band{i}": f"b{i}" for i in range(BAND_BITS)},
-                tail="tail_ring", en="ring_en", clk="clk", vdd="vdd", vss="0")),
+                tail="tail_ring", ifix="ib_ring", en="ring_en", clk="clk", vdd="vdd", vss="0")),
             "* converter bias input",
             "xt2dload ib_t2d ib_t2d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
             "* ring clock load of the dividers and converter",
@@ -522,16 +522,18 @@ class Chain:
             f"ven bias_en 0 {vdd}",
             instance("xbias", "bias", self.ports["bias"], {
                 "en": "bias_en", "ib_cp": "ib_cp", "ib_gm": "ib_gm", "ib_dac": "ib_dac",
-                "ib_t2d": "ib_t2d", "ib_vcm": "ib_vcm", "vdd": "vdd", "vss": "0"}),
+                "ib_t2d": "ib_t2d", "ib_vcm": "ib_vcm", "ib_ring": "ib_ring", "vdd": "vdd", "vss": "0"}),
             instance("xbiasf", "bias", self.ports["bias"], {
                 "en": "bias_en", "ib_cp": "fib_cp", "ib_gm": "fib_gm", "ib_dac": "fib_dac",
-                "ib_t2d": "fib_t2d", "ib_vcm": "fib_vcm", "vdd": "vdd", "vss": "0"}),
+                "ib_t2d": "fib_t2d", "ib_vcm": "fib_vcm", "ib_ring": "fib_ring", "vdd": "vdd", "vss": "0"}),
             "* idle bias outputs into diodes",
             "xfgm fib_gm fib_gm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
             "xfdac fib_dac fib_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
             "xft2d fib_t2d fib_t2d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+            "xfring fib_ring fib_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=3",
             "xgt2d ib_t2d ib_t2d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
             "xgdac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+            "xgring ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=3",
             "",
             "* forced pump: vprop held at vcm through an ammeter",
         ]
@@ -638,8 +640,9 @@ class Chain:
             f"ven bias_en 0 {vdd}",
             instance("xbias", "bias", self.ports["bias"], {
                 "en": "bias_en", "ib_cp": "ib_cp", "ib_gm": "ib_gm", "ib_dac": "ib_dac",
-                "ib_t2d": "ib_t2d", "ib_vcm": "ib_vcm", "vdd": "vdd", "vss": "0"}),
+                "ib_t2d": "ib_t2d", "ib_vcm": "ib_vcm", "ib_ring": "ib_ring", "vdd": "vdd", "vss": "0"}),
             "xgcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+            "xgring ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=3",
             "xggm ib_gm ib_gm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
             "xgdac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
             "xgvcm ib_vcm ib_vcm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",

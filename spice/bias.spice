@@ -1,5 +1,5 @@
 * OPHID bias reference
-.subckt bias en ib_cp ib_gm ib_dac ib_t2d ib_vcm vdd vss
+.subckt bias en ib_cp ib_gm ib_dac ib_t2d ib_vcm ib_ring vdd vss
 
 * enable inverter
 * minimum inverter, drives only gates
@@ -76,6 +76,10 @@ XMOc4 ib_t2d pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.45 l=2 ad=1.58 as=1.58 p
 XMOp5 ib_vcm pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.85 l=2 ad=0.827 as=0.827 pd=6.28 ps=6.28
 * CTAT share, cancels the PTAT slope
 XMOc5 ib_vcm pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.45 l=2 ad=1.58 as=1.58 pd=11.5 ps=11.5
+* the ring's fixed share, three outputs wide for 30 uA
+XMOp6 ib_ring pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.85 l=2 m=3 ad=0.827 as=0.827 pd=6.28 ps=6.28
+* CTAT share, cancels the PTAT slope
+XMOc6 ib_ring pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.45 l=2 m=3 ad=1.58 as=1.58 pd=11.5 ps=11.5
 
 * wire loads
 * core gate lines, 50 um each

@@ -12,7 +12,7 @@
 + fb vprop vcm clk_out vdd vss
 
 * bias
-xbias bias_en ib_cp ib_gm ib_dac ib_t2d ib_vcm vdd vss bias
+xbias bias_en ib_cp ib_gm ib_dac ib_t2d ib_vcm ib_ring vdd vss bias
 
 * proportional path
 xpfd ref fb pfd_clr hold_up hold_dn up upb dn dnb vdd vss pfd
@@ -27,7 +27,7 @@ xidac dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 dac10 ib_dac tail vdd vs
 * ring and dividers
 * sense source only, it carries the tail current and drops nothing
 vtail ring_tail tail 0
-xvco ring_tail band0 band1 band2 band3 band4 ring_en clk vdd vss vco
+xvco ring_tail ib_ring band0 band1 band2 band3 band4 ring_en clk vdd vss vco
 xfbdiv clk n0 n1 n2 n3 n4 sync fb vdd vss fbdiv
 xpostdiv clk sel0 sel1 oe dclk vdd vss postdiv
 xoutbuf dclk clk_out vdd vss outbuf

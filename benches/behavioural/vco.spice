@@ -5,15 +5,12 @@
 * phase and frequency of the ring, read by the stand-in dividers
 .global ophid_ring_phase ophid_ring_freq
 
-.subckt vco tail band0 band1 band2 band3 band4 en clk vdd vss
+.subckt vco tail ifix band0 band1 band2 band3 band4 en clk vdd vss
 
-* tail input, the transistor ring's own devices
+* tail input and fixed share, the transistor ring's own devices
 XMT tail_diode tail_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.7 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMM bias tail_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.7 m=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRF vdd bias vss sky130_fd_pr__res_high_po w=1 l=90
-XMNB bias bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Cwbias bias vss 4f
-Cwtail tail vss 3f
+XMM ifix tail_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.7 m=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNB ifix ifix vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * sense the tail current, 1 V per mA
 vsense tail_diode tail 0
@@ -50,6 +47,5 @@ cphase ophid_ring_phase vss 1n
 * restored clock, 10 to 90 percent in beh_vco_edge
 bclk clk vss v = (v(vdd) - v(vss))*v(run)*0.5*(1 + tanh(2.197/(6.2832*beh_vco_edge*1e9*v(ophid_ring_freq))
 + *sin(6.2832*v(ophid_ring_phase))))
-Cwclk clk vss 5f
 
 .ends vco
