@@ -9,9 +9,9 @@ import numpy as np
 from model import blocks, loop
 from model.constants import BAND_BITS, FREF, GUARD, TREF
 
-# Nominal ring at tt: period at the guard-window ends of bands 0 and 31 (s)
-NOMINAL_PERIODS = {(0, GUARD[0]): 0.58e-9, (0, GUARD[1]): 0.52e-9,
-                   (31, GUARD[0]): 2.72e-9, (31, GUARD[1]): 1.75e-9}
+# Nominal ring at tt, extracted: period at the guard-window ends of bands 0 and 31 (s)
+NOMINAL_PERIODS = {(0, GUARD[0]): 0.67e-9, (0, GUARD[1]): 0.53e-9,
+                   (31, GUARD[0]): 2.82e-9, (31, GUARD[1]): 1.93e-9}
 NOMINAL_TAIL = (62e-6, 96e-9)
 COUNTER_SIZE = 1024
 FULL_COUNT = 7

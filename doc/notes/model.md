@@ -236,6 +236,10 @@ The noiseless lock at N = 12 wandered by 3.58 ps rms at ff_cold (model bench, ff
 
 With the reference at the crystal's floor and the ring at its 6 ps share, the bench's cross-spectrum over 2^19 cycles read 0.26 to 2.30 MHz and 7.5 to 11.3 dB at tt (model bench, tt, schematic fits), against 1.73 to 2.15 MHz and at most 1.37 dB from the tone probe on fits of the same block decks. The ring's noise at fb is 37 to 38 dB above the reference's near the corner, so the estimate would need about a hundred times more cycles. The fix is to read the transfer from reference tones, as the floor sweep does, and it is not made in the bench yet.
 
+### Ring fit on the drawn ring
+
+On the extracted ring the same fit leaves 1.68% rms at tt and 2.65% at ss_hot (loop bench on the final layout, before the CI run), against 0.45 to 0.91% on the schematic. Its Kdac at the N = 24 preset is 12% (tt), 22% (ss_hot) and 5% (ff_cold) under the direct count. The bank's bits are no longer binary in effect, because each off unit keeps about 0.9 fF of the generator's plate-to-plate parasitic on the node and each bottom plate its own wiring, so turning on the LSB moves the ring 1.5 to 3.0% and a carry into a higher bit 3 to 12% (range testbench at tt, extracted). A fit that is smooth in the band cannot follow that sawtooth. The loop bench sets Kdac and Kprop of its model to the trim's counts in the whole PLL, so its model comparison does not depend on the fit, and the model bench's trim counts on its own plant, so its bandwidth follows the counted gains too. The band search and the presets of the model's cold lock do carry the fit's error. A fit with one term per bank bit would need points that exercise each bit and is not made.
+
 ### Product-form ring fit missed by 5%
 
 A fit of the form period = (c0 + band·cu)·g(I) left a 4.9% rms error and put Kdac and Kprop about 10% off the direct counts at tt, because the low bands tune far less with current than the high ones (0.58 to 0.52 ns over the guard window in band 0, 2.72 to 1.75 ns in band 31). The fit now lets the current law vary with the band, which gives 0.35% rms over 19 points, −0.12% at a check point off the grid, and Kdac and Kprop within 4% of the direct counts at every corner.
@@ -279,12 +283,12 @@ A logic output that is missing, not an integer or outside its port's range raise
 
 ### Nominal parameters
 
-The logic bench runs with no corner, so `plant.nominal_params()` builds a `Params` from stated values instead of block runs. They are round figures of the tt fits, not a fit. The ring period is linear in the band between the tt periods of bands 0 and 31 at both guard-window ends and follows a power law of the tail current, which the usual ring fit turns into coefficients (0.08% rms).
+The logic bench runs with no corner, so `plant.nominal_params()` builds a `Params` from stated values instead of block runs. They are round figures of the tt fits, not a fit. The ring's periods are those of the drawn ring at tt (range testbench at tt on the extraction with the earlier 4 µm plate holders, and the ring testbench's band 0 on the final one), and the other values are those of the schematic fits. The ring period is linear in the band between the tt periods of bands 0 and 31 at both guard-window ends and follows a power law of the tail current, which the usual ring fit turns into coefficients (0.08% rms).
 
 | Value | Nominal |
 |---|---|
-| Period at codes 256 and 1791, band 0 | 0.58, 0.52 ns |
-| Period at codes 256 and 1791, band 31 | 2.72, 1.75 ns |
+| Period at codes 256 and 1791, band 0 | 0.67, 0.53 ns |
+| Period at codes 256 and 1791, band 31 | 2.82, 1.93 ns |
 | Tail current | 62 µA + 96 nA per code |
 | Gm·R | 1.47 |
 | Pump LSB, up and dn | 2.46, 2.47 µA |
