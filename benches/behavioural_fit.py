@@ -200,8 +200,9 @@ class Corner:
 
 
 # Each deck ends at its own stop time. The CPU limits catch a hang only, at about three
-# times the deck's cost in the CI run on commit 98766c8 at its slowest corner.
-def run_ngspice(folder, deck_name, text, cpu_limit=1800):
+# times the deck's cost at its slowest corner. The ring runs took 185 s at ff_cold on the
+# schematic ring and over 1100 s on the drawn ring's extraction.
+def run_ngspice(folder, deck_name, text, cpu_limit=5400):
     """Run a deck and return its output and the CPU seconds that ngspice used."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")

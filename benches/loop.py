@@ -111,14 +111,14 @@ def write_spiceinit(folder):
     )
 
 
-# Each deck ends at its own stop time. The CPU limits catch a hang only, at about three
-# times the CPU that each deck took in the lock bench at tt and in the trims at ss_hot and
-# ff_cold: 19 s a tuning deck, 494 s the trim, 146 s an aim run and 45 s a reference cycle
-# on transistors.
-TUNE_CPU = 60
-TRIM_CPU = 1500
-AIM_CPU = 450
-CYCLE_CPU = 135
+# Each deck ends at its own stop time. The CPU limits catch a hang only. They were three
+# times the CPU that each deck took on the schematic ring (19 s a tuning deck, 494 s the
+# trim, 146 s an aim run and 45 s a reference cycle on transistors), and the drawn ring's
+# extraction made the ff_cold decks 1.6 to 6 times slower, so they are now 2.5 times that.
+TUNE_CPU = 150
+TRIM_CPU = 3750
+AIM_CPU = 1125
+CYCLE_CPU = 340
 
 
 def run_ngspice(folder, deck_name, text, cpu_limit):

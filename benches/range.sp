@@ -70,9 +70,10 @@ XI d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 ib_dac tail vdd 0 idac
 Vtail ring_tail tail 0
 XDUT ring_tail ib_ring b0 b1 b2 b3 b4 en clk vdd 0 vco
 
-* ring clock load: feedback divider at N = 24, the idle converter and the output path
-XF clk 0 0 0 vdd vdd 0 fb vdd 0 fbdiv
-XT 0 0 clk 0 0 vdd vdd 0 0 0 0 vdd 0 vdd ib_t2d
+* ring clock load: feedback divider held in sync at N = 24, the converter held
+* clear, and the output path
+XF clk 0 0 0 vdd vdd vdd fb vdd 0 fbdiv
+XT 0 0 clk 0 0 0 0 0 0 0 0 0 0 vdd ib_t2d
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 sign ovr vdd 0 t2d
 XD clk sel0 sel1 oe dclk vdd 0 postdiv
 XO dclk clk_out vdd 0 outbuf
@@ -83,7 +84,7 @@ Cwclk clk 0 15f
 Cwtail tail 0 10f
 Cwdclk dclk 0 5f
 
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 

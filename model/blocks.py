@@ -227,10 +227,11 @@ def write_spiceinit(folder):
 
 # CPU limit of each deck (s), about three times the most CPU that the deck took at any corner
 # in the model bench runs of doc/notes/model.md (Run time), or in the runs before them for the
-# creep and the checked direct counts. Each deck ends at its own stop time, so a limit only
-# catches a hang.
-CPU_LIMITS = {"ring1.sp": 60, "ring2a.sp": 160, "ring2b.sp": 160, "ring2c.sp": 160, "ring3.sp": 180,
-              "pump.sp": 50, "t2d.sp": 250, "fbdiv.sp": 60, "creep.sp": 190, "kicks.sp": 780}
+# creep and the checked direct counts, and doubled for the drawn ring's extraction, which made
+# the ff_cold ring decks up to twice as slow. Each deck ends at its own stop time, so a limit
+# only catches a hang.
+CPU_LIMITS = {"ring1.sp": 120, "ring2a.sp": 320, "ring2b.sp": 320, "ring2c.sp": 320, "ring3.sp": 360,
+              "pump.sp": 100, "t2d.sp": 500, "fbdiv.sp": 120, "creep.sp": 380, "kicks.sp": 1560}
 
 
 def run_ngspice(folder, name, text, log):

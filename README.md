@@ -28,7 +28,7 @@ The loop has no large capacitor and keeps its state in registers.
 
 ## Results
 
-Every figure names the run that made it and says whether it comes from the model or the schematic. "Schematic" means transistor-level SPICE with estimated wire loads. No block has been drawn or extracted yet.
+Every figure names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Schematic" means transistor-level SPICE with estimated wire loads. The ring is drawn (`layout/vco.tcl`, `make layout`), so every bench of `signoff/ophid.toml` simulates its capacitance extraction beside the other blocks' schematics, and those figures are marked "extracted ring". Figures from before the drawn ring say "schematic".
 
 ### Closed loop
 
@@ -122,7 +122,17 @@ Each figure comes from the block's own testbench (`signoff sim signoff/ophid.tom
 | idac | monotonic, and in every mismatch sample (worst DNL 0.54 LSB) | yes | yes | yes | yes |
 | tail | s²·Si/I², worst of 0.1 to 10 MHz (dB/Hz) | −151.0 | −150.1 | −151.4 | ≤ −150 |
 
-The ring, converter and divider figures of the first cut are unchanged (see `doc/notes/`). The rows that are not met, and every part of the specification that is not built yet, are listed in `signoff/pending`, which CI prints.
+The converter and divider figures of the first cut are unchanged (see `doc/notes/`). The ring's are in the next section.
+
+### Range and the drawn ring
+
+![Ring layout, drawn by layout/vco.tcl from the kit's device generators (rendered by layout/render.py)](doc/vco_layout.png)
+
+The ring is drawn in Magic from the kit's own transistor and MIM generators (113.6 × 81.5 µm). Its own configuration, `signoff/vco.toml`, holds it to the kit's KLayout deck and Magic's full rules, to an LVS match, and to three rows on its extraction, and plants one layout fault (a missing via in the second stage), which LVS catches. Its bench `ring` runs every band at DAC codes 256 and 1791 (the guard window) through the real tail chain, with the dividers and the converter on `clk`. The `range` bench of `signoff/ophid.toml` runs the same sweep with the output divider and buffer into 50 fF, and the drift budget: bands 0, 15 and 31 at the DAC's clamps (codes 0 and 2047), and at mid-code over 1.71 to 1.89 V and over −40 to 125 °C.
+
+RANGE_TABLE
+
+The DAC reaches far less than the ring drifts at a fixed code, so the two drift rows stay on `signoff/pending`. Both faster bands and the unregulated supply cause it. The fast bands are partly limited by their inverters, which follow the supply and the mobility, and the ring's own current rises about 17% from 1.71 to 1.89 V even from ideal tail and fixed-share sources (see `doc/notes/vco.md`). The rows that are not met, and every part of the specification that is not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 
