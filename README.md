@@ -130,7 +130,15 @@ The converter and divider figures of the first cut are unchanged (see `doc/notes
 
 The ring is drawn in Magic from the kit's own transistor and MIM generators (113.6 × 81.5 µm). Its own configuration, `signoff/vco.toml`, holds it to the kit's KLayout deck and Magic's full rules, to an LVS match, and to three rows on its extraction, and plants one layout fault (a missing via in the second stage), which LVS catches. Its bench `ring` runs every band at DAC codes 256 and 1791 (the guard window) through the real tail chain, with the dividers and the converter on `clk`. The `range` bench of `signoff/ophid.toml` runs the same sweep with the output divider and buffer into 50 fF, and the drift budget: bands 0, 15 and 31 at the DAC's clamps (codes 0 and 2047), and at mid-code over 1.71 to 1.89 V and over −40 to 125 °C.
 
-RANGE_TABLE
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Band 0 at code 1791 (`ring.top_mhz`) | 1893.0 | 1421.6 | 2556.3 | ≥ 1200 MHz |
+| Band 31 at code 256 (`ring.bottom_mhz`) | 354.9 | 256.6 | 504.1 | ≤ 600 MHz |
+| Smallest overlap of adjacent bands (`ring.overlap_pct`) | 59.3 | 48.2 | 63.4 | ≥ 10% |
+| Narrowest band's ratio over the guard window (`ring.r_min`) | 1.214 | 1.175 | 1.217 | |
+| Extracted over schematic frequency, band 0 and band 31 | 0.63, 0.87 | | | |
+
+The ring's rows above come from `signoff sim signoff/vco.toml ring --corner C` on the extraction of the layout of commit 6c5b278 (extracted ring). The range bench's figures are given with the CI run below.
 
 The DAC reaches far less than the ring drifts at a fixed code, so the two drift rows stay on `signoff/pending`. Both faster bands and the unregulated supply cause it. The fast bands are partly limited by their inverters, which follow the supply and the mobility, and the ring's own current rises about 17% from 1.71 to 1.89 V even from ideal tail and fixed-share sources (see `doc/notes/vco.md`). The rows that are not met, and every part of the specification that is not built yet, are listed in `signoff/pending`, which CI prints.
 
