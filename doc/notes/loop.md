@@ -141,3 +141,11 @@ To save the separate step run, the run from lock was given a second step after i
 ## Wander of the runs from lock
 
 The twelve cycles on transistors from lock do not sit still. In the CI run on commit bdbd15a (loop bench, schematic) they moved within −24 to +2 ps at tt, −4 to +14 ps at ss_hot and −14 to +13 ps at ff_cold, and at ff_cold the error still rose by about 1 ps a cycle at the end. The same circuits in the CI run on commit 98766c8 gave 12.3 ps at ff_cold instead of 27.2 ps, because the trim's counts and the stand-in fits changed the start by a few picoseconds. A wander of 25 ps peak to peak is about 8 ps rms, against the model's 1.5 to 2.5 ps (`wander_ps`, noiseless, 2000 cycles) and the 3 ps that the relay's limit cycle may take from the jitter budget. Twelve cycles cannot tell a slow limit cycle from the hand-over after the settling run, so a longer run from lock is needed before the jitter estimate is built on the model.
+
+## Ring creep after the start on the drawn ring
+
+The transistor run from lock starts the ring from rest, as every lock-bench deck does. On the drawn ring the off bank plates settle through their weak holders within about 100 ns, and the ring speeds up meanwhile. The lock bench's creep run reads +0.061% per e-fold of running time at tt and +0.028% at ss_hot, against −0.347% with the first holders of 4 µm (loop bench on the circuits of commit 6c5b278 and of the first drawn ring, extracted ring). With the 4 µm holders the run from lock at tt drifted +96 ps in its first cycle and ended at +440 ps (lock 344 ps, model difference 38%). With the final 1.5 µm holders it drifts −35 ps in the first cycle, reaches −128 ps at the eighth and turns back to −118 ps at the twelfth, so the lock figure reads 81 ps and the static error −118 ps (loop bench, tt, circuits of commit 6c5b278, extracted ring). The same run at ss_hot stays within −4 to +7 ps. The ring runs for microseconds before lock on the chip, so the drift at tt belongs to the bench's start more than to lock, but it is 81 of the 100 ps that the row allows. Starting the ring a few hundred nanoseconds before the run from lock would take the start out of the figure at the cost of that much more transient on transistors. It has not been done.
+
+## Settling run still moving at ss_hot on the drawn ring
+
+At ss_hot the settling run with the stand-ins moves about 5 ps a cycle through its last fourteen cycles (−57 to +13 ps), so its lock figure, 47 ps, is the window's drift (loop bench, ss_hot, circuits of commit 6c5b278, extracted ring). The model settles the same step within 20 ps in 41 cycles. The tail of that settling is the integral path's relay, whose gain at count 0 depends on where the word's fraction sits, so the stand-in run and the model part there. The figure passes but is not a settled loop.

@@ -240,6 +240,8 @@ With the reference at the crystal's floor and the ring at its 6 ps share, the be
 
 On the extracted ring the same fit leaves 1.68% rms at tt and 2.65% at ss_hot (loop bench on the final layout, before the CI run), against 0.45 to 0.91% on the schematic. Its Kdac at the N = 24 preset is 12% (tt), 22% (ss_hot) and 5% (ff_cold) under the direct count. The bank's bits are no longer binary in effect, because each off unit keeps about 0.9 fF of the generator's plate-to-plate parasitic on the node and each bottom plate its own wiring, so turning on the LSB moves the ring 1.5 to 3.0% and a carry into a higher bit 3 to 12% (range testbench at tt, extracted). A fit that is smooth in the band cannot follow that sawtooth. The loop bench sets Kdac and Kprop of its model to the trim's counts in the whole PLL, so its model comparison does not depend on the fit, and the model bench's trim counts on its own plant, so its bandwidth follows the counted gains too. The band search and the presets of the model's cold lock do carry the fit's error. A fit with one term per bank bit would need points that exercise each bit and is not made.
 
+The worse error lies in the fast bands. At ss_hot the fit puts band 0 at 1426, 1449 and 1447 MHz at codes 1024, 1700 and 1791, so its slope turns negative at the top of the guard window, while the ring itself runs 1332 and 1416 MHz at codes 1024 and 1791. That is why the model's trim finds no pump code for N = 18, 23 and 24 at code 1770 at ss_hot, and those rows are listed. A refit of the same 19 points by hand (tt and ss_hot points of the loop bench before the CI run on commit 562eaf8, extracted ring) with √band in place of band² (terms 1, √b and b, each times 1, x and x²) leaves 0.56% rms at tt and 0.68% at ss_hot, with at most 1.33% at any point, and gives band 0 a slope of 164 and 89 kHz per code near code 1750. Fitting ln P with the present terms leaves 0.68 and 0.96%. Neither is in the model yet, and no bench has run with them.
+
 ### Product-form ring fit missed by 5%
 
 A fit of the form period = (c0 + band·cu)·g(I) left a 4.9% rms error and put Kdac and Kprop about 10% off the direct counts at tt, because the low bands tune far less with current than the high ones (0.58 to 0.52 ns over the guard window in band 0, 2.72 to 1.75 ns in band 31). The fit now lets the current law vary with the band, which gives 0.35% rms over 19 points, −0.12% at a check point off the grid, and Kdac and Kprop within 4% of the direct counts at every corner.
