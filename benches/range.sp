@@ -84,7 +84,8 @@ Cwclk clk 0 15f
 Cwtail tail 0 10f
 Cwdclk dclk 0 5f
 
-.option method=trap klu
+* 1 TOhm from every node to ground gives the converter's dynamic nodes a DC path
+.option method=trap klu rshunt=1e12
 .control
 set num_threads=1
 

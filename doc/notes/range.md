@@ -23,3 +23,7 @@ The first version left the transconductor's gate filter in circuit. At tt and âˆ
 ### Time-out on the extraction
 
 On the extraction at tt the first version ran past the 30 minutes that a deck may take by default, on a machine with twice as many simulations as cores. Its converter's window and ratio bits were set, its divider counted, and at ff_cold the operating point failed on a singular node inside the converter, so every case began with a transient operating point. Holding the divider in `sync` and the converter in `clr` with every bit low, and running on KLU, brought a case at ff_cold to about 25 s on the same loaded machine. The bench may now take 60 minutes.
+
+### Hung in a transient operating point at code 0
+
+In the CI run on commit d2cf24a the tt run reached case 66 (band 0 at DAC code 0), where gmin and source stepping failed on a singular node of the idle converter (`xt.rstp`) and ngspice fell back on a transient operating point that had not ended 20 minutes later. Every node of the bench now has 1 TÎ© to ground (`rshunt`), which carries under 2 pA and gives the converter's dynamic nodes a DC path. The operating points of cases 66 and 67 at tt then converge at the first gmin stepping and each case takes seconds (scratch run of those two cases, tt, extracted ring). The whole bench has not run with it at any corner.
