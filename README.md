@@ -42,7 +42,23 @@ The lock is judged in the specification's two-run form, because settling on tran
 
 The printed lock figure is the larger of the settling run's and the third run's deviation. `make lock CORNER=C` runs the bench at one corner, and `make lock-full CORNER=C` settles on transistors alone.
 
-The figures below are from the loop bench of the CI run on commit bdbd15a (a clean clone, `CI=true bash .ci/run`, schematic). The loop bench's run on commit 0a6502b before it read one wrong sign at ss_hot, because `up` rose 14 ps before `dn` at zero error, and its settling run at ff_cold stopped on a time step too small in the PFD's evaluate stack. Commit 98766c8 fixes both (see the PFD's notes).
+On the drawn ring the loop bench of the CI run on commit d2cf24a (a clean clone, `CI=true bash .ci/run`, extracted ring) gives the figures below at tt and ss_hot. Its ff_cold run had not finished when this was written, and neither had the loop bench run before it at ff_cold.
+
+| Figure | Run | tt | ss_hot | Limit |
+|---|---|---|---|---|
+| Phase error at the start (`step_ps`) | step on transistors | 1298 | 1297 | ≥ 1000 ps |
+| Settling run's deviation over its last ten cycles (`settle_lock_ps`) | settling, stand-ins | 25.4 | 47.1 | |
+| Lock figure (`lock_ps`) | settling and transistors | 81.2 | 47.1 | ≤ 100 ps |
+| Last cycle's error (`static_ps`) | transistors from lock | −118.1 | −3.8 | |
+| Model against transistors (`model_error_pct`) | step on transistors | 8.0 | 3.5 | ≤ 20% |
+| Reference spur (`spur_dbc`) | transistors from lock | −44.4 | −60.9 | ≤ −32 dBc |
+| PLL supply power at 1.2 GHz into 50 fF (`power_mw`) | transistors from lock | 6.05 | 4.94 | ≤ 24 mW (tt) |
+| Count and sign misses | transistors from lock | 0, 0 | 0, 0 | 0 |
+| Tail ring over the cycles from lock (`tail_ring_na`) | transistors from lock | 8.6 | 0.6 | ≤ 100 nA |
+
+Both figures pass, but neither loop is quiet. At tt the run from lock starts the ring from rest, and the drawn ring speeds up by about 0.1% while its off bank plates settle through their weak holders in the first 100 ns, so the error runs from −2 to −128 ps and back to −118 ps in twelve cycles, which sets the lock figure and the static error. At ss_hot the settling run still moves about 5 ps a cycle through its judged window. Both are described in the loop notes ("Ring creep after the start on the drawn ring", "Settling run still moving at ss_hot on the drawn ring").
+
+The figures below are from the loop bench of the CI run on commit bdbd15a (a clean clone, `CI=true bash .ci/run`, schematic ring, before it was drawn). The loop bench's run on commit 0a6502b before it read one wrong sign at ss_hot, because `up` rose 14 ps before `dn` at zero error, and its settling run at ff_cold stopped on a time step too small in the PFD's evaluate stack. Commit 98766c8 fixes both (see the PFD's notes).
 
 | Figure | Run | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -93,6 +109,16 @@ After a loss of lock the logic keeps the band and the trim, because a supply ste
 | `status.lol` | 4 | sticky loss of lock, cleared by writing 1 |
 | `status.losses` | 31:24 | losses of lock since reset, held at 255 |
 
+On the drawn ring the model bench of the CI run on commit d2cf24a (fits of the extracted ring, model) gives the figures below. At ss_hot the trim finds no pump code for N = 18, 23 and 24 with the preset at code 1770, so the bench prints no bandwidth, peaking or ζ there and those rows are listed. The fit of the drawn ring, not the ring, is the likely cause (see the model notes, "Ring fit on the drawn ring").
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| `bw_low_mhz`, `bw_high_mhz` | 2.13, 2.52 | not printed | 2.00, 2.38 | 1.5 to 3.0 MHz |
+| `peaking_db` | 0.99 | not printed | 1.06 | ≤ 2 dB |
+| `bw_low_slope_mhz` (pump slope 0.8) | 1.29 | not printed | 1.35 | printed, see `signoff/pending` |
+| `cold_lock_us`, `relock_us` | 13.78, 1.20 | 13.86, 1.28 | 13.72, 1.18 | ≤ 30, ≤ 2 µs |
+| `wander_ps` | 1.38 | 0.97 | 1.92 | < 3 ps (R3) |
+
 The whole register map is in `doc/notes/logic.md`.
 
 ### Blocks
@@ -138,14 +164,29 @@ The ring is drawn in Magic from the kit's own transistor and MIM generators (113
 | Narrowest band's ratio over the guard window (`ring.r_min`) | 1.214 | 1.175 | 1.217 | |
 | Extracted over schematic frequency, band 0 and band 31 | 0.63, 0.87 | | | |
 
-The ring's rows above come from `signoff sim signoff/vco.toml ring --corner C` on the extraction of the layout of commit 6c5b278 (extracted ring). The range bench's figures are given with the CI run below.
+The ring's rows above come from `signoff sim signoff/vco.toml ring --corner C` on the extraction of the layout of commit 6c5b278 (extracted ring). The ring's configuration passed whole in the CI run on commit d2cf24a (`SIGNOFF PASS vco`, DRC, LVS, its rows at every corner and the planted fault).
+
+| Figure (range bench, extracted ring) | ss_hot | ff_cold | Limit |
+|---|---|---|---|
+| Highest band at code 1791, undivided into 50 fF (`out_high_mhz`) | 1417.1 | 2583.9 | ≥ 1200 MHz |
+| Lowest band at code 256, divided by 8 (`out_low_mhz`) | 32.1 | 63.3 | ≤ 75 MHz |
+| Smallest overlap of adjacent bands (`overlap_pct`) | 50.3 | 65.2 | ≥ 10% |
+| Largest step between adjacent bands at code 1791 (`step_max_pct`) | 11.8 | 9.9 | ≤ 0.9·(r − 1) |
+| Narrowest band's ratio (`r_min`) | 1.181 | 1.230 | |
+| Room from the guard edges to the clamps, down and up (`room_low_pct`, `room_high_pct`) | 4.1, 1.5 | 3.2, 3.1 | |
+| Fixed-code drift over 1.71 to 1.89 V and over −40 to 125 °C (`drift_supply_pct`, `drift_temp_pct`) | 12.6, 12.7 | 11.6, 19.3 | |
+| Supply pushing, worst of bands 0, 15 and 31 (`push_mhz_per_v`) | 933 | 1354 | |
+| Drift margins, down and up (`drift_margin_low_pct`, `drift_margin_high_pct`) | −21.2, −23.8 | −27.7, −27.8 | ≥ 0 |
+
+Both columns are the range bench of the CI run on commit d2cf24a, on the extracted ring. In that CI run the tt run hung in a transient operating point at its first clamp case, which the bench's 1 TΩ node shunts now prevent (see `doc/notes/range.md`), so no tt column is given.
 
 The DAC reaches far less than the ring drifts at a fixed code, so the two drift rows stay on `signoff/pending`. Both faster bands and the unregulated supply cause it. The fast bands are partly limited by their inverters, which follow the supply and the mobility, and the ring's own current rises about 17% from 1.71 to 1.89 V even from ideal tail and fixed-share sources (see `doc/notes/vco.md`). The rows that are not met, and every part of the specification that is not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 
 You need the tools that this machine carries: ngspice 45 with its d_cosim code
-model, Icarus Verilog, Verilator, Yosys, the SKY130 PDK under `$PDK_ROOT`, and
+model, Icarus Verilog, Verilator, Yosys, Magic, Netgen and KLayout (`make layout`
+draws the ring), the SKY130 PDK under `$PDK_ROOT`, and
 `signoff`, the project's sign-off tool. Only a `SIGNOFF PASS` line at the end of
 `signoff run` means signed off. `SIGNOFF OPEN` means every failure is on the
 pending list.
