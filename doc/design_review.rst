@@ -224,20 +224,35 @@ waveforms at all three corners. Its findings and their state are below.
      - The ring moves 10 to 14% over the supply range, because its fixed
        share comes through a resistor from vdd and its starvers are short.
      - serious
-     - Fixed share from the compensated bias, starvers at twice the minimum
-       length, supply drift in the drift budget.
-     - Not built yet. It comes with the ring's redesign for its drawn layout,
-       and the range bench (``drift_budget`` in ``signoff/pending``).
+     - Fixed share from the compensated bias (``ib_ring``, 30 µA), starvers
+       at twice the minimum length, supply drift in the drift budget. Not
+       fixed: the drawn ring still moves 8.3 to 14.1% over the supply range
+       at band 6 (vco bench on the extraction), because its own current
+       rises about 17% from 1.71 to 1.89 V even from ideal tail and fixed
+       sources.
+     - Range bench, ``push_mhz_per_v`` 933 and 1354 MHz/V at ss_hot and
+       ff_cold (CI run on commit d2cf24a, extracted ring), and the drift
+       rows ``drift_room_low`` and ``drift_room_high``, listed in
+       ``signoff/pending``.
    * - L5
      - Bands were judged at tail currents the DAC cannot reach.
      - serious
-     - Every band judged at the guard window's real tail currents.
-     - Not built yet: the range bench (``range_bench`` in ``signoff/pending``).
+     - Every band judged at the guard window's real tail currents (DAC codes
+       256 and 1791 through the tail chain) on the extracted ring.
+     - The ring's own bench ``ring`` (``signoff/vco.toml``) and the range
+       bench, rows ``ring_top``, ``ring_bottom``, ``ring_overlap``,
+       ``range_low``, ``range_high`` and ``band_overlap``, met at every
+       corner where they ran (see the README).
    * - L6
      - The clamped DAC reaches far less than ±18.7% in frequency at ss_hot.
      - serious
-     - Drift budgeted in frequency at each corner.
-     - Not built yet: the range bench's drift budget.
+     - Drift budgeted in frequency at each corner. Not fixed: the drawn
+       ring's top bands at ss_hot reach +7.8/−12.9% of the mid-code
+       frequency, and a preset at a guard edge leaves 1.5 to 4.1% of room
+       against 23 to 31% of temperature and supply drift.
+     - Range bench drift rows ``drift_room_low`` and ``drift_room_high``
+       (margins −21.2 to −27.8%, CI run on commit d2cf24a, extracted ring),
+       listed in ``signoff/pending``.
    * - L7
      - Gm·R is not a resistor ratio, and the lock run measured Kprop with an
        ideal current into vprop.
@@ -292,14 +307,18 @@ waveforms at all three corners. Its findings and their state are below.
        filter took about 14 µs to settle.
      - minor
      - Mismatch rows for the DAC and the pump, and a filter bypass during the
-       bias wait. Each off plate is tied to its own ring node by a minimum
-       pMOS while its band bit is off, because a plate held at vdd clamped
-       the node's swing (see the ring's notes).
+       bias wait. On the drawn ring each off plate is held near vdd by a
+       0.42/1.5 µm pMOS while its band bit is off, weak enough that the plate
+       floats at the ring's frequency. Its lowest level is about 0.78 V, so
+       the switch's drain stays above vss, while its peak lies above vdd and
+       forward-biases the holder's own drain near the top of each cycle (see
+       the ring's notes).
      - Rows ``dac_monotonic_samples`` and ``pump_mismatch_samples`` (10
-       samples at tt), row ``gm_settle``. The model's creep run in the loop
-       and model benches fits the ring's creep at every corner (+0.001% per
-       e-fold at ss_hot against +0.192% with floating plates), and the lock
-       rows' transistor runs no longer drift.
+       samples at tt), row ``gm_settle``. The lock bench's creep run reads
+       +0.061% per e-fold of running time at tt and +0.028% at ss_hot on the
+       drawn ring (loop bench on the circuits of commit 6c5b278, extracted
+       ring), and the run from lock at tt drifts to −128 ps after the ring's
+       start (see the loop notes).
    * - L14
      - The lock run's preset came from a tuning deck with lumped loads, and
        the ring ran 2% slow of it at ss_hot.
