@@ -247,9 +247,10 @@ waveforms at all three corners. Its findings and their state are below.
      - The clamped DAC reaches far less than ±18.7% in frequency at ss_hot.
      - serious
      - Drift budgeted in frequency at each corner. Not fixed: the drawn
-       ring's top bands at ss_hot reach +7.8/−12.9% of the mid-code
-       frequency, and a preset at a guard edge leaves 1.5 to 4.1% of room
-       against 23 to 31% of temperature and supply drift.
+       ring's band 0 at ss_hot reaches +7.8/−12.9% of the mid-code
+       frequency (scratch runs of the tail chain, extracted ring), and a
+       preset at a guard edge leaves 1.5 to 4.1% of room against 25 to 31%
+       of temperature and supply drift.
      - Range bench drift rows ``drift_room_low`` and ``drift_room_high``
        (margins −21.2 to −27.8%, CI run on commit d2cf24a, extracted ring),
        listed in ``signoff/pending``.
