@@ -243,7 +243,7 @@ def divider_deck(corner, params, band, n, current, compare=False):
             **{f"band{i}": f"b{i}" for i in range(BAND_BITS)}}
     lines += [f"vb{i} b{i} 0 {bit * vdd}" for i, bit in enumerate(bits(band, BAND_BITS))]
     lines += [
-        ".option method=trap klu",
+        ".option method=trap klu rshunt=1e12",
         "vsupply vdd 0 {vdd}",
         f"itail tail 0 dc {current:.6e}",
         "* fixed share, as the bias block delivers it",
@@ -342,7 +342,7 @@ def pll_netlist(corner, folder, n, band, code, stop, closed, standin_params=None
     else:
         lines.append(f".include {corner.netlist}")
     lines += [f".include {ROOT / 'spice' / 'ophid.spice'}", ".include kit_cells.spice",
-              ".option method=trap klu", "vsupply vdd 0 {vdd}", "vdigital vdd_logic 0 {vdd}"]
+              ".option method=trap klu rshunt=1e12", "vsupply vdd 0 {vdd}", "vdigital vdd_logic 0 {vdd}"]
 
     # static codes and controls
     levels = {"bias_en": 1, "oe": 1, "sel0": 0, "sel1": 0, "cal": 0, "hold_up": 0, "hold_dn": 0,

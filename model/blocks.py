@@ -351,6 +351,8 @@ class Chain:
             f".include {self.netlist}",
             f".include {self.folder / 'kit_cells.spice'}",
             ".option method=trap klu",
+            "* 1 TOhm from every node to ground, a DC path for the converter's dynamic nodes",
+            ".option rshunt=1e12",
             f"vsupply vdd 0 {self.vdd}",
         ]
 

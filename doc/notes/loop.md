@@ -149,3 +149,7 @@ The transistor run from lock starts the ring from rest, as every lock-bench deck
 ## Settling run still moving at ss_hot on the drawn ring
 
 At ss_hot the settling run with the stand-ins moves about 5 ps a cycle through its last fourteen cycles (−57 to +13 ps), so its lock figure, 47 ps, is the window's drift (loop bench, ss_hot, circuits of commit 6c5b278, extracted ring). The model settles the same step within 20 ps in 41 cycles. The tail of that settling is the integral path's relay, whose gain at count 0 depends on where the word's fraction sits, so the stand-in run and the model part there. The figure passes but is not a settled loop.
+
+## Transient operating points at ff_cold on the drawn ring
+
+In the CI run on commit d2cf24a the trim deck at ff_cold (the whole PLL with the loop held open) failed gmin and source stepping on a singular node of the converter and fell back on a transient operating point, which had not ended after 34 minutes of CPU. The stand-in fit's ring deck behaved the same. On the schematic ring the same trim took 464 s in all. Every generated deck of the lock and model benches and of the stand-in fit now has 1 TΩ from every node to ground (`rshunt`), which carries under 2 pA and gives the converter's dynamic nodes a DC path. With it the CI's own ff_cold trim deck found its operating point at the first gmin stepping (run by hand on that deck), and the model bench's first ring deck at ff_cold took 19.0 s of CPU instead of 24.5 s, with its timed window 0.016% shorter in period. No lock, model or whole CI run has been made with the shunt.
