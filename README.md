@@ -235,6 +235,16 @@ loop bench is more than half of it, and most of that is its three runs on
 transistors and its settling run (about 500 to 1500 s each at a corner). On 2 cores
 CI would take the total CPU over two, about 3.7 hours.
 
+The drawn ring adds its own configuration (its ring bench takes 8 to 13 minutes of
+CPU a corner) and the range bench (about 30 minutes of CPU a corner on the
+extraction), and its extraction made the ring decks of the lock and model benches
+slower. The CI run on commit d2cf24a ran both configurations side by side, and the
+ring's took 2114 s of wall time. Its whole PLL's run did not finish within this
+work's session, because two decks fell back on transient operating points that
+had not ended after more than half an hour (see `doc/notes/range.md` and the loop
+notes), so its CPU by bench is not known yet. With the two new benches alone the
+sign-off needs about 8400 s more CPU than the 26890 s above.
+
 ## Layout of the repository
 
 | Folder | Contents |
