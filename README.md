@@ -239,8 +239,8 @@ The drawn ring adds its own configuration (its ring bench takes 8 to 13 minutes 
 CPU a corner) and the range bench (about 30 minutes of CPU a corner on the
 extraction), and its extraction made the ring decks of the lock and model benches
 slower. The CI run on commit d2cf24a ran both configurations side by side, and the
-ring's took 2114 s of wall time. Its whole PLL's run did not finish within this
-work's session, because two decks fell back on transient operating points that
+ring's took 2114 s of wall time. Its whole PLL's run had not finished when this
+was written, because two decks fell back on transient operating points that
 had not ended after more than half an hour (see `doc/notes/range.md` and the loop
 notes), so its CPU by bench is not known yet. With the two new benches alone the
 sign-off needs about 8400 s more CPU than the 26890 s above.
