@@ -152,4 +152,4 @@ At ss_hot the settling run with the stand-ins moves about 5 ps a cycle through i
 
 ## Transient operating points at ff_cold on the drawn ring
 
-In the CI run on commit d2cf24a the trim deck at ff_cold (the whole PLL with the loop held open) failed gmin and source stepping on a singular node of the converter and fell back on a transient operating point, which had not ended after 34 minutes of CPU. The stand-in fit's ring deck behaved the same. On the schematic ring the same trim took 464 s in all. Every generated deck of the lock and model benches and of the stand-in fit now has 1 TΩ from every node to ground (`rshunt`), which carries under 2 pA and gives the converter's dynamic nodes a DC path. With it the CI's own ff_cold trim deck found its operating point at the first gmin stepping and ran to its end in about 8 minutes of CPU on the same loaded machine (run by hand on that deck), and the model bench's first ring deck at ff_cold took 19.0 s of CPU instead of 24.5 s, with its timed window 0.016% shorter in period. The lock bench at ff_cold with the shunt (`signoff sim signoff/ophid.toml loop --corner ff_cold` on commit 47cc8dd, extracted ring) then took 415 s for its block runs against 1164 s in the CI run, 452 s for the trim against 464 s on the schematic ring, and 203 s for the stand-in fit's ring runs against 185 s. Its block figures match the CI run's within 0.1% (Kdac counted 291.9 kHz in both, Kprop 4.162 against 4.161 MHz/µA), except the PFD's reset overlap in the pump deck, 86 ps against 81 ps. No model bench or whole CI run has been made with the shunt.
+In the CI run on commit d2cf24a the trim deck at ff_cold (the whole PLL with the loop held open) failed gmin and source stepping on a singular node of the converter and fell back on a transient operating point, which had not ended after 34 minutes of CPU. The stand-in fit's ring deck behaved the same. On the schematic ring the same trim took 464 s in all. Every generated deck of the lock and model benches and of the stand-in fit now has 1 TΩ from every node to ground (`rshunt`), which carries under 2 pA and gives the converter's dynamic nodes a DC path. With it the CI's own ff_cold trim deck found its operating point at the first gmin stepping and ran to its end in about 8 minutes of CPU on the same loaded machine (run by hand on that deck), and the model bench's first ring deck at ff_cold took 19.0 s of CPU instead of 24.5 s, with its timed window 0.016% shorter in period. The lock bench at ff_cold with the shunt (`signoff sim signoff/ophid.toml loop --corner ff_cold` on commit 47cc8dd, extracted ring) then took 415 s for its block runs against 1164 s in the CI run, 452 s for the trim against 464 s on the schematic ring, and 203 s for the stand-in fit's ring runs against 185 s. It then met every loop row at ff_cold (lock 58.7 ps, static −93.1 ps, model difference 6.9%, spur −41.6 dBc, 7.77 mW, no count or sign miss, tail ring 13.5 nA; 2006 s of wall time and 4929 s of CPU), with the same start-up drift of its run from lock as at tt (−2 to −111 and back to −93 ps). Its block figures match the CI run's within 0.1% (Kdac counted 291.9 kHz in both, Kprop 4.162 against 4.161 MHz/µA), except the PFD's reset overlap in the pump deck, 86 ps against 81 ps. No model bench or whole CI run has been made with the shunt.
