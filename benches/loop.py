@@ -994,8 +994,11 @@ def tail_ripple(bench, final):
 
 
 def plot_runs(bench, plots):
+    # Name the netlist as signoff wrote it: a drawn block's extraction carries Magic's title line.
+    drawn = "extracted by Magic" in bench.corner.netlist.read_text(errors="replace")
+    source = "extracted ring" if drawn else "schematic"
     for run, picture, curve, extra in plots:
-        label = f"loop bench, {bench.corner.name}, {run['name']}, schematic"
+        label = f"loop bench, {bench.corner.name}, {run['name']}, {source}"
         plot = subprocess.run(
             [sys.executable, str(ROOT / "benches" / "plot_lock.py"), str(run["data"]),
              str(bench.folder / picture), "--vdd", str(bench.corner.vdd), "--start", str(run["closing"]),
