@@ -47,7 +47,7 @@ KICK_TIME_STEP = 20e-12
 # the loop and model benches of all corners at once on 8 cores. Set OPHID_WORKERS
 # to run fewer on a smaller machine, one ngspice a core.
 WORKERS = int(os.environ.get("OPHID_WORKERS", "3"))
-# the 17-point ring grid in three decks, so that it is not the longest step
+# the 22-point ring grid in three decks, so that it is not the longest step
 GRID_DECKS = 3
 
 
@@ -95,6 +95,8 @@ class Params:
     kick_gm_r: float = 0.0
 
     def period(self, band, current):
+        if len(self.ring_coeffs) != RING_TERMS:
+            raise BlockRunError(f"{len(self.ring_coeffs)} ring coefficients for {RING_TERMS} terms")
         x = np.log(np.asarray(current, dtype=float) / CURRENT_REFERENCE)
         return sum(c * term for c, term in zip(self.ring_coeffs, ring_basis(band, x))) / self.scale
 
@@ -120,17 +122,28 @@ class Params:
 # Fits
 
 def ring_basis(band, x):
+    """Terms 1, x and x^2, each times 1, sqrt(band) and band.
+
+    The period grows with the band's capacitance, linear in the band, but the fast
+    bands gain less than that, because the node's own load is a larger share there.
+    A band^2 term in place of sqrt(band) left 1.7% rms on the drawn ring at tt and
+    2.7% at ss_hot, where it bent band 0's slope negative at the guard top.
+    """
     band = np.asarray(band, dtype=float)
     x = np.asarray(x, dtype=float)
     one = np.ones(np.broadcast(band, x).shape)
-    return [one, x, x * x, band * one, band * x, band * x * x, band * band * one, band * band * x]
+    root = np.sqrt(band)
+    return [one, x, x * x, root * one, root * x, root * x * x, band * one, band * x, band * x * x]
+
+
+RING_TERMS = len(ring_basis(0, 0))
 
 
 def fit_ring(bands, currents, periods):
     """Least-squares fit of the period over band and x = ln(I / 100 uA); returns coefficients and rms relative error.
 
-    The period is quadratic in x with coefficients that are quadratic in the band. A
-    product form (C0 + band Cu) g(I) missed by 5% because the low bands tune far less.
+    The period is quadratic in x with coefficients in 1, sqrt(band) and band. A product
+    form (C0 + band Cu) g(I) missed by 5% because the low bands tune far less.
     """
     x = np.log(np.asarray(currents, dtype=float) / CURRENT_REFERENCE)
     y = np.asarray(periods, dtype=float)
@@ -860,6 +873,10 @@ def fit_runs(chain, runs, corner_name, vdd, log, creep=True, checks=True):
     # grid of bands and codes over the guard window, in decks of about equal length
     grid = [(band, code) for band in (0, 8, 16, 24, 31) for code in (GUARD[0], 1024, GUARD[1])]
     grid += [(4, 640), (12, 1408), (20, 1408), (28, 640)]
+    # Bands 2 and 4 at the guard edges: the bank's first eight units add less period each
+    # than the later ones, and N = 24 sits in bands 2 to 6 at ss_hot and tt. Without them
+    # the fit's ring gain at band 2 and code 1770 came out 13% under the ring's own at ss_hot.
+    grid += [(2, GUARD[0]), (2, 1024), (2, GUARD[1]), (4, GUARD[0]), (4, GUARD[1])]
     grid = [point for point in grid if point not in ((0, 1024), (31, 1024))]
     size = math.ceil(len(grid) / GRID_DECKS)
     parts = [grid[k:k + size] for k in range(0, len(grid), size)]

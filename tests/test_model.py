@@ -18,8 +18,8 @@ sys.path.insert(0, str(ROOT))
 from model import blocks, logic, loop, trim  # noqa: E402
 from model.blocks import BlockRunError  # noqa: E402
 
-# A made-up ring: T = A(x) + band B(x) + band^2 C(x), x = ln(I / 100 uA)
-RING = (0.55e-9, -0.12e-9, 0.01e-9, 0.05e-9, -0.02e-9, 0.002e-9, -2e-13, 1e-13)
+# A made-up ring: T = A(x) + sqrt(band) B(x) + band C(x), x = ln(I / 100 uA)
+RING = (0.53e-9, -0.11e-9, 0.01e-9, 0.038e-9, -0.019e-9, 0.0, 0.038e-9, -0.014e-9, 0.002e-9)
 
 
 def synthetic_params(**changes):
@@ -321,7 +321,7 @@ def test_pool_fit_recovers_blocks(up_lsb, dn_lsb):
 
     # every grid point in exactly one of the split decks, and the direct counts at the N = 24 preset
     grid = [point for name in ("ring2a.sp", "ring2b.sp", "ring2c.sp") for point in chain.decks[name]]
-    assert len(grid) == len(set(grid)) == 17
+    assert len(grid) == len(set(grid)) == 22
     band, preset = loop.preset(truth, 24)
     assert chain.decks["ring3.sp"][:2] == [(band, preset - 128, None), (band, preset + 128, None)]
     assert chain.decks["kicks.sp"] == [(band, preset, loop.trim_at(truth, 24, band, preset)["icp"])]

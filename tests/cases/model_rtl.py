@@ -6,7 +6,7 @@ from model import blocks, logic, loop
 from model.constants import FREF
 from model.rtl import run_rtl
 
-RING = (0.55e-9, -0.12e-9, 0.01e-9, 0.05e-9, -0.02e-9, 0.002e-9, -2e-13, 1e-13)
+RING = (0.53e-9, -0.11e-9, 0.01e-9, 0.038e-9, -0.019e-9, 0.0, 0.038e-9, -0.014e-9, 0.002e-9)
 CYCLES = 150
 
 

@@ -109,15 +109,15 @@ After a loss of lock the logic keeps the band and the trim, because a supply ste
 | `status.lol` | 4 | sticky loss of lock, cleared by writing 1 |
 | `status.losses` | 31:24 | losses of lock since reset, held at 255 |
 
-On the drawn ring the model bench of the CI run on commit d2cf24a (fits of the extracted ring, model) gives the figures below. At ss_hot the trim finds no pump code for N = 18, 23 and 24 with the preset at code 1770, so the bench prints no bandwidth, peaking or ζ there and those rows are listed. The fit of the drawn ring, not the ring, is the likely cause (see the model notes, "Ring fit on the drawn ring").
+On the drawn ring the model bench gives the figures below (fits of the extracted ring, model). The tt and ff_cold columns come from the CI run on commit d2cf24a, with the ring fit of that commit. The ss_hot column comes from the model bench run alone at ss_hot (`signoff sim`), with the √band fit over 24 points. The older fit gave no pump code at ss_hot for N = 18, 23 and 24 with the preset at code 1770 (see the model notes, "Ring fit on the drawn ring").
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| `bw_low_mhz`, `bw_high_mhz` | 2.13, 2.52 | not printed | 2.00, 2.38 | 1.5 to 3.0 MHz |
-| `peaking_db` | 0.99 | not printed | 1.06 | ≤ 2 dB |
-| `bw_low_slope_mhz` (pump slope 0.8) | 1.29 | not printed | 1.35 | printed, see `signoff/pending` |
-| `cold_lock_us`, `relock_us` | 13.78, 1.20 | 13.86, 1.28 | 13.72, 1.18 | ≤ 30, ≤ 2 µs |
-| `wander_ps` | 1.38 | 0.97 | 1.92 | < 3 ps (R3) |
+| `bw_low_mhz`, `bw_high_mhz` | 2.13, 2.52 | 2.19, 2.64 | 2.00, 2.38 | 1.5 to 3.0 MHz |
+| `peaking_db` | 0.99 | 0.87 | 1.06 | ≤ 2 dB |
+| `bw_low_slope_mhz` (pump slope 0.8) | 1.29 | 1.38 | 1.35 | printed, see `signoff/pending` |
+| `cold_lock_us`, `relock_us` | 13.78, 1.20 | 13.62, 1.28 | 13.72, 1.18 | ≤ 30, ≤ 2 µs |
+| `wander_ps` | 1.38 | 1.15 | 1.92 | < 3 ps (R3) |
 
 The whole register map is in `doc/notes/logic.md`.
 

@@ -30,7 +30,7 @@ The filter (`model/logic.py`) mirrors the RTL's `ophid_filter` bit for bit: an 1
 
 | Parameter | Block run | Fit |
 |---|---|---|
-| f(band, I_tail) | bias, idle pump, gm, idac and vco as in the lock run's tuning deck, 30 fF on `clk`, bands 0 to 31 at codes 256, 1024 and 1791 and four more points (19 in all), 8 periods after 3 | period = A(x) + band·B(x) + band²·C(x), x = ln(I/100 µA), A and B quadratic, C linear |
+| f(band, I_tail) | bias, idle pump, gm, idac and vco as in the lock run's tuning deck, 30 fF on `clk`, bands 0, 2, 8, 16, 24 and 31 at codes 256, 1024 and 1791, band 4 at 256 and 1791, and four more points (24 in all), 8 periods after 3 | period = A(x) + √band·B(x) + band·C(x), x = ln(I/100 µA), A, B and C quadratic |
 | I_tail(code) | the same runs | offset + slope·code (+ band) |
 | Kdac, Kprop check | the same chain at the N = 24 preset ± 128 codes, with the pump's up and then its dn held at code 4 through the PFD's hold ports, and at band 13, code 700. The model bench runs only the two held-pump runs | compared with the fit, not used by it |
 | Gm·R | the held-pump runs | tail current change over twice the held pump current |
@@ -226,7 +226,7 @@ Every N and both guard presets showed 3.3 to 6.1 dB of peaking at tt and up to 6
 
 ### No pump code at the top of the guard window at ss_hot
 
-With the preset at code 1770 at ss_hot, N = 23 and 24 need a pump code of about 70 (Kprop 1.32 and 1.38 MHz/µA, model bench, ss_hot, schematic fits), above the 6-bit pump's 63, so neither the trim nor the RTL's calibration can set α there. The nominal preset at N = 24 already takes code 52. Gm·R is lowest at ss_hot (1.32) and the ring tunes weakly at high tail current, which together halve Kprop against the bottom of the window. The fix lies in the pump or transconductor range and is not made here.
+With the preset at code 1770 at ss_hot, N = 23 and 24 need a pump code of about 70 (Kprop 1.32 and 1.38 MHz/µA, model bench, ss_hot, schematic fits), above the 6-bit pump's 63, so neither the trim nor the RTL's calibration can set α there. The nominal preset at N = 24 already takes code 52. Gm·R is lowest at ss_hot (1.32) and the ring tunes weakly at high tail current, which together halve Kprop against the bottom of the window. The fix lies in the pump or transconductor range and is not made here. On the drawn ring, N = 24 at code 1770 takes pump code 56 at ss_hot (section Ring fit on the drawn ring).
 
 ### Limit cycle over 3 ps at ff_cold
 
@@ -240,7 +240,21 @@ With the reference at the crystal's floor and the ring at its 6 ps share, the be
 
 On the extracted ring the same fit leaves 1.68% rms at tt and 2.65% at ss_hot (loop bench on the final layout, before the CI run), against 0.45 to 0.91% on the schematic. Its Kdac at the N = 24 preset is 12% (tt), 22% (ss_hot) and 5% (ff_cold) under the direct count. The bank's bits are no longer binary in effect, because each off unit keeps about 0.9 fF of the generator's plate-to-plate parasitic on the node and each bottom plate its own wiring, so turning on the LSB moves the ring 1.5 to 3.0% and a carry into a higher bit 3 to 12% (range testbench at tt, extracted). A fit that is smooth in the band cannot follow that sawtooth. The loop bench sets Kdac and Kprop of its model to the trim's counts in the whole PLL, so its model comparison does not depend on the fit, and the model bench's trim counts on its own plant, so its bandwidth follows the counted gains too. The band search and the presets of the model's cold lock do carry the fit's error. A fit with one term per bank bit would need points that exercise each bit and is not made.
 
-The worse error lies in the fast bands. At ss_hot the fit puts band 0 at 1426, 1449 and 1447 MHz at codes 1024, 1700 and 1791, so its slope turns negative at the top of the guard window, while the ring itself runs 1332 and 1416 MHz at codes 1024 and 1791. That is why the model's trim finds no pump code for N = 18, 23 and 24 at code 1770 at ss_hot, and those rows are listed. A refit of the same 19 points by hand (tt and ss_hot points of the loop bench before the CI run on commit 562eaf8, extracted ring) with √band in place of band² (terms 1, √b and b, each times 1, x and x²) leaves 0.56% rms at tt and 0.68% at ss_hot, with at most 1.33% at any point, and gives band 0 a slope of 164 and 89 kHz per code near code 1750. Fitting ln P with the present terms leaves 0.68 and 0.96%. Neither is in the model yet, and no bench has run with them.
+The worse error lay in the fast bands. At ss_hot the fit put band 0 at 1426, 1449 and 1447 MHz at codes 1024, 1700 and 1791, so its slope turned negative at the top of the guard window, while the ring itself runs 1332 and 1416 MHz at codes 1024 and 1791. That is why the model's trim found no pump code for N = 18, 23 and 24 at code 1770 at ss_hot (model bench in the CI run on commit d2cf24a, extracted ring).
+
+Fix, in two steps:
+
+- **√band in place of band².** Terms 1, √b and b, each times 1, x and x². On the 19 points of that CI run this leaves 0.56% rms at tt and 0.68% at ss_hot, against 1.68% and 2.65%. Alone, it still left N = 24 at code 1770 with no pump code at ss_hot (the trim wanted 65 of 63), because the fit's ring gain there was 13% under the ring's own.
+- **Bands 2 and 4 in the grid** (codes 256, 1024 and 1791 in band 2; 256 and 1791 in band 4; 24 points in all). The ring's gain was taken directly, at band 2 and code 1770 at ss_hot, with the pump's up and then its dn held on: 1.078 MHz/µA of tail current. The same two tail currents set by DAC codes 1560 and 1984 gave the same two frequencies within 0.01%, so the ring follows its tail current alone, whichever path sets it. The 19-point √band fit gave 0.934 there (−13%). The five held-pump points on record (tt band 6, ff_cold band 12, and three at ss_hot in band 2) put the 19-point fit's gain within −13.3% to +14.5% of the ring's. With bands 2 and 4 in the grid it falls within −4.9% to +4.9%. The period fit is 0.6 to 0.85% rms. The fits were compared on the block decks of the model bench in the CI run on commit d2cf24a and of a model bench run at ss_hot on this change, with 14 extra ring points a corner in bands 1, 2, 4, 6 and 12, run from those decks.
+
+With both, the model bench at ss_hot trims every N at both guard presets: N = 24 at code 1770 takes pump code 56. The bandwidth runs 2.19 to 2.64 MHz with 0.87 dB of peaking (model bench at ss_hot alone, `signoff sim`, extracted ring, 517 s of wall time and 697 s of CPU).
+
+What is left is in the bank, not the fit's form:
+
+- Band 6 runs 2.7 to 4.0% faster than the fit at every corner. A fit with one weight per bank bit took that only to 0.9 to 3.4%, so bits 1 and 2 together are not the sum of their parts.
+- Band 1 runs 2.0 to 2.3% slower than the fit at ss_hot.
+
+The loop and model benches scale the fitted ring to the frequency of the band and preset that they run. So a period offset in one band does not reach their gains. Only the fit's shape against the current does.
 
 ### Product-form ring fit missed by 5%
 
