@@ -91,3 +91,7 @@ The first extended clear held while the comparator read below and no charge phas
 ## Arbiter favoured dn by 12 to 18 ps
 
 In the lock check's cycles on transistors alone at ss_hot (loop bench, schematic, run on commit ecad0d6) the arbiter gave dn for four cycles in which up led dn by 13 to 17 ps at half supply, and it first gave up at a lead of about 19 ps. The lock row `lock_sign` counted them as wrong signs. The upseen gate loads `arba` and nothing loads `arbb`, so `arba` falls later and dn wins a close race. A screen of the latch alone at ss_hot with 100 ps input edges (scratch run, schematic) put the decision at +12.5 ps of lead for up, and at −2.5 ps with a dummy NAND input on `arbb`, which the converter now carries. The t2d and cp_t2d benches still meet their rows at every corner with it (`signoff sim` on the commit that adds it, schematic).
+
+## Planted fault: arbiter inputs swapped
+
+The sign-off's `t2d_arbiter_swapped` fault (`tests/faults/t2d_arbiter_swapped.patch`) swaps `up` and `dn` at the two NAND gates of the arbiter, a slip that a schematic edit can make because the two gates are drawn as twins. Every conversion then takes the opposite sign. In the converter testbench at tt with the patch applied to a copy (`signoff sim`, schematic), `sign_ok` reads 0, so the `t2d_sign` row catches it, while the count, done-time and ovr rows still pass. The sign-off reruns the converter testbench at every corner for it.
