@@ -42,21 +42,21 @@ The lock is judged in the specification's two-run form, because settling on tran
 
 The printed lock figure is the larger of the settling run's and the third run's deviation. `make lock CORNER=C` runs the bench at one corner, and `make lock-full CORNER=C` settles on transistors alone.
 
-On the drawn ring the loop bench of the CI run on commit d2cf24a (a clean clone, `CI=true bash .ci/run`, extracted ring) gives the figures below at tt and ss_hot. Its ff_cold trim stuck in a transient operating point (see the loop notes), so the ff_cold column is the loop bench run alone on commit 47cc8dd, whose decks have 1 TΩ node shunts (`signoff sim signoff/ophid.toml loop --corner ff_cold`, extracted ring, 2006 s of wall time and 4929 s of CPU).
+On the drawn ring the loop bench of the CI try on commit 5e1073d (a clean clone, `CI=true bash .ci/run`, extracted ring) gives the figures below. Its wall times were 6730, 5987 and 7702 s at tt, ss_hot and ff_cold, and its CPU 5893, 5167 and 6876 s, beside the whole sign-off and three other jobs on 8 cores.
 
 | Figure | Run | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
 | Phase error at the start (`step_ps`) | step on transistors | 1298 | 1297 | 1298 | ≥ 1000 ps |
-| Settling run's deviation over its last ten cycles (`settle_lock_ps`) | settling, stand-ins | 25.4 | 47.1 | 17.7 | |
-| Lock figure (`lock_ps`) | settling and transistors | 81.2 | 47.1 | 58.7 | ≤ 100 ps |
-| Last cycle's error (`static_ps`) | transistors from lock | −118.1 | −3.8 | −93.1 | |
-| Model against transistors (`model_error_pct`) | step on transistors | 8.0 | 3.5 | 6.9 | ≤ 20% |
-| Reference spur (`spur_dbc`) | transistors from lock | −44.4 | −60.9 | −41.6 | ≤ −32 dBc |
+| Settling run's deviation over its last ten cycles (`settle_lock_ps`) | settling, stand-ins | 25.2 | 48.3 | 17.7 | |
+| Lock figure (`lock_ps`) | settling and transistors | 82.8 | 48.3 | 58.7 | ≤ 100 ps |
+| Last cycle's error (`static_ps`) | transistors from lock | −119.2 | −4.6 | −93.1 | |
+| Model against transistors (`model_error_pct`) | step on transistors | 8.4 | 6.3 | 7.0 | ≤ 20% |
+| Reference spur (`spur_dbc`) | transistors from lock | −44.5 | −61.1 | −41.6 | ≤ −32 dBc |
 | PLL supply power at 1.2 GHz into 50 fF (`power_mw`) | transistors from lock | 6.05 | 4.94 | 7.77 | ≤ 24 mW (tt) |
 | Count and sign misses | transistors from lock | 0, 0 | 0, 0 | 0, 0 | 0 |
-| Tail ring over the cycles from lock (`tail_ring_na`) | transistors from lock | 8.6 | 0.6 | 13.5 | ≤ 100 nA |
+| Tail ring over the cycles from lock (`tail_ring_na`) | transistors from lock | 8.6 | 0.7 | 13.5 | ≤ 100 nA |
 
-Both figures pass, but neither loop is quiet. At tt the run from lock starts the ring from rest, and the drawn ring speeds up by about 0.1% while its off bank plates settle through their weak holders in the first 100 ns, so the error runs from −2 to −128 ps and back to −118 ps in twelve cycles, which sets the lock figure and the static error. At ff_cold it runs from −2 to −111 ps and back to −93 ps. At ss_hot the settling run still moves about 5 ps a cycle through its judged window. Both are described in the loop notes ("Ring creep after the start on the drawn ring", "Settling run still moving at ss_hot on the drawn ring").
+Both figures pass, but neither loop is quiet. At tt the run from lock starts the ring from rest, and the drawn ring speeds up by about 0.1% while its off bank plates settle through their weak holders in the first 100 ns, so the error runs from −1 to −129 ps and back to −119 ps in twelve cycles, which sets the lock figure and the static error. At ff_cold it runs from −2 to −111 ps and back to −93 ps. At ss_hot the settling run still moves about 5 ps a cycle through its judged window. Both are described in the loop notes ("Ring creep after the start on the drawn ring", "Settling run still moving at ss_hot on the drawn ring").
 
 The figures below are from the loop bench of the CI run on commit bdbd15a (a clean clone, `CI=true bash .ci/run`, schematic ring, before it was drawn). The loop bench's run on commit 0a6502b before it read one wrong sign at ss_hot, because `up` rose 14 ps before `dn` at zero error, and its settling run at ff_cold stopped on a time step too small in the PFD's evaluate stack. Commit 98766c8 fixes both (see the PFD's notes).
 
@@ -109,15 +109,15 @@ After a loss of lock the logic keeps the band and the trim, because a supply ste
 | `status.lol` | 4 | sticky loss of lock, cleared by writing 1 |
 | `status.losses` | 31:24 | losses of lock since reset, held at 255 |
 
-On the drawn ring the model bench gives the figures below (fits of the extracted ring, model). The tt and ff_cold columns come from the CI run on commit d2cf24a, with the ring fit of that commit. The ss_hot column comes from the model bench run alone at ss_hot (`signoff sim`), with the √band fit over 24 points. The older fit gave no pump code at ss_hot for N = 18, 23 and 24 with the preset at code 1770 (see the model notes, "Ring fit on the drawn ring").
+On the drawn ring the model bench of the CI try on commit 5e1073d gives the figures below (fits of the extracted ring, model). The ring's period is fitted in 1, √band and band over 24 points. The older fit gave no pump code at ss_hot for N = 18, 23 and 24 with the preset at code 1770 (see the model notes, "Ring fit on the drawn ring").
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| `bw_low_mhz`, `bw_high_mhz` | 2.13, 2.52 | 2.19, 2.64 | 2.00, 2.38 | 1.5 to 3.0 MHz |
-| `peaking_db` | 0.99 | 0.87 | 1.06 | ≤ 2 dB |
+| `bw_low_mhz`, `bw_high_mhz` | 2.11, 2.54 | 2.19, 2.64 | 1.91, 2.41 | 1.5 to 3.0 MHz |
+| `peaking_db` | 1.02 | 0.87 | 1.10 | ≤ 2 dB |
 | `bw_low_slope_mhz` (pump slope 0.8) | 1.29 | 1.38 | 1.35 | printed, see `signoff/pending` |
-| `cold_lock_us`, `relock_us` | 13.78, 1.20 | 13.62, 1.28 | 13.72, 1.18 | ≤ 30, ≤ 2 µs |
-| `wander_ps` | 1.38 | 1.15 | 1.92 | < 3 ps (R3) |
+| `cold_lock_us`, `relock_us` | 13.80, 1.20 | 13.62, 1.28 | 13.74, 1.22 | ≤ 30, ≤ 2 µs |
+| `wander_ps` | 1.37 | 1.15 | 1.75 | < 3 ps (R3) |
 
 The whole register map is in `doc/notes/logic.md`.
 
