@@ -6,7 +6,7 @@ VENV_PYTHON := $(VENV)/bin/python
 RTL := rtl/ophid_logic.sv
 COSIM := benches/cosim/ophid_cosim.sv
 
-.PHONY: all setup rtl cosim layout lint test lock lock-full signoff plots clean
+.PHONY: all setup rtl cosim layout lint test lock lock-full signoff crossings plots clean
 
 all: rtl cosim layout
 
@@ -65,6 +65,10 @@ lock: setup
 # Whole settle on transistors alone at one corner, about 75 minutes
 lock-full: setup
 	OPHID_LOCK_FULL=1 OPHID_LOCK_N=$(N) OPHID_LOCK_STEP_NS=$(STEP_NS) PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/ophid.toml loop --corner $(CORNER)
+
+# Each block's testbench at the crossed corners, outside CI, two runs at a time
+crossings: setup all
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/crossings.py
 
 # Whole sign-off run
 signoff: setup all
