@@ -6,7 +6,7 @@ VENV_PYTHON := $(VENV)/bin/python
 RTL := rtl/ophid_logic.sv
 COSIM := benches/cosim/ophid_cosim.sv
 
-.PHONY: all setup rtl cosim layout lint test lock lock-full signoff crossings plots clean
+.PHONY: all setup rtl cosim layout lint test lock lock-full flow signoff crossings plots clean
 
 all: rtl cosim layout
 
@@ -69,6 +69,10 @@ lock-full: setup
 # Each block's testbench at the crossed corners, outside CI, two runs at a time
 crossings: setup all
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 benches/crossings.py
+
+# Logic through the stock OpenROAD flow at the slow and fast corners, in build/flow
+flow:
+	$(PYTHON) benches/flow_bench.py
 
 # Whole sign-off run
 signoff: setup all

@@ -68,23 +68,66 @@ module ophid_filter
     logic [2:0]                magnitude;
     logic [STEP_WIDTH-1:0]     d_step;
     logic [STEP_WIDTH-1:0]     per_count;
-    logic [STEP_WIDTH-1:0]     step;
-    logic signed [WIDTH+1:0]   increment;
-    logic [WIDTH-1:0]          word_next;
-    logic [FRACTION:0]         sum;
+    logic signed [WIDTH+1:0]   word_up;
+    logic signed [WIDTH+1:0]   word_down;
 
     assign magnitude = ovr || cnt > 10'd7 ? 3'd7 : cnt[2:0];
     assign d_step    = ONE_STEP >> gear;
     assign per_count = (ONE_STEP >> 2) << ki;
-    assign step      = STEP_WIDTH'(magnitude * per_count) + d_step;
-    assign increment = sign ? (WIDTH+2)'(step) : -(WIDTH+2)'(step);
+    assign word_up   = $signed({2'b00, word_q}) + $signed({{(WIDTH+2-STEP_WIDTH){1'b0}}, d_step});
+    assign word_down = $signed({2'b00, word_q}) - $signed({{(WIDTH+2-STEP_WIDTH){1'b0}}, d_step});
 
-    // Word and delta-sigma
+    // Word and delta-sigma for each of the 16 results
+    // The converter's result settles only a quarter period before the edge, so every sign and
+    // magnitude is summed ahead of it and the result just selects one (index {sign, magnitude}).
+    logic [15:0][WIDTH-1:0]    word_choice;
+    logic [15:0][FRACTION-1:0] accum_choice;
+    logic [15:0][10:0]         dac_choice;
+
+    for (genvar choice = 0; choice < 16; choice++) begin : result
+        logic signed [WIDTH+1:0] counts;
+        logic [FRACTION:0]       sum;
+
+        assign counts = $signed({{(WIDTH+2-STEP_WIDTH){1'b0}}, STEP_WIDTH'((choice % 8) * per_count)});
+
+        assign word_choice[choice]  = clamp_word(choice >= 8 ? word_up + counts : word_down - counts);
+        assign sum                  = {1'b0, accum} + {1'b0, word_choice[choice][FRACTION-1:0]};
+        assign accum_choice[choice] = sum[FRACTION-1:0];
+        assign dac_choice[choice]   = word_choice[choice][WIDTH-1:FRACTION] + 11'(sum[FRACTION]);
+    end
+
+    // Word and delta-sigma of a load or an open loop
     // A load wins over the result of the same edge, so an override write lands in a running loop
-    assign word_next = load ? clamp_word($signed({2'b00, load_word}))
-                     : live ? clamp_word($signed({2'b00, word_q}) + increment) : word_q;
+    logic [WIDTH-1:0]          word_fixed;
+    logic [FRACTION:0]         sum_fixed;
+    logic [10:0]               dac_fixed;
 
-    assign sum = {1'b0, accum} + {1'b0, word_next[FRACTION-1:0]};
+    assign word_fixed = load ? clamp_word($signed({2'b00, load_word})) : word_q;
+    assign sum_fixed  = {1'b0, accum} + {1'b0, word_fixed[FRACTION-1:0]};
+    assign dac_fixed  = word_fixed[WIDTH-1:FRACTION] + 11'(sum_fixed[FRACTION]);
+
+    // Select the result
+    // The low count bits pick among each sign's results while the saturation of a large count
+    // or ovr still settles, because that decode is the slower one.
+    logic                      saturated;
+    logic [1:0][WIDTH-1:0]     word_signed;
+    logic [1:0][FRACTION-1:0]  accum_signed;
+    logic [1:0][10:0]          dac_signed;
+    logic [WIDTH-1:0]          word_next;
+    logic [FRACTION-1:0]       accum_next;
+    logic [10:0]               dac_next;
+
+    assign saturated = ovr || cnt[9:3] != 0;
+
+    for (genvar side = 0; side < 2; side++) begin : pick
+        assign word_signed[side]  = saturated ? word_choice[side * 8 + 7] : word_choice[side * 8 + cnt[2:0]];
+        assign accum_signed[side] = saturated ? accum_choice[side * 8 + 7] : accum_choice[side * 8 + cnt[2:0]];
+        assign dac_signed[side]   = saturated ? dac_choice[side * 8 + 7] : dac_choice[side * 8 + cnt[2:0]];
+    end
+
+    assign word_next  = load || !live ? word_fixed : word_signed[sign];
+    assign accum_next = load || !live ? sum_fixed[FRACTION-1:0] : accum_signed[sign];
+    assign dac_next   = load || !live ? dac_fixed : dac_signed[sign];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -95,8 +138,8 @@ module ophid_filter
             accum <= '0;
         end else begin
             word_q <= word_next;
-            accum  <= sum[FRACTION-1:0];
-            dac_q  <= word_next[WIDTH-1:FRACTION] + 11'(sum[FRACTION]);
+            accum  <= accum_next;
+            dac_q  <= dac_next;
         end
     end
 

@@ -51,6 +51,8 @@ The word has 11 integer and 8 fraction bits, so one DAC step is 256 LSBs. The nu
 
 The sign is + when `sign` is 1 (ring slow). The count-0 step d starts at one DAC step when the loop closes or wakes, halves at each reversal of the sign of count-0 results, and stops at 1/256 of a step (one LSB) after eight reversals. Any `ovr` or count of 2 or more sets d back to 256 and forgets the last count-0 sign. The filter skips the first result after the clears fall, because that result was latched while the converter was still cleared. The word is clamped to 64.0 and 1983.0, and an 8-bit accumulator adds the fraction every cycle, so the mean of `dac` over any 64 cycles equals the mean word to within 1/64 of a step. During calibration the sequencer loads the word with each code that it counts at, so `dac` shows that code exactly. A load wins over a result on the same edge.
 
+The converter's result arrives only a quarter period before the edge that uses it, so the filter forms the word, the accumulator and the DAC code of every possible result ahead of it, 16 in all (sign and saturated magnitude), from registered values alone. The result then only selects one of them, first by `cnt[2:0]` and then by the saturation of a large count or `ovr`, and last by `sign`. A Yosys equivalence check (`equiv_make`, `equiv_simple`, `equiv_induct`) proved this filter equal to the earlier one, which computed the same sum after the result, at every register and output.
+
 The floor of 1/256 is the largest that meets the peaking, bandwidth, wander and relock rows at every corner in the model. The sweep that sets it is in the loop model's notes. With the earlier floor of 1/32 the relay's gain at the in-lock error was several times the designed β.
 
 ## Lock and loss of lock
@@ -287,3 +289,7 @@ In the logic bench's `feedback_stop` case at N = 12, a `conf.post` write three c
 ### Icarus refused a conditional between two enum values
 
 The first build of the trim stages stopped in Icarus with "This assignment requires an explicit cast" on `pump_hold <= cond ? HOLD_UP : HOLD_DN` and on the same form for the next state, although Verilator and Yosys accepted both. Both are now written as `if` and `else`.
+
+### Converter result too late for the filter at the slow corner
+
+In the stock flow (flow bench, slow corner, 5% derate, after clock tree synthesis) the path from `cnt` through the step, the 21-bit sum, the clamp and the delta-sigma sum into `dac` missed setup by 14 ns, because the converter's result arrives 15 ns after the edge. The filter now sums every result ahead of it and lets the result select one, and that path then met setup in the same stage. The filter cases and the logic bench (`failures` = 0, `reset_unknowns` = 0) pass on it.
