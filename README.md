@@ -166,19 +166,19 @@ The ring is drawn in Magic from the kit's own transistor and MIM generators (113
 
 The ring's rows above come from `signoff sim signoff/vco.toml ring --corner C` on the extraction of the layout of commit 6c5b278 (extracted ring). The ring's configuration passed whole in the CI run on commit d2cf24a (`SIGNOFF PASS vco`, DRC, LVS, its rows at every corner and the planted fault).
 
-| Figure (range bench, extracted ring) | ss_hot | ff_cold | Limit |
-|---|---|---|---|
-| Highest band at code 1791, undivided into 50 fF (`out_high_mhz`) | 1417.1 | 2583.9 | ≥ 1200 MHz |
-| Lowest band at code 256, divided by 8 (`out_low_mhz`) | 32.1 | 63.3 | ≤ 75 MHz |
-| Smallest overlap of adjacent bands (`overlap_pct`) | 50.3 | 65.2 | ≥ 10% |
-| Largest step between adjacent bands at code 1791 (`step_max_pct`) | 11.8 | 9.9 | ≤ 0.9·(r − 1) |
-| Narrowest band's ratio (`r_min`) | 1.181 | 1.230 | |
-| Room from the guard edges to the clamps, down and up (`room_low_pct`, `room_high_pct`) | 4.1, 1.5 | 3.2, 3.1 | |
-| Fixed-code drift over 1.71 to 1.89 V and over −40 to 125 °C (`drift_supply_pct`, `drift_temp_pct`) | 12.6, 12.7 | 11.6, 19.3 | |
-| Supply pushing, worst of bands 0, 15 and 31 (`push_mhz_per_v`) | 933 | 1354 | |
-| Drift margins, down and up (`drift_margin_low_pct`, `drift_margin_high_pct`) | −21.2, −23.8 | −27.7, −27.8 | ≥ 0 |
+| Figure (range bench, extracted ring) | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Highest band at code 1791, undivided into 50 fF (`out_high_mhz`) | 1884.9 | 1417.2 | 1295.6 | ≥ 1200 MHz |
+| Lowest band at code 256, divided by 8 (`out_low_mhz`) | 44.5 | 32.1 | 63.3 | ≤ 75 MHz |
+| Smallest overlap of adjacent bands (`overlap_pct`) | 61.5 | 50.3 | 65.2 | ≥ 10% |
+| Largest step between adjacent bands at code 1791 (`step_max_pct`) | 10.5 | 11.8 | 9.9 | ≤ 0.9·(r − 1) |
+| Narrowest band's ratio (`r_min`) | 1.224 | 1.181 | 1.230 | |
+| Room from the guard edges to the clamps, down and up (`room_low_pct`, `room_high_pct`) | 4.3, 2.3 | 4.1, 1.5 | 3.2, 3.0 | |
+| Fixed-code drift over 1.71 to 1.89 V and over −40 to 125 °C (`drift_supply_pct`, `drift_temp_pct`) | 12.1, 15.9 | 12.6, 12.7 | 11.6, 19.3 | |
+| Supply pushing, worst of bands 0, 15 and 31 (`push_mhz_per_v`) | 1109 | 933 | 1354 | |
+| Drift margins, down and up (`drift_margin_low_pct`, `drift_margin_high_pct`) | −23.7, −25.8 | −21.3, −23.8 | −27.7, −27.9 | ≥ 0 |
 
-Both columns are the range bench of the CI run on commit d2cf24a, on the extracted ring. In that CI run the tt run hung in a transient operating point at its first clamp case, which the bench's 1 TΩ node shunts now prevent (see `doc/notes/range.md`), so no tt column is given.
+All three columns are the range bench of the CI try on commit 5e1073d, on the extracted ring. At ff_cold the output case runs band 0 at 2567 MHz, and the output divider and buffer pass only every other edge there, so `out_high_mhz` reads 1295.6 MHz, half the ring. The CI run on commit d2cf24a read 2583.9 MHz in the same case, so the output path sits at its limit near 2.6 GHz. The row still holds, because the output runs above 1200 MHz, but the figure is not the ring's frequency. The specification asks for the output path at 1200 MHz, which the bench does not run on its own yet (listed as `range_output_rate` in `signoff/pending`).
 
 The DAC reaches far less than the ring drifts at a fixed code, so the two drift rows stay on `signoff/pending`. Both faster bands and the unregulated supply cause it. The fast bands are partly limited by their inverters, which follow the supply and the mobility, and the ring's own current rises about 17% from 1.71 to 1.89 V even from ideal tail and fixed-share sources (see `doc/notes/vco.md`). The rows that are not met, and every part of the specification that is not built yet, are listed in `signoff/pending`, which CI prints.
 

@@ -27,3 +27,7 @@ On the extraction at tt the first version ran past the 30 minutes that a deck ma
 ### Hung in a transient operating point at code 0
 
 In the CI run on commit d2cf24a the tt run reached case 66 (band 0 at DAC code 0), where gmin and source stepping failed on a singular node of the idle converter (`xt.rstp`) and ngspice fell back on a transient operating point that had not ended 20 minutes later. Every node of the bench now has 1 TΩ to ground (`rshunt`), which carries under 2 pA and gives the converter's dynamic nodes a DC path. The operating points of cases 66 and 67 at tt then converge at the first gmin stepping and each case takes seconds (scratch run of those two cases, tt, extracted ring). The whole bench has not run with it at any corner.
+
+### Output case at 2.6 GHz at ff_cold
+
+The output case runs band 0 at code 1791 through the output divider (÷1) and buffer into 50 fF. At ff_cold that is 2567 MHz. In the CI try on commit 5e1073d the output passed only every other edge and `out_high_mhz` read 1295.6 MHz, while the CI run on commit d2cf24a had read 2583.9 MHz in the same case. The output path therefore sits at its limit near 2.6 GHz, far above the 1.2 GHz that the PLL asks of it. The row holds, but its figure at ff_cold is half the ring's frequency. The fix is an output case at 1200 MHz at every corner, by the band and code that give it, and it is not made yet.
