@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from model import blocks, loop  # noqa: E402
+from model import blocks, jitter, loop, noise  # noqa: E402
 from model.constants import FREF, TREF  # noqa: E402
 
 N_VALUES = (12, 13, 18, 23, 24)
@@ -233,6 +233,128 @@ def probed_transfer(ring, codes, n, seed):
     return reference, output, bins / (RECORD * TREF), transfer
 
 
+def random_jitter(params, corner, vdd, header, netlist, folder):
+    """Integrated jitter estimate at every N, with the sources of each. Returns the estimates
+    and the output spectra, both by N."""
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    start = sum(u.ru_utime + u.ru_stime for u in usage)
+    folder.mkdir(parents=True, exist_ok=True)
+    blocks.write_spiceinit(folder)
+    blocks.kit_cells(folder)
+    groups = noise.ring_groups(Path(netlist).read_text())
+    codes = {n: loop.trim(params, n) for n in N_VALUES}
+    rings = {n: loop.fitted_to(params, codes[n]["band"], codes[n]["integ"], n * FREF) for n in N_VALUES}
+    band, preset, pump = codes[24]["band"], codes[24]["integ"], codes[24]["icp"]
+
+    # impulse sensitivity of n1 from the kicked runs at the N = 24 preset
+    log(f"jitter: {noise.KICKS} kicks of +-{noise.KICK_CHARGE * 1e15:.0f} fC into n1 at band {band}, preset {preset}")
+    chain = noise.NoiseChain(corner, vdd, header, netlist, folder, log)
+    timed = noise.ring_period(chain, band, preset, 1 / (24 * FREF), log)
+    plus, minus = noise.sensitivity_runs(chain, band, preset, pump, timed, blocks.WORKERS, log)
+    kicks = noise.kick_times(timed)
+    rises_plus, rises_minus = (noise.rises(run[0], run[1], vdd / 2) for run in (plus, minus))
+    count = min(rises_plus.size, rises_minus.size)
+    quiet = rises_minus[rises_minus < kicks[0]]
+    if quiet.size < 4:
+        raise blocks.BlockRunError(f"the kicked ring gave {quiet.size} rises before its first kick")
+    period = float(np.mean(np.diff(quiet[-3:])))
+    isf = jitter.isf_samples(kicks, rises_plus[:count], rises_minus[:count], period, noise.KICK_CHARGE)
+    if jitter.largest_gap(isf[0]) > noise.KICK_GAP:
+        raise jitter.JitterError(f"the kicks leave {jitter.largest_gap(isf[0]):.2f} of the cycle unsampled, "
+                                 f"with the ring at {period * 1e12:.1f} ps against {timed * 1e12:.1f} ps timed")
+    log(f"jitter: ring period {period * 1e12:.1f} ps, edge delay per charge from {isf[1].min() * 1e-3:+.2f} "
+        f"to {isf[1].max() * 1e-3:+.2f} ps/fC over {isf[0].size} kicks")
+
+    # device noise at points of the cycle, and the bias at every N's preset
+    phases, snapshots = noise.snapshot_points(minus, kicks[0], period, level=vdd / 2)
+    quiet_chain = noise.NoiseChain(corner, vdd, header, netlist, folder, log, klu=False)
+    presets = [codes[n]["integ"] for n in N_VALUES]
+    nodes, ifix, pbias, bias = noise.noise_runs(quiet_chain, band, pump, snapshots, preset, presets, log)
+    frequencies = nodes[0][0]
+    white, flicker = [], []
+    for _, spectra in nodes:
+        total = np.array([spectra[path][0] ** 2 for path in groups["stage"]])
+        slow = np.array([spectra[path][1] ** 2 for path in groups["stage"]])
+        white.append(np.maximum(total[:, -1] - slow[:, -1], 0.0))
+        flicker.append(slow)
+    variance_rate, ring_flicker = jitter.ring_noise(isf, phases, white, flicker, frequencies)
+    ring_current = 0.5 * bias[-1]["tail"] + bias[-1]["fixed"]
+    log(f"jitter: ring white FM {variance_rate:.3g} s at band {band}, preset {preset} "
+        f"({jitter.phase_noise_dbc(jitter.white_fm_psd(np.array([1e6]), variance_rate), 24 * FREF)[0]:.1f} dBc/Hz "
+        f"at 1 MHz), flicker {jitter.phase_noise_dbc(ring_flicker[np.searchsorted(frequencies, 1e5)], 24 * FREF):.1f} "
+        f"dBc/Hz at {frequencies[np.searchsorted(frequencies, 1e5)] / 1e3:.0f} kHz")
+
+    estimates, outputs = {}, {}
+    grid = jitter.GRID
+    for index, n in enumerate(N_VALUES):
+        ring, code = rings[n], codes[n]
+        f0 = n * FREF
+        point = bias[index]
+        current = 0.5 * point["tail"] + point["fixed"]
+        rate = variance_rate * ring_current / current
+        gain = ring.kvco(code["band"], float(ring.tail_current(code["integ"], code["band"])))
+        to_ifix = gain / point["dv_di"]
+        to_pbias = 0.5 * to_ifix / point["gain"]
+        freq, total, spectra = ifix[index]
+        pump_power, _ = noise.group_power(spectra, [p for p in spectra if p.startswith("xcp.")])
+        fixed_power, _ = noise.group_power(spectra, groups["fixed"])
+        tail_power = np.maximum(total ** 2 - pump_power - fixed_power, 0.0)
+        mirror_power, _ = noise.group_power(pbias[index][2], groups["pbias"])
+        relative = (to_ifix / f0) ** 2
+        inputs = {
+            "reference": jitter.reference_psd(grid),
+            "ring": jitter.white_fm_psd(grid, rate) + jitter.loglog(frequencies, ring_flicker, grid),
+            "tail": jitter.frequency_noise_psd(grid, jitter.loglog(freq, relative * tail_power, grid)),
+            "fixed": jitter.frequency_noise_psd(grid, jitter.loglog(
+                freq, relative * fixed_power + (to_pbias / f0) ** 2 * mirror_power, grid)),
+            "pump": jitter.frequency_noise_psd(grid, jitter.loglog(freq, relative * pump_power, grid)),
+        }
+        # Reference tones read H to a few percent, which cannot resolve 1 - H far below
+        # the loop's corner, where the flicker is, so 1 - H comes from tones on the ring.
+        (tones, passed), (ring_tones, ring_side) = jitter.transfers(ring, code, n, SEED + n, RING_NOISE, REF_JITTER)
+        loop_rms = jitter.quiet_lock(ring, code, n)
+        parts, spectra_out = jitter.estimate(grid, jitter.interpolate_gain(tones, passed, grid),
+                                             jitter.interpolate_gain(ring_tones, ring_side, grid), inputs, loop_rms)
+        estimates[n], outputs[n] = parts, spectra_out
+        log(f"jitter at N {n}: " + ", ".join(f"{name} {parts[name] * 1e12:.2f}" for name in jitter.SOURCES)
+            + f", total {parts['total'] * 1e12:.2f} ps rms from 10 kHz to 25 MHz "
+            f"(ring current {current * 1e6:.0f} uA, {gain / 1e12:.3f} MHz/uA at the tail, |1 - H| "
+            + ", ".join(f"{abs(value):.2g} at {f / 1e3:.0f} kHz" for f, value in list(zip(ring_tones, ring_side))[:6:2])
+            + ")")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    log(f"jitter: {sum(u.ru_utime + u.ru_stime for u in usage) - start:.0f} s of CPU for the estimate")
+    return estimates, outputs
+
+
+def plot_phase_noise(path, n, spectra, parts, corner):
+    """Phase noise at the ring's output by source, at one N."""
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except ImportError:
+        log("no matplotlib, so no phase noise plot")
+        return
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    total = sum(spectra.values())
+    for name, psd in spectra.items():
+        axes.semilogx(jitter.GRID, jitter.phase_noise_dbc(psd, n * FREF), linewidth=1,
+                      label=f"{jitter.LABELS[name]}, {parts[name] * 1e12:.1f} ps")
+    axes.semilogx(jitter.GRID, jitter.phase_noise_dbc(total, n * FREF), "k", linewidth=1.6,
+                  label=f"sum, with the {jitter.LABELS['loop']} ({parts['loop'] * 1e12:.1f} ps): "
+                        f"{parts['total'] * 1e12:.1f} ps")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel(f"L(f) at {n * FREF / 1e6:.0f} MHz (dBc/Hz)")
+    axes.set_title(f"Estimated phase noise by source, N = {n}, {corner}\n"
+                   "model bench: extracted ring kicks, block .noise, model loop", fontsize=9)
+    axes.set_ylim(-170, -70)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def main():
     corner, vdd, header, netlist, folder = environment()
     wall = time.time()
@@ -354,6 +476,23 @@ def main():
                      "peaking_slope_db", "zeta_min", "zeta_max"):
             del figures[name]
     sequence_ran = rtl_sequence(params, folder, figures)
+
+    # random jitter, an estimate: a failed run leaves rj_ps out, so that its rows fail
+    log("rj_ps is an estimate of random jitter from the ring's impulse sensitivity, the blocks' .noise and "
+        "the model's loop, because ngspice's devices are silent in a transient")
+    jitter_ran = True
+    try:
+        estimates, outputs = random_jitter(params, corner, vdd, header, netlist, folder / "jitter")
+        worst_n, parts = jitter.worst(estimates)
+        figures["rj_ps"] = parts["total"] * 1e12
+        figures["rj_n"] = worst_n
+        for name in jitter.SOURCES:
+            figures[f"rj_{name}_ps"] = parts[name] * 1e12
+        log(f"rj_ps is N {worst_n}'s estimate, the largest of N {', '.join(map(str, N_VALUES))}")
+        plot_phase_noise(folder / "phase_noise.png", worst_n, outputs[worst_n], parts, corner)
+    except (blocks.BlockRunError, jitter.JitterError, loop.TrimError) as error:
+        print(f"model: error: no jitter estimate: {error}", file=sys.stderr, flush=True)
+        jitter_ran = False
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
@@ -361,6 +500,8 @@ def main():
     log(f"wall time {time.time() - wall:.0f} s, CPU time {cpu:.0f} s")
     if not sequence_ran:
         fail("the RTL sequence failed to run, so cold_lock_us and relock_us read the whole runs")
+    if not jitter_ran:
+        fail("the jitter estimate failed, so rj_ps is not printed")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,377 @@
+# Ring sensitivity and device noise runs
+
+import concurrent.futures
+import re
+from pathlib import Path
+
+import numpy as np
+
+from model import blocks, spice
+from model.blocks import BlockRunError
+
+# Charge kicks into the ring's node n1, one transient per sign. A kick lands every
+# 2 + 1.5/KICKS ring cycles, so the kicks walk one and a half times through the cycle
+# and still cover it with the period 1% off, and each one's shift is read at the last
+# n1 rise before the next kick, at least one cycle later.
+KICKS = 24
+KICK_SPACING = 2 + 1.5 / KICKS
+KICK_CHARGE = 2e-15
+KICK_WIDTH = 10e-12
+# cycles from the ring's start to the first kick, and after the last one
+KICK_START_CYCLES = 8
+KICK_END_CYCLES = 2.5
+ISF_STEPS = 200
+RING_START = 1e-9
+
+# Device noise of the running ring at SNAPSHOTS phases of one cycle, n1 to n3 forced
+# to their transient values, and of the ring's bias at each N's preset
+SNAPSHOTS = 16
+NOISE_SWEEP = "dec 1 1e4 1e8"
+# DAC codes either side of a preset for the bias sensitivities
+BIAS_SPAN = 64
+
+CPU_LIMITS = {"isf_period.sp": 120, "isf_plus.sp": 900, "isf_minus.sp": 900, "ringop.sp": 120, "ringnoise.sp": 600}
+# largest gap between the kicks' phases that still samples the whole cycle
+KICK_GAP = 0.12
+
+MOS_TOTAL = re.compile(r"^onoise\.m\.(.+)\.m(sky130_fd_pr__\w+)$")
+RES_TOTAL = re.compile(r"^onoise_r\.(.+)\.(rbody|rhead)$")
+
+
+def run_deck(folder, name, text, log):
+    try:
+        output, cpu = spice.run(folder, name, text, CPU_LIMITS[name])
+    except spice.SpiceError as error:
+        raise BlockRunError(str(error)) from None
+    log(f"{name}: {cpu:.1f} s of CPU")
+    return output
+
+
+# Netlist groups
+
+def subckt_devices(netlist_text, cell):
+    """Kit devices of one subcircuit: lower-case name to (nets, model)."""
+    match = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not match:
+        raise BlockRunError(f"cell {cell} is not in the netlist")
+    devices = {}
+    for line in match.group(0).replace("\n+", " ").splitlines()[1:]:
+        words = line.split()
+        if not words or not words[0][0] in "xX":
+            continue
+        nets = [w for w in words[1:] if "=" not in w]
+        model = nets.pop()
+        if model.startswith("sky130_fd_pr__"):
+            devices[words[0].lower()] = (nets, model)
+    return devices
+
+
+def touching(devices, nets, terminals=(0, 2)):
+    """Names of the MOSFETs whose drain or source lies on one of nets."""
+    wanted = set(nets)
+    return sorted(name for name, (pins, model) in devices.items()
+                  if ("fet" in model and len(pins) >= 4 and any(pins[t] in wanted for t in terminals)))
+
+
+def stage_nets(devices, stage):
+    """Nets of one ring stage: its output, starver nodes, stop node and bank plates."""
+    own = {f"n{stage}", f"vp{stage}", f"vn{stage}", f"s{stage}"}
+    plates = {net for pins, _ in devices.values() for net in pins if net.startswith(f"b{stage}s")}
+    return own | plates
+
+
+def ring_groups(netlist_text):
+    """Device paths by role: stage 1 of the ring, the ring's pMOS bias, and its fixed-share source."""
+    vco = subckt_devices(netlist_text, "vco")
+    stage = touching(vco, stage_nets(vco, 1))
+    pbias = touching(vco, {"pbias"})
+    bias = subckt_devices(netlist_text, "bias")
+    fixed = touching(bias, {"ib_ring"})
+    fixed_vco = touching(vco, {"ifix", "tail"})
+    if not stage or len(pbias) < 2 or not fixed or not fixed_vco:
+        raise BlockRunError("the ring's stage, pbias or fixed-share devices were not found in the netlist")
+    return {"stage": [f"xvco.{name}" for name in stage],
+            "pbias": [f"xvco.{name}" for name in pbias if name not in stage],
+            "fixed": [f"xbias.{name}" for name in fixed] + [f"xvco.{name}" for name in fixed_vco]}
+
+
+# ngspice raw files
+
+def read_raw(path):
+    """Names and columns of a binary ngspice raw file with one real plot."""
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise BlockRunError(f"cannot read {path}: {error.strerror}") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise BlockRunError(f"{path} is not a binary raw file")
+    header = data[:marker].decode(errors="replace")
+    try:
+        count = int(re.search(r"^No\. Variables:\s*(\d+)", header, re.M).group(1))
+        points = int(re.search(r"^No\. Points:\s*(\d+)", header, re.M).group(1))
+    except AttributeError:
+        raise BlockRunError(f"{path} has no variable or point count") from None
+    if "complex" in re.search(r"^Flags:(.*)$", header, re.M).group(1):
+        raise BlockRunError(f"{path} holds complex data")
+    names = re.findall(r"^\t\d+\t(\S+)\t", header.split("\nVariables:", 1)[-1], re.M)
+    values = np.frombuffer(data[marker + 8:], dtype="<f8")
+    if len(names) != count or values.size != count * points:
+        raise BlockRunError(f"{path} holds {values.size} values for {count} variables of {points} points")
+    table = values.reshape(points, count)
+    return {name: table[:, k].copy() for k, name in enumerate(names)}
+
+
+def device_spectra(plot):
+    """Per-device noise densities of a noise plot: path to (total, flicker), both V/sqrt(Hz)."""
+    found = {}
+    for name, values in plot.items():
+        match = MOS_TOTAL.match(name) or RES_TOTAL.match(name)
+        if not match:
+            continue
+        path = match.group(1)
+        flicker = plot.get(name + ".1overf", plot.get(name + "_1overf"))
+        total, old = values, found.get(path)
+        if old is not None:
+            # a kit resistor's body and head add up
+            total = np.sqrt(old[0] ** 2 + values ** 2)
+            flicker = None if flicker is None and old[1] is None else np.sqrt(
+                (0 if old[1] is None else old[1] ** 2) + (0 if flicker is None else flicker ** 2))
+        found[path] = (total, flicker if flicker is not None else np.zeros_like(values))
+    return found
+
+
+def group_power(spectra, paths):
+    """Summed noise power (V^2/Hz) and flicker power of the listed devices."""
+    missing = [p for p in paths if p not in spectra]
+    if missing:
+        raise BlockRunError(f"no noise of {len(missing)} devices, for example {missing[0]}")
+    total = sum(spectra[p][0] ** 2 for p in paths)
+    flicker = sum(spectra[p][1] ** 2 for p in paths)
+    return total, flicker
+
+
+# Decks
+
+class NoiseChain(blocks.Chain):
+    """The model's tail chain with a kick source on n1, or with n1 to n3 forced for .noise."""
+
+    def __init__(self, *args, klu=True, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.klu = klu
+
+    def front(self, title):
+        lines = super().front(title)
+        if not self.klu:
+            # KLU breaks .noise, so the noise deck keeps the default solver
+            lines = [line.replace(" klu", "") for line in lines]
+        return lines
+
+    def isf_deck(self, band, code, pump, period, charge):
+        """One transient with KICKS kicks of charge into n1, n1 to n3 written out."""
+        vdd = self.vdd
+        lines = self.chain("ring sensitivity", f"pwl(0 0 {RING_START} 0 {RING_START + 50e-12} {vdd})")
+        points = ["0 0"]
+        for time in kick_times(period):
+            points += [f"{time:.5e} 0", f"{time + KICK_WIDTH / 2:.5e} 1", f"{time + KICK_WIDTH:.5e} 0"]
+        stop = kick_times(period)[-1] + KICK_END_CYCLES * period
+        step = period / ISF_STEPS
+        lines += [
+            "* kick waveform, 1 V at its peak, turned into charge on n1",
+            "vkick kick 0 pwl(" + " ".join(points) + ")",
+            f"gkick 0 xvco.n1 kick 0 {2 * charge / KICK_WIDTH:.6e}",
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            "save v(xvco.n1) v(xvco.n2) v(xvco.n3)",
+        ]
+        lines += self.codes(band, code, pump)
+        lines += [f"tran {step:.4e} {stop:.5e} 0 {step:.4e}",
+                  "wrdata isf.dat v(xvco.n1) v(xvco.n2) v(xvco.n3)", "quit", ".endc", ".end", ""]
+        return "\n".join(lines)
+
+    def held(self, title):
+        """The chain with n1 to n3 forced and the ib_ring output behind an ammeter, ready for .noise."""
+        vdd = self.vdd
+        if self.klu:
+            raise BlockRunError("the noise decks need a chain without KLU")
+        lines = self.chain(title, str(vdd))
+        lines = [line.replace(f"vsupply vdd 0 {vdd}", f"vsupply vdd 0 dc {vdd} ac 1") for line in lines]
+        bias = [k for k, line in enumerate(lines) if line.startswith("xbias ")]
+        if len(bias) != 1 or " ib_ring " not in lines[bias[0]]:
+            raise BlockRunError("the chain has no single bias instance with an ib_ring output")
+        lines[bias[0]] = lines[bias[0]].replace(" ib_ring ", " ib_fixed ")
+        return lines + [
+            "* bias block's ib_ring output through an ammeter",
+            "vfixed ib_fixed ib_ring 0",
+            "* ring nodes held at a point of the cycle, and the current into n1 as 1 V/A",
+            "vf1 xvco.n1 0 0", "vf2 xvco.n2 0 0", "vf3 xvco.n3 0 0",
+            "hsense sense 0 vf1 1",
+        ]
+
+    def op_deck(self, band, pump, snapshot, code):
+        """Operating point of the held chain, every node printed for the noise deck's nodesets."""
+        lines = self.held("ring noise operating point")
+        lines += [".control", "set num_threads=1"] + self.codes(band, code, pump)
+        lines += [f"alter vf{k + 1} dc={v:.5f}" for k, v in enumerate(snapshot)]
+        lines += ["op", "print all > nodes.txt", "quit", ".endc", ".end", ""]
+        return "\n".join(lines)
+
+    def noise_deck(self, band, pump, snapshots, code, presets, nodesets=()):
+        """.noise of the current into n1 at each snapshot, and of ifix and pbias at each preset.
+
+        snapshots: (v1, v2, v3) of n1 to n3, run at DAC code. presets: DAC codes.
+        Each analysis is written to its own binary raw file, and each preset's bias
+        point at its code and at +-BIAS_SPAN codes is echoed.
+        """
+        lines = self.held("ring noise")
+        # Each operating point starts from the nodes of a first one, because from
+        # scratch every one of them took gmin stepping at about 6 s of CPU.
+        lines += [".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in nodesets[k:k + 16])
+                  for k in range(0, len(nodesets), 16)]
+        lines += [
+            ".control", "set num_threads=1", "set filetype=binary",
+        ]
+        lines += self.codes(band, code, pump)
+        for index, (v1, v2, v3) in enumerate(snapshots):
+            lines += [f"alter vf1 dc={v1:.5f}", f"alter vf2 dc={v2:.5f}", f"alter vf3 dc={v3:.5f}",
+                      f"noise v(sense) vsupply {NOISE_SWEEP} 1", "setplot noise1", f"write node{index}.raw all",
+                      "destroy all"]
+        v1, v2, v3 = snapshots[0]
+        lines += [f"alter vf1 dc={v1:.5f}", f"alter vf2 dc={v2:.5f}", f"alter vf3 dc={v3:.5f}"]
+        for index, code in enumerate(presets):
+            for side, shifted in enumerate((code - BIAS_SPAN, code + BIAS_SPAN, code)):
+                lines += self.codes(band, shifted, pump)
+                lines += ["op", "let itail = i(vtail)", "let ifixed = i(vfixed)", "let vifix = v(ib_ring)",
+                          "let vpbias = v(xvco.pbias)",
+                          f'echo "BIAS {3 * index + side} {shifted} $&itail $&ifixed $&vifix $&vpbias"',
+                          "destroy all"]
+            # the ring's ifix port is the chain's ib_ring net
+            for node, net in (("ifix", "ib_ring"), ("pbias", "xvco.pbias")):
+                lines += [f"noise v({net}) vsupply {NOISE_SWEEP} 1", "setplot noise1",
+                          f"write {node}{index}.raw all", "destroy all"]
+        lines += ["quit", ".endc", ".end", ""]
+        return "\n".join(lines)
+
+
+def kick_times(period):
+    start = RING_START + KICK_START_CYCLES * period
+    # a third of a picosecond off any round grid, so that no kick edge meets another source's
+    return [start + k * KICK_SPACING * period + 0.37e-12 for k in range(KICKS)]
+
+
+def rises(time, values, level):
+    """Rising crossings of level, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    below = values[:-1] < level
+    above = values[1:] >= level
+    index = np.nonzero(below & above)[0]
+    share = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def ring_period(chain, band, code, guess, log):
+    """Period of the ring in the chain, timed as the model's ring runs time it."""
+    runs = [(band, code, None, RING_START + (blocks.RING_LAST_RISE + 2) * 1.5 * guess, guess / blocks.RING_STEPS)]
+    text = run_deck(chain.folder, "isf_period.sp", chain.ring_deck(runs), log)
+    return blocks.parse_ring(text, runs)[0][0]
+
+
+def sensitivity_runs(chain, band, code, pump, period, workers, log):
+    """n1 to n3 of the kicked ring, once with +KICK_CHARGE and once with -KICK_CHARGE.
+
+    period must be the ring's own within about 1%, because the kicks walk through the
+    cycle by only 1.5/KICKS of it each.
+    """
+    results = {}
+
+    def one(sign):
+        folder = chain.folder
+        name = "isf_plus.sp" if sign > 0 else "isf_minus.sp"
+        sub = folder / name.removesuffix(".sp")
+        sub.mkdir(exist_ok=True)
+        (sub / "isf.dat").unlink(missing_ok=True)
+        blocks.write_spiceinit(sub)
+        messages = []
+        text = chain.isf_deck(band, code, pump, period, sign * KICK_CHARGE)
+        run_deck(sub, name, text, messages.append)
+        return blocks.read_columns(sub / "isf.dat", 4), messages
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(2, workers))) as pool:
+        jobs = {sign: pool.submit(one, sign) for sign in (1, -1)}
+        for sign in (1, -1):
+            columns, messages = jobs[sign].result()
+            for message in messages:
+                log(message)
+            results[sign] = columns
+    return results[1], results[-1]
+
+
+def parse_bias(text, count):
+    rows = blocks.parse_records(text, "BIAS", 3 * count, 5)
+    out = []
+    for index in range(count):
+        (code_low, i_low, _, v_low, p_low), (code_high, i_high, _, v_high, p_high), (_, current, fixed, vifix, vpbias) = \
+            rows[3 * index:3 * index + 3]
+        if not i_high != i_low or not v_high != v_low:
+            raise BlockRunError(f"the bias points at codes {code_low:.0f} and {code_high:.0f} do not differ")
+        out.append({"tail": abs(current), "fixed": abs(fixed), "vifix": vifix, "vpbias": vpbias,
+                    "dv_di": (v_high - v_low) / (abs(i_high) - abs(i_low)),
+                    "gain": (p_high - p_low) / (v_high - v_low)})
+    return out
+
+
+def noise_runs(chain, band, pump, snapshots, code, presets, log):
+    """Spectra of the ring's node current at each snapshot and of ifix and pbias at each preset."""
+    folder = chain.folder
+    for path in list(folder.glob("*.raw")) + [folder / "nodes.txt"]:
+        path.unlink(missing_ok=True)
+    run_deck(folder, "ringop.sp", chain.op_deck(band, pump, snapshots[0], code), log)
+    nodesets = read_nodes(folder / "nodes.txt")
+    output = run_deck(folder, "ringnoise.sp", chain.noise_deck(band, pump, snapshots, code, presets, nodesets), log)
+    bias = parse_bias(output, len(presets))
+    nodes = []
+    for index in range(len(snapshots)):
+        plot = read_raw(folder / f"node{index}.raw")
+        nodes.append((plot["frequency"], device_spectra(plot)))
+    ifix, pbias = [], []
+    for index in range(len(presets)):
+        plot = read_raw(folder / f"ifix{index}.raw")
+        ifix.append((plot["frequency"], plot["onoise_spectrum"], device_spectra(plot)))
+        plot = read_raw(folder / f"pbias{index}.raw")
+        pbias.append((plot["frequency"], plot["onoise_spectrum"], device_spectra(plot)))
+    for path in folder.glob("*.raw"):
+        path.unlink()
+    return nodes, ifix, pbias, bias
+
+
+def read_nodes(path):
+    """Node voltages of an operating point printed by 'print all', device-internal nodes left out."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BlockRunError(f"cannot read {path}: {error.strerror}") from None
+    nodes = []
+    for line in text.splitlines():
+        match = re.match(r"^\s*([\w.]+)\s*=\s*(\S+)\s*$", line)
+        if match and not match.group(1).startswith("m."):
+            try:
+                nodes.append((match.group(1), float(match.group(2))))
+            except ValueError:
+                raise BlockRunError(f"unreadable node voltage in {path}: {line!r}") from None
+    if len(nodes) < 10:
+        raise BlockRunError(f"{path} holds {len(nodes)} node voltages")
+    return nodes
+
+
+def snapshot_points(columns, first_kick, period, level, count=SNAPSHOTS):
+    """n1 to n3 at count phases of the last whole cycle before the first kick, phase 0 at n1's rise through level."""
+    time, v1, v2, v3 = columns
+    edges = rises(time, v1, level)
+    edges = edges[edges < first_kick - period]
+    if edges.size < 3:
+        raise BlockRunError(f"the ring gave {edges.size} rises of n1 before its first kick")
+    start = edges[-1]
+    phases = np.arange(count) / count
+    at = start + phases * period
+    return phases, [(float(np.interp(t, time, v1)), float(np.interp(t, time, v2)), float(np.interp(t, time, v3)))
+                    for t in at]

@@ -184,7 +184,7 @@ Each deck's CPU limit (`blocks.CPU_LIMITS`) is about three times the most CPU th
 
 ## What the model leaves out
 
-The ring and the DAC are static maps apart from the creep, so the DAC's settling and the supply are not modelled. The ring's load is the tuning deck's 30 fF, not the dividers and converter, so its absolute frequency can differ from the whole PLL's, and the lock run passes its own measured preset error for that reason. The logic's delay between a reference edge and `sync` is not included. Random jitter (`rj_ps`) is not printed yet, because the tail-noise fold-in is not in the model.
+The ring and the DAC are static maps apart from the creep, so the DAC's settling and the supply are not modelled. The ring's load is the tuning deck's 30 fF, not the dividers and converter, so its absolute frequency can differ from the whole PLL's, and the lock run passes its own measured preset error for that reason. The logic's delay between a reference edge and `sync` is not included. The random jitter estimate (`rj_ps`) and what it leaves out are described in `jitter.md`.
 
 The pump and the transconductor come in only through the kick records. These are measured at one band, DAC code and pump code (the N = 24 preset), scaled linearly to other pump codes, and added when pulses overlap. A train of pulses of 2.0, 1.3, 0.8, 0.5 and 0.25 ns, 20 ns apart, gave within 1 fC of the sum of single pulses at tt and ss_hot, and 5% less at ff_cold, where the transconductor's output rings at about 150 MHz for more than 100 ns after a pulse (scratch runs of the tail chain with a running ring, schematic). A stopped ring gave the same tail current as a running one within 0.1 fC for a 2 ns pulse at tt (same scratch runs).
 
