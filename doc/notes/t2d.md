@@ -95,3 +95,7 @@ In the lock check's cycles on transistors alone at ss_hot (loop bench, schematic
 ## Planted fault: arbiter inputs swapped
 
 The sign-off's `t2d_arbiter_swapped` fault (`tests/faults/t2d_arbiter_swapped.patch`) swaps `up` and `dn` at the two NAND gates of the arbiter, a slip that a schematic edit can make because the two gates are drawn as twins. Every conversion then takes the opposite sign. In the converter testbench at tt with the patch applied to a copy (`signoff sim`, schematic), `sign_ok` reads 0, so the `t2d_sign` row catches it, while the count, done-time and ovr rows still pass. The sign-off reruns the converter testbench at every corner for it.
+
+## Arbiter undecided near zero skew at ss_hot
+
+In the `spe` testbench at ss_hot, near the sign's flip, `up` and `dn` cross half supply about 385 ps after the `ref` edge and overlap for about 100 ps, and the arbiter has not resolved when they fall. `arba` dips to about 0.35 V and `arbb` to 1.0 V, and the sign is then set by whether the up flag (`upseen`) catches that partial dip. The flip still lies 7 to 18 ps from zero in every sample (see the static phase error notes), so the loop sees no wrong sign, but the decision near zero rests on the flag rather than on the arbiter.
