@@ -32,9 +32,9 @@ SEED = 20
 # Without them the ring's noise at fb lies 37 dB above the reference's near the loop
 # corner, and a plain cross-spectrum would need about a hundred times the record.
 TONES_HZ = (0.2e6, 0.35e6, 0.5e6, 0.7e6, 0.9e6, 1.2e6, 1.5e6, 1.9e6, 2.3e6, 2.7e6, 3.2e6, 3.8e6, 4.6e6)
-TONE_AMPLITUDE = 1e-12
-RECORD = 2 ** 18
-WARMUP = 400
+# 1 ps each, over a record of 2^18 cycles after 400 of warm-up, as the jitter estimate's
+RECORD = jitter.RECORD
+WARMUP = jitter.WARMUP
 
 STEP = 1e-9
 SETTLE_N = 24
@@ -203,28 +203,14 @@ def rtl_sequence(params, folder, figures):
     return not absent
 
 
-class ProbedLoop(loop.Loop):
-    """Loop whose reference carries the crystal's white jitter and a set of phase tones."""
-
-    def add_tones(self, bins, phases):
-        k = np.arange(WARMUP + RECORD + 2) - WARMUP
-        # Keep the tones as Python floats, because numpy scalars would slow every later step.
-        self.tones = (TONE_AMPLITUDE * np.sin(2 * np.pi * np.outer(k, bins) / RECORD + phases).sum(axis=1)).tolist()
-
-    def reference(self, k):
-        offset = self.normal() * self.ref_jitter + self.tones[k]
-        self.ref_offsets.append(offset)
-        return k * TREF + offset
-
-
 def probed_transfer(ring, codes, n, seed):
     """Jitter transfer at the tone bins of a noisy locked run, from the cross-spectrum."""
     rng = np.random.default_rng(seed)
     bins = np.array([round(f * RECORD * TREF) for f in TONES_HZ])
     filter_ = loop.logic.Filter(codes["integ"], codes["ki"])
-    model = ProbedLoop(loop.fitted_to(ring, codes["band"], codes["integ"], n * FREF), codes, n, filter_,
+    model = jitter.ProbedLoop(loop.fitted_to(ring, codes["band"], codes["integ"], n * FREF), codes, n, filter_,
                        rng=rng, ref_jitter=REF_JITTER, ring_noise=RING_NOISE)
-    model.add_tones(bins, rng.uniform(0, 2 * np.pi, bins.size))
+    model.add_reference_tones(bins, rng.uniform(0, 2 * np.pi, bins.size))
     errors = model.run(WARMUP + RECORD, 0.0)
     reference = np.asarray(model.ref_offsets[:WARMUP + RECORD])[WARMUP:]
     output = reference + errors[WARMUP:]

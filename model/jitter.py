@@ -181,8 +181,8 @@ def worst(estimates):
 
 # Loop runs
 
-class ShakenLoop(loop.Loop):
-    """Loop whose reference and ring carry white noise and timing tones of their own."""
+class ProbedLoop(loop.Loop):
+    """Loop whose reference carries the crystal's white jitter and a set of phase tones."""
 
     def add_reference_tones(self, bins, phases):
         k = np.arange(WARMUP + RECORD + 2) - WARMUP
@@ -193,6 +193,10 @@ class ShakenLoop(loop.Loop):
         offset = self.normal() * self.ref_jitter + self.tones[k]
         self.ref_offsets.append(offset)
         return k * TREF + offset
+
+
+class ShakenLoop(ProbedLoop):
+    """Loop whose reference and ring carry white noise and timing tones of their own."""
 
     def add_tones(self, frequencies, amplitudes, phases):
         self.shake = (np.asarray(frequencies, dtype=float), np.asarray(amplitudes, dtype=float),
