@@ -247,9 +247,9 @@ CPU_LIMITS = {"ring1.sp": 120, "ring2a.sp": 320, "ring2b.sp": 320, "ring2c.sp": 
               "pump.sp": 100, "t2d.sp": 500, "fbdiv.sp": 120, "creep.sp": 380, "kicks.sp": 1560}
 
 
-def run_ngspice(folder, name, text, log):
+def run_ngspice(folder, name, text, log, limits=None):
     try:
-        output, cpu = spice.run(folder, name, text, CPU_LIMITS[name])
+        output, cpu = spice.run(folder, name, text, (limits or CPU_LIMITS)[name])
     except spice.SpiceError as error:
         raise BlockRunError(str(error)) from None
     log(f"{name}: {cpu:.1f} s of CPU")

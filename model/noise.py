@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import blocks, spice
+from model import blocks
 from model.blocks import BlockRunError
 
 # Charge kicks into the ring's node n1, one transient per sign. A kick lands every
@@ -39,12 +39,7 @@ RES_TOTAL = re.compile(r"^onoise_r\.(.+)\.(rbody|rhead)$")
 
 
 def run_deck(folder, name, text, log):
-    try:
-        output, cpu = spice.run(folder, name, text, CPU_LIMITS[name])
-    except spice.SpiceError as error:
-        raise BlockRunError(str(error)) from None
-    log(f"{name}: {cpu:.1f} s of CPU")
-    return output
+    return blocks.run_ngspice(folder, name, text, log, CPU_LIMITS)
 
 
 # Netlist groups
