@@ -2,7 +2,7 @@
 
 The loop logic (`rtl/ophid_logic.sv`, top `ophid_logic`) goes through the stock OpenROAD flow scripts on sky130hd, from synthesis to the final report, by `benches/flow_bench.py`. The design's settings are in `flow/config.mk`, its constraints in `flow/constraint.sdc` and its global routing layers in `flow/fastroute.tcl`. The flow itself (`$FLOW_HOME`, `/opt/orfs/flow`) is used as installed. The run folder is `build/flow`, which the bench empties first, so that no result of an earlier run is reused.
 
-You run it with `make flow`, or through the sign-off as the command bench `flow` (`signoff sim signoff/ophid.toml flow`). The bench prints each stage as the flow starts it, and at the end these figures:
+You run it with `make flow`. It is not yet a bench of the sign-off's configuration, because its hour on one core was not shown to fit beside the rest of the sign-off inside CI's 120 minutes, so its three rows stay on `signoff/pending` with the figures below. The bench prints each stage as the flow starts it, and at the end these figures:
 
 | Figure | Source in the flow's own reports | Row |
 |---|---|---|
