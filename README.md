@@ -293,7 +293,9 @@ Run the tests:
 
 `make all` builds the logic (lint, synthesis to the standard cells and the
 compiled cosimulation), and `make signoff` runs the whole sign-off at every
-corner. CI prints each bench's CPU time, sampled from `/proc` and summed over its
+corner. `make flow` takes the logic through the stock OpenROAD flow at the slow and
+fast corners (about an hour on one core, outside CI), and `make crossings` runs
+every block's testbench at the four crossed corners of `doc/crossings.md`. CI prints each bench's CPU time, sampled from `/proc` and summed over its
 corners and samples, and the sign-off's whole CPU from the shell's own count.
 
 The sign-off's CPU by bench in the CI try on commit 5e1073d (a clean clone, `CI=true bash .ci/run`, 8 cores shared with three other jobs) is below, summed over every corner and sample. That try ran 10489 s of wall time and ended in `SIGNOFF OPEN ophid` and `SIGNOFF PASS vco`. The machine was loaded well past its 8 cores for most of it, which stretches CPU time as well as wall time, so the figures are upper bounds.
