@@ -329,3 +329,7 @@ After 200 more cycles the logic is put in standby four times for 50 cycles, the 
 | Python wake, logged | 1.12 | 1.14 | 1.26 | |
 
 The first and the last two lines come from the model bench with schematic fits, one run a corner. The 16-cycle line is the earlier RTL run through the same cocotb case on the fits of those runs. The two Kprop counts of 32 cycles add 32 reference cycles (0.64 µs) to every calibration. The worst N grew by 0.64 µs at tt, 0.48 µs at ss_hot and 0.56 µs at ff_cold, and single N by 0.30 to 0.76 µs, because the written codes also change the acquisition after the loop closes. Every N locked at every corner, so the cal_fail at N = 12 at ff_cold that an earlier sequencer gave (see the loop logic notes, design failures) did not arise.
+
+### Scratch ring decks stopped on a model check
+
+A copy of a block deck run from another folder stopped at ss_hot with "Fatal: Pclm = -0.00102272 is not positive" on a bias pMOS, and every run in it gave no clock. The block folders carry a `.spiceinit` (`ng_nomodcheck`, `ngbehavior=hsa`), which that folder lacked. With the same `.spiceinit` the deck ran, so any deck copied out of a block folder needs it beside it.
