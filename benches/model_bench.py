@@ -270,6 +270,8 @@ def random_jitter(params, corner, vdd, header, netlist, folder):
         f"at 1 MHz), flicker {jitter.phase_noise_dbc(ring_flicker[np.searchsorted(frequencies, 1e5)], 24 * FREF):.1f} "
         f"dBc/Hz at {frequencies[np.searchsorted(frequencies, 1e5)] / 1e3:.0f} kHz")
 
+    added = added_sources(params, corner, vdd, header, netlist, folder, quiet_chain, codes, timed, log)
+
     estimates, outputs = {}, {}
     grid = jitter.GRID
     for index, n in enumerate(N_VALUES):
@@ -299,10 +301,14 @@ def random_jitter(params, corner, vdd, header, netlist, folder):
         # the loop's corner, where the flicker is, so 1 - H comes from tones on the ring.
         (tones, passed), (ring_tones, ring_side) = jitter.transfers(ring, code, n, SEED + n, RING_NOISE, REF_JITTER)
         loop_rms = jitter.quiet_lock(ring, code, n)
-        parts, spectra_out = jitter.estimate(grid, jitter.interpolate_gain(tones, passed, grid),
-                                             jitter.interpolate_gain(ring_tones, ring_side, grid), inputs, loop_rms)
+        inputs.update(added_inputs(added, params, code, f0, gain))
+        passed_gain = jitter.interpolate_gain(tones, passed, grid)
+        ring_gain = jitter.interpolate_gain(ring_tones, ring_side, grid)
+        parts, _ = jitter.routed_estimate(grid, passed_gain, ring_gain, inputs, loop_rms)
+        inputs["t2d"] = converter_input(added, params, code, f0, parts["total"], n)
+        parts, spectra_out = jitter.routed_estimate(grid, passed_gain, ring_gain, inputs, loop_rms)
         estimates[n], outputs[n] = parts, spectra_out
-        log(f"jitter at N {n}: " + ", ".join(f"{name} {parts[name] * 1e12:.2f}" for name in jitter.SOURCES)
+        log(f"jitter at N {n}: " + ", ".join(f"{name} {parts[name] * 1e12:.2f}" for name in jitter.ALL_SOURCES)
             + f", total {parts['total'] * 1e12:.2f} ps rms from 10 kHz to 25 MHz "
             f"(ring current {current * 1e6:.0f} uA, {gain / 1e12:.3f} MHz/uA at the tail, |1 - H| "
             + ", ".join(f"{abs(value):.2g} at {f / 1e3:.0f} kHz" for f, value in list(zip(ring_tones, ring_side))[:6:2])
@@ -310,6 +316,91 @@ def random_jitter(params, corner, vdd, header, netlist, folder):
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     log(f"jitter: {sum(u.ru_utime + u.ru_stime for u in usage) - start:.0f} s of CPU for the estimate")
     return estimates, outputs
+
+
+def cpu_seconds():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(u.ru_utime + u.ru_stime for u in usage)
+
+
+def header_temperature(header):
+    """The corner's temperature (C) from the run's header."""
+    import re
+
+    text = Path(header).read_text()
+    match = re.search(r"^\s*\.(?:temp\s+|option.*\btemp\s*=\s*)(-?[\d.]+)", text, re.M | re.I) or \
+        re.search(r"^\*.*?(-?\d+(?:\.\d+)?)\s*C\s*$", text, re.M)
+    if not match:
+        raise blocks.BlockRunError(f"no temperature in the header {header}")
+    return float(match.group(1))
+
+
+def added_sources(params, corner, vdd, header, netlist, folder, chain, codes, timed, log):
+    """Edge noise of the dividers, buffer and PFD, the pump's noise in the reset overlap, the
+    ring's supply pushing and the converter's own noise, all at this corner."""
+    start = cpu_seconds()
+    text = Path(netlist).read_text()
+    edges = {}
+    for block in (noise.fbdiv_edges(chain), noise.output_edges(chain, text), noise.pfd_edges(chain)):
+        edges[block.name] = noise.edge_run(chain, block, log)
+    output = edges.pop("output")
+    edges["outbuf"] = [p for p in output if p["node"].startswith("xoutbuf.") or p["node"] == "clk_out"]
+    edges["postdiv"] = [p for p in output if p not in edges["outbuf"]]
+    timing = {}
+    for name in ("fbdiv", "pfd", "postdiv", "outbuf"):
+        points = edges[name]
+        variance, flicker = jitter.edge_timing(points, vdd)
+        timing[name] = (variance, points[0]["frequencies"], flicker)
+        log(f"jitter: {name} edges, white {math.sqrt(variance) * 1e15:.1f} fs rms an edge over "
+            + ", ".join(f"{p['node']} {p['direction']} ({p['slope'] * 1e-9:.1f} V/ns, {p['current'] * 1e6:.0f} uA, "
+                        f"{math.sqrt(p['noise'][-1]) * 1e12:.2f} pA/rtHz)" for p in points))
+
+    # pump with up and dn both on, at each N's pump code
+    pumps = sorted({codes[n]["icp"] for n in N_VALUES})
+    frequencies, rows = noise.overlap_noise(chain, pumps, log)
+    overlap = dict(zip(pumps, rows))
+    log(f"jitter: pump noise with up and dn on, " + ", ".join(
+        f"code {pump} {math.sqrt(row[-1]) * 1e12:.2f} pA/rtHz at 1 GHz, {math.sqrt(row[0]) * 1e12:.1f} at 10 kHz"
+        for pump, row in overlap.items()) + f", reset overlap {params.reset_overlap * 1e12:.0f} ps")
+
+    # ring's supply pushing in its chain at the N = 24 preset
+    band, preset = codes[24]["band"], codes[24]["integ"]
+    pushing = noise.supply_pushing(corner, vdd, header, netlist, folder, band, preset, timed, log)
+    log(f"jitter: supply pushing {pushing * 24 * FREF / 1e6:.1f} MHz/V at band {band}, preset {preset} "
+        f"({pushing * 100:.2f} %/V), from vdd -+ {noise.SUPPLY_STEP * 1e3:.0f} mV")
+
+    # converter's own noise referred to its input error
+    kelvin = header_temperature(header) + 273.15
+    sigma = math.sqrt(jitter.BOLTZMANN * kelvin * jitter.CONVERTER_CAPACITANCE) / jitter.CONVERTER_CHARGE
+    log(f"jitter: converter noise {sigma * 1e12:.2f} ps rms at its input, kT/C of vc at {kelvin - 273.15:.0f} C")
+    log(f"jitter: the added sources took {cpu_seconds() - start:.0f} s of CPU")
+    return {"timing": timing, "overlap": (frequencies, overlap), "pushing": pushing, "converter": sigma}
+
+
+def added_inputs(added, params, code, f0, gain):
+    """Timing PSDs of the added sources at one N, before their routes to the output."""
+    grid = jitter.GRID
+    inputs = {}
+    rates = {"fbdiv": FREF, "pfd": FREF, "postdiv": f0 / 2, "outbuf": f0 / 2}
+    for name, (variance, frequencies, flicker) in added["timing"].items():
+        inputs[name] = jitter.edge_psd(grid, variance, frequencies, flicker, rates[name])
+    frequencies, overlap = added["overlap"]
+    relative = jitter.overlap_relative(grid, frequencies, overlap[code["icp"]], params.reset_overlap, gain,
+                                       params.gm_r, params.ripple_tau, f0)
+    inputs["overlap"] = jitter.frequency_noise_psd(grid, relative)
+    inputs["supply"] = jitter.frequency_noise_psd(grid, jitter.supply_relative(grid, added["pushing"]))
+    return inputs
+
+
+def converter_input(added, params, code, f0, spread, n):
+    """White timing PSD at the converter's input that its noise adds through the count."""
+    lsb = code["ratio"] / (params.t2d_gain * 64 * f0)
+    boundaries = [(math.floor(offset) + 1 - offset) * lsb for offset in (params.t2d_offset_up, params.t2d_offset_dn)]
+    variance = jitter.converter_variance(added["converter"], lsb, boundaries, spread)
+    log(f"jitter at N {n}: converter step {lsb * 1e12:.0f} ps, first counts at "
+        + " and ".join(f"{b * 1e12:.0f} ps" for b in boundaries)
+        + f", {math.sqrt(variance) * 1e15:.1f} fs rms a conversion at {spread * 1e12:.1f} ps of in-lock error")
+    return np.full(jitter.GRID.size, 2 * variance / FREF)
 
 
 def plot_phase_noise(path, n, spectra, parts, corner):
@@ -331,11 +422,15 @@ def plot_phase_noise(path, n, spectra, parts, corner):
                         f"{parts['total'] * 1e12:.1f} ps")
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel(f"L(f) at {n * FREF / 1e6:.0f} MHz (dBc/Hz)")
-    axes.set_title(f"Estimated phase noise by source, N = {n}, {corner}\n"
-                   "model bench: extracted ring kicks, block .noise, model loop", fontsize=9)
+    import subprocess
+
+    commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
+                            text=True).stdout.strip() or "unknown commit"
+    axes.set_title(f"Estimated phase noise by source, N = {n}, {corner}, model bench on {commit}\n"
+                   "model: extracted ring kicks, block .noise and edges, model loop", fontsize=9)
     axes.set_ylim(-170, -70)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, loc="upper right")
+    axes.legend(fontsize=6, loc="upper right", ncol=2)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -472,7 +567,7 @@ def main():
         worst_n, parts = jitter.worst(estimates)
         figures["rj_ps"] = parts["total"] * 1e12
         figures["rj_n"] = worst_n
-        for name in jitter.SOURCES:
+        for name in jitter.ALL_SOURCES:
             figures[f"rj_{name}_ps"] = parts[name] * 1e12
         log(f"rj_ps is N {worst_n}'s estimate, the largest of N {', '.join(map(str, N_VALUES))}")
         plot_phase_noise(folder / "phase_noise.png", worst_n, outputs[worst_n], parts, corner)

@@ -270,3 +270,105 @@ def estimate(grid, passed, ring_side, inputs, loop_rms):
 def phase_noise_dbc(psd, carrier):
     """Single-sideband phase noise (dBc/Hz) of a timing PSD at a carrier frequency."""
     return 10 * np.log10(np.maximum((2 * np.pi * carrier) ** 2 * np.asarray(psd) / 2, 1e-30))
+
+
+# Sources outside the ring and its bias
+
+BOLTZMANN = 1.380649e-23
+# converter's integrating node (200 fF MIM and 5 fF of wire) and its charge current I1
+CONVERTER_CAPACITANCE = 205e-15
+CONVERTER_CHARGE = 20e-6
+# the datasheet's rail: 1 mV rms, white from 10 kHz to 25 MHz
+SUPPLY_RMS = 1e-3
+SUPPLY_BAND = (10e3, 25e6)
+# how each added source reaches the output: like the reference, like the ring, or straight
+ROUTES = {"fbdiv": "passed", "pfd": "passed", "t2d": "passed", "postdiv": "direct", "outbuf": "direct",
+          "overlap": "ring", "supply": "ring"}
+ALL_SOURCES = SOURCES + tuple(ROUTES)
+LABELS.update({"fbdiv": "feedback divider", "pfd": "PFD", "t2d": "converter's count", "postdiv": "output divider",
+               "outbuf": "output buffer", "overlap": "pump in the reset overlap", "supply": "supply, 1 mV rms"})
+
+
+def edge_timing(points, vdd):
+    """White timing variance per edge (s^2) and flicker timing PSD (s^2/Hz) of a path's crossings.
+
+    Each point holds the node's slope at vdd/2 (V/s), the DC current that charges it there
+    (A) and the noise current into it on a sweep that ends where flicker is gone (A^2/Hz).
+    A noise charge added while the node swings from its rail to vdd/2 moves the crossing by
+    that charge over the current, so the white noise counts over that window and slow noise
+    moves the crossing by the window over the current times its own value.
+    """
+    if not points:
+        raise JitterError("no crossing points for the edge noise")
+    variance, flicker = 0.0, 0.0
+    for point in points:
+        slope, current = point["slope"], point["current"]
+        noise = np.asarray(point["noise"], dtype=float)
+        if not (slope > 0 and current > 0) or noise.size < 2 or np.any(~np.isfinite(noise)) or np.any(noise < 0):
+            raise JitterError(f"the crossing of {point.get('node', '?')} has slope {slope}, current {current} "
+                              "or noise that is not usable")
+        window = 0.5 * vdd / slope
+        white = noise[-1]
+        variance += white * window / (2 * current ** 2)
+        flicker = flicker + np.maximum(noise - white, 0.0) * (window / current) ** 2
+    return variance, flicker
+
+
+def edge_psd(grid, variance, frequencies, flicker, rate):
+    """One-sided timing PSD of an edge sequence at rate with white variance and a flicker PSD."""
+    if not rate > 0 or not variance >= 0:
+        raise JitterError("an edge sequence needs a positive rate and a variance of zero or more")
+    return 2 * variance / rate + loglog(frequencies, flicker, grid)
+
+
+def overlap_relative(grid, frequencies, noise, overlap, kvco, gm_r, ripple_tau, f0):
+    """Relative frequency noise S_y of the ring from the pump's noise while up and dn are both on.
+
+    noise: the current noise into vprop with both on (A^2/Hz), its last value white. The
+    noise flows for overlap each reference cycle, so its white part is scaled by the duty
+    and its slow part by the duty squared. It reaches the tail through Gm R and the ripple pole.
+    """
+    noise = np.asarray(noise, dtype=float)
+    if not 0 < overlap < TREF or np.any(~np.isfinite(noise)) or np.any(noise < 0) or noise.size < 2:
+        raise JitterError(f"the reset overlap of {overlap} s or the pump's noise is not usable")
+    duty = overlap * FREF
+    white = noise[-1]
+    current = duty * white + duty ** 2 * np.maximum(noise - white, 0.0)
+    pole = 1 + (2 * np.pi * grid * ripple_tau) ** 2
+    return (kvco * gm_r / f0) ** 2 * loglog(frequencies, current, grid) / pole
+
+
+def supply_relative(grid, pushing):
+    """Relative frequency noise S_y of the ring from the stated rail noise, pushing in 1/V."""
+    if not math.isfinite(pushing):
+        raise JitterError("the ring's supply pushing is not finite")
+    density = SUPPLY_RMS ** 2 / (SUPPLY_BAND[1] - SUPPLY_BAND[0])
+    inside = (grid >= SUPPLY_BAND[0] * (1 - 1e-9)) & (grid <= SUPPLY_BAND[1] * (1 + 1e-9))
+    return np.where(inside, pushing ** 2 * density, 0.0)
+
+
+def converter_variance(sigma, lsb, boundaries, spread):
+    """Timing variance per conversion that the converter's noise adds to its count.
+
+    sigma: the converter's own noise referred to its input error (s). The count moves
+    only when the in-lock error, Gaussian with rms spread, lies within about sigma of a
+    count boundary, and each boundary then adds lsb^2 * p(boundary) * sigma / sqrt(pi).
+    """
+    if not (sigma >= 0 and lsb > 0 and spread > 0):
+        raise JitterError("the converter's noise needs sigma of zero or more and a positive step and spread")
+    density = [math.exp(-0.5 * (b / spread) ** 2) / (spread * math.sqrt(2 * math.pi)) for b in boundaries]
+    return lsb ** 2 * sigma / math.sqrt(math.pi) * sum(density)
+
+
+def routed_estimate(grid, passed, ring_side, inputs, loop_rms):
+    """Integrated jitter (s) of each source and their total, each source on its own route to the output."""
+    low = np.asarray(passed) ** 2
+    high = np.asarray(ring_side) ** 2
+    spectra = {}
+    for name, psd in inputs.items():
+        route = "passed" if name == "reference" else ROUTES.get(name, "ring")
+        spectra[name] = psd * (low if route == "passed" else high if route == "ring" else 1.0)
+    parts = {name: integrate(grid, psd) for name, psd in spectra.items()}
+    parts["loop"] = loop_rms
+    parts["total"] = math.sqrt(sum(value ** 2 for value in parts.values()))
+    return parts, spectra

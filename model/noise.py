@@ -370,3 +370,274 @@ def snapshot_points(columns, first_kick, period, level, count=SNAPSHOTS):
     at = start + phases * period
     return phases, [(float(np.interp(t, time, v1)), float(np.interp(t, time, v2)), float(np.interp(t, time, v3)))
                     for t in at]
+
+
+# Edge noise of the dividers, buffer and PFD
+#
+# A short transient of each block finds the crossings of vdd/2 along its timing path.
+# At each crossing every node of the deck is held at its transient voltage, and .noise
+# gives the device noise current into the crossing node. That current, integrated over
+# the time the node takes to reach vdd/2, moves the crossing.
+
+EDGE_SWEEP = "dec 1 1e4 1e9"
+EDGE_STEP = 2e-12
+# a crossing counts only if the node reaches within a tenth of vdd of the far rail within this time
+EDGE_SETTLE = 300e-12
+EDGE_LIMITS = {"edge_fbdiv.sp": 120, "edge_output.sp": 120, "edge_pfd.sp": 120,
+               "hold_fbdiv.sp": 120, "hold_output.sp": 120, "hold_pfd.sp": 120, "overlap.sp": 60,
+               "supply_low.sp": 120, "supply_high.sp": 120}
+# the ring's clock at the N = 24 preset drives the dividers
+EDGE_CLOCK = 1.2e9
+# divider setting of the edge runs: N = 12 keeps the feedback run short, and the retiming
+# flop that times fb sees the same clock at every N
+EDGE_FB_N = 12
+# output divider at 2 (sel 01), its retimed path
+EDGE_POST_SELECT = (1, 0)
+# the output buffer's load, as in the range bench
+EDGE_OUT_LOAD = 50e-15
+
+
+class EdgeBlock:
+    """A timing path: the deck's transient, its chains of (node, direction), and where the chains start."""
+
+    def __init__(self, name, lines, stop, chains, start):
+        self.name, self.lines, self.stop, self.chains, self.start = name, lines, stop, chains, start
+
+
+def edge_front(chain, title):
+    lines = chain.front(title)
+    return [line.replace(" klu", "").replace(f"vsupply vdd 0 {chain.vdd}", f"vsupply vdd 0 dc {chain.vdd} ac 1")
+            for line in lines]
+
+
+def fbdiv_edges(chain):
+    vdd, period = chain.vdd, 1 / EDGE_CLOCK
+    release = 3.5 * period
+    nets = {"clk": "clk", "sync": "sync", "fb": "fb", "vdd": "vdd", "vss": "0"}
+    nets.update({f"n{i}": ("vdd" if (EDGE_FB_N >> i) & 1 else "0") for i in range(5)})
+    lines = edge_front(chain, "feedback divider edges") + [
+        f"vclk clk_src 0 pulse(0 {vdd} 0 40p 40p {period / 2 - 40e-12:.4e} {period:.4e})",
+        blocks.buffer("clk", "clk_src", "clk", 4),
+        f"vsync sync_src 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 50e-12:.4e} 0)",
+        blocks.buffer("sync", "sync_src", "sync"),
+        blocks.instance("xfbdiv", "fbdiv", chain.ports["fbdiv"], nets),
+        "* PFD and converter inputs with their routing",
+        "cfb fb 0 10f",
+    ]
+    stop = release + (EDGE_FB_N + 6) * period
+    return EdgeBlock("fbdiv", lines, stop, [[("xfbdiv.fbb", "fall"), ("fb", "rise")]], release)
+
+
+def output_edges(chain, netlist_text):
+    vdd, period = chain.vdd, 1 / EDGE_CLOCK
+    post = blocks.subckt_ports(netlist_text, "postdiv")
+    buffer_ports = blocks.subckt_ports(netlist_text, "outbuf")
+    sel0, sel1 = EDGE_POST_SELECT
+    lines = edge_front(chain, "output divider and buffer edges") + [
+        f"vclk clk_src 0 pulse(0 {vdd} 0 40p 40p {period / 2 - 40e-12:.4e} {period:.4e})",
+        blocks.buffer("clk", "clk_src", "clk", 4),
+        blocks.instance("xpostdiv", "postdiv", post, {"clk": "clk", "sel0": "vdd" if sel0 else "0",
+                                                        "sel1": "vdd" if sel1 else "0", "oe": "vdd",
+                                                        "dclk": "dclk", "vdd": "vdd", "vss": "0"}),
+        blocks.instance("xoutbuf", "outbuf", buffer_ports, {"dclk": "dclk", "clk_out": "clk_out",
+                                                            "vdd": "vdd", "vss": "0"}),
+        f"cload clk_out 0 {EDGE_OUT_LOAD:.3e}",
+    ]
+    start = 8 * period
+    chains = [[("xpostdiv.rb", "fall"), ("dclk", "rise"), ("xoutbuf.mid", "fall"), ("clk_out", "rise")]]
+    return EdgeBlock("output", lines, start + 4 * period, chains, start)
+
+
+def pfd_edges(chain):
+    vdd = chain.vdd
+    edge, t1 = 50e-12, 1e-9
+    lines = edge_front(chain, "PFD edges")
+    lines += [
+        f"ven bias_en 0 {vdd}",
+        blocks.instance("xbias", "bias", chain.ports["bias"], {
+            "en": "bias_en", "ib_cp": "ib_cp", "ib_gm": "ib_gm", "ib_dac": "ib_dac",
+            "ib_t2d": "ib_t2d", "ib_vcm": "ib_vcm", "ib_ring": "ib_ring", "vdd": "vdd", "vss": "0"}),
+        "xgt2d ib_t2d ib_t2d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+        "xgdac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+        "xgring ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=3",
+        f"vref ref_src 0 pwl(0 0 {t1} 0 {t1 + edge} {vdd})",
+        f"vfb fb_src 0 pwl(0 0 {t1 + 1e-12} 0 {t1 + 1e-12 + edge} {vdd})",
+        blocks.buffer("ref", "ref_src", "ref", 4),
+        blocks.buffer("fb", "fb_src", "fb", 4),
+        blocks.instance("xpfd", "pfd", chain.ports["pfd"], {
+            "ref": "ref", "fb": "fb", "clr": "0", "up": "up", "upb": "upb", "dn": "dn",
+            "dnb": "dnb", "vdd": "vdd", "vss": "0", "hold_up": "0", "hold_dn": "0"}),
+        "* converter inputs",
+        "cup up 0 5f",
+        "cdn dn 0 5f",
+        blocks.instance("xcp", "cp", chain.ports["cp"], dict(
+            {f"icp{i}": ("vdd" if (24 >> i) & 1 else "0") for i in range(blocks.ICP_BITS)},
+            up="up", upb="upb", dn="dn", dnb="dnb", ib_cp="ib_cp", ib_vcm="ib_vcm",
+            vprop="vprop", vcm="vcm", vdd="vdd", vss="0")),
+        blocks.instance("xgm", "gm", chain.ports["gm"], {
+            "vprop": "vprop", "vcm": "vcm", "ib_gm": "ib_gm", "iprop": "tail",
+            "fast": "0", "vdd": "vdd", "vss": "0"}),
+        "xtail tail tail 0 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.3",
+        "itail vdd tail 100u",
+    ]
+    chains = [[("xpfd.yu", "fall"), ("xpfd.pu", "rise"), ("upb", "fall"), ("up", "rise")],
+              [("xpfd.yd", "fall"), ("xpfd.pd", "rise"), ("xpfd.dnx", "fall"), ("dn", "rise")],
+              [("xpfd.rstu", "rise"), ("xpfd.pu", "fall"), ("upb", "rise"), ("up", "fall")],
+              [("xpfd.rstd", "rise"), ("xpfd.pd", "fall"), ("xpfd.dnx", "rise"), ("dn", "fall")]]
+    return EdgeBlock("pfd", lines, t1 + 1.5e-9, chains, t1)
+
+
+def crossing(time, values, level, direction, after):
+    """First crossing of level in direction after a time, with the slope there (V/s)."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    sign = 1 if direction == "rise" else -1
+    shifted = sign * (values - level)
+    index = np.nonzero((shifted[:-1] < 0) & (shifted[1:] >= 0) & (time[1:] > after))[0]
+    # skip dips that turn back before the far rail, such as charge sharing in a TSPC stage
+    whole = [k for k in index if np.any(shifted[k:][time[k:] < time[k] + EDGE_SETTLE] > 0.8 * level)]
+    if not whole:
+        return None
+    k = whole[0]
+    share = -shifted[k] / (shifted[k + 1] - shifted[k])
+    at = time[k] + share * (time[k + 1] - time[k])
+    slope = (values[k + 1] - values[k]) / (time[k + 1] - time[k])
+    return at, slope
+
+
+HELD_NODE = re.compile(r"^[a-z_][\w.]*$")
+
+
+def held_nodes(plot, block):
+    """Node voltages to hold: every node of the deck but those of its voltage sources."""
+    driven = {line.split()[1].lower() for line in block.lines if line[:1] in "vV" and len(line.split()) > 2}
+    return sorted(name for name in plot if HELD_NODE.match(name) and name != "time" and name not in driven)
+
+
+def edge_points(block, plot, vdd, log):
+    """Crossing time, slope and the node voltages at each point of the block's chains."""
+    time = plot["time"]
+    nodes = held_nodes(plot, block)
+    points = []
+    for chain in block.chains:
+        after = block.start
+        for node, direction in chain:
+            if node not in plot:
+                raise BlockRunError(f"{block.name} edge run has no node {node}")
+            found = crossing(time, plot[node], vdd / 2, direction, after)
+            if found is None:
+                raise BlockRunError(f"{block.name} edge run: no {direction} of {node} after {after * 1e9:.3f} ns")
+            at, slope = found
+            voltages = {name: float(np.interp(at, time, plot[name])) for name in nodes}
+            points.append({"node": node, "direction": direction, "time": at, "slope": abs(slope),
+                           "voltages": voltages})
+            after = at
+    return nodes, points
+
+
+def hold_deck(block, nodes, points):
+    """Every node held by a source, .noise of the current into each crossing node at its point."""
+    lines = list(block.lines)
+    lines += [f"vh{k} {name} 0 dc 0" for k, name in enumerate(nodes)]
+    index = {name: k for k, name in enumerate(nodes)}
+    for j, point in enumerate(points):
+        lines.append(f"hs{j} sense{j} 0 vh{index[point['node']]} 1")
+    lines += [".control", "set num_threads=1"]
+    for j, point in enumerate(points):
+        lines += [f"alter vh{index[name]} dc={value:.6f}" for name, value in point["voltages"].items()]
+        lines += ["op", f"let ih = i(vh{index[point['node']]})", f'echo "EDGEI {j} $&ih"', "destroy all",
+                  f"noise v(sense{j}) vsupply {EDGE_SWEEP} 1", "setplot noise1"]
+        lines += [f"let s{k} = onoise_spectrum[{k}]" for k in range(6)]
+        lines += [f'echo "EDGE {j} ' + " ".join(f"$&s{k}" for k in range(6)) + '"', "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def edge_run(chain, block, log):
+    """Crossing points of one block with the noise current and DC current at each."""
+    folder = chain.folder / f"edge_{block.name}"
+    folder.mkdir(exist_ok=True)
+    blocks.write_spiceinit(folder)
+    (folder / "edge.raw").unlink(missing_ok=True)
+    lines = block.lines + [".control", "set num_threads=1", "set filetype=binary",
+                           f"tran {EDGE_STEP:.3e} {block.stop:.4e} 0 {EDGE_STEP:.3e}",
+                           "write edge.raw all", "quit", ".endc", ".end", ""]
+    blocks.run_ngspice(folder, f"edge_{block.name}.sp", "\n".join(lines), log, EDGE_LIMITS)
+    plot = {re.sub(r"^v\((.*)\)$", r"\1", name): values for name, values in read_raw(folder / "edge.raw").items()}
+    nodes, points = edge_points(block, plot, chain.vdd, log)
+    output = blocks.run_ngspice(folder, f"hold_{block.name}.sp", hold_deck(block, nodes, points), log, EDGE_LIMITS)
+    rows = blocks.parse_records(output, "EDGE", len(points), 6)
+    currents = blocks.parse_records(output, "EDGEI", len(points), 1)
+    frequencies = np.logspace(4, 9, 6)
+    for point, row, current in zip(points, rows, currents):
+        point["current"] = abs(current[0])
+        point["noise"] = np.array(row) ** 2
+        point["frequencies"] = frequencies
+        del point["voltages"]
+    return points
+
+
+# Pump noise with up and dn both on, as in the reset overlap
+
+def overlap_deck(chain, pumps):
+    """Bias and pump with up and dn held on and vprop held at vcm, .noise of the current into vprop."""
+    vdd = chain.vdd
+    lines = edge_front(chain, "pump overlap noise")
+    lines += [
+        f"ven bias_en 0 {vdd}",
+        blocks.instance("xbias", "bias", chain.ports["bias"], {
+            "en": "bias_en", "ib_cp": "ib_cp", "ib_gm": "ib_gm", "ib_dac": "ib_dac",
+            "ib_t2d": "ib_t2d", "ib_vcm": "ib_vcm", "ib_ring": "ib_ring", "vdd": "vdd", "vss": "0"}),
+        "xggm ib_gm ib_gm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+        "xgt2d ib_t2d ib_t2d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+        "xgdac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+        "xgring ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=3",
+        "* up and dn on through kit buffers, as the PFD drives them in the overlap",
+    ]
+    for name, level in (("up", 1), ("upb", 0), ("dn", 1), ("dnb", 0)):
+        lines += [f"v{name} {name}_src 0 {level * vdd}", blocks.buffer(name, f"{name}_src", name, 4)]
+    lines += [blocks.instance("xcp", "cp", chain.ports["cp"], dict(
+        {f"icp{i}": f"c{i}" for i in range(blocks.ICP_BITS)},
+        up="up", upb="upb", dn="dn", dnb="dnb", ib_cp="ib_cp", ib_vcm="ib_vcm",
+        vprop="vprop", vcm="vcm", vdd="vdd", vss="0"))]
+    lines += ["* vprop held at vcm, its current as 1 V/A", "vam vprop vcm 0", "hsense sense 0 vam 1"]
+    lines += [f"vc{i} c{i} 0 0" for i in range(blocks.ICP_BITS)]
+    lines += [".control", "set num_threads=1"]
+    for j, pump in enumerate(pumps):
+        lines += [f"alter vc{i} dc={b * vdd}" for i, b in enumerate(blocks.bits(pump, blocks.ICP_BITS))]
+        lines += [f"noise v(sense) vsupply {EDGE_SWEEP} 1", "setplot noise1"]
+        lines += [f"let s{k} = onoise_spectrum[{k}]" for k in range(6)]
+        lines += [f'echo "OVERLAP {j} ' + " ".join(f"$&s{k}" for k in range(6)) + '"', "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def overlap_noise(chain, pumps, log):
+    """Noise current (A^2/Hz) into vprop with up and dn on, at each pump code, on the edge sweep."""
+    folder = chain.folder / "overlap"
+    folder.mkdir(exist_ok=True)
+    blocks.write_spiceinit(folder)
+    output = blocks.run_ngspice(folder, "overlap.sp", overlap_deck(chain, pumps), log, EDGE_LIMITS)
+    rows = blocks.parse_records(output, "OVERLAP", len(pumps), 6)
+    return np.logspace(4, 9, 6), [np.array(row) ** 2 for row in rows]
+
+
+# Supply pushing of the ring in its chain
+
+SUPPLY_STEP = 5e-3
+
+
+def supply_pushing(corner, vdd, header, netlist, folder, band, code, guess, log):
+    """Relative ring frequency change per volt of the rail, from the chain at vdd -+ SUPPLY_STEP."""
+    periods = []
+    for name, level in (("supply_low", vdd - SUPPLY_STEP), ("supply_high", vdd + SUPPLY_STEP)):
+        sub = folder / name
+        sub.mkdir(exist_ok=True)
+        blocks.write_spiceinit(sub)
+        blocks.kit_cells(sub)
+        chain = NoiseChain(corner, level, header, netlist, sub, log)
+        runs = [(band, code, None, RING_START + (blocks.RING_LAST_RISE + 2) * 1.5 * guess, guess / blocks.RING_STEPS)]
+        text = blocks.run_ngspice(sub, f"{name}.sp", chain.ring_deck(runs), log, EDGE_LIMITS)
+        periods.append(blocks.parse_ring(text, runs)[0][0])
+    low, high = periods
+    return (1 / high - 1 / low) / (2 * SUPPLY_STEP) * (0.5 * (low + high))
