@@ -369,10 +369,12 @@ def added_sources(params, corner, vdd, header, netlist, folder, chain, codes, ti
     log(f"jitter: supply pushing {pushing * 24 * FREF / 1e6:.1f} MHz/V at band {band}, preset {preset} "
         f"({pushing * 100:.2f} %/V), from vdd -+ {noise.SUPPLY_STEP * 1e3:.0f} mV")
 
-    # converter's own noise referred to its input error
+    # converter's own noise referred to its input error: the clear's kT/C on vc and the comparator
     kelvin = header_temperature(header) + 273.15
-    sigma = math.sqrt(jitter.BOLTZMANN * kelvin * jitter.CONVERTER_CAPACITANCE) / jitter.CONVERTER_CHARGE
-    log(f"jitter: converter noise {sigma * 1e12:.2f} ps rms at its input, kT/C of vc at {kelvin - 273.15:.0f} C")
+    comparator, offset = noise.comparator_noise(chain, text, log)
+    sigma = jitter.converter_sigma(kelvin, comparator)
+    log(f"jitter: converter noise {sigma * 1e12:.2f} ps rms at its input, from kT/C of vc at {kelvin - 273.15:.0f} C "
+        f"and the comparator's {comparator * 1e6:.0f} uV rms (offset {offset * 1e3:+.1f} mV)")
     log(f"jitter: the added sources took {cpu_seconds() - start:.0f} s of CPU")
     return {"timing": timing, "overlap": (frequencies, overlap), "pushing": pushing, "converter": sigma}
 
@@ -395,7 +397,7 @@ def added_inputs(added, params, code, f0, gain):
 def converter_input(added, params, code, f0, spread, n):
     """White timing PSD at the converter's input that its noise adds through the count."""
     lsb = code["ratio"] / (params.t2d_gain * 64 * f0)
-    boundaries = [(math.floor(offset) + 1 - offset) * lsb for offset in (params.t2d_offset_up, params.t2d_offset_dn)]
+    boundaries = [jitter.first_count(offset) * lsb for offset in (params.t2d_offset_up, params.t2d_offset_dn)]
     variance = jitter.converter_variance(added["converter"], lsb, boundaries, spread)
     log(f"jitter at N {n}: converter step {lsb * 1e12:.0f} ps, first counts at "
         + " and ".join(f"{b * 1e12:.0f} ps" for b in boundaries)

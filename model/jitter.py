@@ -360,6 +360,21 @@ def converter_variance(sigma, lsb, boundaries, spread):
     return lsb ** 2 * sigma / math.sqrt(math.pi) * sum(density)
 
 
+def converter_sigma(kelvin, comparator):
+    """rms noise (s) of the converter referred to its input error: the clear's kT/C and the comparator's noise (V)."""
+    if not (kelvin > 0 and comparator >= 0):
+        raise JitterError("the converter's noise needs a positive temperature and a comparator noise of zero or more")
+    volts = math.sqrt(BOLTZMANN * kelvin / CONVERTER_CAPACITANCE + comparator ** 2)
+    return volts * CONVERTER_CAPACITANCE / CONVERTER_CHARGE
+
+
+def first_count(offset):
+    """Distance in converter steps from zero error to the first change of count = max(0, floor(x + offset))."""
+    if not math.isfinite(offset):
+        raise JitterError("the converter's offset is not finite")
+    return max(1, math.floor(offset) + 1) - offset
+
+
 def routed_estimate(grid, passed, ring_side, inputs, loop_rms):
     """Integrated jitter (s) of each source and their total, each source on its own route to the output."""
     low = np.asarray(passed) ** 2

@@ -385,7 +385,7 @@ EDGE_STEP = 2e-12
 EDGE_SETTLE = 300e-12
 EDGE_LIMITS = {"edge_fbdiv.sp": 120, "edge_output.sp": 120, "edge_pfd.sp": 120,
                "hold_fbdiv.sp": 120, "hold_output.sp": 120, "hold_pfd.sp": 120, "overlap.sp": 60,
-               "supply_low.sp": 120, "supply_high.sp": 120}
+               "supply_low.sp": 120, "supply_high.sp": 120, "comparator.sp": 60}
 # the ring's clock at the N = 24 preset drives the dividers
 EDGE_CLOCK = 1.2e9
 # divider setting of the edge runs: N = 12 keeps the feedback run short, and the retiming
@@ -641,3 +641,87 @@ def supply_pushing(corner, vdd, header, netlist, folder, band, code, guess, log)
         periods.append(blocks.parse_ring(text, runs)[0][0])
     low, high = periods
     return (1 / high - 1 / low) / (2 * SUPPLY_STEP) * (0.5 * (low + high))
+
+
+# Converter's comparator noise at its trip point
+
+COMPARATOR_SWEEP = "dec 10 1e4 1e10"
+
+
+# the comparator, its bias and its trip level, copied by instance from the converter's netlist
+COMPARATOR_DEVICES = ("xmnb", "xmnbt", "cwnb", "xmpr", "xcr", "cwvref", "xrt", "xmnbr", "xct", "xm1", "xm2", "xm3",
+                      "xm4", "xm5", "xm6", "xbelowb")
+
+
+def comparator_cell(netlist_text):
+    """The converter's comparator as a cell of its own, its devices taken from the t2d cell."""
+    match = re.search(r"^\.subckt\s+t2d\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not match:
+        raise BlockRunError("cell t2d is not in the netlist")
+    ports = blocks.subckt_ports(netlist_text, "t2d")
+    vss = ports[-1]
+    found = {}
+    for line in match.group(0).replace("\n+", " ").splitlines()[1:]:
+        words = line.split()
+        if words and words[0].lower() in COMPARATOR_DEVICES:
+            found[words[0].lower()] = line.split("$")[0]
+    missing = sorted(set(COMPARATOR_DEVICES) - set(found))
+    if missing:
+        raise BlockRunError(f"the converter has no {', '.join(missing)}")
+    if vss != "vss" or ports[-2] != "vdd":
+        raise BlockRunError("the t2d cell's last ports are not vdd and vss")
+    return [".subckt t2d_comparator ib_t2d vc o3 vdd vss"] + [found[name] for name in COMPARATOR_DEVICES] + [".ends"]
+
+
+def comparator_deck(chain, netlist_text):
+    """The converter's comparator with vc at its trip level plus a source, balanced, .noise at its output."""
+    vdd = chain.vdd
+    lines = edge_front(chain, "converter comparator noise")
+    lines += comparator_cell(netlist_text)
+    lines += [
+        f"ven bias_en 0 {vdd}",
+        blocks.instance("xbias", "bias", chain.ports["bias"], {
+            "en": "bias_en", "ib_cp": "ib_cp", "ib_gm": "ib_gm", "ib_dac": "ib_dac",
+            "ib_t2d": "ib_t2d", "ib_vcm": "ib_vcm", "ib_ring": "ib_ring", "vdd": "vdd", "vss": "0"}),
+        "xgcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+        "xgring ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=3",
+        "xggm ib_gm ib_gm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+        "xgdac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+        "xgvcm ib_vcm ib_vcm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+        "xcmp ib_t2d vc o3 vdd 0 t2d_comparator",
+        "* vc at the trip level plus vin",
+        "evc vc nin xcmp.vtrip 0 1",
+        "vin nin 0 dc 0 ac 1",
+        ".control", "set num_threads=1",
+        "dc vin -0.05 0.05 0.0005",
+        "let vbal = -1",
+        f"meas dc vbal when v(o3)={vdd / 2}",
+        'echo "BALANCE 0 $&vbal"',
+        "alter vin dc=$&vbal",
+        "op",
+        "let o3 = v(o3)",
+        'echo "LEVEL 0 $&o3"',
+        "destroy all",
+        f"noise v(o3) vin {COMPARATOR_SWEEP}",
+        "setplot noise1",
+        "let gain = onoise_spectrum[0] / inoise_spectrum[0]",
+        "setplot noise2",
+        "let total = onoise_total",
+        'echo "COMPARATOR 0 $&noise1.gain $&total"',
+        "quit", ".endc", ".end", "",
+    ]
+    return "\n".join(lines)
+
+
+def comparator_noise(chain, netlist_text, log):
+    """Input-referred rms noise (V) of the converter's comparator over its own bandwidth, and its offset."""
+    folder = chain.folder / "comparator"
+    folder.mkdir(exist_ok=True)
+    blocks.write_spiceinit(folder)
+    output = blocks.run_ngspice(folder, "comparator.sp", comparator_deck(chain, netlist_text), log, EDGE_LIMITS)
+    (offset,), = blocks.parse_records(output, "BALANCE", 1, 1)
+    (level,), = blocks.parse_records(output, "LEVEL", 1, 1)
+    (gain, total), = blocks.parse_records(output, "COMPARATOR", 1, 2)
+    if not gain > 1 or not 0.2 * chain.vdd < level < 0.8 * chain.vdd:
+        raise BlockRunError(f"the converter's comparator did not balance (gain {gain:.3g}, output {level:.3f} V)")
+    return total / gain, offset

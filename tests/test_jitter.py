@@ -245,3 +245,117 @@ def test_transfers_pass_the_reference_and_block_the_ring(monkeypatch):
     assert np.all(np.diff(np.abs(ring_side[:8])) > 0)
     assert abs(passed[0]) == pytest.approx(1.0, abs=0.1)
     assert abs(passed[-1]) < 0.3
+
+
+# Sources outside the ring
+
+def edge_point(slope=20e9, current=200e-6, white=1e-23, flicker=(1e-21, 1e-22, 1e-23)):
+    noise = np.array(list(flicker) + [0.0]) + white
+    return {"node": "x", "slope": slope, "current": current, "noise": noise,
+            "frequencies": np.array([1e4, 1e5, 1e6, 1e9])}
+
+
+def test_edge_timing_known_answer():
+    # 0.9 V at 20 V/ns is a 45 ps window: 1e-23 * 45e-12 / (2 * (200e-6)^2)
+    variance, flicker = jitter.edge_timing([edge_point()], 1.8)
+    print(f"edge variance {variance:.4g} s^2, flicker {flicker}")
+    assert variance == pytest.approx(5.625e-27, rel=1e-9)
+    assert flicker[0] == pytest.approx(1e-21 * (45e-12 / 200e-6) ** 2, rel=1e-9)
+    assert flicker[-1] == 0
+
+
+def test_edge_timing_adds_points_in_power():
+    one, _ = jitter.edge_timing([edge_point()], 1.8)
+    two, _ = jitter.edge_timing([edge_point(), edge_point(current=100e-6)], 1.8)
+    assert two == pytest.approx(5 * one, rel=1e-9)
+
+
+def test_edge_timing_rejects_garbled_points():
+    with pytest.raises(jitter.JitterError):
+        jitter.edge_timing([edge_point(current=0.0)], 1.8)
+    with pytest.raises(jitter.JitterError):
+        jitter.edge_timing([edge_point(white=float("nan"))], 1.8)
+    with pytest.raises(jitter.JitterError):
+        jitter.edge_timing([], 1.8)
+
+
+def test_edge_sequence_integrates_to_its_band_share():
+    # white edges at 50 MHz hold 2 * 25 MHz / 50 MHz of their variance from 0 to 25 MHz
+    grid = np.linspace(1.0, 25e6, 2001)
+    psd = jitter.edge_psd(grid, 1e-26, np.array([1e4, 1e9]), np.array([0.0, 0.0]), FREF)
+    rms = jitter.integrate(grid, psd, band=(1.0, 25e6))
+    assert rms == pytest.approx(1e-13, rel=1e-3)
+
+
+def test_overlap_scales_white_by_duty_and_flicker_by_its_square():
+    grid = np.array([1e4, 1e6])
+    frequencies = np.array([1e4, 1e6, 1e9])
+    noise_white = np.array([1e-22, 1e-22, 1e-22])
+    noise_slow = np.array([1e-20 + 1e-22, 1e-22, 1e-22])
+    gain = 1e12 * 2.0 / 1.2e9
+    white = jitter.overlap_relative(grid, frequencies, noise_white, 100e-12, 1e12, 2.0, 0.0, 1.2e9)
+    slow = jitter.overlap_relative(grid, frequencies, noise_slow, 100e-12, 1e12, 2.0, 0.0, 1.2e9)
+    assert white == pytest.approx(gain ** 2 * 0.005 * 1e-22 * np.ones(2), rel=1e-9)
+    assert slow[0] - white[0] == pytest.approx(gain ** 2 * 0.005 ** 2 * 1e-20, rel=1e-6)
+    with pytest.raises(jitter.JitterError):
+        jitter.overlap_relative(grid, frequencies, noise_white, 30e-9, 1e12, 2.0, 0.0, 1.2e9)
+
+
+def test_supply_noise_carries_its_stated_rms():
+    # 1 mV rms over the band at 0.5 /V is 0.5e-3 rms of relative frequency
+    grid = np.linspace(1e4, 25e6, 4001)
+    relative = jitter.supply_relative(grid, 0.5)
+    assert math.sqrt(np.trapezoid(relative, grid)) == pytest.approx(0.5e-3, rel=1e-6)
+    with pytest.raises(jitter.JitterError):
+        jitter.supply_relative(grid, float("nan"))
+
+
+def test_converter_variance_known_answer():
+    # one boundary at the mean of the in-lock error: lsb^2 * sigma / sqrt(pi) / (spread sqrt(2 pi))
+    variance = jitter.converter_variance(1e-12, 200e-12, [0.0], 10e-12)
+    assert variance == pytest.approx(200e-12 ** 2 * 1e-12 / math.pi / (10e-12 * math.sqrt(2)), rel=1e-9)
+    assert jitter.converter_variance(1e-12, 200e-12, [400e-12], 10e-12) < 1e-60
+    with pytest.raises(jitter.JitterError):
+        jitter.converter_variance(1e-12, 0.0, [0.0], 10e-12)
+
+
+def test_converter_first_count():
+    assert jitter.first_count(0.25) == pytest.approx(0.75)
+    assert jitter.first_count(-0.98) == pytest.approx(1.98)
+    assert jitter.first_count(2.4) == pytest.approx(0.6)
+    with pytest.raises(jitter.JitterError):
+        jitter.first_count(float("nan"))
+
+
+def test_converter_sigma_known_answer():
+    # kT/C alone at 300 K on 205 fF, over 20 uA / 205 fF
+    expected = math.sqrt(1.380649e-23 * 300 * 205e-15) / 20e-6
+    assert jitter.converter_sigma(300.0, 0.0) == pytest.approx(expected, rel=1e-9)
+    assert jitter.converter_sigma(300.0, 1e-3) == pytest.approx(
+        math.sqrt(1.380649e-23 * 300 / 205e-15 + 1e-6) * 205e-15 / 20e-6, rel=1e-9)
+
+
+def test_routes_to_the_output():
+    grid = jitter.GRID
+    flat = np.full(grid.size, 1e-30)
+    inputs = {"reference": flat, "fbdiv": flat, "postdiv": flat, "supply": flat}
+    parts, _ = jitter.routed_estimate(grid, np.full(grid.size, 0.5), np.full(grid.size, 0.25), inputs, 0.0)
+    plain = jitter.integrate(grid, flat)
+    assert parts["reference"] == pytest.approx(0.5 * plain, rel=1e-9)
+    assert parts["fbdiv"] == pytest.approx(0.5 * plain, rel=1e-9)
+    assert parts["postdiv"] == pytest.approx(plain, rel=1e-9)
+    assert parts["supply"] == pytest.approx(0.25 * plain, rel=1e-9)
+    assert parts["total"] == pytest.approx(plain * math.sqrt(0.25 + 0.25 + 1 + 0.0625), rel=1e-9)
+
+
+def test_crossing_skips_a_dip_and_reads_the_slope():
+    time = np.arange(0, 2e-9, 1e-12)
+    values = np.full(time.size, 1.8)
+    dip = (time > 0.3e-9) & (time < 0.4e-9)
+    values[dip] = 0.8
+    # a whole fall at 10 V/ns from 1.0 ns
+    values = np.where(time >= 1e-9, np.maximum(1.8 - (time - 1e-9) * 1e10, 0.0), values)
+    at, slope = noise.crossing(time, values, 0.9, "fall", 0.0)
+    assert at == pytest.approx(1.09e-9, abs=1e-13)
+    assert slope == pytest.approx(-1e10, rel=1e-6)
+    assert noise.crossing(time, values, 0.9, "fall", 1.2e-9) is None
