@@ -414,11 +414,12 @@ def plot_phase_noise(path, n, spectra, parts, corner):
     except ImportError:
         log("no matplotlib, so no phase noise plot")
         return
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    figure, axes = plt.subplots(figsize=(7.0, 6.2), dpi=100)
     total = sum(spectra.values())
-    for name, psd in spectra.items():
-        axes.semilogx(jitter.GRID, jitter.phase_noise_dbc(psd, n * FREF), linewidth=1,
-                      label=f"{jitter.LABELS[name]}, {parts[name] * 1e12:.1f} ps")
+    colours = plt.get_cmap("tab20").colors
+    for index, (name, psd) in enumerate(spectra.items()):
+        axes.semilogx(jitter.GRID, jitter.phase_noise_dbc(psd, n * FREF), linewidth=1, color=colours[index % 20],
+                      linestyle="-" if index < 7 else "--", label=f"{jitter.LABELS[name]}, {parts[name] * 1e12:.1f} ps")
     axes.semilogx(jitter.GRID, jitter.phase_noise_dbc(total, n * FREF), "k", linewidth=1.6,
                   label=f"sum, with the {jitter.LABELS['loop']} ({parts['loop'] * 1e12:.1f} ps): "
                         f"{parts['total'] * 1e12:.1f} ps")
@@ -432,7 +433,7 @@ def plot_phase_noise(path, n, spectra, parts, corner):
                    "model: extracted ring kicks, block .noise and edges, model loop", fontsize=9)
     axes.set_ylim(-170, -70)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=6, loc="upper right", ncol=2)
+    axes.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.13), ncol=2)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
