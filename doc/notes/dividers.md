@@ -112,3 +112,7 @@ Dropping the `div` term from the output gate left the `rb` device (0.84 µm) alo
 ### Duty measure read the wrong edge
 
 At ss_hot the bench's duty measure gave `div1_high_ps` = −386, because it took the third rise and the third fall after 4 ns, and a fall came first. The measure now takes the first fall after the chosen rise and the first rise after that fall.
+
+### The fb flop's output dips at every clk edge
+
+The model bench's edge run of the feedback divider (`edge_fbdiv.sp`, N = 12 at 1.2 GHz, schematic, runs on commits 3f6b49e and 763edaf) shows the retiming flop's output `fbb` falling on every `clk` rise while it holds high, to 0.85 V at tt, 0.67 V at ss_hot and 0.87 V at ff_cold, and recovering within about 100 ps. `fb` rises to 0.04, 0.15 and 0.05 V, so no edge is lost. The cause is the race inside the TSPC back half. While `clk` is low, `y` is precharged high, so N4 is on. When `clk` rises with `x` high, N3 turns on at once, and `fbb` discharges through N3 and N4 until `y` has fallen one gate delay later and turned N4 off, while P2 pulls `fbb` back up. A dip to vdd/2 leaves the `fb` inverter no margin against noise or a supply drop. It is not fixed here. A faster fall of `y` (wider N1 and N2) against narrower N3 and N4, or a small pMOS keeper on `fbb` gated by `fb`, would remove it, and either needs the fbdiv bench rerun at every corner.

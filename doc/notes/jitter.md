@@ -1,8 +1,8 @@
 # Random jitter estimate
 
-ngspice has no periodic noise analysis, and its devices are silent in a transient, so OPHID's integrated random jitter is an estimate. The model bench builds it at every corner from the extracted ring's impulse sensitivity, the `.noise` of the ring's devices at points of its cycle, the `.noise` of the ring's bias, and the loop model's transfer of each source to the output. It prints `rj_ps`, the largest of N = 12, 13, 18, 23 and 24, together with each source's share at that N. Its log says that the figure is an estimate. The code is in `model/noise.py` (the ngspice decks) and `model/jitter.py` (the arithmetic), and the bench calls both from `random_jitter` in `benches/model_bench.py`.
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so OPHID's integrated random jitter is an estimate. The model bench builds it at every corner from the extracted ring's impulse sensitivity, the `.noise` of the ring's devices at points of its cycle, the `.noise` of the ring's bias, the edge noise of the dividers, output buffer and PFD, the pump's noise while up and dn are both on, the converter's own noise, the ring's supply pushing, and the loop model's transfer of each source to the output. It prints `rj_ps`, the largest of N = 12, 13, 18, 23 and 24, together with each source's share at that N. Its log says that the figure is an estimate. The code is in `model/noise.py` (the ngspice decks) and `model/jitter.py` (the arithmetic), and the bench calls both from `random_jitter` and `added_sources` in `benches/model_bench.py`.
 
-All jitter is given in seconds at the ring's output, integrated from 10 kHz to 25 MHz. The ideal output divider does not change it.
+All jitter is given in seconds at the ring's output, integrated from 10 kHz to 25 MHz. The output divider passes the ring's timing unchanged and adds its own edge noise, as does the output buffer.
 
 ## Sources
 
@@ -14,8 +14,15 @@ All jitter is given in seconds at the ring's output, integrated from 10 kHz to 2
 | The ring's fixed share and bias mirrors: the bias block's `ib_ring` output, the tail diode and its half copy, the nMOS diode on `ifix`, and the pMOS bias pair on `pbias` | `rj_fixed_ps` | `.noise` of `ifix` and `pbias` at each N's preset | 1 − H |
 | Pump and R, with the pump idle | `rj_pump_ps` | `.noise` of `ifix` | 1 − H |
 | Integral relay and the DAC's ΣΔ | `rj_loop_ps` | the model's noiseless lock, 4000 cycles, second half | directly |
+| Feedback divider: the retiming flop's output `fbb` and the `fb` inverter | `rj_fbdiv_ps` | edge noise at the crossings of one `fb` rise | H |
+| PFD: both paths from `ref` and `fb` to `up` and `dn`, and from the split reset (`rstu`, `rstd`) to their falls | `rj_pfd_ps` | edge noise at 16 crossings of one reference cycle | H |
+| Converter: its comparator and the kT/C of its integrating node `vc` | `rj_t2d_ps` | `.noise` of the comparator at its balance, and the count's change at the in-lock error | H |
+| Output divider at divide by 2: the retiming flop's output `rb` and the output gate `dclk` | `rj_postdiv_ps` | edge noise at the crossings of one `dclk` rise | directly |
+| Output buffer: `mid` and `clk_out` into 50 fF | `rj_outbuf_ps` | edge noise at the crossings of one `clk_out` rise | directly |
+| Pump with up and dn both on in the reset overlap | `rj_overlap_ps` | `.noise` of the current into a held `vprop`, for the fitted overlap each cycle | 1 − H |
+| Supply, 1 mV rms white from 10 kHz to 25 MHz on the 1.8 V rail | `rj_supply_ps` | the ring in its chain at vdd ± 5 mV | 1 − H |
 
-The sources add in power. The following are not in the figure: the feedback and output dividers and the output buffer, the PFD and the converter's devices, the pump's switched noise during the reset overlap, and supply noise.
+The sources add in power. The reference, feedback divider, PFD and converter act at the phase detector, so their timing reaches the output through H (in phase, H·N at the ring's frequency, which is the same timing). The ring's own sources and everything that moves its frequency reach it through 1 − H. The output divider and buffer come after the loop and add their edge noise directly.
 
 ## Ring
 
@@ -33,6 +40,40 @@ Every N uses the ring's figures from the N = 24 preset. The white FM is scaled b
 
 At each N's preset code, the same held chain gives `.noise` of `ifix` (the chain's `ib_ring` net) and of `pbias`, and its operating point at the code and at ±64 codes. The ring's frequency follows `ifix` at Kvco,I / (dV_ifix/dI_tail), with Kvco,I from the model's ring fit at that N's band and preset. The devices on `pbias` move only the pMOS starvers, so their voltage noise is taken at half that sensitivity, over dV_pbias/dV_ifix. Each device's share of the `ifix` noise is sorted by its instance into the tail, fixed-share and pump lines.
 
+## Edges of the dividers, buffer and PFD
+
+A timing edge moves when noise charge reaches its node while the node swings from its rail to vdd/2. For a node that carries a current I at the crossing, reaches it with slope s and collects a white noise current of one-sided density S_w, the window is τ = (vdd/2)/s and the edge's variance is S_w·τ/(2I²). A slow (flicker) noise current δi moves every edge by δi·τ/I, so it adds (τ/I)²·S_fl(f) to the edge sequence's timing spectrum. Each node along a path adds in power.
+
+Each block runs one short transient with the ring's clock at 1.2 GHz from a kit buffer, or with one reference edge for the PFD:
+
+| Block | Deck | Crossings |
+|---|---|---|
+| `fbdiv` | `edge_fbdiv.sp`: N = 12, released from `sync` after 3.5 cycles, `fb` loaded with 10 fF | `fbb` fall, `fb` rise, at the first `fb` rise after the release |
+| `postdiv` and `outbuf` | `edge_output.sp`: divide by 2, the buffer into 50 fF | `rb` fall, `dclk` rise, `mid` fall, `clk_out` rise, after eight clock cycles |
+| `pfd` | `edge_pfd.sp`: `ref` and `fb` from kit buffers 1 ps apart, the real pump, transconductor and converter load on `up` and `dn` | `yu`, `pu`, `upb`, `up` and `yd`, `pd`, `dnx`, `dn` on both rises, then `rstu`, `pu`, `upb`, `up` and `rstd`, `pd`, `dnx`, `dn` on both falls |
+
+The feedback divider's earlier cells are retimed by its `fb` flop, so only that flop and the `fb` inverter time the edge. The PFD's shared reset nodes (`rst`, `rstb`) move both outputs alike and leave the pump's net charge unchanged, so only the split reset counts.
+
+At each crossing a DC deck (`hold_*.sp`) holds every node of the transient deck at its voltage at that instant, apart from the nodes of its own voltage sources, and runs `.noise` of the current into the crossing node's holder from 10 kHz to 1 GHz. The holder's DC current is I. The white density is the value at 1 GHz, and the rest at each frequency is the flicker. A crossing counts only when the node then reaches within a tenth of vdd of the far rail within 300 ps, because the `fbdiv` flop's output dips to about vdd/2 at every `clk` rise while it holds high (see the dividers' notes).
+
+The feedback divider and PFD give one such edge set every reference cycle, a timing sequence at 50 MHz whose one-sided spectrum is 2σ²/50 MHz plus the flicker term. The output divider and buffer give one per output cycle at half the ring's frequency. The edge runs are made at the N = 24 clock, and every N uses them.
+
+## Pump in the reset overlap
+
+While up and dn are both on, during the fitted reset overlap T (110 ps at tt) of every reference cycle, the pump's two sources and switches drive their noise current into `vprop`. The deck `overlap.sp` holds up and dn on through kit buffers, holds `vprop` at `vcm` through an ammeter, and runs `.noise` of that current at each N's pump code. The noise flows for a duty D = T·50 MHz, so its white part S_w (at 1 GHz) acts as a continuous D·S_w and its slow part as D²·S_fl(f). That current reaches the tail through Gm·R and the ripple pole, so the ring's relative frequency noise is
+
+S_y(f) = (Kvco,I·Gm·R / f0)²·(D·S_w + D²·S_fl(f)) / (1 + (2πf·τ_ripple)²)
+
+with Kvco,I, Gm·R and τ_ripple from the model's fits at the corner. It then reaches the output through 1 − H as every other source on the ring's frequency. The idle pump's own noise stays in `rj_pump_ps`.
+
+## Converter
+
+The converter moves the loop only through its count and its sign. Its count is max(0, floor(x + offset)) with x the error in steps of m/(64·gain·f0), about 200 ps at N = 24, and with the fitted offsets the first count lies 80 to 400 ps from zero error. Its own noise referred to the error is σ = √(kT/C + v_c²)·C/I1, with the integrating node's C = 205 fF, its charge current I1 = 20 µA, and v_c the comparator's input-referred noise. `comparator.sp` copies the comparator, its bias and its trip level from the `t2d` cell, balances it with a DC sweep of its input, and takes the output noise from 10 kHz to 10 GHz over its DC gain. A noise σ moves the count only when the in-lock error lies within about σ of a count boundary b, and over a Gaussian in-lock error of rms e each boundary adds a timing variance of step²·p(b)·σ/√π per conversion. The bench takes e as the estimate of that N before this source. The sign comes from the arbiter on the first rises of up and dn, whose edge noise is of the PFD's order (0.1 to 0.2 ps) against several picoseconds of in-lock error, and it is argued, not simulated.
+
+## Supply
+
+The bench runs the ring inside its chain (bias block, idle pump, transconductor, DAC and ring, every block on the one rail) at the N = 24 band and preset, at vdd − 5 mV and vdd + 5 mV, and times it as the model's ring runs do (`supply_low.sp`, `supply_high.sp`). The pushing k = d ln f / d vdd carries the rail's 1 mV rms, white over 10 kHz to 25 MHz, into S_y = k²·(1 mV)²/(25 MHz), which reaches the output through 1 − H. Every N uses the pushing of N = 24. The dividers' and buffer's delay also follows the rail, which is left out.
+
 ## Loop
 
 A reference tone reads H to a few percent, which cannot resolve 1 − H far below the loop's corner, where flicker matters most. Read that way, |1 − H| at 10 kHz came out near 0.05 instead of 0.001, and `rj_ps` read 50 ps at tt instead of 26 ps. The bench therefore runs each N's locked loop for 2^18 cycles with the bandwidth rows' in-lock noise (white FM of 6.5e-16 s and the crystal floor's 0.225 ps) and two sets of 17 tones, from 10 kHz to 22 MHz:
@@ -46,11 +87,11 @@ The ring tones show a loop that acts almost as a proportional one from about 20 
 
 ## Results
 
-The figures below come from `signoff sim --samples 0 signoff/ophid.toml model --corner C` on commit 5e1073d with this change, on the extracted ring with the other blocks as schematics, with one ngspice at a time (`OPHID_WORKERS=1`) on a machine shared with other runs. All are in ps rms from 10 kHz to 25 MHz at the worst N.
+The figures below come from `signoff sim signoff/ophid.toml model --corner C -j 1` with `OPHID_WORKERS=1`, on the extracted ring with the other blocks as schematics, on a machine shared with other runs. The runs at tt and ss_hot are on commit 3f6b49e and the run at ff_cold on 763edaf, which changes only the plot. All are in ps rms from 10 kHz to 25 MHz at the worst N.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `rj_ps` | 26.33 | 21.15 | 35.72 |
+| `rj_ps` | 31.97 | 32.50 | 37.53 |
 | worst N (`rj_n`) | 12 | 12 | 12 |
 | `rj_reference_ps` | 0.08 | 0.08 | 0.08 |
 | `rj_ring_ps` | 3.11 | 3.05 | 3.45 |
@@ -58,18 +99,47 @@ The figures below come from `signoff sim --samples 0 signoff/ophid.toml model --
 | `rj_fixed_ps` | 25.35 | 19.98 | 34.67 |
 | `rj_pump_ps` | 0.63 | 0.63 | 0.75 |
 | `rj_loop_ps` | 1.37 | 1.15 | 1.75 |
+| `rj_fbdiv_ps` | 0.04 | 0.05 | 0.04 |
+| `rj_pfd_ps` | 0.05 | 0.08 | 0.04 |
+| `rj_t2d_ps` | 0.00 | 0.05 | 0.70 |
+| `rj_postdiv_ps` | 0.08 | 0.13 | 0.08 |
+| `rj_outbuf_ps` | 0.02 | 0.04 | 0.02 |
+| `rj_overlap_ps` | 0.20 | 0.25 | 0.19 |
+| `rj_supply_ps` | 18.13 | 24.67 | 11.50 |
 | Ring's white FM at the N = 24 preset (dBc/Hz at 1 MHz) | −100.9 | −98.9 | −102.3 |
-| CPU of the estimate (s) | 264 | 279 | 262 |
+| White edge jitter a cycle, fbdiv / PFD / postdiv / outbuf (fs rms) | 102 / 142 / 176 / 51 | 143 / 207 / 282 / 74 | 118 / 118 / 179 / 42 |
+| Reset overlap (ps) | 110 | 145 | 86 |
+| Supply pushing at the N = 24 preset (MHz/V) | 723 | 962 | 439 |
+| Converter noise at its input (ps rms) | 3.91 | 4.26 | 3.81 |
+| CPU of the added sources (s) | 42 | 36 | 40 |
+| CPU of the whole estimate (s) | 287 | 282 | 288 |
 
-The specification's 15 ps is missed at every corner, and so is the stretch target of 12 ps. Against the jitter budget in the architecture, the ring, the pump and R, the relay and ΣΔ, and the reference lie inside their lines, and the tail line is over its 4.5 ps by 1.6 to 3.1 ps. The ring's fixed share, which the budget has no line for, takes nearly all of the total. Without it the total would be 7 to 9 ps. N = 12 is the worst N at every corner, and N = 23 and 24 the best, by 5 to 7 ps.
+The specification's 15 ps is missed at every corner, and so is the stretch target of 12 ps. Two sources set the total: the ring's fixed share (20 to 35 ps) and the supply (11.5 to 24.7 ps), and each alone misses the specification at two corners or more. Against the jitter budget in the architecture, the dividers and buffer (0.1 ps together against 2 ps), the pump and R with the overlap (0.7 to 0.8 ps against 3 ps), the relay and ΣΔ, the ring and the reference lie inside their lines. The tail is over its 4.5 ps by 1.6 to 3.1 ps, and the supply is over its 3 ps by a factor of 4 to 8. The converter moves the loop only at the N whose converter step is short, where the first count lies within about three in-lock rms of zero error: N = 18 to 24 at tt (1.4 to 1.5 ps) and N = 24 at ss_hot (2.5 ps), against 0.7 ps at ff_cold's worst N. Those figures scale with the in-lock error, which the supply and the fixed share inflate today. N = 12 is the worst N at every corner.
 
-The estimate adds 262 to 279 s of CPU a corner, of which the two kicked transients take about 190 s. With two or more workers they run side by side.
+The added sources cost 36 to 42 s of CPU a corner, in ten decks: the feedback divider's edge transient takes about 10 s and the two supply runs of the extracted ring 15 to 18 s, and every `.noise` deck takes under 3 s. The whole estimate now takes 282 to 288 s a corner, of which the two kicked transients are about 190 s.
 
-The plot shows the spectrum at the output by source at the worst corner and N (ff_cold, N = 12, from the run in the table).
+The plot shows the spectrum at the output by source at the worst corner and N (ff_cold, N = 12, from the run in the table, commit 763edaf). Its generator is `plot_phase_noise` in `benches/model_bench.py`, which writes `phase_noise.png` into the run folder.
 
 ![Estimated phase noise by source](../phase_noise.png)
 
 ## Design failures
+
+### The ring's supply pushing sets a third of the jitter
+
+The ring in its chain rises by 0.6 to 0.8% in frequency per 10 mV of the rail at tt and ss_hot (723 and 962 MHz/V at the N = 24 preset), so the datasheet's 1 mV rms on the rail gives 11.5 to 24.7 ps through 1 − H against the budget's 3 ps. A scratch run at tt on the extraction with the ring alone on a separate rail read 60.0 %/V, and with every other block on the moved rail and the ring held read 0.1 %/V, so the pushing is the ring's own. Its stages are starved lightly, and an inverter's delay follows its supply. The fix belongs to the ring and its supply, not to the estimate: a regulated ring supply with at least 18 dB of rejection up to 25 MHz at ss_hot, or a much smaller rail noise stated in the datasheet. Starving the ring harder would cut the pushing, but it raises the ring's sensitivity to its tail current. The drift rows of the range bench point at the same cause.
+
+### The converter had no operating point
+
+The first comparator deck held the whole `t2d` cell idle and ran a DC sweep. ngspice failed dynamic and true gmin stepping and source stepping on the cell's flops and dynamic nodes, and its transient operating point ran past the 60 s CPU limit (scratch run at tt on the schematic). The deck now copies the comparator, its bias mirror, the start level and the trip level from the `t2d` cell by instance name, which converges in under 1 s.
+
+### Held nodes in parallel with sources
+
+The first hold deck held every node of the PFD's transient, including `bias_en` and the other nodes that the deck drives with its own voltage sources, and the operating point failed with source stepping (scratch run at tt on the schematic). Nodes driven by a voltage source of the deck are now left to that source.
+
+### A dip read as an edge
+
+The first edge search took the first fall of `fbb` through vdd/2 after the divider's release, which was the dip at a `clk` rise described in the dividers' notes, 7.5 ns before the real edge (scratch run at tt on the schematic). Its slope and current belong to no edge. A crossing now counts only when the node reaches within a tenth of vdd of the far rail within 300 ps.
+
 
 ### The ring's fixed share sets the jitter
 
