@@ -22,7 +22,7 @@ All jitter is given in seconds at the ring's output, integrated from 10 kHz to 2
 | Pump with up and dn both on in the reset overlap | `rj_overlap_ps` | `.noise` of the current into a held `vprop`, for the fitted overlap each cycle | 1 − H |
 | Supply, 1 mV rms white from 10 kHz to 25 MHz on the 1.8 V rail | `rj_supply_ps` | the ring in its chain at vdd ± 5 mV | 1 − H |
 
-The sources add in power. The reference, feedback divider, PFD and converter act at the phase detector, so their timing reaches the output through H (in phase, H·N at the ring's frequency, which is the same timing). The ring's own sources and everything that moves its frequency reach it through 1 − H. The output divider and buffer come after the loop and add their edge noise directly.
+The sources add in power. The reference, feedback divider, PFD and converter act at the phase detector, so their timing reaches the output through H (in phase, N²·|H|² in power at the ring's frequency, which is the same timing). The ring's own sources and everything that moves its frequency reach it through 1 − H. The output divider and buffer come after the loop and add their edge noise directly.
 
 ## Ring
 
@@ -68,7 +68,7 @@ with Kvco,I, Gm·R and τ_ripple from the model's fits at the corner. It then re
 
 ## Converter
 
-The converter moves the loop only through its count and its sign. Its count is max(0, floor(x + offset)) with x the error in steps of m/(64·gain·f0), about 200 ps at N = 24, and with the fitted offsets the first count lies 80 to 400 ps from zero error. Its own noise referred to the error is σ = √(kT/C + v_c²)·C/I1, with the integrating node's C = 205 fF, its charge current I1 = 20 µA, and v_c the comparator's input-referred noise. `comparator.sp` copies the comparator, its bias and its trip level from the `t2d` cell, balances it with a DC sweep of its input, and takes the output noise from 10 kHz to 10 GHz over its DC gain. A noise σ moves the count only when the in-lock error lies within about σ of a count boundary b, and over a Gaussian in-lock error of rms e each boundary adds a timing variance of step²·p(b)·σ/√π per conversion. The bench takes e as the estimate of that N before this source. The sign comes from the arbiter on the first rises of up and dn, whose edge noise is of the PFD's order (0.1 to 0.2 ps) against several picoseconds of in-lock error, and it is argued, not simulated.
+The converter moves the loop only through its count and its sign. Its count is max(0, floor(x + offset)) with x the error in steps of m/(64·gain·f0), about 200 ps at N = 24, and with the fitted offsets the first count lies 80 to 400 ps from zero error. Its own noise referred to the error is σ = √(kT/C + v_c²)·C/I1, with the integrating node's C = 205 fF, its charge current I1 = 20 µA, and v_c the comparator's input-referred noise. `comparator.sp` copies the comparator, its bias and its trip level from the `t2d` cell, balances it with a DC sweep of its input, and takes the output noise from 10 kHz to 10 GHz over its DC gain. A noise σ moves the count only when the in-lock error lies within about σ of a count boundary b, and over a Gaussian in-lock error of rms e each boundary adds a timing variance of step²·p(b)·σ/√π per conversion. The bench takes e as the estimate of that N before this source, and carries the added variance, white at 50 MHz, through H. That is an upper bound, because the count reaches only the integral path, whose corner lies far below the loop's. The sign comes from the arbiter on the first rises of up and dn, whose edge noise is of the PFD's order (0.1 to 0.2 ps) against several picoseconds of in-lock error, and it is argued, not simulated.
 
 ## Supply
 
