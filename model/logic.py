@@ -2,8 +2,9 @@
 
 FRACTION = 8
 ONE_STEP = 1 << FRACTION
-# the count-0 step halves from one DAC step down to one LSB of the word
-STEP_FLOOR = 1
+# Count-0 step floor (1/128 of a DAC step) and the run of one sign that doubles it
+STEP_FLOOR = 2
+STEP_RUN = 16
 WORD_MIN = 64 << FRACTION
 WORD_MAX = 1983 << FRACTION
 FULL_COUNT = 7
@@ -11,6 +12,9 @@ FULL_COUNT = 7
 
 class Filter:
     """Word, gear-shifted count-0 step and first-order sigma-delta, one call per reference edge.
+
+    d halves at each reversal of the count-0 sign down to STEP_FLOOR, and doubles up to one
+    DAC step after STEP_RUN count-0 results of one sign in a row (never when STEP_RUN is 0).
 
     The word has 11 integer and FRACTION fraction bits. sign = 1 means the ring is slow,
     so the word goes up. Values are in fraction LSBs, as the RTL holds them.
@@ -29,6 +33,7 @@ class Filter:
         """Loop closes or wakes: the count-0 step starts at one DAC step."""
         self.step = ONE_STEP
         self.last_zero_sign = None
+        self.run = 0
 
     def set_word(self, word):
         self.word = min(max(int(word), WORD_MIN), WORD_MAX)
@@ -37,10 +42,16 @@ class Filter:
         magnitude = FULL_COUNT if ovr or count > FULL_COUNT else count
         direction = 1 if sign else -1
         if magnitude == 0:
-            # a result moves the word by the d held before it, and a reversal halves d after
+            # a result moves the word by the d held before it, and d changes after it
             change = direction * self.step
             if self.last_zero_sign is not None and sign != self.last_zero_sign:
                 self.step = max(self.step // 2, STEP_FLOOR)
+                self.run = 1
+            else:
+                self.run += 1
+                if STEP_RUN and self.run == STEP_RUN:
+                    self.step = min(self.step * 2, ONE_STEP)
+                    self.run = 0
             self.last_zero_sign = sign
             return change
         change = direction * (((magnitude * ONE_STEP) >> 2 << self.ki) + self.step)

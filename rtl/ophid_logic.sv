@@ -39,9 +39,12 @@ module ophid_filter
     localparam int STEP_WIDTH = FRACTION + 8;
     localparam logic [STEP_WIDTH-1:0] ONE_STEP = STEP_WIDTH'(1 << FRACTION);
 
-    // The count-0 step halves from one DAC step down to one LSB of the word
-    localparam int GEAR_FLOOR = FRACTION;
+    // Count-0 step from one DAC step (gear 0) down to GEAR_FLOOR halvings
+    localparam int GEAR_FLOOR = FRACTION - 1;
     localparam int GEAR_BITS = $clog2(GEAR_FLOOR + 1);
+    // Count-0 results of one sign in a row that double the step, a power of two
+    localparam int RUN_LENGTH = 16;
+    localparam int RUN_BITS = $clog2(RUN_LENGTH);
 
     logic [WIDTH-1:0]     word_q;
     logic [FRACTION-1:0]  accum;
@@ -54,6 +57,7 @@ module ophid_filter
     logic [GEAR_BITS-1:0] gear;
     logic                 zero_seen;
     logic                 zero_sign;
+    logic [RUN_BITS-1:0]  same_run;
 
     function automatic logic [WIDTH-1:0] clamp_word(input logic signed [WIDTH+1:0] value);
         if (value < $signed({2'b00, WORD_MIN}))
@@ -149,19 +153,30 @@ module ophid_filter
     // Gear of the count-0 step
     // The step of a result is the d held before it. Any reset of d also
     // forgets the last count-0 sign, so the next count-0 result cannot halve d.
+    // same_run holds the count-0 results of one sign since the last reversal or
+    // doubling, and wraps to 0 on the result that doubles d.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             gear      <= '0;
             zero_seen <= 1'b0;
             zero_sign <= 1'b0;
+            same_run  <= '0;
         end else if (!live || ovr || magnitude >= 3'd2) begin
             gear      <= '0;
             zero_seen <= 1'b0;
+            same_run  <= '0;
         end else if (magnitude == 0) begin
             zero_seen <= 1'b1;
             zero_sign <= sign;
-            if (zero_seen && sign != zero_sign && gear != GEAR_BITS'(GEAR_FLOOR))
-                gear <= gear + 1'b1;
+            if (zero_seen && sign != zero_sign) begin
+                same_run <= RUN_BITS'(1);
+                if (gear != GEAR_BITS'(GEAR_FLOOR))
+                    gear <= gear + 1'b1;
+            end else begin
+                same_run <= same_run + 1'b1;
+                if (&same_run && gear != '0)
+                    gear <= gear - 1'b1;
+            end
         end
     end
 

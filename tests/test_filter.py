@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = Path(__file__).resolve().parent / "filter_tb"
 BUILD = ROOT / "build" / "filter_test"
 CASES = ["increments", "latency", "gear_halving", "gear_reset", "gear_count_steps", "clamp_limits",
-         "sigma_delta_mean", "lock_flags"]
+         "sigma_delta_mean", "lock_flags", "gear_doubling", "random_against_model"]
 
 
 def test_filter(pytestconfig):

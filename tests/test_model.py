@@ -378,8 +378,34 @@ def test_count_zero_step_halves_on_reversal():
         f.update(0, sign, 0)
         changes.append(f.word - before)
     print(changes)
-    assert changes == [256, 256, -256, 128, -64, -32, 32, -16, 8, -4, 2, -1, 1, -1, 1]
+    assert changes == [256, 256, -256, 128, -64, -32, 32, -16, 8, -4, 2, -2, 2, -2, 2]
     assert f.word == start + sum(changes)
+    assert f.step == logic.STEP_FLOOR
+
+
+def test_count_zero_step_doubles_after_a_run():
+    f = logic.Filter(1000, 0)
+    for index in range(10):
+        f.update(0, index % 2, 0)
+    assert f.step == logic.STEP_FLOOR and f.run == 1
+    changes = []
+    for _ in range(logic.STEP_RUN - 1 + logic.STEP_RUN):
+        before = f.word
+        f.update(0, 1, 0)
+        changes.append(f.word - before)
+    # the reversing result starts the run, so the first doubling needs one result fewer
+    assert changes == [2] * (logic.STEP_RUN - 1) + [4] * logic.STEP_RUN
+    assert f.step == 8
+    # a count of 1 keeps the run, and a reversal restarts it at one
+    for _ in range(5):
+        f.update(0, 1, 0)
+    f.update(1, 0, 0)
+    assert f.run == 5 and f.step == 8
+    f.update(0, 0, 0)
+    assert f.run == 1 and f.step == 4
+    for _ in range(200):
+        f.update(0, 0, 0)
+    assert f.step == logic.ONE_STEP
 
 
 def test_count_steps_add_d_and_reset_gear():

@@ -1,5 +1,9 @@
 # Integral filter cases
 
+import random
+import sys
+from pathlib import Path
+
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
@@ -11,8 +15,11 @@ ONE_STEP = 1 << FRACTION
 WORD_MIN = 64 << FRACTION
 WORD_MAX = 1983 << FRACTION
 D_FULL = ONE_STEP
-D_FLOOR = 1
-GEAR_FLOOR = 8
+D_FLOOR = 2
+GEAR_FLOOR = 7
+RUN_LENGTH = 16
+
+ROOT = Path(__file__).resolve().parent.parent.parent
 
 
 def expected_increment(ki, cnt, sign, ovr, d):
@@ -21,15 +28,18 @@ def expected_increment(ki, cnt, sign, ovr, d):
     return lsbs if sign else -lsbs
 
 
-def next_gear(d, zero_sign, cnt, sign, ovr):
-    """Count-0 step and last count-0 sign after one result (None when forgotten)."""
+def next_gear(d, zero_sign, run, cnt, sign, ovr):
+    """Count-0 step, last count-0 sign (None when forgotten) and same-sign run after one result."""
     if ovr or cnt >= 2:
-        return D_FULL, None
+        return D_FULL, None, 0
     if cnt == 1:
-        return d, zero_sign
+        return d, zero_sign, run
     if zero_sign is not None and sign != zero_sign:
-        d = max(d // 2, D_FLOOR)
-    return d, sign
+        return max(d // 2, D_FLOOR), sign, 1
+    run += 1
+    if run == RUN_LENGTH:
+        return min(d * 2, D_FULL), sign, 0
+    return d, sign, run
 
 
 def clamp(word):
@@ -47,6 +57,7 @@ class Bench:
         self.dac = 0
         self.d = D_FULL
         self.zero_sign = None
+        self.run = 0
         self.history = []
 
     async def start(self, integ, ki):
@@ -85,6 +96,7 @@ class Bench:
         self.dac = self.word >> FRACTION
         self.d = D_FULL
         self.zero_sign = None
+        self.run = 0
         self.history = []
         assert self.read_word() == self.word, f"word {self.read_word()} after reset, expected {self.word}"
         assert self.read_dac() == self.dac, f"dac {self.read_dac()} after reset, expected {self.dac}"
@@ -117,7 +129,7 @@ class Bench:
 
         # Word and DAC move on the edge that samples the result
         increment = expected_increment(self.ki, cnt, sign, ovr, self.d)
-        self.d, self.zero_sign = next_gear(self.d, self.zero_sign, cnt, sign, ovr)
+        self.d, self.zero_sign, self.run = next_gear(self.d, self.zero_sign, self.run, cnt, sign, ovr)
         self.word = clamp(self.word + increment)
         total = self.accum + (self.word & (ONE_STEP - 1))
         self.accum = total & (ONE_STEP - 1)
@@ -193,10 +205,10 @@ async def gear_halving(dut):
         changes = await moves(bench, [(0, first, 0)] * 3)
         assert changes == [sign * 256] * 3, f"first sign {first}: {changes}"
 
-        # Halve on each reversal down to 1/256 of a step and no lower
-        results = [(0, (first + 1 + index) % 2, 0) for index in range(11)]
+        # Halve on each reversal down to the floor and no lower
+        results = [(0, (first + 1 + index) % 2, 0) for index in range(GEAR_FLOOR + 3)]
         changes = await moves(bench, results)
-        expected = [-256, 128, -64, 32, -16, 8, -4, 2, -1, 1, -1]
+        expected = [(-1) ** (index + 1) * max(D_FULL >> index, D_FLOOR) for index in range(GEAR_FLOOR + 3)]
         assert changes == [sign * value for value in expected], f"first sign {first}: {changes}"
         bench.log.info("count-0 step from %+d: %s", sign, changes)
 
@@ -211,7 +223,7 @@ async def gear_reset(dut):
         await gear_to_floor(bench)
         counts = 7 if ovr else min(cnt, 7)
         changes = await moves(bench, [(cnt, 0, ovr), (0, 0, 0), (0, 0, 0)])
-        assert changes == [-(counts * 256 + 1), -256, -256], f"cnt={cnt} ovr={ovr}: {changes}"
+        assert changes == [-(counts * 256 + D_FLOOR), -256, -256], f"cnt={cnt} ovr={ovr}: {changes}"
 
         # Halve again on the next reversal
         changes = await moves(bench, [(0, 1, 0), (0, 1, 0)])
@@ -224,7 +236,7 @@ async def gear_reset(dut):
     assert changes == [256, -256, -(256 + 128), -128, 256 + 128, 128, 64], f"count 1: {changes}"
     await gear_to_floor(bench)
     changes = await moves(bench, [(1, 1, 0), (0, 1, 0), (1, 0, 0), (0, 0, 0)])
-    assert changes == [257, 1, -257, -1], f"count 1 at the floor: {changes}"
+    assert changes == [256 + D_FLOOR, D_FLOOR, -256 - D_FLOOR, -D_FLOOR], f"count 1 at the floor: {changes}"
     bench.log.info("count 1 leaves d and the reversal memory alone")
 
 
@@ -242,7 +254,8 @@ async def gear_count_steps(dut):
                 assert changes == [polarity * (cnt * per_count + 256)], f"ki={ki} cnt={cnt} at d=256: {changes}"
                 await gear_to_floor(bench)
                 changes = await moves(bench, [(cnt, sign, 0)])
-                assert changes == [polarity * (cnt * per_count + 1)], f"ki={ki} cnt={cnt} at the floor: {changes}"
+                assert changes == [polarity * (cnt * per_count + D_FLOOR)], (
+                    f"ki={ki} cnt={cnt} at the floor: {changes}")
         bench.log.info("Ki = %s: count steps are Ki * c + d", 2 ** ki / 4)
 
 
@@ -281,14 +294,14 @@ async def clamp_limits(dut):
 @cocotb.test()
 async def sigma_delta_mean(dut):
     bench = Bench(dut)
-    for fraction in (1, 86, 171, 255):
+    for extra in (0, 3, 8, 13):
         await bench.start(1000, 2)
         await gear_to_floor(bench)
-        for _ in range(ONE_STEP):
-            if bench.word & (ONE_STEP - 1) == fraction:
-                break
-            await bench.cycle(0, 1)
-        assert bench.word & (ONE_STEP - 1) == fraction and bench.d == D_FLOOR
+
+        # Move the fraction by a few floor steps, short of a doubling run
+        await moves(bench, [(0, bench.zero_sign, 0)] * extra)
+        fraction = bench.word & (ONE_STEP - 1)
+        assert bench.d == D_FLOOR
         bench.history = []
 
         # Hold the word near one value with alternating relay steps
@@ -367,3 +380,77 @@ async def lock_flags(dut):
         await bench.cycle(1, 0)
     assert dut.restart.value == 1
     bench.log.info("locked, lol and restart thresholds exact")
+
+
+@cocotb.test()
+async def gear_doubling(dut):
+    bench = Bench(dut)
+    for sign in (1, 0):
+        polarity = 1 if sign else -1
+        await bench.start(1024, 2)
+        await gear_to_floor(bench)
+        if bench.zero_sign != sign:
+            await bench.cycle(0, sign)
+        assert bench.d == D_FLOOR and bench.run == 1
+
+        # Double after each run of count-0 results of one sign, up to one step
+        results = RUN_LENGTH - 1 + RUN_LENGTH * (GEAR_FLOOR + 1)
+        changes = await moves(bench, [(0, sign, 0)] * results)
+        expected, d = [], D_FLOOR
+        for index in range(results):
+            expected.append(polarity * d)
+            if (index + 2) % RUN_LENGTH == 0:
+                d = min(2 * d, D_FULL)
+        assert changes == expected, f"sign {sign}: {changes}"
+        assert bench.d == D_FULL
+        bench.log.info("sign %d: d from %d to %d LSBs in %d results of one sign", sign, D_FLOOR, D_FULL,
+                       RUN_LENGTH - 1 + RUN_LENGTH * (GEAR_FLOOR - 1))
+
+    # A reversal restarts the run, and a count of 1 leaves it alone
+    await bench.start(1024, 2)
+    await gear_to_floor(bench)
+    last = bench.zero_sign
+    await moves(bench, [(0, last, 0)] * (RUN_LENGTH - 2))
+    assert bench.d == D_FLOOR and bench.run == RUN_LENGTH - 1
+    changes = await moves(bench, [(0, 1 - last, 0)] + [(0, 1 - last, 0)] * (RUN_LENGTH - 2))
+    assert bench.d == D_FLOOR and bench.run == RUN_LENGTH - 1, f"reversal: {changes}"
+    await moves(bench, [(1, last, 0), (1, 1 - last, 0)])
+    assert bench.run == RUN_LENGTH - 1
+    await bench.cycle(0, 1 - last)
+    assert bench.d == 2 * D_FLOOR and bench.run == 0
+    bench.log.info("reversal restarts the run, count 1 keeps it")
+
+    # A count of 2 restores one step and clears the run
+    await moves(bench, [(0, 1 - last, 0)] * 5 + [(2, last, 0)])
+    assert bench.d == D_FULL and bench.run == 0 and bench.zero_sign is None
+    bench.log.info("count 2 clears the run")
+
+
+@cocotb.test()
+async def random_against_model(dut):
+    """Random results with runs of one sign against the loop model's own filter."""
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    from model import logic
+
+    assert logic.FRACTION == FRACTION and logic.ONE_STEP == D_FULL
+    rng = random.Random(7)
+    bench = Bench(dut)
+    for ki in (0, 1, 3):
+        await bench.start(1024, ki)
+        model = logic.Filter(1024, ki)
+        sign = 1
+        for index in range(3000):
+            # Mostly count 0, with runs of one sign as a drifting ring gives
+            if rng.random() < 0.08:
+                sign = 1 - sign
+            roll = rng.random()
+            cnt = 0 if roll < 0.9 else 1 if roll < 0.97 else rng.randint(2, 9)
+            ovr = int(rng.random() < 0.003)
+            word, dac = await bench.cycle(cnt, sign, ovr)
+            expected = model.update(cnt, sign, ovr)
+            assert (word, dac) == (model.word, expected), (
+                f"ki={ki} result {index}: RTL word {word} dac {dac}, model word {model.word} dac {expected}")
+            assert model.step == bench.d
+        bench.log.info("ki = %d: 3000 results equal to model.logic.Filter", ki)
+
