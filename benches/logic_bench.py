@@ -14,8 +14,8 @@ RTL = ROOT / "rtl" / "ophid_logic.sv"
 CASES = ROOT / "tests" / "logic_tb"
 BUILD = ROOT / "build" / "logic_bench"
 CASE_NAMES = ["cold_start", "speed_sweep", "calibration_fails", "lock_loss", "standby_wake", "conf_changes",
-              "override_codes", "reset_mid_sequence", "temperature_ramp", "supply_steps", "slew_window",
-              "feedback_stop", "trim_steps"]
+              "override_codes", "reset_mid_sequence", "temperature_ramp", "slow_ramp", "supply_steps",
+              "slew_window", "feedback_stop", "trim_steps"]
 
 
 def log(message):
@@ -120,6 +120,7 @@ def main():
 
     cold = records.get("cold_start", (0, {}))[1].get("cold_lock_us")
     slew = records.get("supply_steps", (0, {}))[1].get("slew_relock_us")
+    ramp = records.get("slow_ramp", (0, {}))[1].get("ramp_locked_above_us")
     log(f"took {time.monotonic() - started:.0f} s")
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
@@ -127,6 +128,8 @@ def main():
         print(f"cold_lock_us = {cold}")
     if slew is not None:
         print(f"slew_relock_us = {slew}")
+    if ramp is not None:
+        print(f"ramp_locked_above_us = {ramp}")
 
 
 if __name__ == "__main__":

@@ -302,6 +302,7 @@ def random_jitter(params, corner, vdd, header, netlist, folder):
         parts, spectra_out = jitter.estimate(grid, jitter.interpolate_gain(tones, passed, grid),
                                              jitter.interpolate_gain(ring_tones, ring_side, grid), inputs, loop_rms)
         estimates[n], outputs[n] = parts, spectra_out
+        parts["integral_corner"] = jitter.integral_corner(ring_tones, ring_side)
         log(f"jitter at N {n}: " + ", ".join(f"{name} {parts[name] * 1e12:.2f}" for name in jitter.SOURCES)
             + f", total {parts['total'] * 1e12:.2f} ps rms from 10 kHz to 25 MHz "
             f"(ring current {current * 1e6:.0f} uA, {gain / 1e12:.3f} MHz/uA at the tail, |1 - H| "
@@ -475,6 +476,10 @@ def main():
         for name in jitter.SOURCES:
             figures[f"rj_{name}_ps"] = parts[name] * 1e12
         log(f"rj_ps is N {worst_n}'s estimate, the largest of N {', '.join(map(str, N_VALUES))}")
+        # The integral corner is where |1 - H| on the ring tones turns from rising as f^2 to rising as f.
+        figures["integral_corner_khz"] = min(e["integral_corner"] for e in estimates.values()) / 1e3
+        log("integral corner by N: "
+            + ", ".join(f"{n} {e['integral_corner'] / 1e3:.0f} kHz" for n, e in estimates.items()))
         plot_phase_noise(folder / "phase_noise.png", worst_n, outputs[worst_n], parts, corner)
     except (blocks.BlockRunError, jitter.JitterError, loop.TrimError) as error:
         print(f"model: error: no jitter estimate: {error}", file=sys.stderr, flush=True)

@@ -270,3 +270,32 @@ def estimate(grid, passed, ring_side, inputs, loop_rms):
 def phase_noise_dbc(psd, carrier):
     """Single-sideband phase noise (dBc/Hz) of a timing PSD at a carrier frequency."""
     return 10 * np.log10(np.maximum((2 * np.pi * carrier) ** 2 * np.asarray(psd) / 2, 1e-30))
+
+
+# Integral corner of the loop
+
+CORNER_SLOPE = 1.5
+
+
+def integral_corner(frequencies, ring_side):
+    """Frequency (Hz) below which |1 - H| on the ring tones rises as f^2 rather than f.
+
+    It is the first point, from the lowest tone up, where the log-log slope between
+    neighbouring tones falls through 1.5, interpolated on a log axis. For the continuous
+    type-II loop this lies within 20% of omega_n / (2 zeta).
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    gain = np.abs(np.asarray(ring_side, dtype=complex))
+    if frequencies.size < 3 or np.any(np.diff(frequencies) <= 0) or np.any(~(gain > 0)):
+        raise JitterError("the integral corner needs rising tones with a finite, non-zero 1 - H")
+    logs = np.log(frequencies)
+    middles = 0.5 * (logs[1:] + logs[:-1])
+    slopes = np.diff(np.log(gain)) / np.diff(logs)
+    if slopes[0] < CORNER_SLOPE:
+        return float(frequencies[0])
+    below = np.nonzero(slopes < CORNER_SLOPE)[0]
+    if below.size == 0:
+        return float(frequencies[-1])
+    i = int(below[0])
+    t = (slopes[i - 1] - CORNER_SLOPE) / (slopes[i - 1] - slopes[i])
+    return float(math.exp(middles[i - 1] + t * (middles[i] - middles[i - 1])))

@@ -29,6 +29,14 @@ LOL_CLEAR = 1 << 4
 SUPPLY_STEP = 0.042
 # The slew rule keeps the gate open within 5% of frequency of the last locked word
 SLEW_SPEED = 0.05
+# Slow drift while locked: 8% of ring frequency over 200 us at N = 12. The error may stay above
+# 100 ps with locked high for at most 2 us, the time the relock row allows a wake to get within 100 ps.
+RAMP_N = 12
+RAMP_SHIFT = 0.08
+RAMP_CYCLES = 10000
+RAMP_HOLD_CYCLES = 500
+RAMP_ERROR_LIMIT = 100e-12
+RAMP_LOCKED_LIMIT = 2e-6
 ALPHA, ZETA = 0.20, 1.2
 RESULTS = Path(os.environ.get("LOGIC_RESULTS", "logic_results.jsonl"))
 PARAMS = nominal_params()
@@ -530,6 +538,43 @@ async def temperature_ramp(dut):
     bench.check(dropped == 0, f"lock dropped in {dropped} cycles of the ramp")
     bench.check(worst < 200e-12, f"phase error reached {worst * 1e12:.1f} ps in the ramp")
     dut._log.info("temperature ramp: worst error %.1f ps, %d cycles unlocked", worst * 1e12, dropped)
+    bench.close()
+
+
+@cocotb.test()
+async def slow_ramp(dut):
+    bench = Harness(dut, "slow_ramp")
+    for ramp in (RAMP_SHIFT, -RAMP_SHIFT):
+        key = "up" if ramp > 0 else "down"
+        label = f"N = {RAMP_N}, ramp {ramp:+.0%}"
+        cycles = await bench.cold_start(RAMP_N)
+        if not bench.check(cycles is not None and bench.out.locked, f"{label}: no lock"):
+            continue
+        await bench.until(lambda out: out.oe, 20)
+        await bench.until(lambda out: False, 200)
+
+        # Ramp the ring over 200 us, then hold it, and time the error above the limit with locked high
+        begin = bench.plant.temperature
+        worst = 0.0
+        stretch = longest = dropped = 0
+        for index in range(RAMP_CYCLES + RAMP_HOLD_CYCLES):
+            bench.plant.temperature = begin * (1 + ramp * min(index + 1, RAMP_CYCLES) / RAMP_CYCLES)
+            await bench.step()
+            error = abs(bench.plant.error or 0.0)
+            worst = max(worst, error)
+            dropped += not bench.out.locked
+            stretch = stretch + 1 if bench.out.locked and error > RAMP_ERROR_LIMIT else 0
+            longest = max(longest, stretch)
+        bench.figures[f"ramp_worst_error_ps_{key}"] = round(worst * 1e12, 1)
+        bench.figures[f"ramp_locked_above_us_{key}"] = round(longest * TREF * 1e6, 2)
+        bench.figures[f"ramp_unlocked_cycles_{key}"] = dropped
+        bench.check(longest * TREF <= RAMP_LOCKED_LIMIT,
+                    f"{label}: error above {RAMP_ERROR_LIMIT * 1e12:.0f} ps with locked high for "
+                    f"{longest * TREF * 1e6:.2f} us")
+        bench.check(bench.out.locked, f"{label}: not locked after the ramp")
+        dut._log.info("%s: worst error %.1f ps, %.2f us above %.0f ps with locked high, %d cycles unlocked", label,
+                      worst * 1e12, longest * TREF * 1e6, RAMP_ERROR_LIMIT * 1e12, dropped)
+    bench.figures["ramp_locked_above_us"] = bench.largest("ramp_locked_above_us_")
     bench.close()
 
 
