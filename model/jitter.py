@@ -281,8 +281,8 @@ def integral_corner(frequencies, ring_side):
     """Frequency (Hz) below which |1 - H| on the ring tones rises as f^2 rather than f.
 
     It is the first point, from the lowest tone up, where the log-log slope between
-    neighbouring tones falls through 1.5, interpolated on a log axis. For the continuous
-    type-II loop this lies within 20% of omega_n / (2 zeta).
+    neighbouring tones falls through 1.5, interpolated on a log axis. For a continuous
+    type-II loop at zeta 1.2 it reads about 10% above omega_n / (2 zeta) on these tones.
     """
     frequencies = np.asarray(frequencies, dtype=float)
     gain = np.abs(np.asarray(ring_side, dtype=complex))

@@ -42,7 +42,9 @@ A reference tone reads H to a few percent, which cannot resolve 1 − H far belo
 
 A ring tone's size is 1 ps over a proportional-only guess of |1 − H|, up to 1 ns, so that each leaves about 1 ps or less at the output. The reference goes through |H| and every other source through |1 − H|, each interpolated as a power law between its tones. The bench uses the loop at each N's own band and preset, as the calibration picks them.
 
-The ring tones show a loop that acts almost as a proportional one from about 20 kHz to its corner. At tt and N = 12 |1 − H| is 0.001 at 11 kHz, 0.013 at 43 kHz and 0.082 at 160 kHz, which rises about as f, not as f². A relay of step d = 1/256 of a DAC step in 6 ps of in-lock error has an effective β of about 0.002 to 0.003, a third of the designed 0.0069, and the proportional gain in lock is 1.22 times the trim's at tt, so the integral path takes over only below about 80 kHz, against about 270 kHz at the design point. The flicker of the ring and its bias is then suppressed far less than by the designed type-II loop. With the larger in-lock error that the estimated noise itself gives, the relay's gain would fall further, so the figure is optimistic in that respect.
+With the count-0 step's floor at 1/256 of a DAC step the ring tones showed a loop that acts almost as a proportional one from about 20 kHz to its corner. At tt and N = 12 |1 − H| was 0.001 at 11 kHz, 0.013 at 43 kHz and 0.082 at 160 kHz, which rises about as f, not as f². A relay of step d = 1/256 of a DAC step in 6 ps of in-lock error has an effective β of about 0.002 to 0.003, a third of the designed 0.0069, and the proportional gain in lock is 1.22 times the trim's at tt, so the integral path took over only below about 80 kHz, against about 270 kHz at the design point. The floor is now 1/128 with a doubling of d after 16 count-0 results of one sign (loop model notes, section Count-0 step in lock).
+
+The bench prints `integral_corner_khz`, the frequency where the log-log slope of |1 − H| on the ring tones falls through 1.5, which is where |1 − H| turns from rising as f² to rising as f. It is the lowest over N. With the larger in-lock error that the estimated noise itself gives, the relay's gain would fall, so the estimate is optimistic in that respect.
 
 ## Results
 
@@ -62,6 +64,8 @@ The figures below come from `signoff sim --samples 0 signoff/ophid.toml model --
 | CPU of the estimate (s) | 264 | 279 | 262 |
 
 The specification's 15 ps is missed at every corner, and so is the stretch target of 12 ps. Against the jitter budget in the architecture, the ring, the pump and R, the relay and ΣΔ, and the reference lie inside their lines, and the tail line is over its 4.5 ps by 1.6 to 3.1 ps. The ring's fixed share, which the budget has no line for, takes nearly all of the total. Without it the total would be 7 to 9 ps. N = 12 is the worst N at every corner, and N = 23 and 24 the best, by 5 to 7 ps.
+
+With the count-0 step's floor at 1/128 and its doubling after 16 results of one sign (loop model notes, section Count-0 step in lock), the same bench on commit aaff533 (extracted ring, `OPHID_WORKERS=1`) reads `rj_ps` 24.68, 20.11 and 33.54 ps at tt, ss_hot and ff_cold, still at N = 12, with `rj_fixed_ps` 23.69, 18.91 and 32.48 ps, `rj_tail_ps` 6.06, 6.02 and 7.45 ps and `rj_loop_ps` 1.37, 1.15 and 1.79 ps. `integral_corner_khz` reads 102, 81 and 171 kHz, against 51, 40 and 78 kHz for the floor of 1/256 in the loop model's sweep. The larger integral gain suppresses the flicker of the fixed share below the corner, which takes 1.6 to 2.2 ps off the total, and the fixed share still sets the figure.
 
 The estimate adds 262 to 279 s of CPU a corner, of which the two kicked transients take about 190 s. With two or more workers they run side by side.
 

@@ -46,14 +46,15 @@ The word has 11 integer and 8 fraction bits, so one DAC step is 256 LSBs. The nu
 | `cnt` ≥ 7 | ±(7 · 64 · 2^ki + d) | 256 |
 | 2 ≤ `cnt` ≤ 6 | ±(`cnt` · 64 · 2^ki + d) | 256 |
 | `cnt` = 1 | ±(64 · 2^ki + d) | unchanged |
-| `cnt` = 0, sign as the last count-0 result | ±d | unchanged |
-| `cnt` = 0, sign reversed | ±d | d / 2, at least 1 |
+| `cnt` = 0, sign as the last count-0 result, 16th of one sign in a row | ±d | 2 · d, at most 256 |
+| `cnt` = 0, sign as the last count-0 result, otherwise | ±d | unchanged |
+| `cnt` = 0, sign reversed | ±d | d / 2, at least 2 |
 
-The sign is + when `sign` is 1 (ring slow). The count-0 step d starts at one DAC step when the loop closes or wakes, halves at each reversal of the sign of count-0 results, and stops at 1/256 of a step (one LSB) after eight reversals. Any `ovr` or count of 2 or more sets d back to 256 and forgets the last count-0 sign. The filter skips the first result after the clears fall, because that result was latched while the converter was still cleared. The word is clamped to 64.0 and 1983.0, and an 8-bit accumulator adds the fraction every cycle, so the mean of `dac` over any 64 cycles equals the mean word to within 1/64 of a step. During calibration the sequencer loads the word with each code that it counts at, so `dac` shows that code exactly. A load wins over a result on the same edge.
+The sign is + when `sign` is 1 (ring slow). The count-0 step d starts at one DAC step when the loop closes or wakes, halves at each reversal of the sign of count-0 results, and stops at 1/128 of a step (2 LSBs) after seven reversals. A 4-bit counter (`same_run`) counts the count-0 results of one sign since the last reversal or doubling, and on the 16th in a row d doubles, up to one step, and the count starts again. A reversal sets the count to 1 (the reversing result itself), and a count of 1 leaves it and d alone. Any `ovr` or count of 2 or more sets d back to 256, clears the count and forgets the last count-0 sign. The filter skips the first result after the clears fall, because that result was latched while the converter was still cleared. The word is clamped to 64.0 and 1983.0, and an 8-bit accumulator adds the fraction every cycle, so the mean of `dac` over any 64 cycles equals the mean word to within 1/64 of a step. During calibration the sequencer loads the word with each code that it counts at, so `dac` shows that code exactly. A load wins over a result on the same edge.
 
 The converter's result arrives only a quarter period before the edge that uses it, so the filter forms the word, the accumulator and the DAC code of every possible result ahead of it, 16 in all (sign and saturated magnitude), from registered values alone. The result then only selects one of them, first by `cnt[2:0]` and then by the saturation of a large count or `ovr`, and last by `sign`. A Yosys equivalence check (`equiv_make`, `equiv_simple`, `equiv_induct`) proved this filter equal to the earlier one, which computed the same sum after the result, at every register and output.
 
-The floor of 1/256 is the largest that meets the peaking, bandwidth, wander and relock rows at every corner in the model. The sweep that sets it is in the loop model's notes. With the earlier floor of 1/32 the relay's gain at the in-lock error was several times the designed β.
+In lock d sits at its floor, and the floor sets the relay's gain. The floor of 1/128 is the coarsest that keeps the peaking under 2 dB with room for the model's spread, and it puts the integral corner at 2.4 to 3 times that of the earlier floor of 1/256. A drift or a preset error holds the count-0 sign on one side, so d doubles every 16 cycles until the relay follows, which removes a 0.05% offset in about 70 cycles instead of 470 and follows a ramp of 8% over 200 µs within about 40 ps. The run of 16 is the shortest that the relay's noiseless limit cycle never completes, so it leaves the wander alone. The sweep that sets both numbers is in the loop model's notes (section Count-0 step in lock). The gear costs 38 cells of the synthesized logic (8440 against 8402).
 
 ## Lock and loss of lock
 
@@ -187,9 +188,9 @@ The smoke deck runs 30 reference cycles with a count of 3, a change of sign and 
 
 ## Tests
 
-`python -m pytest tests/test_filter.py` builds `ophid_filter` alone under `build/filter_test` and runs eight cocotb cases (`tests/filter_tb/filter_cases.py`) against a Python model of the word, the gear and the ΣΔ at every edge: increments, latency, gear halving and reset, count steps, clamp limits, ΣΔ mean and the lock flags (lock, loss of lock by `ovr` and by two wide counts, `lol` held through an open loop until the next lock, and the restart thresholds). `tests/test_cosim.py` decodes the wrapper's 48-bit vector at reset and at eight edges for `PUMP_HOLD` = ±1 and `PRESET_BIAS` = 1, and runs the smoke deck in ngspice.
+`python -m pytest tests/test_filter.py` builds `ophid_filter` alone under `build/filter_test` and runs ten cocotb cases (`tests/filter_tb/filter_cases.py`) against a Python model of the word, the gear and the ΣΔ at every edge: increments, latency, gear halving and reset, count steps, clamp limits, ΣΔ mean, the lock flags (lock, loss of lock by `ovr` and by two wide counts, `lol` held through an open loop until the next lock, and the restart thresholds), the gear's doubling (from the floor to one step in runs of 16, a run restarted by a reversal, kept by a count of 1 and cleared by a count of 2), and 3000 random results at each of three `ki` against the loop model's own filter (`model/logic.py`), word and DAC code at every edge. `tests/test_cosim.py` decodes the wrapper's 48-bit vector at reset and at eight edges for `PUMP_HOLD` = ±1 and `PRESET_BIAS` = 1, and runs the smoke deck in ngspice.
 
-The logic bench is run from the project root as `python3 benches/logic_bench.py`. It runs the reset test, then thirteen cocotb cases on Icarus around the loop model's per-cycle plant (`model/plant.py`), and prints `failures`, `reset_unknowns`, `cold_lock_us` and `slew_relock_us`. A case that leaves no record counts as one failure. It takes about 5 minutes on one core.
+The logic bench is run from the project root as `python3 benches/logic_bench.py`. It runs the reset test, then fourteen cocotb cases on Icarus around the loop model's per-cycle plant (`model/plant.py`), and prints `failures`, `reset_unknowns`, `cold_lock_us`, `slew_relock_us` and `ramp_locked_above_us`. A case that leaves no record counts as one failure. It takes about 5 minutes on one core.
 
 The plant answers every reference cycle with the T2D result that the transistor blocks would give, from the loop model's equations (see the loop model notes, section "RTL sequence around the model"). The bench runs with no corner, so it cannot fit the blocks, and it uses the model's nominal parameters (`plant.nominal_params()`). These are round figures of the tt fits and not a corner's fit. At the presets of the trim they give Kdac and Kprop 4% to 20% below the tt fits of the model bench, so the trim arithmetic is exercised away from the exact tt design point. Every cycle the bench checks that `oe` is never high while the loop is open or the ring is more than 2% off N·50 MHz (5% while a supply step is slewed, as the slew rule allows, and the step itself in `slew_window`), that no code moves and `sel` never changes within three cycles of `oe` high, and that no `oe` pulse is shorter than four cycles.
 
@@ -204,37 +205,43 @@ The plant answers every reference cycle with the T2D result that the transistor 
 | `override_codes` | `codes` read back, writes refused outside override, override writes reach the outputs with the gate closed |
 | `reset_mid_sequence` | reset in the band search, the gain trim and the closed loop, outputs at reset values, lock after release |
 | `temperature_ramp` | ring slowed by 5% and back over 2000 cycles each way while locked, with no cycle unlocked and the error under 200 ps |
+| `slow_ramp` | ring sped up by 8% and, after a fresh lock, slowed by 8% over 200 µs (10000 cycles) at N = 12 while locked, then held for 500 cycles: the error stays above 100 ps with `locked` high for at most 2 µs in a row, and the loop ends locked |
 | `supply_steps` | ring speed steps of −4.2% and +4.2% while locked at N = 12 and 24: `locked` falls, live `lol` rises and clears at relock, no calibration, `status.lol` set and one loss counted, then cleared by a write |
 | `slew_window` | a ring speed step of −9% while locked at N = 24, larger than the ±5% window: the gate shuts during the slew and opens again at lock, no calibration |
 | `feedback_stop` | fb stopped after lock at N = 12 and 24 with the output divider at 1 and 8: gate shut within two cycles, calibration restarted, `status.lol` and one loss, lock again once fb returns |
 | `trim_steps` | a ring speed step of −4.2% and +4.2% halfway through the first A and the first B count of the Kdac and of the Kprop trim at N = 12 and 24: lock, α and ζ on the plant within 20% of 0.20 and 1.2, recounts |
 
+The bound of `slow_ramp` is the relock row's 2 µs: a wake may take that long to bring the error within 100 ps, so a locked loop may not hold a larger error for longer while it reports lock. A relay that cannot follow the ramp holds the error near one T2D step (150 to 230 ps) for most of the ramp, far past the bound.
+
 The ring speed step of `supply_steps` and `trim_steps` stands for a 50 mV supply step. The vco bench does not print the supply pushing yet, so the step is sized from the first cut's worst, 994 MHz/V at ss_hot (design review, finding L13), which is 50 MHz or 4.2% at 1.2 GHz. The first cut's 10 to 14% over 1.71 to 1.89 V gives at most 3.9% in any band for 50 mV, so the same relative step serves N = 12.
 
 The reset test (`tests/logic_tb/reset_tb.sv`) holds reset with every input at X, then at 0 and at 1, and releases it with the bus idle. It counts the output bits of the product settings and of the preset mode that are ever X or Z.
 
-Results of `signoff sim signoff/ophid.toml logic` (RTL around the model with its nominal parameters), with each trim count taken in the order A, B, B, A and the slew rules above:
+Results of `signoff sim signoff/ophid.toml logic` (RTL around the model with its nominal parameters, no corner), on commit aaff533 with the count-0 step's floor at 1/128 and its doubling after 16 results of one sign. The column before is the same bench on commit d9e8088 (floor 1/256, no doubling) with the `slow_ramp` case added.
 
-| Figure | Result |
-|---|---|
-| `failures` | 0 |
-| `reset_unknowns` | 0 |
-| `cold_lock_us` (N = 12, 24) | 13.38, 13.54 |
-| α, ζ after trim at N = 12 | 0.196, 1.19 |
-| α, ζ after trim at N = 24 | 0.201, 1.22 |
-| speed sweep | 1573 locked, none in cal_fail |
-| lock dropped after fb stop, after the slip | 2, 2 cycles |
-| wake +1%: gate open, within 100 ps | 0.84 µs, 0.84 µs |
-| wake −4%: gate open, within 100 ps | 2.18 µs, 2.18 µs |
-| worst error in the temperature ramp | 94.4 ps |
-| `slew_relock_us` after −4.2% and +4.2% steps at N = 12 | 2.40, 2.28 µs |
-| `slew_relock_us` after −4.2% and +4.2% steps at N = 24 | 3.88, 3.22 µs |
-| worst error during those slews (N = 12, N = 24) | 3.58 and 3.23 ns, 3.87 and 3.46 ns |
-| calibration during a slew, gate shut during a slew | never, 0 cycles |
-| −9% step at N = 24: gate shut, open again | 116 cycles after the step, at lock 7.08 µs after it |
-| `locked`, `status.lol`, `status.losses` after each slew | 1, 1, 1 |
-| gate shut after fb stopped (N = 12 and 24, ÷1 and ÷8) | 2 cycles in all four |
-| α, ζ with a ±4.2% step inside a trim count (16 runs) | 0.178 to 0.225, 1.10 to 1.28, one recount in each |
+| Figure | Before | Now |
+|---|---|---|
+| `failures` | 2 (`slow_ramp`) | 0 |
+| `reset_unknowns` | 0 | 0 |
+| `cold_lock_us` (N = 12, 24) | 13.30, 13.16 | 13.30, 13.16 |
+| α, ζ after trim at N = 12 | 0.204, 1.20 | 0.204, 1.20 |
+| α, ζ after trim at N = 24 | 0.198, 1.22 | 0.198, 1.22 |
+| speed sweep | 1573 locked, none in cal_fail | 1573 locked, none in cal_fail |
+| lock dropped after fb stop, after the slip | 2, 2 cycles | 2, 2 cycles |
+| wake +1%: gate open, within 100 ps | 0.80 µs, 0.80 µs | 1.28 µs, 1.28 µs |
+| wake −4%: gate open, within 100 ps | 2.20 µs, 2.20 µs | 2.20 µs, 2.20 µs |
+| worst error in the temperature ramp | 102.4 ps | 98.8 ps |
+| slow ramp +8% and −8% at N = 12: worst error | 193.3, 233.5 ps | 27.0, 42.1 ps |
+| slow ramp: longest time above 100 ps with `locked` high (`ramp_locked_above_us`) | 207.04, 207.00 µs | 0, 0 µs |
+| slow ramp: cycles unlocked | 0, 0 | 0, 0 |
+| `slew_relock_us` after −4.2% and +4.2% steps at N = 12 | 2.48, 2.32 µs | 2.48, 2.32 µs |
+| `slew_relock_us` after −4.2% and +4.2% steps at N = 24 | 3.48, 3.12 µs | 3.48, 3.12 µs |
+| worst error during those slews (N = 12, N = 24) | 3.50 and 3.13 ns, 3.90 and 3.49 ns | 3.50 and 3.13 ns, 3.90 and 3.49 ns |
+| calibration during a slew, gate shut during a slew | never, 0 cycles | never, 0 cycles |
+| −9% step at N = 24: gate shut, open again | 109 cycles after the step, at lock 6.60 µs after it | 109 cycles, at lock 6.58 µs after it |
+| gate shut after fb stopped (N = 12 and 24, ÷1 and ÷8) | 2 cycles in all four | 2 cycles in all four |
+
+Before the change the ramp held the error above 100 ps with `locked` high from the first microseconds of the ramp to the end of the run. The +1% wake now opens its gate at lock, 64 cycles after the wake, and no longer 8 count-0 results after the count. Its error is within 100 ps by then in both runs, and the row's 2 µs holds, but the 8-result rule no longer fires on the nominal plant, which the RTL wakes of the model bench do not show (its `relock_us` did not change). The Python wake of the same plant at N = 24 (+1%, four release phases) reaches 8 count-0 results in a row after 24 to 32 cycles under both rules, so the filter's rule alone does not explain it. The cause was not taken apart.
 
 The relock time of a slew runs from the step to lock declared again, and 64 of its cycles (1.28 µs) are the lock rule itself. The four-count trim adds two Kdac counts of 16 cycles and two Kprop counts of 32 cycles to every calibration, so the cold starts took 2.48 µs (N = 12) and 2.12 µs (N = 24) longer than the 10.90 and 11.42 µs of the two-count trim in the same bench. The −4% wake opens the gate at lock, because its count lies outside 2% of 16·N.
 
@@ -245,6 +252,14 @@ With the planted fault `gate_without_wake_count` applied, the same bench reporte
 ### Fixed count-0 step left the preset error in place
 
 With d fixed at 1/32 of a step, the first transistor lock run at tt (schematic, `signoff sim` bench `loop`) sat at 147 ps after 20 cycles, because 0.1% of frequency is about 5 DAC steps and the relay needed some 160 cycles for it. A count of 1 moved the word by Ki alone, less than d, so the relay also parked the error near one T2D step. The count-0 step is now gear-shifted from one step down to 1/32, and every count c ≥ 1 moves the word by Ki · c + d.
+
+### Slow drift passed as lock
+
+With the count-0 step's floor at 1/256 of a DAC step, the `slow_ramp` case held the error at up to 193 ps (+8%) and 234 ps (−8%) with `locked` high for the whole 207 µs of ramp and hold (logic bench, nominal plant, commit d9e8088 with the case added). The ramp needs about 9 word LSBs a cycle at N = 12, the relay gave 1, and the error settled near one T2D step, where counts of 1 and 0 alternate and neither drops lock. The count-0 step now doubles after 16 count-0 results of one sign, down to a floor of 1/128, and the same case reads 27 and 42 ps with no time above 100 ps.
+
+### ΣΔ case could not reach its fractions
+
+The filter case `sigma_delta_mean` walked the word to four set fractions with count-0 results of one sign at the floor. With the doubling those runs moved d up after 16 results, and the walk stepped past its targets. The case now moves the fraction by 0, 3, 8 and 13 floor steps after the gear reaches its floor, short of a run, and checks the ΣΔ mean at the fractions it lands on.
 
 ### Output vector wider than 32 bits hangs ngspice
 

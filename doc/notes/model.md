@@ -24,7 +24,7 @@ c = floor(g · (64/m) · fvco · |e| + c0)
 
 with its own offset c0 for up and dn, full scale 7, and ovr when the trip would come after the window closes at 0.75 Tref. The sign is 1 for a late fb. The count reaches the filter at the next reference edge, and the new DAC code drives the ring from that edge on.
 
-The filter (`model/logic.py`) mirrors the RTL's `ophid_filter` bit for bit: an 11.8 word clamped to 64.0 and 1983.0, a count-0 step d that starts at 256 LSB (one DAC step), moves the word by the d held before each result, halves at each reversal of the sign of count-0 results down to 1 LSB (1/256 of a step), and returns to 256 LSB on closing, on wake, on ovr and on any count of 2 or more. A count c ≥ 1 moves the word by sign·(c·64·2^ki + d). A first-order ΣΔ of the fraction gives the DAC code. `logic.FRACTION` holds the number of fraction bits, and code that converts between the word and DAC codes must use it.
+The filter (`model/logic.py`) mirrors the RTL's `ophid_filter` bit for bit: an 11.8 word clamped to 64.0 and 1983.0, a count-0 step d that starts at 256 LSB (one DAC step), moves the word by the d held before each result, halves at each reversal of the sign of count-0 results down to 2 LSB (1/128 of a step), doubles up to 256 LSB after 16 count-0 results of one sign in a row, and returns to 256 LSB on closing, on wake, on ovr and on any count of 2 or more. A count c ≥ 1 moves the word by sign·(c·64·2^ki + d). A first-order ΣΔ of the fraction gives the DAC code. `logic.FRACTION` holds the number of fraction bits, and code that converts between the word and DAC codes must use it.
 
 ## Fits
 
@@ -133,6 +133,8 @@ These come from the model bench, one run a corner (schematic fits, the PFD, pump
 
 ## Count-0 floor
 
+This section gives the first sweep of the floor, made with the one-pole proportional path, which set the floor at 1/256. The section Count-0 step in lock replaces its result.
+
 In lock the count is 0 and the integral path is a relay of step d. Its gain falls as d falls, and with the earlier floor of 1/32 of a DAC step it was several times the designed β at the in-lock error, which gave 3 to 3.6 dB of peaking. The floor was therefore swept with the Python filter and the fitted model, widening the word's fraction where the floor needs it (6 bits for 1/32 and 1/64, 7 for 1/128, 8 for 1/256). Each corner's fits came from one run of the same block decks as the model bench (schematic fits). Every N was run at the calibration's preset and at both guard-edge presets (codes 280 and 1770), except N = 23 and 24 at code 1770 at ss_hot, which have no pump code.
 
 The jitter transfer of the sweep is read from 13 phase tones of 1 ps on the reference, from 0.2 to 4.6 MHz, added to the budget's noise over 2^18 locked cycles, as the ratio of the fb and reference spectra at the tone bins. The tones add 2.5 ps rms to the reference, and the in-lock error was 6.4 to 7.7 ps rms with them against 6.1 to 6.6 ps without, so the sweep reads the relay's gain a few percent low. One case (floor 1/32, tt, N = 12) read 2.21 and 2.89 dB of peaking with records of 2^19 and 2^18 cycles, so a peaking within about 0.4 dB of a limit is not decided by the sweep. The wander is the bench's noiseless lock (2000 cycles after a 0.2 ns step, rms over the second half) at every case. The step column is the worst number of cycles to within 100 ps of the final error after a 1 ns step with ±0.1, ±0.2 and ±0.5% preset error at each N's preset, and the relock column is the bench's Python wake with ±1% error and four release phases at every N.
@@ -155,6 +157,104 @@ The jitter transfer of the sweep is read from 13 phase tones of 1 ps on the refe
 The limits are 1.5 to 3.0 MHz, 2 dB, 3 ps, and 100 ps within 2 µs. The floor of 1/256 is the largest that meets every row at every corner, and the word now has 8 fraction bits. Its margins are 0.63 dB of peaking (tt), 0.20 MHz of bandwidth (ff_cold), 0.38 ps of wander (ff_cold) and 0.72 µs of relock (ff_cold). The peaking and the wander peak at the bottom of the guard window (code 280) and at N = 12 and 13, where Kdac is largest against the ring's frequency.
 
 The wander follows the floor only loosely, because most of it comes from the DAC's first-order ΣΔ rather than from the relay. At N = 12 with the preset at code 280 (tt), an ideal DAC driven by the whole word gives 1.23, 0.73, 0.48 and 0.19 ps for the four floors, while the 11-bit DAC gives 4.39, 3.16, 3.30 and 2.39 ps. One DAC code there moves fb by about 8.6 ps a cycle, so the wander row's margin depends on where the word's fraction settles, and a finer floor cannot add to it. A smaller ring gain per DAC code at the bottom of the guard window would.
+
+## Count-0 step in lock
+
+In lock the count is 0 and the integral path is a relay of step d. For an in-lock error of σ rms its average gain is about d·(Kdac/f)·Tref·√(2/π)/σ per cycle, against the designed β = 1/144 of the count path. With the floor at 1/256 of a DAC step that gain was about a third of β, and the loop acted as a proportional one from the integral corner up to its bandwidth. The integral corner read 54 kHz on the nominal plant and 78 kHz on the ff_cold fits, against the designed ωn/2ζ, about 0.35 MHz at ζ = 1.2 (architecture, section Loop). A ring 0.05% off from lock took about 470 cycles to settle within 20 ps. A ramp of 8% over 200 µs at N = 12 needs 7 to 9 word LSBs a cycle, more than a relay of 1 LSB can move, so the error rose to near one T2D step, where counts of 1 alternate with counts of 0 and `locked` stays high.
+
+The filter now has two rules for d:
+
+- it halves at each reversal of the count-0 sign, down to a floor of 2 LSB (1/128 of a DAC step);
+- it doubles, up to one DAC step, after 16 count-0 results of one sign in a row.
+
+The run restarts at each reversal and after each doubling, a count of 1 leaves it alone, and every reset of d (closing, wake, `ovr`, a count of 2 or more) clears it. An error held on one side by a drift or a preset offset brings d up within a few tens of cycles. In lock the sign reverses every few cycles, so d stays near its floor and the relay's gain is set by the floor.
+
+The integral corner is the frequency where the log-log slope of |1 − H|, read on the ring tones of the jitter estimate, falls through 1.5 from below, that is where |1 − H| turns from rising as f² to rising as f. For a continuous type-II loop at ζ = 1.2 it reads about 10% above ωn/2ζ on those tones. The model bench prints it as `integral_corner_khz`, the lowest over N at the calibration's presets.
+
+### Sweep
+
+The candidates were run with `python3 benches/integral_sweep.py --params P --floors 1,2,4,8 --runs 0,4,8,16,32`, on the nominal plant (no `--params`) and on the fits of a model bench run (P is the `sequence/params.pkl` that the bench leaves in its folder). A floor is given in word LSBs and a run of 0 means no doubling. Each candidate runs:
+
+- the bandwidth and peaking from the bench's 13 reference tones with the in-lock noise, at N = 12 and 24 with the presets at codes 280 and 1770;
+- the integral corner from the jitter estimate's ring tones with the same noise, at N = 12 and 24 at the calibration's presets, the lower of the two;
+- the wander of the bench's noiseless lock, the larger of N = 12 and 24;
+- the ramp of ±8% over 200 µs at N = 12, started in lock with d at its floor, with its largest error and its longest run above 100 ps while the logic's lock rule holds `locked` high;
+- a ring 0.05% off either way at N = 24, started in lock with d at its floor, with the cycles until the error stays within 20 ps of its final value.
+
+The Python wake of ±1% (every release phase, N = 12 and 24) took 1.10 to 1.20 µs for every candidate. On the nominal plant:
+
+| Floor | Run | Bandwidth (MHz) | Peaking (dB) | Integral corner (kHz) | Wander (ps) | Ramp, largest error (ps) | Ramp, above 100 ps with `locked` (µs) | 0.05% offset (cycles) | Rows missed |
+|---|---|---|---|---|---|---|---|---|---|
+| 1/256 | none | 1.91 to 2.25 | 1.03 | 54 | 1.31 | 230 | 197 | 465 | ramp |
+| 1/256 | 8 | 1.91 to 2.20 | 1.55 | 143 | 12.06 | 28 | 0 | 52 | wander |
+| 1/256 | 16 | 1.88 to 2.30 | 1.14 | 80 | 1.30 | 51 | 0 | 83 | none |
+| 1/256 | 32 | 1.92 to 2.24 | 1.04 | 57 | 1.31 | 88 | 0 | 130 | none |
+| 1/128 | none | 1.93 to 2.30 | 1.59 | 133 | 1.31 | 230 | 197 | 244 | ramp |
+| 1/128 | 8 | 1.93 to 2.27 | 2.10 | 237 | 12.06 | 20 | 0 | 55 | peaking, wander |
+| 1/128 | 16 | 1.92 to 2.31 | 1.58 | 162 | 1.31 | 37 | 0 | 68 | none |
+| 1/128 | 32 | 1.93 to 2.36 | 1.64 | 134 | 1.31 | 68 | 0 | 101 | none |
+| 1/64 | none | 1.98 to 2.45 | 2.19 | 236 | 1.61 | 229 | 195 | 130 | peaking, ramp |
+| 1/64 | 8 | 2.04 to 2.43 | 2.71 | 11 | 12.06 | 19 | 0 | 38 | peaking, wander |
+| 1/64 | 16 | 1.97 to 2.47 | 2.37 | 309 | 2.20 | 26 | 0 | 53 | peaking |
+| 1/64 | 32 | 1.98 to 2.48 | 2.18 | 235 | 1.61 | 38 | 0 | 76 | peaking |
+| 1/32 | none | 2.09 to 2.74 | 3.01 | 520 | 2.20 | 225 | 180 | 66 | peaking, ramp |
+| 1/32 | 8 | 2.16 to 2.71 | 4.18 | 11 | 12.06 | 15 | 0 | 30 | peaking, wander |
+| 1/32 | 16 | 2.07 to 2.76 | 3.18 | 577 | 2.20 | 17 | 0 | 40 | peaking |
+| 1/32 | 32 | 2.09 to 2.75 | 3.01 | 527 | 2.20 | 21 | 0 | 52 | peaking |
+
+A run of 4 gave 3.5 MHz, 22.9 dB and 26 ps of wander at every floor, a run-away limit cycle (see the design failures below). The corner of 11 kHz in the rows with a run of 8 is no corner at all: the limit cycle fills |1 − H| at the low tones.
+
+On the fits of the model bench at ff_cold (extracted ring, commit d9e8088, the run that gave the figures before this change):
+
+| Floor | Run | Bandwidth (MHz) | Peaking (dB) | Integral corner (kHz) | Wander (ps) | Ramp, largest error (ps) | Ramp, above 100 ps with `locked` (µs) | 0.05% offset (cycles) | Rows missed |
+|---|---|---|---|---|---|---|---|---|---|
+| 1/256 | none | 2.03 to 2.27 | 1.10 | 78 | 1.75 | 157 | 197 | 475 | ramp |
+| 1/256 | 16 | 2.02 to 2.25 | 1.13 | 106 | 1.75 | 42 | 0 | 82 | none |
+| 1/256 | 32 | 2.01 to 2.26 | 1.11 | 79 | 1.75 | 75 | 0 | 130 | none |
+| 1/128 | none | 2.05 to 2.34 | 1.66 | 163 | 1.79 | 158 | 197 | 242 | ramp |
+| 1/128 | 16 | 2.03 to 2.36 | 1.62 | 188 | 1.79 | 30 | 0 | 68 | none |
+| 1/128 | 32 | 2.05 to 2.35 | 1.55 | 162 | 1.79 | 51 | 0 | 101 | none |
+| 1/64 | none | 2.10 to 2.51 | 2.23 | 351 | 1.86 | 155 | 194 | 122 | peaking, ramp |
+| 1/64 | 16 | 2.11 to 2.52 | 2.35 | 420 | 1.86 | 21 | 0 | 51 | peaking |
+| 1/64 | 32 | 2.11 to 2.52 | 2.32 | 346 | 1.86 | 26 | 0 | 74 | peaking |
+
+On the fits of the model bench runs at tt and ss_hot on commit aaff533 (extracted ring; the fits do not depend on the filter):
+
+| Corner | Floor | Run | Bandwidth (MHz) | Peaking (dB) | Integral corner (kHz) | Wander (ps) | Ramp, largest error (ps) | Ramp, above 100 ps with `locked` (µs) | 0.05% offset (cycles) | Rows missed |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1/256 | none | 2.14 to 2.48 | 1.02 | 51 | 1.37 | 230 | 197 | 604 | ramp |
+| tt | 1/256 | 16 | 2.14 to 2.51 | 1.05 | 60 | 1.37 | 41 | 0 | 87 | none |
+| tt | 1/128 | none | 2.17 to 2.57 | 1.41 | 123 | 1.37 | 231 | 197 | 319 | ramp |
+| tt | 1/128 | 16 | 2.17 to 2.59 | 1.44 | 143 | 1.37 | 31 | 0 | 73 | none |
+| tt | 1/64 | none | 2.21 to 2.86 | 1.87 | 233 | 2.19 | 230 | 196 | 157 | ramp |
+| ss_hot | 1/256 | none | 2.20 to 2.52 | 0.87 | 40 | 1.15 | 193 | 198 | 890 | ramp |
+| ss_hot | 1/256 | 16 | 2.20 to 2.50 | 0.89 | 49 | 1.15 | 59 | 0 | 96 | none |
+| ss_hot | 1/128 | none | 2.22 to 2.60 | 1.26 | 90 | 1.15 | 193 | 197 | 442 | ramp |
+| ss_hot | 1/128 | 16 | 2.20 to 2.61 | 1.35 | 105 | 1.15 | 42 | 0 | 79 | none |
+
+A floor scaled by 2^ki (1/128 at ki = 0, 1/64 at ki = 1) was also run at ss_hot with a run of 16. It left the integral corner at 105 kHz, because N = 12 and 24 run at ki = 0 at their presets there, and raised the peaking to 1.49 dB in the guard-edge cases with ki above 0, so it is not kept. The ramp traces of the ff_cold fits (N = 12, from lock) show the relay of 1/256 holding the error at −120 to −135 ps on the +8% ramp and at 135 to 155 ps on the −8% ramp from about 4 µs to the end, and the new rule within ±30 ps, with d moving between 2 and 32 LSB.
+
+A floor of 1/128 with a run of 16 is kept. It is the coarsest floor that meets the peaking row with room for the sweep's spread of about 0.4 dB, and the run of 16 is the shortest that leaves the noiseless limit cycle alone. Against the floor of 1/256 it raises the integral corner 3.0 times on the nominal plant and 2.4 times at ff_cold, follows the ramp within 30 to 42 ps, and settles the 0.05% offset 7 times sooner. A run of 32 gives a lower corner and twice the ramp error for no gain in peaking. The floor of 1/64 with a doubling after 8 results misses both the peaking and the wander row.
+
+The integral corner is still about half of the designed 0.35 MHz at the weakest N. The relay's step is a fixed share of a DAC step, while the trim scales the count path by m and ki, so the relay's gain against β follows N·(Kdac/f) and the in-lock error. At ff_cold Kdac at N = 12 runs 258 kHz at code 280 and 112 kHz at code 1770, and the in-lock error 6.3 to 6.8 ps. A floor that puts the weakest case at the designed corner puts the strongest one over 2 dB of peaking, as the 1/64 rows show. A d scaled by N·2^ki/m would remove most of that spread and is not made.
+
+### Bench figures with the new rule
+
+The model bench (`signoff sim signoff/ophid.toml model --corner C`, `OPHID_WORKERS=1`, extracted ring, model) on commit aaff533 gives the figures below. The figures before the change are those of the README and the jitter notes (CI try on commit 5e1073d), and the ff_cold column was run again on commit d9e8088 with the same figures.
+
+| Figure | tt before | tt now | ss_hot before | ss_hot now | ff_cold before | ff_cold now | Limit |
+|---|---|---|---|---|---|---|---|
+| `bw_low_mhz`, `bw_high_mhz` | 2.11, 2.54 | 2.14, 2.60 | 2.19, 2.64 | 2.20, 2.75 | 1.91, 2.41 | 1.96, 2.51 | 1.5 to 3.0 |
+| `peaking_db` | 1.02 | 1.44 | 0.87 | 1.35 | 1.10 | 1.62 | ≤ 2 |
+| `peaking_slope_db` (pump slope 0.8 or 1.25) | not run | 2.30 | not run | 2.20 | 1.48 | 2.39 | printed, no row |
+| `relock_us` (RTL wake) | 1.20 | 1.20 | 1.28 | 1.28 | 1.22 | 1.22 | ≤ 2 |
+| `cold_lock_us` | 13.80 | 13.80 | 13.62 | 13.62 | 13.74 | 13.74 | ≤ 30 |
+| `wander_ps` | 1.37 | 1.37 | 1.15 | 1.15 | 1.75 | 1.79 | < 3 |
+| `rj_loop_ps` | 1.37 | 1.37 | 1.15 | 1.15 | 1.75 | 1.79 | 3 (budget line) |
+| `rj_ps` | 26.33 | 24.68 | 21.15 | 20.11 | 35.72 | 33.54 | ≤ 15 |
+| `integral_corner_khz` | 51 | 102 | 40 | 81 | 78 | 171 | near 350 |
+
+The bench did not print `integral_corner_khz` before the change, so the column before gives the sweep's figure for the floor of 1/256 (N = 12 and 24 only). The lowest corner lies at N = 23 at every corner, where m/(2^ki·N) at the calibration's preset is smallest (m = 9, 12 and 12 at tt, ss_hot and ff_cold), as the relay's gain against β predicts. The settling rows read 42, 42, 46 cycles at tt, 39, 43, 47 at ss_hot and 48, 52, 57 at ff_cold. The peaking at the ends of the pump's slope range rose above 2 dB at every corner, at a slope of 0.8 and N = 12 or 13 at code 280. Those figures have no row, and at that end of the slope the bandwidth row is already missed (`bw_low_slope_mhz` 1.35 to 1.40 MHz), but a pump at the low end of its slope target now also misses the peaking limit in the model. The runs took 1170 s (tt), 1025 s (ss_hot) and 988 s (ff_cold) of wall time, two at a time on two cores. The drawn ring's CI try printed no `peaking_slope_db` at tt and ss_hot, so those two are not given before the change.
 
 ## Run time
 
@@ -271,6 +371,14 @@ A model bench run at tt whose cocotb case stopped at once (the case asked for an
 ### Halving before the step
 
 The first Python filter halved d before moving the word on a sign reversal, one result early. The RTL moves the word by the d held before the result, and the Python filter now does the same. The RTL comparison in `tests/test_model.py` gives the same phase error at every edge since.
+
+### Integral path nearly absent in lock
+
+With d's floor at 1/256 of a DAC step the relay's gain in lock was about a third of the designed β, so the integral corner lay at 54 to 78 kHz (sweep above, nominal plant and ff_cold fits), a ring 0.05% off took about 470 cycles to settle within 20 ps, and a ramp of 8% over 200 µs at N = 12 held the error at 150 to 230 ps with `locked` high for most of the ramp. A floor alone cannot fix the ramp, because it would need 7 to 9 LSB a cycle, and any floor above 1/128 misses the peaking row. The fix is the floor of 1/128 with a doubling of d after 16 count-0 results of one sign (section Count-0 step in lock).
+
+### Doubling after 4 or 8 results ran away in lock
+
+A doubling after 8 count-0 results of one sign raised the noiseless wander to 12.1 ps at every floor, and after 4 results to 26.4 ps with 22.9 dB of peaking (sweep above, nominal plant). The noiseless limit cycle of the relay has half-periods of 8 results or more, so d doubled inside each half-period faster than the reversals halved it, and the limit cycle grew until it reached counts of 1. The doubling now needs 16 results, which the limit cycle never reaches (wander 1.31 ps, as without the doubling).
 
 ## RTL sequence around the model
 
