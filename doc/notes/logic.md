@@ -54,7 +54,7 @@ The sign is + when `sign` is 1 (ring slow). The count-0 step d starts at one DAC
 
 The converter's result arrives only a quarter period before the edge that uses it, so the filter forms the word, the accumulator and the DAC code of every possible result ahead of it, 16 in all (sign and saturated magnitude), from registered values alone. The result then only selects one of them, first by `cnt[2:0]` and then by the saturation of a large count or `ovr`, and last by `sign`. A Yosys equivalence check (`equiv_make`, `equiv_simple`, `equiv_induct`) proved this filter equal to the earlier one, which computed the same sum after the result, at every register and output.
 
-In lock d sits at its floor, and the floor sets the relay's gain. The floor of 1/128 is the coarsest that keeps the peaking under 2 dB with room for the model's spread, and it puts the integral corner at 2.4 to 3 times that of the earlier floor of 1/256. A drift or a preset error holds the count-0 sign on one side, so d doubles every 16 cycles until the relay follows, which removes a 0.05% offset in about 70 cycles instead of 470 and follows a ramp of 8% over 200 µs within about 40 ps. The run of 16 is the shortest that the relay's noiseless limit cycle never completes, so it leaves the wander alone. The sweep that sets both numbers is in the loop model's notes (section Count-0 step in lock). The gear costs 38 cells of the synthesized logic (8440 against 8402).
+In lock d sits at its floor, and the floor sets the relay's gain. The floor of 1/128 is the coarsest that keeps the peaking under 2 dB with room for the model's spread, and it puts the integral corner at 2 to 3 times that of the earlier floor of 1/256. A drift or a preset error holds the count-0 sign on one side, so d doubles every 16 cycles until the relay follows, which removes a 0.05% offset in 68 to 79 cycles instead of 465 to 890 and follows a ramp of 8% over 200 µs within about 40 ps. The run of 16 is the shortest that the relay's noiseless limit cycle never completes, so it leaves the wander alone. The sweep that sets both numbers is in the loop model's notes (section Count-0 step in lock). The gear costs 38 cells of the synthesized logic (8440 against 8402).
 
 ## Lock and loss of lock
 

@@ -160,7 +160,7 @@ The wander follows the floor only loosely, because most of it comes from the DAC
 
 ## Count-0 step in lock
 
-In lock the count is 0 and the integral path is a relay of step d. For an in-lock error of σ rms its average gain is about d·(Kdac/f)·Tref·√(2/π)/σ per cycle, against the designed β = 1/144 of the count path. With the floor at 1/256 of a DAC step that gain was about a third of β, and the loop acted as a proportional one from the integral corner up to its bandwidth. The integral corner read 54 kHz on the nominal plant and 78 kHz on the ff_cold fits, against the designed ωn/2ζ, about 0.35 MHz at ζ = 1.2 (architecture, section Loop). A ring 0.05% off from lock took about 470 cycles to settle within 20 ps. A ramp of 8% over 200 µs at N = 12 needs 7 to 9 word LSBs a cycle, more than a relay of 1 LSB can move, so the error rose to near one T2D step, where counts of 1 alternate with counts of 0 and `locked` stays high.
+In lock the count is 0 and the integral path is a relay of step d. For an in-lock error of σ rms its average gain is about d·(Kdac/f)·Tref·√(2/π)/σ per cycle, against the designed β = 1/144 of the count path. With the floor at 1/256 of a DAC step that gain was about a third of β, and the loop acted as a proportional one from the integral corner up to its bandwidth. The integral corner read 40 to 78 kHz on the nominal plant and the three corners' fits, against the designed ωn/2ζ, about 0.35 MHz at ζ = 1.2 (architecture, section Loop). A ring 0.05% off from lock took 465 to 890 cycles to settle within 20 ps. A ramp of 8% over 200 µs at N = 12 needs 7 to 9 word LSBs a cycle, more than a relay of 1 LSB can move, so the error rose to near one T2D step, where counts of 1 alternate with counts of 0 and `locked` stays high.
 
 The filter now has two rules for d:
 
@@ -169,7 +169,7 @@ The filter now has two rules for d:
 
 The run restarts at each reversal and after each doubling, a count of 1 leaves it alone, and every reset of d (closing, wake, `ovr`, a count of 2 or more) clears it. An error held on one side by a drift or a preset offset brings d up within a few tens of cycles. In lock the sign reverses every few cycles, so d stays near its floor and the relay's gain is set by the floor.
 
-The integral corner is the frequency where the log-log slope of |1 − H|, read on the ring tones of the jitter estimate, falls through 1.5 from below, that is where |1 − H| turns from rising as f² to rising as f. For a continuous type-II loop at ζ = 1.2 it reads about 10% above ωn/2ζ on those tones. The model bench prints it as `integral_corner_khz`, the lowest over N at the calibration's presets.
+The integral corner is the frequency where the log-log slope of |1 − H|, read on the ring tones of the jitter estimate, first falls below 1.5 from the lowest tone up, that is where |1 − H| turns from rising as f² to rising as f. For a continuous type-II loop at ζ = 1.2 it reads about 10% above ωn/2ζ on those tones. The model bench prints it as `integral_corner_khz`, the lowest over N at the calibration's presets.
 
 ### Sweep
 
@@ -234,7 +234,7 @@ On the fits of the model bench runs at tt and ss_hot on commit aaff533 (extracte
 
 A floor scaled by 2^ki (1/128 at ki = 0, 1/64 at ki = 1) was also run at ss_hot with a run of 16. It left the integral corner at 105 kHz, because N = 12 and 24 run at ki = 0 at their presets there, and raised the peaking to 1.49 dB in the guard-edge cases with ki above 0, so it is not kept. The ramp traces of the ff_cold fits (N = 12, from lock) show the relay of 1/256 holding the error at −120 to −135 ps on the +8% ramp and at 135 to 155 ps on the −8% ramp from about 4 µs to the end, and the new rule within ±30 ps, with d moving between 2 and 32 LSB.
 
-A floor of 1/128 with a run of 16 is kept. It is the coarsest floor that meets the peaking row with room for the sweep's spread of about 0.4 dB, and the run of 16 is the shortest that leaves the noiseless limit cycle alone. Against the floor of 1/256 it raises the integral corner 3.0 times on the nominal plant and 2.4 times at ff_cold, follows the ramp within 30 to 42 ps, and settles the 0.05% offset 7 times sooner. A run of 32 gives a lower corner and twice the ramp error for no gain in peaking. The floor of 1/64 with a doubling after 8 results misses both the peaking and the wander row.
+A floor of 1/128 with a run of 16 is kept. It is the coarsest floor that meets the peaking row with room for the sweep's spread of about 0.4 dB, and the run of 16 is the shortest that leaves the noiseless limit cycle alone. Against the floor of 1/256 it raises the sweep's integral corner 2.4 to 3.0 times, follows the ramp within 30 to 42 ps, and settles the 0.05% offset in 68 to 79 cycles instead of 465 to 890. A run of 32 gives a lower corner and twice the ramp error for no gain in peaking. The floor of 1/64 with a doubling after 8 results misses both the peaking and the wander row.
 
 The integral corner is still about half of the designed 0.35 MHz at the weakest N. The relay's step is a fixed share of a DAC step, while the trim scales the count path by m and ki, so the relay's gain against β follows N·(Kdac/f) and the in-lock error. At ff_cold Kdac at N = 12 runs 258 kHz at code 280 and 112 kHz at code 1770, and the in-lock error 6.3 to 6.8 ps. A floor that puts the weakest case at the designed corner puts the strongest one over 2 dB of peaking, as the 1/64 rows show. A d scaled by N·2^ki/m would remove most of that spread and is not made.
 
@@ -374,7 +374,7 @@ The first Python filter halved d before moving the word on a sign reversal, one 
 
 ### Integral path nearly absent in lock
 
-With d's floor at 1/256 of a DAC step the relay's gain in lock was about a third of the designed β, so the integral corner lay at 54 to 78 kHz (sweep above, nominal plant and ff_cold fits), a ring 0.05% off took about 470 cycles to settle within 20 ps, and a ramp of 8% over 200 µs at N = 12 held the error at 150 to 230 ps with `locked` high for most of the ramp. A floor alone cannot fix the ramp, because it would need 7 to 9 LSB a cycle, and any floor above 1/128 misses the peaking row. The fix is the floor of 1/128 with a doubling of d after 16 count-0 results of one sign (section Count-0 step in lock).
+With d's floor at 1/256 of a DAC step the relay's gain in lock was about a third of the designed β, so the integral corner lay at 40 to 78 kHz (sweep above), a ring 0.05% off took 465 to 890 cycles to settle within 20 ps, and a ramp of 8% over 200 µs at N = 12 held the error at 150 to 230 ps with `locked` high for most of the ramp. A floor alone cannot fix the ramp, because it would need 7 to 9 LSB a cycle, and any floor above 1/128 misses the peaking row. The fix is the floor of 1/128 with a doubling of d after 16 count-0 results of one sign (section Count-0 step in lock).
 
 ### Doubling after 4 or 8 results ran away in lock
 
