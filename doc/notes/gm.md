@@ -90,7 +90,7 @@ The output responds more slowly to a fast kick than the earlier circuit did, who
 
 ## Open items
 
-At ss and −40 °C with 1.71 V, which no sign-off corner covers, the vprop side runs out of room at −0.3 V. The input's Vgs there would put `s1` below vss, and Gm at −0.3 V reads 2.6 µS against 138.4 µS at zero (`signoff sim signoff/ophid.toml gm --corner ss_hot --at temp=-40`, 98.1% linearity). The tail sits at 0.76 V in that run. A lower Vgs on the vprop side (a wider input in weak inversion, at the cost of ripple capacitance, or a lower-Vt device) is needed before the crossing corners are signed off.
+The vprop side runs out of room at the crossed corners ss_cold (ss, 1.71 V, −40 °C) and ss_passives_low (ss, 1.71 V, 125 °C, low passives), which no sign-off corner covers. `gm_linearity` reads 98.1% and 34.0% there against 10%. The cause and the sizes that were tried are given under the failures below. A mend needs another input stage, so the row stays in `signoff/pending` under `crossing_gm_linearity`.
 
 ## Failures met
 
@@ -128,6 +128,19 @@ With 2 kΩ on each pMOS source (14 kΩ on the diode) and the 5 pF filter capacit
 ### L-C break on a large gate
 
 The L-C break at the vcm-side sink's gate drops about 1.8 pF from `x2`, which is the loop's dominant node. It reads 56.4° at ss_hot with the up side held where double injection reads 76.2°, so the break is pessimistic there, and the gain-margin row (at least 6 dB) is met by the break's 7.7 dB. Where the broken gate is small (the follower XMf1, the buffer's input XMvc and the bias block's XMb and XMP1) both methods agree within 0.5°.
+
+### Vprop side out of headroom at slow and cold
+
+At the bottom of the sweep the input's source sits at `vcm` − 0.3 V − Vgs(XM1), and the feedback sink below it needs a few tens of millivolts. The operating points of a scratch copy of the crossed corners' `gm` deck give these figures.
+
+| Corner | Vgs of XM1 at `vprop` = `vcm` | `s1` at −0.3 V | `x1` at −0.3 V | Gm at −0.3 V and at 0 (µS) |
+|---|---|---|---|---|
+| ss_cold | 0.618 V | 1.9 mV | 1.666 V | 2.95, 158.1 |
+| ss_passives_low | 0.547 V | 17.3 mV | 1.322 V | 112.7, 170.9 |
+
+At ss_cold the input would need `s1` below vss. `s1` stops at vss, the loop drives `x1` up until the pMOS source XMx1 leaves saturation, and Gm collapses over the last 0.1 V of the sweep. At ss_passives_low the loop still holds, but the low Rg lets XMfb1 carry about 130 µA at 17 mV, deep in triode, and the slope falls by 34% at the end of the sweep.
+
+The input needs about 0.1 V less Vgs at ss_cold, and sizing does not give it. A scratch sweep of one lvt device with its body on its source at 70 µA and ss_cold read 0.615 V at 40/0.5 µm and 0.571 V at 120/0.5 µm. Shorter channels, 40/0.35 down to 40/0.15 µm, read 0.615 to 0.65 V, because the models' threshold rises at short length. A scratch `gm` run at ss_cold with XM1 at 120/0.5 µm still read 95.0%, raised the standing current by 7.7 µA through the Vgs difference to XM2, and would add about 0.2 pF of gate to the ripple capacitance. The 3.3 V native device (`nfet_03v3_nvt`) has no p-well of its own, so its body is vss. At 70 µA its source sits within 50 mV of its gate, which would put the vcm side's `s2` near 0.85 V, above `x2` (0.72 to 0.90 V at ss_cold), and its body effect on the vprop side lowers the follower's gain by about 12%, which moves Gm by the same amount. A series level shift under a native input would carry the pMOS source's noise into Rg, while the tail noise keeps only 0.14 dB of margin at ss_hot. The circuit is therefore unchanged. Complementary followers, or a native pair with its own low-noise level shift, would have to be designed and judged against the tail noise and the ripple pole.
 
 ## Loop-gain decks ran the machine out of memory
 

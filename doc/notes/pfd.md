@@ -32,7 +32,7 @@ The gain trim counts the ring with the pump's up and then its dn held on at the 
 | 0 | 1 | 0 | 1 | 1 | 0 |
 | 1 | 1 | 1 | 0 | 1 | 0 |
 
-A high `hold_up` sets `pu` through a minimum pfet and opens the series pull-down of `pu`, and it holds `rstd` high, which clears `pd`. `hold_dn` acts on the dn side in the same way. The flip-flops and the reset run as before, so the outputs return to the flip-flop state when the hold is released. The holds are static, so you must change them only while the pump code is settled and the result of the converter is ignored. The `pfd` testbench drives a fifth copy with `hold_up` high from 4 to 24 ns and `hold_dn` high from 28 to 48 ns, each window with a late and then an early `fb` edge, and releases both before a 1 ns error at 52 ns. `hold_ok` is 1 when the held output stays above 90% of vdd and the other below 10% in both windows and the net pulse after the release is 1 ns within 100 ps.
+A high `hold_up` sets `pu` through a 1 µm pfet (XMu13) and opens the series pull-down of `pu`, and it holds `rstd` high, which clears `pd`. `hold_dn` acts on the dn side in the same way. The flip-flops and the reset run as before, so the outputs return to the flip-flop state when the hold is released. The holds are static, so you must change them only while the pump code is settled and the result of the converter is ignored. The `pfd` testbench drives a fifth copy with `hold_up` high from 4 to 24 ns and `hold_dn` high from 28 to 48 ns, each window with a late and then an early `fb` edge, and releases both before a 1 ns error at 52 ns. `hold_ok` is 1 when, from 1 ns after each hold edge to the end of its window, the held output stays above 90% of vdd and the other below 10%, and the net pulse after the release is 1 ns within 100 ps.
 
 ## Pump charge against skew
 
@@ -122,6 +122,10 @@ The first, second and fifth rows are linear near zero skew, because `pu` and `pd
 ### Trim of the gain that the loop sees
 
 Because the pulses cannot be formed within the reset row at ss_hot, a trim that counts the in-lock gain was considered. A count with a forced skew of 20 ps moves `vprop` by a thousandth of what the held pump moves it in the same 32 cycles, so the ring's frequency difference drops below one count, and on-chip there is no delay that is known to a few picoseconds (see the plan's review, P6). A trim in closed loop that steps the word by a known number of DAC steps and reads the static phase error from the converter reads the error at 150 ps or more, where the slope is 1.12 to 1.24, not the slope near zero skew, because the converter's step is 75 to 300 ps. Neither was built. The trim still counts the held gain. The slope that the loop itself sees, fitted by the model to the lock run's kick records within ±20 ps, is 1.23, 1.20 and 1.15 of the held pump (tt, ss_hot, ff_cold; model bench, CI run on commit 98766c8, schematic fits), inside the 0.8 to 1.25 that the bandwidth budget allows, and the bandwidth rows are met with it. Over the ten mismatch samples at tt the `pfd_cp` slope within ±20 ps is 1.22 to 1.60 (same run).
+
+## Held output late at slow and cold
+
+In the crossed corners' `pfd` run at ss_cold (ss, 1.71 V, −40 °C) the held `up` read 0.54 V and the held `dn` 0.64 V against 90% of vdd, so `hold_ok` was 0. Both minima fell at 5.0 ns and 29.0 ns, the first point of each check window, and the outputs stayed at 1.71 V for the rest of the hold. The hold was therefore late, not overridden. With `yu` high when the hold starts, the 0.42 µm set device XMu13 charges `pu` and, through XMu16, the stack node `u11b` as well. At ss_cold the held `up` reached 90% of vdd 1.06 ns after the edge of `hold_up`, past the 1 ns that the testbench allows. XMu13 and XMd13 are now 1 µm wide, and the held output reaches 90% after 0.65 ns at ss_cold (scratch copy of the same deck with waveforms). The wider device adds less than 1 fF of drain to `pu` and `pd`, and the standard corners' figures below were rerun with it.
 
 ## Converter's sign 14 ps off zero
 
