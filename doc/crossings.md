@@ -18,8 +18,8 @@ The table gives each row's figure from the run on commit 9b14167 (`make crossing
 | Bench | Row | ss_cold | ff_hot | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
 | bias | `bias_drift` | 1.502 % | 1.006 % | 0.6791 % | 1.624 % |
-| pfd | `pfd_reset` | 126.5 ps | 118.7 ps | 146.9 ps | 82.46 ps |
-| pfd | `pfd_hold` | 0 (missed) | 1 | 1 | 1 |
+| pfd | `pfd_reset` | 125.6 ps ¹ | 118.7 ps | 146.9 ps | 82.46 ps |
+| pfd | `pfd_hold` | 1 ¹ | 1 | 1 | 1 |
 | cp | `pump_mismatch` | 1.299 % | 3.663 % | 3.98 % | 1.825 % |
 | cp | `ripple_pole` | 3.244 ns | 3.72 ns | 2.749 ns | 4.261 ns |
 | gm | `gm_settle` | 0.9403 us | 0.7663 us | 0.7633 us | 0.8729 us |
@@ -39,15 +39,17 @@ The table gives each row's figure from the run on commit 9b14167 (`make crossing
 | outbuf | `outbuf_rise` | 78.8 ps | 67.38 ps | 81.17 ps | 52.81 ps |
 | outbuf | `outbuf_fall` | 57.58 ps | 57.78 ps | 71.89 ps | 42.67 ps |
 
-Four rows miss. Each is listed in `signoff/pending` under a key of its own, and none was mended here.
+¹ After the PFD's hold pull-ups were widened: `signoff sim signoff/crossings/crossings.toml pfd --corner ss_cold --samples 0` on commit fc4a53f (schematic). The same command on commit d9e8088, before the change, read 126.5 ps and 0, as in the run above.
+
+Three rows miss. Each is listed in `signoff/pending` under a key of its own.
 
 ## PFD hold at ss_cold
 
-During `hold_up` the held `up` output falls to 0.54 V, and during `hold_dn` the held `dn` falls to 0.64 V, against the row's 90% of vdd (`pfd` testbench, ss_cold). The holds keep one pump side on for the trim's Kprop count, so at slow and cold the count would read a smaller held current than the pump delivers. The hold acts through a minimum set device on `pu` and `pd` (see the PFD notes), which is too weak at ss and −40 °C against the reset chain that the other edges still start.
+The hold used to miss at ss_cold. The held `up` read 0.54 V and the held `dn` 0.64 V against 90% of vdd (`pfd` testbench, ss_cold, commit d9e8088), and both minima fell on the first point of the check window, 1 ns after the hold's edge. The held output was not overridden but late. The minimum set device on `pu` and `pd` also charges a node of the pull-down stack, and at ss and −40 °C it took 1.06 ns to bring the held output to 90% of vdd. The set devices are now 1 µm wide, which brings it to 0.65 ns, and the row is met (footnote ¹). The PFD notes give the details.
 
 ## Transconductor linearity at ss_cold and ss_passives_low
 
-`gm_linearity` reads 98% at ss_cold and 34% at ss_passives_low, against 10%. The transconductor's own run at ss, −40 °C and 1.71 V gives 2.6 µS at vprop − vcm = −0.3 V, because the input on the `vprop` side runs out of headroom there. At ss_passives_low the low poly resistors add to it. In lock `vprop` moves by a few millivolts, so the loop itself sees only the small-signal gain, but the trim's held pump moves `vprop` by about ±0.13 V, and there the gain is lower than near zero.
+`gm_linearity` reads 98.1% at ss_cold and 34.0% at ss_passives_low, against 10% (runs on commit d9e8088 with the command of footnote ¹ and the `gm` bench, the same figures as the table). The input on the `vprop` side needs 0.618 V of Vgs at ss_cold, so with `vprop` 0.3 V below `vcm` its source would have to sit below vss. Gm there falls to 2.95 µS against 158.1 µS at zero. At ss_passives_low the input's source stops at 17 mV, and the feedback sink under it works deep in triode with the larger current that the low Rg gives. In lock `vprop` moves by a few millivolts, so the loop itself sees only the small-signal gain, but the trim's held pump moves `vprop` by about ±0.13 V, and there the gain is lower than near zero. Wider or shorter input devices do not lower Vgs enough, and a lower-threshold input costs the tail noise or Gm, so the circuit is unchanged (see the transconductor notes).
 
 ## Output divider runt at ss_cold
 

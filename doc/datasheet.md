@@ -192,7 +192,7 @@ The benches added after that run, and their rows, from their own runs:
 | `ophid:hold_slack` | met, not in CI | 0.143 ns | fast Liberty, 5% derate | ≥ 0 | +0.143 | flow bench run directly, routed netlist |
 | `ophid:route_violations` | met, not in CI | 0 | | ≤ 0 | 0 | flow bench run directly, routed layout |
 
-Rows that are not met, and the parts of the specification that are not built, are listed in `signoff/pending` with their best figures. Each block's testbench was also run at four crossed corners (slow and cold, fast and hot at 1.71 V, and the passives against the transistors). The PFD's hold, the transconductor's linearity and the output divider's shortest pulse miss there, as `doc/crossings.md` describes.
+Rows that are not met, and the parts of the specification that are not built, are listed in `signoff/pending` with their best figures. Each block's testbench was also run at four crossed corners (slow and cold, fast and hot at 1.71 V, and the passives against the transistors). The transconductor's linearity and the output divider's shortest pulse miss there, as `doc/crossings.md` describes.
 
 ## Supply pushing
 
