@@ -18,8 +18,8 @@ The table gives each row's figure from the run on commit 9b14167 (`make crossing
 | Bench | Row | ss_cold | ff_hot | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
 | bias | `bias_drift` | 1.502 % | 1.006 % | 0.6791 % | 1.624 % |
-| pfd | `pfd_reset` | 125.6 ps ¹ | 118.7 ps | 146.9 ps | 82.46 ps |
-| pfd | `pfd_hold` | 1 ¹ | 1 | 1 | 1 |
+| pfd | `pfd_reset` ¹ | 125.6 ps | 118.3 ps | 146.2 ps | 82.01 ps |
+| pfd | `pfd_hold` ¹ | 1 | 1 | 1 | 1 |
 | cp | `pump_mismatch` | 1.299 % | 3.663 % | 3.98 % | 1.825 % |
 | cp | `ripple_pole` | 3.244 ns | 3.72 ns | 2.749 ns | 4.261 ns |
 | gm | `gm_settle` | 0.9403 us | 0.7663 us | 0.7633 us | 0.8729 us |
@@ -39,7 +39,7 @@ The table gives each row's figure from the run on commit 9b14167 (`make crossing
 | outbuf | `outbuf_rise` | 78.8 ps | 67.38 ps | 81.17 ps | 52.81 ps |
 | outbuf | `outbuf_fall` | 57.58 ps | 57.78 ps | 71.89 ps | 42.67 ps |
 
-¹ After the PFD's hold pull-ups were widened: `signoff sim signoff/crossings/crossings.toml pfd --corner ss_cold --samples 0` on commit fc4a53f (schematic). The same command on commit d9e8088, before the change, read 126.5 ps and 0, as in the run above.
+¹ After the PFD's hold pull-ups were widened: `signoff sim signoff/crossings/crossings.toml pfd --corner C --samples 0` at each crossed corner, on commit fc4a53f at ss_cold and on commit 0699c1e (the same circuit) at the others, schematic. At ss_cold the same command on commit d9e8088, before the change, read 126.5 ps and 0, as in the run above.
 
 Three rows miss. Each is listed in `signoff/pending` under a key of its own.
 

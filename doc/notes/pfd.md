@@ -59,27 +59,29 @@ The rows `pump_slope`, `pump_slope_min`, `pump_zero_ps` and `pump_balance` hold 
 
 ## Results
 
-Schematic simulations with estimated wire loads (`signoff sim signoff/ophid.toml pfd pfd_cp --corner C`), with the dummy load on `up` and the stack nodes' wire loads. The samples line comes from `--samples 10` at tt.
+Schematic simulations with estimated wire loads (`signoff sim signoff/ophid.toml pfd pfd_cp --corner C --samples 0` on commit 0699c1e, the 1 µm hold pull-ups), with the dummy load on `up` and the stack nodes' wire loads. The samples line comes from `--samples 10` at tt, run before the hold pull-ups were widened.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| `pfd.reset_ps` | 111.1 | 146.9 | 82.5 |
+| `pfd.reset_ps` | 110.5 | 146.2 | 82.0 |
 | `pfd.hold_ok`, `gain_ok` | 1, 1 | 1, 1 | 1, 1 |
-| `pfd.pulse_1ps_up_ps`, `pulse_1ps_dn_ps` | 0.79, 1.65 | 0.77, 1.67 | 0.64, 1.78 |
+| `pfd.pulse_1ps_up_ps`, `pulse_1ps_dn_ps` | 0.79, 1.66 | 0.78, 1.68 | 0.65, 1.78 |
 | `pfd_cp` held current at code 4, up and dn (µA) | 13.64, 13.52 | 12.12, 11.91 | 15.75, 15.68 |
-| `pfd_cp.slope_20` | 1.36 | 1.31 | 1.33 |
-| `pfd_cp.slope_50` | 1.17 | 1.24 | 1.21 |
-| `pfd_cp.step_min`, `step_max` | 0.29, 2.53 | 1.03, 1.45 | 0.97, 1.54 |
-| `pfd_cp.slope_far_up`, `slope_far_dn` | 0.95, 0.92 | 0.97, 0.91 | 0.91, 0.95 |
-| `pfd_cp.zero_ps` | 5.7 | 14.8 | 4.4 |
-| `pfd_cp.qup0_fc`, `qdn0_fc` | 6.94, 8.74 | 8.05, 10.45 | 5.94, 6.85 |
-| `pfd_cp.up_form_pct`, `dn_form_pct` | 51, 64 | 49, 64 | 52, 60 |
-| `pfd_cp.balance_pct` | 22.9 | 25.9 | 14.2 |
-| `pfd_cp` overlap of `up` and `dn` (ps) | 105 | 143 | 77 |
+| `pfd_cp.slope_20` | 1.52 | 1.31 | 1.32 |
+| `pfd_cp.slope_50` | 1.18 | 1.24 | 1.21 |
+| `pfd_cp.step_min`, `step_max` | 0.89, 2.50 | 1.03, 1.54 | 0.75, 1.65 |
+| `pfd_cp.slope_far_up`, `slope_far_dn` | 0.95, 0.92 | 0.98, 0.91 | 0.91, 0.94 |
+| `pfd_cp.zero_ps` | 5.7 | 14.6 | 4.0 |
+| `pfd_cp.qup0_fc`, `qdn0_fc` | 6.84, 8.61 | 7.95, 10.36 | 5.90, 6.68 |
+| `pfd_cp.up_form_pct`, `dn_form_pct` | 51, 64 | 49, 64 | 52, 59 |
+| `pfd_cp.balance_pct` | 22.8 | 26.3 | 12.4 |
+| `pfd_cp` overlap of `up` and `dn` (ps) | 105 | 142 | 76 |
 
 With the kit's mismatch models at tt, `zero_ps` reads 4.4 to 15.1 ps over the ten samples, `balance_pct` 11.9 to 40.2%, `slope_max` 2.25 to 3.59 and `slope_min` −0.62 to 0.79. Ten fixed seeds test a 3σ budget of the zero's offset only weakly.
 
-The PFD meets its own rows and `cp_t2d` meets its rows, but the pump's charge is not yet linear near zero skew. The slope within ±20 ps is 1.31 to 1.36 times Icp against the 1.25 limit, and the slopes between adjacent points 5 ps apart spread from 0.29 to 2.53, partly from the time step's error of up to 0.4 fC on a single charge. The up side forms only half of Icp times the overlap against 60 to 64% for the dn side, so `pump_balance` misses its 20% at tt and ss_hot. The zero of the net charge is 4 to 15 ps late, within the ±20 ps of `pump_zero_ps` at every corner and in every sample. A 3/3 µm `dnb` inverter, tried against the `vprop` rest error of the former transconductor (see the pump notes), moved the zero 7 to 9 ps later and the balance to 32 to 37%, and it was not kept. The attempts below show why a linear pump did not fit within the 150 ps reset overlap at ss_hot.
+The 1 µm hold pull-ups lower nearly every charge by 0.02 to 0.17 fC, because `pu` and `pd` carry a little more drain. Against the same runs on commit d9e8088, with the 0.42 µm pull-ups, the net charges moved by at most 0.21 fC, except at −20 ps at tt, where the dn charge rose by 0.53 fC against the trend of every other point. That one point moves `slope_20` at tt from 1.36 to 1.52, and the 5 ps steps moved `step_min` from 0.29 to 0.89 at tt and from 0.97 to 0.75 at ff_cold, so `pump_slope_min` is now met at tt and missed at ff_cold. These changes lie within the time step's error of up to 0.4 fC on a single charge. `reset_ps` fell by 0.4 to 0.7 ps, and the zero, the balance and the held currents moved by at most 0.5 ps, 1.8 points and 0.01 µA.
+
+The PFD meets its own rows and `cp_t2d` meets its rows, but the pump's charge is not yet linear near zero skew. The slope within ±20 ps is 1.31 to 1.52 times Icp against the 1.25 limit, and the slopes between adjacent points 5 ps apart spread from 0.75 to 2.50, partly from the time step's error. The up side forms only half of Icp times the overlap against 59 to 64% for the dn side, so `pump_balance` misses its 20% at tt and ss_hot. The zero of the net charge is 4 to 15 ps late, within the ±20 ps of `pump_zero_ps` at every corner and in every sample. A 3/3 µm `dnb` inverter, tried against the `vprop` rest error of the former transconductor (see the pump notes), moved the zero 7 to 9 ps later and the balance to 32 to 37%, and it was not kept. The attempts below show why a linear pump did not fit within the 150 ps reset overlap at ss_hot.
 
 ## Pump charge steep near zero skew
 
@@ -93,7 +95,7 @@ The first rebuild drove each dump switch from its own gate, one stage before or 
 
 ### Series hold device shared charge with the output
 
-With the hold devices at the bottom of a three-device pull-down stack, the held-high output of the other side dipped to 1.08 V whenever `ad` and the reset chain switched during a hold, because the output shared its charge with the stack's internal nodes (`pfd` testbench, tt, `hold_ok` 0). The holds now act through `rstu`, `rstd` and a minimum set device on `pu` and `pd`, so no held node is connected to a switching stack.
+With the hold devices at the bottom of a three-device pull-down stack, the held-high output of the other side dipped to 1.08 V whenever `ad` and the reset chain switched during a hold, because the output shared its charge with the stack's internal nodes (`pfd` testbench, tt, `hold_ok` 0). The holds now act through `rstu`, `rstd` and a set device on `pu` and `pd` (0.42 µm at first and 1 µm now, see "Held output late at slow and cold"), so no held node is connected to a switching stack.
 
 ### First output gate short of full swing
 
