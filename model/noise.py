@@ -75,14 +75,29 @@ def stage_nets(devices, stage):
     return own | plates
 
 
+def stacked(devices, nets, stop):
+    """MOSFETs on nets, followed through the inner nets of series stacks down to the stop nets."""
+    found, reached = set(), set(nets)
+    while True:
+        more = set(touching(devices, reached)) - found
+        if not more:
+            return sorted(found)
+        found |= more
+        for name in more:
+            pins = devices[name][0]
+            reached |= {pins[0], pins[2]} - set(stop)
+
+
 def ring_groups(netlist_text):
     """Device paths by role: stage 1 of the ring, the ring's pMOS bias, and its fixed-share source."""
     vco = subckt_devices(netlist_text, "vco")
     stage = touching(vco, stage_nets(vco, 1))
-    pbias = touching(vco, {"pbias"})
+    # The bias diodes are stacks of starver units, so their inner nets belong to them.
+    stop = {"vdd", "vss", "ifix", "tail", "pbias"}
+    pbias = stacked(vco, {"pbias"}, stop)
     bias = subckt_devices(netlist_text, "bias")
     fixed = touching(bias, {"ib_ring"})
-    fixed_vco = touching(vco, {"ifix", "tail"})
+    fixed_vco = stacked(vco, {"ifix", "tail"}, stop)
     if not stage or len(pbias) < 2 or not fixed or not fixed_vco:
         raise BlockRunError("the ring's stage, pbias or fixed-share devices were not found in the netlist")
     return {"stage": [f"xvco.{name}" for name in stage],
