@@ -3,8 +3,9 @@
 .subckt vco tail ifix band0 band1 band2 band3 band4 en clk vdd vss
 
 * tail input
-* lvt diode at 4x its minimum length and 60 um, tail at 0.89 to 1.08 V at tt.
-* The long pair quarters the flicker of the tuned share.
+* lvt diode at 4x its minimum length and 60 um: the long pair quarters the flicker
+* of the tuned share, and tail sits at 0.79 to 1.15 V over the corners, 30 mV lower
+* than at 30/0.7 um.
 XMT tail tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1.4 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * half of the tail diode: tuned share of the ring current
 XMM ifix tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1.4 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -31,7 +31,7 @@ Every N uses the ring's figures from the N = 24 preset. The white FM is scaled b
 
 ## Bias
 
-At each N's preset code, the same held chain gives `.noise` of `ifix` (the chain's `ib_ring` net) and of `pbias`, and its operating point at the code and at ±64 codes. The ring's frequency follows `ifix` at Kvco,I / (dV_ifix/dI_tail), with Kvco,I from the model's ring fit at that N's band and preset. The devices on `pbias` move only the pMOS starvers, so their voltage noise is taken at half that sensitivity, over dV_pbias/dV_ifix. Each device's share of the `ifix` noise is sorted by its instance into the tail, fixed-share and pump lines.
+At each N's preset code, the same held chain gives `.noise` of `ifix` (the chain's `ib_ring` net) and of `pbias`, and its operating point at the code and at ±64 codes. The ring's frequency follows `ifix` at Kvco,I / (dV_ifix/dI_tail), with Kvco,I from the model's ring fit at that N's band and preset. The devices on `pbias` move only the pMOS starvers, so their voltage noise is taken at half that sensitivity, over dV_pbias/dV_ifix. Each device's share of the `ifix` noise is sorted by its instance into the tail, fixed-share and pump lines. The ring's bias diodes are stacks of units in series, so the sorting follows each stack through its inner nets and puts every unit in its diode's line.
 
 ## Loop
 
@@ -73,7 +73,7 @@ The plot shows the spectrum at the output by source at the worst corner and N (f
 
 ### The ring's fixed share sets the jitter
 
-The fixed share dominates at every N and corner. Its noise is the voltage noise of the one 5/0.3 µm nMOS diode on `ifix` (93% of the `ifix` noise at 10 kHz at tt), with the pMOS pair on `pbias` next, and that voltage drives the gates of all 60 starvers. The relative noise of the whole starving current is therefore that of one short device. At tt its Si/I² is about −131 dB/Hz at 1 MHz, or −138 dB/Hz as s²·Si/I² with s ≈ 0.4 at the N = 24 preset, where the tail budget allows −150 dB/Hz. The tail-noise testbench does not see it, because it measures only the current into the tail pin. The fix belongs to the ring's bias (a diode and `pbias` pair of much larger area and length, or a filtered gate that leaves the proportional path's bandwidth alone) and is not made here, because the estimate changes no circuit of the loop.
+The fixed share dominates at every N and corner. Its noise is the voltage noise of the one 5/0.3 µm nMOS diode on `ifix` (93% of the `ifix` noise at 10 kHz at tt), with the pMOS pair on `pbias` next, and that voltage drives the gates of all 60 starvers. The relative noise of the whole starving current is therefore that of one short device. At tt its Si/I² is about −131 dB/Hz at 1 MHz, or −138 dB/Hz as s²·Si/I² with s ≈ 0.4 at the N = 24 preset, where the tail budget allows −150 dB/Hz. The tail-noise testbench does not see it, because it measures only the current into the tail pin. The fix belongs to the ring's bias (a diode and `pbias` pair of much larger area and length, or a filtered gate that leaves the proportional path's bandwidth alone) and is not made here, because the estimate changes no circuit of the loop. The ring's bias diodes have since been rebuilt as stacks of 64 starver units, which lowers the starving current's noise by 13 to 14 dB at 0.1 MHz (see the ring notes). The figures in this note come from before that change.
 
 ### Reference tones could not resolve 1 − H
 
