@@ -178,12 +178,16 @@ The rows themselves are judged on the extraction, which still holds the first cu
 | `bottom_mhz`, ss_hot | 256.6 | 251.1 |
 | `overlap_pct`, ss_hot (row ≥ 10) | 48.2 | 51.1 |
 | `r_min`, ss_hot | 1.175 | 1.187 |
+| `top_mhz`, tt | 1893.0 | 1876.2 |
+| `bottom_mhz`, tt | 354.9 | 344.7 |
+| `overlap_pct`, tt | 59.3 | 60.3 |
+| `r_min`, tt | 1.214 | 1.223 |
 | `top_mhz`, ff_cold | 2556.4 | 2512.5 |
 | `bottom_mhz`, ff_cold (row ≤ 600) | 504.1 | 483.8 |
 | `overlap_pct`, ff_cold | 63.3 | 63.0 |
 | `r_min`, ff_cold | 1.217 | 1.216 |
 
-The rows hold at both corners with their margins nearly unchanged. The tt run of the stand-in was not finished when this note was written.
+The rows hold at every corner with their margins nearly unchanged.
 
 The mirror ratio is checked at a DC point of the same held chain: the stage-1 starving current over the current into `ifix` (scratch runs of the schematic, same tail code). The stacked bias keeps the ratio within 2.6% of the first cut's at every corner and temperature.
 
