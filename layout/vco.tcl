@@ -1,11 +1,11 @@
 # OPHID ring oscillator layout
 
 # Device sizes from spice/vco.spice: finger width and length (um), fingers
-set size(tail)    {5    0.7  6}   ;# XMT
-set size(mirror)  {5    0.7  3}   ;# XMM
-set size(pdiode)  {5    0.7  1}   ;# XMPB
-set size(ndiode)  {5    0.3  1}   ;# XMNB
-set size(ncopy)   {5    0.3  1}   ;# XMNP
+set size(tail)    {5    1.4  12}  ;# XMT
+set size(mirror)  {5    1.4  6}   ;# XMM
+set size(pdiode)  {5    4.2  6}   ;# XMPB
+set size(ndiode)  {5    1.8  6}   ;# XMNB
+set size(ncopy)   {5    1.8  6}   ;# XMNP
 set size(pstarve) {5    0.7  20}  ;# XM1P, XM2P, XM3P
 set size(nstarve) {5    0.3  20}  ;# XM1N, XM2N, XM3N
 set size(pinv)    {4    0.35 6}   ;# XM1A, XM2A, XM3A
@@ -231,8 +231,8 @@ set plvt sky130_fd_pr__pfet_01v8_lvt
 load vco
 # Gate contacts face the node tracks or the band lines. A source tied to its
 # ring by local interconnect needs the other side free of gate contacts.
-make_device vco_tail    $plvt {*}[sized tail] botc 0 viagb 100
-make_device vco_mirror  $plvt {*}[sized mirror] botc 0 viagb 100
+make_device vco_tail    $plvt {*}[sized tail] topc 0 viagt 100
+make_device vco_mirror  $plvt {*}[sized mirror] topc 0 viagt 100
 make_device vco_pdiode  $plvt {*}[sized pdiode] botc 0 viagb 100
 make_device vco_ndiode  $nfet {*}[sized ndiode] botc 0 viagb 100
 make_device vco_ncopy   $nfet {*}[sized ncopy] botc 0 viagb 100
@@ -315,14 +315,9 @@ foreach k {0 1 2} {
     place_device vco_pstarve M[expr {$k + 1}]P $x_column($k) [line_up vco_pstarve $y_pvdd]
 }
 
-# Place the bias devices
+# Place the bias diodes left of the first column, both rows from one edge
 set x_bias [expr {[ring_line M1P left] - 1.0}]
-set x_edge $x_bias
-foreach {cell name} {vco_pdiode XMPB vco_mirror XMM vco_tail XMT} {
-    set rx [half $cell]
-    place_device $cell $name [expr {$x_edge - $rx}] [line_up $cell $y_pvdd]
-    set x_edge [expr {$x_edge - 2 * $rx - $gap}]
-}
+place_device vco_pdiode XMPB [expr {$x_bias - [half vco_pdiode]}] [line_up vco_pdiode $y_pvdd]
 set x_edge $x_bias
 foreach {cell name} {vco_ncopy XMNP vco_ndiode XMNB} {
     set rx [half $cell]
@@ -354,6 +349,20 @@ foreach k {0 1 2} {
 }
 place_device vco_r2p XR2P $x_r2 [line_down vco_r2p $y_prow_top]
 place_device vco_hold M1H $x_hold [line_down vco_hold $y_prow_top]
+
+# Hang the tail pair from the core's vdd line, the mirror over the nMOS diode
+set x_edge [expr {min([ring_line XMPB left], [ring_line XMNB left])}]
+foreach {cell name} {vco_mirror XMM vco_tail XMT} {
+    set rx [half $cell]
+    place_device $cell $name [expr {$x_edge + $rx}] [line_down $cell $y_prow_top]
+    set x_edge [expr {$x_edge + 2 * $rx + $gap}]
+}
+if {[ring_line XMT right] > [ring_line M1H left] - 1.5} {
+    error "the tail pair does not fit left of the stop holder"
+}
+if {min([ring_line XMT bottom], [ring_line XMM bottom]) < $y_core + 1.0} {
+    error "the tail pair reaches down to the core's ground line"
+}
 
 # Place the banks, every block on the lower edge
 set y_bus [expr {$y_prow_top + 1.0}]
@@ -455,10 +464,12 @@ foreach k {0 1 2} {
 set y_hvdd [ring_line XB1H4 top]
 
 # Cover the pMOS rows with n-well
-set x_left [expr {[ring_line XMT left] - 1.5}]
+set x_bias_left [expr {min([ring_line XMPB left], [ring_line XMNB left], [ring_line XMM left])}]
+set x_left [expr {$x_bias_left - 1.5}]
 set x_right [expr {$x_column(2) + $bank_pitch / 2.0 + 0.5}]
 rect nwell [expr {$x_left + 0.5}] [expr {$y_pvdd - 0.45}] [expr {[ring_line M3P right] + 0.45}] [expr {[ring_line M1P top] + 0.45}]
 rect nwell [expr {[ring_line M1H left] - 0.45}] [expr {$y_prow - 0.45}] [expr {[ring_line XR2P right] + 0.45}] [expr {$y_prow_top + 0.45}]
+rect nwell [expr {[ring_line XMM left] - 0.45}] [expr {min([ring_line XMM bottom], [ring_line XMT bottom]) - 0.45}] [expr {[ring_line M1H left] - 0.45}] [expr {$y_prow_top + 0.45}]
 rect nwell [expr {[ring_line XB1H4 left] - 0.45}] [expr {$y_holder - 0.45}] [expr {[ring_line XB3H0 right] + 0.45}] [expr {$y_hvdd + 0.45}]
 
 # Draw the supply lines and the spines that join them
@@ -470,21 +481,31 @@ rect metal1 [expr {$x_left - 0.2}] [expr {$y_switch - 0.2}] [ring_line XB3S0 rig
 set x_gnd $x_left
 rect metal3 [expr {$x_gnd - 0.19}] $y_vss [expr {$x_gnd + 0.19}] $y_switch
 foreach y [list $y_vss $y_core $y_switch] { via_stack $x_gnd $y 1 3 }
-rect metal1 [ring_line XMT left] [expr {$y_pvdd - 0.2}] [expr {$x_right + 0.2}] [expr {$y_pvdd + 0.2}]
-rect metal1 [ring_line M1H left] [expr {$y_prow_top - 0.2}] [expr {$x_right + 0.2}] [expr {$y_prow_top + 0.2}]
+rect metal1 [ring_line XMPB left] [expr {$y_pvdd - 0.2}] [expr {$x_right + 0.2}] [expr {$y_pvdd + 0.2}]
+rect metal1 [ring_line XMM left] [expr {$y_prow_top - 0.2}] [expr {$x_right + 0.2}] [expr {$y_prow_top + 0.2}]
 rect metal1 [ring_line XB1H4 left] [expr {$y_hvdd - 0.2}] [expr {$x_right + 0.2}] [expr {$y_hvdd + 0.2}]
 set x_vdd $x_right
 rect metal3 [expr {$x_vdd - 0.19}] $y_pvdd [expr {$x_vdd + 0.19}] $y_hvdd
 foreach y [list $y_pvdd $y_prow_top $y_hvdd] { via_stack $x_vdd $y 1 3 }
 
 # Tie the bias sources and close the diodes
-foreach name {XMT XMM XMPB XMNB XMNP} {
+foreach name {XMPB XMNB XMNP} {
     tie_ring $name even bottom
     set y_gate($name) [gate_row $name top]
 }
+foreach name {XMT XMM} {
+    tie_ring $name even top
+    set y_gate($name) [gate_row $name bottom]
+}
 set y_ifix $y_gate(XMNB)
 set y_pbias $y_gate(XMPB)
-rect metal1 [ring_line XMT left] [expr {$y_pbias - 0.115}] [expr {[dict get $dev(XMM) x] + 1.0}] [expr {$y_pbias + 0.115}]
+
+# Join the tail gates in the gap between the pair
+set x_join [expr {([ring_line XMM right] + [ring_line XMT left]) / 2.0}]
+gate_reach XMM bottom $x_join
+gate_reach XMT bottom $x_join
+rect metal1 [expr {$x_join - 0.115}] [expr {min($y_gate(XMM), $y_gate(XMT)) - 0.115}] \
+    [expr {$x_join + 0.115}] [expr {max($y_gate(XMM), $y_gate(XMT)) + 0.115}]
 proc diode {name} {
     global dev y_gate
     set x [expr {[column_x $name 1] - [dict get $dev($name) pitch] / 2.0}]
@@ -499,7 +520,12 @@ diode XMNB
 
 # Join the mirror to the nMOS diode, the copy to the pMOS diode
 foreach {top bottom} {XMM XMNB XMPB XMNP} {
-    set x [expr {(max([ring_line $top left], [ring_line $bottom left]) + min([ring_line $top right], [ring_line $bottom right])) / 2.0}]
+    set x1 [expr {max([ring_line $top left], [ring_line $bottom left])}]
+    set x2 [expr {min([ring_line $top right], [ring_line $bottom right])}]
+    if {$x2 - $x1 < 2.0} {
+        error "$top stands too little over $bottom for their link"
+    }
+    set x [expr {($x1 + $x2) / 2.0}]
     set y1 [strap_row $top odd 0 $x $x]
     set y2 [strap_row $bottom odd 0 $x $x]
     rect metal3 [expr {$x - 0.19}] $y2 [expr {$x + 0.19}] $y1
@@ -759,7 +785,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
 }
 port_label en metal2 $x_en [expr {($y_hold_gate + $y_stop_gate(0)) / 2.0}] 8
 port_label clk metal3 $x_clk $y_clk 9
-port_label vdd metal1 [expr {[ring_line XMT left] + 0.3}] $y_pvdd 10
+port_label vdd metal1 [expr {[ring_line XMPB left] + 0.3}] $y_pvdd 10
 port_label vss metal1 $x_left $y_vss 11
 
 # Write the layout

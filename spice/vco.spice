@@ -4,18 +4,18 @@
 
 * tail input
 * lvt at 2x its minimum length, 30 um keeps tail at 0.81 to 1.19 V over the corners
-XMT tail tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.7 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMT tail tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1.4 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * half of the tail diode: tuned share of the ring current
-XMM ifix tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.7 m=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMM ifix tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1.4 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * starving bias
 * The fixed share from ifix joins the tail mirror here.
 * diode, one starver unit at 2x minimum length, 70 to 175 uA over the window
-XMNB ifix ifix vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNB ifix ifix vss vss sky130_fd_pr__nfet_01v8 w=5 l=1.8 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 1:1 copy into the pMOS bias
-XMNP pbias ifix vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNP pbias ifix vss vss sky130_fd_pr__nfet_01v8 w=5 l=1.8 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * pMOS diode, one starver unit
-XMPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.7 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4.2 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * stage 1, stops the ring with en low
 * 20 units against the diode's one
