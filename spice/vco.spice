@@ -4,18 +4,33 @@
 
 * tail input
 * lvt at 2x its minimum length, 30 um keeps tail at 0.81 to 1.19 V over the corners
-XMT tail tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1.4 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMT tail tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1.4 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * half of the tail diode: tuned share of the ring current
-XMM ifix tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1.4 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMM ifix tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1.4 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * starving bias
 * The fixed share from ifix joins the tail mirror here.
 * diode, one starver unit at 2x minimum length, 70 to 175 uA over the window
-XMNB ifix ifix vss vss sky130_fd_pr__nfet_01v8 w=5 l=1.8 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNB0 ifix ifix mnb1 vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.8241 as=1.8241 pd=13.16 ps=13.16
+XMNB1 mnb1 ifix mnb2 vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.8241 as=1.8241 pd=13.16 ps=13.16
+XMNB2 mnb2 ifix mnb3 vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.8241 as=1.8241 pd=13.16 ps=13.16
+XMNB3 mnb3 ifix mnb4 vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.8241 as=1.8241 pd=13.16 ps=13.16
+XMNB4 mnb4 ifix mnb5 vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.8241 as=1.8241 pd=13.16 ps=13.16
+XMNB5 mnb5 ifix mnb6 vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.8241 as=1.8241 pd=13.16 ps=13.16
+XMNB6 mnb6 ifix mnb7 vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.8241 as=1.8241 pd=13.16 ps=13.16
+XMNB7 mnb7 ifix vss vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.8241 as=1.8241 pd=13.16 ps=13.16
 * 1:1 copy into the pMOS bias
-XMNP pbias ifix vss vss sky130_fd_pr__nfet_01v8 w=5 l=1.8 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNP0 pbias ifix mnp1 vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.8241 as=1.8241 pd=13.16 ps=13.16
+XMNP1 mnp1 ifix mnp2 vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.8241 as=1.8241 pd=13.16 ps=13.16
+XMNP2 mnp2 ifix mnp3 vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.8241 as=1.8241 pd=13.16 ps=13.16
+XMNP3 mnp3 ifix mnp4 vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.8241 as=1.8241 pd=13.16 ps=13.16
+XMNP4 mnp4 ifix mnp5 vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.8241 as=1.8241 pd=13.16 ps=13.16
+XMNP5 mnp5 ifix mnp6 vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.8241 as=1.8241 pd=13.16 ps=13.16
+XMNP6 mnp6 ifix mnp7 vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.8241 as=1.8241 pd=13.16 ps=13.16
+XMNP7 mnp7 ifix vss vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.8241 as=1.8241 pd=13.16 ps=13.16
 * pMOS diode, one starver unit
-XMPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4.2 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPB0 pbias pbias mpb1 vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.7 m=2 ad=1.653 as=1.653 pd=11.98 ps=11.98
+XMPB1 mpb1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.7 m=2 ad=1.653 as=1.653 pd=11.98 ps=11.98
 
 * stage 1, stops the ring with en low
 * 20 units against the diode's one

@@ -8,11 +8,11 @@ The ring is drawn by `layout/vco.tcl`, a Magic script that places the kit's own 
 
 The three inverters, the restorer and its dummies form a small core in the middle of the block, because the ring nodes `n1`, `n2` and `n3` are the nets that set the top band. From the bottom up, the block holds:
 
-- three starver columns, each with its stop switch and nMOS starver stacked on the `vss` rail and its pMOS starver above them, with the bias devices to the left of the first column;
+- three starver columns, each with its stop switch and nMOS starver stacked on the `vss` rail and its pMOS starver above them, with the bias diodes to the left of the first column (the `ifix` diode and its copy beside the nMOS starvers, the `pbias` diode beside the pMOS starvers);
 - a channel where the virtual supplies (`vpK`, `vnK`) turn from the core towards their column;
 - the core's nMOS row (inverter nMOS, restorer or dummy nMOS, second restorer stage);
 - three node tracks, one per ring node and all of one length;
-- the core's pMOS row (inverter pMOS, restorer or dummy pMOS, second restorer stage, stop holder);
+- the core's pMOS row (inverter pMOS, restorer or dummy pMOS, second restorer stage, stop holder), and to its left the tail diode and its mirror, hung from the same `vdd` line;
 - one fourth-metal strap under each bank, and the three MIM banks over the starver columns;
 - the band switches over each bank, the five band lines, and a plate holder over each switch.
 
@@ -21,6 +21,18 @@ A bank is six unit columns wide. Bit 4 fills the first two columns, and bits 3, 
 The stages are matched by construction. Each inverter, restorer or dummy, spine, riser and track tap sits at the same place in its core column. `n1` and `n3` reach the outer banks over fourth-metal runs of one length, and `n2` carries a stub of the same length, so that all three nodes have the same metal. In the same way, `vp2` and `vn2` carry third-metal stubs as long as the turns of the outer stages' virtual supplies, which keeps the three stages' `vp` between 27.0 and 28.0 fF and `vn` between 25.7 and 26.2 fF.
 
 Sources at a supply are tied to their guard ring by local interconnect, and the rings carry first metal along the supply lines. Stacked devices share a ring side, and one device of each pair draws no contacts on it. An n-well covers each pMOS row.
+
+The bias devices are large, because their flicker noise is common to all 60 starvers of each kind. Each has the width-to-length ratio of one starver unit and six times its length:
+
+| Device | Schematic | Type | W × L (µm) | Fingers |
+|---|---|---|---|---|
+| `ifix` diode | XMNB | nfet_01v8 | 5 × 1.8 | 6 |
+| copy into `pbias` | XMNP | nfet_01v8 | 5 × 1.8 | 6 |
+| `pbias` diode | XMPB | pfet_01v8_lvt | 5 × 4.2 | 6 |
+| tail diode | XMT | pfet_01v8_lvt | 5 × 1.4 | 12 |
+| tail mirror into `ifix` | XMM | pfet_01v8_lvt | 5 × 1.4 | 6 |
+
+The three diodes left of the first column set the block's width, 13.6 µm more than with the former one-finger diodes. The tail pair would have added about 35 µm more in the same rows, so it hangs instead in the free space left of the core, above the channel, where no ring wire runs. The mirror stands over the `ifix` diode so that their link drops straight down, and the script stops if a change of size breaks either condition.
 
 Each plate holder has a ring of its own and stands over its switch, with its gate right above the switch's gate, so that one first-metal line joins both gates to their band line. A holder that is wider than its switch moves to the right, over the switches of the lower bits. Their band lines lie below its own, so its gate drop meets none of their risers, and the script stops if it would.
 
@@ -46,6 +58,8 @@ Neither the GDS nor the extraction is committed. The planted fault `vco_missing_
 | bank plates (`bKsI`) | Third metal from the top unit of each block onto the switch drain strap, then over the band lines to the holder drain. Of the lines that turn right the leftmost turns highest, and of those that turn left the rightmost, so that no line crosses another. |
 | `band0` to `band4` | Second-metal lines across all three banks. Each switch gate rises and each holder gate drops to its line on first metal. |
 | `ifix`, `pbias` | First-metal lines along the gate rows of the nMOS and pMOS starvers, from the bias diodes through all three columns. |
+| mirror links | Third metal straight down from the mirror's drains to the `ifix` diode's drains, and from the `pbias` diode's drains to its copy's, each where the two devices overlap. |
+| `tail` | First metal between the gate rows of the tail pair, in the gap between them. |
 | `r1` | A fourth-metal hop over the node spines, from the first restorer stage to the second. |
 | `en` | Second metal from the stop holder's gate down to the first stop switch. |
 
