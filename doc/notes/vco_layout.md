@@ -8,11 +8,11 @@ The ring is drawn by `layout/vco.tcl`, a Magic script that places the kit's own 
 
 The three inverters, the restorer and its dummies form a small core in the middle of the block, because the ring nodes `n1`, `n2` and `n3` are the nets that set the top band. From the bottom up, the block holds:
 
-- three starver columns, each with its stop switch and nMOS starver stacked on the `vss` rail and its pMOS starver above them, with the bias diodes to the left of the first column (the `ifix` diode and its copy beside the nMOS starvers, the `pbias` diode beside the pMOS starvers);
+- three starver columns, each with its stop switch and nMOS starver stacked on the `vss` rail and its pMOS starver above them, with the `ifix` diode and its copy into `pbias` stacked on the same rail to the left of the first column;
 - a channel where the virtual supplies (`vpK`, `vnK`) turn from the core towards their column;
 - the core's nMOS row (inverter nMOS, restorer or dummy nMOS, second restorer stage);
 - three node tracks, one per ring node and all of one length;
-- the core's pMOS row (inverter pMOS, restorer or dummy pMOS, second restorer stage, stop holder), and to its left the tail diode and its mirror, hung from the same `vdd` line;
+- the core's pMOS row (inverter pMOS, restorer or dummy pMOS, second restorer stage, stop holder), and to its left the `pbias` diode, the tail mirror and the tail diode, hung from the same `vdd` line;
 - one fourth-metal strap under each bank, and the three MIM banks over the starver columns;
 - the band switches over each bank, the five band lines, and a plate holder over each switch.
 
@@ -22,19 +22,19 @@ The stages are matched by construction. Each inverter, restorer or dummy, spine,
 
 Sources at a supply are tied to their guard ring by local interconnect, and the rings carry first metal along the supply lines. Stacked devices share a ring side, and one device of each pair draws no contacts on it. An n-well covers each pMOS row.
 
-The bias devices are large, because their flicker noise is common to all 60 starvers of each kind. Each has the width-to-length ratio of one starver unit and six times its length:
+The bias devices are large, because their flicker noise is common to all 60 starvers of each kind. The `ifix` and `pbias` diodes are stacks of units in series, so that each unit keeps the starver's own length and the diode follows the starvers over the corners:
 
-| Device | Schematic | Type | W × L (µm) | Fingers |
+| Device | Schematic | Type | W × L (µm) | Arrangement |
 |---|---|---|---|---|
-| `ifix` diode | XMNB | nfet_01v8 | 5 × 1.8 | 6 |
-| copy into `pbias` | XMNP | nfet_01v8 | 5 × 1.8 | 6 |
-| `pbias` diode | XMPB | pfet_01v8_lvt | 5 × 4.2 | 6 |
-| tail diode | XMT | pfet_01v8_lvt | 5 × 1.4 | 12 |
-| tail mirror into `ifix` | XMM | pfet_01v8_lvt | 5 × 1.4 | 6 |
+| `ifix` diode | XMNB0 to XMNB7 | nfet_01v8 | 6.29 × 0.3 | 8 stacks of 8 units in series |
+| copy into `pbias` | XMNP0 to XMNP7 | nfet_01v8 | 6.29 × 0.3 | 8 stacks of 8 units in series |
+| `pbias` diode | XMPB0, XMPB1 | pfet_01v8_lvt | 5.7 × 0.7 | 2 stacks of 2 units in series |
+| tail diode | XMT | pfet_01v8_lvt | 10 × 1.4 | 6 fingers |
+| tail mirror into `ifix` | XMM | pfet_01v8_lvt | 10 × 1.4 | 3 fingers |
 
-The three diodes left of the first column set the block's width, 13.6 µm more than with the former one-finger diodes. The tail pair would have added about 35 µm more in the same rows, so it hangs instead in the free space left of the core, above the channel, where no ring wire runs. The mirror stands over the `ifix` diode so that their link drops straight down, and the script stops if a change of size breaks either condition.
+Each stack device is drawn as one row of fingers (64 for the nMOS diodes, 4 for the pMOS one) whose diffusion columns run to and fro along the series units. Column j lies on node k = j mod 2S of the stack, or on 2S − k when k > S, where S is the number of units in series, so that node 0 is the supply and node S the drain. The supply columns are tied to the guard ring, and every other node has a second-metal strap of its own across the row, the drain strap nearest the gate row. The levels of the schematic share their internal nodes (`mnb1` to `mnb7`), and the straps join them in the same way, because LVS compares the stacks unit by unit. The size table gives the units in series as a fourth entry, and the script stops if the straps no longer fit the finger width.
 
-Each plate holder has a ring of its own and stands over its switch, with its gate right above the switch's gate, so that one first-metal line joins both gates to their band line. A holder that is wider than its switch moves to the right, over the switches of the lower bits. Their band lines lie below its own, so its gate drop meets none of their risers, and the script stops if it would.
+The two 64-finger nMOS rows set the block's width, 139.0 µm against 113.6 µm with the former one-unit diodes. They are stacked on one shared ring beside the first column, below the `pbias` line. The `pbias` diode and the tail pair hang in the free space left of the core, above the channel, where no ring wire runs. The script stops if either row leaves its place.
 
 ## Building and checking
 
@@ -57,25 +57,26 @@ Neither the GDS nor the extraction is committed. The planted fault `vco_missing_
 | `vpK`, `vnK` | Third metal from the inverter sources down through the channel to the starver drains, each turn at its own height so that no two cross. |
 | bank plates (`bKsI`) | Third metal from the top unit of each block onto the switch drain strap, then over the band lines to the holder drain. Of the lines that turn right the leftmost turns highest, and of those that turn left the rightmost, so that no line crosses another. |
 | `band0` to `band4` | Second-metal lines across all three banks. Each switch gate rises and each holder gate drops to its line on first metal. |
-| `ifix`, `pbias` | First-metal lines along the gate rows of the nMOS and pMOS starvers, from the bias diodes through all three columns. |
-| mirror links | Third metal straight down from the mirror's drains to the `ifix` diode's drains, and from the `pbias` diode's drains to its copy's, each where the two devices overlap. |
+| `ifix`, `pbias` | First-metal lines along the gate rows of the nMOS and pMOS starvers through all three columns. |
+| `ifix` riser | First metal between the nMOS bias diodes and the first column, joining both diodes' gate rows, the `ifix` diode's drain strap and the `ifix` line. |
+| mirror links | Third metal straight down from the mirror's drains, over the copy, to the `ifix` diode's drain strap, and from the `pbias` diode's drain strap down to its copy's with a via stack onto the `pbias` line. |
 | `tail` | First metal between the gate rows of the tail pair, in the gap between them. |
 | `r1` | A fourth-metal hop over the node spines, from the first restorer stage to the second. |
 | `en` | Second metal from the stop holder's gate down to the first stop switch. |
 
 ## Extraction
 
-Capacitance on each ring node, the sum of every capacitor on the node in `build/extracted/vco.spice` (`signoff extract signoff/vco.toml vco`, layout of the sizes in `layout/vco.tcl` with the plate holders at L = 1.5 µm and the 2.4 µm MIM unit):
+Capacitance on each ring node, the sum of every capacitor on the node in the extraction of the check `pex` (`signoff run signoff/vco.toml --only pex`, layout of commit f2b481d with the stacked bias diodes, the plate holders at L = 1.5 µm and the 2.4 µm MIM unit):
 
 | Node | Total (fF) | To its own bank plates (fF) | To everything else (fF) |
 |---|---|---|---|
-| `n1` | 56.2 | 31.7 | 24.4 |
+| `n1` | 56.3 | 31.7 | 24.6 |
 | `n2` | 56.4 | 31.7 | 24.7 |
 | `n3` | 56.3 | 31.7 | 24.6 |
 
-The check `pex` of `signoff run signoff/vco.toml --only pex` gives `vco.wiring_fF` = 752.9 fF over all nets of the same layout, whose area is 113.6 × 81.5 µm (`vco.area_um2` = 9252).
+The ring nodes are within 0.1 fF of the layout with the former one-unit bias diodes. The same check gives `vco.wiring_fF` = 1119.7 fF over all nets, against 752.9 fF before, and an area of 139.0 × 81.5 µm (`vco.area_um2` = 11319, before 9252). Most of the added capacitance sits on the quiet bias nets (`ifix` 121 fF, `pbias` 82 fF), in the stack straps and the diodes' large gates.
 
-The ring testbench at tt (`signoff sim signoff/vco.toml ring --corner tt`, once on the extraction and once with `--schematic`) gives:
+The ring testbench at tt with the former one-unit bias diodes (`signoff sim signoff/vco.toml ring --corner tt`, once on the extraction and once with `--schematic`, commit d9e8088) gave the following. It was not rerun with the stacked diodes.
 
 | Figure | Extracted | Schematic | Ratio |
 |---|---|---|---|
@@ -111,5 +112,7 @@ Two variants were extracted and dropped. Shields between the node tracks added a
 - **Stub against the bus.** The `n2` matching stub ran 0.1 µm below the `n3` bus (`met4.2`). It now runs along the upper edge of the pMOS row.
 - **Plate exit beside its drop.** With 2.4 µm units the bit 2 line left its switch 0.54 µm from the plate exit that lands there (`met3.2`). A line now leaves from the exit itself when one is that close.
 - **Holder chain against its switches.** The plate holders abutted in one chain centred on the bank, and each bit line turned at a fixed height by bit. With the holders at L = 2 µm the chain shrank from 27 to 17 µm (14 µm at 1.5 µm), so it no longer stood over the switches below it. The gate drop of the bit 1 holder then ran down over the bit 2 switch's gate riser on first metal, and LVS found `band1` and `band2` shorted. The plate lines of bits 0 and 1 also crossed on third metal. Each holder now stands on its own ring over its switch, the turns are stacked by the direction of each line, and the script stops when a holder's gate drop would meet another switch's riser. Holders too long to stand side by side (L = 4 µm) still abut in the chain.
+- **No clock at the bottom of the window with long bias diodes.** Drawn first with single long diodes (`ifix` diode and copy 6 × 5/1.8 µm, `pbias` diode 6 × 5/4.2 µm), the ring at band 0 and DAC code 256 swung `n1` only between about 0.45 V and 1.8 V at tt, on the extraction as on the schematic, so the restorer's output stayed high and the ring testbench found no clock. A long diode mirrors into the short starvers with a ratio that moves with current, and at the window's low end the nMOS starvers fell far below the pMOS ones. The diodes are now stacks of the starvers' own unit, as in the table above.
+
 
 The switches and holders stand beside the banks, not under them. The MIM rule `capm.10` forbids diffusion, tap and n-well edges under a capacitor, via2 must stay 0.14 µm clear of one, and third metal of another net 1.34 µm.
