@@ -112,7 +112,7 @@ Two variants were extracted and dropped. Shields between the node tracks added a
 - **Stub against the bus.** The `n2` matching stub ran 0.1 µm below the `n3` bus (`met4.2`). It now runs along the upper edge of the pMOS row.
 - **Plate exit beside its drop.** With 2.4 µm units the bit 2 line left its switch 0.54 µm from the plate exit that lands there (`met3.2`). A line now leaves from the exit itself when one is that close.
 - **Holder chain against its switches.** The plate holders abutted in one chain centred on the bank, and each bit line turned at a fixed height by bit. With the holders at L = 2 µm the chain shrank from 27 to 17 µm (14 µm at 1.5 µm), so it no longer stood over the switches below it. The gate drop of the bit 1 holder then ran down over the bit 2 switch's gate riser on first metal, and LVS found `band1` and `band2` shorted. The plate lines of bits 0 and 1 also crossed on third metal. Each holder now stands on its own ring over its switch, the turns are stacked by the direction of each line, and the script stops when a holder's gate drop would meet another switch's riser. Holders too long to stand side by side (L = 4 µm) still abut in the chain.
-- **No clock at the bottom of the window with long bias diodes.** Drawn first with single long diodes (`ifix` diode and copy 6 × 5/1.8 µm, `pbias` diode 6 × 5/4.2 µm), the ring at band 0 and DAC code 256 swung `n1` only between about 0.45 V and 1.8 V at tt, on the extraction as on the schematic, so the restorer's output stayed high and the ring testbench found no clock. A long diode mirrors into the short starvers with a ratio that moves with current, and at the window's low end the nMOS starvers fell far below the pMOS ones. The diodes are now stacks of the starvers' own unit, as in the table above.
+- **No clock at the bottom of the window with long bias diodes.** Drawn first with single long diodes (`ifix` diode and copy 6 × 5/1.8 µm, `pbias` diode 6 × 5/4.2 µm), the ring at band 0 and DAC code 256 at tt settled to a swing of `n1` between about 0.8 V and 1.36 V on the extraction, so the restorer's output stayed high and the ring testbench found no clock. The schematic gave no clock there either. A long diode mirrors into the short starvers with a ratio that moves with current, and at the window's low end the nMOS starvers fell far below the pMOS ones. The diodes are now stacks of the starvers' own unit, as in the table above.
 
 
 The switches and holders stand beside the banks, not under them. The MIM rule `capm.10` forbids diffusion, tap and n-well edges under a capacitor, via2 must stay 0.14 µm clear of one, and third metal of another net 1.34 µm.
