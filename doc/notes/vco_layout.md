@@ -84,14 +84,16 @@ The ring testbench at tt with the former one-unit bias diodes (`signoff sim sign
 | `bottom_mhz`, band 31 at DAC code 256 | 355 | 406 | 0.87 |
 | `overlap_pct` | 59.3 | −73.1 | |
 
-On the extraction the ring meets its locked rows at every corner (`signoff sim signoff/vco.toml ring --corner CORNER`):
+With the stacked bias diodes the ring meets its locked rows on the extraction at every corner (`signoff sim signoff/vco.toml ring --corner ss_hot,ff_cold` and `--corner tt`, layout of commit f2b481d). The former one-unit diodes gave the figures in parentheses:
 
 | Figure | tt | ss_hot | ff_cold | Row |
 |---|---|---|---|---|
-| `top_mhz` | 1893 | 1422 | 2556 | ≥ 1200 |
-| `bottom_mhz` | 355 | 257 | 504 | ≤ 600 |
-| `overlap_pct` | 59.3 | 48.2 | 63.4 | ≥ 10 |
-| `r_min` | 1.21 | 1.18 | 1.22 | |
+| `top_mhz` | 1876 (1893) | 1419 (1422) | 2512 (2556) | ≥ 1200 |
+| `bottom_mhz` | 345 (355) | 251 (257) | 484 (504) | ≤ 600 |
+| `overlap_pct` | 60.3 (59.3) | 51.1 (48.2) | 63.0 (63.4) | ≥ 10 |
+| `r_min` | 1.22 (1.21) | 1.19 (1.18) | 1.22 (1.22) | |
+
+A separate transient of the same extracted decks at band 0 (code 1791) and band 31 (code 256) shows `clk` swinging rail to rail at every corner, with the frequency of the testbench to within 0.2%. Note that the ring is still settling while the testbench measures (its rises 2 to 6): at band 31 the period shortens by 1 to 2% over the next few cycles, so the settled bottom band lies that much above the figure in the table (about 493 MHz at ff_cold).
 
 The top band loses most, because there every bank unit is off and the node carries its wiring and the units' parasitics with little else. The bottom band keeps most of its speed, because there the switched-in capacitors dominate. Note that the extracted bands overlap where the schematic's do not, because the fixed wiring makes each band step a smaller share of the node's capacitance, so that adjacent bands lie closer together.
 
