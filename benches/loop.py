@@ -10,6 +10,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -46,6 +47,15 @@ SETTLE_TOLERANCE = 20e-12
 # settles with the behavioural ring and dividers and make lock-full runs the
 # transistors alone.
 MAX_CYCLES = 80
+# The run from lock holds the divider three reference cycles longer than the other
+# runs, and its word is set from a count over the last held cycle. The drawn ring
+# speeds up by about 0.2% in the first 80 ns after its start and then holds, so a
+# count 4 to 37 ns after the start left the ring fast in the judged cycles.
+LOCK_EXTRA_HOLD = 3
+LOCK_COUNT_CYCLES = 1
+# The trim's Kdac is a secant over 256 codes around its own preset, 7% under the
+# slope 12 codes away at tt, so a correction of more than 2 codes is counted again.
+LOCK_RECOUNT = 2
 # Cycles of the step on transistors alone that the model is held to, past the
 # overshoot, where the model and the transistors part most
 STEP_CYCLES = 25
@@ -510,7 +520,16 @@ def gain_trim(corner, folder, kit, band, preset, n):
 
 # Logic
 
+def word_fraction():
+    """Fraction bits of the integral word, read from the RTL."""
+    match = re.search(r"localparam\s+int\s+FRACTION\s*=\s*(\d+)\s*;", (ROOT / "rtl" / "ophid_logic.sv").read_text())
+    if not match:
+        fail("rtl/ophid_logic.sv gives no FRACTION of the integral word")
+    return int(match[1])
+
+
 def build_logic(folder, presets, n, sync_cycles, name="logic"):
+    """Logic in preset mode; a preset "word" (with its fraction bits) replaces the whole code "integ"."""
     vvp = folder / f"{name}.vvp"
     parameters = {
         "BAND": presets["band"], "ICP": presets["icp"], "RATIO": presets["ratio"],
@@ -520,8 +539,23 @@ def build_logic(folder, presets, n, sync_cycles, name="logic"):
     command = ["iverilog", "-g2012", "-s", "ophid_cosim", "-o", str(vvp)]
     command += [f"-Pophid_cosim.{key}={value}" for key, value in parameters.items()]
     command += [str(ROOT / "rtl" / "ophid_logic.sv"), str(ROOT / "benches" / "cosim" / "ophid_cosim.sv")]
+
+    # The preset mode takes whole codes only, so a word with a fraction is set on the
+    # filter's reset word by a defparam of its own root module.
+    word = presets.get("word")
+    if word is not None:
+        fraction = word_fraction()
+        if word >> fraction != presets["integ"]:
+            fail(f"preset word {word} does not lie on code {presets['integ']}")
+        preset = folder / f"{name}_word.sv"
+        preset.write_text("module ophid_preset_word;\n"
+                          f"    defparam ophid_cosim.logic_core.filter.RESET_WORD = {11 + fraction}'d{word};\n"
+                          "endmodule\n")
+        command[4:4] = ["-s", "ophid_preset_word"]
+        command.append(str(preset))
     result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
+    # iverilog only warns when a defparam names no scope
+    if result.returncode != 0 or "not found" in result.stderr:
         fail("iverilog failed: " + result.stderr.strip())
     return vvp
 
@@ -620,7 +654,8 @@ def loop_deck(corner, vvp, kit, presets, n, sync_cycles, cycles, step, name="loo
     if cycles:
         lines.append(f"wrdata {name}.dat " + " ".join(SAVED))
     else:
-        lines += ["let tfb = -1", "let trel = -1",
+        lines += [f"wrdata {name}.dat v(xpll.clk) v(fb) v(ref_buf)",
+                  "let tfb = -1", "let trel = -1",
                   f"meas tran tfb when v(fb)={vdd / 2} rise=1 td={release:.6e}",
                   f"meas tran trel when v(ref_buf)={vdd / 2} rise={sync_cycles + 1}",
                   'echo "FIRST_FB $&tfb $&trel"']
@@ -639,11 +674,6 @@ def preset_count(text, n, release):
         fail(f"preset count failed (ring on at {start}, t1={t1}, t2={t2}, divider released at {release})")
     freq = rises / (t2 - t1)
     return freq, freq / (n * FREF) - 1, (t1, t2, start)
-
-
-def preset_error(text, n, release):
-    freq, error, _ = preset_count(text, n, release)
-    return freq, error
 
 
 # Model comparison
@@ -670,18 +700,20 @@ def counted_gains(params, loop_model, presets, n, error):
     return (params,) + fitted
 
 
-def aim_run(corner, folder, name, vvp, kit, presets, n, args, cells=None):
+def aim_run(corner, folder, name, vvp, kit, presets, n, args, cells=None, sync_cycles=None, found=None):
     """Divider's own lateness and the ring's frequency at the preset, from an open run.
 
     The run is the lock run's own deck with no reference edge after the release, so
     it is the same circuit up to its first fb edge, which falls anywhere within one
-    ring period of an estimate.
+    ring period of an estimate. With found, a dict, it also returns the release, the
+    ring's first edge, the first fb edge and the run's data there.
     """
-    deck, closing, _ = loop_deck(corner, vvp, kit, presets, n, args.sync_cycles, 0, 0.0,
+    sync_cycles = args.sync_cycles if sync_cycles is None else sync_cycles
+    deck, closing, _ = loop_deck(corner, vvp, kit, presets, n, sync_cycles, 0, 0.0,
                                  f"{name}_aim", cells)
     text = run_ngspice(folder, f"{name}_aim.sp", deck, cpu_limit=AIM_CPU)
     release = closing - TREF / 2
-    freq, error = preset_error(text, n, release)
+    freq, error, (_, _, ring_on) = preset_count(text, n, release)
     match = re.search(r"^FIRST_FB (\S+) (\S+)$", text, re.M)
     first_fb, buffered = (float(match[1]), float(match[2])) if match else (-1.0, -1.0)
     if not release < buffered < release + 1e-9:
@@ -693,14 +725,18 @@ def aim_run(corner, folder, name, vvp, kit, presets, n, args, cells=None):
     log(f"{name}: aim run: first fb edge {natural * 1e12:+.1f} ps from the buffered reference edge after "
         f"the release (buffer {(buffered - release) * 1e12:.1f} ps), ring at {freq / 1e6:.3f} MHz "
         f"({error * 100:+.3f}%)")
+    if found is not None:
+        found.update(release=release, ring_on=ring_on, first_fb=first_fb, data=folder / f"{name}_aim.dat")
     return natural, freq, error
 
 
-def run_lock(corner, folder, name, vvp, kit, presets, n, args, cycles, step, cells=None, natural=None):
+def run_lock(corner, folder, name, vvp, kit, presets, n, args, cycles, step, cells=None, natural=None,
+             sync_cycles=None):
     """One lock transient; returns its cycles, figures and timing."""
-    deck, closing, shift = loop_deck(corner, vvp, kit, presets, n, args.sync_cycles, cycles, step,
+    sync_cycles = args.sync_cycles if sync_cycles is None else sync_cycles
+    deck, closing, shift = loop_deck(corner, vvp, kit, presets, n, sync_cycles, cycles, step,
                                      name, cells, natural)
-    text = run_ngspice(folder, f"{name}.sp", deck, cpu_limit=CYCLE_CPU * (args.sync_cycles + cycles))
+    text = run_ngspice(folder, f"{name}.sp", deck, cpu_limit=CYCLE_CPU * (sync_cycles + cycles))
     freq, error, (t1, t2, start) = preset_count(text, n, closing)
     log(f"{name}: ring at the preset, divider held: {freq / 1e6:.3f} MHz, preset error {error * 100:+.3f}%")
     data = folder / f"{name}.dat"
@@ -770,7 +806,10 @@ def fit_standin(corner, folder, band, n):
 def fit_model(corner, folder):
     from model import blocks
     try:
-        return blocks.fit(corner.name, corner.vdd, corner.header, corner.netlist, folder / "model", log=log)
+        # The trim's counts replace the fit's Kdac and Kprop here, so the fit's own checks
+        # against direct counts (three ring runs on its longest chain) are not run.
+        return blocks.fit(corner.name, corner.vdd, corner.header, corner.netlist, folder / "model", log=log,
+                          checks=False)
     except blocks.BlockRunError as error:
         fail(f"model block runs: {error}")
 
@@ -898,14 +937,42 @@ def step_on_transistors(bench):
                     STEP_CYCLES, bench.step, natural=natural)
 
 
+def locked_word(code, freq, target, kdac, fraction):
+    """Word, with its fraction bits, that moves a ring counted at freq on code to target."""
+    return int(round((code + (target - freq) / kdac) * 2 ** fraction))
+
+
+def held_counts(found, hold_cycles, vdd):
+    """Ring frequency in each held reference cycle after the first, and over the last
+    LOCK_COUNT_CYCLES of them, from the open run's data.
+
+    The first held cycle holds the ring's start, so it is not counted.
+    """
+    try:
+        columns = loopmeas.read_wrdata(found["data"])
+        edges = loopmeas.rising_edges(columns["time"], columns["v(ref_buf)"], vdd / 2, loopmeas.REARM_SHARE * vdd)
+        edges = edges[edges <= found["release"] + 1e-9]
+        if len(edges) != hold_cycles + 1:
+            raise ValueError(f"{len(edges)} buffered reference edges up to the release, "
+                             f"not the {hold_cycles + 1} of {hold_cycles} held cycles")
+        time, clock = columns["time"], columns["v(xpll.clk)"]
+        last = loopmeas.ring_counts(time, clock, vdd, edges[[-LOCK_COUNT_CYCLES - 1, -1]])[0]
+        return edges[1:], loopmeas.ring_counts(time, clock, vdd, edges[1:]), float(last)
+    except (KeyError, ValueError) as error_text:
+        fail(f"transistor_run: count of the held cycles: {error_text}")
+
+
 def transistors_from_lock(bench):
     """The judged cycles on transistors alone, started in lock where the model settles.
 
-    The code is the model's settled code, corrected by the transistor ring's own
-    count there, and fb is aimed at the model's static error.
+    The word is the model's settled code, corrected by the transistor ring's own count
+    there over the last held reference cycles of the same deck, and fb is aimed at the
+    model's static error.
     """
     args, presets = bench.args, bench.presets
-    trim_error = presets["freq"] / (args.n * FREF) - 1
+    target = args.n * FREF
+    fraction = word_fraction()
+    trim_error = presets["freq"] / target - 1
     predicted, dac = loop_model.step_codes(bench.params, bench.codes, args.n, bench.step, trim_error, 300)
     settle = loop_model.settle_cycles(predicted, SETTLE_TOLERANCE)
     static = float(np.mean(predicted[-args.settle_cycles:]))
@@ -918,25 +985,45 @@ def transistors_from_lock(bench):
         log(f"transistor_run: the model settles the step at trim error {trim_error * 100:+.3f}% in {settle} "
             f"cycles, at code {code} with fb {static * 1e12:+.1f} ps late")
 
-    # count the transistor ring at the code, and move the code until it runs within one step
-    for attempt in range(3):
-        locked = dict(presets, integ=code, freq=presets["freq"] + presets["kdac"] * (code - presets["integ"]))
-        vvp = build_logic(bench.folder, locked, args.n, args.sync_cycles, "transistor_logic")
-        natural, freq, _ = aim_run(bench.corner, bench.folder, "transistor_run", vvp, bench.kit, locked,
-                                   args.n, args)
-        locked["freq"] = freq
-        moved = int(round(code + (args.n * FREF - freq) / presets["kdac"]))
-        if abs(moved - code) <= 1:
+    # Count the ring at the whole code over the last held cycles, where the judged cycles
+    # start, and set the word from that count by the trim's Kdac. A second count is
+    # taken only where the word lies more than LOCK_RECOUNT codes away.
+    hold = args.sync_cycles + LOCK_EXTRA_HOLD
+    for attempt in range(2):
+        counted = dict(presets, integ=code, freq=presets["freq"] + presets["kdac"] * (code - presets["integ"]))
+        counted.pop("word", None)
+        vvp = build_logic(bench.folder, counted, args.n, hold, "transistor_count_logic")
+        found = {}
+        natural, _, _ = aim_run(bench.corner, bench.folder, "transistor_count", vvp, bench.kit, counted,
+                                args.n, args, sync_cycles=hold, found=found)
+        bounds, freqs, freq = held_counts(found, hold, bench.corner.vdd)
+        for k, freq in enumerate(freqs):
+            log(f"transistor_run: held cycle {k + 1}, ring age {(bounds[k] - found['ring_on']) * 1e9:.0f} to "
+                f"{(bounds[k + 1] - found['ring_on']) * 1e9:.0f} ns: {freq / 1e6:.4f} MHz at code {code} "
+                f"({(freq / target - 1) * 100:+.4f}%)")
+        word = locked_word(code, freq, target, presets["kdac"], fraction)
+        moved = word / 2 ** fraction - code
+        log(f"transistor_run: code {code} runs {freq / 1e6:.4f} MHz ({(freq / target - 1) * 100:+.4f}%) over the "
+            f"last {LOCK_COUNT_CYCLES} held cycles, so the word is {word / 2 ** fraction:.4f} ({moved:+.3f} codes)")
+        if abs(moved) <= LOCK_RECOUNT or attempt == 1:
             break
-        log(f"transistor_run: code {code} runs {freq / 1e6:.3f} MHz, moved to {moved}")
-        code = moved
-    else:
-        fail(f"transistor_run: no code within one step of {args.n * FREF / 1e6:.0f} MHz after three counts")
+        code = int(round(word / 2 ** fraction))
+    if not GUARD[0] * 2 ** fraction <= word <= GUARD[1] * 2 ** fraction:
+        fail(f"transistor_run: word {word / 2 ** fraction:.3f} lies outside the guard window {GUARD}")
 
-    log(f"transistor_run: started in lock at code {code} with fb {static * 1e12:+.1f} ps late, "
-        f"{args.settle_cycles + 2} reference cycles")
+    # The fraction moves the ring by a share of a step from its start, so the first fb
+    # edge moves by that share of its time from the ring's start.
+    whole = word >> fraction
+    shift = (word / 2 ** fraction - code) * presets["kdac"] / freq
+    natural -= shift * (found["first_fb"] - found["ring_on"])
+    locked = dict(presets, integ=whole, word=word,
+                  freq=freq + presets["kdac"] * (word / 2 ** fraction - code))
+    vvp = build_logic(bench.folder, locked, args.n, hold, "transistor_logic")
+    log(f"transistor_run: started in lock at word {word / 2 ** fraction:.4f} with fb {static * 1e12:+.1f} ps "
+        f"late, {hold} held and {args.settle_cycles + 2} closed reference cycles "
+        f"(first fb edge moved {-shift * (found['first_fb'] - found['ring_on']) * 1e12:+.2f} ps by the fraction)")
     run = run_lock(bench.corner, bench.folder, "transistor_run", vvp, bench.kit, locked, args.n, args,
-                   args.settle_cycles + 2, static, natural=natural)
+                   args.settle_cycles + 2, static, natural=natural, sync_cycles=hold)
     return run, locked
 
 
@@ -973,6 +1060,20 @@ def judged_lock(bench, settling, final, predicted):
         return settled, settled, settle
     final_errors = final["cycles"].errors
     return max(settled, loopmeas.lock_deviation(final_errors, len(final_errors) - 1)), settled, settle
+
+
+def from_lock_wander(bench, final):
+    """Peak-to-peak error over the judged cycles of the run from lock, every cycle after its
+    first, or in --full over the settled window."""
+    errors = final["cycles"].errors
+    skip = len(errors) - bench.args.settle_cycles if bench.args.full else 1
+    try:
+        spread = loopmeas.wander(errors, skip)
+    except ValueError as error_text:
+        fail(f"{final['name']}: wander: {error_text}")
+    log(f"{final['name']}: error {errors[skip] * 1e12:+.1f} ps at its first judged cycle and "
+        f"{errors[-1] * 1e12:+.1f} ps at its last, wander {spread * 1e12:.1f} ps peak to peak")
+    return spread
 
 
 def tail_ripple(bench, final):
@@ -1014,6 +1115,8 @@ def print_figures(stepped, settling, final, judged):
     print(f"lock_ps = {judged['lock'] * 1e12:.6g}")
     print(f"settle_lock_ps = {judged['settled_lock'] * 1e12:.6g}")
     print(f"static_ps = {figures.static_ps:.6g}")
+    print(f"from_lock_static_ps = {final['cycles'].errors[-1] * 1e12:.6g}")
+    print(f"from_lock_wander_ps = {judged['wander'] * 1e12:.6g}")
     print(f"spur_dbc = {figures.spur_dbc:.6g}")
     print(f"power_mw = {figures.power_mw:.6g}")
     print(f"preset_error_pct = {settling['error'] * 100:.4g}")
@@ -1025,8 +1128,27 @@ def print_figures(stepped, settling, final, judged):
     print(f"tail_ring_na = {judged['tail_ring'] * 1e9:.6g}")
 
 
+def bound_ngspice_runs():
+    """Hold the bench's ngspice runs, its block runs included, to OPHID_LOCK_JOBS at once."""
+    jobs = os.environ.get("OPHID_LOCK_JOBS")
+    if not jobs:
+        return
+    if not jobs.isdigit() or int(jobs) < 1:
+        fail(f"OPHID_LOCK_JOBS={jobs} is not a positive count")
+    slots = threading.BoundedSemaphore(int(jobs))
+    unbounded = spice.run
+
+    def run(*args, **kwargs):
+        with slots:
+            return unbounded(*args, **kwargs)
+
+    spice.run = run
+    log(f"at most {jobs} ngspice runs at once")
+
+
 def main():
     args = parse_arguments()
+    bound_ngspice_runs()
     corner = Corner()
     kit = prepare(corner)
     wall = time.time()
@@ -1047,6 +1169,7 @@ def main():
     # converter and tail over the cycles from lock
     count_misses, sign_misses = converter_check(final, locked, corner.vdd)
     tail_ring = tail_ripple(bench, final)
+    spread = from_lock_wander(bench, final)
 
     # plot each run, the settling run beside the model
     plots = [(settling, "lock.png", kind, ["--model", str(settling_model)])]
@@ -1059,7 +1182,7 @@ def main():
     print_figures(stepped, settling, final, {
         "lock": lock, "settled_lock": settled_lock, "settle": settle, "model_error": model_error,
         "standin_error": standin_error, "count_misses": count_misses, "sign_misses": sign_misses,
-        "tail_ring": tail_ring})
+        "tail_ring": tail_ring, "wander": spread})
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = "transistors" if args.full else "transistors, started at the model's settled code and error"
     log(f"figures: step and model agreement from the {stepped['name']} (transistors); settling lock "

@@ -220,6 +220,46 @@ def proven_lock(errors, window, settle_cycles):
     return lock_deviation(errors, window)
 
 
+def wander(errors, skip=1):
+    """Peak-to-peak phase error over the cycles after the first skip (s)."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) < skip + 2:
+        raise ValueError(f"{errors.size} paired cycles, wander needs at least {skip + 2}")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("phase errors hold non-finite values")
+    judged = errors[skip:]
+    return float(np.max(judged) - np.min(judged))
+
+
+def ring_counts(time, clock, vdd, bounds):
+    """Ring frequency in each window between consecutive bounds (Hz).
+
+    Each window is timed over the whole ring periods between its first and last rising
+    clock edge, as a counter with interpolated edges would count them.
+    """
+    time, clock = np.asarray(time, dtype=float), np.asarray(clock, dtype=float)
+    bounds = np.asarray(bounds, dtype=float)
+    if time.ndim != 1 or time.shape != clock.shape or time.size < 3:
+        raise ValueError("time and ring clock must be vectors of one length")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(clock)) or np.any(np.diff(time) <= 0):
+        raise ValueError("ring clock trace holds non-finite values or its time does not rise")
+    if bounds.ndim != 1 or bounds.size < 2 or np.any(np.diff(bounds) <= 0):
+        raise ValueError("count windows need at least two rising bounds")
+    if bounds[0] < time[0] or bounds[-1] > time[-1]:
+        raise ValueError("count windows lie outside the ring clock trace")
+
+    edges = rising_edges(time, clock, vdd / 2, REARM_SHARE * vdd)
+    freqs = []
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        inside = edges[(edges >= begin) & (edges < end)]
+        # a count of fewer than ten periods, or a gap, is no running ring
+        if inside.size < 11 or np.max(np.diff(inside)) > 2.5 * np.median(np.diff(inside)):
+            raise ValueError(f"the ring clock has {inside.size} rising edges from {begin * 1e9:.2f} to "
+                             f"{end * 1e9:.2f} ns, too few or uneven to count")
+        freqs.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(freqs)
+
+
 def reference_spur(out_edges, t_begin, t_end, periods):
     edges = out_edges[(out_edges >= t_begin) & (out_edges < t_end)]
     if len(edges) < 3:

@@ -531,3 +531,66 @@ def test_tail_ring_from_a_wrdata_file(tmp_path):
     np.savetxt(path, np.column_stack((time, current, clock)), header=header, comments="")
     value = loopmeas.tail_ring_columns(loopmeas.read_wrdata(path), TAIL_REFS, VDD)
     assert value == pytest.approx(ring_reading(1e-6, 150e6), rel=0.05)
+
+
+# Wander and ring counts of the run from lock
+
+def test_wander_is_peak_to_peak_after_the_first_cycle():
+    errors = np.array([-300.0, -10.0, -40.0, 25.0, 5.0]) * 1e-12
+    assert loopmeas.wander(errors) == pytest.approx(65e-12)
+    # the first cycle is the aim, not the loop
+    assert loopmeas.wander(errors, skip=0) == pytest.approx(325e-12)
+    assert loopmeas.wander(-errors) == pytest.approx(65e-12)
+
+
+def test_wander_bad_inputs_fail():
+    with pytest.raises(ValueError):
+        loopmeas.wander([1e-12, 2e-12])
+    with pytest.raises(ValueError):
+        loopmeas.wander([1e-12, np.nan, 2e-12, 3e-12])
+
+
+def clock_trace(freqs, bounds, rng):
+    """Square ring clock whose frequency steps at the bounds, on an uneven time grid."""
+    edges, t = [], bounds[0] - 3e-9
+    while t < bounds[-1] + 3e-9:
+        edges.append(t)
+        k = np.searchsorted(bounds, t, side="right") - 1
+        t += 1 / freqs[min(max(k, 0), len(freqs) - 1)]
+    edges = np.array(edges)
+    grid = time_grid(bounds[-1] + 3e-9, edges, rng, extra=edges + 0.25 / freqs[0])
+    grid = grid[grid >= bounds[0] - 3e-9]
+    return grid, square(grid, edges, 0.5 / freqs[0])
+
+
+def test_ring_counts_each_window():
+    rng = np.random.default_rng(5)
+    bounds = 10e-9 + 20e-9 * np.arange(4)
+    freqs = np.array([1200e6, 1200.8e6, 1199.4e6])
+    time, clock = clock_trace(freqs, bounds, rng)
+    counted = loopmeas.ring_counts(time, clock, VDD, bounds)
+    print(f"counted {counted / 1e6} MHz")
+    # a period that straddles a bound mixes two frequencies, about 1e-6 of each window
+    assert counted == pytest.approx(freqs, rel=2e-6)
+    # over two windows the periods left out at the ends weigh one side by up to 2%
+    whole = loopmeas.ring_counts(time, clock, VDD, bounds[[1, 3]])[0]
+    assert whole == pytest.approx(0.5 * (freqs[1] + freqs[2]), rel=3e-5)
+
+
+def test_ring_counts_bad_inputs_fail():
+    rng = np.random.default_rng(6)
+    bounds = 10e-9 + 20e-9 * np.arange(3)
+    time, clock = clock_trace(np.array([1200e6, 1200e6]), bounds, rng)
+    with pytest.raises(ValueError):
+        loopmeas.ring_counts(time, clock, VDD, bounds[::-1])
+    with pytest.raises(ValueError):
+        loopmeas.ring_counts(time, clock, VDD, [bounds[0] - 10e-9, bounds[1]])
+    with pytest.raises(ValueError):
+        loopmeas.ring_counts(time[::-1], clock, VDD, bounds)
+    # a ring that stops for 5 ns in the window
+    stopped = clock.copy()
+    stopped[(time > 15e-9) & (time < 20e-9)] = 0.0
+    with pytest.raises(ValueError):
+        loopmeas.ring_counts(time, stopped, VDD, bounds)
+    with pytest.raises(ValueError):
+        loopmeas.ring_counts(time, np.zeros_like(clock), VDD, bounds)
