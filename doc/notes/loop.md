@@ -48,7 +48,7 @@ The aim run of the settling run at N = 16 with a 2 ns step (loop bench, tt, sche
 
 ## Two-run form
 
-The sign-off judges the lock in the specification's two-run form at every corner. The behavioural ring and dividers (`benches/behavioural/`, `doc/notes/standin.md`) are fitted in the whole PLL at the trim's band, beside the trim and the model's block runs. The settling run with the stand-ins, a 25-cycle run of the same step on transistors alone and twelve cycles on transistors alone started in lock then run side by side. The run from lock starts at the model's settled code for the same step, corrected by the transistor ring's own count, with fb at the model's static error. The stand-ins cost 15 to 22 s of CPU a reference cycle against about 30 s on transistors at tt, because the converter, pump, DAC and bias stay transistors and still need 50 steps a ring cycle, so the form saves about a third of the settle and takes the run under an hour a corner.
+The sign-off judges the lock in the specification's two-run form at every corner. The behavioural ring and dividers (`benches/behavioural/`, `doc/notes/standin.md`) are fitted in the whole PLL at the trim's band, beside the trim and the model's block runs. The settling run with the stand-ins, a 25-cycle run of the same step on transistors alone and twelve cycles on transistors alone started in lock then run side by side. The run from lock starts at the model's settled code for the same step, corrected to a fraction of a DAC step by the transistor ring's own count over the last of its five held reference cycles, with fb at the model's static error (see "Run from lock started off lock"). The stand-ins cost 15 to 22 s of CPU a reference cycle against about 30 s on transistors at tt, because the converter, pump, DAC and bias stay transistors and still need 50 steps a ring cycle, so the form saves about a third of the settle and takes the run under an hour a corner.
 
 ## Stand-in and transistor rings settle differently
 
@@ -153,3 +153,62 @@ At ss_hot the settling run with the stand-ins moves about 5 ps a cycle through i
 ## Transient operating points at ff_cold on the drawn ring
 
 In the CI run on commit d2cf24a the trim deck at ff_cold (the whole PLL with the loop held open) failed gmin and source stepping on a singular node of the converter and fell back on a transient operating point, which had not ended after 34 minutes of CPU. The stand-in fit's ring deck behaved the same. On the schematic ring the same trim took 464 s in all. Every generated deck of the lock and model benches and of the stand-in fit now has 1 TΩ from every node to ground (`rshunt`), which carries under 2 pA and gives the converter's dynamic nodes a DC path. With it the CI's own ff_cold trim deck found its operating point at the first gmin stepping and ran to its end in about 8 minutes of CPU on the same loaded machine (run by hand on that deck), and the model bench's first ring deck at ff_cold took 19.0 s of CPU instead of 24.5 s, with its timed window 0.016% shorter in period. The lock bench at ff_cold with the shunt (`signoff sim signoff/ophid.toml loop --corner ff_cold` on commit 47cc8dd, extracted ring) then took 415 s for its block runs against 1164 s in the CI run, 452 s for the trim against 464 s on the schematic ring, and 203 s for the stand-in fit's ring runs against 185 s. It then met every loop row at ff_cold (lock 58.7 ps, static −93.1 ps, model difference 6.9%, spur −41.6 dBc, 7.77 mW, no count or sign miss, tail ring 13.5 nA; 2006 s of wall time and 4929 s of CPU), with the same start-up drift of its run from lock as at tt (−2 to −111 and back to −93 ps). Its block figures match the CI run's within 0.1% (Kdac counted 291.9 kHz in both, Kprop 4.162 against 4.161 MHz/µA), except the PFD's reset overlap in the pump deck, 86 ps against 81 ps. No model bench or whole CI run has been made with the shunt.
+
+## Run from lock started off lock
+
+In the CI try on commit 5e1073d the twelve cycles from lock drifted from −1 to −129 ps at tt and from −2 to −111 ps at ff_cold, and ended at −119 and −93 ps, so the run judged a loop that was still pulling in. Their code came from up to three open runs of the same deck, each counting the ring from 15 ns to 2 ns before the divider's release, 4 to 37 ns after the ring's start, and rounding the correction to whole codes. The drawn ring speeds up after its start while its off bank plates settle, so by the judged cycles it ran faster than counted. The count of each held reference cycle in the open run at code 871 (loop bench, tt, commit f009ed5, extracted ring) shows the shape:
+
+| Ring age | Frequency | Against 1200 MHz |
+|---|---|---|
+| 4 to 37 ns, the count that set the code before | 1201.911 MHz | +0.159% |
+| 19 to 39 ns | 1201.580 MHz | +0.132% |
+| 39 to 59 ns | 1202.333 MHz | +0.194% |
+| 59 to 79 ns | 1202.607 MHz | +0.217% |
+| 79 to 99 ns | 1202.682 MHz | +0.224% |
+
+The model's creep run on the tail chain in the same run gives the same shape (1233.93 MHz at 12 ns, 1235.28 MHz at 48 ns, 1235.46 MHz at 96 ns and at 192 ns). The early count therefore sat on the steep part of the creep, and the rounding to whole codes added up to 0.01%. The length of the count mattered only through its position, because its edges are interpolated. The trim counts its preset 5 to 15 ns after the ring starts, so the model's settled code carries the same offset, and at tt it lay 12 codes above the word that the settled ring needs.
+
+The run from lock now holds the divider for five reference cycles instead of two. An open run of the same deck at the model's settled code counts the ring over the fifth held cycle, and the word is set from that count by the trim's Kdac to 1/256 of a step. The preset mode takes whole codes only, so the bench sets the filter's reset word, fraction bits included, by a defparam in a root module of its own (`transistor_logic_word.sv`), and `tests/test_lock_word.py` checks the DAC's mean code under `d_cosim`. The trim's Kdac is a secant over 256 codes around its own preset, and at tt it was 223.4 kHz per step against 239.4 kHz between the two counts 12 codes apart, so a correction of more than two codes is counted again at the new code. The first fb edge is moved by the fraction's share of a step over its time from the ring's start (−18.9 ps at tt). The run then closes the loop at a ring age of about 100 ns. At tt the two counts moved the word from 871 to 859 and then to 859.852, where the ring counted −0.016% at code 859. The run was made with a recount threshold of 8 codes, which took the same two counts.
+
+The bench prints the last cycle's error of the run from lock (`from_lock_static_ps`) and its peak-to-peak error over the judged cycles, every cycle after the first (`from_lock_wander_ps`):
+
+| Figure | Run | tt, commit f009ed5 | tt, CI try on 5e1073d | Limit |
+|---|---|---|---|---|
+| `step_ps` | step on transistors | 1297.9 | 1298 | ≥ 1000 ps |
+| `settle_lock_ps` | settling, stand-ins | 25.2 | 25.2 | |
+| `lock_ps` | settling and transistors | 27.8 | 82.8 | ≤ 100 ps |
+| `static_ps`, `from_lock_static_ps` | transistors from lock | +12.9 | −119.2 | |
+| `from_lock_wander_ps` | transistors from lock | 27.8 | not printed (−1 to −129 ps) | |
+| `model_error_pct` | step on transistors | 8.38 | 8.4 | ≤ 20% |
+| `standin_error_pct` | settling, stand-ins | 9.76 | | |
+| `spur_dbc` | transistors from lock | −59.0 | −44.5 | ≤ −32 dBc |
+| `power_mw` | transistors from lock | 6.04 | 6.05 | ≤ 24 mW (tt) |
+| `count_misses`, `sign_misses` | transistors from lock | 0, 0 | 0, 0 | 0 |
+| `tail_ring_na` | transistors from lock | 1.3 | 8.6 | ≤ 100 nA |
+
+Both columns are extracted ring. The new column is the loop bench at tt (`signoff sim signoff/ophid.toml loop --corner tt` with `OPHID_LOCK_JOBS=2`). The settling and step runs are the same decks as before and give the same figures. The run from lock now starts at +3.1 ps (aimed at +0.8 ps), falls to −14.9 ps at its fourth cycle and rises to +12.9 ps at its last. Its DAC code stays at 860 for four cycles and then steps down to 857 and back to 858, because the integral path's count-0 step starts at one whole DAC step when the loop closes and halves only on alternating signs. The remaining wander therefore comes from the integral path's start rather than the word, and twelve cycles do not show where it settles. In its last cycles vprop returns from a spike of about 11 mV to vcm within about 10 ns, up and dn rise together in short reset pulses, and the tail current dips by about 1.3 µA at a pulse and otherwise holds within about 0.3 µA, a step of the DAC code included. ss_hot and ff_cold were not run with this change.
+
+## Where the loop bench's time goes
+
+The loop bench at tt on commit f009ed5 (extracted ring, at most two ngspice runs at once on a shared machine) took 2934 s of wall time and 4710 s of CPU. Each deck's CPU comes from the bench's own log. The trim deck is one run, and its spans are split by their share of its 320 ns, which is only an estimate because the held pump costs more a nanosecond than the idle ring.
+
+| Step | Decks | Simulated | CPU | Read by |
+|---|---|---|---|---|
+| Band search on the tail chain | 6 tuning decks | 7 × 20 ns | 90 s | trim's first preset |
+| Model block runs | ring grid (4 decks) | | 217 s | model fit |
+| | held-pump counts (`ring3.sp`) | 2 runs | 29 s | Kprop of the model |
+| | pump, converter, divider | | 80 s | model fit |
+| | ring creep | 200 ns | 98 s | model against the step run |
+| | proportional kicks | 17 kicks | 295 s | model's proportional path |
+| Stand-in fit | 5 ring codes and the divider, whole PLL | | 191 s | settling run |
+| Trim, loop open | preset span | 16 of 320 ns | about 26 s | preset |
+| | Kdac spans, A, B, B, A | 84 of 320 ns | about 136 s | Kdac, m, Ki |
+| | Kprop spans and idle counts | 220 of 320 ns | about 357 s | icp |
+| Settling run | aim run, stand-ins | 74 ns | 61 s | step aim |
+| | 58 cycles, stand-ins | 1220 ns | 950 s | `lock_ps`, `settle_lock_ps` |
+| Step on transistors | aim run | 74 ns | 121 s | step aim |
+| | 25 cycles | 560 ns | 1065 s | `step_ps`, `model_error_pct` |
+| Run from lock | two open counting runs | 2 × 134 ns | 390 s | word and fb aim |
+| | 5 held and 12 closed cycles | 360 ns | 600 s | `lock_ps`, static error, wander, spur, power, converter, tail |
+
+The settling run and the step on transistors are the longest chains of the judged runs (1011 and 1186 s), and the run from lock comes to 990 s. Before, it took one to three aim runs of 74 ns (121 s each at tt) and 300 ns from lock, an estimated 740 s with two counts, so the change adds about 250 s of CPU at tt but stays below the step run's chain, which sets the wall time of the judged runs when they run side by side. The model fit no longer runs its three check runs against direct counts (preset ± 128 and a point off the grid), which only the model bench reads, and which saved about 40 s on the fit's longest chain (estimated from the two runs left in `ring3.sp`). Every other deck feeds a row. The time goes to the three judged runs (3187 s, 68%), the trim (519 s) and the model fit (719 s), and within the trim most of it to the Kprop spans.
