@@ -997,14 +997,14 @@ def transistors_from_lock(bench):
         natural, _, _ = aim_run(bench.corner, bench.folder, "transistor_count", vvp, bench.kit, counted,
                                 args.n, args, sync_cycles=hold, found=found)
         bounds, freqs, freq = held_counts(found, hold, bench.corner.vdd)
-        for k, freq in enumerate(freqs):
+        for k, held in enumerate(freqs):
             log(f"transistor_run: held cycle {k + 1}, ring age {(bounds[k] - found['ring_on']) * 1e9:.0f} to "
-                f"{(bounds[k + 1] - found['ring_on']) * 1e9:.0f} ns: {freq / 1e6:.4f} MHz at code {code} "
-                f"({(freq / target - 1) * 100:+.4f}%)")
+                f"{(bounds[k + 1] - found['ring_on']) * 1e9:.0f} ns: {held / 1e6:.4f} MHz at code {code} "
+                f"({(held / target - 1) * 100:+.4f}%)")
         word = locked_word(code, freq, target, presets["kdac"], fraction)
         moved = word / 2 ** fraction - code
         log(f"transistor_run: code {code} runs {freq / 1e6:.4f} MHz ({(freq / target - 1) * 100:+.4f}%) over the "
-            f"last {LOCK_COUNT_CYCLES} held cycles, so the word is {word / 2 ** fraction:.4f} ({moved:+.3f} codes)")
+            f"last {LOCK_COUNT_CYCLES} of its held cycles, so the word is {word / 2 ** fraction:.4f} ({moved:+.3f} codes)")
         if abs(moved) <= LOCK_RECOUNT or attempt == 1:
             break
         code = int(round(word / 2 ** fraction))
