@@ -89,3 +89,41 @@ def test_word_from_a_count():
     assert loop.locked_word(1000, 1200.6e6, 1200e6, 240e3, bits) == int(997.5 * 2 ** bits)
     # rounds to the nearest fraction step
     assert loop.locked_word(1000, 1200e6 - 240e3 / 3, 1200e6, 240e3, bits) == round(1000 * 2 ** bits + 2 ** bits / 3)
+
+
+def held_run(path, freqs, ref_edges, vdd=1.8):
+    """wrdata file of an open run: a ring whose frequency steps at each reference edge."""
+    ring, t = [], ref_edges[0] + 0.3e-9
+    while t < ref_edges[-1] + 5e-9:
+        ring.append(t)
+        k = min(max(np.searchsorted(ref_edges, t, side="right") - 1, 0), len(freqs) - 1)
+        t += 1 / freqs[k]
+    ring = np.array(ring)
+
+    def square(rising, high):
+        corners = np.column_stack((rising - 10e-12, rising + 10e-12, rising + high - 10e-12,
+                                   rising + high + 10e-12)).ravel()
+        return corners, np.tile([0.0, vdd, vdd, 0.0], len(rising))
+
+    ring_corners, ring_levels = square(ring, 0.4e-9)
+    ref_corners, ref_levels = square(ref_edges, 10e-9)
+    time = np.unique(np.concatenate((np.arange(0, ref_edges[-1] + 5e-9, 50e-12), ring_corners, ref_corners)))
+    clock = np.interp(time, ring_corners, ring_levels, left=0.0, right=0.0)
+    ref = np.interp(time, ref_corners, ref_levels, left=0.0, right=0.0)
+    rows = np.column_stack((time, clock, np.zeros_like(time), ref))
+    np.savetxt(path, rows, header="time v(xpll.clk) v(fb) v(ref_buf)", comments="")
+
+
+def test_held_counts_per_cycle(tmp_path):
+    ref_edges = 10.1e-9 + 20e-9 * np.arange(6)
+    freqs = np.array([1195e6, 1198e6, 1199.5e6, 1200.2e6, 1200.5e6])
+    held_run(tmp_path / "held.dat", freqs, ref_edges)
+    found = {"data": tmp_path / "held.dat", "release": ref_edges[-1] - 0.1e-9}
+    bounds, counted, last = loop.held_counts(found, 5, 1.8)
+    print(f"counted {counted / 1e6} MHz, last {last / 1e6:.4f} MHz")
+    assert bounds == pytest.approx(ref_edges[1:], abs=5e-12)
+    assert counted == pytest.approx(freqs[1:], rel=1e-6)
+    assert last == pytest.approx(freqs[-1], rel=1e-6)
+    # the wrong number of held cycles is refused
+    with pytest.raises(SystemExit):
+        loop.held_counts(found, 4, 1.8)
