@@ -144,7 +144,7 @@ The twelve cycles on transistors from lock do not sit still. In the CI run on co
 
 ## Ring creep after the start on the drawn ring
 
-The transistor run from lock starts the ring from rest, as every lock-bench deck does. On the drawn ring the off bank plates settle through their weak holders within about 100 ns, and the ring speeds up meanwhile. The lock bench's creep run reads +0.061% per e-fold of running time at tt and +0.028% at ss_hot, against −0.347% with the first holders of 4 µm (loop bench on the circuits of commit 6c5b278 and of the first drawn ring, extracted ring). With the 4 µm holders the run from lock at tt drifted +96 ps in its first cycle and ended at +440 ps (lock 344 ps, model difference 38%). With the final 1.5 µm holders it drifts −35 ps in the first cycle, reaches −128 ps at the eighth and turns back to −118 ps at the twelfth, so the lock figure reads 81 ps and the static error −118 ps (loop bench, tt, circuits of commit 6c5b278, extracted ring). The same run at ss_hot stays within −4 to +7 ps. The ring runs for microseconds before lock on the chip, so the drift at tt belongs to the bench's start more than to lock, but it is 81 of the 100 ps that the row allows. Starting the ring a few hundred nanoseconds before the run from lock would take the start out of the figure at the cost of that much more transient on transistors. It has not been done.
+The transistor run from lock starts the ring from rest, as every lock-bench deck does. On the drawn ring the off bank plates settle through their weak holders within about 100 ns, and the ring speeds up meanwhile. The lock bench's creep run reads +0.061% per e-fold of running time at tt and +0.028% at ss_hot, against −0.347% with the first holders of 4 µm (loop bench on the circuits of commit 6c5b278 and of the first drawn ring, extracted ring). With the 4 µm holders the run from lock at tt drifted +96 ps in its first cycle and ended at +440 ps (lock 344 ps, model difference 38%). With the final 1.5 µm holders it drifts −35 ps in the first cycle, reaches −128 ps at the eighth and turns back to −118 ps at the twelfth, so the lock figure reads 81 ps and the static error −118 ps (loop bench, tt, circuits of commit 6c5b278, extracted ring). The same run at ss_hot stays within −4 to +7 ps. The ring runs for microseconds before lock on the chip, so the drift at tt belongs to the bench's start more than to lock, but it is 81 of the 100 ps that the row allows. The run from lock now holds the ring for five reference cycles before the loop closes and sets its word from a count over the last of them (see "Run from lock started off lock").
 
 ## Settling run still moving at ss_hot on the drawn ring
 
