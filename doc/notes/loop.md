@@ -168,7 +168,7 @@ In the CI try on commit 5e1073d the twelve cycles from lock drifted from −1 to
 
 The model's creep run on the tail chain in the same run gives the same shape (1233.93 MHz at 12 ns, 1235.28 MHz at 48 ns, 1235.46 MHz at 96 ns and at 192 ns). The early count therefore sat on the steep part of the creep, and the rounding to whole codes added up to 0.01%. The length of the count mattered only through its position, because its edges are interpolated. The trim counts its preset 5 to 15 ns after the ring starts, so the model's settled code carries the same offset, and at tt it lay 12 codes above the word that the settled ring needs.
 
-The run from lock now holds the divider for five reference cycles instead of two. An open run of the same deck at the model's settled code counts the ring over the fifth held cycle, and the word is set from that count by the trim's Kdac to 1/256 of a step. The preset mode takes whole codes only, so the bench sets the filter's reset word, fraction bits included, by a defparam in a root module of its own (`transistor_logic_word.sv`), and `tests/test_lock_word.py` checks the DAC's mean code under `d_cosim`. The trim's Kdac is a secant over 256 codes around its own preset, and at tt it was 223.4 kHz per step against 239.4 kHz between the two counts 12 codes apart, so a correction of more than two codes is counted again at the new code. The first fb edge is moved by the fraction's share of a step over its time from the ring's start (−18.9 ps at tt). The run then closes the loop at a ring age of about 100 ns. At tt the two counts moved the word from 871 to 859 and then to 859.852, where the ring counted −0.016% at code 859. The run was made with a recount threshold of 8 codes, which took the same two counts. At ff_cold (loop bench on commit f009ed5, extracted ring) the count at the model's code 942 read +0.092%, +0.133%, +0.137% and +0.141% over held cycles 1 to 4 (ring age 19 to 99 ns), against +0.102% over the old window, and the word went from 942 to 936.059 and, after the second count read −0.008% at code 936, to 936.336. The two counts 6 codes apart give 298.1 kHz per step against the trim's 284.8 kHz. That run's cycles from lock had not ended when this was written, so ff_cold has no figures of the run from lock here.
+The run from lock now holds the divider for five reference cycles instead of two. An open run of the same deck at the model's settled code counts the ring over the fifth held cycle, and the word is set from that count by the trim's Kdac to 1/256 of a step. The preset mode takes whole codes only, so the bench sets the filter's reset word, fraction bits included, by a defparam in a root module of its own (`transistor_logic_word.sv`), and `tests/test_lock_word.py` checks the DAC's mean code under `d_cosim`. The trim's Kdac is a secant over 256 codes around its own preset, and at tt it was 223.4 kHz per step against 239.4 kHz between the two counts 12 codes apart, so a correction of more than two codes is counted again at the new code. The first fb edge is moved by the fraction's share of a step over its time from the ring's start (−18.9 ps at tt). The run then closes the loop at a ring age of about 100 ns. At tt the two counts moved the word from 871 to 859 and then to 859.852, where the ring counted −0.016% at code 859. The run was made with a recount threshold of 8 codes, which took the same two counts. At ff_cold (loop bench on commit f009ed5, extracted ring) the count at the model's code 942 read +0.092%, +0.133%, +0.137% and +0.141% over held cycles 1 to 4 (ring age 19 to 99 ns), against +0.102% over the old window, and the word went from 942 to 936.059 and, after the second count read −0.008% at code 936, to 936.336. The two counts 6 codes apart give 298.1 kHz per step against the trim's 284.8 kHz. That run gave `lock_ps` 31.1 (58.7 in the CI try on 5e1073d), `static_ps` and `from_lock_static_ps` +15.8 (−93.1), `from_lock_wander_ps` 31.1, `settle_lock_ps` 17.7, `model_error_pct` 6.99, `spur_dbc` −64.2, `power_mw` 7.76, no count or sign miss and `tail_ring_na` 3.0, in 2935 s of wall time and 4887 s of CPU. Its cycles from lock run from +2.7 to −15.3 ps at the fourth and up to +15.8 ps at the last, the same shape as at tt.
 
 The bench prints the last cycle's error of the run from lock (`from_lock_static_ps`) and its peak-to-peak error over the judged cycles, every cycle after the first (`from_lock_wander_ps`):
 
