@@ -625,3 +625,124 @@ frequency, so a ring speed step larger than 5% passes the stepped clock
 until the slew carries the word out of the window: after a −9% step at
 N = 24 the gate shut 116 cycles after the step (logic bench case
 ``slew_window``, model plant, sources of commit bdbd15a). A supply step of 50 mV stays near 4%.
+
+Review of the built loop: bias noise and the integral path
+-----------------------------------------------------------
+
+The loop with its drawn ring was reviewed from a clean-clone CI run, the lock
+transients at every corner, the jitter notes and the range bench's output.
+The plan for the first three findings below (stacked bias diodes, a longer
+tail pair, a higher count-0 floor with a gear-up) was then given to a reviewer
+who saw only the specification, the architecture and that plan, and who
+reported only faults shown with a failing case (F1 to F7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - One 5/0.3 µm nMOS diode on ``ifix`` and the ``pbias`` pair drove the
+       gates of all 60 starvers, so the starving current's relative noise
+       was that of one small device: −130.8 dB/Hz of s²·Si/I² at 0.1 MHz at
+       tt, and 20 to 35 ps of the jitter estimate.
+     - serious
+     - The ``ifix`` diode and its copy into ``pbias`` are eight parallel
+       stacks of eight starver units in series, and the ``pbias`` diode two
+       stacks of two. The tail pair runs at twice its length and width. The
+       ring's bias devices fall by 17 to 18 dB at 0.1 MHz. The bias block's
+       core, through the 30 µA of ``ib_ring``, now sets the row at
+       −144.5 dB/Hz, so the row stays listed.
+     - ``starve_noise`` row at every corner; ``jitter`` row
+       (``rj_fixed_ps``).
+   * - P2
+     - The count-0 floor of 1/256 of a DAC step left a third of the designed
+       integral gain. After an 8% ramp over 200 µs at N = 12 the error stayed
+       at 193 to 234 ps with ``locked`` high for 207 µs (logic bench ramp
+       case on the sources before the change).
+     - serious
+     - The floor is 1/128 of a DAC step, and d doubles, up to one DAC step,
+       after 16 count-0 results of one sign. The ramp's worst error is 27
+       and 42 ps, and a preset 0.05% off settles in 68 to 79 cycles instead
+       of 465 to 890. The integral corner rises from 40 to 78 kHz to 81 to
+       171 kHz, still about half of the designed 0.35 MHz, because the relay
+       step is a fixed share of a DAC step while the trim scales the count
+       path by m and Ki.
+     - Logic bench case ``ramp``; model bench ``integral_corner_khz``,
+       ``wander_ps``, ``peaking_db``.
+   * - P3
+     - The ten cycles from lock started at a word 0.04 to 0.07% off the
+       transistor ring's own, and drifted to −119 ps (tt) and −93 ps
+       (ff_cold).
+     - serious
+     - The run from lock starts at the word counted on the transistor ring
+       at the settled code, and prints its static error and wander.
+     - Loop bench ``from_lock_static_ps`` and ``from_lock_wander_ps`` at
+       every corner.
+   * - P7
+     - At ss, 1.71 V and −40 °C the held PFD output reached only 0.54 V at
+       the first point of its window, and the transconductor's vprop input
+       ran out of headroom (``gm_linearity`` 98%).
+     - serious
+     - The hold was late, not overpowered: the 0.42 µm set devices of the
+       hold now are 1 µm wide, and the held output reaches 90% of vdd in
+       0.65 ns at ss_cold. The transconductor's input needs about 0.1 V less
+       gate drive there, which no sizing of the present input gives without
+       costing Gm, tail noise or the ripple pole, so a new input stage is
+       needed and the crossing stays listed.
+     - Crossings' rows ``pfd_hold`` and ``gm_linearity`` at ss_cold.
+   * - F1
+     - A long-L diode of the starver's W/L mirrored into short starvers
+       moved the ratio from 0.370 at 70 µA to 0.539 at 175 µA and by ±13%
+       over temperature; drawn that way, the ring gave no clock at code 256.
+     - serious
+     - Stacks of the starver's own unit. The stage current over the ``ifix``
+       current stays within 2.6% of the first cut's at every corner and
+       from −40 to 125 °C.
+     - Ring notes, mirror ratio table; ``ring`` rows on the extraction.
+   * - F2
+     - Area scaling overstated the long diode's gain (10.9 dB at 1 MHz), and
+       the starvers' own gate noise was not counted.
+     - serious
+     - Stacked units; the stage's own starver and inverter are printed
+       apart (``starve_stage_dbhz``) and belong to the ring's line.
+     - ``starve_noise`` bench.
+   * - F3
+     - A row of "worst from 0.1 to 10 MHz at −150 dB/Hz" on a 1/f source
+       cannot be met by area alone.
+     - minor
+     - The row keeps the tail row's form and limit and stays listed with its
+       figure; the jitter row judges the integral.
+     - ``starve_noise`` and ``jitter`` rows.
+   * - F4
+     - A 36 times larger pMOS diode put the ``pbias`` pole near 18.5 MHz at
+       ss_hot, which would raise the bandwidth over 3 MHz at the trim's
+       spread.
+     - serious
+     - The ``pbias`` diode stays at two stacks of two units. The starving
+       current's t50 after a tail step grows by 2 to 3 ns.
+     - Ring notes, proportional step table; model bench bandwidth rows.
+   * - F5
+     - A gear-up after 8 count-0 results of one sign trapped the relay in a
+       limit cycle of 14 ps rms, because its half-period is 12 results.
+     - serious
+     - The run is 16 results. Runs of 4 and 8 wandered 12 to 26 ps in the
+       sweep.
+     - Model bench ``wander_ps``; filter testbench cases.
+   * - F6
+     - The relay's gain grows as the in-lock noise falls, so a floor of 1/64
+       peaks over 2 dB.
+     - serious
+     - The floor is 1/128: 1.35 to 1.62 dB of peaking with the in-lock noise
+       of the bandwidth rows.
+     - Model bench ``peaking_db``.
+   * - F7
+     - Under in-lock noise the gear-up keeps d above its floor part of the
+       time, which no figure shows.
+     - minor
+     - Not printed yet.
+     - Listed in ``signoff/pending`` as ``relay_gear_share``.
