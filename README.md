@@ -126,7 +126,7 @@ The lock is judged in the specification's two-run form, because settling on tran
 
 1. The settling run replaces only the ring and the dividers by their stand-ins and runs past the model's settling time plus the ten judged cycles. Its lock figure is the largest deviation from the last error over the last ten cycles.
 2. Beside it, the same step runs for 25 cycles on transistors alone. The model is held to this run (`model_error_pct`), and it gives the step (`step_ps`).
-3. Beside both, twelve reference cycles run on transistors alone, started in lock. Their code is the model's settled code for the same step, corrected by the transistor ring's own count in up to three open runs, and fb starts at the model's static error. They give the static error, the spur and the power, and the converter's count and sign in every cycle (`count_misses`, `sign_misses`).
+3. Beside both, twelve reference cycles run on transistors alone, started in lock. The divider is held for five reference cycles, so that the drawn ring has settled from its start, and one open run of the same deck at the model's settled code counts the ring over the last held cycle. The word is corrected by the trim's Kdac to 1/256 of a DAC step (counted again when the correction passes two codes), and fb starts at the model's static error plus the fraction's share of a step. These cycles print their static error and wander (`from_lock_static_ps`, `from_lock_wander_ps`). They give the static error, the spur and the power, and the converter's count and sign in every cycle (`count_misses`, `sign_misses`).
 
 The printed lock figure is the larger of the settling run's and the third run's deviation. `make lock CORNER=C` runs the bench at one corner, and `make lock-full CORNER=C` settles on transistors alone.
 
@@ -187,7 +187,7 @@ The loop model (`model/`) is fitted at each corner to short runs of the transist
 
 A cold start that never locks (cal_fail, or no lock within the run) reads `cold_lock_us` as the whole run of 80 µs, and a wake that never settles reads `relock_us` as its whole run of 8 µs, so both rows fail and the bench still prints every figure.
 
-The logic bench (`signoff sim signoff/ophid.toml logic`, RTL in Icarus under cocotb around the model's per-cycle plant with nominal parameters) runs thirteen cases, among them cold starts at N = 12 and 24, a ring speed sweep from 0.7 to 1.3, a calibration that cannot succeed, fb stopped and a cycle slip, standby and wake after 1% and 4% shifts, `conf` changes, reset in mid-sequence, a temperature ramp, ring speed steps of ±4.2% while locked (a 50 mV supply step at the first cut's worst pushing) and of −9%, fb stopped at output dividers 1 and 8, and the same steps inside each trim count. Run with the rules below (`signoff sim signoff/ophid.toml logic`, no corner, nominal plant), it reported 0 failed checks, a cold lock of 13.54 µs (11.42 µs before each trim count was taken four times), a relock after the ±4.2% steps of 3.88 µs at worst with no calibration and the gate open throughout, and 0 unknown outputs in the Icarus reset test.
+The logic bench (`signoff sim signoff/ophid.toml logic`, RTL in Icarus under cocotb around the model's per-cycle plant with nominal parameters) runs fourteen cases, among them cold starts at N = 12 and 24, a ring speed sweep from 0.7 to 1.3, a calibration that cannot succeed, fb stopped and a cycle slip, standby and wake after 1% and 4% shifts, `conf` changes, reset in mid-sequence, a temperature ramp, ring speed steps of ±4.2% while locked (a 50 mV supply step at the first cut's worst pushing) and of −9%, fb stopped at output dividers 1 and 8, and the same steps inside each trim count, and a slow ramp of +8% and −8% of ring frequency over 200 µs at N = 12 while locked, which fails when the error stays above 100 ps with `locked` high for more than 2 µs (the relock row's time). The ramp's worst error is 27.0 and 42.1 ps with the count-0 step's gear-up, against 193 and 234 ps and 207 µs above 100 ps without it (logic bench on the sources of the gear-up and on those before it). Run with the rules below (`signoff sim signoff/ophid.toml logic`, no corner, nominal plant), it reported 0 failed checks, a cold lock of 13.54 µs (11.42 µs before each trim count was taken four times), a relock after the ±4.2% steps of 3.88 µs at worst with no calibration and the gate open throughout, and 0 unknown outputs in the Icarus reset test.
 
 After a loss of lock the logic keeps the band and the trim, because a supply step moves the ring by only a few percent. `ovr` results slew the word by the full-scale count with the arbiter's sign, and `locked` falls on any `ovr` or when two results in a row count two steps or more. During the slew the output gate stays open while the word lies within ±5% of frequency, by the stored Kdac, of the last locked word. A gate that leaves that window reopens after eight results in a row with count 0 and the word back inside it, or at lock, and it is never open for fewer than four cycles. A reference cycle with no fb edge (`ovr` with a count of 0) closes the gate and calibrates at once, and so does a word held at its clamp for 64 cycles or an `ovr` run longer than a slew across the clamp range. The trim takes every count in the order A, B, B, A and counts again when the two A counts differ by more than one count and by more than 1/8 of the difference. A Kprop outside its expected range ends in cal_fail, as a Kdac outside its range does. The live `lol` output stays high from the loss until lock is declared again, and the status register records the loss:
 

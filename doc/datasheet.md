@@ -43,6 +43,7 @@ Every figure below names the run that made it and says whether it comes from the
 | Ring frequency, locked | 600 | | 1200 | MHz |
 | Output frequency (`post` = 0 to 3) | 75 | | 1200 | MHz |
 | Output load | | 50 | | fF |
+| Supply noise on `vdd`, white, 10 kHz to 25 MHz | | | 1 | mV rms |
 
 The reference is assumed to be a 50 MHz crystal oscillator at −150 dBc/Hz at 10 kHz with a −160 dBc/Hz floor. Process corners are judged at tt (1.8 V, 27 °C), ss_hot (1.71 V, 125 °C, passives high) and ff_cold (1.89 V, −40 °C, passives low).
 
@@ -196,7 +197,7 @@ Rows that are not met, and the parts of the specification that are not built, ar
 
 ## Supply pushing
 
-The ring is not regulated, so its frequency follows the supply. At a fixed band and code the range bench measures 933 to 1354 MHz/V at the worst of bands 0, 15 and 31 (range bench, CI try on commit 5e1073d, extracted ring), about 11 to 16% over the 1.71 to 1.89 V range. Inside the loop bandwidth (about 2 MHz) the loop tracks this. Above it, supply noise reaches the output almost unfiltered. A ripple of amplitude V at frequency f above the bandwidth moves the output edges by about Kv·V / (2π·f·f0) in time, where Kv is the pushing and f0 the ring frequency. At Kv = 1100 MHz/V and 1.2 GHz, 1 mV at 10 MHz gives about 15 ps of peak time deviation. The jitter limit of 15 ps rms therefore asks for a dedicated, quiet supply: keep the ripple on OPHID's `vdd` under about 0.1 mV above 2 MHz, for example with a local regulator. A supply step of 50 mV moves the ring by about 5%, which the loop treats as a slew without recalibration.
+The ring is not regulated, so its frequency follows the supply. At a fixed band and code the range bench measures 933 to 1354 MHz/V at the worst of bands 0, 15 and 31 (range bench, CI try on commit 5e1073d, extracted ring), about 11 to 16% over the 1.71 to 1.89 V range. The model bench measures the pushing itself at the N = 24 preset from two short runs of the extracted ring at vdd ± 5 mV, and the jitter estimate carries the rail of the operating conditions, 1 mV rms of white noise from 10 kHz to 25 MHz, through that pushing and the loop's 1 − H to the output. Inside the loop bandwidth (about 2 MHz) the loop tracks the supply, and above it the noise reaches the output almost unfiltered. At that rail the supply gives 16.9 ps rms of the estimate at tt on its own (model bench at tt on the sources of the CI try, extracted ring), more than the whole jitter row allows, so the jitter row is not met at the stated rail (see `signoff/pending`). Without the supply the estimate is 8.7 ps at tt. Meeting the row at a 1 mV rail needs about 18 dB of supply rejection for the ring up to 25 MHz, for example a local regulator, which OPHID does not have yet. A supply step of 50 mV moves the ring by about 5%, which the loop treats as a slew without recalibration.
 
 ## Plots
 
