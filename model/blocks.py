@@ -300,6 +300,21 @@ def instance(label, cell, ports, nets):
     return f"{label} " + " ".join(names) + f" {cell}"
 
 
+BIAS_OUTPUTS = ("cp", "gm", "dac", "t2d", "vcm", "ring")
+
+
+def bias_block(ports, vdd, idle):
+    """Enabled bias block, its outputs named ib_<output>, and a diode on each output in idle."""
+    lines = [f"ven bias_en 0 {vdd}",
+             instance("xbias", "bias", ports, dict(
+                 {"en": "bias_en", "vdd": "vdd", "vss": "0"}, **{f"ib_{name}": f"ib_{name}" for name in BIAS_OUTPUTS}))]
+    for name in idle:
+        # the ring's share is three outputs wide
+        width = " m=3" if name == "ring" else ""
+        lines.append(f"xg{name} ib_{name} ib_{name} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1{width}")
+    return lines
+
+
 def kit_cells(folder):
     source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     if not source.is_file():
@@ -653,15 +668,7 @@ class Chain:
         nets.update({f"ratio{i}": ("vdd" if (T2D_RATIO >> i) & 1 else "0") for i in range(5)})
         nets.update({f"cnt{i}": f"cnt{i}" for i in range(10)})
         lines += [
-            f"ven bias_en 0 {vdd}",
-            instance("xbias", "bias", self.ports["bias"], {
-                "en": "bias_en", "ib_cp": "ib_cp", "ib_gm": "ib_gm", "ib_dac": "ib_dac",
-                "ib_t2d": "ib_t2d", "ib_vcm": "ib_vcm", "ib_ring": "ib_ring", "vdd": "vdd", "vss": "0"}),
-            "xgcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
-            "xgring ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=3",
-            "xggm ib_gm ib_gm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
-            "xgdac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
-            "xgvcm ib_vcm ib_vcm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+            *bias_block(self.ports["bias"], vdd, ("cp", "ring", "gm", "dac", "vcm")),
             "vref ref_src 0 pwl(" + pwl(ref, stop) + ")",
             "vup up_src 0 pwl(" + pwl(up, stop) + ")",
             "vdn dn_src 0 pwl(" + pwl(dn, stop) + ")",

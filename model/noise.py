@@ -468,13 +468,7 @@ def pfd_edges(chain):
     edge, t1 = 50e-12, 1e-9
     lines = edge_front(chain, "PFD edges")
     lines += [
-        f"ven bias_en 0 {vdd}",
-        blocks.instance("xbias", "bias", chain.ports["bias"], {
-            "en": "bias_en", "ib_cp": "ib_cp", "ib_gm": "ib_gm", "ib_dac": "ib_dac",
-            "ib_t2d": "ib_t2d", "ib_vcm": "ib_vcm", "ib_ring": "ib_ring", "vdd": "vdd", "vss": "0"}),
-        "xgt2d ib_t2d ib_t2d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
-        "xgdac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
-        "xgring ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=3",
+        *blocks.bias_block(chain.ports["bias"], vdd, ("t2d", "dac", "ring")),
         f"vref ref_src 0 pwl(0 0 {t1} 0 {t1 + edge} {vdd})",
         f"vfb fb_src 0 pwl(0 0 {t1 + 1e-12} 0 {t1 + 1e-12 + edge} {vdd})",
         blocks.buffer("ref", "ref_src", "ref", 4),
@@ -599,14 +593,7 @@ def overlap_deck(chain, pumps):
     vdd = chain.vdd
     lines = edge_front(chain, "pump overlap noise")
     lines += [
-        f"ven bias_en 0 {vdd}",
-        blocks.instance("xbias", "bias", chain.ports["bias"], {
-            "en": "bias_en", "ib_cp": "ib_cp", "ib_gm": "ib_gm", "ib_dac": "ib_dac",
-            "ib_t2d": "ib_t2d", "ib_vcm": "ib_vcm", "ib_ring": "ib_ring", "vdd": "vdd", "vss": "0"}),
-        "xggm ib_gm ib_gm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
-        "xgt2d ib_t2d ib_t2d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
-        "xgdac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
-        "xgring ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=3",
+        *blocks.bias_block(chain.ports["bias"], vdd, ("gm", "t2d", "dac", "ring")),
         "* up and dn on through kit buffers, as the PFD drives them in the overlap",
     ]
     for name, level in (("up", 1), ("upb", 0), ("dn", 1), ("dnb", 0)):
@@ -694,15 +681,7 @@ def comparator_deck(chain, netlist_text):
     lines = edge_front(chain, "converter comparator noise")
     lines += comparator_cell(netlist_text)
     lines += [
-        f"ven bias_en 0 {vdd}",
-        blocks.instance("xbias", "bias", chain.ports["bias"], {
-            "en": "bias_en", "ib_cp": "ib_cp", "ib_gm": "ib_gm", "ib_dac": "ib_dac",
-            "ib_t2d": "ib_t2d", "ib_vcm": "ib_vcm", "ib_ring": "ib_ring", "vdd": "vdd", "vss": "0"}),
-        "xgcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
-        "xgring ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=3",
-        "xggm ib_gm ib_gm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
-        "xgdac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
-        "xgvcm ib_vcm ib_vcm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+        *blocks.bias_block(chain.ports["bias"], vdd, ("cp", "ring", "gm", "dac", "vcm")),
         "xcmp ib_t2d vc o3 vdd 0 t2d_comparator",
         "* vc at the trip level plus vin",
         "evc vc nin xcmp.vtrip 0 1",
