@@ -1,12 +1,11 @@
 # OPHID ring oscillator layout
 
-# Device sizes from spice/vco.spice: finger width and length (um), fingers,
-# and for a stack the units in series
-set size(tail)    {10   1.4  6}   ;# XMT
-set size(mirror)  {10   1.4  3}   ;# XMM
-set size(pdiode)  {5.7  0.7  4 2} ;# XMPB0, XMPB1
-set size(ndiode)  {6.29 0.3  64 8} ;# XMNB0 to XMNB7
-set size(ncopy)   {6.29 0.3  64 8} ;# XMNP0 to XMNP7
+# Device sizes from spice/vco.spice: finger width and length (um), fingers
+set size(tail)    {5    0.7  6}   ;# XMT
+set size(mirror)  {5    0.7  3}   ;# XMM
+set size(pdiode)  {5    0.7  1}   ;# XMPB
+set size(ndiode)  {5    0.3  1}   ;# XMNB
+set size(ncopy)   {5    0.3  1}   ;# XMNP
 set size(pstarve) {5    0.7  20}  ;# XM1P, XM2P, XM3P
 set size(nstarve) {5    0.3  20}  ;# XM1N, XM2N, XM3N
 set size(pinv)    {4    0.35 6}   ;# XM1A, XM2A, XM3A
@@ -93,7 +92,7 @@ proc make_device {cell kind w l nf args} {
     set pitch [expr {$l + 0.29}]
     if {$nf > 1} {set pitch [expr {(($gx2 - $gx1) * $s - $l) / ($nf - 1)}]}
     set dev_cell($cell) [dict create kind [expr {[string match *nfet* $kind] ? "n" : "p"}] \
-        w $w l $l nf $nf pitch $pitch series 1 \
+        w $w l $l nf $nf pitch $pitch \
         cx [expr {($gx1 + $gx2) * $s / 2.0}] cy [expr {($gy1 + $gy2) * $s / 2.0}] \
         rx [expr {$rx2 * $s}] ry [expr {$ry2 * $s}]]
     load vco
@@ -182,11 +181,9 @@ proc gate_reach {name side x} {
 # Strap one set of source/drain columns on second metal at height dy from
 # the gate centre. Returns the strap's y.
 proc strap_row {name parity dy {from ""} {to ""}} {
-    return [strap_columns $name [column_list $name $parity] $dy $from $to]
-}
-proc strap_columns {name xs dy {from ""} {to ""}} {
     global dev
     set y [expr {[dict get $dev($name) y] + $dy}]
+    set xs [column_list $name $parity]
     foreach x $xs { put_via via1 $x $y }
     set x1 [lindex $xs 0]
     set x2 [lindex $xs end]
@@ -198,57 +195,13 @@ proc strap_columns {name xs dy {from ""} {to ""}} {
 
 # Tie one set of source/drain columns to the guard ring by local interconnect
 proc tie_ring {name parity side} {
-    tie_columns $name [column_list $name $parity] $side
-}
-proc tie_columns {name xs side} {
     global dev
     set d $dev($name)
     set edge [expr {[dict get $d y] + ($side eq "top" ? 1 : -1) * [dict get $d w] / 2.0}]
     set ring_y [ring_line $name $side]
-    foreach x $xs {
+    foreach x [column_list $name $parity] {
         rect locali [expr {$x - 0.085}] $edge [expr {$x + 0.085}] $ring_y
     }
-}
-
-# A stack of units in series runs to and fro along the fingers, so column j
-# sits on node 0 (source) to the last node (drain) in a zigzag
-proc stack_columns {name node} {
-    global dev
-    set d $dev($name)
-    set series [dict get $d series]
-    set result {}
-    for {set j 0} {$j <= [dict get $d nf]} {incr j} {
-        set k [expr {$j % (2 * $series)}]
-        if {($k <= $series ? $k : 2 * $series - $k) == $node} {
-            lappend result [column_x $name $j]
-        }
-    }
-    return $result
-}
-
-# Strap every node of a stack but the source on second metal, the drain
-# nearest the gate row. Returns the drain strap's y.
-proc stack_straps {name side {from ""} {to ""}} {
-    global dev
-    set d $dev($name)
-    set series [dict get $d series]
-    set sign [expr {$side eq "top" ? 1 : -1}]
-    set pitch 0.75
-    if {$series > 1} {
-        set pitch [expr {min(0.75, ([dict get $d w] - 0.7) / ($series - 1))}]
-    }
-    if {$pitch < 0.55} {
-        error "the node straps of $name do not fit its width"
-    }
-    for {set node 1} {$node <= $series} {incr node} {
-        set dy [expr {$sign * (($series - 1) / 2.0 - ($series - $node)) * $pitch}]
-        if {$node == $series} {
-            set y [strap_columns $name [stack_columns $name $node] $dy $from $to]
-        } else {
-            strap_columns $name [stack_columns $name $node] $dy
-        }
-    }
-    return $y
 }
 
 proc port_label {name layer x y index} {
@@ -262,10 +215,6 @@ proc sized {key args} {
     global size
     lassign $size($key) w l nf
     return [list $w $l $nf {*}$args]
-}
-proc series {key} {
-    global size
-    return [expr {[llength $size($key)] > 3 ? [lindex $size($key) 3] : 1}]
 }
 proc half {cell} {
     global dev_cell
@@ -282,14 +231,11 @@ set plvt sky130_fd_pr__pfet_01v8_lvt
 load vco
 # Gate contacts face the node tracks or the band lines. A source tied to its
 # ring by local interconnect needs the other side free of gate contacts.
-make_device vco_tail    $plvt {*}[sized tail] topc 0 viagt 100
-make_device vco_mirror  $plvt {*}[sized mirror] topc 0 viagt 100
-make_device vco_pdiode  $plvt {*}[sized pdiode] topc 0 viagt 100
+make_device vco_tail    $plvt {*}[sized tail] botc 0 viagb 100
+make_device vco_mirror  $plvt {*}[sized mirror] botc 0 viagb 100
+make_device vco_pdiode  $plvt {*}[sized pdiode] botc 0 viagb 100
 make_device vco_ndiode  $nfet {*}[sized ndiode] botc 0 viagb 100
-make_device vco_ncopy   $nfet {*}[sized ncopy] botc 0 gbc 0
-foreach {cell key} {vco_pdiode pdiode vco_ndiode ndiode vco_ncopy ncopy} {
-    dict set dev_cell($cell) series [series $key]
-}
+make_device vco_ncopy   $nfet {*}[sized ncopy] botc 0 viagb 100
 make_device vco_pstarve $plvt {*}[sized pstarve] botc 0 viagb 100
 make_device vco_nstarve $nfet {*}[sized nstarve] botc 0 gbc 0
 make_device vco_stop    $nfet {*}[sized stop] botc 0 viagb 100
@@ -369,13 +315,19 @@ foreach k {0 1 2} {
     place_device vco_pstarve M[expr {$k + 1}]P $x_column($k) [line_up vco_pstarve $y_pvdd]
 }
 
-# Stack the nMOS bias diodes on the ground rail left of the first column,
-# with a riser for ifix between them and the column
-set x_riser [expr {[ring_line M1P left] - 1.0}]
-place_device vco_ndiode XMNB [expr {$x_riser - 1.0 - [half vco_ndiode]}] [line_up vco_ndiode $y_vss]
-place_device vco_ncopy XMNP [expr {$x_riser - 1.0 - [half vco_ncopy]}] [stack_on XMNB vco_ncopy]
-if {[ring_line XMNP top] > [gate_y M1P top] - 1.0} {
-    error "the nMOS bias diodes reach the pbias line"
+# Place the bias devices
+set x_bias [expr {[ring_line M1P left] - 1.0}]
+set x_edge $x_bias
+foreach {cell name} {vco_pdiode XMPB vco_mirror XMM vco_tail XMT} {
+    set rx [half $cell]
+    place_device $cell $name [expr {$x_edge - $rx}] [line_up $cell $y_pvdd]
+    set x_edge [expr {$x_edge - 2 * $rx - $gap}]
+}
+set x_edge $x_bias
+foreach {cell name} {vco_ncopy XMNP vco_ndiode XMNB} {
+    set rx [half $cell]
+    place_device $cell $name [expr {$x_edge - $rx}] [line_up $cell [ring_line M1N bottom]]
+    set x_edge [expr {$x_edge - 2 * $rx - $gap}]
 }
 
 # Place the core rows around the node tracks
@@ -402,20 +354,6 @@ foreach k {0 1 2} {
 }
 place_device vco_r2p XR2P $x_r2 [line_down vco_r2p $y_prow_top]
 place_device vco_hold M1H $x_hold [line_down vco_hold $y_prow_top]
-
-# Hang the pMOS diode and the tail pair from the core's vdd line, over the nMOS diodes
-set x_edge [expr {min([ring_line XMNB left], [ring_line XMNP left])}]
-foreach {cell name} {vco_pdiode XMPB vco_mirror XMM vco_tail XMT} {
-    set rx [half $cell]
-    place_device $cell $name [expr {$x_edge + $rx}] [line_down $cell $y_prow_top]
-    set x_edge [expr {$x_edge + 2 * $rx + $gap}]
-    if {[ring_line $name bottom] < $y_core + 1.0} {
-        error "$name reaches down to the core's ground line"
-    }
-}
-if {[ring_line XMT right] > [ring_line M1H left] - 1.5} {
-    error "the pMOS bias row does not fit left of the stop holder"
-}
 
 # Place the banks, every block on the lower edge
 set y_bus [expr {$y_prow_top + 1.0}]
@@ -517,12 +455,10 @@ foreach k {0 1 2} {
 set y_hvdd [ring_line XB1H4 top]
 
 # Cover the pMOS rows with n-well
-set x_bias_left [expr {min([ring_line XMPB left], [ring_line XMNB left], [ring_line XMNP left])}]
-set x_left [expr {$x_bias_left - 1.5}]
+set x_left [expr {[ring_line XMT left] - 1.5}]
 set x_right [expr {$x_column(2) + $bank_pitch / 2.0 + 0.5}]
-rect nwell [expr {[ring_line M1P left] - 0.45}] [expr {$y_pvdd - 0.45}] [expr {[ring_line M3P right] + 0.45}] [expr {[ring_line M1P top] + 0.45}]
+rect nwell [expr {$x_left + 0.5}] [expr {$y_pvdd - 0.45}] [expr {[ring_line M3P right] + 0.45}] [expr {[ring_line M1P top] + 0.45}]
 rect nwell [expr {[ring_line M1H left] - 0.45}] [expr {$y_prow - 0.45}] [expr {[ring_line XR2P right] + 0.45}] [expr {$y_prow_top + 0.45}]
-rect nwell [expr {[ring_line XMPB left] - 0.45}] [expr {min([ring_line XMPB bottom], [ring_line XMM bottom], [ring_line XMT bottom]) - 0.45}] [expr {[ring_line M1H left] - 0.45}] [expr {$y_prow_top + 0.45}]
 rect nwell [expr {[ring_line XB1H4 left] - 0.45}] [expr {$y_holder - 0.45}] [expr {[ring_line XB3H0 right] + 0.45}] [expr {$y_hvdd + 0.45}]
 
 # Draw the supply lines and the spines that join them
@@ -534,86 +470,50 @@ rect metal1 [expr {$x_left - 0.2}] [expr {$y_switch - 0.2}] [ring_line XB3S0 rig
 set x_gnd $x_left
 rect metal3 [expr {$x_gnd - 0.19}] $y_vss [expr {$x_gnd + 0.19}] $y_switch
 foreach y [list $y_vss $y_core $y_switch] { via_stack $x_gnd $y 1 3 }
-rect metal1 [ring_line M1P left] [expr {$y_pvdd - 0.2}] [expr {$x_right + 0.2}] [expr {$y_pvdd + 0.2}]
-rect metal1 [ring_line XMPB left] [expr {$y_prow_top - 0.2}] [expr {$x_right + 0.2}] [expr {$y_prow_top + 0.2}]
+rect metal1 [ring_line XMT left] [expr {$y_pvdd - 0.2}] [expr {$x_right + 0.2}] [expr {$y_pvdd + 0.2}]
+rect metal1 [ring_line M1H left] [expr {$y_prow_top - 0.2}] [expr {$x_right + 0.2}] [expr {$y_prow_top + 0.2}]
 rect metal1 [ring_line XB1H4 left] [expr {$y_hvdd - 0.2}] [expr {$x_right + 0.2}] [expr {$y_hvdd + 0.2}]
 set x_vdd $x_right
 rect metal3 [expr {$x_vdd - 0.19}] $y_pvdd [expr {$x_vdd + 0.19}] $y_hvdd
 foreach y [list $y_pvdd $y_prow_top $y_hvdd] { via_stack $x_vdd $y 1 3 }
 
-# Tie the bias sources
-tie_columns XMNB [stack_columns XMNB 0] bottom
-tie_columns XMNP [stack_columns XMNP 0] bottom
-tie_columns XMPB [stack_columns XMPB 0] top
-tie_ring XMT even top
-tie_ring XMM even top
-foreach name {XMNB XMNP} {
+# Tie the bias sources and close the diodes
+foreach name {XMT XMM XMPB XMNB XMNP} {
+    tie_ring $name even bottom
     set y_gate($name) [gate_row $name top]
 }
-foreach name {XMPB XMT XMM} {
-    set y_gate($name) [gate_row $name bottom]
-}
-set y_ifix [gate_y M1N top]
-set y_pbias [gate_y M1P top]
-
-# Join the tail gates in the gap between the pair
-set x_join [expr {([ring_line XMM right] + [ring_line XMT left]) / 2.0}]
-gate_reach XMM bottom $x_join
-gate_reach XMT bottom $x_join
-rect metal1 [expr {$x_join - 0.115}] [expr {min($y_gate(XMM), $y_gate(XMT)) - 0.115}] \
-    [expr {$x_join + 0.115}] [expr {max($y_gate(XMM), $y_gate(XMT)) + 0.115}]
-
-# Close the diodes at their first gate
-proc first_gate_x {name} {
-    global dev
-    return [expr {[column_x $name 1] - [dict get $dev($name) pitch] / 2.0}]
-}
-proc diode_joint {name x y} {
-    global y_gate
+set y_ifix $y_gate(XMNB)
+set y_pbias $y_gate(XMPB)
+rect metal1 [ring_line XMT left] [expr {$y_pbias - 0.115}] [expr {[dict get $dev(XMM) x] + 1.0}] [expr {$y_pbias + 0.115}]
+proc diode {name} {
+    global dev y_gate
+    set x [expr {[column_x $name 1] - [dict get $dev($name) pitch] / 2.0}]
+    set y [strap_row $name odd 0 $x]
     rect metal2 [expr {$x - 0.14}] [expr {min($y, $y_gate($name))}] [expr {$x + 0.14}] [expr {max($y, $y_gate($name))}]
     put_via via1 $x $y_gate($name)
+    return $y
 }
-set x [first_gate_x XMT]
-set y_tail [strap_row XMT odd 0 $x]
-diode_joint XMT $x $y_tail
+set y_tail [diode XMT]
+diode XMPB
+diode XMNB
 
-# Close the ifix diode through the riser, which also takes both gate rows
-set y_ifix_drain [stack_straps XMNB top "" $x_riser]
-put_via via1 $x_riser $y_ifix_drain
-gate_reach XMNB top $x_riser
-gate_reach XMNP top $x_riser
-rect metal1 [expr {$x_riser - 0.115}] [expr {$y_ifix_drain - 0.115}] [expr {$x_riser + 0.115}] [expr {$y_gate(XMNP) + 0.115}]
-
-# Join the mirror to the ifix diode
-proc overlap_x {top bottom} {
-    set x1 [expr {max([ring_line $top left], [ring_line $bottom left])}]
-    set x2 [expr {min([ring_line $top right], [ring_line $bottom right])}]
-    if {$x2 - $x1 < 2.0} {
-        error "$top stands too little over $bottom for their link"
-    }
-    return [expr {($x1 + $x2) / 2.0}]
+# Join the mirror to the nMOS diode, the copy to the pMOS diode
+foreach {top bottom} {XMM XMNB XMPB XMNP} {
+    set x [expr {(max([ring_line $top left], [ring_line $bottom left]) + min([ring_line $top right], [ring_line $bottom right])) / 2.0}]
+    set y1 [strap_row $top odd 0 $x $x]
+    set y2 [strap_row $bottom odd 0 $x $x]
+    rect metal3 [expr {$x - 0.19}] $y2 [expr {$x + 0.19}] $y1
+    put_via via2 $x $y1
+    put_via via2 $x $y2
 }
-set x [overlap_x XMM XMNB]
-set y1 [strap_row XMM odd 0 $x $x]
-rect metal3 [expr {$x - 0.19}] $y_ifix_drain [expr {$x + 0.19}] $y1
-put_via via2 $x $y1
-put_via via2 $x $y_ifix_drain
-
-# Join the pMOS diode to its copy and to the pbias line
-set x_pbias [dict get $dev(XMPB) x]
-overlap_x XMPB XMNP
-set x [first_gate_x XMPB]
-set y1 [stack_straps XMPB bottom [expr {min($x, $x_pbias)}] [expr {max($x, $x_pbias)}]]
-diode_joint XMPB $x $y1
-set y2 [stack_straps XMNP top $x_pbias $x_pbias]
-rect metal3 [expr {$x_pbias - 0.19}] $y2 [expr {$x_pbias + 0.19}] $y1
-put_via via2 $x_pbias $y1
-put_via via2 $x_pbias $y2
-via_stack $x_pbias $y_pbias 1 3
+foreach name {XMNB XMNP} {
+    set x [dict get $dev($name) x]
+    rect metal1 [expr {$x - 0.2}] $y_vss [expr {$x + 0.2}] [ring_line $name bottom]
+}
 
 # Run the starver bias lines
-rect metal1 $x_riser [expr {$y_ifix - 0.115}] $x_column(2) [expr {$y_ifix + 0.115}]
-rect metal1 [expr {$x_pbias - 0.115}] [expr {$y_pbias - 0.115}] $x_column(2) [expr {$y_pbias + 0.115}]
+rect metal1 [ring_line XMNB left] [expr {$y_ifix - 0.115}] $x_column(2) [expr {$y_ifix + 0.115}]
+rect metal1 [expr {[dict get $dev(XMPB) x] - 1.0}] [expr {$y_pbias - 0.115}] $x_column(2) [expr {$y_pbias + 0.115}]
 
 # Wire the starver columns
 set quarter_n [expr {[lindex $size(nstarve) 0] / 4.0}]
@@ -853,13 +753,13 @@ foreach k {0 1 2} {
 
 # Label the ports
 port_label tail metal2 [dict get $dev(XMT) x] $y_tail 1
-port_label ifix metal1 $x_riser $y_ifix 2
+port_label ifix metal1 [expr {[ring_line XMNB left] + 0.3}] $y_ifix 2
 for {set bit 0} {$bit < 5} {incr bit} {
     port_label band$bit metal2 $x_left [lindex $y_band $bit] [expr {3 + $bit}]
 }
 port_label en metal2 $x_en [expr {($y_hold_gate + $y_stop_gate(0)) / 2.0}] 8
 port_label clk metal3 $x_clk $y_clk 9
-port_label vdd metal1 [expr {[ring_line M1P left] + 0.3}] $y_pvdd 10
+port_label vdd metal1 [expr {[ring_line XMT left] + 0.3}] $y_pvdd 10
 port_label vss metal1 $x_left $y_vss 11
 
 # Write the layout

@@ -3,44 +3,22 @@
 .subckt vco tail ifix band0 band1 band2 band3 band4 en clk vdd vss
 
 * tail input
-* lvt diode at 4x its minimum length and 60 um: the long pair quarters the flicker
-* of the tuned share, and tail sits at 0.79 to 1.15 V over the corners, 30 mV lower
-* than at 30/0.7 um.
-XMT tail tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1.4 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* lvt at 2x its minimum length, 30 um keeps tail at 0.81 to 1.19 V over the corners
+XMT tail tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.7 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * half of the tail diode: tuned share of the ring current
-XMM ifix tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1.4 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMM ifix tail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.7 m=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * starving bias
-* The fixed share from ifix joins the tail mirror here. The gates of ifix and
-* pbias are shared by all 60 starvers of a polarity, so the bias devices' flicker
-* moves the whole ring at once and sets its jitter.
-* nMOS diode, 8 parallel stacks of 8 starver units in series: the unit's W/L at
-* 64 times its area, 19 dB less flicker. Stacked short units conduct less than one
-* unit, so the units are 6.29 um wide to keep the starver ratio at tt.
-XMNB0 ifix ifix mnb1 vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.824 as=1.824 pd=13.16 ps=13.16
-XMNB1 mnb1 ifix mnb2 vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.824 as=1.824 pd=13.16 ps=13.16
-XMNB2 mnb2 ifix mnb3 vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.824 as=1.824 pd=13.16 ps=13.16
-XMNB3 mnb3 ifix mnb4 vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.824 as=1.824 pd=13.16 ps=13.16
-XMNB4 mnb4 ifix mnb5 vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.824 as=1.824 pd=13.16 ps=13.16
-XMNB5 mnb5 ifix mnb6 vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.824 as=1.824 pd=13.16 ps=13.16
-XMNB6 mnb6 ifix mnb7 vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.824 as=1.824 pd=13.16 ps=13.16
-XMNB7 mnb7 ifix vss vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.824 as=1.824 pd=13.16 ps=13.16
-* 1:1 copy into the pMOS bias, as the diode: its noise reaches every pMOS starver
-XMNP0 pbias ifix mnp1 vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.824 as=1.824 pd=13.16 ps=13.16
-XMNP1 mnp1 ifix mnp2 vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.824 as=1.824 pd=13.16 ps=13.16
-XMNP2 mnp2 ifix mnp3 vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.824 as=1.824 pd=13.16 ps=13.16
-XMNP3 mnp3 ifix mnp4 vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.824 as=1.824 pd=13.16 ps=13.16
-XMNP4 mnp4 ifix mnp5 vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.824 as=1.824 pd=13.16 ps=13.16
-XMNP5 mnp5 ifix mnp6 vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.824 as=1.824 pd=13.16 ps=13.16
-XMNP6 mnp6 ifix mnp7 vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.824 as=1.824 pd=13.16 ps=13.16
-XMNP7 mnp7 ifix vss vss sky130_fd_pr__nfet_01v8 w=6.29 l=0.3 m=8 ad=1.824 as=1.824 pd=13.16 ps=13.16
-* pMOS diode, 2 stacks of 2 starver units, 5.7 um for the ratio. Its flicker lies
-* 15 dB under the copy's, and more area would slow the pbias step.
-XMPB0 pbias pbias mpb1 vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.7 m=2 ad=1.653 as=1.653 pd=11.98 ps=11.98
-XMPB1 mpb1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.7 m=2 ad=1.653 as=1.653 pd=11.98 ps=11.98
+* The fixed share from ifix joins the tail mirror here.
+* diode, one starver unit at 2x minimum length, 70 to 175 uA over the window
+XMNB ifix ifix vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 1:1 copy into the pMOS bias
+XMNP pbias ifix vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* pMOS diode, one starver unit
+XMPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.7 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * stage 1, stops the ring with en low
-* 20 units against the diode, which is one unit's W/L
+* 20 units against the diode's one
 * The wiring of n1 to n3 sets the top band, so the ring runs 1.4 to 3.5 mA
 * where 15 fF on each node costs only about a third of its speed.
 XM1P vp1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.7 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58

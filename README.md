@@ -242,7 +242,7 @@ The converter and divider figures of the first cut are unchanged (see `doc/notes
 
 ![Ring layout, drawn by layout/vco.tcl from the kit's device generators (rendered by layout/render.py)](doc/vco_layout.png)
 
-The ring is drawn in Magic from the kit's own transistor and MIM generators (139.0 × 81.5 µm). Its own configuration, `signoff/vco.toml`, holds it to the kit's KLayout deck and Magic's full rules, to an LVS match, and to three rows on its extraction, and plants one layout fault (a missing via in the second stage), which LVS catches. Its bench `ring` runs every band at DAC codes 256 and 1791 (the guard window) through the real tail chain, with the dividers and the converter on `clk`. The `range` bench of `signoff/ophid.toml` runs the same sweep with the output divider and buffer into 50 fF, and the drift budget: bands 0, 15 and 31 at the DAC's clamps (codes 0 and 2047), and at mid-code over 1.71 to 1.89 V and over −40 to 125 °C.
+The ring is drawn in Magic from the kit's own transistor and MIM generators (113.6 × 81.5 µm). Its own configuration, `signoff/vco.toml`, holds it to the kit's KLayout deck and Magic's full rules, to an LVS match, and to three rows on its extraction, and plants one layout fault (a missing via in the second stage), which LVS catches. Its bench `ring` runs every band at DAC codes 256 and 1791 (the guard window) through the real tail chain, with the dividers and the converter on `clk`. The `range` bench of `signoff/ophid.toml` runs the same sweep with the output divider and buffer into 50 fF, and the drift budget: bands 0, 15 and 31 at the DAC's clamps (codes 0 and 2047), and at mid-code over 1.71 to 1.89 V and over −40 to 125 °C.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|

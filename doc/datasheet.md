@@ -26,7 +26,7 @@ Every figure below names the run that made it and says whether it comes from the
 | cp | 6-bit current-steering pump (3.5 µA a code) into 9.6 kΩ and 0.32 pF, with a buffered `vcm` |
 | gm | transconductor from `vprop − vcm` to a current pulse in the ring's tail |
 | idac | 11-bit tail-current DAC, segmented, with a ΣΔ of the word's fraction |
-| vco | three current-starved stages with a binary 5-bit MIM bank, drawn (139.0 × 81.5 µm) |
+| vco | three current-starved stages with a binary 5-bit MIM bank, drawn (113.6 × 81.5 µm) |
 | t2d | charge-pump time-to-digital converter: 10-bit count of ring cycles, sign and overrange |
 | fbdiv | divide by N = 12 to 31, with a phase reset to the reference |
 | postdiv, outbuf | output divider of 1, 2, 4 or 8 and the output buffer into 50 fF |
