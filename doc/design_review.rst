@@ -651,12 +651,15 @@ reported only faults shown with a failing case (F1 to F7).
        was that of one small device: −130.8 dB/Hz of s²·Si/I² at 0.1 MHz at
        tt, and 20 to 35 ps of the jitter estimate.
      - serious
-     - The ``ifix`` diode and its copy into ``pbias`` are eight parallel
-       stacks of eight starver units in series, and the ``pbias`` diode two
-       stacks of two. The tail pair runs at twice its length and width. The
-       ring's bias devices fall by 17 to 18 dB at 0.1 MHz. The bias block's
-       core, through the 30 µA of ``ib_ring``, now sets the row at
-       −144.5 dB/Hz, so the row stays listed.
+     - Open. The first attempt made the ``ifix`` diode and its copy into
+       ``pbias`` eight parallel stacks of eight starver units in series, the
+       ``pbias`` diode two stacks of two, and the tail pair twice as long and
+       wide. The ring's bias devices fell by 17 to 18 dB at 0.1 MHz, the row
+       read −144.5 dB/Hz and the estimate's bias line 4.7 to 5.7 ps. That
+       bias settled too slowly after a DAC step for the trim's 12 ns wait,
+       and the loop bench's Kdac counts failed their A, B, B, A check at
+       ss_hot (CI try on commit 2108e36), so the ring keeps the first cut's
+       bias. The row and the jitter row stay listed.
      - ``starve_noise`` row at every corner; ``jitter`` row
        (``rj_fixed_ps``).
    * - P2
@@ -700,9 +703,9 @@ reported only faults shown with a failing case (F1 to F7).
        moved the ratio from 0.370 at 70 µA to 0.539 at 175 µA and by ±13%
        over temperature; drawn that way, the ring gave no clock at code 256.
      - serious
-     - Stacks of the starver's own unit. The stage current over the ``ifix``
-       current stays within 2.6% of the first cut's at every corner and
-       from −40 to 125 °C.
+     - Stacks of the starver's own unit held the stage current over the
+       ``ifix`` current within 2.6% of the first cut's at every corner and
+       from −40 to 125 °C, in the attempt that was taken out again (P1).
      - Ring notes, mirror ratio table; ``ring`` rows on the extraction.
    * - F2
      - Area scaling overstated the long diode's gain (10.9 dB at 1 MHz), and
@@ -723,9 +726,11 @@ reported only faults shown with a failing case (F1 to F7).
        ss_hot, which would raise the bandwidth over 3 MHz at the trim's
        spread.
      - serious
-     - The ``pbias`` diode stays at two stacks of two units. The starving
-       current's t50 after a tail step grows by 2 to 3 ns.
-     - Ring notes, proportional step table; model bench bandwidth rows.
+     - In the attempt of P1 the ``pbias`` diode stayed at two stacks of two
+       units, and the starving current's t50 after a tail step still grew by
+       2 to 3 ns. With the larger tail pair that was enough to break the
+       trim's counts at ss_hot, and the attempt was taken out.
+     - Ring notes, proportional step table; loop bench at ss_hot.
    * - F5
      - A gear-up after 8 count-0 results of one sign trapped the relay in a
        limit cycle of 14 ps rms, because its half-period is 12 results.

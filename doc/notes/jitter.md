@@ -149,6 +149,20 @@ The first edge search took the first fall of `fbb` through vdd/2 after the divid
 
 The fixed share dominates at every N and corner. Its noise is the voltage noise of the one 5/0.3 µm nMOS diode on `ifix` (93% of the `ifix` noise at 10 kHz at tt), with the pMOS pair on `pbias` next, and that voltage drives the gates of all 60 starvers. The relative noise of the whole starving current is therefore that of one short device. At tt its Si/I² is about −131 dB/Hz at 1 MHz, or −138 dB/Hz as s²·Si/I² with s ≈ 0.4 at the N = 24 preset, where the tail budget allows −150 dB/Hz. The tail-noise testbench does not see it, because it measures only the current into the tail pin. The fix belongs to the ring's bias (a diode and `pbias` pair of much larger area and length, or a filtered gate that leaves the proportional path's bandwidth alone) and is not made here, because the estimate changes no circuit of the loop. The ring's bias diodes have since been rebuilt as stacks of 64 starver units, which lowers the starving current's noise by 13 to 14 dB at 0.1 MHz (see the ring notes). The figures in this note come from before that change.
 
+The first attempt at the fix stacked the ring's bias diodes (eight parallel stacks of eight starver units for the `ifix` diode and its copy, two of two for the `pbias` diode) and doubled the tail pair's length and width (ring notes, "Bias noise and the stacked bias"). With it drawn, the model bench of the CI try on commit 2108e36 (a clean clone, `CI=true bash .ci/run`, extracted ring) read:
+
+| Figure (ps rms) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `rj_ps` | 19.01 | 25.27 | 12.89 |
+| `rj_fixed_ps` | 4.97 | 4.65 | 5.72 |
+| `rj_supply_ps` | 16.91 | 23.76 | 8.53 |
+| `rj_tail_ps` | 6.32 | 6.44 | 6.89 |
+| `rj_ring_ps` | 2.88 | 2.90 | 3.15 |
+| every source but the supply | 8.67 | 8.62 | 9.67 |
+| `integral_corner_khz` | 142 | 81 | 11 |
+
+The bias line fell from 20 to 35 ps to 4.7 to 5.7 ps, still over its 4 ps line, and the supply then set the figure. The same CI try stopped the loop bench at ss_hot in its trim, because the larger bias settles more slowly after a DAC step than the trim's 12 ns wait, so the ring keeps the first cut's bias and this fault stays open. The ff_cold corner of 11 kHz is N = 12 alone (the other N read 177 to 186 kHz), where the slope test met a noisy tone below the corner.
+
 ### Reference tones could not resolve 1 − H
 
 The first version of the estimate took 1 − H from reference tones and gave 50.0 ps at tt (N = 12), almost all of it from flicker below 100 kHz, where a few percent of error in H was taken as 1 − H. A second version took H as 1 − (1 − H) from the ring tones alone, which put a notch near 4 MHz and read the reference 0.3 ps instead of 0.1 ps, because the two transfers of the sampled loop do not add to one exactly. Both transfers now come from their own tones in one run.

@@ -1,8 +1,6 @@
 # Ring oscillator (vco)
 
-The ring has three current-starved inverters, each with its own pMOS and nMOS starver. Both starvers run at twice the minimum length of their device (lvt pMOS at L = 0.7 µm, nMOS at L = 0.3 µm) to keep flicker noise and supply pushing down. Current from the `tail` pin flows through a diode-connected lvt pMOS (60 µm, L = 1.4 µm), and half of it is mirrored into the nMOS diode on `ifix`. The bias block's `ib_ring` output brings a temperature-compensated 30 µA into the same node. The diode has the W/L of one starver unit and every starver is twenty units, so the starving current of each stage is twenty times the sum, 1.4 to 3.4 mA over the guard window. The fixed share keeps the ring lightly starved, which holds the tuning gain s = d ln f / d ln I near mid-window under 0.5.
-
-The gates of `ifix` and `pbias` are shared by all 60 starvers of each polarity, so the noise of the bias devices moves the whole ring at once and reaches the output as frequency noise, unlike the noise of a single starver, which the ring averages. The bias devices are therefore built for area. The nMOS diode is eight parallel stacks of eight starver units in series (6.29/0.3 µm each), which has the W/L of one unit at 64 times its area. Its copy into the pMOS bias is built the same way, and the pMOS diode is two stacks of two units (5.7/0.7 µm). Stacks of units rather than one long device keep the diode's threshold and temperature behaviour close to the starvers', so the mirror ratio holds over the corners. The units are 6.29 µm wide instead of 5 µm, because eight short units in series carry about a fifth less current than one unit of the same W/L at the same gate voltage, and the pMOS units are 5.7 µm wide for the same reason. The tail diode and its half copy run at twice the length and twice the width of the first cut, which quarters their flicker.
+The ring has three current-starved inverters, each with its own pMOS and nMOS starver. Both starvers run at twice the minimum length of their device (lvt pMOS at L = 0.7 µm, nMOS at L = 0.3 µm) to keep flicker noise and supply pushing down. Current from the `tail` pin flows through a diode-connected lvt pMOS (30 µm, L = 0.7 µm), and half of it is mirrored into the nMOS diode on `ifix`. The bias block's `ib_ring` output brings a temperature-compensated 30 µA into the same node. The diode is one 5 µm unit and every starver is twenty, so the starving current of each stage is twenty times the sum, 1.4 to 3.4 mA over the guard window. The fixed share keeps the ring lightly starved, which holds the tuning gain s = d ln f / d ln I near mid-window under 0.5.
 
 The starving current is high because the wiring of the ring nodes sets the top band. On the drawn ring each of `n1`, `n2` and `n3` carries about 24 fF of wiring besides its bank (see vco_layout.md), and a ring starved at 0.7 mA ran at only 0.56 of its schematic after extraction. At 20 units the top band keeps 0.62 to 0.63 of its schematic.
 
@@ -101,7 +99,11 @@ Each transient below starts the ring from rest at code 1791 through the tail cha
 | 0, tt | | −0.014% |
 | 0, ff_cold | | +0.009% |
 
-### Bias noise
+### Bias noise and the stacked bias
+
+The ring keeps the first cut's bias devices. A stacked bias, described below, was drawn and run through a whole CI try, and it was taken out again for the reason given in the design failure "Stacked bias too slow for the trim's counts". It is the first recorded attempt at the ring bias's line of the jitter budget.
+
+The gates of `ifix` and `pbias` are shared by all 60 starvers of each polarity, so the noise of the bias devices moves the whole ring at once and reaches the output as frequency noise, unlike the noise of a single starver, which the ring averages. The bias devices are therefore built for area. The nMOS diode is eight parallel stacks of eight starver units in series (6.29/0.3 µm each), which has the W/L of one unit at 64 times its area. Its copy into the pMOS bias is built the same way, and the pMOS diode is two stacks of two units (5.7/0.7 µm). Stacks of units rather than one long device keep the diode's threshold and temperature behaviour close to the starvers', so the mirror ratio holds over the corners. The units are 6.29 µm wide instead of 5 µm, because eight short units in series carry about a fifth less current than one unit of the same W/L at the same gate voltage, and the pMOS units are 5.7 µm wide for the same reason. The tail diode and its half copy run at twice the length and twice the width of the first cut, which quarters their flicker.
 
 The starving-current noise testbench (`benches/starve_noise.sp`, `signoff sim signoff/ophid.toml starve_noise --corner CORNER`, about 6 s of CPU a corner) runs the tail chain of the tail-noise testbench (bias, DAC at mid-code, idle pump, transconductor) with the ring enabled in band 0 and its nodes held by sources. With `n1` at 0.9 V, `n2` at 0 V and `n3` at vdd only the nMOS path of stage 1 conducts, and with `n3` at 0 V only its pMOS path, so the current of the `n1` source is one stage's nMOS or pMOS starving current. A 1 µA nudge of `ifix` and of `pbias` gives the starvers' transconductance, and `.noise` of each gate then gives the part of the starving current that moves every stage alike. The row `starve_noise` is the worse of the two paths from 0.1 to 10 MHz, as s²·Si/I² with s = 0.5. The bench also prints the noise of the whole stage current (`starve_stage_dbhz`), which adds the stage's own starver and inverter. Those belong to the ring's devices, whose noise the ring averages over its stages.
 
@@ -258,7 +260,7 @@ The first layout of the ring with 0.7 mA starvers (6:1 mirror) ran band 0 at the
 
 ### The ring's bias noise set the jitter
 
-The first cut biased all 60 starvers of each polarity from one 5/0.3 µm nMOS diode on `ifix`, a 5/0.3 µm copy and one 5/0.7 µm pMOS diode on `pbias`. The flicker of these devices moves every stage alike, and the starving current read −130.8 dB/Hz at 0.1 MHz at tt (starve_noise testbench, schematic, commit d9e8088), against −150 for the tail. The jitter estimate gave it 20 to 35 ps. The nMOS diode and its copy are now stacks of 64 starver units, and the tail pair has twice the length and width, which gives −144.5 dB/Hz and brings the estimate's bias line from 25.35 to 5.04 ps at tt (see Bias noise).
+The first cut biased all 60 starvers of each polarity from one 5/0.3 µm nMOS diode on `ifix`, a 5/0.3 µm copy and one 5/0.7 µm pMOS diode on `pbias`. The flicker of these devices moves every stage alike, and the starving current read −130.8 dB/Hz at 0.1 MHz at tt (starve_noise testbench, schematic, commit d9e8088), against −150 for the tail. The jitter estimate gave it 20 to 35 ps. With the nMOS diode and its copy as stacks of 64 starver units and the tail pair at twice the length and width, the row read −144.5 dB/Hz and the estimate's bias line fell from 25.35 to 5.04 ps at tt (see Bias noise), but that bias was taken out again (see "Stacked bias too slow for the trim's counts"), so the ring still has this fault.
 
 ### One long diode broke the mirror ratio
 
@@ -279,3 +281,7 @@ Run on `signoff/ophid.toml` with the stacked schematic and the first cut's layou
 ### Slow benches
 
 The ring bench first took about 20 s a run with the default solver, and the vco bench grew to 21 min of CPU a corner on the extraction once it carried the tail chain's drift runs. KLU cut the ring bench to about 7 s a run. The dividers and the converter on `clk` are held still, because running them cost 40% more CPU and moved no band by 0.1%. The vco bench now stops each transient four periods after three rises, and the tail chain's drift over temperature and supply is left to the range bench.
+
+### Stacked bias too slow for the trim's counts
+
+With the stacked bias in the drawn ring, the CI try on commit 2108e36 (a clean clone, `CI=true bash .ci/run`, extracted ring) stopped the loop bench at ss_hot in the trim: the two Kdac counts at the lower code read 378.0 and 379.5 in 16 cycles, which differ by more than one count and by more than 1/8 of their distance from the upper count, so the calibration would count again. At tt and ff_cold the trim's preset left the transistor ring 0.90% and 0.75% fast at the model's settled code, so the run from lock started 52 and 29 codes away from the counted word. The stacked diodes and the longer tail pair add about 1 pF on `tail` and 2 pF on `ifix`, and the tail step's t90 at ss_hot grows from 6.6 to 11.4 ns in the nMOS path and from 16.0 to 19.8 ns in the pMOS path, while the trim counts 12 ns after each DAC step. The ring was returned to the first cut's bias. A bias that fits the noise line must also settle inside the trim's wait, for example a smaller tail pair with the stacked diodes, or a trim that waits longer after each step at the cost of the loop bench's CPU.

@@ -8,11 +8,11 @@ The ring is drawn by `layout/vco.tcl`, a Magic script that places the kit's own 
 
 The three inverters, the restorer and its dummies form a small core in the middle of the block, because the ring nodes `n1`, `n2` and `n3` are the nets that set the top band. From the bottom up, the block holds:
 
-- three starver columns, each with its stop switch and nMOS starver stacked on the `vss` rail and its pMOS starver above them, with the `ifix` diode and its copy into `pbias` stacked on the same rail to the left of the first column;
+- three starver columns, each with its stop switch and nMOS starver stacked on the `vss` rail and its pMOS starver above them, with the bias devices to the left of the first column;
 - a channel where the virtual supplies (`vpK`, `vnK`) turn from the core towards their column;
 - the core's nMOS row (inverter nMOS, restorer or dummy nMOS, second restorer stage);
 - three node tracks, one per ring node and all of one length;
-- the core's pMOS row (inverter pMOS, restorer or dummy pMOS, second restorer stage, stop holder), and to its left the `pbias` diode, the tail mirror and the tail diode, hung from the same `vdd` line;
+- the core's pMOS row (inverter pMOS, restorer or dummy pMOS, second restorer stage, stop holder);
 - one fourth-metal strap under each bank, and the three MIM banks over the starver columns;
 - the band switches over each bank, the five band lines, and a plate holder over each switch.
 
@@ -22,19 +22,7 @@ The stages are matched by construction. Each inverter, restorer or dummy, spine,
 
 Sources at a supply are tied to their guard ring by local interconnect, and the rings carry first metal along the supply lines. Stacked devices share a ring side, and one device of each pair draws no contacts on it. An n-well covers each pMOS row.
 
-The bias devices are large, because their flicker noise is common to all 60 starvers of each kind. The `ifix` and `pbias` diodes are stacks of units in series, so that each unit keeps the starver's own length and the diode follows the starvers over the corners:
-
-| Device | Schematic | Type | W × L (µm) | Arrangement |
-|---|---|---|---|---|
-| `ifix` diode | XMNB0 to XMNB7 | nfet_01v8 | 6.29 × 0.3 | 8 stacks of 8 units in series |
-| copy into `pbias` | XMNP0 to XMNP7 | nfet_01v8 | 6.29 × 0.3 | 8 stacks of 8 units in series |
-| `pbias` diode | XMPB0, XMPB1 | pfet_01v8_lvt | 5.7 × 0.7 | 2 stacks of 2 units in series |
-| tail diode | XMT | pfet_01v8_lvt | 10 × 1.4 | 6 fingers |
-| tail mirror into `ifix` | XMM | pfet_01v8_lvt | 10 × 1.4 | 3 fingers |
-
-Each stack device is drawn as one row of fingers (64 for the nMOS diodes, 4 for the pMOS one) whose diffusion columns run to and fro along the series units. Column j lies on node k = j mod 2S of the stack, or on 2S − k when k > S, where S is the number of units in series, so that node 0 is the supply and node S the drain. The supply columns are tied to the guard ring, and every other node has a second-metal strap of its own across the row, the drain strap nearest the gate row. The levels of the schematic share their internal nodes (`mnb1` to `mnb7`), and the straps join them in the same way, because LVS compares the stacks unit by unit. The size table gives the units in series as a fourth entry, and the script stops if the straps no longer fit the finger width.
-
-The two 64-finger nMOS rows set the block's width, 139.0 µm against 113.6 µm with the former one-unit diodes. They are stacked on one shared ring beside the first column, below the `pbias` line. The `pbias` diode and the tail pair hang in the free space left of the core, above the channel, where no ring wire runs. The script stops if either row leaves its place.
+Each plate holder has a ring of its own and stands over its switch, with its gate right above the switch's gate, so that one first-metal line joins both gates to their band line. A holder that is wider than its switch moves to the right, over the switches of the lower bits. Their band lines lie below its own, so its gate drop meets none of their risers, and the script stops if it would.
 
 ## Building and checking
 
@@ -57,26 +45,23 @@ Neither the GDS nor the extraction is committed. The planted fault `vco_missing_
 | `vpK`, `vnK` | Third metal from the inverter sources down through the channel to the starver drains, each turn at its own height so that no two cross. |
 | bank plates (`bKsI`) | Third metal from the top unit of each block onto the switch drain strap, then over the band lines to the holder drain. Of the lines that turn right the leftmost turns highest, and of those that turn left the rightmost, so that no line crosses another. |
 | `band0` to `band4` | Second-metal lines across all three banks. Each switch gate rises and each holder gate drops to its line on first metal. |
-| `ifix`, `pbias` | First-metal lines along the gate rows of the nMOS and pMOS starvers through all three columns. |
-| `ifix` riser | First metal between the nMOS bias diodes and the first column, joining both diodes' gate rows, the `ifix` diode's drain strap and the `ifix` line. |
-| mirror links | Third metal straight down from the mirror's drains, over the copy, to the `ifix` diode's drain strap, and from the `pbias` diode's drain strap down to its copy's with a via stack onto the `pbias` line. |
-| `tail` | First metal between the gate rows of the tail pair, in the gap between them. |
+| `ifix`, `pbias` | First-metal lines along the gate rows of the nMOS and pMOS starvers, from the bias diodes through all three columns. |
 | `r1` | A fourth-metal hop over the node spines, from the first restorer stage to the second. |
 | `en` | Second metal from the stop holder's gate down to the first stop switch. |
 
 ## Extraction
 
-Capacitance on each ring node, the sum of every capacitor on the node in the extraction of the check `pex` (`signoff run signoff/vco.toml --only pex`, layout of commit f2b481d with the stacked bias diodes, the plate holders at L = 1.5 µm and the 2.4 µm MIM unit):
+Capacitance on each ring node, the sum of every capacitor on the node in `build/extracted/vco.spice` (`signoff extract signoff/vco.toml vco`, layout of the sizes in `layout/vco.tcl` with the plate holders at L = 1.5 µm and the 2.4 µm MIM unit):
 
 | Node | Total (fF) | To its own bank plates (fF) | To everything else (fF) |
 |---|---|---|---|
-| `n1` | 56.3 | 31.7 | 24.6 |
+| `n1` | 56.2 | 31.7 | 24.4 |
 | `n2` | 56.4 | 31.7 | 24.7 |
 | `n3` | 56.3 | 31.7 | 24.6 |
 
-The ring nodes are within 0.1 fF of the layout with the former one-unit bias diodes. The same check gives `vco.wiring_fF` = 1119.7 fF over all nets, against 752.9 fF before, and an area of 139.0 × 81.5 µm (`vco.area_um2` = 11319, before 9252). Most of the added capacitance sits on the quiet bias nets (`ifix` 121 fF, `pbias` 82 fF), in the stack straps and the diodes' large gates.
+The check `pex` of `signoff run signoff/vco.toml --only pex` gives `vco.wiring_fF` = 752.9 fF over all nets of the same layout, whose area is 113.6 × 81.5 µm (`vco.area_um2` = 9252).
 
-The ring testbench at tt with the former one-unit bias diodes (`signoff sim signoff/vco.toml ring --corner tt`, once on the extraction and once with `--schematic`, commit d9e8088) gave the following. It was not rerun with the stacked diodes.
+The ring testbench at tt (`signoff sim signoff/vco.toml ring --corner tt`, once on the extraction and once with `--schematic`) gives:
 
 | Figure | Extracted | Schematic | Ratio |
 |---|---|---|---|
@@ -84,16 +69,14 @@ The ring testbench at tt with the former one-unit bias diodes (`signoff sim sign
 | `bottom_mhz`, band 31 at DAC code 256 | 355 | 406 | 0.87 |
 | `overlap_pct` | 59.3 | −73.1 | |
 
-With the stacked bias diodes the ring meets its locked rows on the extraction at every corner (`signoff sim signoff/vco.toml ring --corner ss_hot,ff_cold` and `--corner tt`, layout of commit f2b481d). The former one-unit diodes gave the figures in parentheses:
+On the extraction the ring meets its locked rows at every corner (`signoff sim signoff/vco.toml ring --corner CORNER`):
 
 | Figure | tt | ss_hot | ff_cold | Row |
 |---|---|---|---|---|
-| `top_mhz` | 1876 (1893) | 1419 (1422) | 2512 (2556) | ≥ 1200 |
-| `bottom_mhz` | 345 (355) | 251 (257) | 484 (504) | ≤ 600 |
-| `overlap_pct` | 60.3 (59.3) | 51.1 (48.2) | 63.0 (63.4) | ≥ 10 |
-| `r_min` | 1.22 (1.21) | 1.19 (1.18) | 1.22 (1.22) | |
-
-A separate transient of the same extracted decks at band 0 (code 1791) and band 31 (code 256) shows `clk` swinging rail to rail at every corner, with the frequency of the testbench to within 0.2%. Note that the ring is still settling while the testbench measures (its rises 2 to 6): at band 31 the period shortens by 1 to 2% over the next few cycles, so the settled bottom band lies that much above the figure in the table (about 493 MHz at ff_cold).
+| `top_mhz` | 1893 | 1422 | 2556 | ≥ 1200 |
+| `bottom_mhz` | 355 | 257 | 504 | ≤ 600 |
+| `overlap_pct` | 59.3 | 48.2 | 63.4 | ≥ 10 |
+| `r_min` | 1.21 | 1.18 | 1.22 | |
 
 The top band loses most, because there every bank unit is off and the node carries its wiring and the units' parasitics with little else. The bottom band keeps most of its speed, because there the switched-in capacitors dominate. Note that the extracted bands overlap where the schematic's do not, because the fixed wiring makes each band step a smaller share of the node's capacitance, so that adjacent bands lie closer together.
 
@@ -115,6 +98,6 @@ Two variants were extracted and dropped. Shields between the node tracks added a
 - **Plate exit beside its drop.** With 2.4 µm units the bit 2 line left its switch 0.54 µm from the plate exit that lands there (`met3.2`). A line now leaves from the exit itself when one is that close.
 - **Holder chain against its switches.** The plate holders abutted in one chain centred on the bank, and each bit line turned at a fixed height by bit. With the holders at L = 2 µm the chain shrank from 27 to 17 µm (14 µm at 1.5 µm), so it no longer stood over the switches below it. The gate drop of the bit 1 holder then ran down over the bit 2 switch's gate riser on first metal, and LVS found `band1` and `band2` shorted. The plate lines of bits 0 and 1 also crossed on third metal. Each holder now stands on its own ring over its switch, the turns are stacked by the direction of each line, and the script stops when a holder's gate drop would meet another switch's riser. Holders too long to stand side by side (L = 4 µm) still abut in the chain.
 - **No clock at the bottom of the window with long bias diodes.** Drawn first with single long diodes (`ifix` diode and copy 6 × 5/1.8 µm, `pbias` diode 6 × 5/4.2 µm), the ring at band 0 and DAC code 256 at tt settled to a swing of `n1` between about 0.8 V and 1.36 V on the extraction, so the restorer's output stayed high and the ring testbench found no clock. The schematic gave no clock there either. A long diode mirrors into the short starvers with a ratio that moves with current, and at the window's low end the nMOS starvers fell far below the pMOS ones. The diodes are now stacks of the starvers' own unit, as in the table above.
-
+- **Stacked bias drawn and taken out.** The stacked bias (`ifix` diode and its copy as 8 stacks of 8 units of 6.29/0.3 µm, `pbias` diode as 2 stacks of 2 units of 5.7/0.7 µm, tail pair at 10/1.4 µm) was drawn at 139.0 × 81.5 µm, with the stacks as rows of fingers on the ground rail left of the first column, and it passed DRC, LVS and the three ring rows (`signoff run --only lock,drc,lvs,pex,faults` and `signoff sim signoff/vco.toml ring`, commit f2b481d: top 1876, 1419 and 2512 MHz, bottom 345, 251 and 484 MHz, overlap 60.3, 51.1 and 63.0% at tt, ss_hot and ff_cold). The loop bench's trim failed with it at ss_hot (see the ring notes, "Stacked bias too slow for the trim's counts"), so the layout script keeps the first cut's bias devices.
 
 The switches and holders stand beside the banks, not under them. The MIM rule `capm.10` forbids diffusion, tap and n-well edges under a capacitor, via2 must stay 0.14 µm clear of one, and third metal of another net 1.34 µm.
