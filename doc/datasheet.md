@@ -197,7 +197,7 @@ Rows that are not met, and the parts of the specification that are not built, ar
 
 ## Supply pushing
 
-The ring is not regulated, so its frequency follows the supply. At a fixed band and code the range bench measures 933 to 1354 MHz/V at the worst of bands 0, 15 and 31 (range bench, CI try on commit 5e1073d, extracted ring), about 11 to 16% over the 1.71 to 1.89 V range. The model bench measures the pushing itself at the N = 24 preset from two short runs of the extracted ring at vdd ± 5 mV, and the jitter estimate carries the rail of the operating conditions, 1 mV rms of white noise from 10 kHz to 25 MHz, through that pushing and the loop's 1 − H to the output. Inside the loop bandwidth (about 2 MHz) the loop tracks the supply, and above it the noise reaches the output almost unfiltered. At that rail the supply gives 16.9 ps rms of the estimate at tt on its own (model bench at tt on the sources of the CI try, extracted ring), more than the whole jitter row allows, so the jitter row is not met at the stated rail (see `signoff/pending`). Without the supply the estimate is 8.7 ps at tt. Meeting the row at a 1 mV rail needs about 18 dB of supply rejection for the ring up to 25 MHz, for example a local regulator, which OPHID does not have yet. A supply step of 50 mV moves the ring by about 5%, which the loop treats as a slew without recalibration.
+The ring is not regulated, so its frequency follows the supply. At a fixed band and code the range bench measures 933 to 1354 MHz/V at the worst of bands 0, 15 and 31 (range bench, CI try on commit 5e1073d, extracted ring), about 11 to 16% over the 1.71 to 1.89 V range. The model bench measures the pushing itself at the N = 24 preset from two short runs of the extracted ring at vdd ± 5 mV, and the jitter estimate carries the rail of the operating conditions, 1 mV rms of white noise from 10 kHz to 25 MHz, through that pushing and the loop's 1 − H to the output. Inside the loop bandwidth (about 2 MHz) the loop tracks the supply, and above it the noise reaches the output almost unfiltered. At that rail the supply gives 11.5 to 24.7 ps rms of the estimate on its own (model bench at tt, ss_hot and ff_cold, runs on commits 3f6b49e and 763edaf, extracted ring), against its 3 ps share of the jitter budget, so the jitter row is not met at the stated rail (see `signoff/pending`). Meeting it at a 1 mV rail needs about 18 dB of supply rejection for the ring up to 25 MHz, for example a local regulator, which OPHID does not have yet. A supply step of 50 mV moves the ring by about 5%, which the loop treats as a slew without recalibration.
 
 ## Plots
 
