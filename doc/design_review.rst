@@ -711,8 +711,9 @@ reported only faults shown with a failing case (F1 to F7).
      - Area scaling overstated the long diode's gain (10.9 dB at 1 MHz), and
        the starvers' own gate noise was not counted.
      - serious
-     - Stacked units; the stage's own starver and inverter are printed
-       apart (``starve_stage_dbhz``) and belong to the ring's line.
+     - The attempt of P1 used stacked units. The noise bench prints the
+       stage's own starver and inverter apart (``starve_stage_dbhz``),
+       because they belong to the ring's line.
      - ``starve_noise`` bench.
    * - F3
      - A row of "worst from 0.1 to 10 MHz at −150 dB/Hz" on a 1/f source
