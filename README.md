@@ -315,7 +315,7 @@ The sign-off's CPU by bench in the CI try on commit 5e1073d (a clean clone, `CI=
 | the other block benches, `logic` and the other two faults | | 2231 s |
 | Total | | 42550 s |
 
-The commits after it add the `spe` bench (about 100 s of CPU a run, 3 corners and 16 samples, about 80 minutes in all), the jitter estimate in the model bench (about 270 s of CPU a corner, and the same again in the pump fault's reruns) and the `t2d_arbiter_swapped` fault (the converter bench at 3 corners). Together they add about 1.7 hours of CPU, so on 8 free cores the whole CI should stay under its 120 minutes, but this was not shown. A CI try on commit c68aa7d, which still had the flow bench in its configuration, had not finished when this was written, and no CI has run on the final commit. On 2 cores CI would take the total CPU over two, about 7 hours. The flow bench (`make flow`, about an hour of one core) is not in CI yet.
+Later commits add the `spe` bench (about 100 s of CPU a run, 3 corners and 16 samples), the jitter estimate in the model bench (about 290 s of CPU a corner with every source, and the same again in the pump fault's reruns), the `t2d_arbiter_swapped` fault, the `starve_noise` bench (about 6 s a corner) and the run from lock's own count in the loop bench (about 250 s more CPU at tt). The landing CI of the commit before them took 6655 s. The sign-off's configuration lists the loop, model and range benches first, so that its longest runs start at once. On 2 cores CI would take about the total CPU over two, 6 to 7 hours. The flow bench (`make flow`, about an hour of one core) is not in CI yet.
 
 ## Layout of the repository
 
