@@ -284,4 +284,4 @@ The ring bench first took about 20 s a run with the default solver, and the vco 
 
 ### Stacked bias too slow for the trim's counts
 
-With the stacked bias in the drawn ring, the CI try on commit 2108e36 (a clean clone, `CI=true bash .ci/run`, extracted ring) stopped the loop bench at ss_hot in the trim: the two Kdac counts at the lower code read 378.0 and 379.5 in 16 cycles, which differ by more than one count and by more than 1/8 of their distance from the upper count, so the calibration would count again. At tt and ff_cold the trim's preset left the transistor ring 0.90% and 0.75% fast at the model's settled code, so the run from lock started 52 and 29 codes away from the counted word. The stacked diodes and the longer tail pair add about 1 pF on `tail` and 2 pF on `ifix`, and the tail step's t90 at ss_hot grows from 6.6 to 11.4 ns in the nMOS path and from 16.0 to 19.8 ns in the pMOS path, while the trim counts 12 ns after each DAC step. The ring was returned to the first cut's bias. A bias that fits the noise line must also settle inside the trim's wait, for example a smaller tail pair with the stacked diodes, or a trim that waits longer after each step at the cost of the loop bench's CPU.
+With the stacked bias in the drawn ring, the CI try on commit 2108e36 (a clean clone, `CI=true bash .ci/run`, extracted ring) stopped the loop bench at ss_hot in the trim: the two Kdac counts at the lower code read 378.0 and 379.5 in 16 cycles, which differ by more than one count and by more than 1/8 of their distance from the upper count, so the calibration would count again. At tt and ff_cold the trim's preset left the transistor ring 0.90% and 0.75% fast at the model's settled code, so the run from lock started 52 and 29 codes away from the counted word. The stacked diodes and the longer tail pair add about 1 pF on `tail` and 2 pF on `ifix`, and the tail step's t90 at ss_hot grows from 6.6 to 11.4 ns in the nMOS path and from 16.0 to 19.8 ns in the pMOS path, while the trim counts 12 ns after each DAC step. A scratch run of the loop bench at ss_hot with the stacked bias and the trim's wait after each DAC step at 36 ns instead of 12 ns (sources of commit 17b8f60, one corner, `OPHID_LOCK_JOBS=2`, extracted ring) passed the A, B, B, A check (the two lower counts 1178.85 and 1179.50 MHz) and read a lock figure of 19.4 ps, a static error of +8.9 ps, a spur of −61.8 dBc and a model error of 5.3%, but its preset still left the ring 0.44% fast at the settled code. tt and ff_cold were not run with the longer wait, and it adds about 120 ns to each trim, so it was not kept. The ring was returned to the first cut's bias. A bias that fits the noise line must also settle inside the trim's wait, for example a smaller tail pair with the stacked diodes, or a trim that waits longer after each step at the cost of the loop bench's CPU.
