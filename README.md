@@ -130,21 +130,22 @@ The lock is judged in the specification's two-run form, because settling on tran
 
 The printed lock figure is the larger of the settling run's and the third run's deviation. `make lock CORNER=C` runs the bench at one corner, and `make lock-full CORNER=C` settles on transistors alone.
 
-On the drawn ring the loop bench of the CI try on commit 5e1073d (a clean clone, `CI=true bash .ci/run`, extracted ring) gives the figures below. Its wall times were 6730, 5987 and 7702 s at tt, ss_hot and ff_cold, and its CPU 5893, 5167 and 6876 s, beside the whole sign-off and three other jobs on 8 cores.
+On the drawn ring the loop bench on commit 4b888f7 (`signoff sim -j 3 --corner tt,ss_hot,ff_cold signoff/ophid.toml loop` with `OPHID_LOCK_JOBS=2`, extracted ring, beside one other loop run on 8 cores) gives the figures below. Its wall times were 2556, 2339 and 3091 s at tt, ss_hot and ff_cold, and its CPU 4426, 3834 and 5258 s. The code of that commit is the final one, and the commits after it change only documents.
 
 | Figure | Run | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
 | Phase error at the start (`step_ps`) | step on transistors | 1298 | 1297 | 1298 | ≥ 1000 ps |
-| Settling run's deviation over its last ten cycles (`settle_lock_ps`) | settling, stand-ins | 25.2 | 48.3 | 17.7 | |
-| Lock figure (`lock_ps`) | settling and transistors | 82.8 | 48.3 | 58.7 | ≤ 100 ps |
-| Last cycle's error (`static_ps`) | transistors from lock | −119.2 | −4.6 | −93.1 | |
-| Model against transistors (`model_error_pct`) | step on transistors | 8.4 | 6.3 | 7.0 | ≤ 20% |
-| Reference spur (`spur_dbc`) | transistors from lock | −44.5 | −61.1 | −41.6 | ≤ −32 dBc |
-| PLL supply power at 1.2 GHz into 50 fF (`power_mw`) | transistors from lock | 6.05 | 4.94 | 7.77 | ≤ 24 mW (tt) |
+| Settling run's deviation over its last ten cycles (`settle_lock_ps`) | settling, stand-ins | 25.4 | 18.5 | 28.1 | |
+| Lock figure (`lock_ps`) | settling and transistors | 28.3 | 18.5 | 31.3 | ≤ 100 ps |
+| Last cycle's error (`from_lock_static_ps`) | transistors from lock | +12.9 | +3.7 | +15.6 | |
+| Peak-to-peak error after the first cycle (`from_lock_wander_ps`) | transistors from lock | 28.3 | 15.8 | 31.3 | |
+| Model against transistors (`model_error_pct`) | step on transistors | 8.3 | 6.2 | 6.8 | ≤ 20% |
+| Reference spur (`spur_dbc`) | transistors from lock | −59.2 | −58.9 | −63.5 | ≤ −32 dBc |
+| PLL supply power at 1.2 GHz into 50 fF (`power_mw`) | transistors from lock | 6.04 | 4.94 | 7.76 | ≤ 24 mW (tt) |
 | Count and sign misses | transistors from lock | 0, 0 | 0, 0 | 0, 0 | 0 |
-| Tail ring over the cycles from lock (`tail_ring_na`) | transistors from lock | 8.6 | 0.7 | 13.5 | ≤ 100 nA |
+| Tail ring over the cycles from lock (`tail_ring_na`) | transistors from lock | 1.4 | 0.8 | 3.0 | ≤ 100 nA |
 
-Both figures pass, but neither loop is quiet. At tt the run from lock starts the ring from rest, and the drawn ring speeds up by about 0.1% while its off bank plates settle through their weak holders in the first 100 ns, so the error runs from −1 to −129 ps and back to −119 ps in twelve cycles, which sets the lock figure and the static error. At ff_cold it runs from −2 to −111 ps and back to −93 ps. At ss_hot the settling run still moves about 5 ps a cycle through its judged window. Both are described in the loop notes ("Ring creep after the start on the drawn ring", "Settling run still moving at ss_hot on the drawn ring").
+The run from lock now starts at the ring's own word, and its static error is 4 to 16 ps instead of −119 and −93 ps at tt and ff_cold (CI try on commit 5e1073d). It is not yet quiet. At tt and ff_cold the error falls from about +2 to −15 ps in four cycles and rises to +13 and +16 ps by the twelfth, still rising about 1 ps a cycle, and at ss_hot it swings from −5 to +11 ps. The word is right to a fraction of a step, but the count-0 step starts at one whole DAC step when the loop closes, as it does on every wake, and the relay takes more than twelve cycles to gear down from it. vprop returns to vcm within about 10 ns of each pulse, up and dn show only the reset pulses, and the tail current moves by about 1 to 2 µA at a pulse at every corner. The ring's first 80 ns after its start, when it speeds up by about 0.2%, fall inside the five held cycles (see the loop notes, "Ring creep after the start on the drawn ring").
 
 The figures below are from the loop bench of the CI run on commit bdbd15a (a clean clone, `CI=true bash .ci/run`, schematic ring, before it was drawn). The loop bench's run on commit 0a6502b before it read one wrong sign at ss_hot, because `up` rose 14 ps before `dn` at zero error, and its settling run at ff_cold stopped on a time step too small in the PFD's evaluate stack. Commit 98766c8 fixes both (see the PFD's notes).
 
