@@ -107,7 +107,7 @@ The benches added after that run, and their rows, from their own runs:
 | Row | Status | Worst figure | At | Limit | Margin | Run |
 |---|---|---|---|---|---|---|
 | `ophid:static_phase_error` | pass | mean + 3σ 20.9 ps | ss_hot, 16 samples | −120 to 120 | +99 | spe bench, `signoff sim --samples 16`, schematic |
-| `ophid:jitter` | fail | 37.5 ps | ff_cold, N = 12 | ≤ 15 | −22.5 | model bench with the jitter estimate of every budgeted source, the supply at 1 mV rms among them, extracted ring kicks, block .noise and edge noise, on commit 763edaf (model) |
+| `ophid:jitter` | fail | 35.1 ps | ff_cold, N = 12 | ≤ 15 | −20.1 | model bench on commit 4b888f7 with every budgeted source, the supply at 1 mV rms among them (30.9, 31.8 and 35.1 ps at tt, ss_hot and ff_cold), extracted ring kicks, block .noise and edge noise (model) |
 | `ophid:setup_slack` | met, not in CI | 0.178 ns | slow Liberty, 5% derate | ≥ 0 | +0.178 | flow bench run directly, routed netlist |
 | `ophid:hold_slack` | met, not in CI | 0.143 ns | fast Liberty, 5% derate | ≥ 0 | +0.143 | flow bench run directly, routed netlist |
 | `ophid:route_violations` | met, not in CI | 0 | | ≤ 0 | 0 | flow bench run directly, routed layout |
